@@ -1,0 +1,1 @@
+"""errclk: design scripts, measurements and the loop model."""

@@ -1,0 +1,85 @@
+"""Kit headers and ngspice runs for benches outside sign-off."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "errclk.limits.toml"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2")
+    return root
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(name="tt", mismatch=False):
+    # keep the same sections that sign-off loads for this corner
+    corner = corners()[name]
+    folder = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
+    end = "_mismatch" if mismatch else ""
+    process = corner["process"]
+    sections = {
+        "MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
+        "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+        "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
+        "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
+    }
+    lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def stdcells():
+    return f".include {pdk_root()}/{STDCELLS}\n"
+
+
+def spiceinit(folder):
+    osdi = sorted(Path(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, minutes=30):
+    """Run a deck text in folder with one ngspice thread; return the log text or raise on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran over {minutes} minutes in {folder}") from error
+    log = done.stdout
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+if __name__ == "__main__":
+    # print a corner's header, for running a deck by hand
+    sys.stdout.write(header(sys.argv[1] if len(sys.argv) > 1 else "tt"))
