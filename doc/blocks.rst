@@ -57,3 +57,20 @@ The ring, the CML dividers and ``cml_outbuf`` swing about 0.35 V single-ended be
 ``cml_to_cmos`` takes the second ``cml_div2`` output and gives a 1.2 V CMOS clock. No sg13_lv
 terminal may see more than ``vdd_logic`` plus 10 %, and no DC path runs from the 3.3 V domain to an
 sg13_lv gate.
+
+Control logic
+-------------
+
+The controller ``errclk_ctrl`` is not built yet. It must keep these rules, which came out of the
+review of the plan.
+
+* ``msel`` is sent as M - 4, as above.
+* Lock needs four windows of 64 reference cycles whose fb2 count is within 1 of 32, and in all four
+  windows the reference and fb edges must stay within about 1 ns of each other. Lock is dropped on a
+  window 2 or more away, or when the edges part by more than that.
+* Every count window is timed in the reference domain. A window that ends with no count from the fb2
+  side counts as zero, so a stopped ring or divider is seen as loss of lock or as a slow band.
+* A write of N made in standby is held until wake, and recalibration follows.
+* A write of N, or a loss of lock, starts recalibration.
+* When v_i nears either end of its window in lock, the band is changed without dropping lock, more
+  slowly than the loop responds, to follow the ring's temperature drift.

@@ -1,0 +1,60 @@
+# errclk
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: build tables test loop loop-behavioural ring pump vmid divider tspc pfd outbuf signoff plots
+
+# build the sizing tables from kit sweeps
+build: tables
+
+tables:
+	$(PYTHON) -m errclk.tables --corner $(CORNER)
+
+# unit tests of the measurement code and scripts
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole transistor loop at 3.0 GHz, results recorded in doc/results
+loop:
+	mkdir -p build
+	set -o pipefail; $(PYTHON) benches/loop/loop.py --corner $(CORNER) | tee build/loop_$(CORNER).txt
+	$(PYTHON) scripts/record.py loop build/loop_$(CORNER).txt doc/results/loop_$(CORNER).txt
+
+loop-behavioural:
+	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
+
+# block benches run by hand
+ring:
+	$(PYTHON) benches/ring/ring.py --corner $(CORNER)
+
+pump:
+	$(PYTHON) benches/pump/pump.py --corner $(CORNER)
+
+vmid:
+	mkdir -p build
+	set -o pipefail; $(PYTHON) benches/bias/vmid_impedance.py --corner $(CORNER) | tee build/vmid_$(CORNER).txt
+	$(PYTHON) scripts/record.py vmid build/vmid_$(CORNER).txt doc/results/vmid_impedance_$(CORNER).txt
+
+divider:
+	mkdir -p build
+	set -o pipefail; $(PYTHON) benches/divider/chain.py --corner $(CORNER) | tee build/divider_$(CORNER).txt
+	$(PYTHON) scripts/record.py divider build/divider_$(CORNER).txt doc/results/divider_chain_$(CORNER).txt
+
+tspc:
+	$(PYTHON) benches/tspc/tspc.py --corner $(CORNER)
+
+pfd:
+	$(PYTHON) benches/pfd/pfd.py --corner $(CORNER)
+
+outbuf:
+	$(PYTHON) benches/outbuf/outbuf.py --corner $(CORNER)
+
+# lock transient plot from the last loop run
+plots:
+	$(PYTHON) scripts/plot_lock.py build/work/loop/$(CORNER) doc/lock_transient.png
+
+signoff:
+	signoff run signoff/errclk.toml

@@ -1,0 +1,178 @@
+"""Ring oscillator band bench."""
+
+import argparse
+import csv
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from errclk import kit, measure  # noqa: E402
+
+CELLS = ["ring_osc", "ring_bias", "cml_div2", "cml_outbuf"]
+VMID = 1.65
+LEVELS = {"low": 0.9, "mid": VMID, "high": 2.4}
+TARGET_HZ = 3.0e9
+KVCO_STEP = 0.1
+
+# Run length in periods of the slowest ring, and steps in a period of the fastest
+SETTLE_PERIODS = 2
+MEASURE_PERIODS = 4
+STEPS_PER_PERIOD = 55
+
+# The HBT self-heating node stalls the solver at steps near 20 ps, so cap the step
+MAX_STEP = 10e-12
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def models(corner):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+                f".include {os.environ['SIGNOFF_NETLIST']}\n")
+    cells = "".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CELLS)
+    return kit.header(corner) + cells
+
+
+def ring(name, band, vi, vp):
+    """One oscillator with its replica bias and both loads it drives in the loop."""
+    bits = " ".join(f"b{name}_{k}" for k in range(5))
+    lines = [f"* ring {name}: band {band}, vi {vi} V, vp {vp} V"]
+
+    # Drive the band bits as static levels, a leg is on while its bit is low
+    for k in range(5):
+        level = "0" if band >> k & 1 else "{vdd}"
+        lines.append(f"vb{name}_{k} b{name}_{k} 0 {level}")
+    lines.append(f"vvi{name} vi{name} 0 {vi}")
+    lines.append(f"vvp{name} vp{name} 0 {vp}")
+
+    # Place the oscillator and its replica bias
+    lines.append(f"xbias{name} {bits} vi{name} vp{name} vdd vtail{name} vdd 0 ring_bias")
+    lines.append(f"xosc{name} {bits} vi{name} vp{name} vtail{name} outp{name} outn{name} vdd 0 ring_osc")
+
+    # Load it with the first divider and the output buffer into its 200 fF pads
+    lines.append(f"xdiv{name} outp{name} outn{name} 0 divp{name} divn{name} vdd 0 cml_div2")
+    lines.append(f"xbuf{name} outp{name} outn{name} padp{name} padn{name} vdd 0 cml_outbuf")
+    lines.append(f"xpadp{name} padp{name} 0 cap_cmim w=11.5u l=11.5u")
+    lines.append(f"xpadn{name} padn{name} 0 cap_cmim w=11.5u l=11.5u")
+
+    # Kick one output so the ring leaves its balanced operating point at once
+    lines.append(f"ikick{name} outp{name} 0 pulse(0 200u 10p 20p 20p 50p 1)")
+
+    # Seed the operating point, which the replica loop and self-heating HBTs make hard to find
+    lines.append(f".nodeset v(vtail{name})=1.1 v(xbias{name}.aout)=2.3 v(xbias{name}.rep)={{vdd-0.35}}")
+    outputs = [f"xosc{name}.{node}" for node in ("s1p", "s1n", "s2p", "s2n")] + [f"outp{name}", f"outn{name}"]
+    lines.append(".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in outputs))
+    lines.append(".nodeset " + " ".join(f"v(xosc{name}.tail{k})={{vdd-1.1}}" for k in (1, 2, 3)))
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, folder, rings, fastest, slowest):
+    """Run one deck of rings; return each ring's frequency in Hz from its differential output."""
+    settle = SETTLE_PERIODS / slowest
+    stop = settle + MEASURE_PERIODS / slowest
+    step = min(1.0 / (STEPS_PER_PERIOD * fastest), MAX_STEP)
+    saves = " ".join(f"v(outp{name}) v(outn{name})" for name, *_ in rings)
+    deck = f"* ring bench deck\n{models(corner)}\nvdd vdd 0 {{vdd}}\n"
+    deck += "".join(ring(*entry) for entry in rings)
+    deck += (f".options method=trap\n.control\nset filetype=binary\n"
+             f"tran {step:.4g} {stop:.4g}\nwrite ring.raw {saves}\n.endc\n.end\n")
+    kit.run(deck, folder)
+    data = measure.read_raw(Path(folder) / "ring.raw")
+    time = measure.vector(data, "time")
+    result = {}
+    for name, *_ in rings:
+        swing = measure.vector(data, f"v(outp{name})") - measure.vector(data, f"v(outn{name})")
+        result[name] = measure.frequency(time, swing, 0.0, start=settle)
+    return result
+
+
+def sweep_level(corner, folder, band, level, guess):
+    """Measure one band at one integral voltage, retrying once with a longer run."""
+    fastest, slowest = guess
+    for attempt in range(2):
+        try:
+            return simulate(corner, folder, [(level, band, LEVELS[level], VMID)], fastest, slowest)[level]
+        except measure.MeasureError as error:
+            if attempt:
+                raise kit.SimulationError(f"band {band} at vi {LEVELS[level]} V did not oscillate: {error}") from error
+            progress(f"  band {band} at vi {LEVELS[level]} V: too few edges, running twice as long")
+            slowest /= 2
+
+
+def guess(bands, band, level):
+    """Bracket a band's frequency from the two bands above it."""
+    if band == 31:
+        return 14e9, 3e9
+    above = bands[band + 1][level]
+    ratio = above / bands[band + 2][level] if band < 30 else 1.0
+    return 1.05 * above, 0.9 * above * min(ratio, 1.0)
+
+
+def overlap_percent(lower, upper):
+    span = lower["low"] - lower["high"]
+    return 100.0 * (lower["low"] - upper["high"]) / span
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    options = parser.parse_args()
+    out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "ring"))
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Sweep from band 31 down, each run sized from the bands above
+    bands = {}
+    for band in range(31, -1, -1):
+        progress(f"band {band} at {options.corner}")
+        bands[band] = {level: sweep_level(options.corner, out / f"band{band:02d}_{level}", band, level,
+                                          guess(bands, band, level)) for level in LEVELS}
+        progress("  " + "  ".join(f"{name} {bands[band][name] / 1e9:.3f}" for name in LEVELS) + " GHz")
+
+    # Write the band table
+    with open(out / "ring_bands.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["band", "f_vi_0p9_ghz", "f_vi_vmid_ghz", "f_vi_2p4_ghz"])
+        for band in range(32):
+            table.writerow([band] + [f"{bands[band][name] / 1e9:.4f}" for name in LEVELS])
+
+    # Measure both gains on the band the controller would pick for 3.0 GHz
+    chosen = min(bands, key=lambda band: abs(bands[band]["mid"] - TARGET_HZ))
+    progress(f"tuning gains on band {chosen}")
+    low, high = VMID - KVCO_STEP, VMID + KVCO_STEP
+    rings = [("il", chosen, low, VMID), ("ih", chosen, high, VMID),
+             ("pl", chosen, VMID, low), ("ph", chosen, VMID, high)]
+    reference = bands[chosen]["mid"]
+    gains = simulate(options.corner, out / "kvco", rings, 1.2 * reference, 0.8 * reference)
+    kvco_i = (gains["ih"] - gains["il"]) / (high - low) / 1e6
+    kvco_p = (gains["ph"] - gains["pl"]) / (high - low) / 1e6
+
+    # Report
+    overlap = min(overlap_percent(bands[band], bands[band + 1]) for band in range(31))
+    figures = {
+        "f_low_ghz": min(bands[0].values()) / 1e9,
+        "f_high_ghz": max(bands[31].values()) / 1e9,
+        "f_low_mid_ghz": bands[0]["mid"] / 1e9,
+        "f_high_mid_ghz": bands[31]["mid"] / 1e9,
+        "overlap_min_pct": overlap,
+        "kvco_i_mhz_per_v": kvco_i,
+        "kvco_p_mhz_per_v": kvco_p,
+        "band_3ghz": chosen,
+        "cpu_seconds": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (kit.SimulationError, measure.MeasureError) as error:
+        progress(f"ring bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""TSPC divider bench"""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from errclk import kit  # noqa: E402
+from errclk.measure import edges, read_raw, supply_power, vector  # noqa: E402
+
+LOCK_FREQUENCY = 0.75e9
+
+# Band 31 at typical and band 16 at ff_cold stay below 1.75 GHz at clk, and band 31 at ss_hot
+# below 1.2 GHz, so each check holds at least 10 % above the highest clk that band search visits.
+CHECK_FREQUENCY = {"tt": 1.9e9, "ss_hot": 1.5e9, "ff_cold": 1.9e9}
+SWEEP_START = 1.5e9
+SWEEP_STEP = 0.25e9
+SWEEP_COUNT = 16
+REFINE_COUNT = 4
+RESET_CYCLES = 6
+OUTPUT_PERIODS = 5
+
+
+def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=None):
+    vdd_logic = float(kit.corners()[corner]["params"]["vdd_logic"])
+    period = 1 / frequency
+    release = (RESET_CYCLES + 0.25) * period if start_state is None else 0.0
+    stop = release + (output_periods * (4 + msel) + 2) * period
+    bits = [(msel >> index) & 1 for index in range(3)]
+    lines = [
+        f"* tspc dividers at {frequency / 1e9:.3f} GHz, msel {msel}",
+        kit.header(corner).rstrip(),
+        kit.stdcells().rstrip(),
+        f".include {ROOT}/spice/tspc_divm.spice",
+        f".include {ROOT}/spice/tspc_div2.spice",
+        "",
+        "* supplies, one for each block under test",
+        "vdivm vdd_divm 0 {vdd_logic}",
+        "vdiv2 vdd_div2 0 {vdd_logic}",
+        "vload vdd_load 0 {vdd_logic}",
+        "",
+        "* clock with 50 ps edges through about the output resistance of a x4 inverter",
+        f"vclk clk_source 0 pulse(0 {{vdd_logic}} {period / 2} 50p 50p {period / 2 - 50e-12} {period})",
+        "rclk clk_source clk 250",
+        "",
+        "* reset released in the low half of a clk cycle",
+        f"vrst rst_source 0 pwl(0 0 {release - 25e-12} 0 {release + 25e-12} {{vdd_logic}})"
+        if start_state is None else "vrst rst_source 0 {vdd_logic}",
+        "rrst rst_source rst_n 1k",
+        "",
+        "* static modulus",
+        *[f"vmsel{index} msel{index} 0 {vdd_logic * bit}" for index, bit in enumerate(bits)],
+        "",
+        "xdivm clk msel0 msel1 msel2 rst_n fb vdd_divm 0 tspc_divm",
+        "xdiv2 fb rst_n fb2 vdd_div2 0 tspc_div2",
+        "",
+        "* PFD flop clock pin, wired as a toggle so that it shows every fb edge it accepts",
+        "xpfd flop_q flop_qb fb flop_qb rst_n vdd_load 0 sg13g2_dfrbp_1",
+        "",
+        "* counter input on fb2",
+        "xcount count_in fb2 vdd_load 0 sg13g2_inv_1",
+        "",
+        *initial_conditions(start_state, vdd_logic),
+        ".options method=trap",
+        f".tran {period / 100} {stop} 0 {period / 60}",
+        ".control",
+        "run",
+        "write tspc.raw v(clk) v(rst_n) v(fb) v(fb2) v(flop_q) v(xdivm.q1) i(vdivm) i(vdiv2)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", release, stop, vdd_logic
+
+
+def initial_conditions(start_state, vdd_logic):
+    if start_state is None:
+        return []
+
+    # Hold the flop outputs at a state outside the counting cycle for the operating point
+    q1, q2, q3, q4 = (vdd_logic * bit for bit in start_state)
+    nodes = {"q1": q1, "q1b": vdd_logic - q1, "q2b": vdd_logic - q2, "q2": q2,
+             "q3b": vdd_logic - q3, "q3": q3, "q4b": vdd_logic - q4}
+    return ["* start outside the counting cycle",
+            ".ic " + " ".join(f"v(xdivm.{node})={value}" for node, value in nodes.items())]
+
+
+def simulate(corner, frequency, msel, folder, output_periods=OUTPUT_PERIODS, start_state=None):
+    text, release, stop, vdd_logic = deck(corner, frequency, msel, output_periods, start_state)
+    suffix = "" if start_state is None else "_from" + "".join(map(str, start_state))
+    run_folder = folder / f"msel{msel}_{frequency / 1e6:.0f}mhz{suffix}"
+    kit.run(text, run_folder)
+    data = read_raw(run_folder / "tspc.raw")
+    return analyse(data, frequency, msel, release, stop, vdd_logic)
+
+
+def analyse(data, frequency, msel, release, stop, vdd_logic):
+    modulus = 4 + msel
+    time = vector(data, "time")
+    level = vdd_logic / 2
+    hysteresis = 0.2 * vdd_logic
+
+    # Find the edges after reset is released
+    clk = edges(time, vector(data, "v(clk)"), level, start=release)
+    fb = edges(time, vector(data, "v(fb)"), level, start=release, hysteresis=hysteresis)
+    fb2 = edges(time, vector(data, "v(fb2)"), level, start=release, hysteresis=hysteresis)
+    flop = edges(time, vector(data, "v(flop_q)"), level, start=release, hysteresis=hysteresis)
+    raw_fb = edges(time, vector(data, "v(fb)"), level, start=release)
+
+    # Count clk edges in each fb period
+    counts = [int(np.count_nonzero((clk < b) & (clk >= a))) for a, b in zip(fb[:-1], fb[1:])]
+    latency = int(np.count_nonzero(clk < fb[0])) if len(fb) else 0
+    ratio = float(np.mean(np.diff(fb)) * frequency) if len(fb) > 1 else float("nan")
+    correct = (len(fb) >= 3 and all(count == modulus for count in counts) and latency == modulus
+               and len(raw_fb) == len(fb))
+    recovered = len(counts) >= 3 and all(count == modulus for count in counts[-3:])
+
+    # Delay from the clk edge that makes each fb edge
+    delays = [edge - clk[clk < edge][-1] for edge in fb if np.any(clk < edge)]
+
+    # Check the toggling loads
+    flop_ratio = float(np.mean(np.diff(flop)) * frequency) if len(flop) > 1 else float("nan")
+    div2_ratio = float(np.mean(np.diff(fb2)) * frequency) if len(fb2) > 1 else float("nan")
+
+    # Average the supply power over whole fb periods
+    power_divm = power_div2 = float("nan")
+    if len(fb) >= 3:
+        power_divm = supply_power(time, [(vdd_logic, vector(data, "i(vdivm)"))], fb[0], fb[-1])
+        power_div2 = supply_power(time, [(vdd_logic, vector(data, "i(vdiv2)"))], fb[0], fb[-1])
+
+    # Measure the worst dip of q1 across clk edges where it stays high
+    q1 = vector(data, "v(xdivm.q1)")
+    dip = 0.0
+    for before, after in zip(clk[:-1], clk[1:]):
+        if np.interp(before - 0.2 / frequency, time, q1) > level and np.interp(after - 0.2 / frequency, time, q1) > level:
+            window = (time > before) & (time < after)
+            dip = max(dip, float(vdd_logic - np.min(q1[window])))
+    return {
+        "ratio": ratio, "counts": counts, "latency": latency, "correct": correct, "recovered": recovered,
+        "runts": len(raw_fb) - len(fb),
+        "delay_mean": float(np.mean(delays)) if delays else float("nan"),
+        "delay_spread": float(np.ptp(delays)) if delays else float("nan"),
+        "flop_ratio": flop_ratio, "div2_ratio": div2_ratio,
+        "power_divm": power_divm, "power_div2": power_div2, "q1_dip": dip,
+    }
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--check", type=float, default=None, help="clk frequency of the per-code check, Hz")
+    parser.add_argument("--folder", type=Path, default=None)
+    arguments = parser.parse_args()
+    folder = arguments.folder or ROOT / "build" / "work" / "tspc" / arguments.corner
+    arguments.check = arguments.check or CHECK_FREQUENCY[arguments.corner]
+    failures = 0
+
+    # Check every code at the check frequency
+    print(f"corner {arguments.corner}, every code at {arguments.check / 1e9:.3f} GHz", flush=True)
+    for msel in range(5):
+        result = simulate(arguments.corner, arguments.check, msel, folder)
+        failures += not result["correct"]
+        print(f"msel {msel}: ratio {result['ratio']:.3f} (M = {4 + msel}), clk edges per period "
+              f"{sorted(set(result['counts']))}, first fb edge after {result['latency']} clk edges, "
+              f"flop toggle ratio {result['flop_ratio']:.2f}, fb2 ratio {result['div2_ratio']:.2f}, "
+              f"{'correct' if result['correct'] else 'WRONG'}", flush=True)
+        print(f"  delay clk to fb {result['delay_mean'] * 1e12:.1f} ps (spread {result['delay_spread'] * 1e12:.1f} ps), "
+              f"q1 dip {result['q1_dip'] * 1e3:.0f} mV, power tspc_divm {result['power_divm'] * 1e3:.3f} mW", flush=True)
+
+    # Measure the lock condition, 3.0 GHz with M = 6
+    print(f"lock condition, msel 2 at {LOCK_FREQUENCY / 1e9:.3f} GHz", flush=True)
+    lock = simulate(arguments.corner, LOCK_FREQUENCY, 2, folder, output_periods=8)
+    failures += not lock["correct"]
+    print(f"ratio_lock = {lock['ratio']:.3f}", flush=True)
+    print(f"delay_ps = {lock['delay_mean'] * 1e12:.1f}", flush=True)
+    print(f"delay_spread_ps = {lock['delay_spread'] * 1e12:.2f}", flush=True)
+    print(f"reset_latency_cycles = {lock['latency']}", flush=True)
+    print(f"power_divm_mw = {lock['power_divm'] * 1e3:.4f}", flush=True)
+    print(f"power_div2_mw = {lock['power_div2'] * 1e3:.4f}", flush=True)
+    print(f"div2_ratio = {lock['div2_ratio']:.3f}", flush=True)
+
+    # Start even moduli from states that trap a plain twisted ring
+    print(f"recovery from states outside the counting cycle at {arguments.check / 1e9:.3f} GHz", flush=True)
+    for msel, state in ((2, (0, 1, 0, 0)), (4, (0, 1, 0, 0)), (4, (1, 0, 1, 0))):
+        result = simulate(arguments.corner, arguments.check, msel, folder, output_periods=8, start_state=state)
+        failures += not result["recovered"] or result["runts"] > 0
+        print(f"  msel {msel} from q1..q4 = {''.join(map(str, state))}: clk edges per period {result['counts']}, "
+              f"{'recovered' if result['recovered'] else 'STUCK'}, {result['runts']} runt pulses on fb", flush=True)
+
+    # Step the clk frequency up at msel 2 until the count fails
+    print("frequency sweep at msel 2", flush=True)
+    passed, failed = None, None
+    for step in range(SWEEP_COUNT):
+        frequency = SWEEP_START + step * SWEEP_STEP
+        result = simulate(arguments.corner, frequency, 2, folder)
+        print(f"  {frequency / 1e9:.3f} GHz: ratio {result['ratio']:.3f}, "
+              f"{'correct' if result['correct'] else 'wrong'}", flush=True)
+        if not result["correct"]:
+            failed = frequency
+            break
+        passed = frequency
+
+    # Bisect between the last pass and the first failure
+    if passed is not None and failed is not None:
+        for _ in range(REFINE_COUNT):
+            frequency = (passed + failed) / 2
+            result = simulate(arguments.corner, frequency, 2, folder)
+            print(f"  {frequency / 1e9:.3f} GHz: ratio {result['ratio']:.3f}, "
+                  f"{'correct' if result['correct'] else 'wrong'}", flush=True)
+            if result["correct"]:
+                passed = frequency
+            else:
+                failed = frequency
+    if passed is None:
+        failures += 1
+        print("f_max_ghz = 0 (fails at the first sweep frequency)", flush=True)
+    else:
+        bound = "" if failed is not None else " (sweep end, no failure seen)"
+        print(f"f_max_ghz = {passed / 1e9:.3f}{bound}", flush=True)
+
+    print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
+    print(f"failures = {failures}", flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

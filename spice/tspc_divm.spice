@@ -1,0 +1,181 @@
+* TSPC divide by M
+.subckt tspc_divm clk msel0 msel1 msel2 rst_n out vdd_logic vss
+
+* Reset loads q1..q4 = 1000, the state just after a rising edge of out, so out stays high in reset
+* and its first rising edge comes exactly M clk edges after rst_n rises.
+* Junction areas and perimeters are left unset, so the kit models derive them from w and ng.
+
+* decode msel
+* Codes 5 to 7 decode as msel 4, so they divide by 8.
+* min size, static while the divider runs
+xp_a1 sel_q2_p msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_a2 sel_q2 msel1 sel_q2_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_a1 sel_q2 msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_a2 sel_q2 msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xp_z1 low_zero_p msel1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_z2 low_zero msel0 low_zero_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_z1 low_zero msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_z2 low_zero msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xp_b1 sel_q3_p msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_b2 sel_q3 low_zero sel_q3_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_b1 sel_q3 msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_b2 sel_q3 low_zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xp_c1 sel_q4b_p msel1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_c2 sel_q4b_p msel0 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_c3 sel_q4b msel2 sel_q4b_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_c1 sel_q4b msel1 sel_q4b_n vss sg13_lv_nmos w=0.15u l=0.13u
+xn_c2 sel_q4b_n msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_c3 sel_q4b msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xp_i1 msel1_b msel1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_i1 msel1_b msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xp_x1 fix_q2_p1 msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_x2 fix_q2_p2 msel0 fix_q2_p1 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_x3 fix_q2 msel1_b fix_q2_p2 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_x1 fix_q2 msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_x2 fix_q2 msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_x3 fix_q2 msel1_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* gate the second-to-last tap
+* Even M ignores that tap while q1 is high, which breaks the parasitic cycles of a plain twisted ring.
+xp_g1 gate_q2b_p fix_q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_g2 gate_q2b_p q1b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_g3 gate_q2b sel_q2 gate_q2b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_g1 gate_q2b fix_q2 gate_q2b_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_g2 gate_q2b_n q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
+xn_g3 gate_q2b sel_q2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xp_h1 gate_q3b_p msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_h2 gate_q3b_p q1b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_h3 gate_q3b sel_q3 gate_q3b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_h1 gate_q3b msel2 gate_q3b_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_h2 gate_q3b_n q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
+xn_h3 gate_q3b sel_q3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* combine the taps into next_b, the inverse of the next q1
+* 3-high nfet stack, so 0.6u each
+xn_o1 next_b q2b next_b_1 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o2 next_b gate_q2b next_b_1 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o3 next_b_1 q3b next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o4 next_b_1 gate_q3b next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o5 next_b_2 q4b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o6 next_b_2 sel_q4b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp_o1 next_b_p1 q2b vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o2 next_b gate_q2b next_b_p1 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o3 next_b_p2 q3b vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o4 next_b gate_q3b next_b_p2 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o5 next_b_p3 q4b vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o6 next_b sel_q4b next_b_p3 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+
+* flop 1, next_b to q1
+* p about 1.5x to 2x n, since the lv tables give 165 against 428 uA/um at half supply
+* Reset pulls x1 and q1 high, so clk may keep running while rst_n is low.
+xp_1a x1_p next_b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_1b x1 clk x1_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_1a x1 next_b x1_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_1b x1_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_1r x1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+* Discharge y1 fast and keep the q1 pulldown weak, so q1 dips little at each clk rise while it
+* stays high. The slow falling edge of q1 only sets the duty cycle of out.
+xp_1c y1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
+xn_1c y1 x1 y1_n vss sg13_lv_nmos w=0.8u l=0.13u
+xn_1d y1_n clk vss vss sg13_lv_nmos w=0.8u l=0.13u
+xp_1e q1 y1 vdd_logic vdd_logic sg13_lv_pmos w=1.5u l=0.13u
+xn_1e q1 clk q1_n vss sg13_lv_nmos w=0.3u l=0.13u
+xn_1f q1_n y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp_1s q1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_1i q1b q1 vdd_logic vdd_logic sg13_lv_pmos w=1.6u l=0.13u
+xn_1i q1b q1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* flop 2, q1 to q2
+* flops 2 to 4 keep the first sizing, because they drive only the next flop and the taps
+xp_2a x2_p q1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_2b x2 clk x2_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_2a x2 q1 x2_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_2b x2_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_2r x2 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xp_2c y2 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
+xn_2c y2 x2 y2_n vss sg13_lv_nmos w=0.6u l=0.13u
+xn_2d y2_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp_2e q2b y2 vdd_logic vdd_logic sg13_lv_pmos w=0.9u l=0.13u
+xn_2e q2b clk q2b_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_2f q2b_n y2 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_2s q2b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_2i q2 q2b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_2i q2 q2b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* flop 3, q2 to q3
+xp_3a x3_p q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_3b x3 clk x3_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_3a x3 q2 x3_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_3b x3_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_3r x3 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xp_3c y3 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
+xn_3c y3 x3 y3_n vss sg13_lv_nmos w=0.6u l=0.13u
+xn_3d y3_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp_3e q3b y3 vdd_logic vdd_logic sg13_lv_pmos w=0.9u l=0.13u
+xn_3e q3b clk q3b_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_3f q3b_n y3 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_3s q3b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_3i q3 q3b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_3i q3 q3b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* flop 4, q3 to q4b
+xp_4a x4_p q3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_4b x4 clk x4_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xn_4a x4 q3 x4_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_4b x4_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_4r x4 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xp_4c y4 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
+xn_4c y4 x4 y4_n vss sg13_lv_nmos w=0.6u l=0.13u
+xn_4d y4_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp_4e q4b y4 vdd_logic vdd_logic sg13_lv_pmos w=0.9u l=0.13u
+xn_4e q4b clk q4b_n vss sg13_lv_nmos w=0.4u l=0.13u
+xn_4f q4b_n y4 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_4s q4b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+
+* drive out
+* about 4 fF of flop clock pin, 5 fF of tspc_div2 clock and 8 fF of wire
+xp_5 out q1b vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u
+xn_5 out q1b vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* wire estimates
+* Static decode nets carry none, because they do not switch while the divider runs.
+
+* across four flops, about 30 um
+cwire_clk clk vss 5f
+
+* across four flops and tspc_div2, about 40 um
+cwire_rst_n rst_n vss 6f
+
+* logic to flop 1, 5 to 10 um each
+cwire_next_b next_b vss 3f
+cwire_gate_q2b gate_q2b vss 2.5f
+cwire_gate_q3b gate_q3b vss 2.5f
+
+* inside one flop, about 3 um
+cwire_x1 x1 vss 2.3f
+cwire_y1 y1 vss 2.3f
+cwire_x2 x2 vss 2.3f
+cwire_y2 y2 vss 2.3f
+cwire_x3 x3 vss 2.3f
+cwire_y3 y3 vss 2.3f
+cwire_x4 x4 vss 2.3f
+cwire_y4 y4 vss 2.3f
+
+* flop outputs to the next flop and the tap logic, about 10 um
+cwire_q1 q1 vss 3f
+cwire_q1b q1b vss 3f
+cwire_q2b q2b vss 3f
+cwire_q2 q2 vss 3f
+cwire_q3b q3b vss 3f
+cwire_q3 q3 vss 3f
+cwire_q4b q4b vss 3f
+
+* to the PFD and tspc_div2, about 60 um
+cwire_out out vss 8f
+.ends
