@@ -7,13 +7,13 @@ xen_n enb en vss vss sg13_hv_nmos w=1u l=0.45u
 xen_p enb en vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * Reference diode and gated mirror line
-* 12 uA a finger of 4u/1u, Vov near 0.25 V
+* 12 uA a finger of 8u/2u, Vov near 0.25 V
 xmnb ibias ibias vss vss sg13_hv_nmos w=40u l=2u ng=5
 xpass_nb nb en ibias vss sg13_hv_nmos w=2u l=0.45u
 xoff_nb nb enb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Cascode bias
-* 12 uA into narrow diodes for about 1.15 V of Vgs
+* 12 uA into narrow diodes for about 1.4 V of Vgs
 xmn_cas_source vp_cas nb vss vss sg13_hv_nmos w=8u l=2u ng=1
 xmp_cas_diode vp_cas vp_cas vdd vdd sg13_hv_pmos w=2u l=1.2u
 xmp_cas_source vn_cas vp_cas vdd vdd sg13_hv_pmos w=2u l=1.2u ng=1
@@ -43,6 +43,12 @@ xsw_up out up sink_top vss sg13_hv_nmos w=10u l=0.45u ng=2
 xsw_upb dump upb sink_top vss sg13_hv_nmos w=10u l=0.45u ng=2
 xsw_dn out dnb source_top vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xsw_dnb dump dn source_top vdd sg13_hv_pmos w=20u l=0.45u ng=2
+
+* Dump hold
+* Long diodes of a few uA hold the dump node near 2 V, so the switch nodes move little when a
+* pulse starts and the shared dump does not drift to a rail on mismatch.
+xhold_n dump dump vss vss sg13_hv_nmos w=2u l=5u
+xhold_p dump dump vdd vdd sg13_hv_pmos w=8u l=5u
 
 * Wire load
 * 2 fF + 0.1 fF/um over 60 um

@@ -22,6 +22,10 @@ RESET_RELEASE = 1.0e-9
 SETTLE_CYCLES = RATIO
 WINDOW_CYCLES = 2 * RATIO
 STEPS_PER_CYCLE = 50
+# Hold the step near the latch regeneration time (about 3 ps) at every input frequency.
+# A 10 ps step at 2.0 GHz diverged in a latch transition, left NaN on the VBIC thermal
+# nodes, and every retried step then failed.
+MAX_STEP = 3e-12
 FAILURES_TO_STOP = 2
 LV_INSTANCES = ("xcmos.", "xdivm.", "xfb2.")
 LV_TOP_NETS = ("clk4", "fb", "fb2", "rst_n", "msel0", "msel1", "msel2")
@@ -31,6 +35,7 @@ HIGH_SIDE = ("xcmos.xccp.", "xcmos.xccn.")
 def deck(corner, frequency):
     vdd_logic = float(kit.corners()[corner]["params"]["vdd_logic"])
     period = 1 / frequency
+    step = min(period / STEPS_PER_CYCLE, MAX_STEP)
     stop = RESET_RELEASE + (SETTLE_CYCLES + WINDOW_CYCLES + 2) * period
     bits = [(MSEL >> index) & 1 for index in range(3)]
     lines = [
@@ -71,7 +76,7 @@ def deck(corner, frequency):
         "xcount count_in fb2 vdd_load 0 sg13g2_inv_1",
         "",
         ".options method=trap",
-        f".tran {period / STEPS_PER_CYCLE} {stop} 0 {period / STEPS_PER_CYCLE}",
+        f".tran {step} {stop} 0 {step}",
         ".control",
         "save all",
         "run",
@@ -124,23 +129,26 @@ def duty(data, vdd_logic, start, stop):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
-    parser.add_argument("--out", default=str(ROOT / "build" / "work" / "divcml"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "work" / "chain2"))
     options = parser.parse_args()
     folder = Path(options.out) / f"chain_{options.corner}"
     vdd = float(kit.corners()[options.corner]["vdd"])
 
-    highest, failures, lv_max = None, 0, 0.0
+    highest, failures, unfinished, lv_max = None, 0, 0, 0.0
     figures = {}
     for frequency in FREQUENCIES:
         # Run one input frequency
+        print(f"chain: {options.corner} {frequency / 1e9:.1f} GHz, running", flush=True)
         text, stop, vdd_logic = deck(options.corner, frequency)
         run_folder = folder / f"f{frequency / 1e6:.0f}mhz"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         try:
             kit.run(text, run_folder)
         except kit.SimulationError as error:
             # Count a run that ngspice could not finish as a failed step
             print(f"chain: {options.corner} {frequency / 1e9:.1f} GHz, not finished ({error})", flush=True)
             failures += 1
+            unfinished += 1
             if failures >= FAILURES_TO_STOP:
                 break
             continue
@@ -151,7 +159,8 @@ def main():
         passed, stages = count_correct(data, frequency, vdd_logic, start, end)
         lv_max = max(lv_max, lv_maximum(data))
         marks = " ".join(f"{name} {'ok' if good else 'wrong'}" for name, good in stages.items())
-        print(f"chain: {options.corner} {frequency / 1e9:.1f} GHz, {marks}", flush=True)
+        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        print(f"chain: {options.corner} {frequency / 1e9:.1f} GHz, {marks}, {seconds:.0f} s", flush=True)
 
         # Take the supplies at the power frequency
         if frequency == POWER_FREQUENCY:
@@ -170,6 +179,7 @@ def main():
     # Report the figures
     print(f"f_max_counted_ghz = {highest / 1e9 if highest else 0.0:.2f}")
     print(f"v_lv_max = {lv_max:.3f}")
+    print(f"steps_not_finished = {unfinished}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")

@@ -13,15 +13,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
 from errclk import kit, measure  # noqa: E402
+from errclk.figures import boost_ratio, current_minimum, mismatch_pct  # noqa: E402
 
 MSEL = 2
 M = MSEL + 4
 SWEEP_START = 0.9
 SWEEP_STOP = 2.4
 SWEEP_STEP = 0.005
-WINDOW = 0.3
-BOOST_DISTANCE = 0.6
 REFERENCE = M * 10e-6
+GMIN_TRIES = (1e-11, 1e-10, 1e-12)
 
 
 def log(text):
@@ -29,48 +29,6 @@ def log(text):
 
 
 # Measurements on swept curves
-
-def mismatch_pct(voltage, sink, source, centre, half_width=WINDOW):
-    """Worst |I_up - I_dn| over their mean, in %, for voltage within centre +- half_width."""
-    voltage, sink, source = (np.abs(np.asarray(array, dtype=float)) for array in (voltage, sink, source))
-    inside = np.abs(np.asarray(voltage) - centre) <= half_width + 1e-9
-    if not inside.any():
-        raise measure.MeasureError(f"no sweep point within {half_width} V of {centre:.3f} V")
-    mean = (sink[inside] + source[inside]) / 2
-    if np.any(mean <= 0):
-        raise measure.MeasureError("pump current vanishes inside the mismatch window")
-    return float(np.max(np.abs(sink[inside] - source[inside]) / mean) * 100)
-
-
-def current_minimum(voltage, current):
-    """Voltage and value of the current minimum, refined by a parabola through the lowest point."""
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.abs(np.asarray(current, dtype=float))
-    lowest = int(np.argmin(current))
-    if lowest == 0 or lowest == len(current) - 1:
-        raise measure.MeasureError(f"current minimum at the sweep end, {voltage[lowest]:.3f} V")
-
-    # Fit a parabola through the lowest point and its neighbours
-    x = voltage[lowest - 1:lowest + 2]
-    y = current[lowest - 1:lowest + 2]
-    a, b, c = np.polyfit(x, y, 2)
-    if a <= 0:
-        return float(voltage[lowest]), float(current[lowest])
-    vertex = -b / (2 * a)
-    return float(vertex), float(np.polyval([a, b, c], vertex))
-
-
-def boost_ratio(voltage, current, distance=BOOST_DISTANCE):
-    """Current at distance either side of the minimum, the smaller side, over the minimum current."""
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.abs(np.asarray(current, dtype=float))
-    v_min, i_min = current_minimum(voltage, current)
-    low, high = v_min - distance, v_min + distance
-    if low < voltage.min() - 1e-9 or high > voltage.max() + 1e-9:
-        raise measure.MeasureError(f"sweep does not reach {distance} V either side of {v_min:.3f} V")
-    sides = np.interp([low, high], voltage, current)
-    return float(min(sides) / i_min)
-
 
 # Decks
 
@@ -102,8 +60,8 @@ def reference(stand_in):
             "cvmid vmid 0 20p\n")
 
 
-def deck(header, cells, stand_in):
-    """Both pumps on one swept output, up alone and then dn alone."""
+def deck(header, cells, stand_in, gmin):
+    """Both pumps on one swept output: up alone, dn alone, both idle, then disabled."""
     return f"""* pump DC sweep
 {header}
 {cells}
@@ -122,9 +80,9 @@ vmeter_prop out out_prop 0
 xst up upb dn dnb en ist out_st vdd_st 0 pump_st
 xprop up upb dn dnb en iprop out_prop vdd_prop 0 pump_prop
 
-* Raise gmin and add a shunt on every node, because bias_gen with both pumps finds no operating
-* point at ss_hot and ff_cold without them. Leakage then reads tens of pA high.
-.option rshunt=1e12 gmin=1e-11
+* Raise gmin and add a shunt on every node, because bias_gen with both pumps often finds no
+* operating point at ss_hot and ff_cold without them. Leakage then reads tens of pA high.
+.option rshunt=1e12 gmin={gmin}
 
 .control
 set filetype=binary
@@ -162,13 +120,18 @@ def main():
     folder, header, cells, corner = setup(arguments)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run the three sweeps in one deck
+    # Run the four sweeps in one deck
+    # A failed operating point is retried with another gmin, since convergence with bias_gen
+    # depends on the start more than on the circuit.
     log(f"corner {corner}, sweeping out from {SWEEP_START} to {SWEEP_STOP} V in {folder}")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        kit.run(deck(header, cells, arguments.stand_in), folder, minutes=10)
-    except kit.SimulationError as error:
-        log(str(error))
+    for attempt, gmin in enumerate(GMIN_TRIES, 1):
+        try:
+            kit.run(deck(header, cells, arguments.stand_in, gmin), folder, minutes=10)
+            break
+        except kit.SimulationError as error:
+            log(f"attempt {attempt} with gmin {gmin:g}: {error}")
+    else:
         return 1
     spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     log(f"sweeps done in {spent:.1f} s of CPU")
@@ -193,7 +156,9 @@ def main():
     mismatch_st = mismatch_pct(voltage, up_st, dn_st, v_min)
     mismatch_prop = mismatch_pct(voltage, up_prop, dn_prop, v_min)
     i_prop = float(np.interp(v_min, voltage, (np.abs(up_prop) + np.abs(dn_prop)) / 2))
-    leakage = float(max(np.max(np.abs(off_st)), np.max(np.abs(off_prop))))
+    # Skip the first disabled point, whose operating point on the floating inner nodes can read up
+    # to 1 uA while the next point, 5 mV on, reads tens of pA.
+    leakage = float(max(np.max(np.abs(off_st[1:])), np.max(np.abs(off_prop[1:]))))
     vdd = float(os.environ.get("SIGNOFF_VDD") or kit.corners()[corner]["vdd"])
     power_st, power_prop = (-float(np.interp(v_min, voltage, supply)) * vdd for supply in (idle_st, idle_prop))
 

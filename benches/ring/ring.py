@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
 from errclk import kit, measure  # noqa: E402
+from errclk.figures import ring_figures  # noqa: E402
 
 CELLS = ["ring_osc", "ring_bias", "cml_div2", "cml_outbuf"]
 VMID = 1.65
@@ -25,6 +26,7 @@ STEPS_PER_PERIOD = 55
 
 # The HBT self-heating node stalls the solver at steps near 20 ps, so cap the step
 MAX_STEP = 10e-12
+FINE_STEP = 2e-12
 
 
 def progress(text):
@@ -39,7 +41,7 @@ def models(corner):
     return kit.header(corner) + cells
 
 
-def ring(name, band, vi, vp):
+def ring(name, band, vi, vp, seed=True):
     """One oscillator with its replica bias and both loads it drives in the loop."""
     bits = " ".join(f"b{name}_{k}" for k in range(5))
     lines = [f"* ring {name}: band {band}, vi {vi} V, vp {vp} V"]
@@ -66,9 +68,9 @@ def ring(name, band, vi, vp):
 
     # Seed the operating point, which the replica loop and self-heating HBTs make hard to find
     lines.append(f".nodeset v(vtail{name})=1.1 v(xbias{name}.aout)=2.3 v(xbias{name}.rep)={{vdd-0.35}}")
-    outputs = [f"xosc{name}.{node}" for node in ("s1p", "s1n", "s2p", "s2n")] + [f"outp{name}", f"outn{name}"]
-    lines.append(".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in outputs))
-    lines.append(".nodeset " + " ".join(f"v(xosc{name}.tail{k})={{vdd-1.1}}" for k in (1, 2, 3)))
+    if seed:
+        outputs = [f"xosc{name}.{node}" for node in ("s1p", "s1n", "s2p", "s2n")] + [f"outp{name}", f"outn{name}"]
+        lines.append(".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in outputs))
     return "\n".join(lines) + "\n"
 
 
@@ -78,11 +80,25 @@ def simulate(corner, folder, rings, fastest, slowest):
     stop = settle + MEASURE_PERIODS / slowest
     step = min(1.0 / (STEPS_PER_PERIOD * fastest), MAX_STEP)
     saves = " ".join(f"v(outp{name}) v(outn{name})" for name, *_ in rings)
-    deck = f"* ring bench deck\n{models(corner)}\nvdd vdd 0 {{vdd}}\n"
-    deck += "".join(ring(*entry) for entry in rings)
-    deck += (f".options method=trap\n.control\nset filetype=binary\n"
-             f"tran {step:.4g} {stop:.4g}\nwrite ring.raw {saves}\n.endc\n.end\n")
-    kit.run(deck, folder)
+
+    # Retry a deck that fails to converge, first without the output seeds, which help at some
+    # corners only, then with a 2 ps step, which gets the self-heating HBTs past a stall.
+    # The 1 Gohm shunt on every node (at most 3.5 nA each) is what lets ff_cold converge at all.
+    attempts = [(True, step), (False, step), (True, min(step, FINE_STEP))]
+    for number, (seed, max_step) in enumerate(attempts):
+        deck = f"* ring bench deck\n{models(corner)}\nvdd vdd 0 {{vdd}}\n"
+        deck += "".join(ring(*entry, seed=seed) for entry in rings)
+        deck += (f".options method=trap rshunt=1e9\n.control\nset filetype=binary\n"
+                 f"tran {max_step:.4g} {stop:.4g}\nwrite ring.raw {saves}\n.endc\n.end\n")
+        try:
+            kit.run(deck, folder)
+            break
+        except kit.SimulationError as error:
+            if number == len(attempts) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            progress(f"  {Path(folder).name} did not converge, trying again")
+
+    # Measure each ring from its differential output
     data = measure.read_raw(Path(folder) / "ring.raw")
     time = measure.vector(data, "time")
     result = {}
@@ -112,11 +128,6 @@ def guess(bands, band, level):
     above = bands[band + 1][level]
     ratio = above / bands[band + 2][level] if band < 30 else 1.0
     return 1.05 * above, 0.9 * above * min(ratio, 1.0)
-
-
-def overlap_percent(lower, upper):
-    span = lower["low"] - lower["high"]
-    return 100.0 * (lower["low"] - upper["high"]) / span
 
 
 def main():
@@ -153,13 +164,8 @@ def main():
     kvco_p = (gains["ph"] - gains["pl"]) / (high - low) / 1e6
 
     # Report
-    overlap = min(overlap_percent(bands[band], bands[band + 1]) for band in range(31))
-    figures = {
-        "f_low_ghz": min(bands[0].values()) / 1e9,
-        "f_high_ghz": max(bands[31].values()) / 1e9,
-        "f_low_mid_ghz": bands[0]["mid"] / 1e9,
-        "f_high_mid_ghz": bands[31]["mid"] / 1e9,
-        "overlap_min_pct": overlap,
+    figures = ring_figures(bands)
+    figures |= {
         "kvco_i_mhz_per_v": kvco_i,
         "kvco_p_mhz_per_v": kvco_p,
         "band_3ghz": chosen,

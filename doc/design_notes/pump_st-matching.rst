@@ -14,6 +14,7 @@ the floors ran at different Vds on ``vp`` and ``vn``.
 
 Fix
 ---
-Mn3, Mn4, Mp3 and Mp4 were lengthened to 2 um, ``xmn_floor_aux`` doubled, and the floor mirrors got
-cascodes of their own. The cost is about 20 uA more in the floor chain, which brings the block to
-its 0.5 mW budget.
+Mn3 and Mn4 were made 4 um long at the same W/L, Mp3 and Mp4 2 um long, the floor chain went
+to 4 um with ``xmn_floor_aux`` doubled, and the floor mirrors got cascodes of their own. The worst of
+20 samples at tt is now 3.0 %. The extra 10 uA in the floor chain was paid for by halving the
+cascode bias, and the block draws 0.49 mW at tt.

@@ -9,4 +9,4 @@ The only capacitance on each output was the junctions of the pair, the band swit
 legs, which is far below what a 170 MHz band step at about 1.2 mA a stage needs.
 
 Each output now has a cap_cmim to vdd (8 um square, 96 fF), which together with the legs and
-wiring sets the band grid. Band 31 then runs at 7.4 GHz and band 0 at about 1 GHz.
+wiring sets the band grid. Band 31 then runs at 7.6 GHz and band 0 at 1.0 GHz.

@@ -1,0 +1,89 @@
+"""Block bench figures"""
+
+import numpy as np
+import pytest
+
+from errclk.figures import boost_ratio, current_minimum, mismatch_pct, ring_figures
+from errclk.measure import MeasureError
+
+
+def parabola(voltage, centre=1.65, floor=60e-6, curvature=60e-6 / 0.36):
+    return floor + curvature * (voltage - centre) ** 2
+
+
+def test_minimum_and_boost_of_a_known_parabola():
+    voltage = np.linspace(0.9, 2.4, 151)
+    current = parabola(voltage, centre=1.70)
+    v_min, i_min = current_minimum(voltage, current)
+    assert v_min == pytest.approx(1.70, abs=1e-6)
+    assert i_min == pytest.approx(60e-6, rel=1e-6)
+    assert boost_ratio(voltage, current) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_boost_takes_the_smaller_side():
+    voltage = np.linspace(0.9, 2.4, 151)
+    steep = np.where(voltage > 1.65, parabola(voltage, curvature=2 * 60e-6 / 0.36), parabola(voltage))
+    assert boost_ratio(voltage, steep) == pytest.approx(2.0, rel=1e-2)
+    mirrored = np.where(voltage < 1.65, parabola(voltage, curvature=2 * 60e-6 / 0.36), parabola(voltage))
+    assert boost_ratio(voltage, mirrored) == pytest.approx(2.0, rel=1e-2)
+
+
+def test_mismatch_of_a_two_percent_offset_either_way():
+    voltage = np.linspace(0.9, 2.4, 151)
+    sink = np.full_like(voltage, 101e-6)
+    source = np.full_like(voltage, 99e-6)
+    assert mismatch_pct(voltage, sink, source, 1.65) == pytest.approx(2.0, rel=1e-6)
+    assert mismatch_pct(voltage, source, -sink, 1.65) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_mismatch_looks_only_inside_the_window():
+    voltage = np.linspace(0.9, 2.4, 151)
+    sink = np.where(np.abs(voltage - 1.65) > 0.35, 150e-6, 100e-6)
+    assert mismatch_pct(voltage, sink, np.full_like(voltage, 100e-6), 1.65) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pump_figures_refuse_bad_sweeps():
+    voltage = np.linspace(0.9, 2.4, 151)
+    with pytest.raises(MeasureError):
+        current_minimum(voltage, voltage)
+    with pytest.raises(MeasureError):
+        mismatch_pct(voltage, voltage, voltage, 3.0)
+    with pytest.raises(MeasureError):
+        boost_ratio(np.linspace(1.4, 1.9, 51), parabola(np.linspace(1.4, 1.9, 51)))
+
+
+def band_table(step=0.2e9, gain=-0.7e9, start=1.0e9):
+    return {band: {"low": start + band * step - gain * 0.75, "mid": start + band * step,
+                   "high": start + band * step + gain * 0.75} for band in range(32)}
+
+
+def test_ring_figures_of_a_known_grid():
+    figures = ring_figures(band_table())
+    assert figures["f_low_mid_ghz"] == pytest.approx(1.0)
+    assert figures["f_high_mid_ghz"] == pytest.approx(1.0 + 31 * 0.2)
+    assert figures["f_low_ghz"] == pytest.approx(1.0 - 0.525)
+    assert figures["f_high_ghz"] == pytest.approx(7.2 + 0.525)
+    # spans of 1.05 GHz a band, 0.2 GHz apart, overlap by 0.85 GHz
+    assert figures["overlap_min_pct"] == pytest.approx(100 * 0.85 / 1.05)
+
+
+def test_ring_figures_do_not_depend_on_the_sign_of_the_gain():
+    assert ring_figures(band_table(gain=0.7e9)) == pytest.approx(ring_figures(band_table()))
+
+
+def test_ring_overlap_takes_the_worst_pair_in_either_order():
+    for narrow in (3, 27):
+        table = band_table()
+        table[narrow + 1] = {key: value + 0.9e9 for key, value in table[narrow + 1].items()}
+        assert ring_figures(table)["overlap_min_pct"] == pytest.approx(100 * (1.05 - 1.1) / 1.05)
+
+
+def test_ring_figures_refuse_a_missing_band_or_value():
+    table = band_table()
+    del table[17]
+    with pytest.raises(MeasureError):
+        ring_figures(table)
+    table = band_table()
+    table[5]["mid"] = float("nan")
+    with pytest.raises(MeasureError):
+        ring_figures(table)
