@@ -21,7 +21,7 @@ test:
 loop:
 	mkdir -p build
 	set -o pipefail; $(PYTHON) benches/loop/loop.py --corner $(CORNER) | tee build/loop_$(CORNER).txt
-	$(PYTHON) scripts/record.py loop build/loop_$(CORNER).txt doc/results/loop_$(CORNER).txt
+	$(PYTHON) scripts/record.py "python3 benches/loop/loop.py --corner $(CORNER)" build/loop_$(CORNER).txt doc/results/loop_$(CORNER).txt
 
 loop-behavioural:
 	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
@@ -36,12 +36,12 @@ pump:
 vmid:
 	mkdir -p build
 	set -o pipefail; $(PYTHON) benches/bias/vmid_impedance.py --corner $(CORNER) | tee build/vmid_$(CORNER).txt
-	$(PYTHON) scripts/record.py vmid build/vmid_$(CORNER).txt doc/results/vmid_impedance_$(CORNER).txt
+	$(PYTHON) scripts/record.py "python3 benches/bias/vmid_impedance.py --corner $(CORNER)" build/vmid_$(CORNER).txt doc/results/vmid_impedance_$(CORNER).txt
 
 divider:
 	mkdir -p build
 	set -o pipefail; $(PYTHON) benches/divider/chain.py --corner $(CORNER) | tee build/divider_$(CORNER).txt
-	$(PYTHON) scripts/record.py divider build/divider_$(CORNER).txt doc/results/divider_chain_$(CORNER).txt
+	$(PYTHON) scripts/record.py "python3 benches/divider/chain.py --corner $(CORNER)" build/divider_$(CORNER).txt doc/results/divider_chain_$(CORNER).txt
 
 tspc:
 	$(PYTHON) benches/tspc/tspc.py --corner $(CORNER)

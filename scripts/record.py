@@ -5,16 +5,13 @@ import re
 import sys
 from pathlib import Path
 
-COMMANDS = {"loop": "make loop", "vmid": "make vmid", "divider": "make divider"}
-
 
 def main():
-    name, printed, record = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
+    command, printed, record = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
     figures = re.findall(r"(?m)^(\w+) = (\S+)$", printed.read_text())
     if not figures:
         raise SystemExit(f"record: {printed} holds no figures")
-    corner = re.search(r"_(\w+)\.txt$", printed.name)
-    lines = [f"# Written by scripts/record.py from `{COMMANDS[name]} CORNER={corner[1] if corner else 'tt'}`.",
+    lines = [f"# Written by scripts/record.py from the output of `{command}`.",
              "# Figures are from the schematic (transistor blocks with estimated wire loads).", ""]
     lines += [f"{key} = {value}" for key, value in figures]
     record.parent.mkdir(parents=True, exist_ok=True)

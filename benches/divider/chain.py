@@ -93,17 +93,20 @@ def count_correct(data, frequency, vdd_logic, start, stop):
     hysteresis = 0.2 * vdd_logic
     source = vector(data, "v(ringp)") - vector(data, "v(ringn)")
     cycles = edges(time, source, 0.0, start=start, stop=stop)
+    source_period = float(np.mean(np.diff(cycles)))
 
-    # Count source cycles between successive edges of each stage
+    # Measure each stage period in source cycles
+    # Counting source edges between stage edges miscounts by one whenever a stage edge lands
+    # on a source crossing, so each period is judged within a quarter cycle of its ratio.
     ratios = {"clk4": 4, "fb": RATIO // 2, "fb2": RATIO}
     result = {}
     for name, ratio in ratios.items():
         stage = edges(time, vector(data, f"v({name})"), level, start=start, stop=stop, hysteresis=hysteresis)
         raw = edges(time, vector(data, f"v({name})"), level, start=start, stop=stop)
-        counts = [int(np.count_nonzero((cycles >= a) & (cycles < b))) for a, b in zip(stage[:-1], stage[1:])]
+        periods = np.diff(stage) / source_period
         expected = int((stop - start) * frequency) // ratio
-        result[name] = (len(stage) >= 2 and len(raw) == len(stage) and all(c == ratio for c in counts)
-                        and len(stage) >= expected)
+        result[name] = (len(stage) >= 2 and len(raw) == len(stage) and len(stage) >= expected
+                        and bool(np.all(np.abs(periods - ratio) < 0.25)))
     return all(result.values()), result
 
 
@@ -114,7 +117,7 @@ def lv_maximum(data):
     top = [f"v({net})" for net in LV_TOP_NETS if f"v({net})" in data]
     if not inside:
         raise MeasureError("no node of the lv instances was saved")
-    return max(float(np.max(data[name])) for name in inside + top)
+    return max((float(np.max(data[name])), name[2:-1]) for name in inside + top)
 
 
 def duty(data, vdd_logic, start, stop):
@@ -157,10 +160,12 @@ def main():
 
         # Judge the counts and the lv voltages
         passed, stages = count_correct(data, frequency, vdd_logic, start, end)
-        lv_max = max(lv_max, lv_maximum(data))
+        step_lv, step_lv_node = lv_maximum(data)
+        lv_max = max(lv_max, step_lv)
         marks = " ".join(f"{name} {'ok' if good else 'wrong'}" for name, good in stages.items())
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        print(f"chain: {options.corner} {frequency / 1e9:.1f} GHz, {marks}, {seconds:.0f} s", flush=True)
+        print(f"chain: {options.corner} {frequency / 1e9:.1f} GHz, {marks}, "
+              f"lv peak {step_lv:.3f} V on {step_lv_node}, {seconds:.0f} s", flush=True)
 
         # Take the supplies at the power frequency
         if frequency == POWER_FREQUENCY:

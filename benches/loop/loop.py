@@ -31,6 +31,8 @@ VI_PROBE = 0.15
 VI_LOW, VI_HIGH = 0.9, 2.4
 STOP = 0.6e-6
 RING_STOP = 12e-9
+# shunts of 1e12 ohm add picoamps, far below any bias current
+OPERATING_POINT_AIDS = ("", "rshunt=1e12 gmin=1e-11", "rshunt=1e12 gmin=1e-10")
 MAX_STEP = 6.5e-12
 LOCK_TOLERANCE = 50e-12
 LOCK_HOLD = 30
@@ -156,8 +158,16 @@ def ring_deck(header, cells, band, stop, vi_preset=None):
 
 
 def simulate(folder, text, minutes):
+    """Run a deck, retrying an operating point that fails with a node shunt and a raised gmin."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    kit.run(text, folder, minutes=minutes)
+    for attempt, extra in enumerate(OPERATING_POINT_AIDS, 1):
+        try:
+            kit.run(text.replace(".options method=trap", f".options method=trap {extra}".rstrip(), 1), folder, minutes=minutes)
+            break
+        except kit.SimulationError as error:
+            if "op failed" not in str(error) or attempt == len(OPERATING_POINT_AIDS):
+                raise
+            log(f"operating point failed in {folder.name}, retrying with {OPERATING_POINT_AIDS[attempt]}")
     spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     return measure.read_raw(folder / "loop.raw"), spent
 
@@ -195,7 +205,7 @@ def main():
     parser.add_argument("--out")
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins: all, or a comma list")
     parser.add_argument("--stop", type=float, default=STOP)
-    parser.add_argument("--minutes", type=float, default=25)
+    parser.add_argument("--minutes", type=float, default=70)
     arguments = parser.parse_args()
     folder, header, cells, corner = setup(arguments)
     folder.mkdir(parents=True, exist_ok=True)
@@ -255,7 +265,8 @@ def main():
     print(f"band = {band}")
     print(f"band_f_mid_ghz = {frequencies[band] / 1e9:.4f}")
     print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settle_us = {settle * 1e6 if locked else float('nan'):.4f}")
+    if locked:
+        print(f"settle_us = {settle * 1e6:.4f}")
     print(f"locked = {int(locked and count_ok)}")
     print(f"static_phase_error_ps = {static * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
