@@ -258,6 +258,18 @@ def test_settled_finds_the_final_run():
         settled(errors, times[:-1], 10e-12, 2)
 
 
+def test_settled_about_a_steady_offset():
+    times = np.arange(10) * 8e-9
+    errors = np.array([450, 300, 100, -60, -75, -78, -77, -79, -78, -78]) * 1e-12
+    assert settled(errors, times, tolerance=5e-12, hold=5, centre=-78e-12) == (True, times[4])
+    assert settled(errors, times, tolerance=5e-12, hold=5, centre=78e-12) == (False, None)
+    assert settled(-errors, times, tolerance=5e-12, hold=5, centre=78e-12) == (True, times[4])
+    drifting = np.linspace(0, 90, 10) * 1e-12
+    assert settled(drifting, times, tolerance=5e-12, hold=3, centre=float(np.mean(drifting[-3:])))[0] is False
+    with pytest.raises(MeasureError):
+        settled(errors, times, 5e-12, 5, centre=float("nan"))
+
+
 def test_static_phase_error_is_a_magnitude():
     errors = np.array([500, 300, -12, -10, -8]) * 1e-12
     assert static_phase_error(errors, 3) == pytest.approx(10e-12)

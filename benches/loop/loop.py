@@ -34,7 +34,7 @@ RING_STOP = 12e-9
 # shunts of 1e12 ohm add picoamps, far below any bias current
 OPERATING_POINT_AIDS = ("", "rshunt=1e12 gmin=1e-11", "rshunt=1e12 gmin=1e-10")
 MAX_STEP = 6.5e-12
-LOCK_TOLERANCE = 50e-12
+LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 30
 STATIC_LAST = 20
 POWER_WINDOW = 96e-9
@@ -243,9 +243,12 @@ def main():
     ref_edges = measure.edges(time_axis, measure.vector(data, "v(ref)"), 0.6, start=release)
     fb_edges = measure.edges(time_axis, measure.vector(data, "v(xpll.fb)"), 0.6, start=release)
     pair_times, errors = measure.phase_errors(ref_edges, fb_edges)
-    locked, settle = measure.settled(errors, pair_times, LOCK_TOLERANCE, LOCK_HOLD)
+    # settled about its own static offset, after removing at least half the preset error
+    centre = float(np.mean(errors[-STATIC_LAST:]))
+    settled, settle = measure.settled(errors, pair_times, LOCK_TOLERANCE, LOCK_HOLD, centre)
     static = measure.static_phase_error(errors, STATIC_LAST)
     count_ok = abs(len(fb_edges) - len(ref_edges)) <= 1
+    locked = settled and count_ok and abs(centre) < PHASE_PRESET / 2
     power = measure.supply_power(time_axis, [(kit.corners()[corner]["vdd"], measure.vector(data, "i(vsupply)")),
                                              (kit.corners()[corner]["params"]["vdd_logic"], measure.vector(data, "i(vlogic)"))],
                                  time_axis[-1] - POWER_WINDOW, time_axis[-1])
@@ -265,9 +268,9 @@ def main():
     print(f"band = {band}")
     print(f"band_f_mid_ghz = {frequencies[band] / 1e9:.4f}")
     print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
-    if locked:
+    if settled:
         print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"locked = {int(locked and count_ok)}")
+    print(f"locked = {int(locked)}")
     print(f"static_phase_error_ps = {static * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vi_preset_v = {vi_preset:.4f}")

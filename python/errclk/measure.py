@@ -223,17 +223,21 @@ def phase_errors(ref_edges, fb_edges):
     return np.array(times), np.array(errors)
 
 
-def settled(errors, times, tolerance, hold):
-    """Return (locked, settle_time) for the final run of pairs with |error| within tolerance."""
+def settled(errors, times, tolerance, hold, centre=0.0):
+    """Return (locked, settle_time) for the final run of pairs within tolerance of centre.
+
+    centre is the offset the error settles to, such as the mean of the last errors, so that a
+    steady static phase error still counts as settled.
+    """
     errors = np.asarray(errors, dtype=float)
     times = np.asarray(times, dtype=float)
     if errors.shape != times.shape or len(errors) == 0:
         raise MeasureError("settled needs equal, non-empty error and time arrays")
-    if hold < 1 or tolerance <= 0:
-        raise MeasureError("settled needs hold of one or more pairs and a positive tolerance")
+    if hold < 1 or tolerance <= 0 or not np.isfinite(centre):
+        raise MeasureError("settled needs hold of one or more pairs, a positive tolerance and a finite centre")
 
     # Walk back from the end while the error stays inside
-    inside = np.abs(errors) <= tolerance
+    inside = np.abs(errors - centre) <= tolerance
     first = len(errors)
     while first > 0 and inside[first - 1]:
         first -= 1
