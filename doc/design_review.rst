@@ -50,7 +50,8 @@ First review
      - high
      - Emitter-follower buffer below 100 ohm up to 10 MHz while carrying +-1 mA, its impedance fed
        to the model.
-     - ``make vmid`` (vmid impedance at 1 and 10 MHz), then the model and model_agreement.
+     - ``make vmid`` (vmid impedance at 1 and 10 MHz), then the model and model_agreement. At tt
+       the schematic gives 21.8 ohm at 1 MHz and 20.9 ohm at 10 MHz (doc/results/vmid_impedance_tt.txt).
      - vmid bench yes, model no
    * - R5
      - Closed-loop bandwidth is about 1.6 times the crossover and exceeds 6 MHz at ff_cold.
@@ -65,7 +66,8 @@ First review
      - medium
      - cap_cmim coupling into a self-biased sg13_lv stage, with no DC path from 3.3 V to an lv gate.
      - ``make divider`` (highest frequency counted and highest lv terminal voltage), at tt now and
-       at the corners and crossings later.
+       at the corners and crossings later. At tt the schematic chain counts to 9.0 GHz, but inner
+       TSPC nodes reach 1.426 V, which fails the rule (doc/results/divider_chain_tt.txt).
      - tt yes, corners no
    * - R7
      - The first PFD comparison after wake can be off by 0.4 to 7.6 ns, with relock near the limit.
@@ -86,7 +88,8 @@ First review
      - medium
      - Transistor loop of about 1 us under 20 CPU minutes a corner, lock judged from the measured
        phase error, the ripple run a make target.
-     - CPU time printed by the ``loop`` bench (loop_cpu_s) and recorded by ``make loop``.
+     - CPU time printed by the ``loop`` bench (loop_cpu_s) and recorded by ``make loop``. The
+       schematic loop run takes about 40 CPU minutes at tt, over the 20 planned (doc/results/loop_tt.txt).
      - yes
    * - R10
      - A divider that drops pulses at the highest band that search visits reads as a slow
@@ -94,7 +97,8 @@ First review
      - medium
      - Each divider stage counts to the highest visited frequency plus 10 %, and the counter holds at
        least 10 bits.
-     - ``make divider`` against the ``ring`` bench frequencies at the same corner.
+     - ``make divider`` against the ``ring`` bench frequencies at the same corner. At tt (schematic) band
+       31 runs 7.64 GHz at vmid in the ``ring`` bench and the chain counts to 9.0 GHz.
      - tt yes, corners no
 
 Second review

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import os
 import re
 import resource
 import sys
@@ -57,12 +56,8 @@ def stand_in_cells(names):
 
 def setup(arguments):
     """Header and cell netlist, from sign-off or from the project's own files."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        return folder, header, cells, corner
+    if signoff := kit.from_signoff():
+        return signoff
     corner = arguments.corner
     folder = Path(arguments.out or ROOT / "build" / "work" / "loop" / corner)
     behavioural = set(CELLS) if arguments.behavioural == "all" else set(filter(None, arguments.behavioural.split(",")))

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -36,12 +35,8 @@ def log(text):
 
 def setup(arguments):
     """Header and cell netlist, from sign-off or from the project's own files."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        return folder, header, cells, corner
+    if signoff := kit.from_signoff():
+        return signoff
     corner = arguments.corner
     cells = (ROOT / "spice" / "cml_outbuf.spice").read_text()
     name = corner + ("" if arguments.seed is None else f"_seed{arguments.seed}")

@@ -34,11 +34,8 @@ def log(text):
 
 def setup(arguments):
     """Header, cell netlist, folder and corner, from sign-off or from the project's own files."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "tt")
+    if signoff := kit.from_signoff():
+        return signoff
     corner = arguments.corner
     folder = ROOT / "build" / "work" / "pump" / corner
     cells = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))

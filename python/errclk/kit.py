@@ -58,6 +58,16 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def from_signoff():
+    """Run folder, header text, cell netlist text and corner under sign-off, or None when run by hand."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return None
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "tt")
+
+
 def run(deck, folder, minutes=30):
     """Run a deck text in folder with one ngspice thread; return the log text or raise on any error."""
     folder = Path(folder)
