@@ -4,13 +4,15 @@
 * Junction areas and perimeters are left unset, so the kit models derive them from w and ng.
 
 * sample q_b into x
-* Reset pulls x and q_b high, so clk may keep running while rst_n is low.
+* Reset pulls x_p and q_b high and x follows while clk is low, so clk may keep running in reset.
+* xn_k and the reset pullup keep x_p driven, so clk edges cannot lift it above the supply.
 * near-minimum fets, 125 MHz leaves ample timing margin
 xp_a x_p q_b vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 xp_b x clk x_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 xn_a x q_b x_n vss sg13_lv_nmos w=0.3u l=0.13u
 xn_b x_n rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp_r x rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xn_k x_p q_b x_n vss sg13_lv_nmos w=0.15u l=0.13u
+xp_r x_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 
 * evaluate y on the rising clk edge
 xp_c y clk vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u

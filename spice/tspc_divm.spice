@@ -42,16 +42,17 @@ xn_x3 fix_q2 msel1_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * gate the second-to-last tap
 * Even M ignores that tap while q1 is high, which breaks the parasitic cycles of a plain twisted ring.
-xp_g1 gate_q2b_p fix_q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_g2 gate_q2b_p q1b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_g3 gate_q2b sel_q2 gate_q2b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+* The static select sits on the supply side, so the stack node is held whenever q1b moves.
+xp_g3 gate_q2b_p sel_q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_g1 gate_q2b fix_q2 gate_q2b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_g2 gate_q2b q1b gate_q2b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_g1 gate_q2b fix_q2 gate_q2b_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_g2 gate_q2b_n q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn_g3 gate_q2b sel_q2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-xp_h1 gate_q3b_p msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_h2 gate_q3b_p q1b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_h3 gate_q3b sel_q3 gate_q3b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_h3 gate_q3b_p sel_q3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_h1 gate_q3b msel2 gate_q3b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
+xp_h2 gate_q3b q1b gate_q3b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_h1 gate_q3b msel2 gate_q3b_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_h2 gate_q3b_n q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn_h3 gate_q3b sel_q3 vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -73,12 +74,15 @@ xp_o6 next_b sel_q4b next_b_p3 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
 
 * flop 1, next_b to q1
 * p about 1.5x to 2x n, since the lv tables give 165 against 428 uA/um at half supply
-* Reset pulls x1 and q1 high, so clk may keep running while rst_n is low.
+* Reset pulls x1_p and q1 high and x1 follows while clk is low, so clk may keep running in reset.
+* xn_1k pulls x1_p low while next_b is high, and the reset pullup sits on x1_p, so that node is
+* always driven and clk or next_b edges cannot lift it above the supply.
 xp_1a x1_p next_b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xp_1b x1 clk x1_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_1a x1 next_b x1_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_1b x1_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
-xp_1r x1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xn_1k x1_p next_b x1_n vss sg13_lv_nmos w=0.15u l=0.13u
+xp_1r x1_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 * Discharge y1 fast and keep the q1 pulldown weak, so q1 dips little at each clk rise while it
 * stays high. The slow falling edge of q1 only sets the duty cycle of out.
 xp_1c y1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
@@ -93,11 +97,13 @@ xn_1i q1b q1 vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * flop 2, q1 to q2
 * flops 2 to 4 keep the first sizing, because they drive only the next flop and the taps
+* Each flop holds its first stack node like flop 1.
 xp_2a x2_p q1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xp_2b x2 clk x2_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_2a x2 q1 x2_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_2b x2_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
-xp_2r x2 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xn_2k x2_p q1 x2_n vss sg13_lv_nmos w=0.15u l=0.13u
+xp_2r x2_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_2c y2 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_2c y2 x2 y2_n vss sg13_lv_nmos w=0.6u l=0.13u
 xn_2d y2_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -113,7 +119,8 @@ xp_3a x3_p q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xp_3b x3 clk x3_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_3a x3 q2 x3_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_3b x3_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
-xp_3r x3 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xn_3k x3_p q2 x3_n vss sg13_lv_nmos w=0.15u l=0.13u
+xp_3r x3_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_3c y3 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_3c y3 x3 y3_n vss sg13_lv_nmos w=0.6u l=0.13u
 xn_3d y3_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -129,7 +136,8 @@ xp_4a x4_p q3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xp_4b x4 clk x4_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_4a x4 q3 x4_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_4b x4_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
-xp_4r x4 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xn_4k x4_p q3 x4_n vss sg13_lv_nmos w=0.15u l=0.13u
+xp_4r x4_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_4c y4 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_4c y4 x4 y4_n vss sg13_lv_nmos w=0.6u l=0.13u
 xn_4d y4_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -142,6 +150,16 @@ xp_4s q4b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 * about 4 fF of flop clock pin, 5 fF of tspc_div2 clock and 8 fF of wire
 xp_5 out q1b vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u
 xn_5 out q1b vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* hold floating nodes
+* These pfet stack nodes and q2b to q4b float high for part of a cycle and took up to 0.13 V
+* of clock coupling above the supply. About 3 fF each keeps them within the lv limit.
+xc_next_b_p1 next_b_p1 vss cap_cmim w=1.4u l=1.4u
+xc_next_b_p2 next_b_p2 vss cap_cmim w=1.4u l=1.4u
+xc_next_b_p3 next_b_p3 vss cap_cmim w=1.4u l=1.4u
+xc_q2b q2b vss cap_cmim w=1.4u l=1.4u
+xc_q3b q3b vss cap_cmim w=1.4u l=1.4u
+xc_q4b q4b vss cap_cmim w=1.4u l=1.4u
 
 * wire estimates
 * Static decode nets carry none, because they do not switch while the divider runs.

@@ -2,6 +2,7 @@
 """TSPC divider bench"""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -16,15 +17,20 @@ from errclk.measure import edges, read_raw, supply_power, vector  # noqa: E402
 
 LOCK_FREQUENCY = 0.75e9
 
-# Band 31 at typical and band 16 at ff_cold stay below 1.75 GHz at clk, and band 31 at ss_hot
-# below 1.2 GHz, so each check holds at least 10 % above the highest clk that band search visits.
-CHECK_FREQUENCY = {"tt": 1.9e9, "ss_hot": 1.5e9, "ff_cold": 1.9e9}
+# Band 31 runs 7.64 GHz at typical and 4.57 GHz at ss_hot, which is 1.91 GHz and 1.14 GHz at clk,
+# so each check holds at least 10 % above the highest clk that band search visits.
+CHECK_FREQUENCY = {"tt": 2.2e9, "ss_hot": 1.5e9, "ff_cold": 1.9e9}
 SWEEP_START = 1.5e9
 SWEEP_STEP = 0.25e9
 SWEEP_COUNT = 16
 REFINE_COUNT = 4
 RESET_CYCLES = 6
 OUTPUT_PERIODS = 5
+
+# sg13_lv terminals may see at most vdd_logic plus 10 %
+LV_MARGIN = 1.1
+
+PEAKS = []
 
 
 def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=None):
@@ -71,7 +77,7 @@ def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=Non
         f".tran {period / 100} {stop} 0 {period / 60}",
         ".control",
         "run",
-        "write tspc.raw v(clk) v(rst_n) v(fb) v(fb2) v(flop_q) v(xdivm.q1) i(vdivm) i(vdiv2)",
+        "write tspc.raw all i(vdivm) i(vdiv2)",
         ".endc",
         ".end",
     ]
@@ -96,7 +102,9 @@ def simulate(corner, frequency, msel, folder, output_periods=OUTPUT_PERIODS, sta
     run_folder = folder / f"msel{msel}_{frequency / 1e6:.0f}mhz{suffix}"
     kit.run(text, run_folder)
     data = read_raw(run_folder / "tspc.raw")
-    return analyse(data, frequency, msel, release, stop, vdd_logic)
+    result = analyse(data, frequency, msel, release, stop, vdd_logic)
+    PEAKS.append((result["v_lv_max"], result["v_lv_max_net"], run_folder.name))
+    return result
 
 
 def analyse(data, frequency, msel, release, stop, vdd_logic):
@@ -140,7 +148,12 @@ def analyse(data, frequency, msel, release, stop, vdd_logic):
         if np.interp(before - 0.2 / frequency, time, q1) > level and np.interp(after - 0.2 / frequency, time, q1) > level:
             window = (time > before) & (time < after)
             dip = max(dip, float(vdd_logic - np.min(q1[window])))
+    # Find the highest voltage on any net of either cell
+    cell_nets = [name for name in data if re.fullmatch(r"v\((xdivm|xdiv2)\.[^.]+\)|v\(fb2?\)", name)]
+    peak = max(float(np.max(vector(data, name))) for name in cell_nets)
+    peak_net = max(cell_nets, key=lambda name: float(np.max(vector(data, name))))
     return {
+        "v_lv_max": peak, "v_lv_max_net": peak_net[2:-1],
         "ratio": ratio, "counts": counts, "latency": latency, "correct": correct, "recovered": recovered,
         "runts": len(raw_fb) - len(fb),
         "delay_mean": float(np.mean(delays)) if delays else float("nan"),
@@ -227,6 +240,13 @@ def main():
     else:
         bound = "" if failed is not None else " (sweep end, no failure seen)"
         print(f"f_max_ghz = {passed / 1e9:.3f}{bound}", flush=True)
+
+    # Report the highest voltage seen on any net of either cell
+    vdd_logic = float(kit.corners()[arguments.corner]["params"]["vdd_logic"])
+    peak, net, run = max(PEAKS)
+    failures += peak > LV_MARGIN * vdd_logic
+    print(f"v_lv_max = {peak:.3f}", flush=True)
+    print(f"  on {net} in run {run}, limit {LV_MARGIN * vdd_logic:.3f} V", flush=True)
 
     print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
     print(f"failures = {failures}", flush=True)

@@ -14,3 +14,10 @@ This first cut has no fix. A runt can only follow an upset of the flop state, an
 count was right again from the next period. To remove it, you can keep next_b
 from changing during the first half of the clk-high phase, for example by moving the tap logic
 into a look-ahead flop.
+
+Later result
+------------
+With the driven stack nodes and the reordered tap gates described in the note on stack nodes
+above the supply, the same start from 1010 at ss_hot and 1.5 GHz counts 8 in every period and
+fb carries no runt. These runs do not show which of the changes removed it, and the tap logic
+itself is unchanged, so a look-ahead flop remains the fix if a runt returns.
