@@ -27,7 +27,6 @@ def main():
     # draw phase error over control voltages
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=90)
     top.plot([t * 1e6 for t in phase["time_s"]], [e * 1e12 for e in phase["phase_error_s"]], ".-", markersize=3)
-    top.axhspan(-50, 50, color="0.9")
     top.set_ylabel("fb - ref (ps)")
     top.grid(True, alpha=0.3)
     for key, label in (("vi_v", "v_i"), ("vp_v", "v_p"), ("vmid_v", "vmid")):
