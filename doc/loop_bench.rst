@@ -51,7 +51,8 @@ CPU time
 --------
 
 The loop run takes about 40 CPU minutes at tt on this machine, against the 20 minutes that the
-plan allows, and the whole bench about 44 (2404 and 2608 s in the run recorded by ``make loop``). Every PSP MOS device costs about 11 us of CPU per
+plan allows, and the whole bench about 44 minutes of wall time (2404 CPU s and 2608 s in the run recorded by
+``make loop``). Every PSP MOS device costs about 11 us of CPU per
 Newton iteration whether it switches or not, and the loop holds 554 of them, so a step costs about
 17 ms even with KLU. The bench's time-out in ``signoff/errclk.toml`` is 80 minutes. The plan's
 fallback for a loop over 30 minutes, a settling run with a behavioural oscillator and dividers
