@@ -20,11 +20,11 @@ test:
 # whole transistor loop at 3.0 GHz, results recorded in doc/results
 loop:
 	mkdir -p build
-	set -o pipefail; $(PYTHON) benches/loop/loop.py --corner $(CORNER) | tee build/loop_$(CORNER).txt
-	$(PYTHON) scripts/record.py "python3 benches/loop/loop.py --corner $(CORNER)" build/loop_$(CORNER).txt doc/results/loop_$(CORNER).txt
+	set -o pipefail; $(PYTHON) benches/loop/whole.py --corner $(CORNER) | tee build/loop_$(CORNER).txt
+	$(PYTHON) scripts/record.py "python3 benches/loop/whole.py --corner $(CORNER)" build/loop_$(CORNER).txt doc/results/loop_$(CORNER).txt
 
 loop-behavioural:
-	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
+	$(PYTHON) benches/loop/whole.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
 
 # block benches run by hand
 ring:

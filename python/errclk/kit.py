@@ -23,14 +23,31 @@ def pdk_root():
     return root
 
 
-def corners():
+# Crossings of the specification's ranges that sign-off does not run
+CROSSINGS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 3.135, "temp": -40, "res": "wcs", "cap": "wcs",
+                "hbt": "wcs", "params": {"vdd_logic": 1.14}},
+    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 3.135, "temp": 125, "res": "bcs", "cap": "bcs",
+                   "hbt": "bcs", "params": {"vdd_logic": 1.14}},
+    "ff_passives_slow": {"name": "ff_passives_slow", "process": "ff", "vdd": 3.3, "temp": 27, "res": "wcs",
+                         "cap": "wcs", "hbt": "bcs", "params": {"vdd_logic": 1.2}},
+    "ss_passives_fast": {"name": "ss_passives_fast", "process": "ss", "vdd": 3.3, "temp": 27, "res": "bcs",
+                         "cap": "bcs", "hbt": "wcs", "params": {"vdd_logic": 1.2}},
+}
+
+
+def corners(crossings=False):
+    """Sign-off corners by name, and the crossings too when asked."""
     table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    found = {entry["name"]: entry for entry in table["corner"]}
+    if crossings:
+        found |= CROSSINGS
+    return found
 
 
 def header(name="tt", mismatch=False):
     # keep the same sections that sign-off loads for this corner
-    corner = corners()[name]
+    corner = corners(crossings=True)[name]
     folder = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if mismatch else ""
     process = corner["process"]
