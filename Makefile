@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: build tables test loop loop-behavioural ring pump vmid divider tspc pfd outbuf signoff plots
+.PHONY: build tables test loop loop-behavioural ring pump vmid divider tspc pfd outbuf logic msel signoff plots
 
 # build the sizing tables from kit sweeps
 build: tables
@@ -51,6 +51,17 @@ pfd:
 
 outbuf:
 	$(PYTHON) benches/outbuf/outbuf.py --corner $(CORNER)
+
+# controller bench against the model at tt, and the msel codes from the RTL on transistors
+logic:
+	mkdir -p build
+	set -o pipefail; $(PYTHON) benches/logic/logic.py | tee build/logic_tt.txt
+	$(PYTHON) scripts/record.py "python3 benches/logic/logic.py" build/logic_tt.txt doc/results/logic_tt.txt
+
+msel:
+	mkdir -p build
+	set -o pipefail; $(PYTHON) benches/logic/msel.py --corner tt | tee build/msel_tt.txt
+	$(PYTHON) scripts/record.py "python3 benches/logic/msel.py --corner tt" build/msel_tt.txt doc/results/msel_tt.txt
 
 # lock transient plot from the last loop run
 plots:

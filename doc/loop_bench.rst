@@ -1,59 +1,165 @@
 Loop bench
 ==========
 
-The ``loop`` bench (``benches/loop/loop.py``) closes the whole PLL on transistors at 3.0 GHz
-(N = 24, msel = 2) and judges lock from edge times. Under ``signoff`` it reads the corner's model
-header and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. By hand it takes
-``--corner`` and builds the same decks from ``spice/``.
+The loop's lock at each corner is judged on transistors at 3.0 GHz (N = 24, msel = 2). The whole
+transistor loop costs 20 to 40 CPU minutes for 0.6 us, and it would need 1.9 us at tt and 3.1 us at
+ss_hot to reach five time constants of the zero. The ``loop`` bench therefore runs the two runs
+that the specification allows in its place, and the whole run is kept as ``make loop``.
 
-Sequence
---------
+* The settling run closes the loop with ``pfd``, ``level_up`` (up and dn), ``pump_st``,
+  ``pump_prop``, ``bias_gen`` and ``loop_filter`` on transistors, and a behavioural oscillator and
+  dividers. It runs five time constants of the corner's zero past a phase step and gives the static
+  phase error and the phase-error trace that the model is compared with.
+* The ten-cycle run is the whole of ``spice/errclk.spice`` on transistors, started in lock with a
+  small known phase error. It shows that fb counts with the reference and that both control
+  voltages move to correct the error, and it gives the power.
 
-1. Band search. The ring runs with its replica bias, the loop filter, ``bias_gen`` and its real
-   loads (both ``cml_div2`` stages and ``cml_outbuf`` into 200 fF a side) while v_i and v_p are
-   forced to vmid through the filter's own switches. The bench searches the five band bits from
-   the top, as the controller does, and then keeps the found band or the one above, whichever runs
-   nearer 3.0 GHz at vmid. Each trial is 12 ns, measured over its second half.
-2. Tuning gain. One more ring run with v_i preset 0.15 V above vmid gives K_I of the chosen band,
-   and v_i is preset to the value where that band runs at 3.0 GHz. The run therefore starts with
-   the phase error alone. Frequency acquisition from vmid is a case for the model.
-3. Divider latency. A short run of the whole loop measures the time from the release of
-   ``div_rst_n`` to the first fb edge.
-4. Loop run. The reference is a 125 MHz pulse with 100 ps edges through 50 ohm into ``ref``. It is
-   placed so that the first edge that the PFD compares leads the first fb edge by 0.5 ns. The
-   dividers leave reset at 20 ns and the PFD half a reference period before the first compared
-   edge, as the controller releases them on wake. The run lasts 0.6 us with trap integration,
-   steps of at most 6.5 ps (over 50 a cycle at 3.0 GHz), KLU and one ngspice thread.
+The bench is ``python3 benches/loop/loop.py loop``. It characterises the blocks at the corner
+(``python/errclk/characterise.py``), and ``python/errclk/settling.py`` then runs both loop runs
+from the model's ``Blocks``. Under ``signoff`` the header and cells come from ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``. By hand, ``--corner`` picks the corner and the cells come from ``spice/``.
 
-A failed operating point is retried with a 1e12 ohm shunt on every node and gmin raised to 1e-11
-and then 1e-10. The log says when this happens.
+Starting point
+--------------
+
+Both runs start from the codes and voltages that calibration leaves.
+
+1. The band is the one whose fitted frequency at v_i = v_p = vmid lies nearest 3.0 GHz, which is
+   the band that the controller's binary search and centring step pick.
+2. Two ring runs on that band, with ``ring_bias`` and the ring's loads as in the characterisation,
+   measure the frequency 0.1 V either side of the model's lock point with v_p at vmid. v_i is
+   preset where the line through these two points meets 3.0 GHz.
+3. v_p starts at vmid, since the pumps are idle in the operating point.
+
+The preset v_i is an initial condition of C_I (``.ic``), released at time zero. A deck whose
+operating point fails is run again with a 1e12 ohm shunt on every node, and then with the shunt and
+gmin 1e-10, and the deck that ran says so in a comment. The bench prints which was needed
+(``settling_op_aid`` and ``ten_cycle_op_aid``: 0 for none, 1 for the shunt, 2 for both), and it
+stops when the last one fails (``doc/design_notes/loop-operating-point-corners.rst``).
+
+Settling run
+------------
+
+The oscillator and dividers are the subcircuit ``osc_div`` in
+``benches/behavioural/stand_ins.spice``. It is the only behavioural part of the loop bench.
+
+* Its frequency is a cubic in v_i and v_p, fitted to the model's ring fit of the chosen band over
+  v_i +- 0.3 V and v_p +- 0.5 V and scaled along v_i to meet both measured points exactly. The fit
+  must stay within 0.1 % of the law it follows.
+* An XSPICE ``d_osc`` integrates that frequency divided by N, a ``d_buffer`` adds the measured
+  divider latency (``Blocks.divider_latency_s``, from the N-th ring edge after a divider release
+  to the fb edge), and a ``dac_bridge`` with 30 ps edges drives ``fb`` through 1 kohm, about the
+  output inverter of ``tspc_divm``. ``fb`` carries 13 fF for its wire and the ``tspc_div2`` clock
+  pin.
+* ``vi`` and ``vp`` carry the gate capacitance of the triode pfets of ``ring_osc`` and
+  ``ring_bias`` (69 fF and 35 fF at tt).
+
+Because the stand-in makes fb directly, the time step is not held to the ring's period. The step is
+capped at 200 ps, which the edges of the PFD and the pumps shorten as they need.
+
+The reference is a 125 MHz pulse with 100 ps edges through 50 ohm. The PFD is held in reset until
+half a period before the first compared reference edge, and the stand-in is phased so that its fb
+edge follows that reference edge by the 0.5 ns step. The run lasts until ten reference cycles after
+five time constants of the zero, 5 / (2 pi f_z), with f_z from the model's lock point
+(``LoopPoint.zero_hz()``).
+
+Ten-cycle run
+-------------
+
+The whole loop runs from the preset band, v_i and v_p, with every control held at its locked level
+and ``cml_outbuf`` loaded by 200 fF of cap_cmim a side. The dividers leave reset at 10 ns. The run
+pauses at the first rising edge of fb, places the reference so that the next fb edge leads it by
+0.3 ns, releases the PFD half a period before that reference edge, and runs ten reference cycles
+more. The pause uses ngspice's ``stop when`` and ``alter`` on the reference and PFD reset sources,
+so the first compared error is known from the run itself and not from a latency measured elsewhere.
+The step is capped at 6.5 ps, about 50 steps a period of the ring.
+
+The run passes when the ten reference edges of the window have ten fb edges, and both v_i (its
+change over the window) and v_p (its mean offset from vmid over the window, less its offset at the
+start) move in the direction that corrects the first error: up for a leading fb, down for a lagging
+one. The first error must be at least 100 ps, so that its sign is not that of a static offset. A
+smaller one stops the bench.
 
 Figures
 -------
 
-=========================  ================================================================
-figure                     definition
-=========================  ================================================================
-locked                     1 when, over the last 30 reference cycles, every phase error lies
-                           within 25 ps of the mean of the last 20, that mean is under half the
-                           0.5 ns preset, and the fb and reference edge counts agree within one
-static_phase_error_ps      magnitude of the mean of the last 20 phase errors (fb minus ref)
-power_mw                   power of the 3.3 V and 1.2 V supplies over the last 96 ns, with
-                           ``cml_outbuf`` loaded by 200 fF of cap_cmim a side
-settle_us                  time of the first pair of that final settled run
-loop_cpu_s                 CPU seconds of the loop run alone
-=========================  ================================================================
+The three rows of the specification take their figures from these runs. Every other figure's name
+begins with the run that makes it.
 
-The phase errors and the control voltages of the loop run are written to ``lock.csv`` and
-``controls.csv`` in the run folder, and ``make plots`` draws ``doc/lock_transient.png`` from them.
+==============================  ===============  ===================================================
+figure                          run              definition
+==============================  ===============  ===================================================
+locked                          both             1 when ``settling_locked`` and ``ten_cycle_passed``
+                                                 are both 1
+static_phase_error_ps           settling         magnitude of the mean fb - ref error over the
+                                                 pairs from five time constants of the zero on
+power_mw                        ten-cycle        both supplies over the ten cycles
+settling_locked                 settling         1 when every pair from five time constants on lies
+                                                 within 25 ps of their mean, that mean is under half
+                                                 the step, and the fb and reference edge counts
+                                                 from the step on are equal
+settling_offset_ps              settling         that mean, with its sign
+settling_initial_error_ps       settling         the first compared error
+settling_zero_mhz               settling         the zero that sets the run length
+settling_static_from_us         settling         where the static window starts, after the step
+ten_cycle_passed                ten-cycle        1 when the counts are equal and the correction has
+                                                 the right sign
+ten_cycle_ref_edges,            ten-cycle        edges counted in the window of ten cycles
+ten_cycle_fb_edges
+ten_cycle_first_error_ps,       ten-cycle        first and last compared error
+ten_cycle_last_error_ps
+ten_cycle_vi_change_mv,         ten-cycle        the two control-voltage moves defined above
+ten_cycle_vp_offset_mv
+settling_op_aid,                each             operating-point aid that the run needed, 0 for none
+ten_cycle_op_aid
+settling_cpu_s,                 each             CPU seconds of the run alone
+ten_cycle_cpu_s,
+preset_ring_cpu_s
+step_error_pct                  settling, model  largest difference of the model and the settling
+                                                 run on the same step, as a share of the step, from
+                                                 ``benches/loop/loop.py``
+==============================  ===============  ===================================================
+
+The settling run writes ``lock.csv``, ``controls.csv`` and ``run.csv`` in its folder, so you can draw
+it with ``scripts/plot_lock.py``.
+
+Whole transistor run
+--------------------
+
+``make loop CORNER=tt`` (also ``ss_hot`` and ``ff_cold``) runs ``benches/loop/whole.py``, the whole
+transistor lock, and records it in ``doc/results/loop_<corner>.txt``. It searches the band with ring
+runs in the loop's surroundings as the controller does, presets v_i from the band's frequency at
+vmid and 0.15 V above it, and starts the loop with the same pause as the ten-cycle run, the first
+compared fb edge 0.5 ns behind the reference. It then runs 0.6 us and judges lock from the last 30
+pairs (within 25 ps of the mean of the last 20, that mean under half the step, and the counts within
+one). Note that 0.6 us is less than two time constants of the zero at tt, so its static phase error
+is taken before five time constants of the zero and still carries part of the integral path's
+settling. The run takes 20 to 40 CPU minutes a corner, so run one corner at a time.
+
+``make plots`` draws ``doc/lock_transient.png`` from the tt run. The plot's title names the run
+that made it.
+
+``--behavioural all`` (``make loop-behavioural``) closes the same loop on the stand-ins of every
+block, for checking the bench itself.
 
 CPU time
 --------
 
-The loop run takes about 40 CPU minutes at tt on this machine, against the 20 minutes that the
-plan allows, and the whole bench about 44 minutes of wall time (2404 CPU s and 2608 s in the run recorded by
-``make loop``). Every PSP MOS device costs about 11 us of CPU per
-Newton iteration whether it switches or not, and the loop holds 554 of them, so a step costs about
-17 ms even with KLU. The bench's time-out in ``signoff/errclk.toml`` is 80 minutes. The plan's
-fallback for a loop over 30 minutes, a settling run with a behavioural oscillator and dividers
-fitted at the corner plus ten reference cycles on transistors, is not built.
+The CPU times below were measured on this machine with one ngspice thread, while other runs loaded
+it. They are schematic runs. The tt column comes from ``python3 benches/loop/loop.py loop --corner
+tt`` with the blocks of the design review's revision. The ss_hot and ff_cold figures come from the
+same two runs with the first-cut ``bias_gen`` and ``level_up``, the plan's zero and a nominal
+latency, because the revised whole loop found no operating point there
+(``doc/design_notes/loop-operating-point-corners.rst``).
+
+=========================  ==========  ==========  ==============  ================
+run                        tt          ss_hot      ff_cold         aim
+=========================  ==========  ==========  ==============  ================
+settling run               1142 s      947 s       779 s           6 min
+ten-cycle run              670 s       484 s       no operating    5 min
+                                                   point
+=========================  ==========  ==========  ==============  ================
+
+Both runs are over their aims, and ``doc/design_notes/loop-runs-cpu.rst`` records why and what was
+tried. The whole transistor run is a make target and takes 20 to 40 CPU minutes a corner on the
+first-cut blocks. Its CPU time is printed as ``loop_cpu_s`` and recorded with its figures.

@@ -15,8 +15,10 @@ xm1nn an gn vss vss sg13_lv_nmos w=2u l=0.13u
 xm1np an gn vdd_logic vdd_logic sg13_lv_pmos w=4.6u l=0.13u
 
 * trip-point replica
+* The pfet is 4 % narrower than the inverters' ratio. That biases the gates a few millivolts low,
+* which centres the duty cycle at the top input frequency over the corners.
 xmrn trip trip vss vss sg13_lv_nmos w=1u l=0.13u
-xmrp trip trip vdd_logic vdd_logic sg13_lv_pmos w=2.3u l=0.13u
+xmrp trip trip vdd_logic vdd_logic sg13_lv_pmos w=2.2u l=0.13u
 
 * bias resistors
 * 10 kOhm rsil from the replica puts the coupling corner near 110 MHz, below the slowest band
@@ -41,9 +43,8 @@ xmknp bn bp vdd_logic vdd_logic sg13_lv_pmos w=0.35u l=0.13u
 * output driver
 xm3pn out bp vss vss sg13_lv_nmos w=2u l=0.13u
 xm3pp out bp vdd_logic vdd_logic sg13_lv_pmos w=4.6u l=0.13u
-* matching load for bn
-xm3nn dummy bn vss vss sg13_lv_nmos w=2u l=0.13u
-xm3np dummy bn vdd_logic vdd_logic sg13_lv_pmos w=4.6u l=0.13u
+* matching load for bn, a capacitor in place of a second driver's gates
+xcdummy bn vss cap_cmim w=2.4u l=2.4u
 
 * wire estimates
 * 2 fF + 0.1 fF/um: inner nets 10 um, output 40 um to the divider
@@ -55,5 +56,4 @@ cwire_an an vss 3f
 cwire_bp bp vss 3f
 cwire_bn bn vss 3f
 cwire_out out vss 6f
-cwire_dummy dummy vss 6f
 .ends cml_to_cmos

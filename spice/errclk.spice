@@ -1,6 +1,6 @@
 * errclk top level
 
-.subckt errclk ref fb2 outp outn band0 band1 band2 band3 band4 msel0 msel1 msel2
+.subckt errclk ref fb2 phase_good outp outn band0 band1 band2 band3 band4 msel0 msel1 msel2
 + ring_en pump_en int_iso vint_force prop_reset div_rst_n pfd_rst vdd vdd_logic vss
 
 * controls to 3.3 V
@@ -20,7 +20,7 @@ xlu_reset prop_reset reset_h resetb_h vdd_logic vdd vss level_up
 xlu_div_rst div_rst_n div_rst_n_h div_rst_h vdd_logic vdd vss level_up
 
 * detector and pumps
-xpfd ref fb pfd_rst up dn vdd_logic vss pfd
+xpfd ref fb pfd_rst up dn phase_good vdd_logic vss pfd
 xlu_up up up_h upb_h vdd_logic vdd vss level_up
 xlu_dn dn dn_h dnb_h vdd_logic vdd vss level_up
 xpump_prop up_h upb_h dn_h dnb_h pump_en_h iprop vp vdd vss pump_prop

@@ -3,11 +3,12 @@
 * Source and drain areas are left unset, so the kit models derive them from w and ng.
 
 * Integral capacitor
-* four 5.0 pF tiles, bottom plate on vss
-xcint1 vi vss cap_cmim w=57.7u l=57.7u
-xcint2 vi vss cap_cmim w=57.7u l=57.7u
-xcint3 vi vss cap_cmim w=57.7u l=57.7u
-xcint4 vi vss cap_cmim w=57.7u l=57.7u
+* Four 5.0 pF tiles with the bottom plate on vdd. The triode pfets tune with vdd minus vi, so
+* supply ripple then leaves their Vsg unchanged.
+xcint1 vi vdd cap_cmim w=57.7u l=57.7u
+xcint2 vi vdd cap_cmim w=57.7u l=57.7u
+xcint3 vi vdd cap_cmim w=57.7u l=57.7u
+xcint4 vi vdd cap_cmim w=57.7u l=57.7u
 
 * Proportional network
 * 2.0 kohm in 2 um width for 1/f noise and matching

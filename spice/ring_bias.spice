@@ -25,19 +25,21 @@ xmri rep vi vdd vdd sg13_hv_pmos w=1.25u l=0.45u
 * replica half-stage
 * base at vdd, the high input level of a ring stage
 xqrep rep vdd rtail vss npn13G2 Nx=1
-xqrt rtail vtail remit vss npn13G2 Nx=1
+xqrt rtail vrep remit vss npn13G2 Nx=1
 xrre remit vss vss rsil w=0.5u l=48.2u
+* The ring tails run above BVceo and push about 20 uA of avalanche current out of their bases,
+* which drops across the tail switch. This always-on switch, a twelfth of it, carries the
+* replica's own share and gives the replica base the same drop.
+xmdum vset vdd vrep vss sg13_hv_nmos w=3u l=0.45u
 
 * swing reference
 * 8.75 kohm over 73.7 kohm puts vref 0.35 V below vdd at 40 uA
 xrs1 vdd vref vss rsil w=0.5u l=637u
-xrs2 vref vrefb vss rsil w=0.5u l=5373u
-xmrs vrefb en vss vss sg13_hv_nmos w=2u l=0.45u
+xrs2 vref vss vss rsil w=0.5u l=5373u
 
 * amplifier bias
 * long pfet and nfet diodes in series give about 4 uA
-xmbp abp abp vdd vdd sg13_hv_pmos w=1u l=4u
-xmbs abp en abn vss sg13_hv_nmos w=1u l=0.45u
+xmbp abn abn vdd vdd sg13_hv_pmos w=1u l=4u
 xmbn abn abn vss vss sg13_hv_nmos w=1u l=4u
 
 * error amplifier
@@ -47,20 +49,31 @@ xmaa amir vref atail vss sg13_hv_nmos w=20u l=0.9u
 xmab aout rep atail vss sg13_hv_nmos w=20u l=0.9u
 xmam amir amir vdd vdd sg13_hv_pmos w=20u l=0.9u
 xmao aout amir vdd vdd sg13_hv_pmos w=20u l=0.9u
-* dominant pole, 3.75 pF to vdd
-xcc aout vdd cap_cmim w=50u l=50u
+* 3.75 pF to vdd is the dominant pole. The 0.6 kohm zero resistor cancels the replica node's
+* pole, which in band 0 falls near the crossover.
+xrz aout czero vss rsil w=1u l=85u
+xcc czero vdd cap_cmim w=50u l=50u
 
-* tail reference
-* The master diode runs near an eighth of a ring tail. Its ratio does not matter,
-* because the loop sets vtail from the replica.
-xmcut drive enb vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4
-xmdrv vtail aout drive vdd sg13_hv_pmos w=100u l=0.45u ng=10
-xqm vtail vtail memit vss npn13G2 Nx=1
-xrme memit vss vss rsil w=0.5u l=97.8u
-* 0.94 pF filters the amplifier noise on its way to the tails
-xct vtail vss cap_cmim w=25u l=25u
+* tail drive
+* The pfet feeds two diodes and a scaled tail resistor, so vd tracks a ring tail plus one Vbe.
+* 40u keeps aout at least 0.4 V above the amplifier tail at ss_cold in band 31.
+xmdrv vd aout vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4
+xqd2 vd vd dmid vss npn13G2 Nx=1
+xqd1 dmid dmid demit vss npn13G2 Nx=1
+xrd demit vss vss rsil w=0.5u l=170u
 
-* stop
+* tail follower
+* About 100 uA in an Nx=2 follower holds vset within a few mV when the ring's tails are switched
+* on and their base current reverses, so the loop sees almost no step on wake.
+xqf vdd vd vset vss npn13G2 Nx=2
+xrf vset vss vss rsil w=0.5u l=580u
+* 0.94 pF filters the follower and amplifier noise on its way to the tails
+xct vset vss cap_cmim w=25u l=25u
+
+* tail switch
+* The replica loop stays biased while en is low, and only the ring's tail line is cut and pulled
+* to vss. 36u keeps the drop of the ring's reversed base current near 1 mV.
+xmpass vset en vtail vss sg13_hv_nmos w=36u l=0.45u ng=4
 xmoff vtail enb vss vss sg13_hv_nmos w=4u l=0.45u
 
 * wire estimates
@@ -68,4 +81,6 @@ xmoff vtail enb vss vss sg13_hv_nmos w=4u l=0.45u
 cwire_rep rep vss 5f
 cwire_aout aout vss 5f
 cwire_vref vref vss 5f
+cwire_vd vd vss 5f
+cwire_vset vset vss 5f
 .ends

@@ -6,22 +6,13 @@
 * Junction areas and perimeters are left unset, so the kit models derive them from w and ng.
 
 * decode msel
-* Codes 5 to 7 decode as msel 4, so they divide by 8.
 * min size, static while the divider runs
-xp_a1 sel_q2_p msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xp_a2 sel_q2 msel1 sel_q2_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xn_a1 sel_q2 msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xn_a2 sel_q2 msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-xp_z1 low_zero_p msel1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xp_z2 low_zero msel0 low_zero_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xn_z1 low_zero msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xn_z2 low_zero msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-xp_b1 sel_q3_p msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xp_b2 sel_q3 low_zero sel_q3_p vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xn_b1 sel_q3 msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xn_b2 sel_q3 low_zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp_z1 msel_zero_p1 msel0 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_z2 msel_zero_p2 msel1 msel_zero_p1 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_z3 msel_zero msel2 msel_zero_p2 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xn_z1 msel_zero msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_z2 msel_zero msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn_z3 msel_zero msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 xp_c1 sel_q4b_p msel1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 xp_c2 sel_q4b_p msel0 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
@@ -30,47 +21,33 @@ xn_c1 sel_q4b msel1 sel_q4b_n vss sg13_lv_nmos w=0.15u l=0.13u
 xn_c2 sel_q4b_n msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xn_c3 sel_q4b msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-xp_i1 msel1_b msel1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xn_i1 msel1_b msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-xp_x1 fix_q2_p1 msel2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xp_x2 fix_q2_p2 msel0 fix_q2_p1 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xp_x3 fix_q2 msel1_b fix_q2_p2 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xn_x1 fix_q2 msel2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xn_x2 fix_q2 msel0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xn_x3 fix_q2 msel1_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* gate the second-to-last tap
-* Even M ignores that tap while q1 is high, which breaks the parasitic cycles of a plain twisted ring.
-* The static select sits on the supply side, so the stack node is held whenever q1b moves.
-xp_g3 gate_q2b_p sel_q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_g1 gate_q2b fix_q2 gate_q2b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_g2 gate_q2b q1b gate_q2b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xn_g1 gate_q2b fix_q2 gate_q2b_n vss sg13_lv_nmos w=0.4u l=0.13u
-xn_g2 gate_q2b_n q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
-xn_g3 gate_q2b sel_q2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-xp_h3 gate_q3b_p sel_q3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_h1 gate_q3b msel2 gate_q3b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xp_h2 gate_q3b q1b gate_q3b_p vdd_logic sg13_lv_pmos w=0.6u l=0.13u
-xn_h1 gate_q3b msel2 gate_q3b_n vss sg13_lv_nmos w=0.4u l=0.13u
-xn_h2 gate_q3b_n q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
-xn_h3 gate_q3b sel_q3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
 * combine the taps into next_b, the inverse of the next q1
-* 3-high nfet stack, so 0.6u each
+* next_b falls when every tap pair conducts. M = 6 to 8 ignore the q2 tap and M = 8 the q3 tap
+* while out is high, which breaks the parasitic cycles of a plain twisted ring. Codes 5 to 7
+* divide by 7. The gating takes out, the buffered q1, because q1 itself could not also carry
+* these gates and still reach flop 2 within a clk cycle.
 xn_o1 next_b q2b next_b_1 vss sg13_lv_nmos w=0.6u l=0.13u
-xn_o2 next_b gate_q2b next_b_1 vss sg13_lv_nmos w=0.6u l=0.13u
-xn_o3 next_b_1 q3b next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
-xn_o4 next_b_1 gate_q3b next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
-xn_o5 next_b_2 q4b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xn_o6 next_b_2 sel_q4b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp_o1 next_b_p1 q2b vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u
-xp_o2 next_b gate_q2b next_b_p1 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
-xp_o3 next_b_p2 q3b vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u
-xp_o4 next_b gate_q3b next_b_p2 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
-xp_o5 next_b_p3 q4b vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u
-xp_o6 next_b sel_q4b next_b_p3 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xn_o2 next_b out gate_q2_n vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o3 gate_q2_n msel1 next_b_1 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o4 gate_q2_n msel2 next_b_1 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o5 next_b_1 q3b next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o6 next_b_1 msel_zero next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o7 next_b_1 out gate_q3_n vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o8 gate_q3_n msel2 next_b_2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o9 next_b_2 q4b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn_o10 next_b_2 sel_q4b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* Static selects sit on the supply side. The gating pfets never carry a pull-up that the count
+* waits for, so they are minimum size and couple little into the stack nodes.
+xp_o1 next_b_p2 out vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_o2 next_b_s2 msel1 vdd_logic vdd_logic sg13_lv_pmos w=1.2u l=0.13u
+xp_o3 next_b_p2 msel2 next_b_s2 vdd_logic sg13_lv_pmos w=1.2u l=0.13u
+xp_o4 next_b q2b next_b_p2 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o5 next_b_s3 msel_zero vdd_logic vdd_logic sg13_lv_pmos w=1.2u l=0.13u
+xp_o6 next_b_p3 out next_b_s3 vdd_logic sg13_lv_pmos w=0.3u l=0.13u
+xp_o7 next_b_p3 msel2 next_b_s3 vdd_logic sg13_lv_pmos w=1.2u l=0.13u
+xp_o8 next_b q3b next_b_p3 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
+xp_o9 next_b_p4 sel_q4b vdd_logic vdd_logic sg13_lv_pmos w=1.2u l=0.13u
+xp_o10 next_b q4b next_b_p4 vdd_logic sg13_lv_pmos w=0.8u l=0.13u
 
 * flop 1, next_b to q1
 * p about 1.5x to 2x n, since the lv tables give 165 against 428 uA/um at half supply
@@ -154,7 +131,6 @@ xn_5 out q1b vss vss sg13_lv_nmos w=1.5u l=0.13u
 * hold floating nodes
 * These pfet stack nodes and q2b to q4b float high for part of a cycle and took up to 0.13 V
 * of clock coupling above the supply. About 3 fF each keeps them within the lv limit.
-xc_next_b_p1 next_b_p1 vss cap_cmim w=1.4u l=1.4u
 xc_next_b_p2 next_b_p2 vss cap_cmim w=1.4u l=1.4u
 xc_next_b_p3 next_b_p3 vss cap_cmim w=1.4u l=1.4u
 xc_q2b q2b vss cap_cmim w=1.4u l=1.4u
@@ -172,8 +148,6 @@ cwire_rst_n rst_n vss 6f
 
 * logic to flop 1, 5 to 10 um each
 cwire_next_b next_b vss 3f
-cwire_gate_q2b gate_q2b vss 2.5f
-cwire_gate_q3b gate_q3b vss 2.5f
 
 * inside one flop, about 3 um
 cwire_x1 x1 vss 2.3f

@@ -1,7 +1,7 @@
 * Behavioural stand-ins for errclk blocks
 
-* PFD of two reset flip-flops
-.subckt pfd ref fb rst up dn vdd_logic vss
+* PFD of two reset flip-flops, with the phase-good flag
+.subckt pfd ref fb rst up dn phase_good vdd_logic vss
 aref [ref fb rst] [dref dfb drst] adc_logic
 ahi one_hi logic_one
 aupff one_hi dref null clear_late dup ndup dff_fast
@@ -10,12 +10,21 @@ aand [dup ddn] both and_fast
 aor [both drst] clear or_fast
 adel clear clear_late buf_250
 aout [dup ddn] [up dn] dac_logic
+* flag a pulse still high 1 ns after the reference edge, from either side
+aref_late dref dref_late buf_1n
+adn_late ddn ddn_late buf_1n
+alag dup dref_late null null lag nlag dff_fast
+alead ddn_late dref null null lead nlead dff_fast
+agood [lag lead] good nor_fast
+agood_out [good] [phase_good] dac_logic
 .model adc_logic adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1e-12 fall_delay=1e-12)
 .model logic_one d_pullup(load=0)
 .model dff_fast d_dff(clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12)
 .model and_fast d_and(rise_delay=10e-12 fall_delay=10e-12)
 .model or_fast d_or(rise_delay=10e-12 fall_delay=10e-12)
+.model nor_fast d_nor(rise_delay=10e-12 fall_delay=10e-12)
 .model buf_250 d_buffer(rise_delay=200e-12 fall_delay=20e-12)
+.model buf_1n d_buffer(rise_delay=1e-9 fall_delay=1e-9)
 .model dac_logic dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
 .ends pfd
 
@@ -130,3 +139,29 @@ aout [q] [out] dac_lv2
 bp outp vss v = v(inp)
 bn outn vss v = v(inn)
 .ends cml_outbuf
+
+* Oscillator and dividers of the settling run
+.subckt osc_div vi vp fb vdd vdd_logic vss params: n=24 centre=1.65 f0=3e9 c00=3e9 c10=0 c01=0 c20=0
++ c11=0 c02=0 c30=0 c21=0 c12=0 c03=0 phase=0 latency=1n vhigh=1.2 edge=30p
+* frequency of the band in GHz, as its offset from f0 so that the DC pass never sees zero
+bx x vss v = v(vi) - {centre}
+by y vss v = v(vp) - {centre}
+bfreq offset vss v = ({c00} - {f0} + {c10} * v(x) + {c01} * v(y) + {c20} * v(x) * v(x)
++ + {c11} * v(x) * v(y) + {c02} * v(y) * v(y) + {c30} * v(x) * v(x) * v(x)
++ + {c21} * v(x) * v(x) * v(y) + {c12} * v(x) * v(y) * v(y) + {c03} * v(y) * v(y) * v(y)) / 1e9
+* fb phase, integrated at f / N
+aosc offset divided osc_model
+.model osc_model d_osc(cntl_array=[-1 0 1] freq_array=[{(f0 - 1e9) / n} {f0 / n} {(f0 + 1e9) / n}]
++ duty_cycle=0.5 init_phase={phase} rise_delay=1e-12 fall_delay=1e-12)
+* d_osc ignores its own delays, so the divider latency is a buffer
+alatency divided late latency_model
+.model latency_model d_buffer(rise_delay={latency} fall_delay={latency})
+* tspc_divm's output inverter, about 1 kohm, with its wire and the tspc_div2 clock pin
+adrive [late] [drive] drive_model
+.model drive_model dac_bridge(out_low=0 out_high={vhigh} t_rise={edge} t_fall={edge})
+rdrive drive fb 1k
+cload fb vss 13f
+* gates of the triode pfets of ring_osc and ring_bias, cgg + cgsol + cgdol at tt
+cgate_vi vi vdd 69f
+cgate_vp vp vdd 35f
+.ends osc_div

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vmid impedance, pump references and integral hold droop"""
+"""vmid impedance, supply tracking and pump references of bias_gen"""
 
 import argparse
 import re
@@ -10,308 +10,250 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit  # noqa: E402
+from errclk import kit, measure  # noqa: E402
 
 SPICE = ROOT / "spice"
-HOLD_TEMP = 125
+CELLS = ("bias_gen", "pump_prop", "pump_st", "loop_filter")
+MSEL = 2
+LOAD = 1e-3
+RIPPLE_HZ = 1e6
+POLE_PROBE_HZ = 1e4
 
 
-def figures(log):
-    # collect the name = value lines that the decks print
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    return found
+def progress(text):
+    print(f"vmid: {text}", file=sys.stderr, flush=True)
 
 
-DIODES = """
-* nfet diodes in place of the pumps' inputs, near 0.85 V at M = 6
-vpropsense iprop ipropin 0
-vstsense ist istin 0
-xdiodeprop ipropin ipropin 0 0 sg13_hv_nmos w=24u l=1u ng=4
-xdiodest istin istin 0 0 sg13_hv_nmos w=24u l=1u ng=4
+def cells():
+    return "".join(f".include {SPICE / cell}.spice\n" for cell in CELLS)
+
+
+SEED = None
+
+
+def header(corner, res=None):
+    """The corner's kit header, with the rsil section swapped when res is given, and with the
+    kit's mismatch models when a seed is set."""
+    text = kit.header(corner)
+    if SEED is not None:
+        text = kit.header(corner, mismatch=True).replace(".option seed=1", f".option seed={SEED}")
+    if res:
+        text, count = re.subn(r"(cornerRES\.lib) res_\w+", rf"\1 res_{res}", text)
+        if count != 1:
+            raise SystemExit("vmid: no rsil section in the kit header")
+    return text
+
+
+def loads():
+    """Both pumps enabled and idle, and the loop filter with vi forced to vmid as in band search."""
+    return """vmeter_iprop iprop iprop_pump 0
+vmeter_ist ist ist_pump 0
+xpump_prop 0 vdd 0 vdd vdd iprop_pump vp vdd 0 pump_prop
+xpump_st 0 vdd 0 vdd vdd ist_pump cpi vdd 0 pump_st
+xfilter cpi vi vp vmid 0 vdd 0 vdd 0 loop_filter
 """
 
-PUMPS = """
-* pumps enabled and idle, outputs held at vmid
-vpropsense iprop ipropin 0
-vstsense ist istin 0
-xpumpprop vss vdd vss vdd vdd ipropin pumpout vdd vss pump_prop
-xpumpst vss vdd vss vdd vdd istin pumpout vdd vss pump_st
-vpumpout pumpout 0 1.65
-"""
+
+def msel_sources(code):
+    return "\n".join(f"vmsel{bit} msel{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(3))
 
 
-def have_pumps():
-    return (SPICE / "pump_prop.spice").exists() and (SPICE / "pump_st.spice").exists()
-
-
-def pump_deck(corner):
-    # step msel through codes 0 to 4 after a supply ramp, 3 us a code
-    supply = kit.corners()[corner]["vdd"]
-    edges = {0: [], 1: [], 2: []}
+def impedance_deck(corner):
+    """Operating points and AC at M = 6 with no load, 1 mA drawn out of vmid and 1 mA pushed in,
+    then the supply-to-vmid transfer, then the pump references at every M."""
+    codes = []
     for code in range(5):
-        start = 2 + 3 * code
-        for bit in range(3):
-            level = supply if (code >> bit) & 1 else 0
-            edges[bit] += [f"{start}u", f"{level}", f"{start + 2.8}u", f"{level}"]
-    sources = "\n".join(f"vmsel{bit} msel{bit} 0 pwl(0 0 {' '.join(edges[bit])})" for bit in range(3))
-    samples = "\n".join(f"meas tran pump_iprop_m{code + 4} find i(vpropsense) at={4.7 + 3 * code}u\n"
-                        f"meas tran pump_ist_m{code + 4} find i(vstsense) at={4.7 + 3 * code}u"
-                        for code in range(5))
-    return f"""* pump references into the pumps
-{kit.header(corner)}
-.include {SPICE / 'bias_gen.spice'}
-.include {SPICE / 'pump_prop.spice'}
-.include {SPICE / 'pump_st.spice'}
-vsupply vdd 0 pwl(0 0 1u {supply})
-vground vss 0 0
-{sources}
-xbias msel0 msel1 msel2 iprop ist vmid vdd vss bias_gen
-{PUMPS}
-
-.control
-set noaskquit
-tran 10n 17u
-{samples}
-.endc
-.end
-"""
-
-
-def bias_deck(corner):
-    # bias_gen at M = 6 with loop_filter in normal operation
-    # The source case starts from the unloaded point, since a direct jump from 1 mA drawn to
-    # 1 mA pushed leaves the follower's operating point unsolved.
-    supply = kit.corners()[corner]["vdd"]
+        levels = "\n".join(f"alter vmsel{bit} dc = {'{vdd}' if code >> bit & 1 else 0}" for bit in range(3))
+        codes.append(f"""{levels}
+op
+let iprop_ua_m{code + 4} = i(vmeter_iprop) * 1e6
+let ist_ua_m{code + 4} = i(vmeter_ist) * 1e6
+let bias_ma_m{code + 4} = i(vmeter_bias) * 1e3
+print iprop_ua_m{code + 4} ist_ua_m{code + 4} bias_ma_m{code + 4} >> figures.txt""")
+    cases = []
+    for name, load in (("", 0), ("_out", LOAD), ("_in", -LOAD)):
+        cases.append(f"""alter iload dc = {load}
+op
+let vmid{name}_v = v(vmid)
+let supply{name}_v = v(vdd)
+let bias{name}_ma = i(vmeter_bias) * 1e3
+print vmid{name}_v supply{name}_v bias{name}_ma >> figures.txt
+ac dec 40 1e3 1e8
+meas ac zvmid_1mhz{name}_ohm find vm(vmid) at=1e6
+meas ac zvmid_10mhz{name}_ohm find vm(vmid) at=1e7
+meas ac zvmid_peak{name}_ohm max vm(vmid)
+print zvmid_1mhz{name}_ohm zvmid_10mhz{name}_ohm zvmid_peak{name}_ohm >> figures.txt
+""")
     return f"""* vmid impedance and pump references
-{kit.header(corner)}
-.include {SPICE / 'bias_gen.spice'}
-.include {SPICE / 'loop_filter.spice'}
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-vmsel0 msel0 0 0
-vmsel1 msel1 0 {{vdd}}
-vmsel2 msel2 0 0
-vlow low 0 0
-xbias msel0 msel1 msel2 iprop ist vmid vdd vss bias_gen
-xfilter cpi vi vp vmid low low low vdd vss loop_filter
-* pump_st output stands in as a 1.65 V source, pump_prop as an open output
-vcpi cpi 0 1.65
-{DIODES}
+{header(corner)}
+{cells()}
+vsupply vdd 0 dc {{vdd}} ac 0
+vmeter_bias vdd vdd_bias 0
+{msel_sources(MSEL)}
+xbias msel0 msel1 msel2 iprop ist vmid vdd_bias 0 bias_gen
+{loads()}
+* iload draws its dc value out of vmid
 iload vmid 0 dc 0 ac 1
 
 .control
 set noaskquit
-op
-let vmid_v = v(vmid)
-let supply_ma = -i(vsupply) * 1e3
-print vmid_v supply_ma
-ac dec 40 1e3 1e8
-meas ac zvmid_1mhz_ohm find vm(vmid) at=1e6
-meas ac zvmid_10mhz_ohm find vm(vmid) at=1e7
-meas ac zvmid_peak_ohm max vm(vmid)
-alter iload dc = 1e-3
-op
-let vmid_sink_v = v(vmid)
-print vmid_sink_v
-ac dec 40 1e3 1e8
-meas ac zvmid_1mhz_sink_ohm find vm(vmid) at=1e6
-meas ac zvmid_10mhz_sink_ohm find vm(vmid) at=1e7
+echo "* figures" > figures.txt
+{''.join(cases)}
 alter iload dc = 0
+alter @iload[acmag] = 0
+alter @vsupply[acmag] = 1
 op
-alter iload dc = -1e-3
-op
-let vmid_source_v = v(vmid)
-print vmid_source_v
-ac dec 40 1e3 1e8
-meas ac zvmid_1mhz_source_ohm find vm(vmid) at=1e6
-meas ac zvmid_10mhz_source_ohm find vm(vmid) at=1e7
-alter iload dc = 0
-alter vmsel1 dc = 0
-op
-let iprop_ua_m4 = i(vpropsense) * 1e6
-let ist_ua_m4 = i(vstsense) * 1e6
-print iprop_ua_m4 ist_ua_m4
-alter vmsel0 dc = {supply}
-op
-let iprop_ua_m5 = i(vpropsense) * 1e6
-let ist_ua_m5 = i(vstsense) * 1e6
-print iprop_ua_m5 ist_ua_m5
-alter vmsel0 dc = 0
-alter vmsel1 dc = {supply}
-op
-let iprop_ua_m6 = i(vpropsense) * 1e6
-let ist_ua_m6 = i(vstsense) * 1e6
-let diode_v_m6 = v(ipropin)
-print iprop_ua_m6 ist_ua_m6 diode_v_m6
-alter vmsel0 dc = {supply}
-op
-let iprop_ua_m7 = i(vpropsense) * 1e6
-let ist_ua_m7 = i(vstsense) * 1e6
-print iprop_ua_m7 ist_ua_m7
-alter vmsel0 dc = 0
-alter vmsel1 dc = 0
-alter vmsel2 dc = {supply}
-op
-let iprop_ua_m8 = i(vpropsense) * 1e6
-let ist_ua_m8 = i(vstsense) * 1e6
-let supply_m8_ma = -i(vsupply) * 1e3
-print iprop_ua_m8 ist_ua_m8 supply_m8_ma
+ac dec 10 1e3 1e7
+meas ac probe_re find vr(vmid) at={POLE_PROBE_HZ}
+meas ac probe_im find vi(vmid) at={POLE_PROBE_HZ}
+meas ac ripple_re find vr(vmid) at={RIPPLE_HZ}
+meas ac ripple_im find vi(vmid) at={RIPPLE_HZ}
+print probe_re probe_im ripple_re ripple_im >> figures.txt
+alter @vsupply[acmag] = 0
+{chr(10).join(codes)}
 .endc
 .end
 """
 
 
 def compliance_deck(corner):
-    # pump references at M = 6 into fixed voltages across the diode range
+    """Pump references at M = 6 into fixed voltages at both ends of the pumps' diode range."""
     return f"""* pump reference compliance
-{kit.header(corner)}
-.include {SPICE / 'bias_gen.spice'}
+{header(corner)}
+{cells()}
 vsupply vdd 0 {{vdd}}
-vground vss 0 0
-vmsel0 msel0 0 0
-vmsel1 msel1 0 {{vdd}}
-vmsel2 msel2 0 0
-xbias msel0 msel1 msel2 iprop ist vmid vdd vss bias_gen
+{msel_sources(MSEL)}
+xbias msel0 msel1 msel2 iprop ist vmid vdd 0 bias_gen
 vprop iprop 0 0.6
 vst ist 0 0.6
+rvmid vmid 0 1e6
 
 .control
 set noaskquit
 op
 let iprop_ua_0v6 = i(vprop) * 1e6
 let ist_ua_0v6 = i(vst) * 1e6
-print iprop_ua_0v6 ist_ua_0v6
+print iprop_ua_0v6 ist_ua_0v6 > figures.txt
 alter vprop dc = 1.0
 alter vst dc = 1.0
 op
 let iprop_ua_1v0 = i(vprop) * 1e6
 let ist_ua_1v0 = i(vst) * 1e6
-print iprop_ua_1v0 ist_ua_1v0
+print iprop_ua_1v0 ist_ua_1v0 >> figures.txt
 .endc
 .end
 """
 
 
-def startup_deck(corner):
-    # ramp the supply from zero, so the core must leave its zero-current state
-    supply = kit.corners()[corner]["vdd"]
-    return f"""* bias start-up
-{kit.header(corner)}
-.include {SPICE / 'bias_gen.spice'}
-vsupply vdd 0 pwl(0 0 2u {supply})
-vground vss 0 0
-vmsel0 msel0 0 0
-vmsel1 msel1 vdd 0
-vmsel2 msel2 0 0
-xbias msel0 msel1 msel2 iprop ist vmid vdd vss bias_gen
-{DIODES}
-
-.control
-set noaskquit
-tran 10n 10u uic
-meas tran startup_iprop_ua find i(vpropsense) at=10u
-meas tran startup_vmid_v find v(vmid) at=10u
-meas tran startup_settle_us when i(vpropsense)=0.95*startup_iprop_ua cross=last
-.endc
-.end
-"""
-
-
-def droop_deck(corner, temp, held):
-    # C_I isolated at 1.65 V with the pump_st output parked at one rail-side voltage
-    header = kit.header(corner)
-    if temp is not None:
-        header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.M)
-    return f"""* integral hold droop
-{header}
-.include {SPICE / 'loop_filter.spice'}
+def reference_deck(corner, res):
+    """iprop at M = 6 into the pumps with the corner's rsil section swapped for res."""
+    return f"""* pump reference with rsil at {res}
+{header(corner, res)}
+{cells()}
 vsupply vdd 0 {{vdd}}
-vground vss 0 0
-* vmid from an ideal source, since the follower holds it within a few millivolts
-vmid vmid 0 1.65
-viso iso 0 {{vdd}}
-vlow low 0 0
-vcpi cpi 0 {held}
-xfilter cpi vi vp vmid iso low low vdd vss loop_filter
-.ic v(vi)=1.65
-.options reltol=1e-5 abstol=1e-15 vntol=1e-8
-
+{msel_sources(MSEL)}
+xbias msel0 msel1 msel2 iprop ist vmid vdd 0 bias_gen
+{loads()}
 .control
 set noaskquit
-tran 50n 20u
-let droop_mv = (v(vi)[0] - v(vi)[length(v(vi)) - 1]) * 1e3
-print droop_mv
+op
+let iprop_res_ua = i(vmeter_iprop) * 1e6
+print iprop_res_ua > figures.txt
 .endc
 .end
 """
+
+
+def pole_hz(transfer, frequency):
+    """Pole of a reference that is vdd/2 at DC and follows vdd above its pole, from the supply
+    transfer at one frequency: H = (1/2 + j f/fp) / (1 + j f/fp)."""
+    if not 0.5 < abs(transfer) < 1 or frequency <= 0:
+        raise SystemExit(f"vmid: a transfer of {transfer:.4g} at {frequency:g} Hz fits no pole")
+    return frequency * abs(1 - transfer) / abs(transfer - 0.5)
+
+
+def run(deck, folder):
+    """Run a deck in its folder after clearing the figures of an earlier run there."""
+    Path(folder, "figures.txt").unlink(missing_ok=True)
+    return kit.run(deck, folder)
+
+
+def figures(log, folder, names):
+    """The named figures that a deck printed into figures.txt, each present, finite and not from a
+    failed measure.
+
+    The decks print into a file of their own, because ngspice's notes on stderr can land inside a
+    line of its buffered stdout.
+    """
+    try:
+        text = (Path(folder) / "figures.txt").read_text()
+    except OSError as error:
+        raise SystemExit(f"vmid: no figures from {folder}: {error}") from None
+    failed = set(measure.failed_measures(log)) & {name.lower() for name in names}
+    if failed:
+        raise SystemExit(f"vmid: measure {', '.join(sorted(failed))} failed in {folder}")
+    try:
+        return measure.measures(text, names)
+    except measure.MeasureError as error:
+        raise SystemExit(f"vmid: {error} in {folder}") from None
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "work" / "bias")
+    parser.add_argument("--seed", type=int, help="load the kit's mismatch models with this seed")
     options = parser.parse_args()
     folder = options.out / "vmid_impedance" / options.corner
+    if options.seed is not None:
+        global SEED
+        SEED = options.seed
+        folder = folder.with_name(f"{options.corner}_seed{options.seed}")
+    supply = kit.corners(crossings=True)[options.corner]["vdd"]
 
-    # run bias_gen with the loop filter at M = 6, then the M sweep into diodes
-    print(f"running vmid impedance and pump references at {options.corner}", flush=True)
-    result = figures(kit.run(bias_deck(options.corner), folder / "bias"))
-    for name in ("zvmid_1mhz_ohm", "zvmid_10mhz_ohm", "zvmid_peak_ohm", "zvmid_1mhz_sink_ohm",
-                 "zvmid_10mhz_sink_ohm", "zvmid_1mhz_source_ohm", "zvmid_10mhz_source_ohm"):
-        print(f"{name} = {result[name]:.2f}")
-    references = {m: (result[f"iprop_ua_m{m}"], result[f"ist_ua_m{m}"]) for m in range(4, 9)}
-    load_kind = "diodes"
+    # Load vmid both ways at M = 6, then track the supply, then step M
+    progress(f"impedance, supply tracking and references at {options.corner} in {folder}")
+    log = run(impedance_deck(options.corner), folder / "impedance")
+    names = ["vmid_v", "supply_v", "bias_ma"]
+    for name in ("", "_out", "_in"):
+        names += [f"zvmid_1mhz{name}_ohm", f"zvmid_10mhz{name}_ohm", f"zvmid_peak{name}_ohm", f"vmid{name}_v"]
+    names += ["probe_re", "probe_im", "ripple_re", "ripple_im"]
+    names += [f"{kind}_ua_m{m}" for m in range(4, 9) for kind in ("iprop", "ist")] + ["bias_ma_m8"]
+    found = figures(log, folder / "impedance", names)
 
-    # repeat the M sweep into the real pumps by a transient, whose start needs no operating point
-    if have_pumps():
-        print(f"running pump references into pump_prop and pump_st at {options.corner}", flush=True)
-        # Keep the diode figures when the transient stalls, since the pumps are still changing.
-        try:
-            pumps = figures(kit.run(pump_deck(options.corner), folder / "pumps"))
-            references = {m: (pumps[f"pump_iprop_m{m}"] * 1e6, pumps[f"pump_ist_m{m}"] * 1e6)
-                          for m in range(4, 9)}
-            load_kind = "pumps"
-        except kit.SimulationError as error:
-            print(f"pump transient failed, keeping the diode figures: {error}", flush=True)
-    print(f"pump_load = {load_kind}")
+    probe = complex(found["probe_re"], found["probe_im"])
+    ripple = abs(complex(found["ripple_re"], found["ripple_im"]))
+
+    for name in ("", "_out", "_in"):
+        for kind in ("1mhz", "10mhz", "peak"):
+            print(f"zvmid_{kind}{name}_ohm = {found[f'zvmid_{kind}{name}_ohm']:.2f}")
+    print(f"vmid_v = {found['vmid_v']:.5f}")
+    print(f"vmid_offset_mv = {(found['vmid_v'] - found['supply_v'] / 2) * 1e3:.3f}")
+    print(f"vmid_out_v = {found['vmid_out_v']:.5f}")
+    print(f"vmid_in_v = {found['vmid_in_v']:.5f}")
+    print(f"vmid_ripple_ratio = {ripple:.4f}")
+    print(f"vref_pole_khz = {pole_hz(probe, POLE_PROBE_HZ) / 1e3:.1f}")
     for m in range(4, 9):
-        print(f"iprop_ua_m{m} = {references[m][0]:.3f}")
-        print(f"ist_ua_m{m} = {references[m][1]:.3f}")
-    print(f"diode_v_m6 = {result['diode_v_m6']:.3f}")
-    print(f"vmid_v = {result['vmid_v']:.4f}")
-    print(f"vmid_sink_v = {result['vmid_sink_v']:.4f}")
-    print(f"vmid_source_v = {result['vmid_source_v']:.4f}")
-    print(f"bias_power_m6_mw = {result['supply_ma'] * kit.corners()[options.corner]['vdd']:.3f}")
-    print(f"bias_power_m8_mw = {result['supply_m8_ma'] * kit.corners()[options.corner]['vdd']:.3f}")
+        print(f"iprop_ua_m{m} = {found[f'iprop_ua_m{m}']:.3f}")
+        print(f"ist_ua_m{m} = {found[f'ist_ua_m{m}']:.3f}")
+    print(f"bias_power_mw = {found['bias_ma'] * supply:.3f}")
+    print(f"bias_power_m8_mw = {found['bias_ma_m8'] * supply:.3f}")
 
-    # power up from zero with the supply ramp
-    print(f"running bias start-up at {options.corner}", flush=True)
-    result = figures(kit.run(startup_deck(options.corner), folder / "startup"))
-    print(f"startup_iprop_ua = {result['startup_iprop_ua'] * 1e6:.3f}")
-    print(f"startup_vmid_v = {result['startup_vmid_v']:.4f}")
-    print(f"startup_settle_us = {result['startup_settle_us'] * 1e6:.2f}")
+    # Swap the rsil section to both of its corners, which a reference free of 1/R must not follow
+    spread = {}
+    for res in ("wcs", "bcs"):
+        progress(f"iprop with rsil at {res}")
+        log = run(reference_deck(options.corner, res), folder / f"res_{res}")
+        spread[res] = figures(log, folder / f"res_{res}", ["iprop_res_ua"])["iprop_res_ua"]
+        print(f"iprop_ua_res_{res} = {spread[res]:.3f}")
+    print(f"iprop_res_spread_pct = {(spread['bcs'] - spread['wcs']) / found['iprop_ua_m6'] * 100:.2f}")
 
-    # check the references at both ends of the diode voltage range
-    print(f"running pump reference compliance at {options.corner}", flush=True)
-    result = figures(kit.run(compliance_deck(options.corner), folder / "compliance"))
-    for name in ("iprop_ua_0v6", "iprop_ua_1v0", "ist_ua_0v6", "ist_ua_1v0"):
-        print(f"{name} = {result[name]:.3f}")
-
-    # hold C_I at the corner's temperature and at 125 C, worst of both parked voltages
-    for label, temp in (("", None), ("_hot", HOLD_TEMP)):
-        worst = 0.0
-        for held in (0.9, 2.4):
-            where = folder / f"droop{label}_{str(held).replace('.', 'v')}"
-            print(f"running hold droop at {options.corner}{' and %d C' % temp if temp else ''}"
-                  f" with cpi at {held} V", flush=True)
-            droop = figures(kit.run(droop_deck(options.corner, temp, held), where))["droop_mv"]
-            print(f"droop_mv_20us_cpi_{str(held).replace('.', 'v')}{label} = {droop:.3g}")
-            worst = max(worst, abs(droop))
-        print(f"droop_mv_20us{label} = {worst:.3g}")
+    # Hold the references at both ends of the diode voltage range
+    progress("reference compliance")
+    log = run(compliance_deck(options.corner), folder / "compliance")
+    names = ["iprop_ua_0v6", "iprop_ua_1v0", "ist_ua_0v6", "ist_ua_1v0"]
+    for name, value in figures(log, folder / "compliance", names).items():
+        print(f"{name} = {value:.3f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")

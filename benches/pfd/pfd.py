@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""PFD and level shifter bench."""
+"""pfd bench: reset pulse, both pumps on together, and the phase-good thresholds"""
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,213 +11,317 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+
 from errclk import kit, measure  # noqa: E402
 
-PERIOD = 8e-9
-START = 1e-9
-CYCLES = 2
-ERRORS_PS = [-200, -100, -50, 0, 50, 100, 200]
-WIDTHS_PS = [150, 200, 250, 300, 400]
-MSEL = "0 vdd 0"
+CELLS = ["pfd", "level_up", "pump_prop", "pump_st", "bias_gen"]
+EDGE = 50e-12
+PERIOD = 4e-9
+FIRST_EDGE = 1.3e-9
+STEP = "5p"
 
+# Phase-good sweeps, coarse then fine around each threshold
+COARSE_NS = [round(0.2 + 0.1 * index, 3) for index in range(13)]
+FINE_HALF_NS = 0.06
+FINE_STEP_NS = 0.01
+SETTLE_CYCLES = 2
+SAMPLE_BEFORE = 0.3e-9
+HOLD_AFTER = 0.1e-9
+
+# Phase errors for the transfer, fb minus ref
+TRANSFER_PS = [-300, -100, 100, 300]
+
+# Pumps at msel code 2 as the load, outputs held at mid-rail
 LOADS = """
-* Pumps at msel code 2 as the load, outputs held at mid-rail
-xbias {msel} iprop ist vmid vdd 0 bias_gen
+xbias 0 vdd 0 iprop ist vmid vdd 0 bias_gen
 xprop up_h upb_h dn_h dnb_h vdd iprop prop_out vdd 0 pump_prop
 xst up_h upb_h dn_h dnb_h vdd ist st_out vdd 0 pump_st
-vprop prop_out 0 {{vdd/2}}
-vst st_out 0 {{vdd/2}}
+vprop prop_out 0 {vdd/2}
+vst st_out 0 {vdd/2}
 """
 
-PFD_BENCH = """
-* Supplies
+PULSE_DECK = """* pfd bench, one phase error
+{header}
+{cells}
+vlogic_pfd vdd_logic_pfd 0 {{vdd_logic}}
 vdd_logic vdd_logic 0 {{vdd_logic}}
 vdd vdd 0 {{vdd}}
-vshift vdd_shift 0 {{vdd}}
 
-* Clocks through 100 ohm, 50 ps edges
-vref ref_source 0 pulse(0 {{vdd_logic}} {ref_delay} 50p 50p 3.95n 8n)
+* Reference and feedback through 100 ohm, 50 ps edges
+vref ref_source 0 pulse(0 {{vdd_logic}} {ref_delay} 50p 50p {high} {period})
 rref ref_source ref 100
-vfb fb_source 0 pulse(0 {{vdd_logic}} {fb_delay} 50p 50p 3.95n 8n)
+vfb fb_source 0 pulse(0 {{vdd_logic}} {fb_delay} 50p 50p {high} {period})
 rfb fb_source fb 100
 
 * Reset from the logic for the first 0.5 ns
 vrst rst 0 pwl(0 {{vdd_logic}} 0.5n {{vdd_logic}} 0.55n 0)
 
-xpfd ref fb rst up dn vdd_logic 0 pfd
-xshift_up up up_h upb_h vdd_logic vdd_shift 0 level_up
-xshift_dn dn dn_h dnb_h vdd_logic vdd_shift 0 level_up
+xpfd ref fb rst up dn phase_good vdd_logic_pfd 0 pfd
+xlu_up up up_h upb_h vdd_logic vdd 0 level_up
+xlu_dn dn dn_h dnb_h vdd_logic vdd 0 level_up
+
+* A kit flop stands for lock_detect's input
+vlock_rst lock_rst 0 pwl(0 0 0.5n 0 0.55n {{vdd_logic}})
+xlock lock_q ref phase_good lock_rst vdd_logic 0 sg13g2_dfrbpq_1
 {loads}
 .control
-tran 2p {stop} 0 2p
-write {raw} v(up) v(dn) v(up_h) v(upb_h) v(dn_h) v(dnb_h) v(xshift_up.inb) v(xshift_dn.inb) i(vshift) i(vdd_logic) i(vprop)
+tran {step} {stop} 0 {step}
+write pulse.raw v(ref) v(fb) v(up) v(dn) v(up_h) v(upb_h) v(dn_h) v(dnb_h) v(xlu_up.inb) v(xlu_dn.inb) i(vlogic_pfd) i(vst) i(vprop)
 .endc
 .end
 """
 
-PULSE_BENCH = """
-* Supplies
+GOOD_DECK = """* pfd bench, phase-good thresholds
+{header}
+{cells}
 vdd_logic vdd_logic 0 {{vdd_logic}}
 vdd vdd 0 {{vdd}}
 
-* Pulse through the same kit buffer that drives level_up in the pfd
-vsource source 0 pulse(0 {{vdd_logic}} 0.5n 50p 50p {top} 2n)
-rsource source drive 100
-xdrive_up up drive vdd_logic 0 sg13g2_buf_8
-xdrive_dn dn drive vdd_logic 0 sg13g2_buf_8
-xshift_up up up_h upb_h vdd_logic vdd 0 level_up
-xshift_dn dn dn_h dnb_h vdd_logic vdd 0 level_up
-{loads}
+* Reference and feedback through 100 ohm, 50 ps edges, one phase error a cycle
+vref ref_source 0 pwl({ref_points})
+rref ref_source ref 100
+vfb fb_source 0 pwl({fb_points})
+rfb fb_source fb 100
+
+* Reset from the logic for the first 0.5 ns
+vrst rst 0 pwl(0 {{vdd_logic}} 0.5n {{vdd_logic}} 0.55n 0)
+
+xpfd ref fb rst up dn phase_good vdd_logic 0 pfd
+xlu_up up up_h upb_h vdd_logic vdd 0 level_up
+xlu_dn dn dn_h dnb_h vdd_logic vdd 0 level_up
+vlock_rst lock_rst 0 pwl(0 0 0.5n 0 0.55n {{vdd_logic}})
+xlock lock_q ref phase_good lock_rst vdd_logic 0 sg13g2_dfrbpq_1
 .control
-tran 1p 4.5n 0 1p
-write {raw} v(up) v(up_h) v(upb_h) v(dn_h) v(dnb_h) v(xshift_up.inb)
+tran 20p {stop} 0 50p
+write good.raw v(ref) v(phase_good)
 .endc
 .end
 """
 
 
-def netlists():
-    cells = ["pfd", "level_up", "pump_prop", "pump_st", "bias_gen"]
-    return "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in cells)
+def log(text):
+    print(f"pfd: {text}", file=sys.stderr, flush=True)
 
 
-def crossing(t, a, b, start):
-    """Return the voltage where a and b cross first after start."""
-    difference = a - b
-    for index in np.nonzero(t >= start)[0]:
-        if index and np.sign(difference[index]) != np.sign(difference[index - 1]):
-            fraction = difference[index - 1] / (difference[index - 1] - difference[index])
-            return float(a[index - 1] + fraction * (a[index] - a[index - 1]))
-    raise measure.MeasureError(f"no crossing after {start}")
+def setup(arguments):
+    """Run folder, header, cell netlists and supplies, from sign-off or from the project's files."""
+    if signoff := kit.from_signoff():
+        folder, header, cells, corner = signoff
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
+    else:
+        corner = arguments.corner
+        table = kit.corners(crossings=True)[corner]
+        folder = Path(arguments.out or ROOT / "build" / "work" / "pfd" / corner)
+        header = kit.header(corner)
+        cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+        vdd, vdd_logic = float(table["vdd"]), float(table["params"]["vdd_logic"])
+    return Path(folder), header + kit.stdcells(), cells, corner, vdd, vdd_logic
 
 
-def last_edge(t, v, level, rising, start):
-    times = measure.edges(t, v, level, rising=rising, start=start)
-    if not len(times):
-        raise measure.MeasureError(f"no {'rising' if rising else 'falling'} edge through {level:.2f} V")
-    return float(times[0])
+# Stimulus
+
+def clock_points(rises, high, level, edge=EDGE):
+    """PWL points of a clock that rises at each time in rises and stays high for high seconds."""
+    rises = np.asarray(rises, dtype=float)
+    if len(rises) == 0 or np.any(np.diff(rises) <= high + 2 * edge):
+        raise ValueError("clock_points needs rising edges further apart than a high time and two edges")
+    if rises[0] <= 0:
+        raise ValueError("clock_points needs its first edge after time zero")
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {level}", f"{rise + edge + high:.6e} {level}",
+                   f"{rise + 2 * edge + high:.6e} 0"]
+    return " ".join(points)
 
 
-def run_pfd(corner, levels, error_ps, folder):
-    """Run one phase error and return the edge times, overlap and charges of the last cycle."""
-    vdd, vdd_logic = levels
-    ref_delay = START + 0.3e-9
-    stop = START + CYCLES * PERIOD
-    window = START + (CYCLES - 1) * PERIOD
-    deck = "* pfd bench\n" + kit.header(corner) + kit.stdcells() + netlists()
-    deck += PFD_BENCH.format(ref_delay=ref_delay, fb_delay=ref_delay + error_ps * 1e-12, stop=stop,
-                             raw="pfd.raw", loads=LOADS.format(msel=MSEL))
-    kit.run(deck, folder)
-    data = measure.read_raw(Path(folder) / "pfd.raw")
+def staircase(errors_ns, first, period, settle=SETTLE_CYCLES):
+    """Reference and feedback edge times for settle cycles at zero error, then one cycle an error.
+
+    An error is fb minus ref, so a positive one is a lagging fb.
+    """
+    errors = [0.0] * settle + [error * 1e-9 for error in errors_ns]
+    references = first + period * np.arange(len(errors) + 1)
+    feedbacks = references[:-1] + np.array(errors)
+    return references, np.append(feedbacks, references[-1])
+
+
+def run_deck(deck, folder, name):
+    """Run a deck, and once more with 40 spice3 gmin steps if ngspice finds no operating point.
+
+    bias_gen with both pumps and level_up on their gates has no operating point with the default
+    dynamic gmin stepping at ss_cold, and none with the spice3 stepping at ss_passives_fast.
+    """
+    try:
+        return kit.run(deck, folder)
+    except kit.SimulationError as error:
+        if "op failed" not in str(error) and "operating point" not in str(error):
+            raise
+    log(f"{name}: no operating point with dynamic gmin stepping, running again with 40 gmin steps")
+    title, _, rest = deck.partition("\n")
+    return kit.run(f"{title}\n.option gminsteps=40\n{rest}", folder)
+
+
+# Measurements
+
+def single_pulses(t, v, level, start, stop):
+    """Rise and fall time of the one pulse of v in [start, stop], or raise if there is not exactly one."""
+    rises = measure.edges(t, v, level, rising=True, start=start, stop=stop)
+    falls = measure.edges(t, v, level, rising=False, start=start, stop=stop)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise measure.MeasureError(f"{len(rises)} rising and {len(falls)} falling edges in [{start:.3e}, {stop:.3e}], "
+                                   "where one pulse was expected")
+    return float(rises[0]), float(falls[0])
+
+
+def full_on_time(t, gates, vdd, start, stop, points=20000):
+    """Time within [start, stop] when up_h and dn_h are above 90 % of vdd and upb_h and dnb_h below 10 %."""
+    if not stop > start:
+        raise measure.MeasureError("full_on_time needs stop after start")
+    grid = np.linspace(start, stop, points)
+    level = {name: np.interp(grid, t, gates[name]) for name in ("up_h", "upb_h", "dn_h", "dnb_h")}
+    on = ((level["up_h"] > 0.9 * vdd) & (level["dn_h"] > 0.9 * vdd)
+          & (level["upb_h"] < 0.1 * vdd) & (level["dnb_h"] < 0.1 * vdd))
+    return float(np.count_nonzero(on)) * (stop - start) / (points - 1)
+
+
+def sampled_states(t, v, level, edges, before=SAMPLE_BEFORE, hold=HOLD_AFTER):
+    """Logic state of v just before each time in edges, checking that v does not move near it."""
+    states = []
+    for edge in edges:
+        if edge - before < t[0] or edge + hold > t[-1]:
+            raise measure.MeasureError(f"sample at {edge:.3e} lies outside the run")
+        moved = measure.edges(t, v, level, rising=True, start=edge - before, stop=edge + hold)
+        moved = np.concatenate([moved, measure.edges(t, v, level, rising=False, start=edge - before, stop=edge + hold)])
+        if len(moved):
+            raise measure.MeasureError(f"phase_good changes within {before * 1e12:.0f} ps before or "
+                                       f"{hold * 1e12:.0f} ps after the edge at {edge:.3e}")
+        states.append(bool(np.interp(edge - before, t, v) > level))
+    return states
+
+
+def threshold(errors, good):
+    """Error between the last good and the first bad case of an ascending sweep, or raise.
+
+    The first case must be good, the last bad, and no good case may follow a bad one.
+    """
+    if len(errors) != len(good) or len(errors) < 2:
+        raise measure.MeasureError("threshold needs two or more errors, each with a state")
+    if np.any(np.diff(errors) <= 0):
+        raise measure.MeasureError("threshold needs ascending errors")
+    if not good[0]:
+        raise measure.MeasureError(f"phase_good is already clear at {errors[0]}")
+    if good[-1]:
+        raise measure.MeasureError(f"phase_good is still set at {errors[-1]}")
+    first_bad = good.index(False)
+    if any(good[first_bad:]):
+        raise measure.MeasureError("phase_good sets again after it first cleared")
+    return (errors[first_bad - 1] + errors[first_bad]) / 2
+
+
+# Runs
+
+def run_pulse(folder, header, cells, vdd, vdd_logic, error=0.0):
+    """One phase error, with the pumps as the load. Figures of the second cycle."""
+    ref_delay = FIRST_EDGE
+    stop = FIRST_EDGE + PERIOD + 2.5e-9
+    deck = PULSE_DECK.format(header=header, cells=cells, ref_delay=ref_delay, fb_delay=ref_delay + error,
+                             high=PERIOD / 2 - EDGE, period=PERIOD, loads=LOADS, step=STEP, stop=stop)
+    run_deck(deck, folder, f"error {error * 1e12:.0f} ps")
+    data = measure.read_raw(folder / "pulse.raw")
     t = data["time"]
-    v = {name: measure.vector(data, f"v({name})") for name in ["up", "dn", "up_h", "upb_h", "dn_h", "dnb_h"]}
-
-    # Take edges of the last cycle
-    found = {}
-    for name in ["up_h", "dn_h", "upb_h", "dnb_h"]:
-        found[f"{name}_rise"] = last_edge(t, v[name], vdd / 2, True, window)
-        found[f"{name}_fall"] = last_edge(t, v[name], vdd / 2, False, window)
-    for name in ["up", "dn"]:
-        found[f"{name}_rise"] = last_edge(t, v[name], vdd_logic / 2, True, window)
-        found[f"{name}_fall"] = last_edge(t, v[name], vdd_logic / 2, False, window)
-
-    # Time both pump switches are fully on
-    inside = t >= window
-    full = (v["up_h"] > 0.9 * vdd) & (v["dnb_h"] < 0.1 * vdd) & inside
-    found["full_on"] = float(np.sum(np.diff(t)[full[:-1]]))
-
-    # Net pump charge and supply power over the last cycle
-    last = inside
-    found["charge"] = float(np.trapezoid(measure.vector(data, "i(vprop)")[last], t[last]))
-    found["power"] = measure.supply_power(t, [(vdd, measure.vector(data, "i(vshift)")),
-                                              (vdd_logic, measure.vector(data, "i(vdd_logic)"))], window, stop)
-    found["inb_peak"] = float(max(np.max(measure.vector(data, f"v(xshift_{side}.inb)")[last]) for side in ["up", "dn"]))
-    found["in_peak"] = float(max(np.max(v["up"][last]), np.max(v["dn"][last])))
-    found["crossing_rise"] = crossing(t, v["up_h"], v["upb_h"], found["up_rise"])
-    found["crossing_fall"] = crossing(t, v["up_h"], v["upb_h"], found["up_fall"])
+    wave = {name: measure.vector(data, f"v({name})") for name in
+            ("ref", "fb", "up", "dn", "up_h", "upb_h", "dn_h", "dnb_h", "xlu_up.inb", "xlu_dn.inb")}
+    start = FIRST_EDGE + PERIOD - 0.3e-9 - max(0.0, -error)
+    found = {"up": single_pulses(t, wave["up"], vdd_logic / 2, start, stop),
+             "dn": single_pulses(t, wave["dn"], vdd_logic / 2, start, stop),
+             "up_h": single_pulses(t, wave["up_h"], vdd / 2, start, stop)}
+    falls, rises = single_pulses(t, vdd - wave["dnb_h"], vdd / 2, start, stop)
+    found["dnb_h"] = (falls, rises)
+    found["full_on"] = full_on_time(t, wave, vdd, start, stop)
+    found["lv_peak"] = max(float(np.max(wave[name][t >= start])) for name in ("up", "dn", "xlu_up.inb", "xlu_dn.inb"))
+    found["energy_pfd"] = measure.supply_power(t, [(vdd_logic, measure.vector(data, "i(vlogic_pfd)"))], start, stop) * (stop - start)
+    inside = (t >= start) & (t <= stop)
+    found["charge_st"] = float(np.trapezoid(measure.vector(data, "i(vst)")[inside], t[inside]))
+    found["charge_prop"] = float(np.trapezoid(measure.vector(data, "i(vprop)")[inside], t[inside]))
     return found
 
 
-def run_pulse(corner, levels, width_ps, folder):
-    """Drive level_up with one pulse and return the input and output widths, or None if it was lost."""
-    vdd, vdd_logic = levels
-
-    # Set the source's flat top so the pulse is width_ps wide at mid-rail
-    top = width_ps * 1e-12 - 50e-12
-    deck = "* level_up pulse bench\n" + kit.header(corner) + kit.stdcells() + netlists()
-    deck += PULSE_BENCH.format(top=top, raw="pulse.raw", loads=LOADS.format(msel=MSEL))
-    kit.run(deck, folder)
-    data = measure.read_raw(Path(folder) / "pulse.raw")
+def run_good(folder, header, cells, vdd_logic, errors_ns):
+    """phase_good after each error of the sweep, as the following reference edge samples it."""
+    references, feedbacks = staircase(errors_ns, FIRST_EDGE, PERIOD)
+    high = PERIOD / 2 - EDGE
+    stop = references[-1] + 0.5e-9
+    deck = GOOD_DECK.format(header=header, cells=cells, ref_points=clock_points(references, high, "{vdd_logic}"),
+                            fb_points=clock_points(feedbacks, high, "{vdd_logic}"), stop=stop)
+    run_deck(deck, folder, "phase good")
+    data = measure.read_raw(folder / "good.raw")
     t = data["time"]
-    start = 2.4e-9
-    up, up_h, dnb_h = (measure.vector(data, f"v({name})") for name in ["up", "up_h", "dnb_h"])
-    width_in = last_edge(t, up, vdd_logic / 2, False, start) - last_edge(t, up, vdd_logic / 2, True, start)
+    ref_edges = measure.edges(t, measure.vector(data, "v(ref)"), vdd_logic / 2, rising=True)
+    if len(ref_edges) != len(references):
+        raise measure.MeasureError(f"{len(ref_edges)} reference edges in the run, {len(references)} were driven")
 
-    # Count the pulse as passed only when both pump switches reach full gate drive
-    late = t >= start
-    if np.max(up_h[late]) < 0.9 * vdd or np.min(dnb_h[late]) > 0.1 * vdd:
-        return width_in, None
-    width_out = last_edge(t, up_h, vdd / 2, False, start) - last_edge(t, up_h, vdd / 2, True, start)
-    return width_in, width_out
+    # Take the state each comparison leaves for the following reference edge
+    states = sampled_states(t, measure.vector(data, "v(phase_good)"), vdd_logic / 2, ref_edges[SETTLE_CYCLES + 1:])
+    return states
+
+
+def good_threshold(folder, header, cells, vdd_logic, sign):
+    """Magnitude of the error that first clears phase_good, for a lagging (+1) or leading (-1) fb."""
+    coarse = run_good(folder / f"{'lag' if sign > 0 else 'lead'}_coarse", header, cells, vdd_logic,
+                      [sign * error for error in COARSE_NS])
+    rough = threshold(COARSE_NS, coarse)
+    count = int(round(2 * FINE_HALF_NS / FINE_STEP_NS)) + 1
+    fine_errors = [round(rough - FINE_HALF_NS + FINE_STEP_NS * index, 4) for index in range(count)]
+    fine = run_good(folder / f"{'lag' if sign > 0 else 'lead'}_fine", header, cells, vdd_logic,
+                    [sign * error for error in fine_errors])
+    return threshold(fine_errors, fine)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--quick", action="store_true", help="zero phase error only")
-    args = parser.parse_args()
-    corner = kit.corners()[args.corner]
-    levels = corner["vdd"], corner["params"]["vdd_logic"]
-    vdd = levels[0]
-    base = ROOT / "build" / "work" / "pfd2" / args.corner
-    started = os.times()
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners(crossings=True)))
+    parser.add_argument("--out", help="run folder, build/work/pfd/<corner> unless given")
+    parser.add_argument("--transfer", action="store_true", help="also run phase errors of -300 to 300 ps")
+    arguments = parser.parse_args()
+    folder, header, cells, corner, vdd, vdd_logic = setup(arguments)
+    log(f"corner {corner}, vdd {vdd} V, vdd_logic {vdd_logic} V, runs in {folder}")
 
-    # Sweep the phase error
-    results = {}
-    for error_ps in [0] if args.quick else ERRORS_PS:
-        print(f"pfd: phase error {error_ps} ps at {args.corner}", flush=True)
-        results[error_ps] = run_pfd(args.corner, levels, error_ps, base / f"error_{error_ps}")
+    # Run zero phase error with the pumps as the load
+    log("zero phase error")
+    zero = run_pulse(folder / "error_0", header, cells, vdd, vdd_logic)
+    up_on, up_off = zero["up_h"]
+    dn_on, dn_off = zero["dnb_h"]
 
-    # Report the reset pulse and level_up at zero error
-    zero = results[0]
-    overlap = min(zero["up_h_fall"], zero["dn_h_fall"]) - max(zero["up_h_rise"], zero["dn_h_rise"])
-    print(f"reset_pulse_ps = {overlap * 1e12:.1f}")
-    print(f"reset_full_on_ps = {zero['full_on'] * 1e12:.1f}")
-    print(f"level_up_rise_ps = {(zero['up_h_rise'] - zero['up_rise']) * 1e12:.1f}")
-    print(f"level_up_fall_ps = {(zero['up_h_fall'] - zero['up_fall']) * 1e12:.1f}")
-    print(f"level_up_outb_fall_ps = {(zero['upb_h_fall'] - zero['up_rise']) * 1e12:.1f}")
-    print(f"level_up_outb_rise_ps = {(zero['upb_h_rise'] - zero['up_fall']) * 1e12:.1f}")
-    print(f"crossing_rise_offset_v = {zero['crossing_rise'] - vdd / 2:.3f}")
-    print(f"crossing_fall_offset_v = {zero['crossing_fall'] - vdd / 2:.3f}")
-    print(f"lv_peak_v = {max(zero['inb_peak'], zero['in_peak']):.3f}")
-    print(f"power_pfd_level_up_mw = {zero['power'] * 1e3:.3f}")
+    # Find the phase-good thresholds for each sign
+    log("phase-good threshold, fb lagging")
+    lag = good_threshold(folder, header, cells, vdd_logic, +1)
+    log("phase-good threshold, fb leading")
+    lead = good_threshold(folder, header, cells, vdd_logic, -1)
 
-    # Report the phase-to-width transfer
-    if not args.quick:
-        for error_ps in ERRORS_PS:
-            case = results[error_ps]
-            net = (case["up_h_fall"] - case["up_h_rise"]) - (case["dn_h_fall"] - case["dn_h_rise"])
+    # Print the figures
+    print(f"reset_pulse_ps = {(zero['up'][1] - zero['up'][0]) * 1e12:.1f}")
+    print(f"reset_pulse_dn_ps = {(zero['dn'][1] - zero['dn'][0]) * 1e12:.1f}")
+    print(f"pump_overlap_ps = {(min(up_off, dn_off) - max(up_on, dn_on)) * 1e12:.1f}")
+    print(f"full_on_ps = {zero['full_on'] * 1e12:.1f}")
+    print(f"phase_good_lag_ns = {lag:.3f}")
+    print(f"phase_good_lead_ns = {lead:.3f}")
+    print(f"charge_st_fc = {zero['charge_st'] * 1e15:.2f}")
+    print(f"charge_prop_fc = {zero['charge_prop'] * 1e15:.2f}")
+    print(f"lv_peak_v = {zero['lv_peak']:.3f}")
+    print(f"power_pfd_mw = {zero['energy_pfd'] * 125e6 * 1e3:.4f}")
+
+    # Run the transfer when asked
+    if arguments.transfer:
+        for error_ps in TRANSFER_PS:
+            log(f"phase error {error_ps} ps")
+            case = run_pulse(folder / f"error_{error_ps}", header, cells, vdd, vdd_logic, error_ps * 1e-12)
+            net = (case["up_h"][1] - case["up_h"][0]) - (case["dnb_h"][1] - case["dnb_h"][0])
             label = f"m{-error_ps}" if error_ps < 0 else f"{error_ps}"
             print(f"transfer_{label}_ps = {net * 1e12:.1f}")
-            print(f"charge_{label}_fc = {(case['charge'] - zero['charge']) * 1e15:.1f}")
-        slope = (results[200]["charge"] - results[-200]["charge"]) / (results[50]["charge"] - results[-50]["charge"]) / 4
-        print(f"charge_transfer_ratio_200_to_50 = {slope:.3f}")
-
-    # Find the narrowest pulse that level_up passes
-    if not args.quick:
-        narrowest = None
-        for width_ps in WIDTHS_PS:
-            print(f"pfd: level_up pulse {width_ps} ps at {args.corner}", flush=True)
-            width_in, width_out = run_pulse(args.corner, levels, width_ps, base / f"pulse_{width_ps}")
-            shown = "lost" if width_out is None else f"{width_out * 1e12:.1f}"
-            print(f"pulse_{width_ps}_in_ps = {width_in * 1e12:.1f}")
-            print(f"pulse_{width_ps}_out_ps = {shown}")
-            if width_out is not None and narrowest is None:
-                narrowest = width_ps
-        print(f"narrowest_pulse_ps = {narrowest if narrowest is not None else 'none'}")
-
-    finished = os.times()
-    print(f"cpu_s = {finished.children_user + finished.children_system - started.children_user - started.children_system:.1f}")
+            print(f"charge_st_{label}_fc = {(case['charge_st'] - zero['charge_st']) * 1e15:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

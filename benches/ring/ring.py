@@ -7,6 +7,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
@@ -27,6 +29,11 @@ STEPS_PER_PERIOD = 55
 # The HBT self-heating node stalls the solver at steps near 20 ps, so cap the step
 MAX_STEP = 10e-12
 FINE_STEP = 2e-12
+SHUNT = "rshunt=1e12"
+
+# decks that needed the shunt, and the last swing of each ring name
+shunted = 0
+swings = {}
 
 
 def progress(text):
@@ -41,7 +48,7 @@ def models(corner):
     return kit.header(corner) + cells
 
 
-def ring(name, band, vi, vp, seed=True):
+def ring(name, band, vi, vp):
     """One oscillator with its replica bias and both loads it drives in the loop."""
     bits = " ".join(f"b{name}_{k}" for k in range(5))
     lines = [f"* ring {name}: band {band}, vi {vi} V, vp {vp} V"]
@@ -65,46 +72,51 @@ def ring(name, band, vi, vp, seed=True):
 
     # Kick one output so the ring leaves its balanced operating point at once
     lines.append(f"ikick{name} outp{name} 0 pulse(0 200u 10p 20p 20p 50p 1)")
-
-    # Seed the operating point, which the replica loop and self-heating HBTs make hard to find
-    lines.append(f".nodeset v(vtail{name})=1.1 v(xbias{name}.aout)=2.3 v(xbias{name}.rep)={{vdd-0.35}}")
-    if seed:
-        outputs = [f"xosc{name}.{node}" for node in ("s1p", "s1n", "s2p", "s2n")] + [f"outp{name}", f"outn{name}"]
-        lines.append(".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in outputs))
     return "\n".join(lines) + "\n"
 
 
 def simulate(corner, folder, rings, fastest, slowest):
-    """Run one deck of rings; return each ring's frequency in Hz from its differential output."""
+    """Run one deck of rings; return each ring's frequency in Hz and single-ended swing in V."""
     settle = SETTLE_PERIODS / slowest
     stop = settle + MEASURE_PERIODS / slowest
     step = min(1.0 / (STEPS_PER_PERIOD * fastest), MAX_STEP)
     saves = " ".join(f"v(outp{name}) v(outn{name})" for name, *_ in rings)
 
-    # Retry a deck that fails to converge, first without the output seeds, which help at some
-    # corners only, then with a 2 ps step, which gets the self-heating HBTs past a stall.
-    # The 1 Gohm shunt on every node (at most 3.5 nA each) is what lets ff_cold converge at all.
-    attempts = [(True, step), (False, step), (True, min(step, FINE_STEP))]
-    for number, (seed, max_step) in enumerate(attempts):
+    # Retry a transient that stalls once with a 2 ps step, which gets the self-heating HBTs past it.
+    # Retry an operating point that fails once with a 1e12 ohm shunt on every node (at most 3.5 pA
+    # each), and count the decks that took it (ring-operating-point.rst).
+    global shunted
+    options, max_step = "", step
+    for attempt in range(3):
         deck = f"* ring bench deck\n{models(corner)}\nvdd vdd 0 {{vdd}}\n"
-        deck += "".join(ring(*entry, seed=seed) for entry in rings)
-        deck += (f".options method=trap rshunt=1e9\n.control\nset filetype=binary\n"
+        deck += "".join(ring(*entry) for entry in rings)
+        deck += (f".options method=trap {options}\n.control\nset filetype=binary\n"
                  f"tran {max_step:.4g} {stop:.4g}\nwrite ring.raw {saves}\n.endc\n.end\n")
         try:
             kit.run(deck, folder)
             break
         except kit.SimulationError as error:
-            if number == len(attempts) - 1 or "timestep too small" not in str(error).lower():
+            text = str(error).lower()
+            no_point = "op failed" in text or "operating point" in text
+            if attempt < 2 and not options and no_point:
+                options = SHUNT
+                progress(f"  {Path(folder).name} found no operating point, trying again with {SHUNT}")
+            elif attempt < 2 and max_step > FINE_STEP and "timestep too small" in text and not no_point:
+                max_step = FINE_STEP
+                progress(f"  {Path(folder).name} stalled, trying again with a {FINE_STEP * 1e12:.0f} ps step")
+            else:
                 raise
-            progress(f"  {Path(folder).name} did not converge, trying again")
+    shunted += bool(options)
 
     # Measure each ring from its differential output
     data = measure.read_raw(Path(folder) / "ring.raw")
     time = measure.vector(data, "time")
     result = {}
     for name, *_ in rings:
-        swing = measure.vector(data, f"v(outp{name})") - measure.vector(data, f"v(outn{name})")
+        outp = measure.vector(data, f"v(outp{name})")
+        swing = outp - measure.vector(data, f"v(outn{name})")
         result[name] = measure.frequency(time, swing, 0.0, start=settle)
+        swings[name] = float(np.ptp(outp[time >= settle]))
     return result
 
 
@@ -130,19 +142,68 @@ def guess(bands, band, level):
     return 1.05 * above, 0.9 * above * min(ratio, 1.0)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def quick(corner, out):
+    """Bands 0 and 31 and the band nearest 3.0 GHz, at vmid only, for the corner crossings."""
+    found, swing = {}, {}
+
+    def trial(band, fastest, slowest):
+        if band not in found:
+            progress(f"band {band} at vmid, {corner}")
+            found[band] = sweep_level(corner, out / f"band{band:02d}_mid", band, "mid", (fastest, slowest))
+            swing[band] = swings["mid"]
+            progress(f"  {found[band] / 1e9:.3f} GHz")
+        return found[band]
+
+    low = trial(0, 4e9, 0.3e9)
+    high = trial(31, 16e9, 2e9)
+
+    # Walk from the interpolated band towards 3.0 GHz, as far as the next band passes it
+    band = min(max(round(31 * (TARGET_HZ - low) / (high - low)), 0), 31)
+    for _ in range(4):
+        here = trial(band, 1.5 * TARGET_HZ, 0.5 * TARGET_HZ)
+        step = 1 if here < TARGET_HZ else -1
+        if not 0 <= band + step <= 31:
+            break
+        there = trial(band + step, 1.5 * TARGET_HZ, 0.5 * TARGET_HZ)
+        if (there - TARGET_HZ) * (here - TARGET_HZ) <= 0:
+            break
+        band += step
+    chosen = min(found, key=lambda key: abs(found[key] - TARGET_HZ))
+    return {"f_low_mid_ghz": low / 1e9, "f_high_mid_ghz": high / 1e9, "band_3ghz": chosen,
+            "f_band_3ghz_ghz": found[chosen] / 1e9, "swing_3ghz_v": swing[chosen]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--quick", action="store_true", help="bands 0, 31 and the one nearest 3.0 GHz at vmid")
+    parser.add_argument("--out", help="run folder, build/work/ring by default")
     options = parser.parse_args()
-    out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "ring"))
+    out = Path(os.environ.get("SIGNOFF_DIR") or options.out or ROOT / "build" / "work" / "ring")
     out.mkdir(parents=True, exist_ok=True)
 
+    if options.quick:
+        figures = quick(options.corner, out)
+        figures |= {"shunted_decks": shunted, "cpu_seconds": cpu_seconds()}
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        return
+
     # Sweep from band 31 down, each run sized from the bands above
-    bands = {}
+    bands, swing = {}, {}
     for band in range(31, -1, -1):
         progress(f"band {band} at {options.corner}")
-        bands[band] = {level: sweep_level(options.corner, out / f"band{band:02d}_{level}", band, level,
-                                          guess(bands, band, level)) for level in LEVELS}
+        bands[band] = {}
+        for level in LEVELS:
+            bands[band][level] = sweep_level(options.corner, out / f"band{band:02d}_{level}", band, level,
+                                             guess(bands, band, level))
+            if level == "mid":
+                swing[band] = swings["mid"]
         progress("  " + "  ".join(f"{name} {bands[band][name] / 1e9:.3f}" for name in LEVELS) + " GHz")
 
     # Write the band table
@@ -169,8 +230,11 @@ def main():
         "kvco_i_mhz_per_v": kvco_i,
         "kvco_p_mhz_per_v": kvco_p,
         "band_3ghz": chosen,
-        "cpu_seconds": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
+        "swing_min_v": min(swing.values()),
+        "swing_max_v": max(swing.values()),
+        "swing_3ghz_v": swing[chosen],
+        "shunted_decks": shunted,
+        "cpu_seconds": cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

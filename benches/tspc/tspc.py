@@ -17,9 +17,10 @@ from errclk.measure import edges, read_raw, supply_power, vector  # noqa: E402
 
 LOCK_FREQUENCY = 0.75e9
 
-# Band 31 runs 7.64 GHz at typical and 4.57 GHz at ss_hot, which is 1.91 GHz and 1.14 GHz at clk,
-# so each check holds at least 10 % above the highest clk that band search visits.
-CHECK_FREQUENCY = {"tt": 2.2e9, "ss_hot": 1.5e9, "ff_cold": 1.9e9}
+# Band search visits at most band 31 at typical and ss_hot (7.64 and 4.57 GHz) and band 16 at
+# ff_cold (7.55 GHz), which is 1.91, 1.14 and 1.89 GHz at clk, so each check holds at least 10 %
+# above the highest clk that band search visits.
+CHECK_FREQUENCY = {"tt": 2.2e9, "ss_hot": 1.5e9, "ff_cold": 2.1e9}
 SWEEP_START = 1.5e9
 SWEEP_STEP = 0.25e9
 SWEEP_COUNT = 16

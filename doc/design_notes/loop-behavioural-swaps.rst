@@ -3,7 +3,8 @@ Closing the loop on stand-ins, then on transistors
 
 The loop was first closed with every block replaced by the behavioural stand-ins in
 ``benches/behavioural/stand_ins.spice`` (``make loop-behavioural``), and then the stand-ins were
-swapped for transistor blocks. Each run below is ``benches/loop/loop.py`` at tt with the listed
+swapped for transistor blocks. Each run below is the whole-loop bench at tt (then
+``benches/loop/loop.py``, now ``benches/loop/whole.py``) with the listed
 cells left behavioural.
 
 Ring stand-in as a phase integrator

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""errclk start-up bench"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from errclk import kit, measure  # noqa: E402
+from settle import SettleError, design_shares, settle_errors, worst  # noqa: E402
+
+CELLS = ["bias_gen", "pump_st", "pump_prop", "ring_bias", "loop_filter", "ring_osc"]
+MSEL = 2
+BAND = 16
+RAMP = 1e-6
+CHECK = 3e-6
+STOP = 8e-6
+WINDOW = 0.5e-6
+# Cap the step at 2 ns. With 5 to 20 ns steps the solver stops (timestep too small) at some
+# corners where npn13G2 devices turn on during the ramp, and the start-up events themselves last
+# tens of nanoseconds.
+MAX_STEP = 2e-9
+
+# Design values at M = 6 and band 16. The pump and ring figures are the tt values of this bench,
+# since the blocks state no supply current of their own, and they serve only to catch a dead bias.
+DESIGN = {
+    "iprop": 60e-6,
+    "ist": 60e-6,
+    "pump_prop": 663e-6,
+    "pump_st": 86e-6,
+    "ring_tail": 3.19e-3,
+    "vmid_buffer": 240e-6,
+}
+
+# Vectors summed into each current, with the sign that makes it positive
+VECTORS = {
+    "iprop": ["i(vmeter_iprop)"],
+    "ist": ["i(vmeter_ist)"],
+    "pump_prop": ["i(vmeter_prop)"],
+    "pump_st": ["i(vmeter_st)"],
+    "ring_tail": ["i(vmeter_tail1)", "i(vmeter_tail2)", "i(vmeter_tail3)"],
+    "vmid_buffer": ["i(@q.xbias.xqfollow1.qnpn13g2[ic])", "i(@q.xbias.xqfollow2.qnpn13g2[ic])"],
+}
+
+
+def progress(text):
+    print(f"startup: {text}", file=sys.stderr, flush=True)
+
+
+def setup(arguments):
+    """Folder, model text, cell text, corner, vdd and vdd_logic, from sign-off or from the project."""
+    if signoff := kit.from_signoff():
+        folder, header, cells, corner = signoff
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
+        return folder, header, cells, corner, vdd, vdd_logic
+    corner = arguments.corner
+    entry = kit.corners(crossings=True)[corner]
+    cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+    folder = arguments.out / corner
+    return folder, kit.header(corner), cells, corner, entry["vdd"], entry["params"]["vdd_logic"]
+
+
+def ring_tails(cells):
+    """The three tail devices of ring_osc with their emitter resistors, loading vtail as in the ring.
+
+    Each collector returns to vdd through one npn13G2 diode of the pair's size, which puts it near
+    the pair's emitter voltage, and through a meter.
+    """
+    body = re.search(r"^\.subckt ring_osc\b.*?^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise SystemExit("startup: no ring_osc subcircuit among the cells")
+    lines = []
+    tails = re.findall(r"^xq(\d+)t\s+tail\1\s+vtail\s+emit\1\s+vss\s+(npn13G2\b.*)$", body.group(0), re.M | re.I)
+    resistors = dict(re.findall(r"^xr(\d+)e\s+emit\1\s+vss\s+vss\s+(rsil\b.*)$", body.group(0), re.M | re.I))
+    if len(tails) != 3 or sorted(resistors) != sorted(stage for stage, _ in tails):
+        raise SystemExit("startup: ring_osc does not hold three tails with emitter resistors")
+    for stage, model in tails:
+        lines += [f"vmeter_tail{stage} vdd tailtop{stage} 0",
+                  f"xtaildiode{stage} tailtop{stage} tailtop{stage} tail{stage} 0 npn13G2 Nx=4",
+                  f"xtail{stage} tail{stage} vtail emit{stage} 0 {model}",
+                  f"xtailresistor{stage} emit{stage} 0 0 {resistors[stage]}"]
+    return "\n".join(lines)
+
+
+def deck(header, cells, vdd, vdd_logic):
+    """Both supplies ramped from zero with the bias chain, both pumps, the loop filter and ring_bias."""
+    msel = " ".join("vdd" if MSEL >> bit & 1 else "0" for bit in range(3))
+    bands = " ".join("0" if BAND >> bit & 1 else "vdd" for bit in range(5))
+    # ngspice saves a device current as @name[ic] and writes it as i(@name[ic])
+    saved = " ".join(sorted({re.sub(r"^i\((@.*)\)$", r"\1", name.lstrip("-"))
+                             for names in VECTORS.values() for name in names}))
+    return f"""* start-up from a supply ramp
+{header}
+{cells}
+vsupply vdd 0 pwl(0 0 {RAMP} {vdd})
+* nothing in this bench draws from vdd_logic, but it ramps with vdd as on the chip
+vlogic vdd_logic 0 pwl(0 0 {RAMP} {vdd_logic})
+
+* bias chain, each supply through its own meter
+vmeter_bias vdd vdd_bias 0
+xbias {msel} iprop ist vmid vdd_bias 0 bias_gen
+vmeter_iprop iprop iprop_pump 0
+vmeter_ist ist ist_pump 0
+
+* pumps enabled and idle
+vmeter_prop vdd vdd_prop 0
+vmeter_st vdd vdd_st 0
+xpump_prop 0 vdd 0 vdd vdd iprop_pump vp vdd_prop 0 pump_prop
+xpump_st 0 vdd 0 vdd vdd ist_pump cpi vdd_st 0 pump_st
+
+* loop filter as in band search, with vi forced to vmid
+xfilter cpi vi vp vmid 0 vdd 0 vdd 0 loop_filter
+
+* replica bias enabled at band {BAND}, loaded by the ring's tails
+xring_bias {bands} vi vp vdd vtail vdd 0 ring_bias
+{ring_tails(cells)}
+
+.control
+set filetype=binary
+save v(vdd) v(vmid) v(vi) v(vp) v(vtail) i(vmeter_bias) {saved}
+tran 1n {STOP} 0 {MAX_STEP}
+write startup.raw
+.endc
+.end
+"""
+
+
+def currents(data):
+    """Sum the meter vectors of each current, each turned positive."""
+    time = measure.vector(data, "time")
+    found = {}
+    for name, parts in VECTORS.items():
+        total = 0.0
+        for part in parts:
+            sign = -1.0 if part.startswith("-") else 1.0
+            total = total + sign * measure.vector(data, part.lstrip("-")).real
+        found[name] = (time, total)
+    return found
+
+
+def figures(data, check=CHECK, window=WINDOW, design=DESIGN):
+    """Every printed figure of a run: each current settled and its distance, the worst, the shares."""
+    errors = settle_errors(currents(data), check, window)
+    shares = design_shares({name: final for name, (_, final, _) in errors.items()}, design)
+    found = {}
+    for name, (now, final, distance) in errors.items():
+        progress(f"{name}: {now * 1e6:.2f} uA at {check * 1e6:g} us, settled {final * 1e6:.2f} uA, "
+                 f"{distance:.3f} % apart, {shares[name]:.1f} % of design")
+        found[f"{name}_settled_ua"] = final * 1e6
+        found[f"{name}_error_pct"] = distance
+    name, found["bias_error_pct"] = worst({name: distance for name, (_, _, distance) in errors.items()}, max)
+    progress(f"farthest from settled: {name}")
+    found["bias_share_low_pct"] = worst(shares, min)[1]
+    found["bias_share_high_pct"] = worst(shares, max)[1]
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "work" / "startup")
+    arguments = parser.parse_args()
+    folder, header, cells, corner, vdd, vdd_logic = setup(arguments)
+
+    # Ramp both supplies and run to the settled state
+    progress(f"corner {corner}, vdd {vdd} V ramped in {RAMP * 1e6:g} us, run to {STOP * 1e6:g} us in {folder}")
+    try:
+        kit.run(deck(header, cells, vdd, vdd_logic), folder, minutes=10)
+    except kit.SimulationError as error:
+        progress(str(error))
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime
+
+    # Compare each current at the check time with its settled value and its design value
+    try:
+        data = measure.read_raw(Path(folder) / "startup.raw")
+        found = figures(data)
+    except (SettleError, measure.MeasureError) as error:
+        progress(str(error))
+        return 1
+    for name, value in found.items():
+        if math.isfinite(value):
+            print(f"{name} = {value:.4f}")
+    print(f"check_us = {CHECK * 1e6:g}")
+    print(f"vmid_v = {float(measure.vector(data, 'v(vmid)')[-1].real):.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+    # Refuse a current that settles at zero, whose distance has no number
+    if not math.isfinite(found["bias_error_pct"]):
+        progress("a current settles at zero")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,334 @@
+"""Divider chain checks"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "divider"))
+
+import divider  # noqa: E402
+from errclk import kit  # noqa: E402
+from errclk.measure import MeasureError  # noqa: E402
+
+FREQUENCY = 5e9
+MSEL = 2
+VDD_LOGIC = 1.2
+
+
+def square(time, period, delay, high=1.0, low=0.0, duty=0.5):
+    phase = np.mod(time - delay, period) / period
+    return np.where(phase < duty, high, low)
+
+
+def chain_data(dropped=None, scale=None, glitch=None, stop_cycles=120):
+    """Waveforms of a chain that divides exactly, with an optional fault in one stage."""
+    period = 1 / FREQUENCY
+    time = np.arange(0, stop_cycles * period, period / 100)
+    data = {"time": time,
+            "v(ringp)": 3.2 + 0.1 * np.sin(2 * np.pi * FREQUENCY * time),
+            "v(ringn)": 3.2 - 0.1 * np.sin(2 * np.pi * FREQUENCY * time)}
+    for name, ratio in divider.ratios(MSEL).items():
+        if name == scale:
+            ratio //= 2
+        wave = square(time, ratio * period, 0.3 * period)
+        if name == dropped:
+            # hold the stage low for one whole extra period
+            late = (time > 60 * period) & (time < 60 * period + ratio * period)
+            wave = np.where(late, 0.0, wave)
+        if name == glitch:
+            spike = (time > 70.2 * period) & (time < 70.25 * period)
+            wave = np.where(spike, 1.0 - wave, wave)
+        if name.startswith("div"):
+            data[f"v({name}p)"] = 3.1 + 0.2 * wave
+            data[f"v({name}n)"] = 3.3 - 0.2 * wave
+        else:
+            data[f"v({name})"] = VDD_LOGIC * wave
+    return data
+
+
+def judge(data):
+    period = 1 / FREQUENCY
+    return divider.stage_counts(data, FREQUENCY, MSEL, VDD_LOGIC, 10 * period, 110 * period)
+
+
+# Stage counts
+
+def test_exact_division_counts_in_every_stage():
+    result = judge(chain_data())
+    assert set(result) == {"div1", "div2", "clk4", "fb", "fb2"}
+    assert all(result.values())
+
+
+@pytest.mark.parametrize("stage", ["div1", "clk4", "fb", "fb2"])
+def test_dropped_pulse_fails_only_its_stage(stage):
+    result = judge(chain_data(dropped=stage))
+    assert not result[stage]
+    assert all(good for name, good in result.items() if name != stage)
+
+
+@pytest.mark.parametrize("stage", ["div2", "fb"])
+def test_half_ratio_fails(stage):
+    assert not judge(chain_data(scale=stage))[stage]
+
+
+def test_runt_edge_fails():
+    assert not judge(chain_data(glitch="clk4"))["clk4"]
+
+
+def test_missing_stage_vector_raises():
+    data = chain_data()
+    del data["v(fb2)"]
+    with pytest.raises(MeasureError):
+        judge(data)
+
+
+def test_run_short_of_the_window_raises():
+    with pytest.raises(MeasureError, match="before the window end"):
+        judge(chain_data(stop_cycles=80))
+
+
+def test_source_at_another_frequency_raises():
+    period = 1 / FREQUENCY
+    with pytest.raises(MeasureError, match="source runs"):
+        divider.stage_counts(chain_data(), 1.05 * FREQUENCY, MSEL, VDD_LOGIC, 10 * period, 110 * period)
+
+
+def test_judging_waits_for_a_late_clk4():
+    period = 1 / FREQUENCY
+    data = chain_data()
+    late = data["time"] < 30 * period
+    data["v(clk4)"] = np.where(late, 0.0, data["v(clk4)"])
+    start, restart = divider.judging_start(data, VDD_LOGIC, 2 * period, 10 * period, FREQUENCY)
+    assert restart == pytest.approx(28 * period, abs=0.05 * period)
+    assert start == pytest.approx(46 * period, abs=0.05 * period)
+
+
+def test_judging_keeps_the_planned_start_for_a_prompt_clk4():
+    period = 1 / FREQUENCY
+    start, _ = divider.judging_start(chain_data(), VDD_LOGIC, 0.1 * period, 20 * period, FREQUENCY)
+    assert start == pytest.approx(20 * period)
+
+
+def test_judging_without_clk4_raises():
+    data = chain_data()
+    data["v(clk4)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError, match="never rose"):
+        divider.judging_start(data, VDD_LOGIC, 0.0, 0.0, FREQUENCY)
+
+
+# lv peak
+
+def lv_data(order):
+    values = {"v(xdivm.next_b_p2)": 1.31, "v(xfb2.x_p)": 1.25, "v(xcmos.gp)": 0.9,
+              "v(xcml1.mp)": 3.3, "v(xcmos.xccp.1)": 3.3, "v(xdivm.xq.t)": 40.0, "v(fb)": 1.2}
+    items = list(values.items())
+    if order:
+        items.reverse()
+    return {name: np.array([0.0, value, 0.5]) for name, value in items}
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_lv_peak_takes_the_highest_lv_net_in_either_order(order):
+    peak, net = divider.lv_peak(lv_data(order))
+    assert peak == pytest.approx(1.31)
+    assert net == "xdivm.next_b_p2"
+
+
+def test_lv_peak_sees_top_level_nets():
+    data = lv_data(False)
+    data["v(fb2)"] = np.array([0.0, 1.4])
+    assert divider.lv_peak(data) == (pytest.approx(1.4), "fb2")
+
+
+def test_lv_peak_without_lv_nodes_raises():
+    with pytest.raises(MeasureError):
+        divider.lv_peak({"time": np.array([0.0, 1.0]), "v(xcml1.mp)": np.array([3.3, 3.3])})
+
+
+# Ring drive
+
+def ring_data(frequency=4e9, amplitude=0.1, high_centre=3.15):
+    time = np.arange(0, 3e-9, 1e-13)
+    wave = amplitude * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(ringp)": high_centre + wave, "v(ringn)": high_centre - wave}
+
+
+def test_ring_drive_of_a_sine():
+    drive = divider.ring_drive(ring_data())
+    assert drive["frequency"] == pytest.approx(4e9, rel=1e-3)
+    assert drive["high"] == pytest.approx(3.25, abs=0.002)
+    assert drive["low"] == pytest.approx(3.05, abs=0.002)
+
+    # a sine spends 2 asin(0.6) / omega between 20 % and 80 % of its swing
+    assert drive["edge"] == pytest.approx(2 * math.asin(0.6) / (2 * np.pi * 4e9), rel=0.01)
+
+
+def test_ring_drive_of_a_stopped_ring_raises():
+    with pytest.raises(MeasureError):
+        divider.ring_drive(ring_data(amplitude=0.005))
+
+
+def test_ring_drive_of_a_short_run_raises():
+    with pytest.raises(MeasureError):
+        divider.ring_drive(ring_data(), start=5e-9)
+
+
+# Band and timing
+
+@pytest.mark.parametrize("first, band", [(7.55e9, 16), (4.555e9, 31), (2.7e9, 31), (5.0e9, 16)])
+def test_top_band(first, band):
+    assert divider.top_band(first) == band
+
+
+@pytest.mark.parametrize("first", [0.0, float("nan"), -1e9])
+def test_top_band_refuses_a_bad_frequency(first):
+    with pytest.raises(MeasureError):
+        divider.top_band(first)
+
+
+DRIVE = {"high": 3.2, "low": 3.0, "edge": 30e-12}
+
+
+def test_chain_timing_ends_off_the_step_grid():
+    step, release, start, end, stop = divider.chain_timing(5e9, MSEL, DRIVE)
+    assert step == divider.MAX_STEP
+    assert stop > end
+    assert (stop / step) % 1 == pytest.approx(0.5, abs=1e-6)
+    assert end - start == pytest.approx((2 * 48 + 1) / 5e9)
+    assert start == pytest.approx(release + 1 / 5e9 + divider.RESTART_SETTLE)
+
+
+def test_chain_timing_steps_fifty_a_cycle_at_high_frequency():
+    step, *_ = divider.chain_timing(8.4e9, MSEL, DRIVE)
+    assert step == pytest.approx(1 / (50 * 8.4e9))
+
+
+def test_chain_timing_settles_whole_fb2_periods_when_asked():
+    _, release, start, _, _ = divider.chain_timing(2e9, MSEL, DRIVE, settle_periods=2)
+    assert start == pytest.approx(release + 0.5e-9 + 96 / 2e9)
+
+
+@pytest.mark.parametrize("frequency", [2e9, 5.03e9, 8.41e9, 12e9])
+def test_release_falls_midway_down_a_falling_ramp(frequency):
+    period, ramp = 1 / frequency, divider.ramp_time(frequency, DRIVE)
+    release = divider.release_time(frequency)
+    start = period / 2 + ramp / 2
+    phase = (release - start) % period
+    assert release >= divider.RESET_RELEASE
+    assert release < divider.RESET_RELEASE + period
+    assert phase == pytest.approx(period / 2 - ramp / 2, rel=1e-6)
+
+
+def test_ramp_is_capped_at_high_frequency():
+    assert divider.ramp_time(5e9, DRIVE) == pytest.approx(50e-12)
+    assert divider.ramp_time(12e9, DRIVE) == pytest.approx(0.4 / 12e9)
+
+
+# Duty and swing
+
+@pytest.mark.parametrize("fraction", [0.3, 0.7])
+def test_duty_of_a_known_square(fraction):
+    time = np.arange(0, 20e-9, 1e-12)
+    data = {"time": time, "v(clk4)": square(time, 1e-9, 0.25e-9, high=VDD_LOGIC, duty=fraction)}
+    assert divider.duty(data, VDD_LOGIC, 2e-9, 18e-9) == pytest.approx(fraction, abs=0.002)
+
+
+def test_duty_of_a_stopped_clock_raises():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        divider.duty({"time": time, "v(clk4)": np.zeros_like(time)}, VDD_LOGIC, 0, 5e-9)
+
+
+def test_swing_in_window():
+    data = ring_data()
+    assert divider.swing(data, 1e-9, 2e-9) == pytest.approx(0.2, abs=0.002)
+
+
+# Source
+
+def test_ring_source_rests_midway_then_repeats_one_period():
+    text = divider.ring_source(3.2, 3.0, 200e-12, 40e-12)
+    numbers = [float(value) for value in text[4:text.index(")")].split()]
+    times, values = numbers[0::2], numbers[1::2]
+    repeat = float(text.split("r=")[1])
+    assert values[0] == pytest.approx(3.1)
+    assert max(values) == pytest.approx(3.2) and min(values) == pytest.approx(3.0)
+    assert repeat in times
+    assert times[-1] - repeat == pytest.approx(200e-12)
+    assert values[-1] == values[times.index(repeat)]
+
+
+def test_ring_sources_of_a_pair_are_complementary():
+    positive = divider.ring_source(3.2, 3.0, 200e-12, 40e-12)
+    negative = divider.ring_source(3.0, 3.2, 200e-12, 40e-12)
+    first = [float(value) for value in positive[4:positive.index(")")].split()][1::2]
+    second = [float(value) for value in negative[4:negative.index(")")].split()][1::2]
+    assert [a + b for a, b in zip(first, second)] == pytest.approx([6.2] * len(first))
+
+
+# Operating-point retry
+
+class Runner:
+    def __init__(self, failures):
+        self.failures, self.decks = list(failures), []
+
+    def __call__(self, deck, folder, minutes):
+        self.decks.append(deck)
+        if self.failures:
+            raise kit.SimulationError(self.failures.pop(0))
+
+
+def test_retry_shunts_only_after_a_failed_operating_point(tmp_path):
+    runner, notes = Runner(["ngspice failed in x: Error: Transient op failed, timestep too small"]), []
+    assert divider.run_chain(runner, lambda shunt: f"shunt {shunt}", tmp_path, 1, notes.append)
+    assert runner.decks == ["shunt False", "shunt True"]
+    assert len(notes) == 1
+
+
+def test_clean_run_takes_no_shunt(tmp_path):
+    runner = Runner([])
+    assert not divider.run_chain(runner, lambda shunt: f"shunt {shunt}", tmp_path, 1, print)
+    assert runner.decks == ["shunt False"]
+
+
+def test_other_failures_are_not_retried(tmp_path):
+    runner = Runner(["ngspice failed in x: doAnalyses: TRAN: Timestep too small; time = 1e-8"])
+    with pytest.raises(kit.SimulationError):
+        divider.run_chain(runner, lambda shunt: f"shunt {shunt}", tmp_path, 1, print)
+    assert runner.decks == ["shunt False"]
+
+
+def test_shunted_deck_carries_the_shunt():
+    drive = {"high": 3.2, "low": 3.0, "edge": 30e-12}
+    assert "rshunt=1e+09" in divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12, shunt=True)
+    assert "rshunt" not in divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12)
+
+
+# Bench
+
+def test_check_fails_without_its_models(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "absent_header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "absent_cells.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_VDD_LOGIC="1.2")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divider" / "check.py")], cwd=ROOT,
+                          env=environment, text=True, capture_output=True, timeout=300)
+    assert done.returncode != 0
+    assert "stages_wrong" not in done.stdout
+
+
+def test_check_fails_without_vdd_logic(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3")
+    environment.pop("SIGNOFF_VDD_LOGIC", None)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divider" / "check.py")], cwd=ROOT,
+                          env=environment, text=True, capture_output=True, timeout=300)
+    assert done.returncode != 0
+    assert "supply" in done.stderr

@@ -1,0 +1,169 @@
+"""Start-up bench figures"""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "startup"))
+
+from errclk.measure import MeasureError  # noqa: E402
+from settle import SettleError, design_shares, settle_errors, settled_value, value_at, worst  # noqa: E402
+
+TAU = 0.5e-6
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("startup_bench", ROOT / "benches" / "startup" / "startup.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def charging(final, tau=TAU, stop=8e-6, points=4001):
+    t = np.linspace(0, stop, points)
+    return t, final * (1 - np.exp(-t / tau))
+
+
+def test_value_at_interpolates_between_samples():
+    print("checking interpolation on a ramp")
+    t = np.array([0.0, 1e-6, 2e-6])
+    y = np.array([0.0, 10e-6, 30e-6])
+    assert value_at(t, y, 1.5e-6) == pytest.approx(20e-6, rel=1e-12, abs=0)
+
+
+def test_settled_value_averages_the_last_window():
+    print("checking the settled average of a ramp")
+    t = np.linspace(0, 8e-6, 801)
+    y = t * 1e3
+    # the mean of a ramp over its last 0.5 us is its value 0.25 us before the end
+    assert settled_value(t, y, 0.5e-6) == pytest.approx(7.75e-3, rel=1e-9, abs=0)
+
+
+def test_distance_of_an_exponential_at_three_time_constants():
+    print("checking the distance of a first-order settle")
+    t, y = charging(60e-6)
+    now, final, distance = settle_errors({"iprop": (t, y)}, 3 * TAU, 0.5e-6)["iprop"]
+    assert now == pytest.approx(60e-6 * (1 - math.exp(-3)), rel=1e-4, abs=0)
+    assert final == pytest.approx(60e-6, rel=1e-6, abs=0)
+    assert distance == pytest.approx(100 * math.exp(-3), rel=1e-3, abs=0)
+
+
+def test_distance_is_the_same_from_above_and_below():
+    print("checking overshoot and undershoot")
+    t = np.linspace(0, 8e-6, 801)
+    above = 1e-3 * (1 + 0.04 * np.exp(-t / TAU))
+    below = 1e-3 * (1 - 0.04 * np.exp(-t / TAU))
+    found = settle_errors({"above": (t, above), "below": (t, below)}, 1e-6, 0.5e-6)
+    assert found["above"][2] == pytest.approx(found["below"][2], rel=1e-6, abs=0)
+    assert found["above"][2] == pytest.approx(4 * math.exp(-2), rel=1e-4, abs=0)
+
+
+def test_worst_picks_either_order():
+    print("checking the worst pick in both orders")
+    assert worst({"a": 0.1, "b": 3.0}, max) == ("b", 3.0)
+    assert worst({"b": 3.0, "a": 0.1}, max) == ("b", 3.0)
+    assert worst({"a": 0.1, "b": 3.0}, min) == ("a", 0.1)
+    assert worst({"b": 3.0, "a": 0.1}, min) == ("a", 0.1)
+    assert worst({"a": 1.0, "b": float("inf")}, max) == ("b", float("inf"))
+
+
+def test_shares_of_design_values():
+    print("checking design shares")
+    shares = design_shares({"iprop": 30e-6, "ring_tail": 4e-3}, {"iprop": 60e-6, "ring_tail": 2e-3})
+    assert shares == pytest.approx({"iprop": 50.0, "ring_tail": 200.0}, rel=1e-12, abs=0)
+
+
+def test_current_stuck_at_zero_has_no_finite_distance_and_no_share():
+    print("checking a core stuck at zero")
+    t = np.linspace(0, 8e-6, 801)
+    found = settle_errors({"iprop": (t, np.zeros_like(t))}, 3e-6, 0.5e-6)
+    assert math.isinf(found["iprop"][2])
+    assert design_shares({"iprop": found["iprop"][1]}, {"iprop": 60e-6})["iprop"] == 0
+
+
+def test_missing_or_garbled_inputs_fail():
+    print("checking refused inputs")
+    t, y = charging(1e-3)
+    with pytest.raises(SettleError):
+        value_at(t, y, 9e-6)
+    with pytest.raises(SettleError):
+        value_at(t, np.where(t > 1e-6, np.nan, y), 2e-6)
+    with pytest.raises(SettleError):
+        value_at(t[::-1], y, 2e-6)
+    with pytest.raises(SettleError):
+        settled_value(t, y, 9e-6)
+    with pytest.raises(SettleError):
+        settle_errors({}, 3e-6, 0.5e-6)
+    with pytest.raises(SettleError):
+        design_shares({"iprop": 60e-6}, {"iprop": 60e-6, "ist": 60e-6})
+    with pytest.raises(SettleError):
+        design_shares({"iprop": 60e-6}, {"iprop": 0.0})
+    with pytest.raises(SettleError):
+        worst({"a": float("nan")}, max)
+
+
+def run_vectors(bench, scale):
+    """Raw-file vectors of a run in which every current settles as charging(design * scale)."""
+    data = {}
+    t = None
+    for name, parts in bench.VECTORS.items():
+        t, current = charging(bench.DESIGN[name] * scale / len(parts))
+        for part in parts:
+            sign = -1.0 if part.startswith("-") else 1.0
+            data[part.lstrip("-").lower()] = sign * current
+    data["time"] = t
+    return data
+
+
+def test_bench_figures_of_a_healthy_run():
+    print("checking the bench figures of a healthy run")
+    bench = load_bench()
+    found = bench.figures(run_vectors(bench, 1.0))
+    assert found["bias_share_low_pct"] == pytest.approx(100, rel=1e-4, abs=0)
+    assert found["bias_share_high_pct"] == pytest.approx(100, rel=1e-4, abs=0)
+    assert found["bias_error_pct"] == pytest.approx(100 * math.exp(-bench.CHECK / TAU), rel=1e-3, abs=0)
+    assert found["iprop_settled_ua"] == pytest.approx(60, rel=1e-4, abs=0)
+
+
+def test_bench_figures_of_a_run_stuck_at_zero_fail():
+    print("checking the bench figures of a run stuck at zero")
+    bench = load_bench()
+    found = bench.figures(run_vectors(bench, 0.0))
+    assert found["bias_share_low_pct"] == 0
+    assert math.isinf(found["bias_error_pct"])
+
+
+def test_bench_figures_need_every_vector():
+    print("checking a run with a vector missing")
+    bench = load_bench()
+    data = run_vectors(bench, 1.0)
+    del data["i(vmeter_ist)"]
+    with pytest.raises(MeasureError):
+        bench.figures(data)
+
+
+def test_ring_tails_come_from_the_ring():
+    print("checking the ring tails taken from ring_osc")
+    bench = load_bench()
+    lines = bench.ring_tails((ROOT / "spice" / "ring_osc.spice").read_text())
+    assert lines.count("npn13G2") == 6
+    assert lines.count("rsil") == 3
+    for stage in ("1", "2", "3"):
+        assert f"vmeter_tail{stage} vdd tailtop{stage} 0" in lines
+
+
+def test_ring_tails_refuse_a_ring_without_three_tails():
+    print("checking a ring with a tail missing")
+    bench = load_bench()
+    text = (ROOT / "spice" / "ring_osc.spice").read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("xq3t"))
+    with pytest.raises(SystemExit):
+        bench.ring_tails(garbled)
+    with pytest.raises(SystemExit):
+        bench.ring_tails("* no ring here\n")
