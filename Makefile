@@ -5,7 +5,8 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: build tables test loop loop-behavioural ring pump vmid divider tspc pfd outbuf logic msel signoff plots
+.PHONY: build tables test model loop whole-loop loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
+	outbuf logic msel flow tuning signoff plots
 
 # build the sizing tables from kit sweeps
 build: tables
@@ -17,14 +18,37 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# whole transistor loop at 3.0 GHz, results recorded in doc/results
-loop:
+# run a bench, keep its output and record it in doc/results
+define record
 	mkdir -p build
-	set -o pipefail; $(PYTHON) benches/loop/whole.py --corner $(CORNER) | tee build/loop_$(CORNER).txt
-	$(PYTHON) scripts/record.py "python3 benches/loop/whole.py --corner $(CORNER)" build/loop_$(CORNER).txt doc/results/loop_$(CORNER).txt
+	set -o pipefail; $(1) | tee build/$(2).txt
+	$(PYTHON) scripts/record.py "$(1)" build/$(2).txt doc/results/$(2).txt
+endef
+
+# model bench: blocks at the corner, the fitted loop model, cold start in Icarus and jitter
+model:
+	$(call record,python3 benches/loop/loop.py model --corner $(CORNER),model_$(CORNER))
+
+# loop bench: settling run and ten transistor cycles, and the model against the settling run
+loop:
+	$(call record,python3 benches/loop/loop.py loop --corner $(CORNER),loop_runs_$(CORNER))
+
+# whole transistor loop at 3.0 GHz, about 40 CPU minutes a corner
+whole-loop:
+	$(call record,python3 benches/loop/whole.py --corner $(CORNER),loop_$(CORNER))
 
 loop-behavioural:
 	$(PYTHON) benches/loop/whole.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
+
+# standby wake of ring, dividers and PFD on transistors
+wake:
+	$(call record,python3 benches/wake/wake.py --corner $(CORNER),wake_$(CORNER))
+
+startup:
+	$(call record,python3 benches/startup/startup.py --corner $(CORNER),startup_$(CORNER))
+
+level_up:
+	$(call record,python3 benches/level_up/level_up.py --corner $(CORNER),level_up_$(CORNER))
 
 # block benches run by hand
 ring:
@@ -62,6 +86,15 @@ msel:
 	mkdir -p build
 	set -o pipefail; $(PYTHON) benches/logic/msel.py --corner tt | tee build/msel_tt.txt
 	$(PYTHON) scripts/record.py "python3 benches/logic/msel.py --corner tt" build/msel_tt.txt doc/results/msel_tt.txt
+
+# controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(call record,python3 benches/flow/flow.py,flow)
+
+# tuning curves of every band at tt
+tuning:
+	$(PYTHON) benches/ring/ring.py --corner tt --out build/work/ring/tt
+	$(PYTHON) scripts/plot_tuning.py build/work/ring/tt/ring_bands.csv doc/tuning_curves.png
 
 # lock transient plot from the last loop run
 plots:

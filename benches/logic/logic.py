@@ -103,9 +103,15 @@ def model_blocks(folder, blocks_path):
         return Path(blocks_path).resolve()
     from errclk import characterise
 
-    # The rows sit at tt alone, so the blocks are measured at tt whatever corner sign-off names.
-    header = kit.header("tt")
-    cells = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")) if path.stem != "errclk")
+    # Take the models and cells that sign-off gives, at tt, where the rows sit
+    if signoff := kit.from_signoff():
+        _, header, cells, corner = signoff
+        if corner != "tt":
+            raise BenchError(f"sign-off ran the logic bench at {corner}, but its rows and blocks are at tt")
+    else:
+        header = kit.header("tt")
+        cells = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice"))
+                        if path.stem != "errclk")
     figures = {}
     blocks = characterise.measure(header, cells, folder / "blocks", "tt", figures)
     path = folder / "blocks_tt.json"
