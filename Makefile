@@ -98,7 +98,7 @@ tuning:
 
 # lock transient plot from the last loop run
 plots:
-	$(PYTHON) scripts/plot_lock.py build/work/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/work/model/loop/$(CORNER)/settling/settling doc/lock_transient.png
 
 signoff:
 	signoff run signoff/errclk.toml

@@ -163,3 +163,79 @@ ten-cycle run              670 s       484 s       no operating    5 min
 Both runs are over their aims, and ``doc/design_notes/loop-runs-cpu.rst`` records why and what was
 tried. The whole transistor run is a make target and takes 20 to 40 CPU minutes a corner on the
 first-cut blocks. Its CPU time is printed as ``loop_cpu_s`` and recorded with its figures.
+
+Reference spur
+--------------
+
+The first reference spur at 3.0 GHz is estimated from the ripple that the locked pumps leave on the
+control voltages and from the oscillator gains. For narrowband FM the sideband at 125 MHz from the
+carrier is
+
+.. math::
+
+   \mathrm{spur} = 20 \log_{10} \frac{\lvert K_P A_p + K_I A_i \rvert}{2 f_\mathrm{ref}}
+
+where A_p and A_i are the complex amplitudes of the first harmonic of v_p and v_i, and K_P and K_I
+are the gains in Hz/V. Both phasors are taken over the same window, so the two paths add with their
+phases. The bench is ``python3 benches/spur/spur.py`` (``--corner`` by hand), and sign-off runs it as
+the command bench ``spur`` at tt, ss_hot and ff_cold.
+
+The bench runs these steps at the corner it is given:
+
+1. One operating point of the lock circuit with the loop at rest gives vmid.
+2. Short ring runs (``ring_osc`` with ``ring_bias``, loaded by ``cml_div2`` and ``cml_outbuf`` into
+   200 fF a side, v_i and v_p set by DC sources) walk the bands at v_i = v_p = vmid until 3.0 GHz is
+   bracketed, and the nearer band is kept, as the controller's search and centring step leave it.
+3. A run 0.1 V from vmid toward 3.0 GHz gives the lock v_i by a two-point fit. K_I is the slope
+   between v_i 0.1 V either side of that point, and K_P the slope between v_p 0.1 V either side of
+   vmid, at the lock v_i.
+4. The lock circuit runs five reference cycles from the lock v_i (an ``.ic`` of C_I, released at
+   time zero). It contains ``pfd``, both ``level_up`` instances for up and dn, ``pump_prop``,
+   ``pump_st``, ``bias_gen`` at msel = 2, ``loop_filter``, and ``ring_osc`` with ``ring_bias`` on the
+   chosen band with the ring stopped, so that v_i and v_p carry the ring's and the replica's tuning
+   gates. ref and fb are 1.2 V pulses with 50 ps edges through 100 ohm, and fb follows ref by a
+   static offset.
+5. The offset is searched by secant steps until the drift of v_i over the last cycle is zero, which
+   is where pump_st delivers no net charge and the loop holds. The search starts at 0 ps and 20 ps toward the zero, and
+   stops when its next step would be under 1 ps, after at most six runs.
+6. The last cycle of the settled run, centred on the reference edge, gives A_p and A_i. The line
+   through the window's end values is taken out first, so that any remaining drift does not enter
+   the first harmonic.
+
+Every lock deck carries the 1e12 ohm node shunt of the loop runs, because without it the operating
+point of ``bias_gen`` with both pumps does not converge at tt. The bench prints ``lock_op_aid = 1``
+when gmin 1e-10 was needed as well, and it stops with an error when the operating point fails with
+both.
+
+Note that the ring is stopped in the lock runs, so its own kickback onto v_i and v_p at the ring
+frequency is not included. The gains are static, so the estimate also assumes that the replica bias
+follows the control voltages at 125 MHz as it does at DC.
+
+The figures below are from the schematic, from ``python3 benches/spur/spur.py --corner CORNER`` run
+by hand on this machine with one ngspice thread.
+
+==========================  ==========  ==========  ==============
+figure                      tt          ss_hot      ff_cold
+==========================  ==========  ==========  ==============
+ref_spur_dbc                -66.78      -63.58      no operating
+                                                    point
+a_p_uv (phase, degrees)     312 (-120)  708 (-75)
+a_i_uv (phase, degrees)     1.23 (-67)  12.2 (-86)
+k_p_mhz_per_v               -364.9      -226.6      -521
+k_i_mhz_per_v               -665.6      -418.9      -955
+band                        9           18          4
+vi_lock_v                   1.555       1.470       1.687
+static_offset_ps            -78.2       -57.1
+lock_runs                   5           5
+cpu_s                       118         126         stopped after
+                                                    about 290
+==========================  ==========  ==========  ==============
+
+At ff_cold the ring runs complete, but the lock deck with C_I preset to 1.687 V finds no operating
+point with the node shunt nor with gmin 1e-10 as well (ngspice stops on ``q.xbias.xqunit1``), so
+the bench exits with an error there. The same deck solves with C_I left free, where v_i rests at
+0.32 V. Note that the static offset is far larger than pump_st's own charge a cycle divided by its
+DC current. The charge at zero offset is only about -0.38 fC a cycle at tt, but one picosecond more
+of up moves v_i by only 0.28 uV a cycle, 5.6 aC on C_I, as if pump_st gave 5.6 uA instead of its
+30 uA. The cause is not yet found. The width dependence of level_up and the turn-on of pump_st
+within the short pulse are the candidates.

@@ -157,6 +157,68 @@ def test_first_edge_refuses_a_missing_edge():
         bench.first_edge(t, v, 0.5, False, 0)
 
 
+# Width transfer
+
+def test_pulse_width_of_known_pulses():
+    print("level_up: width of a high and a low pulse")
+    t = np.linspace(0, 2e-9, 2001)
+    wave = gates(t, 0.5e-9, 0.8e-9)
+    assert bench.pulse_width(t, wave["up_h"], VDD / 2, 0, 2e-9) == pytest.approx(300e-12, abs=1e-13)
+    assert bench.pulse_width(t, wave["dnb_h"], VDD / 2, 0, 2e-9, high=False) == pytest.approx(300e-12, abs=1e-13)
+
+
+def test_pulse_width_refuses_a_missing_or_unfinished_pulse():
+    print("level_up: no pulse, or a pulse that does not end in the window, fails")
+    t = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError):
+        bench.pulse_width(t, np.zeros_like(t), VDD / 2, 0, 2e-9)
+    with pytest.raises(MeasureError):
+        bench.pulse_width(t, gates(t, 0.5e-9, 5e-9)["up_h"], VDD / 2, 0, 2e-9)
+
+
+def test_width_gain_of_known_pairs_in_either_order():
+    print("level_up: width gain of 1.1 from 300 and 800 ps, sorted and reversed")
+    pairs = [(300e-12, 550e-12), (800e-12, 1100e-12)]
+    assert bench.width_gain(pairs) == pytest.approx(1.1)
+    assert bench.width_gain(list(reversed(pairs))) == pytest.approx(1.1)
+
+
+def test_width_gain_takes_the_narrowest_and_widest_input():
+    print("level_up: a middle pulse does not enter the gain")
+    pairs = [(500e-12, 900e-12), (300e-12, 500e-12), (700e-12, 900e-12)]
+    assert bench.width_gain(pairs) == pytest.approx(1.0)
+
+
+def test_width_gain_refuses_missing_or_garbled_widths():
+    print("level_up: one pulse, a lost pulse, a bad pair or inputs too close fail")
+    with pytest.raises(MeasureError):
+        bench.width_gain([(300e-12, 500e-12)])
+    with pytest.raises(MeasureError):
+        bench.width_gain([(300e-12, float("nan")), (800e-12, 1000e-12)])
+    with pytest.raises(MeasureError):
+        bench.width_gain([(300e-12, 0.0), (800e-12, 1000e-12)])
+    with pytest.raises(MeasureError):
+        bench.width_gain([(300e-12,), (800e-12, 1000e-12)])
+    with pytest.raises(MeasureError):
+        bench.width_gain([(300e-12, 500e-12), (350e-12, 560e-12)])
+
+
+def test_worst_gain_is_the_farthest_from_one_in_either_order():
+    print("level_up: the gain farthest from one wins, above or below one")
+    assert bench.worst_gain({"up": 1.02, "dn": 0.95}) == ("dn", 0.95)
+    assert bench.worst_gain({"dn": 0.95, "up": 1.02}) == ("dn", 0.95)
+    assert bench.worst_gain({"up": 1.08, "dn": 0.95}) == ("up", 1.08)
+    assert bench.worst_gain({"dn": 0.95, "up": 1.08}) == ("up", 1.08)
+
+
+def test_worst_gain_refuses_no_gain_or_a_garbled_one():
+    print("level_up: no gains or a gain that is not finite fails")
+    with pytest.raises(MeasureError):
+        bench.worst_gain({})
+    with pytest.raises(MeasureError):
+        bench.worst_gain({"up": 1.0, "dn": float("nan")})
+
+
 # Operating-point retry
 
 class FakeRun:
@@ -191,10 +253,18 @@ def test_run_deck_does_not_retry_other_errors(monkeypatch):
     assert len(fake.decks) == 1
 
 
-def test_run_deck_fails_when_the_retry_fails(monkeypatch):
-    print("level_up: a second failure fails")
+def test_run_deck_tries_each_aid_in_turn(monkeypatch):
+    print("level_up: gmin steps, then a node shunt")
     fake = FakeRun(["Transient op failed", "Transient op failed"])
+    monkeypatch.setattr(bench.kit, "run", fake)
+    assert bench.run_deck("* title\nr1 a 0 1\n.end\n", "folder", "test") == "done"
+    assert [deck.split("\n")[1] for deck in fake.decks] == ["r1 a 0 1", ".option gminsteps=40", ".option rshunt=1e12"]
+
+
+def test_run_deck_fails_when_every_aid_fails(monkeypatch):
+    print("level_up: a failure with the last aid fails")
+    fake = FakeRun(["Transient op failed"] * 3)
     monkeypatch.setattr(bench.kit, "run", fake)
     with pytest.raises(bench.kit.SimulationError):
         bench.run_deck("* title\n.end\n", "folder", "test")
-    assert len(fake.decks) == 2
+    assert len(fake.decks) == 3

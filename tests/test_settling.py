@@ -252,19 +252,60 @@ DECK = "* deck\n.options method=trap klu\n.tran 1p 1n\n.end\n"
 def test_a_deck_that_converges_gets_no_aid(monkeypatch):
     from errclk.settling import run_aided
     decks = fake_runs(monkeypatch, [])
-    assert run_aided(DECK, "folder", 1, "test") == ("log", 0)
+    assert run_aided(DECK, "folder", 1, "test") == ("log", 0, False)
     assert decks == [DECK]
 
 
-def test_a_failed_operating_point_gets_the_next_aid(monkeypatch):
+def fake_seed(monkeypatch, calls):
+    from errclk import settling
+
+    def seed(deck, folder, minutes, supply):
+        calls.append(deck)
+        return ".nodeset v(a)=1.0"
+    monkeypatch.setattr(settling, "supply_seed", seed)
+
+
+def test_a_failed_operating_point_is_seeded_before_any_aid(monkeypatch):
     from errclk.settling import OPERATING_POINT_AIDS, run_aided
-    print("two failed operating points, then a run")
+    print("a failed operating point, then a seeded run")
+    calls = []
+    fake_seed(monkeypatch, calls)
+    decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: Transient op failed, timestep too small"])
+    assert run_aided(DECK, "folder", 1, "test") == ("log", 0, True)
+    assert calls == [DECK]
+    assert ".nodeset v(a)=1.0\n.options method=trap klu" in decks[1]
+    assert OPERATING_POINT_AIDS[1] not in decks[1]
+
+
+def test_a_seeded_run_that_fails_gets_the_next_aid(monkeypatch):
+    from errclk.settling import OPERATING_POINT_AIDS, run_aided
+    print("three failed operating points, then a seeded run with both aids")
+    calls = []
+    fake_seed(monkeypatch, calls)
     decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: Transient op failed, timestep too small",
-                                    "ngspice failed in x: Error: The operating point could not be simulated"])
-    assert run_aided(DECK, "folder", 1, "test") == ("log", 2)
-    assert f".options {OPERATING_POINT_AIDS[1]} method=trap klu" in decks[1]
-    assert f".options {OPERATING_POINT_AIDS[2]} method=trap klu" in decks[2]
-    assert "found no operating point" in decks[2]
+                                    "ngspice failed in x: Error: The operating point could not be simulated",
+                                    "ngspice failed in x: Error: Transient op failed"])
+    assert run_aided(DECK, "folder", 1, "test") == ("log", 2, True)
+    assert len(calls) == 1
+    assert f".options {OPERATING_POINT_AIDS[1]} method=trap klu" in decks[2]
+    assert f".options {OPERATING_POINT_AIDS[2]} method=trap klu" in decks[3]
+    assert all(".nodeset v(a)=1.0" in deck for deck in decks[1:])
+
+
+def test_a_seed_that_fails_raises(monkeypatch):
+    from errclk import kit, settling
+    from errclk.settling import SettlingError, run_aided
+
+    supplies = []
+
+    def seed(deck, folder, minutes, supply):
+        supplies.append(supply)
+        raise kit.SimulationError("Error: Transient op failed")
+    monkeypatch.setattr(settling, "supply_seed", seed)
+    fake_runs(monkeypatch, ["Error: Transient op failed"])
+    with pytest.raises(SettlingError, match="none at vdd"):
+        run_aided(DECK, "folder", 1, "test")
+    assert supplies == list(settling.SEED_SUPPLIES)
 
 
 def test_other_failures_and_the_last_aid_raise(monkeypatch):
@@ -274,10 +315,31 @@ def test_other_failures_and_the_last_aid_raise(monkeypatch):
     with pytest.raises(kit.SimulationError, match="fb did not move"):
         run_aided(DECK, "folder", 1, "test")
     assert len(decks) == 1
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * len(OPERATING_POINT_AIDS))
+    fake_seed(monkeypatch, [])
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * (len(OPERATING_POINT_AIDS) + 1))
     with pytest.raises(kit.SimulationError, match="op failed"):
         run_aided(DECK, "folder", 1, "test")
-    assert len(decks) == len(OPERATING_POINT_AIDS)
+    assert len(decks) == len(OPERATING_POINT_AIDS) + 1
+
+
+def test_the_supply_seed_reads_the_node_voltages(monkeypatch, tmp_path):
+    import numpy as np
+    from errclk import settling
+    ran = []
+
+    def run(deck, folder, minutes=30):
+        ran.append(deck)
+        return "log"
+    monkeypatch.setattr(settling.kit, "run", run)
+    monkeypatch.setattr(settling.measure, "read_raw", lambda path: {
+        "time": np.array([0.0, 1e-11]), "v(vdd)": np.array([3.3, 3.3]), "v(xpll.vi)": np.array([1.6, 1.6]),
+        "v(xpll.x.n#i1)": np.array([0.1, 0.1]), "i(vsupply)": np.array([1e-3, 1e-3])})
+    deck = ("* deck\n.param vdd=3.465\n.save time v(a)\n.options method=trap klu\n.tran 5p 1n 0 6.5p\n"
+            ".control\nrun\nquit 1\n.endc\n.end\n")
+    line = settling.supply_seed(deck, tmp_path, 1, 3.3)
+    assert line == ".nodeset v(vdd)=3.3 v(xpll.vi)=1.6"
+    assert ".param vdd=3.3" in ran[0] and "3.465" not in ran[0]
+    assert ".save" not in ran[0] and "quit 1" not in ran[0] and "write seed.raw" in ran[0]
 
 
 # Band choice and figures

@@ -220,3 +220,56 @@ def test_divider_latency_after_the_count():
     assert frequency == pytest.approx(RING, rel=1e-9)
     with pytest.raises(MeasureError):
         divider_latency(ring_edges, after[10], release)
+
+
+# Operating-point retries
+
+def fake_runs(monkeypatch, failures):
+    from errclk import wake
+    decks = []
+
+    def run(deck, folder, minutes=30):
+        decks.append(deck)
+        if len(decks) <= len(failures):
+            raise wake.kit.SimulationError(failures[len(decks) - 1])
+        return "log"
+    monkeypatch.setattr(wake.kit, "run", run)
+    return decks
+
+
+DECK = "* deck\n.options method=trap klu\n.tran 5p 1n 0 10p\n.control\nrun\n.endc\n.end\n"
+
+
+def test_a_failed_operating_point_is_seeded_before_the_shunt(monkeypatch):
+    from errclk import settling, wake
+    print("a failed operating point, then a seeded run")
+    monkeypatch.setattr(settling, "supply_seed", lambda deck, folder, minutes, supply: ".nodeset v(a)=1.0")
+    wake.aided.clear()
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed, timestep too small"])
+    assert wake.run(DECK, "folder/run") == "log"
+    assert ".nodeset v(a)=1.0\n.options method=trap klu" in decks[1]
+    assert "rshunt" not in decks[1]
+    assert wake.aided == ["run"]
+
+
+def test_a_seeded_run_that_fails_gets_the_shunt_and_then_raises(monkeypatch):
+    from errclk import settling, wake
+    monkeypatch.setattr(settling, "supply_seed", lambda deck, folder, minutes, supply: ".nodeset v(a)=1.0")
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 2)
+    assert wake.run(DECK, "folder/run") == "log"
+    assert ".nodeset v(a)=1.0" in decks[2] and "rshunt=1e9" in decks[2]
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 3)
+    with pytest.raises(wake.kit.SimulationError, match="op failed"):
+        wake.run(DECK, "folder/run")
+    assert len(decks) == 3
+
+
+def test_a_deck_without_a_seed_goes_to_the_shunt(monkeypatch):
+    from errclk import settling, wake
+
+    def seed(deck, folder, minutes, supply):
+        raise wake.kit.SimulationError("Error: Transient op failed")
+    monkeypatch.setattr(settling, "supply_seed", seed)
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"])
+    assert wake.run(DECK, "folder/run") == "log"
+    assert "rshunt=1e9" in decks[1] and ".nodeset" not in decks[1]

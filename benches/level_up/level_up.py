@@ -2,7 +2,6 @@
 """level_up bench: up and dn path match, delays, narrowest pulse and power"""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -20,9 +19,19 @@ FIRST_EDGE = 1.3e-9
 STEP = "5p"
 
 # Pulse widths at the level_up input, one pulse each in a single transient
+# The gap holds the cell's fall delay of about 1.1 ns at ss_hot after the widest pulse.
 WIDTHS_PS = list(range(60, 381, 20))
-PULSE_GAP = 2e-9
+PULSE_GAP = 3e-9
 PULSE_STEP = "20p"
+
+# Width transfer, from the pfd's reset pulse at ss_hot to 0.5 ns more
+TRANSFER_WIDTHS_PS = [300, 800]
+TRANSFER_GAP = 4e-9
+TRANSFER_STEP = "5p"
+MIN_WIDTH_SPAN = 100e-12
+
+# Operating-point aids, tried in turn
+OPERATING_POINT_AIDS = ("", "gminsteps=40", "rshunt=1e12")
 
 # Pumps at msel code 2 as the load, outputs held at mid-rail
 LOADS = """
@@ -110,35 +119,30 @@ def log(text):
 
 
 def setup(arguments):
-    """Run folder, header, cell netlists and supplies, from sign-off or from the project's files."""
-    if signoff := kit.from_signoff():
-        folder, header, cells, corner = signoff
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-    else:
-        corner = arguments.corner
-        table = kit.corners(crossings=True)[corner]
-        folder = Path(arguments.out or ROOT / "build" / "work" / "level_up" / corner)
-        header = kit.header(corner)
-        cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
-        vdd, vdd_logic = float(table["vdd"]), float(table["params"]["vdd_logic"])
-    return Path(folder), header + kit.stdcells(), cells, corner, vdd, vdd_logic
+    """Run folder, header with the kit's standard cells, cell netlists, corner and supplies."""
+    folder, header, cells, corner, vdd, vdd_logic = kit.bench_setup("level_up", arguments.corner, arguments.out, CELLS)
+    return folder, header + kit.stdcells(), cells, corner, vdd, vdd_logic
 
 
 def run_deck(deck, folder, name):
-    """Run a deck, and once more with 40 spice3 gmin steps if ngspice finds no operating point.
+    """Run a deck, and again with the next operating-point aid while ngspice finds no operating point.
 
     bias_gen with both pumps and level_up on their gates has no operating point with the default
-    dynamic gmin stepping at ss_cold, and none with the spice3 stepping at ss_passives_fast.
+    dynamic gmin stepping at ss_cold, and none with the spice3 stepping at ss_passives_fast. Which
+    corner fails moves with small changes anywhere in the deck, so a 1e12 ohm shunt on every node,
+    as in the loop runs, is the last aid. It adds at most 3.5 pA a node.
     """
-    try:
-        return kit.run(deck, folder)
-    except kit.SimulationError as error:
-        if "op failed" not in str(error) and "operating point" not in str(error):
-            raise
-    log(f"{name}: no operating point with dynamic gmin stepping, running again with 40 gmin steps")
     title, _, rest = deck.partition("\n")
-    return kit.run(f"{title}\n.option gminsteps=40\n{rest}", folder)
+    for index, aid in enumerate(OPERATING_POINT_AIDS):
+        text = f"{title}\n.option {aid}\n{rest}" if aid else deck
+        try:
+            return kit.run(text, folder)
+        except kit.SimulationError as error:
+            if "op failed" not in str(error) and "operating point" not in str(error):
+                raise
+            if index == len(OPERATING_POINT_AIDS) - 1:
+                raise
+        log(f"{name}: no operating point with {aid or 'no aid'}, running again with {OPERATING_POINT_AIDS[index + 1]}")
 
 
 # Measurements
@@ -209,6 +213,45 @@ def narrowest_passing(results):
     return ordered[index][0]
 
 
+def pulse_width(t, v, level, start, stop, high=True):
+    """Width of the first high pulse (or low pulse) through level within [start, stop], or raise."""
+    leading = measure.edges(t, v, level, rising=high, start=start, stop=stop)
+    if not len(leading):
+        raise measure.MeasureError(f"no {'high' if high else 'low'} pulse through {level:.3f} V in [{start:.3e}, {stop:.3e}]")
+    trailing = measure.edges(t, v, level, rising=not high, start=leading[0], stop=stop)
+    if not len(trailing):
+        raise measure.MeasureError(f"the pulse starting at {leading[0]:.3e} s does not end by {stop:.3e} s")
+    return float(trailing[0] - leading[0])
+
+
+def width_gain(pairs):
+    """Output width difference over input width difference, from (input, output) width pairs.
+
+    The narrowest and the widest input are taken. The inputs must lie at least MIN_WIDTH_SPAN apart.
+    """
+    if len(pairs) < 2:
+        raise measure.MeasureError("width_gain needs two or more pulses")
+    try:
+        values = np.array(pairs, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"width_gain needs (input, output) width pairs, got {pairs!r}") from error
+    if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError(f"width_gain needs positive finite (input, output) widths, got {pairs!r}")
+    narrow, wide = values[np.argmin(values[:, 0])], values[np.argmax(values[:, 0])]
+    if wide[0] - narrow[0] < MIN_WIDTH_SPAN:
+        raise measure.MeasureError("width_gain needs input widths at least 100 ps apart")
+    return float((wide[1] - narrow[1]) / (wide[0] - narrow[0]))
+
+
+def worst_gain(gains):
+    """The gain of a mapping of path to gain that lies farthest from one, with its path."""
+    if not gains:
+        raise measure.MeasureError("worst_gain needs one or more gains")
+    if not all(np.isfinite(value) for value in gains.values()):
+        raise measure.MeasureError(f"worst_gain got a gain that is not finite: {gains!r}")
+    return max(gains.items(), key=lambda item: abs(item[1] - 1))
+
+
 def pulse_points(widths_ps, vdd_logic, start, gap):
     """PWL points of one pulse a width, each width_ps wide at mid-rail with 50 ps edges."""
     points, time = ["0 0"], start
@@ -267,6 +310,24 @@ def run_pulses(folder, header, cells, vdd, vdd_logic):
     return results
 
 
+def run_transfer(folder, header, cells, vdd, vdd_logic):
+    """Width of the up path (up_h high) and the dn path (dnb_h low) for each transfer width."""
+    points, stop = pulse_points(TRANSFER_WIDTHS_PS, vdd_logic, 1e-9, TRANSFER_GAP)
+    deck = PULSE_DECK.format(header=header, cells=cells, points=points, loads=LOADS, step=TRANSFER_STEP, stop=stop)
+    run_deck(deck, folder, "transfer")
+    data = measure.read_raw(folder / "pulse.raw")
+    t = data["time"]
+    drive, up_h, dnb_h = (measure.vector(data, f"v({name})") for name in ("up", "up_h", "dnb_h"))
+    pairs = {"up": [], "dn": []}
+    for index in range(len(TRANSFER_WIDTHS_PS)):
+        start = 1e-9 + index * TRANSFER_GAP - 0.2e-9
+        stop_window = start + TRANSFER_GAP
+        measured = pulse_width(t, drive, vdd_logic / 2, start, stop_window)
+        pairs["up"].append((measured, pulse_width(t, up_h, vdd / 2, start, stop_window)))
+        pairs["dn"].append((measured, pulse_width(t, dnb_h, vdd / 2, start, stop_window, high=False)))
+    return pairs
+
+
 def run_static(folder, header, cells, vdd):
     text = run_deck(STATIC_DECK.format(header=header, cells=cells, vdd=vdd), folder, "static")
     found = measure.measures(text, ["static_low", "static_high", "v(out_low)", "v(outb_low)", "v(out_high)", "v(outb_high)"])
@@ -291,6 +352,12 @@ def main():
     pulses = run_pulses(folder / "pulses", header, cells, vdd, vdd_logic)
     narrowest = narrowest_passing([(measured, passed) for _, measured, passed in pulses])
 
+    # Pass a width difference
+    log(f"width transfer from {TRANSFER_WIDTHS_PS[0]} to {TRANSFER_WIDTHS_PS[-1]} ps")
+    transfer = run_transfer(folder / "transfer", header, cells, vdd, vdd_logic)
+    gains = {path: width_gain(pairs) for path, pairs in transfer.items()}
+    _, worst_value = worst_gain(gains)
+
     # Check both static states
     log("static current in both states")
     static = run_static(folder / "static", header, cells, vdd)
@@ -313,6 +380,9 @@ def main():
     for width, measured, passed in pulses:
         print(f"pulse_{width}_passed = {int(passed)}")
     print(f"narrowest_pulse_ps = {narrowest:.0f}")
+    print(f"width_gain_up = {gains['up']:.3f}")
+    print(f"width_gain_dn = {gains['dn']:.3f}")
+    print(f"width_gain_worst = {worst_value:.3f}")
     print(f"power_up_dn_mw = {edges['energy'] * 125e6 * 1e3:.3f}")
     print(f"static_nw = {max(static['static_low'], static['static_high']) * 1e9:.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

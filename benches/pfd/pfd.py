@@ -2,7 +2,6 @@
 """pfd bench: reset pulse, both pumps on together, and the phase-good thresholds"""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -104,19 +103,9 @@ def log(text):
 
 
 def setup(arguments):
-    """Run folder, header, cell netlists and supplies, from sign-off or from the project's files."""
-    if signoff := kit.from_signoff():
-        folder, header, cells, corner = signoff
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-    else:
-        corner = arguments.corner
-        table = kit.corners(crossings=True)[corner]
-        folder = Path(arguments.out or ROOT / "build" / "work" / "pfd" / corner)
-        header = kit.header(corner)
-        cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
-        vdd, vdd_logic = float(table["vdd"]), float(table["params"]["vdd_logic"])
-    return Path(folder), header + kit.stdcells(), cells, corner, vdd, vdd_logic
+    """Run folder, header with the kit's standard cells, cell netlists, corner and supplies."""
+    folder, header, cells, corner, vdd, vdd_logic = kit.bench_setup("pfd", arguments.corner, arguments.out, CELLS)
+    return folder, header + kit.stdcells(), cells, corner, vdd, vdd_logic
 
 
 # Stimulus

@@ -85,6 +85,20 @@ def from_signoff():
     return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def bench_setup(bench, corner, out, cells):
+    """Run folder, header, cell netlists, corner and both supplies, from sign-off or from the
+    project's own files for the named cells."""
+    if signoff := from_signoff():
+        folder, text, netlist, corner = signoff
+        return (Path(folder), text, netlist, corner, float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_VDD_LOGIC"]))
+    root = Path(__file__).resolve().parents[2]
+    table = corners(crossings=True)[corner]
+    folder = Path(out or root / "build" / "work" / bench / corner)
+    netlist = "".join((root / "spice" / f"{cell}.spice").read_text() for cell in cells)
+    return folder, header(corner), netlist, corner, float(table["vdd"]), float(table["params"]["vdd_logic"])
+
+
 def run(deck, folder, minutes=30):
     """Run a deck text in folder with one ngspice thread; return the log text or raise on any error."""
     folder = Path(folder)

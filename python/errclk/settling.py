@@ -56,6 +56,13 @@ OPERATING_POINT_AIDS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-10")
 AID_REASON = ("* {aid}: the same deck without it found no operating point "
               "(doc/design_notes/loop-operating-point-corners.rst)")
 
+# Supply step. Newton from the zero start fails at some corners where the operating point exists,
+# so the deck is solved first at another supply and its node voltages seed the corner's run. The
+# nominal supply comes first, then the top of the 5 % range with margin.
+SEED_SUPPLIES = (3.3, 3.6)
+SEED_REASON = ("* Node voltages of this deck's operating point at vdd = {supply} V, because Newton from zero "
+               "found none at the corner's vdd (doc/design_notes/loop-operating-point-corners.rst)")
+
 
 class SettlingError(MeasureError):
     pass
@@ -101,23 +108,65 @@ def place(cells, cell, name, nodes, open_outputs=()):
     return f"x{name} " + " ".join(nodes.get(port, f"{name}_{port}") for port in names) + f" {cell}"
 
 
-def run_aided(deck, folder, minutes, label):
-    """Run a deck, and again with the next operating-point aid while its operating point fails.
+def supply_seed(deck, folder, minutes, supply):
+    """A .nodeset line of the deck's operating point with vdd at supply, every other setting kept."""
+    text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={supply}", deck)
+    if not count:
+        raise SettlingError("the deck sets no vdd to step from")
+    text = re.sub(r"(?m)^\.save .*$", "", text)
+    text = re.sub(r"(?m)^\.tran .*$", ".tran 5p 10p 0 5p", text)
+    text = re.sub(r"(?ms)^\.control.*?^\.endc[^\n]*\n", ".control\nset filetype=binary\nrun\nwrite seed.raw\n.endc\n",
+                  text)
+    kit.run(text, folder, minutes=minutes)
+    data = measure.read_raw(Path(folder) / "seed.raw")
+    nodes = [(name[2:-1], float(values[0])) for name, values in data.items()
+             if name.startswith("v(") and "#" not in name]
+    if not nodes:
+        raise SettlingError("the supply-step run wrote no node voltages")
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes)
 
-    Returns the log and the index of the aid that was used, 0 for none. The aid and its reason
-    are written into the deck that ran.
-    """
-    for index, aid in enumerate(OPERATING_POINT_AIDS):
-        text = deck
-        if aid:
-            text = deck.replace(".options method=trap", AID_REASON.format(aid=aid) + f"\n.options {aid} method=trap", 1)
+
+def seeded_start(deck, folder, minutes, label, report=None):
+    """(comment and .nodeset lines, supply) from the first seed supply at which the deck solves."""
+    report = report or log
+    for supply in SEED_SUPPLIES:
+        report(f"{label}: no operating point from the zero start, seeding it from vdd = {supply} V")
         try:
-            return kit.run(text, folder, minutes=minutes), index
+            line = supply_seed(deck, Path(folder) / f"seed_{supply:g}", minutes, supply)
+            return SEED_REASON.format(supply=supply) + "\n" + line, supply
+        except (kit.SimulationError, MeasureError) as error:
+            report(f"{label}: no operating point at vdd = {supply} V either: {error}")
+    supplies = ", ".join(f"{supply} V" for supply in SEED_SUPPLIES)
+    raise SettlingError(f"{label}: no operating point, and none at vdd = {supplies} to seed it from")
+
+
+def run_aided(deck, folder, minutes, label):
+    """Run a deck, and again from a supply step and with the next operating-point aid while its
+    operating point fails.
+
+    Returns the log, the index of the aid that was used (0 for none) and whether the supply step
+    seeded the run. The seed and any aid are written into the deck that ran.
+    """
+    seed = None
+    attempts = [(0, False)] + [(index, True) for index in range(len(OPERATING_POINT_AIDS))]
+    for number, (index, seeded) in enumerate(attempts):
+        aid = OPERATING_POINT_AIDS[index]
+        text = deck
+        if seeded:
+            text = text.replace(".options method=trap", seed + "\n.options method=trap", 1)
+        if aid:
+            text = text.replace(".options method=trap", AID_REASON.format(aid=aid) + f"\n.options {aid} method=trap", 1)
+        try:
+            return kit.run(text, folder, minutes=minutes), index, seeded
         except kit.SimulationError as error:
             failed_op = re.search(r"op failed|operating point could not", str(error), re.IGNORECASE)
-            if not failed_op or index == len(OPERATING_POINT_AIDS) - 1:
+            if not failed_op or number == len(attempts) - 1:
                 raise
-            log(f"{label}: no operating point with {aid or 'no aid'}, trying {OPERATING_POINT_AIDS[index + 1]}")
+        if seed is None:
+            seed, _ = seeded_start(deck, folder, minutes, label)
+        else:
+            log(f"{label}: no operating point with {aid or 'the seed alone'}, trying "
+                f"{OPERATING_POINT_AIDS[attempts[number + 1][0]]}")
 
 
 def stand_in(name):
@@ -239,6 +288,7 @@ class Settling:
     errors_s: np.ndarray
     cpu_s: float = 0.0
     aid: int = 0
+    seeded: bool = False
 
 
 def judge_settling(ref_edges, fb_edges, first_ref, stop, settle_after, phase_step, pairs=STATIC_PAIRS,
@@ -285,6 +335,7 @@ class TenCycles:
     power_w: float = None
     cpu_s: float = 0.0
     aid: int = 0
+    seeded: bool = False
 
 
 def judge_ten_cycles(ref_edges, fb_edges, first_ref, vi_change, vp_offset, cycles=TEN_CYCLES,
@@ -391,8 +442,8 @@ def settling_run(folder, header, cells, model, vi, zero_hz, phase_step=SETTLING_
     vdd_logic = header_value(header, "vdd_logic")
     settle_after, stop = settling_length(zero_hz)
     started = cpu_seconds()
-    _, aid = run_aided(settling_deck(header, cells, model, vi, phase_step, stop, msel), folder, minutes,
-                       "settling run")
+    _, aid, seeded = run_aided(settling_deck(header, cells, model, vi, phase_step, stop, msel), folder, minutes,
+                               "settling run")
     spent = cpu_seconds() - started
 
     data = measure.read_raw(folder / "settling.raw")
@@ -402,6 +453,7 @@ def settling_run(folder, header, cells, model, vi, zero_hz, phase_step=SETTLING_
     result = judge_settling(ref, fb, SETTLING_FIRST_REF, stop, settle_after, phase_step)
     result.cpu_s = spent
     result.aid = aid
+    result.seeded = seeded
     write_trace(folder, result.times_s, result.errors_s, time - SETTLING_FIRST_REF, data, "")
     write_names(folder, "settling run (transistor detector, pumps and filter, behavioural oscillator and "
                         "dividers), python/errclk/settling.py", corner, model.band)
@@ -513,8 +565,9 @@ def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=T
     vdd_logic = header_value(header, "vdd_logic")
     after = (cycles - 0.5) * T_REF
     started = cpu_seconds()
-    log_text, aid = run_aided(loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco,
-                                        title="errclk ten-cycle run"), folder, minutes, "ten-cycle run")
+    log_text, aid, seeded = run_aided(loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco,
+                                                title="errclk ten-cycle run"), folder, minutes,
+                                      "ten-cycle run")
     spent = cpu_seconds() - started
     first_ref = placed(log_text)["ref_first"]
 
@@ -535,6 +588,7 @@ def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=T
                                                  (vdd_logic, measure.vector(data, "i(vlogic)"))], start, stop)
     result.cpu_s = spent
     result.aid = aid
+    result.seeded = seeded
     return result
 
 
@@ -578,6 +632,7 @@ class LoopRuns:
             "settling_vi_v": self.vi_settling,
             "settling_cpu_s": settling.cpu_s,
             "settling_op_aid": settling.aid,
+            "settling_op_seeded": int(settling.seeded),
             "ten_cycle_passed": int(ten.passed),
             "ten_cycle_ref_edges": ten.ref_count,
             "ten_cycle_fb_edges": ten.fb_count,
@@ -588,6 +643,7 @@ class LoopRuns:
             "ten_cycle_power_mw": ten.power_w * 1e3,
             "ten_cycle_cpu_s": ten.cpu_s,
             "ten_cycle_op_aid": ten.aid,
+            "ten_cycle_op_seeded": int(ten.seeded),
         }
 
 

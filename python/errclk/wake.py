@@ -47,8 +47,9 @@ TRIO_RUN = (3e-9, 1.5e-9)
 VI_PROBE = 0.15
 VI_LOW, VI_HIGH = 0.9, 2.4
 
-# An operating point that fails is retried once with a 1 Gohm shunt on every node. It draws at most
-# 3.5 nA a node, which moves C_I by under 10 uV over the run. The runs that needed it are counted.
+# An operating point that fails is retried from a seed at another supply (python/errclk/settling.py),
+# then with a 1 Gohm shunt on every node. The shunt draws at most 3.5 nA a node, which moves C_I by
+# under 10 uV over the run. The runs that needed either are counted.
 AIDS = ("", "rshunt=1e9")
 
 # Figures
@@ -195,21 +196,44 @@ aided = []
 
 
 def run(deck, folder, minutes=10):
-    """Run a deck, retrying a failed operating point with the aids in turn."""
-    for level, aid in enumerate(AIDS):
+    """Run a deck, retrying a failed operating point from a supply-step seed and then with the aids in turn."""
+    from errclk import settling
+
+    level, seed = 0, None
+    while True:
+        text = deck
+        if seed:
+            place = ".options method=trap" if ".options method=trap" in text else ".control"
+            text = text.replace(place, seed + "\n" + place, 1)
+        aid = AIDS[level]
+        if aid:
+            before = text
+            text = text.replace(".options method=trap", f".options method=trap {aid}", 1)
+            if text == before:
+                text = text.replace(".control", f".options {aid}\n.control", 1)
         try:
-            text = deck.replace(".options method=trap", f".options method=trap {aid}".rstrip(), 1) if aid else deck
-            if aid and text == deck:
-                text = deck.replace(".control", f".options {aid}\n.control", 1)
             log_text = kit.run(text, folder, minutes)
-            if aid:
+            if aid or seed:
                 aided.append(Path(folder).name)
             return log_text
         except kit.SimulationError as error:
             failed = "op failed" in str(error) or "operating point" in str(error)
-            if not failed or level == len(AIDS) - 1:
+            if not failed:
                 raise
-            log(f"no operating point in {Path(folder).name}, trying again with {AIDS[level + 1]}")
+            last = error
+
+        # Seed a transient deck once, from the first supply at which it solves, before any aid
+        if seed is None and level == 0 and re.search(r"(?m)^\.tran ", deck):
+            try:
+                seed, _ = settling.seeded_start(deck, folder, minutes, Path(folder).name, log)
+                continue
+            except settling.SettlingError as error:
+                log(str(error))
+                seed = ""
+        if level == len(AIDS) - 1:
+            raise last
+        level += 1
+        log(f"no operating point in {Path(folder).name}, trying again with {AIDS[level]}")
 
 
 # Netlist helpers

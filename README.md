@@ -28,55 +28,17 @@ hand-written subcircuit in `spice/`, and `spice/errclk.spice` connects them.
 
 ## Results
 
-Each figure names the run that made it and its source: the loop model fitted to the transistor
-blocks (model) or a simulation of the schematic (schematic), which has hand-written transistor
-blocks with the kit's junction areas and estimated wire capacitance. No block is drawn yet, so no
-figure comes from an extracted layout. The figures are from recorded runs, most of them
-in doc/results/ (the outbuf run has no recorded file), and CI reruns these runs.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at tt, ss_hot and
+ff_cold with its source (the loop model fitted to the transistor blocks, or a simulation of the
+schematic) and the run that made it. No analog block is drawn yet, so no analog figure comes from
+an extracted layout. The full output of each recorded run is in `doc/results/`.
 
-| figure | tt | ss_hot | ff_cold | limit | source | run |
-|---|---|---|---|---|---|---|
-| phase margin, N = 16 (pm_n16) | 70.1 deg | 69.7 deg | 59.0 deg | 50 deg min | model | `python3 benches/loop/loop.py model` |
-| phase margin, N = 32 (pm_n32) | 71.7 deg | 69.7 deg | 66.0 deg | 50 deg min | model | `python3 benches/loop/loop.py model` |
-| closed-loop bandwidth, lowest and highest N | 3.56, 3.79 MHz | 4.21, 4.64 MHz | 3.10, 3.38 MHz | 1.5 to 6 MHz | model | `python3 benches/loop/loop.py model` |
-| crossover, lowest and highest N | 2.57, 2.78 MHz | 2.87, 3.11 MHz | 2.18, 2.35 MHz | 1.5 to 6 MHz | model | `python3 benches/loop/loop.py model` |
-| relock after wake, N = 16 and 32 | 0.36, 0.13 us | not measured, wake run has no operating point | not measured, wake run has no operating point | 1.5 us | model | `python3 benches/loop/loop.py model` |
-| cold start locked at every N (coldstart_locked) | 1 | 1 | 1 | 1 | model | `python3 benches/loop/loop.py model` |
-| cold start time (coldstart_us) | 12.36 us | 12.50 us | 12.23 us | 20 us | model | `python3 benches/loop/loop.py model` |
-| rms jitter at 3.0 GHz (jitter_rms_ps) | 5.72 ps | not measured, no operating point | 6.33 ps | 8 ps | model | `python3 benches/loop/loop.py model` |
-| relock speed-up of the self-tracking pump (st_speedup_pct) | -2.3 % | not measured | not measured | 30 % min | model | `python3 benches/loop/loop.py model` |
-| loop locked at 3.0 GHz (N = 24) | 1 | not run | not run | 1 | schematic, settling run | `python3 benches/loop/loop.py loop` |
-| static phase error | 57.06 ps | not run | not run | 100 ps (50 ps design target) | schematic, settling run | `python3 benches/loop/loop.py loop` |
-| step error, model against settling run (step_error_pct) | 65.16 % | not run | not run | 20 % | schematic, settling run | `python3 benches/loop/loop.py loop` |
-| power, both supplies, 200 fF a side | 37.71 mW | not run | not run | 70 mW | schematic, ten-cycle run | `python3 benches/loop/loop.py loop` |
-| CPU time, settling run and ten-cycle run | 1142 s, 670 s | not run | not run | | schematic | `python3 benches/loop/loop.py loop` |
-| whole transistor loop (first-cut blocks): locked, static phase error, power, CPU | 1, 14.94 ps, 44.33 mW, 2404 s | | | | schematic | `python3 benches/loop/loop.py` |
-| start-up: worst current error 3 us after the supply ramp (bias_error_pct) | 0.079 % | 0.328 % | 0.108 % | 5 % | schematic | `python3 benches/startup/startup.py` |
-| level_up up-to-dn delay difference (delay_mismatch_ps) | 4.6 ps | 6.2 ps | 2.9 ps | 20 ps | schematic | `python3 benches/level_up/level_up.py` |
-| highest ring frequency the divider chain counts | 8.50 GHz | 5.50 GHz | not run | band 31 plus 10 % (8.40, 5.03 GHz) | schematic | `python3 benches/divider/chain.py` |
-| highest voltage on an sg13_lv terminal | 1.297 V | 1.228 V | not run | 1.320, 1.254 V | schematic | `python3 benches/divider/chain.py` |
-| controller cases failed, no-fit flagged, unknowns after reset | 0, 1, 0 | | | 0, 1, 0 | schematic | `python3 benches/logic/logic.py` |
-| band 0 at vmid (calibration_floor) | 1.012 GHz | 0.565 GHz | 1.736 GHz | 2.0 GHz max | schematic | `ring` bench |
-| band 31 at vmid (calibration_ceiling) | 7.642 GHz | 4.571 GHz | 12.28 GHz | 4.0 GHz min | schematic | `ring` bench |
-| lowest frequency, v_i 0.9 to 2.4 V (range_low) | 0.552 GHz | 0.295 GHz | 1.037 GHz | 2.0 GHz max | schematic | `ring` bench |
-| highest frequency (range_high) | 8.003 GHz | 4.81 GHz | 12.79 GHz | 4.0 GHz min | schematic | `ring` bench |
-| smallest band overlap | 70.5 % | 71.3 % | 70.0 % | 15 % min | schematic | `ring` bench |
-| K_I, K_P of the 3.0 GHz band | -698, -366 MHz/V | -460, -235 MHz/V | -952, -511 MHz/V | | schematic | `ring` bench |
-| pump up/down mismatch, no device mismatch | 0.51 % | 0.23 % | 0.57 % | 5 % | schematic | `pump` bench |
-| pump mismatch, worst of 20 mismatch samples | 3.03 % | | | 5 % | schematic | `pump` bench |
-| self-tracking pump current minimum | 1.654 V | 1.601 V | 1.715 V | 1.2 to 2.1 V | schematic | `pump` bench |
-| current 0.6 V from the minimum, over the minimum | 2.01 | 1.75 | 2.30 | 1.5 min | schematic | `pump` bench |
-| vmid impedance at 1 MHz and 10 MHz | 21.8, 20.9 ohm | 36.4, 29.8 ohm | 15.1, 15.0 ohm | 100 ohm (plan) | schematic | `make vmid` |
-| output duty cycle at 4.0 GHz into 200 fF | 50.0 % | 50.0 % | 50.0 % | 48 to 52 % (stretch) | schematic | `outbuf` bench |
-
-The whole transistor loop at tt was run with the first-cut blocks, before level_up, pump_st and
-bias_gen were rebuilt, and takes 40 CPU minutes. The loop is now judged from two shorter runs, a
-settling run with a behavioural oscillator and dividers and ten cycles with every block on
-transistors (doc/loop_bench.rst). Its static phase error at tt is above the 50 ps design target,
-and its proportional correction is about half the model's, because the rebuilt level_up passes
-only part of the up-to-dn difference (doc/design_notes/loop-proportional-charge.rst). The wake
-run finds no operating point at ss_hot and ff_cold, so the model's relock rows are missing there.
-The items still open, and the reason for each, are in `signoff/pending`.
+In short, at tt the loop bench's settling run locks at 3.0 GHz with a static phase error of
+1.9 ps, its ten transistor cycles draw 37.7 mW, the model and the transistors agree within 7.4 % on the phase-step response, the
+phase margin is 70 degrees or more at every N, and the jitter estimate is 5.7 ps. The model and
+block benches also pass at ss_hot. At ff_cold, and for the loop runs at ss_hot, several decks
+find their operating point only from a seed solved at another supply, or not at all, so those
+rows have no signed-off figure yet. `signoff/pending` lists every such item with its reason.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -94,7 +56,8 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed stands in `signoff/pending`, which lists every figure not yet met and every part not yet
 built, with its reason.
 
-Run the main job, the whole transistor loop at 3.0 GHz at the typical corner:
+Run the main job, the loop bench at 3.0 GHz at the typical corner (a settling run with a
+behavioural oscillator and dividers, then ten reference cycles with every block on transistors):
 
 ```
 make loop
@@ -106,17 +69,27 @@ Run the tests:
 make test
 ```
 
-`make loop` prints the figures and records them in `doc/results/loop_tt.txt`. Other targets run
-single benches by hand (`make ring`, `make pump`, `make vmid`, `make divider`, `make tspc`,
-`make pfd`, `make outbuf`, `make model`, `make wake`, `make startup`, `make level_up`), each with
-`CORNER=tt`, `ss_hot` or `ff_cold`. `make logic` runs the controller cases and `make tuning`
-draws the tuning curves. `make signoff` runs the
-sign-off, and `.ci/run` is what CI runs on every landing.
+`make loop` prints the figures and records them in `doc/results/loop_runs_tt.txt`. Other targets
+run single benches by hand and record them the same way (`make model`, `make wake`,
+`make startup`, `make level_up`, `make vmid`, `make divider`, `make flow`) or only print them
+(`make ring`, `make pump`, `make tspc`, `make pfd`, `make outbuf`), each with `CORNER=tt`,
+`ss_hot` or `ff_cold`. `make whole-loop` runs the whole loop on transistors, about 40 CPU
+minutes a corner. `make logic` runs the controller cases and `make tuning` draws the tuning
+curves. `make signoff` runs the sign-off, and `.ci/run` is what CI runs on every landing.
+
+Sign-off also plants three faults, each a patch in `tests/faults/` that it applies to a copy of
+the project: a lock detector that counts one good cycle short (the logic bench must fail), a
+pump_st whose output mirrors have four times their fingers (the phase margin at N = 16 must
+fail), and a pump_prop whose pfet mirror has 50 fingers against the nfet's 47 (the pump
+mismatch must fail).
 
 ## Documents
 
 - [doc/blocks.rst](doc/blocks.rst): blocks, ports, encodings and the rules for the control logic.
-- [doc/loop_bench.rst](doc/loop_bench.rst): how the transistor loop is started and judged.
+- [doc/datasheet.rst](doc/datasheet.rst): every figure at each corner, with its source and run.
+- [doc/loop_bench.rst](doc/loop_bench.rst): how the transistor loop is started and judged, and the
+  reference-spur estimate.
+- [doc/flow.rst](doc/flow.rst): the controller's OpenROAD flow and its timing.
 - [doc/model.rst](doc/model.rst): the loop model and how it is fitted to the blocks.
 - [doc/controller.rst](doc/controller.rst): the controller, its registers and its cases.
 - [doc/jitter.rst](doc/jitter.rst): the jitter estimate at the worst corner
