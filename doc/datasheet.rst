@@ -75,7 +75,7 @@ run found its operating point only from a seed solved at 3.6 V. Sign-off voids a
 holds such a failure, so these figures are recorded but not signed off, and their rows stay in
 ``signoff/pending``. The model figures at tt and ss_hot are from ``signoff sim`` runs of the
 ``model`` bench. The ss_hot run was made before the level shifter's last revision, which changed
-the tt figures by at most 0.01 us of relock time and 3 % of relock speed-up.
+the tt figures by at most 0.01 us of relock time and 3.2 % of relock speed-up.
 
 Lock on transistors
 -------------------
