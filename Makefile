@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: build tables test model loop whole-loop loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
+.PHONY: build tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
 	outbuf logic msel flow tuning signoff plots
 
 # build the sizing tables from kit sweeps
@@ -29,13 +29,13 @@ endef
 model:
 	$(call record,python3 benches/loop/loop.py model --corner $(CORNER),model_$(CORNER))
 
-# loop bench: settling run and ten transistor cycles, and the model against the settling run
+# whole transistor loop at 3.0 GHz, 20 to 40 CPU minutes a corner
 loop:
-	$(call record,python3 benches/loop/loop.py loop --corner $(CORNER),loop_runs_$(CORNER))
-
-# whole transistor loop at 3.0 GHz, about 40 CPU minutes a corner
-whole-loop:
 	$(call record,python3 benches/loop/whole.py --corner $(CORNER),loop_$(CORNER))
+
+# loop bench: settling run and ten transistor cycles, and the model against the settling run
+loop-runs:
+	$(call record,python3 benches/loop/loop.py loop --corner $(CORNER),loop_runs_$(CORNER))
 
 loop-behavioural:
 	$(PYTHON) benches/loop/whole.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
@@ -96,7 +96,7 @@ tuning:
 	$(PYTHON) benches/ring/ring.py --corner tt --out build/work/ring/tt
 	$(PYTHON) scripts/plot_tuning.py build/work/ring/tt/ring_bands.csv doc/tuning_curves.png
 
-# lock transient plot from the last loop run
+# lock transient plot from the last loop-runs settling run
 plots:
 	$(PYTHON) scripts/plot_lock.py build/work/model/loop/$(CORNER)/settling/settling doc/lock_transient.png
 

@@ -43,8 +43,8 @@ band 0 at vmid                             1.01 GHz    0.565 GHz   1.74 GHz    2
 band 31 at vmid                            7.64 GHz    4.57 GHz    12.28 GHz   4.0 min       schematic   ``ring`` bench
 smallest overlap of adjacent bands         70.9 %      71.3 %      70.3 %      15 % min      schematic   ``ring`` bench
 K_I, K_P of the 3.0 GHz band (MHz/V)       -698, -366  -461, -235  -949, -508                schematic   ``ring`` bench
-cold start locks at every N                yes         yes         yes*        yes           model       ``model`` bench
-slowest cold start                         12.4 us     12.5 us     12.2 us*    20 us         model       ``model`` bench
+cold start locks at every N                yes         yes*        yes*        yes           model       ``model`` bench
+slowest cold start                         12.4 us     12.6 us*    12.2 us*    20 us         model       ``model`` bench
 highest ring frequency the dividers count  8.5 GHz     5.5 GHz     10.0 GHz    band plus     schematic   ``make divider``
                                                                                10 %
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
@@ -55,27 +55,27 @@ Loop dynamics
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
-phase margin, N = 16                       70.1 deg    69.6 deg    58.4 deg*   50 deg min    model       ``model`` bench
-phase margin, N = 32                       71.7 deg    69.7 deg    65.8 deg*   50 deg min    model       ``model`` bench
-closed-loop bandwidth, lowest-highest      3.56-3.79   4.22-4.64   3.12-3.41*  1.5-6 MHz     model       ``model`` bench
+phase margin, N = 16                       70.1 deg    69.6 deg*   58.4 deg*   50 deg min    model       ``model`` bench
+phase margin, N = 32                       71.7 deg    69.7 deg*   65.8 deg*   50 deg min    model       ``model`` bench
+closed-loop bandwidth, lowest-highest      3.56-3.79   4.22-4.64*  3.12-3.41*  1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-crossover, lowest-highest                  2.57-2.78   2.87-3.11   2.20-2.36*  1.5-6 MHz     model       ``model`` bench
+crossover, lowest-highest                  2.57-2.78   2.87-3.11*  2.20-2.36*  1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-relock to 50 ps after 20 us standby,       0.39, 0.32  1.01, 1.13  0.46,       1.5 us max    model       ``model`` bench
-N = 16 and 32                              us          us          0.47 us*
-integrated jitter, 10 kHz-62.5 MHz,        5.72 ps     6.37 ps     6.33 ps*    8 ps max      model       ``model`` bench
+relock to 50 ps after 20 us standby,       0.39, 0.32  no figure   0.46,       1.5 us max    model       ``model`` bench
+N = 16 and 32                              us                      0.47 us*
+integrated jitter, 10 kHz-62.5 MHz,        5.72 ps     6.37 ps*    6.33 ps*    8 ps max      model       ``model`` bench
 3.0 GHz
-relock time saved by the self-tracking     -11.1 %     5.4 %       0 %*        30 % min      model       ``model`` bench
+relock time saved by the self-tracking     -11.1 %     no figure   0 %*        30 % min      model       ``model`` bench
 pump (stretch)                                                                 (stretch)
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 
-The ff_cold figures marked * are from ``make model CORNER=ff_cold``, run by hand. In that run the
-first ring run at band 0 (v_i 2.08 V) stopped on a time step and passed on its retry, and the wake
-run found its operating point only from a seed solved at 3.6 V. Sign-off voids a run whose output
-holds such a failure, so these figures are recorded but not signed off, and their rows stay in
-``signoff/pending``. The model figures at tt and ss_hot are from ``signoff sim`` runs of the
-``model`` bench. The ss_hot run was made before the level shifter's last revision, which changed
-the tt figures by at most 0.01 us of relock time and 3.2 % of relock speed-up.
+Figures marked * are recorded but not signed off. The ss_hot ones were printed by the ``model``
+bench in the CI run of sign-off before it stopped, because the transistor wake run found no
+operating point there, so the relock figures are missing. The ff_cold ones are from
+``make model CORNER=ff_cold``, run by hand, in which the first ring run at band 0 (v_i 2.08 V)
+stopped on a time step and passed on its retry, and the wake run found its operating point only
+from a seed solved at 3.6 V. Sign-off voids a run whose output holds such a failure. These rows
+stay in ``signoff/pending``. The tt figures are from the ``model`` bench in the same CI run.
 
 Lock on transistors
 -------------------

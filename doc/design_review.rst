@@ -77,8 +77,8 @@ First review
        on the following falling edge.
      - transistor wake run of ring, dividers and PFD at every corner, and a cocotb check of the
        order of the controls.
-     - cocotb order of the wake controls yes, transistor wake run at tt only (no operating point
-       at ss_hot and ff_cold)
+     - cocotb order of the wake controls yes, transistor wake run at tt, at ff_cold only from a
+       seed solved at 3.6 V, and at ss_hot not since the level shifter's last revision
    * - R8
      - A change of N while running never relocks.
      - medium
@@ -170,8 +170,8 @@ Review of the first loop
      - A start-up in bias_gen that leaves only the working state, shown by a transient from a
        supply ramp with no shunt, gmin or nodeset aid at every corner and crossing.
      - ``make startup`` (benches/startup/startup.py): every current within 0.33 % of its settled
-       value at 3 us at every corner and crossing (doc/results/startup_*.txt). Loop bench at
-       ff_cold not run.
+       value at 3 us at every corner and crossing (doc/results/startup_*.txt). The loop bench's
+       settling run locks at ff_cold, but its ten-cycle run finds no operating point there.
      - start-up yes, loop at ff_cold no
    * - D2
      - K_I is twice the plan, so the zero moves toward the crossover and the margin at ff_cold
@@ -186,11 +186,12 @@ Review of the first loop
      - high
      - level_up with its output stage driven from its latch, up and dn matched within 20 ps, and
        a 50 ps design target.
-     - ``make level_up``: delay_mismatch_ps at most 10.6 ps at every corner and crossing
-       (doc/results/level_up_*.txt). static_phase_error at every corner.
-     - level_up yes. At tt the settling run gives 57 ps, over the 50 ps target, because the
-       rebuilt level_up passes only part of the up-to-dn difference
-       (doc/design_notes/loop-proportional-charge.rst). ss_hot and ff_cold not run.
+     - ``make level_up`` and the sign-off row level_up_match: delay_mismatch_ps at most 12.1 ps
+       at every corner and crossing (doc/results/level_up_*.txt). static_phase_error at every
+       corner.
+     - level_up yes. At tt the settling run gives 1.9 ps, and at ff_cold 4.3 ps in a run that
+       stopped later (doc/design_notes/loop-proportional-charge.rst). ss_hot has no operating
+       point.
    * - D4
      - The ring restarts hundreds of nanoseconds after ring_en, because ring_bias slews its
        compensation capacitor with 12 uA.
@@ -198,7 +199,8 @@ Review of the first loop
      - Keep the replica loop biased in standby and gate only the ring's tails.
      - Transistor wake run (python/errclk/wake.py, benches/wake/wake.py), used by the model's
        relock rows.
-     - tt only (restart 2.32 ns). No operating point at ss_hot and ff_cold.
+     - tt (restart 2.34 ns); ff_cold (1.81 ns) only from a seed solved at 3.6 V; ss_hot (3.39 ns)
+       only before the level shifter's last revision, no operating point since.
    * - D5
      - Band 31 at ss_hot has 12 % of headroom, and extracted rings on this kit run at 0.45 to
        0.8 of their schematic.
@@ -253,7 +255,8 @@ Review of the revised plan
      - high
      - Keep the pump bias lines alive in standby and gate only the steering.
      - Both pumps in the transistor wake run, used by the model's relock rows.
-     - tt only. No operating point at ss_hot and ff_cold.
+     - tt; ff_cold only from a seed solved at 3.6 V; ss_hot only before the level shifter's last
+       revision.
    * - E3
      - Halving the v_i pfets for D2 leaves a band two steps wide and band 31 at ss_hot below
        4.4 GHz.

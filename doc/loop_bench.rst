@@ -112,6 +112,8 @@ ten_cycle_vi_change_mv,         ten-cycle        the two control-voltage moves d
 ten_cycle_vp_offset_mv
 settling_op_aid,                each             operating-point aid that the run needed, 0 for none
 ten_cycle_op_aid
+settling_op_seeded,             each             1 when the run started from a seed solved at another
+ten_cycle_op_seeded                              supply, 0 when it solved from the zero start
 settling_cpu_s,                 each             CPU seconds of the run alone
 ten_cycle_cpu_s,
 preset_ring_cpu_s
@@ -136,8 +138,8 @@ one). Note that 0.6 us is less than two time constants of the zero at tt, so its
 is taken before five time constants of the zero and still carries part of the integral path's
 settling. The run takes 20 to 40 CPU minutes a corner, so run one corner at a time.
 
-``make plots`` draws ``doc/lock_transient.png`` from the tt run. The plot's title names the run
-that made it.
+``make plots`` draws ``doc/lock_transient.png`` from the settling run of ``make loop-runs``. The plot's
+title names the run that made it.
 
 ``--behavioural all`` (``make loop-behavioural``) closes the same loop on the stand-ins of every
 block, for checking the bench itself.
@@ -146,23 +148,22 @@ CPU time
 --------
 
 The CPU times below were measured on this machine with one ngspice thread, while other runs loaded
-it. They are schematic runs. The tt column comes from ``python3 benches/loop/loop.py loop --corner
-tt`` with the blocks of the design review's revision. The ss_hot and ff_cold figures come from the
-same two runs with the first-cut ``bias_gen`` and ``level_up``, the plan's zero and a nominal
-latency, because the revised whole loop found no operating point there
-(``doc/design_notes/loop-operating-point-corners.rst``).
+it, from ``python3 benches/loop/loop.py loop --corner C`` with the current blocks
+(``doc/results/loop_runs_<corner>.txt``). They are schematic runs.
 
-=========================  ==========  ==========  ==============  ================
-run                        tt          ss_hot      ff_cold         aim
-=========================  ==========  ==========  ==============  ================
-settling run               1142 s      947 s       779 s           6 min
-ten-cycle run              670 s       484 s       no operating    5 min
-                                                   point
-=========================  ==========  ==========  ==============  ================
+=========================  ==========  ==============  ==============  ================
+run                        tt          ss_hot          ff_cold         aim
+=========================  ==========  ==============  ==============  ================
+settling run               554 s       no operating    295 s           6 min
+                                       point
+ten-cycle run              388 s       not run         no operating    5 min
+                                                       point
+=========================  ==========  ==============  ==============  ================
 
-Both runs are over their aims, and ``doc/design_notes/loop-runs-cpu.rst`` records why and what was
-tried. The whole transistor run is a make target and takes 20 to 40 CPU minutes a corner on the
-first-cut blocks. Its CPU time is printed as ``loop_cpu_s`` and recorded with its figures.
+Both runs meet their aims at tt. ``doc/design_notes/loop-runs-cpu.rst`` records what was tried on
+the earlier, slower runs. The whole transistor run is a make target and takes 20 to 40 CPU minutes
+a corner on the first-cut blocks. Its CPU time is printed as ``loop_cpu_s`` and recorded with its
+figures.
 
 Reference spur
 --------------
@@ -212,30 +213,26 @@ frequency is not included. The gains are static, so the estimate also assumes th
 follows the control voltages at 125 MHz as it does at DC.
 
 The figures below are from the schematic, from ``python3 benches/spur/spur.py --corner CORNER`` run
-by hand on this machine with one ngspice thread.
+by hand on this machine with one ngspice thread, and recorded in ``doc/results/spur_<corner>.txt``.
 
 ==========================  ==========  ==========  ==============
 figure                      tt          ss_hot      ff_cold
 ==========================  ==========  ==========  ==============
-ref_spur_dbc                -66.78      -63.58      no operating
+ref_spur_dbc                -60.17      -60.65      no operating
                                                     point
-a_p_uv (phase, degrees)     312 (-120)  708 (-75)
-a_i_uv (phase, degrees)     1.23 (-67)  12.2 (-86)
-k_p_mhz_per_v               -364.9      -226.6      -521
-k_i_mhz_per_v               -665.6      -418.9      -955
-band                        9           18          4
-vi_lock_v                   1.555       1.470       1.687
-static_offset_ps            -78.2       -57.1
-lock_runs                   5           5
-cpu_s                       118         126         stopped after
-                                                    about 290
+a_p_uv (phase, degrees)     653 (-62)   989 (-59)
+a_i_uv (phase, degrees)     10.4 (-58)  20.8 (-85)
+k_p_mhz_per_v               -364.9      -226.6
+k_i_mhz_per_v               -665.6      -418.9
+band                        9           18
+vi_lock_v                   1.555       1.470
+static_offset_ps            -9.11       -23.36
+lock_runs                   5           3
+cpu_s                       236         96
 ==========================  ==========  ==========  ==============
 
-At ff_cold the ring runs complete, but the lock deck with C_I preset to 1.687 V finds no operating
-point with the node shunt nor with gmin 1e-10 as well (ngspice stops on ``q.xbias.xqunit1``), so
-the bench exits with an error there. The same deck solves with C_I left free, where v_i rests at
-0.32 V. Note that the static offset is far larger than pump_st's own charge a cycle divided by its
-DC current. The charge at zero offset is only about -0.38 fC a cycle at tt, but one picosecond more
-of up moves v_i by only 0.28 uV a cycle, 5.6 aC on C_I, as if pump_st gave 5.6 uA instead of its
-30 uA. The cause is not yet found. The width dependence of level_up and the turn-on of pump_st
-within the short pulse are the candidates.
+At ff_cold the lock deck with C_I preset to 1.687 V finds no operating point with the node shunt,
+with gmin 1e-10 as well, or from a seed solved at 3.3 or 3.6 V, so the bench exits with an error
+there. Before the level shifter's last revision the static offsets were -78.2 ps at tt and
+-57.1 ps at ss_hot, because the shifter stretched the shorter of the up and dn pulses
+(``doc/design_notes/loop-proportional-charge.rst``).

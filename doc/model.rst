@@ -258,42 +258,45 @@ What the model leaves out
 Results
 -------
 
-The model bench was run by hand at each corner (``python3 benches/loop/loop.py model --corner C``)
-and recorded in ``doc/results/model_<corner>.txt``. The rows come from the model, the block figures
-from the schematic in the same run, and the jitter from the estimate of ``noise.py``.
+The model bench was run at each corner and recorded in ``doc/results/model_<corner>.txt``: at tt
+with ``signoff sim signoff/errclk.toml model``, at ss_hot in the CI run of sign-off, and at ff_cold
+by hand with ``make model CORNER=ff_cold``. The rows come from the model, the block figures from the schematic
+in the same run, and the jitter from the estimate of ``noise.py``.
 
 =========================  ============  ============  ============  ==============
 figure                     tt            ss_hot        ff_cold       limit
 =========================  ============  ============  ============  ==============
-``pm_n16_deg``             70.1          69.7          59.0          50 min
-``pm_n32_deg``             71.7          69.7          66.0          50 min
-``fc_min_mhz``             2.57          2.87          2.18          1.5 min
-``fc_max_mhz``             2.78          3.11          2.35          6 max
-``bw_min_mhz``             3.56          4.21          3.10          1.5 min
-``bw_max_mhz``             3.79          4.64          3.38          6 max
-``relock_n16_us``          0.36          not printed   not printed   1.5 max
-``relock_n32_us``          0.128         not printed   not printed   1.5 max
+``pm_n16_deg``             70.1          69.6          58.4          50 min
+``pm_n32_deg``             71.7          69.7          65.8          50 min
+``fc_min_mhz``             2.57          2.87          2.20          1.5 min
+``fc_max_mhz``             2.78          3.11          2.36          6 max
+``bw_min_mhz``             3.56          4.22          3.12          1.5 min
+``bw_max_mhz``             3.79          4.64          3.41          6 max
+``relock_n16_us``          0.39          no figure     0.46          1.5 max
+``relock_n32_us``          0.32          no figure     0.47          1.5 max
 ``coldstart_locked``       1             1             1             1 min
-``coldstart_us``           12.4          12.5          12.2          20 max, stretch
-``st_speedup_pct``         -2.3          not printed   not printed   30 min, stretch
-``jitter_rms_ps``          5.72          not printed   6.33          8 max
+``coldstart_us``           12.4          12.6          12.2          20 max, stretch
+``st_speedup_pct``         -11.1         no figure     0             30 min, stretch
+``jitter_rms_ps``          5.72          6.37          6.33          8 max
 ``ring_fit_error_pct``     0.60          0.85          1.26          1.5 max
 ``ring_gain_error_pct``    3.0           6.4           2.2           10 max
-``characterise_cpu_s``     131           414           220
-``wake_cpu_s``             272           failed        failed
-``cpu_s``                  494           bench failed  477
+``characterise_cpu_s``     85            204           116
+``wake_cpu_s``             122           failed        249
+``cpu_s``                  254           314           427
 =========================  ============  ============  ============  ==============
 
-At ss_hot and ff_cold the transistor wake run found no operating point, so the relock rows are
-missing there and the bench ends with exit 1, and at ss_hot the noise estimate's held-ring run
-failed the same way. At tt the wake run gave a restart of 2.32 ns and a first error of 431 ps.
-The self-tracking pump saves no relock time against a constant pump at its lock-point current,
-because the lock point lies within 0.15 V of the pump's minimum and a relock from under 1 ns
-never moves v_i far from it. The characterisation's CPU time grew with the load on the machine,
-whose load average stood at 7 to 12 on its eight cores during the ss_hot run
-(``doc/design_notes/model-characterise-cpu.rst``).
+At ff_cold the first ring run at band 0 (v_i 2.08 V) stopped on a time step and passed on its
+retry, and the wake run found its operating point only from a seed solved at 3.6 V (see
+``doc/design_notes/loop-operating-point-corners.rst``). Sign-off voids a run whose output holds
+such a failure, so the ff_cold figures are recorded but not signed off. At ss_hot the wake run
+found no operating point, from the zero start or from seeds solved at 3.3 and 3.6 V, so the bench
+stopped after printing the other figures. Before the level shifter's last revision the same run
+gave relock times of 1.01 and 1.13 us and a speed-up of 5.4 %. The self-tracking pump saves little or no relock time
+against a constant pump at its lock-point current. A relock starts from a small error (0.47 ns at
+tt, 0.58 ns at ff_cold and 2.2 ns at ss_hot in the wake runs), and by a hand estimate that moves
+v_i by about a millivolt a cycle, far inside the 0.6 V over which the pump's current doubles.
 
-Run as the loop bench at tt, the model misses the settling run's phase-step response by 65 % of
-the step (``step_error_pct`` in ``doc/results/loop_runs_tt.txt``) against the specification's
-20 %. Its proportional path corrects about twice as much a cycle as the settling run's
-(``doc/design_notes/model-step-agreement.rst``), and the cause is still open.
+Run as the loop bench at tt, the model and the settling run agree within 7.4 % of the phase step
+(``step_error_pct`` in ``doc/results/loop_runs_tt.txt``). Before the level shifter was revised
+they differed by 65 %, because the shifter stretched the shorter of the up and dn pulses
+(``doc/design_notes/loop-proportional-charge.rst``).

@@ -35,10 +35,38 @@ an extracted layout. The full output of each recorded run is in `doc/results/`.
 
 In short, at tt the loop bench's settling run locks at 3.0 GHz with a static phase error of
 1.9 ps, its ten transistor cycles draw 37.7 mW, the model and the transistors agree within 7.4 % on the phase-step response, the
-phase margin is 70 degrees or more at every N, and the jitter estimate is 5.7 ps. The model and
-block benches also pass at ss_hot. At ff_cold, and for the loop runs at ss_hot, several decks
-find their operating point only from a seed solved at another supply, or not at all, so those
-rows have no signed-off figure yet. `signoff/pending` lists every such item with its reason.
+phase margin is 70 degrees or more at every N, and the jitter estimate is 5.7 ps. The block
+benches pass at every corner. At ss_hot and ff_cold several decks of the model, loop and spur
+benches find their operating point only from a seed solved at another supply, or not at all, so
+those rows have no signed-off figure yet. `signoff/pending` lists every such item with its reason.
+
+| figure | tt | ss_hot | ff_cold | limit | source | run |
+|---|---|---|---|---|---|---|
+| lowest, highest frequency, v_i 0.9 to 2.4 V | 0.552, 8.00 GHz | 0.295, 4.81 GHz | 1.04, 12.8 GHz | 2.0 max, 4.0 min | schematic | `ring` bench |
+| smallest band overlap | 70.9 % | 71.3 % | 70.3 % | 15 % min | schematic | `ring` bench |
+| locked, static phase error at 3.0 GHz | yes, 1.9 ps | no figure (no operating point) | yes, 4.3 ps (bench stopped later) | 100 ps max | schematic, settling run | `loop` bench |
+| model against transistors on a phase step | 7.4 % | no figure | no figure | 20 % max | schematic and model | `loop` bench |
+| power, both supplies, 200 fF a side | 37.7 mW | | | 70 mW max | schematic, ten-cycle run | `loop` bench |
+| CPU time of the loop bench | 907 s (CI) | stopped in the settling run | stopped in the ten-cycle run | | schematic | `loop` bench |
+| phase margin, N = 16 and 32 | 70.1, 71.7 deg | 69.6, 69.7 deg* | 58.4, 65.8 deg* | 50 deg min | model | `model` bench |
+| bandwidth, lowest and highest | 3.56, 3.79 MHz | 4.22, 4.64 MHz* | 3.12, 3.41 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| crossover, lowest and highest | 2.57, 2.78 MHz | 2.87, 3.11 MHz* | 2.20, 2.36 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| relock after 20 us standby, N = 16 and 32 | 0.39, 0.32 us | no figure (wake run has no operating point) | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
+| cold start locks at every N, slowest | yes, 12.4 us | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
+| integrated jitter at 3.0 GHz | 5.72 ps | 6.37 ps* | 6.33 ps* | 8 ps max | model (estimate) | `model` bench |
+| reference spur at 3.0 GHz | -60.2 dBc | -60.7 dBc | no figure (no operating point) | -30 dBc max | schematic | `spur` bench |
+| pump mismatch, no device mismatch | 0.35 % | 0.62 % | 0.24 % | 5 % max | schematic | `pump` bench |
+| pump mismatch, worst of 20 mismatch samples | 3.03 % | | | 5 % max | schematic | `pump` bench |
+| level_up up-to-dn delay difference | 5.0 ps | 12.1 ps | 7.4 ps | 20 ps (project) | schematic | `level_up` bench |
+| bias currents 3 us after the supply ramp | 0.079 % | 0.328 % | 0.108 % | 5 % (project) | schematic | `startup` bench |
+| logic bench failures, no-fit flagged, unknowns after reset | 0, 1, 0 | | | 0, 1, 0 | model and RTL | `logic` bench |
+| controller slack, setup and hold (slow; fast) | 1.28, 0.30 ns; 1.58, 0.12 ns | | | 0 min | routed layout | `flow` bench |
+
+Model figures marked * are recorded but not signed off. At ss_hot the `model` bench printed them
+in CI before it stopped, because the transistor wake run found no operating point. At ff_cold they
+come from a run by hand (`make model CORNER=ff_cold`) in which one ring run passed only on its
+retry and the wake run only from a seed solved at 3.6 V, and sign-off voids a run whose output
+holds such a failure. The last CI run took 25 min 23 s of wall time and 105.3 CPU minutes.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -56,8 +84,8 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed stands in `signoff/pending`, which lists every figure not yet met and every part not yet
 built, with its reason.
 
-Run the main job, the loop bench at 3.0 GHz at the typical corner (a settling run with a
-behavioural oscillator and dividers, then ten reference cycles with every block on transistors):
+Run the main job, the whole loop on transistors at 3.0 GHz at the typical corner (20 to 40 CPU
+minutes):
 
 ```
 make loop
@@ -69,13 +97,15 @@ Run the tests:
 make test
 ```
 
-`make loop` prints the figures and records them in `doc/results/loop_runs_tt.txt`. Other targets
-run single benches by hand and record them the same way (`make model`, `make wake`,
-`make startup`, `make level_up`, `make vmid`, `make divider`, `make flow`) or only print them
-(`make ring`, `make pump`, `make tspc`, `make pfd`, `make outbuf`), each with `CORNER=tt`,
-`ss_hot` or `ff_cold`. `make whole-loop` runs the whole loop on transistors, about 40 CPU
-minutes a corner. `make logic` runs the controller cases and `make tuning` draws the tuning
-curves. `make signoff` runs the sign-off, and `.ci/run` is what CI runs on every landing.
+`make loop` prints the figures and records them in `doc/results/loop_tt.txt`. `make loop-runs`
+runs the loop bench that sign-off runs, a settling run with a behavioural oscillator and dividers
+and then ten reference cycles with every block on transistors, and records it in
+`doc/results/loop_runs_tt.txt`. Other targets run single benches by hand and record them the same
+way (`make model`, `make wake`, `make startup`, `make level_up`, `make vmid`, `make divider`,
+`make flow`) or only print them (`make ring`, `make pump`, `make tspc`, `make pfd`,
+`make outbuf`), each with `CORNER=tt`, `ss_hot` or `ff_cold`. `make logic` runs the controller
+cases and `make tuning` draws the tuning curves. `make signoff` runs the sign-off, and `.ci/run` is
+what CI runs on every landing.
 
 Sign-off also plants three faults, each a patch in `tests/faults/` that it applies to a copy of
 the project: a lock detector that counts one good cycle short (the logic bench must fail), a
