@@ -100,7 +100,9 @@ def ring_deck(header, cells, band, stop, vi_preset=None):
 def simulate(folder, text, minutes, raw="loop.raw"):
     """Run a deck, with the loop runs' operating-point aids only where it finds no operating point."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log_text, aid = settling.run_aided(text, folder, minutes, folder.name)
+    log_text, aid, seeded = settling.run_aided(text, folder, minutes, folder.name)
+    if seeded:
+        print(f"loop: {folder.name} started from a seed solved at another supply", file=sys.stderr, flush=True)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     return measure.read_raw(folder / raw), spent, log_text, aid
 
