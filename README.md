@@ -66,7 +66,8 @@ Model figures marked * are recorded but not signed off. At ss_hot the `model` be
 in CI before it stopped, because the transistor wake run found no operating point. At ff_cold they
 come from a run by hand (`make model CORNER=ff_cold`) in which one ring run passed only on its
 retry and the wake run only from a seed solved at 3.6 V, and sign-off voids a run whose output
-holds such a failure. The last CI run took 25 min 23 s of wall time and 105.3 CPU minutes.
+holds such a failure. The last CI run (.ci/run on a fresh clone of 38a3d88) took 28 min 53 s of wall
+time and 115.0 CPU minutes, and ended SIGNOFF OPEN.
 
 ![lock transient at tt](doc/lock_transient.png)
 
