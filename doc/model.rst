@@ -258,40 +258,41 @@ What the model leaves out
 Results
 -------
 
-The model bench was run at each corner and recorded in ``doc/results/model_<corner>.txt``: at tt
-with ``signoff sim signoff/errclk.toml model``, at ss_hot in the CI run of sign-off, and at ff_cold
-by hand with ``make model CORNER=ff_cold``. The rows come from the model, the block figures from the schematic
-in the same run, and the jitter from the estimate of ``noise.py``.
+The model bench was run at each corner by hand with ``make model CORNER=<corner>`` and recorded in
+``doc/results/model_<corner>.txt``, after the ring fit's step cap went to 5 ps and the wake bench
+gained its power-up seed. The rows come from the model, the block figures from the schematic in the
+same run, and the jitter from the estimate of ``noise.py``.
 
 =========================  ============  ============  ============  ==============
 figure                     tt            ss_hot        ff_cold       limit
 =========================  ============  ============  ============  ==============
-``pm_n16_deg``             70.1          69.6          58.4          50 min
-``pm_n32_deg``             71.7          69.7          65.8          50 min
-``fc_min_mhz``             2.57          2.87          2.20          1.5 min
-``fc_max_mhz``             2.78          3.11          2.36          6 max
-``bw_min_mhz``             3.56          4.22          3.12          1.5 min
-``bw_max_mhz``             3.79          4.64          3.41          6 max
-``relock_n16_us``          0.39          no figure     0.46          1.5 max
-``relock_n32_us``          0.32          no figure     0.47          1.5 max
+``pm_n16_deg``             70.0          69.6          58.4          50 min
+``pm_n32_deg``             71.7          69.6          65.7          50 min
+``fc_min_mhz``             2.57          2.89          2.20          1.5 min
+``fc_max_mhz``             2.78          3.14          2.37          6 max
+``bw_min_mhz``             3.56          4.24          3.13          1.5 min
+``bw_max_mhz``             3.78          4.69          3.42          6 max
+``relock_n16_us``          0.39          0.80          0.46          1.5 max
+``relock_n32_us``          0.33          0.85          0.47          1.5 max
 ``coldstart_locked``       1             1             1             1 min
 ``coldstart_us``           12.4          12.6          12.2          20 max, stretch
-``st_speedup_pct``         -11.1         no figure     0             30 min, stretch
-``jitter_rms_ps``          5.72          6.37          6.33          8 max
-``ring_fit_error_pct``     0.60          0.85          1.26          1.5 max
-``ring_gain_error_pct``    3.0           6.4           2.2           10 max
-``characterise_cpu_s``     85            204           116
-``wake_cpu_s``             122           failed        249
-``cpu_s``                  254           314           427
+``st_speedup_pct``         -10.8         12.4          0             30 min, stretch
+``jitter_rms_ps``          5.55          6.28          refused       8 max
+``ring_fit_error_pct``     0.72          0.81          1.15          1.5 max
+``ring_gain_error_pct``    2.9           7.0           1.9           10 max
+``characterise_cpu_s``     129           296           159
+``wake_cpu_s``             155           279           283
+``cpu_s``                  335           632           512
 =========================  ============  ============  ============  ==============
 
-At ff_cold the first ring run at band 0 (v_i 2.08 V) stopped on a time step and passed on its
-retry, and the wake run found its operating point only from a seed solved at 3.6 V (see
-``doc/design_notes/loop-operating-point-corners.rst``). Sign-off voids a run whose output holds
-such a failure, so the ff_cold figures are recorded but not signed off. At ss_hot the wake run
-found no operating point, from the zero start or from seeds solved at 3.3 and 3.6 V, so the bench
-stopped after printing the other figures. Before the level shifter's last revision the same run
-gave relock times of 1.01 and 1.13 us and a speed-up of 5.4 %. The self-tracking pump saves little or no relock time
+Every ring run of the fit now passes on its first attempt at all three corners. The wake bench at
+ss_hot found no operating point from the zero start or from seeds solved at 3.3 and 3.6 V, and its
+wake run came from a seed of its own power-up run; at ff_cold the band-run trio and the wake run
+came from the 3.6 V seed (``doc/design_notes/corner-operating-points-level_up.rst``). The bench
+prints those failures, and sign-off voids a run whose output holds one, so the ss_hot and ff_cold
+figures are recorded but not signed off. At ff_cold the jitter estimate refused its kicked ring:
+double kicks gave 7.2 % more or less ISF than single ones, over its 5 % check, where the run before
+the step change gave 6.33 ps (ISF linearity 1.05 %). The self-tracking pump saves little or no relock time
 against a constant pump at its lock-point current. A relock starts from a small error (0.47 ns at
 tt, 0.58 ns at ff_cold and 2.2 ns at ss_hot in the wake runs), and by a hand estimate that moves
 v_i by about a millivolt a cycle, far inside the 0.6 V over which the pump's current doubles.

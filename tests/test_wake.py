@@ -254,6 +254,7 @@ def test_a_failed_operating_point_is_seeded_before_the_shunt(monkeypatch):
 
 def test_a_seeded_run_that_fails_gets_the_shunt_and_then_raises(monkeypatch):
     from errclk import settling, wake
+    monkeypatch.setattr(wake.start, "run", lambda deck, folder, minutes: pytest.fail("no power-up run expected"))
     monkeypatch.setattr(settling, "supply_seed", lambda deck, folder, minutes, supply: ".nodeset v(a)=1.0")
     decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 2)
     assert wake.run(DECK, "folder/run") == "log"
@@ -264,12 +265,29 @@ def test_a_seeded_run_that_fails_gets_the_shunt_and_then_raises(monkeypatch):
     assert len(decks) == 3
 
 
-def test_a_deck_without_a_seed_goes_to_the_shunt(monkeypatch):
+def test_a_deck_without_a_supply_seed_takes_its_power_up_seed(monkeypatch):
     from errclk import settling, wake
 
     def seed(deck, folder, minutes, supply):
         raise wake.kit.SimulationError("Error: Transient op failed")
     monkeypatch.setattr(settling, "supply_seed", seed)
+    monkeypatch.setattr(wake.start, "run", lambda deck, folder, minutes: "power-up log")
+    wake.aided.clear()
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"])
+    assert wake.run(DECK, "folder/run") == "power-up log"
+    assert len(decks) == 1 and wake.aided == ["run"]
+
+
+def test_a_deck_without_a_seed_goes_to_the_shunt(monkeypatch):
+    from errclk import settling, wake
+
+    def seed(deck, folder, minutes, supply):
+        raise wake.kit.SimulationError("Error: Transient op failed")
+
+    def power_up(deck, folder, minutes):
+        raise wake.kit.SimulationError("Error: Transient op failed")
+    monkeypatch.setattr(settling, "supply_seed", seed)
+    monkeypatch.setattr(wake.start, "run", power_up)
     decks = fake_runs(monkeypatch, ["Error: Transient op failed"])
     assert wake.run(DECK, "folder/run") == "log"
     assert "rshunt=1e9" in decks[1] and ".nodeset" not in decks[1]

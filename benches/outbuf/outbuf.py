@@ -53,7 +53,7 @@ def setup(arguments):
 
 
 def supply_volts(corner):
-    return float(kit.corners()[corner]["vdd"])
+    return float(kit.corners(crossings=True)[corner]["vdd"])
 
 
 def clock_wave(vdd, period, invert):
@@ -205,7 +205,7 @@ def transient_figures(data, frequency, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="cml_outbuf at 2.0, 3.0 and 4.0 GHz into 200 fF per side")
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners(crossings=True)))
     parser.add_argument("--out", help="run folder, build/work/outbuf/<corner> unless given")
     parser.add_argument("--seed", type=int, help="use the kit's mismatch models with this seed")
     parser.add_argument("--drive", default="trapezoid", choices=("trapezoid", "sine"),

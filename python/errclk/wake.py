@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from errclk import kit
+from errclk import kit, start
 from errclk import measure as waves
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -48,7 +48,8 @@ VI_PROBE = 0.15
 VI_LOW, VI_HIGH = 0.9, 2.4
 
 # An operating point that fails is retried from a seed at another supply (python/errclk/settling.py),
-# then with a 1 Gohm shunt on every node. The shunt draws at most 3.5 nA a node, which moves C_I by
+# then from a seed of the deck's own power-up run (python/errclk/start.py), then with a 1 Gohm shunt
+# on every node. The shunt draws at most 3.5 nA a node, which moves C_I by
 # under 10 uV over the run. The runs that needed either are counted.
 AIDS = ("", "rshunt=1e9")
 
@@ -196,7 +197,8 @@ aided = []
 
 
 def run(deck, folder, minutes=10):
-    """Run a deck, retrying a failed operating point from a supply-step seed and then with the aids in turn."""
+    """Run a deck, retrying a failed operating point from a supply-step seed, then from a power-up
+    seed, and then with the aids in turn."""
     from errclk import settling
 
     level, seed = 0, None
@@ -230,6 +232,15 @@ def run(deck, folder, minutes=10):
             except settling.SettlingError as error:
                 log(str(error))
                 seed = ""
+            # Then from a seed of its own power-up run (python/errclk/start.py), which solved the
+            # ss_hot wake deck where neither supply seed did
+            try:
+                log(f"{Path(folder).name}: seeding it from its own power-up run")
+                log_text = start.run(deck, folder, minutes)
+                aided.append(Path(folder).name)
+                return log_text
+            except (kit.SimulationError, start.StartError) as error:
+                log(f"{Path(folder).name}: no operating point from the power-up seed either: {error}")
         if level == len(AIDS) - 1:
             raise last
         level += 1
@@ -305,7 +316,13 @@ def ring_deck(header, cells, rings, stop):
                   f"xbuf{name} p{name} n{name} pad_p{name} pad_n{name} vdd 0 cml_outbuf",
                   f"xpad_p{name} pad_p{name} 0 cap_cmim w=11.5u l=11.5u",
                   f"xpad_n{name} pad_n{name} 0 cap_cmim w=11.5u l=11.5u",
-                  f"ikick{name} p{name} 0 pulse(0 200u 10p 20p 20p 50p 1)"]
+                  f"ikick{name} p{name} 0 pulse(0 200u 10p 20p 20p 50p 1)",
+                  # the partial seeds of the characterised ring runs (python/errclk/characterise.py), with
+                  # which the band runs find their point from zero at ff_cold as well
+                  f".nodeset v(vtail{name})=1.1 v(xbias{name}.aout)=2.3 v(xbias{name}.rep)={{vdd-0.35}}",
+                  ".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in
+                                         (f"xosc{name}.s1p", f"xosc{name}.s1n", f"xosc{name}.s2p",
+                                          f"xosc{name}.s2n", f"p{name}", f"n{name}"))]
     saves = " ".join(f"v(p{name}) v(n{name})" for name, *_ in rings)
     lines += [".options method=trap", f".save {saves}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.4e}",
               ".control", "set filetype=binary", "run", "write ring.raw", ".endc", ".end"]
