@@ -55,22 +55,23 @@ Loop dynamics
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
-phase margin, N = 16                       70.0 deg    69.6 deg*   58.4 deg*   50 deg min    model       ``model`` bench
+phase margin, N = 16                       70.1 deg    69.6 deg*   58.4 deg*   50 deg min    model       ``model`` bench
 phase margin, N = 32                       71.7 deg    69.6 deg*   65.7 deg*   50 deg min    model       ``model`` bench
-closed-loop bandwidth, lowest-highest      3.56-3.78   4.24-4.69*  3.13-3.42*  1.5-6 MHz     model       ``model`` bench
+closed-loop bandwidth, lowest-highest      3.56-3.79   4.24-4.69*  3.13-3.42*  1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
 crossover, lowest-highest                  2.57-2.78   2.89-3.14*  2.20-2.37*  1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-relock to 50 ps after 20 us standby,       0.39, 0.33  0.80,       0.46,       1.5 us max    model       ``model`` bench
+relock to 50 ps after 20 us standby,       0.39, 0.32  0.80,       0.46,       1.5 us max    model       ``model`` bench
 N = 16 and 32                              us          0.85 us*    0.47 us*
-integrated jitter, 10 kHz-62.5 MHz,        5.55 ps     6.28 ps*    refused     8 ps max      model       ``model`` bench
+integrated jitter, 10 kHz-62.5 MHz,        5.72 ps     6.28 ps*    refused     8 ps max      model       ``model`` bench
 3.0 GHz
-relock time saved by the self-tracking     -10.8 %     12.4 %*     0 %*        30 % min      model       ``model`` bench
+relock time saved by the self-tracking     -11.1 %     12.4 %*     0 %*        30 % min      model       ``model`` bench
 pump (stretch)                                                                 (stretch)
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 
-Figures marked * are recorded but not signed off. All three columns are from ``make model
-CORNER=<corner>``, run by hand (``doc/results/model_<corner>.txt``). At ss_hot the transistor wake
+Figures marked * are recorded but not signed off. The tt column is from the ``model`` bench in CI;
+the ss_hot and ff_cold columns are from ``make model CORNER=<corner>``, run by hand on 0b30288 with
+the ring fit's step at 5 ps, since set back to 10 ps (``doc/results/model_<corner>.txt``). At ss_hot the transistor wake
 run found no operating point from the zero start or from seeds solved at 3.3 and 3.6 V, and ran
 from a seed of its own power-up run; at ff_cold the band-run trio and the wake run found theirs only
 from the 3.6 V seed. The bench prints those failures, and sign-off voids a run whose output holds

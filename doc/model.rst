@@ -258,9 +258,12 @@ What the model leaves out
 Results
 -------
 
-The model bench was run at each corner by hand with ``make model CORNER=<corner>`` and recorded in
-``doc/results/model_<corner>.txt``, after the ring fit's step cap went to 5 ps and the wake bench
-gained its power-up seed. The rows come from the model, the block figures from the schematic in the
+The model bench was run at each corner by hand with ``make model CORNER=<corner>`` on 0b30288, with
+the ring fit's step cap at 5 ps and the wake bench's power-up seed. The ss_hot and ff_cold runs are
+recorded in ``doc/results/model_<corner>.txt``. The step cap went back to 10 ps afterwards, because
+the fit at 5 ps moved the tt lock point to v_i 1.5585 V, from which the loop bench's settling run
+found no operating point in CI; ``doc/results/model_tt.txt`` therefore keeps the tt run at 10 ps
+(pm 70.1 and 71.7 deg, bandwidth 3.56 to 3.79 MHz, relock 0.39 and 0.32 us, jitter 5.72 ps). The rows come from the model, the block figures from the schematic in the
 same run, and the jitter from the estimate of ``noise.py``.
 
 =========================  ============  ============  ============  ==============
@@ -285,7 +288,7 @@ figure                     tt            ss_hot        ff_cold       limit
 ``cpu_s``                  335           632           512
 =========================  ============  ============  ============  ==============
 
-Every ring run of the fit now passes on its first attempt at all three corners. The wake bench at
+At 5 ps every ring run of the fit passed on its first attempt at all three corners. The wake bench at
 ss_hot found no operating point from the zero start or from seeds solved at 3.3 and 3.6 V, and its
 wake run came from a seed of its own power-up run; at ff_cold the band-run trio and the wake run
 came from the 3.6 V seed (``doc/design_notes/corner-operating-points-level_up.rst``). The bench

@@ -152,10 +152,14 @@ What was kept
   it, so sign-off voids it.
 * The wake band runs carry the partial seeds of the characterised ring runs (tail, replica and ring
   nodes). With them the two-ring search deck at ff_cold solved from zero; the four-ring trio did not.
-* The ring runs of the ring fit (``python/errclk/characterise.py``) hold their step to 5 ps instead
-  of 10 ps. At 10 ps the band 0 runs at ff_cold stalled just after the kick (timestep too small in
+* The ring runs of the ring fit (``python/errclk/characterise.py``) were held to 5 ps instead of
+  10 ps. At 10 ps the band 0 runs at ff_cold stalled just after the kick (timestep too small in
   ``cml_outbuf``'s tail) on their first attempt; at 5 ps every run of the fit passed first time at
-  tt, ss_hot and ff_cold (scratch runs of ``measure_ring``, 86, 252 and 89 CPU s).
+  tt, ss_hot and ff_cold (scratch runs of ``measure_ring``, 86, 252 and 89 CPU s). But in CI on
+  0b30288 the fit at 5 ps moved the tt lock point to v_i 1.5585 V, and the loop bench's settling
+  run found no operating point from there, from zero or from either supply seed (the tt settling
+  deck solves from 1.570 V and fails from 1.560 V in ``loop-operating-point-corners.rst``), so the cap went
+  back to 10 ps.
 
 Attempts recorded
 ~~~~~~~~~~~~~~~~~

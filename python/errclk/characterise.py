@@ -64,10 +64,12 @@ GAIN_BOUND_PCT = 10.0
 # The ring settles to 0.1 % in four periods from its kick, and the last two are measured
 RUN_PERIODS = 5.5
 STEPS_PER_PERIOD = 40
-# The HBTs' self-heating nodes stall the solver at steps near 20 ps. At 10 ps the band 0 runs at
-# ff_cold still stalled just after the kick (timestep too small in cml_outbuf's tail at v_i 2.08 and
-# 2.40 V), and at 5 ps every run of the ring fit passed on its first attempt at tt, ss_hot and ff_cold.
-MAX_STEP = 5e-12
+# The HBTs' self-heating nodes stall the solver at steps near 20 ps, so the step is held to 10 ps.
+# At 5 ps every run of the fit passed first time at tt, ss_hot and ff_cold, where at 10 ps the band 0
+# runs at ff_cold can stall after the kick and pass on a retry; but the fit at 5 ps moved the tt
+# lock point to v_i 1.5585 V, from which the loop bench's settling run found no operating point
+# (CI on 0b30288), so the cap stays at 10 ps (doc/design_notes/corner-operating-points-level_up.rst).
+MAX_STEP = 10e-12
 FINE_STEP = 2e-12
 
 # Bracket of an unknown corner around the nominal grid, then around the measured one

@@ -48,12 +48,12 @@ those rows have no signed-off figure yet. `signoff/pending` lists every such ite
 | model against transistors on a phase step | 7.4 % | no figure | no figure | 20 % max | schematic and model | `loop` bench |
 | power, both supplies, 200 fF a side | 37.7 mW | | | 70 mW max | schematic, ten-cycle run | `loop` bench |
 | CPU time of the loop bench | 907 s (CI) | stopped in the settling run | stopped in the ten-cycle run | | schematic | `loop` bench |
-| phase margin, N = 16 and 32 | 70.0, 71.7 deg | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
-| bandwidth, lowest and highest | 3.56, 3.78 MHz | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| phase margin, N = 16 and 32 | 70.1, 71.7 deg | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
+| bandwidth, lowest and highest | 3.56, 3.79 MHz | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
 | crossover, lowest and highest | 2.57, 2.78 MHz | 2.89, 3.14 MHz* | 2.20, 2.37 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| relock after 20 us standby, N = 16 and 32 | 0.39, 0.33 us | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
+| relock after 20 us standby, N = 16 and 32 | 0.39, 0.32 us | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
 | cold start locks at every N, slowest | yes, 12.4 us | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
-| integrated jitter at 3.0 GHz | 5.55 ps | 6.28 ps* | estimate refused (ISF check) | 8 ps max | model (estimate) | `model` bench |
+| integrated jitter at 3.0 GHz | 5.72 ps | 6.28 ps* | estimate refused (ISF check) | 8 ps max | model (estimate) | `model` bench |
 | reference spur at 3.0 GHz | -60.2 dBc | -60.7 dBc | no figure (no operating point) | -30 dBc max | schematic | `spur` bench |
 | pump mismatch, no device mismatch | 0.35 % | 0.62 % | 0.24 % | 5 % max | schematic | `pump` bench |
 | pump mismatch, worst of 20 mismatch samples | 3.03 % | | | 5 % max | schematic | `pump` bench |
