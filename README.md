@@ -62,12 +62,13 @@ those rows have no signed-off figure yet. `signoff/pending` lists every such ite
 | logic bench failures, no-fit flagged, unknowns after reset | 0, 1, 0 | | | 0, 1, 0 | model and RTL | `logic` bench |
 | controller slack, setup and hold (slow; fast) | 1.28, 0.30 ns; 1.58, 0.12 ns | | | 0 min | routed layout | `flow` bench |
 
-Model figures marked * are recorded but not signed off. At ss_hot the `model` bench printed them
-in CI before it stopped, because the transistor wake run found no operating point. At ff_cold they
-come from a run by hand (`make model CORNER=ff_cold`) in which one ring run passed only on its
-retry and the wake run only from a seed solved at 3.6 V, and sign-off voids a run whose output
-holds such a failure. The last CI run (.ci/run on a fresh clone of 38a3d88) took 28 min 53 s of wall
-time and 115.0 CPU minutes, and ended SIGNOFF OPEN.
+Model figures marked * are recorded but not signed off. They come from runs by hand
+(`make model CORNER=ss_hot` and `CORNER=ff_cold` on 0b30288, with the ring fit's step at 5 ps, since
+set back to 10 ps). At ss_hot the wake run found its operating point only from a seed of its own
+power-up run, and at ff_cold the band-run trio and the wake run only from a seed solved at 3.6 V; the
+bench prints those failures, and sign-off voids a run whose output holds one. The last CI run
+(.ci/run on a fresh clone of 371b24c) took 30 min 38 s of wall time and 131.6 CPU minutes, and
+ended SIGNOFF OPEN.
 
 ![lock transient at tt](doc/lock_transient.png)
 
