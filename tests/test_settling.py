@@ -322,6 +322,47 @@ def test_other_failures_and_the_last_aid_raise(monkeypatch):
     assert len(decks) == len(OPERATING_POINT_AIDS) + 1
 
 
+PRESET_DECK = "* deck\n.ic v(vi)=1.55519\n.options method=trap klu\n.tran 1p 1n\n.end\n"
+
+
+def test_a_failed_operating_point_first_moves_the_preset(monkeypatch):
+    from errclk.settling import run_aided
+    print("a failed operating point, then the preset 0.13 mV higher")
+    decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: Transient op failed, timestep too small"])
+    assert run_aided(PRESET_DECK, "folder", 1, "test") == ("log", 0, False)
+    assert ".ic v(vi)=1.55532\n" in decks[1]
+    assert "preset moved by +0.13 mV" in decks[1]
+    assert ".ic v(vi)=1.55519" not in decks[1]
+
+
+def test_the_nudges_alternate_in_sign_and_grow(monkeypatch):
+    from errclk.settling import PRESET_NUDGES, run_aided
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 3)
+    run_aided(PRESET_DECK, "folder", 1, "test")
+    assert [deck.count(".ic v(vi)=") for deck in decks] == [1, 1, 1, 1]
+    assert ".ic v(vi)=1.55506\n" in decks[2] and ".ic v(vi)=1.55546\n" in decks[3]
+    assert max(abs(nudge) for nudge in PRESET_NUDGES) <= 1e-3
+
+
+def test_seeds_start_from_the_fitted_preset_after_every_nudge_fails(monkeypatch):
+    from errclk.settling import PRESET_NUDGES, run_aided
+    calls = []
+    fake_seed(monkeypatch, calls)
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * (1 + len(PRESET_NUDGES)))
+    assert run_aided(PRESET_DECK, "folder", 1, "test") == ("log", 0, True)
+    assert calls == [PRESET_DECK]
+    assert ".ic v(vi)=1.55519\n" in decks[-1] and ".nodeset v(a)=1.0" in decks[-1]
+
+
+def test_a_failure_that_is_no_operating_point_is_not_nudged(monkeypatch):
+    from errclk import kit
+    from errclk.settling import run_aided
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed", "ngspice failed in x: Timestep too small"])
+    with pytest.raises(kit.SimulationError, match="Timestep too small"):
+        run_aided(PRESET_DECK, "folder", 1, "test")
+    assert len(decks) == 2
+
+
 def test_the_supply_seed_reads_the_node_voltages(monkeypatch, tmp_path):
     import numpy as np
     from errclk import settling
@@ -370,3 +411,17 @@ def test_figures_name_their_run():
         assert isinstance(value, (int, float)) and math.isfinite(value), name
         if name not in ("locked", "static_phase_error_ps", "power_mw", "band"):
             assert name.split("_")[0] in ("preset", "settling", "ten"), name
+
+
+def test_a_shorter_list_of_nudges_is_kept_to(monkeypatch):
+    from errclk import kit
+    from errclk.settling import SettlingError, TEN_CYCLE_NUDGES, run_aided
+    print("the ten-cycle deck tries its three nudges, then the seeds")
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 20)
+
+    def seed(deck, folder, minutes, supply):
+        raise kit.SimulationError("Error: Transient op failed")
+    monkeypatch.setattr("errclk.settling.supply_seed", seed)
+    with pytest.raises(SettlingError):
+        run_aided(PRESET_DECK, "folder", 1, "test", TEN_CYCLE_NUDGES)
+    assert len(TEN_CYCLE_NUDGES) == 3 and len(decks) == 4

@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -151,11 +152,50 @@ def test_bench_figures_need_every_vector():
 def test_ring_tails_come_from_the_ring():
     print("checking the ring tails taken from ring_osc")
     bench = load_bench()
-    lines = bench.ring_tails((ROOT / "spice" / "ring_osc.spice").read_text())
-    assert lines.count("npn13G2") == 6
+    text = (ROOT / "spice" / "ring_osc.spice").read_text()
+    lines = bench.ring_tails(text)
+    tails = [line for line in text.splitlines() if re.match(r"x\S+ tail\d vtail emit\d vss npn13G2", line)]
+    assert len([line for line in lines.splitlines() if " vtail " in line]) == len(tails) >= 3
     assert lines.count("rsil") == 3
     for stage in ("1", "2", "3"):
         assert f"vmeter_tail{stage} vdd tailtop{stage} 0" in lines
+
+
+EXTRACTED = """.subckt ring_osc vtail outp vdd vss
+X1 tail1 vtail emit1 vss npn13g2 nx=1
+X2 tail1 vtail emit1 vss npn13g2 nx=1
+X3 tail2 vtail emit2 vss npn13g2 nx=1
+X4 tail3 vtail emit3 vss npn13g2 nx=1
+X5 emit1 net_a vss rsil l=9.5u w=2u
+X6 net_a vss vss rsil l=9.5u w=2u
+X7 emit2 vss vss rsil l=19u w=2u
+X8 net_b emit3 vss rsil l=9.5u w=2u
+X9 vss net_b vss rsil l=9.5u w=2u
+X10 vdd outp vss rsil l=400u w=0.5u
+X11 outp vss vss rsil l=40u w=0.5u
+Cw1 emit1 vtail 8.8e-16
+.ends ring_osc
+"""
+
+
+def test_ring_tails_follow_resistor_chains_of_an_extracted_ring():
+    print("checking tails and emitter chains in an extracted ring")
+    bench = load_bench()
+    lines = bench.ring_tails(EXTRACTED).splitlines()
+    tails = [line for line in lines if " vtail " in line]
+    assert len(tails) == 4 and all(line.endswith("npn13g2 nx=1") for line in tails)
+    resistors = [line for line in lines if "rsil" in line]
+    assert len(resistors) == 5
+    assert not any("outp" in line or "l=400u" in line or "l=40u" in line for line in resistors)
+    assert any(re.fullmatch(r"xtailresistor\d+ tailnet_net_a 0 0 rsil l=9.5u w=2u", line) for line in lines)
+
+
+def test_ring_tails_refuse_an_emitter_with_no_path_to_vss():
+    print("checking an emitter resistor that ends on a floating net")
+    bench = load_bench()
+    with pytest.raises(SystemExit, match="no emitter resistors"):
+        bench.ring_tails(EXTRACTED.replace("X6 net_a vss vss", "X6 net_a net_c vss").replace(
+            "X7 emit2 vss vss", "X7 emit2 net_d vss").replace("X9 vss net_b vss", "X9 net_e net_b vss"))
 
 
 def test_ring_tails_refuse_a_ring_without_three_tails():

@@ -69,24 +69,47 @@ def setup(arguments):
 
 
 def ring_tails(cells):
-    """The three tail devices of ring_osc with their emitter resistors, loading vtail as in the ring.
+    """The tail devices of ring_osc with their emitter resistors, loading vtail as in the ring.
 
-    Each collector returns to vdd through one npn13G2 diode of the pair's size, which puts it near
-    the pair's emitter voltage, and through a meter.
+    The tails are the npn13G2 devices whose base is vtail, in the schematic or in the extracted
+    netlist, where each emitter resistor is a chain of rsil pieces. Each collector returns to vdd
+    through one npn13G2 diode of the pair's size, which puts it near the pair's emitter voltage,
+    and through a meter.
     """
     body = re.search(r"^\.subckt ring_osc\b.*?^\.ends", cells, re.M | re.S | re.I)
     if not body:
         raise SystemExit("startup: no ring_osc subcircuit among the cells")
+    text = re.sub(r"\n\+", " ", body.group(0))
+    tails = re.findall(r"^x\S*\s+(\S+)\s+vtail\s+(\S+)\s+vss\s+(npn13g2\b.*)$", text, re.M | re.I)
+    resistors = re.findall(r"^x\S*\s+(\S+)\s+(\S+)\s+vss\s+(rsil\b.*)$", text, re.M | re.I)
+    collectors = sorted({collector for collector, _, _ in tails})
+    if len(collectors) != 3:
+        raise SystemExit(f"startup: ring_osc has tails on {len(collectors)} collectors, not 3")
+
+    # Follow each emitter through its rsil pieces down to vss
+    emitters = {emitter for _, emitter, _ in tails}
+    reached, chain, grounded = set(emitters), [], False
+    while True:
+        found = [entry for entry in resistors if entry not in chain and (entry[0] in reached or entry[1] in reached)]
+        if not found:
+            break
+        chain += found
+        ends = {node for a, b, _ in found for node in (a, b)}
+        grounded |= any(node.lower() == "vss" for node in ends)
+        reached |= {node for node in ends if node.lower() != "vss"}
+    if not grounded:
+        raise SystemExit("startup: the ring_osc tails have no emitter resistors to vss")
+
+    def node(name):
+        return "0" if name.lower() == "vss" else name if name in collectors or name == "vtail" else f"tailnet_{name}"
+
     lines = []
-    tails = re.findall(r"^xq(\d+)t\s+tail\1\s+vtail\s+emit\1\s+vss\s+(npn13G2\b.*)$", body.group(0), re.M | re.I)
-    resistors = dict(re.findall(r"^xr(\d+)e\s+emit\1\s+vss\s+vss\s+(rsil\b.*)$", body.group(0), re.M | re.I))
-    if len(tails) != 3 or sorted(resistors) != sorted(stage for stage, _ in tails):
-        raise SystemExit("startup: ring_osc does not hold three tails with emitter resistors")
-    for stage, model in tails:
+    for stage, collector in enumerate(collectors, 1):
         lines += [f"vmeter_tail{stage} vdd tailtop{stage} 0",
-                  f"xtaildiode{stage} tailtop{stage} tailtop{stage} tail{stage} 0 npn13G2 Nx=4",
-                  f"xtail{stage} tail{stage} vtail emit{stage} 0 {model}",
-                  f"xtailresistor{stage} emit{stage} 0 0 {resistors[stage]}"]
+                  f"xtaildiode{stage} tailtop{stage} tailtop{stage} {collector} 0 npn13G2 Nx=4"]
+    lines += [f"xtail{index} {collector} vtail {node(emitter)} 0 {model}"
+              for index, (collector, emitter, model) in enumerate(tails)]
+    lines += [f"xtailresistor{index} {node(a)} {node(b)} 0 {model}" for index, (a, b, model) in enumerate(chain)]
     return "\n".join(lines)
 
 

@@ -161,6 +161,41 @@ What was kept
   deck solves from 1.570 V and fails from 1.560 V in ``loop-operating-point-corners.rst``), so the cap went
   back to 10 ps.
 
+Sixth attempt: the preset moved by a fraction of a millivolt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tt settling deck of the loop bench (blocks of the 5 ps fit, read with ``--blocks``) failed from
+its fitted preset of 1.55519 V, as in CI on 0b30288. Copies of that deck cut to a 10 ps transient
+were solved at presets 0.1 mV apart. From 1.5551 to 1.5562 V the operating point was found at 5 of
+12 presets (1.5551, 1.5552, 1.5555, 1.5556 and 1.5558 V), with no pattern, and from 1.55519 V it
+failed while 1.5552 V passed. A ``.nodeset`` of the solution at 1.570 V did not rescue 1.5552 V in
+that seeded copy, and the solver settings ``gminsteps`` 50 and 200 made every preset fail, while
+``srcsteps=50`` changed nothing. Convergence from the zero start is therefore a matter of the
+Newton path rather than of the operating point.
+
+A second scan of 15 presets drawn at random between 1.545 and 1.565 V solved 7. The bench's first
+moves of whole tenths of a millivolt (1.55529, 1.55509 V and so on) all failed, as did every other
+preset tried whose last digit was 9, so the moves were given odd sizes. The loop decks now try the
+preset moved by +0.13, -0.13, +0.27, -0.27, +0.41, -0.41, +0.55 and -0.55 mV before the supply
+seeds (``python/errclk/settling.py``, ``run_aided``), and write the move into the deck that ran. The
+first of them, 1.55532 V, solves the deck above. Half a millivolt of v_i moves the ring by well
+under a megahertz, which the loop removes in its first cycles.
+
+In the same loop bench run by hand, the tt settling run then started from 1.55532 V and locked
+(offset -1.9 ps, 670 CPU s). The ten-cycle deck that followed failed from its preset of 1.55376 V
+and from the moves of +0.13 and -0.13 mV; a failed start of that deck costs about 50 CPU s, so it
+tries only the first three moves (the run was stopped during the third). Whether the tt ten-cycle
+run starts therefore still depends on where the ring fit puts its preset.
+
+Moves of this kind did not help the ff_cold ten-cycle deck: the fitted preset, seven moves of whole
+tenths of a millivolt and the eight odd moves above all failed (scratch copies, 10 ps transient). Its first failed Newton step names the noise node of
+a PSP pfet (``xpll.xpump_prop.xgate_source``) as singular. In the kit's PSP 103 source the induced
+gate noise gives that node a conductance of g_ideal / (lc^-2 m_ig), which falls towards zero as
+the inversion charge of a device in deep cut-off does, so every pfet that is off at the start of
+Newton's method leaves a node with almost no DC path. This is a likely reason why only a shunt of
+1e6 ohm, large enough to hold those nodes, solved the zero start. It was not tested further, since
+the models are the kit's.
+
 Attempts recorded
 ~~~~~~~~~~~~~~~~~
 
@@ -171,6 +206,7 @@ Attempts recorded
    the first part of this note records what it left.
 4. The zero start itself: solver settings and ngspice's transient operating point (fourth attempt).
 5. A seed from a power-up run of each deck (fifth attempt).
+6. The preset moved by up to 0.55 mV (sixth attempt), kept for the loop decks.
 
 No start found so far serves every deck at every corner. The rows that need the loop, wake and spur
 decks at ss_hot and ff_cold (``lock_corners``, ``static_phase_error``, ``model_agreement``,

@@ -64,6 +64,18 @@ SEED_REASON = ("* Node voltages of this deck's operating point at vdd = {supply}
                "found none at the corner's vdd (doc/design_notes/loop-operating-point-corners.rst)")
 
 
+# Preset nudges. At tt the settling deck's operating point is found for about half of the presets
+# tried near its fitted one, with no pattern at 10 uV apart, so a failed start is tried again with
+# the first preset moved by these steps before any seed or aid. Steps of whole tenths of a millivolt
+# from 1.55519 V all failed there, hence the odd sizes. Half a millivolt of v_i moves the ring by
+# well under a megahertz. A failed start of the ten-cycle deck costs about 50 CPU s at tt against
+# 4 s for the settling deck, so that deck tries only the first three.
+PRESET_NUDGES = (1.3e-4, -1.3e-4, 2.7e-4, -2.7e-4, 4.1e-4, -4.1e-4, 5.5e-4, -5.5e-4)
+TEN_CYCLE_NUDGES = PRESET_NUDGES[:3]
+NUDGE_REASON = ("* preset moved by {nudge:+.2f} mV: the deck with the preset as fitted found no operating point "
+                "(doc/design_notes/corner-operating-points-level_up.rst)")
+
+
 class SettlingError(MeasureError):
     pass
 
@@ -140,33 +152,62 @@ def seeded_start(deck, folder, minutes, label, report=None):
     raise SettlingError(f"{label}: no operating point, and none at vdd = {supplies} to seed it from")
 
 
-def run_aided(deck, folder, minutes, label):
-    """Run a deck, and again from a supply step and with the next operating-point aid while its
-    operating point fails.
+def nudged(deck, nudge):
+    """The deck with its first preset (.ic) moved by nudge volts, or None when it has no preset."""
+    match = re.search(r"(?m)^\.ic v\(([^)]+)\)=(\S+)", deck)
+    if not match:
+        return None
+    value = float(match.group(2)) + nudge
+    line = NUDGE_REASON.format(nudge=nudge * 1e3) + f"\n.ic v({match.group(1)})={value:.5f}"
+    return deck[:match.start()] + line + deck[match.end():]
+
+
+def failed_op(error):
+    return re.search(r"op failed|operating point could not", str(error), re.IGNORECASE) is not None
+
+
+def run_aided(deck, folder, minutes, label, nudges=PRESET_NUDGES):
+    """Run a deck, and again with its preset nudged, from a supply step and with the next
+    operating-point aid while its operating point fails.
 
     Returns the log, the index of the aid that was used (0 for none) and whether the supply step
-    seeded the run. The seed and any aid are written into the deck that ran.
+    seeded the run. A nudge, the seed and any aid are written into the deck that ran.
     """
+    try:
+        return kit.run(deck, folder, minutes=minutes), 0, False
+    except kit.SimulationError as error:
+        if not failed_op(error):
+            raise
+
+    # Try the preset a fraction of a millivolt away
+    for nudge in nudges:
+        text = nudged(deck, nudge)
+        if text is None:
+            break
+        log(f"{label}: no operating point, trying the preset moved by {nudge * 1e3:+.2f} mV")
+        try:
+            return kit.run(text, folder, minutes=minutes), 0, False
+        except kit.SimulationError as error:
+            if not failed_op(error):
+                raise
+
+    # Seed from another supply, then add the aids in turn
     seed = None
-    attempts = [(0, False)] + [(index, True) for index in range(len(OPERATING_POINT_AIDS))]
+    attempts = [(index, True) for index in range(len(OPERATING_POINT_AIDS))]
     for number, (index, seeded) in enumerate(attempts):
         aid = OPERATING_POINT_AIDS[index]
-        text = deck
-        if seeded:
-            text = text.replace(".options method=trap", seed + "\n.options method=trap", 1)
+        if seed is None:
+            seed, _ = seeded_start(deck, folder, minutes, label)
+        text = deck.replace(".options method=trap", seed + "\n.options method=trap", 1)
         if aid:
             text = text.replace(".options method=trap", AID_REASON.format(aid=aid) + f"\n.options {aid} method=trap", 1)
         try:
             return kit.run(text, folder, minutes=minutes), index, seeded
         except kit.SimulationError as error:
-            failed_op = re.search(r"op failed|operating point could not", str(error), re.IGNORECASE)
-            if not failed_op or number == len(attempts) - 1:
+            if not failed_op(error) or number == len(attempts) - 1:
                 raise
-        if seed is None:
-            seed, _ = seeded_start(deck, folder, minutes, label)
-        else:
-            log(f"{label}: no operating point with {aid or 'the seed alone'}, trying "
-                f"{OPERATING_POINT_AIDS[attempts[number + 1][0]]}")
+        log(f"{label}: no operating point with {aid or 'the seed alone'}, trying "
+            f"{OPERATING_POINT_AIDS[attempts[number + 1][0]]}")
 
 
 def stand_in(name):
@@ -567,7 +608,7 @@ def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=T
     started = cpu_seconds()
     log_text, aid, seeded = run_aided(loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco,
                                                 title="errclk ten-cycle run"), folder, minutes,
-                                      "ten-cycle run")
+                                      "ten-cycle run", TEN_CYCLE_NUDGES)
     spent = cpu_seconds() - started
     first_ref = placed(log_text)["ref_first"]
 
@@ -653,7 +694,7 @@ def controller_band(frequency, target, bands=32):
 
 
 def loop_runs(folder, header, cells, blocks, n=N, phase_step=SETTLING_STEP):
-    """Band, two-point preset, settling run and ten-cycle run at one corner from the model's Blocks."""
+    """Band, two-point preset, ten-cycle run and settling run at one corner from the model's Blocks."""
     from errclk import characterise, model
 
     folder = Path(folder)
@@ -674,6 +715,13 @@ def loop_runs(folder, header, cells, blocks, n=N, phase_step=SETTLING_STEP):
         log(f"band {band} at v_i {vi:.3f} V: {frequency / 1e9:.4f} GHz ({spent:.0f} CPU s)")
     vi_preset = two_point_vi(*points, target)
 
+    # Ten cycles of the whole loop from lock, first, since at some corners its operating point fails
+    # within minutes where the settling run would take a quarter of an hour before it
+    log(f"ten-cycle run from v_i {vi_preset:.4f} V")
+    ten = ten_cycle_run(folder / "ten_cycles", header, cells, band, n // 4 - 4, vi_preset, target)
+    log(f"ten-cycle run: counts {ten.ref_count}/{ten.fb_count}, first error {ten.first_error_s * 1e12:.0f} ps, "
+        f"v_i {ten.vi_change_v * 1e3:+.2f} mV, v_p {ten.vp_offset_v * 1e3:+.2f} mV ({ten.cpu_s:.0f} CPU s)")
+
     # Settling run on the stand-in, its law matched to the two points
     law = corrected(lambda vi, vp: blocks.ring.frequency(band, vi, vp), *points, vmid)
     model_in = fit_stand_in(law, band, n, vmid, vi_preset, blocks.divider_latency_s)
@@ -683,12 +731,6 @@ def loop_runs(folder, header, cells, blocks, n=N, phase_step=SETTLING_STEP):
                             corner=blocks.corner)
     log(f"settling run: locked {int(settling.locked)}, offset {settling.offset_s * 1e12:.1f} ps "
         f"({settling.cpu_s:.0f} CPU s)")
-
-    # Ten cycles of the whole loop from lock
-    log(f"ten-cycle run from v_i {vi_preset:.4f} V")
-    ten = ten_cycle_run(folder / "ten_cycles", header, cells, band, n // 4 - 4, vi_preset, target)
-    log(f"ten-cycle run: counts {ten.ref_count}/{ten.fb_count}, first error {ten.first_error_s * 1e12:.0f} ps, "
-        f"v_i {ten.vi_change_v * 1e3:+.2f} mV, v_p {ten.vp_offset_v * 1e3:+.2f} mV ({ten.cpu_s:.0f} CPU s)")
     return LoopRuns(band=band, n=n, vi_preset=vi_preset, vi_settling=vi_settling, zero_hz=point.zero_hz(),
                     phase_step_s=phase_step, ring_points=points, settling=settling, ten_cycles=ten,
                     ring_cpu_s=ring_cpu, stand_in=model_in)
