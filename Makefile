@@ -6,7 +6,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: build tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
-	outbuf logic msel flow tuning signoff plots
+	outbuf logic msel flow tuning signoff plots layout layout-png extract
 
 # build the sizing tables from kit sweeps
 build: tables
@@ -99,6 +99,18 @@ tuning:
 # lock transient plot from the last loop-runs settling run
 plots:
 	$(PYTHON) scripts/plot_lock.py build/work/model/loop/$(CORNER)/settling/settling doc/lock_transient.png
+
+# ring_osc layout from its gdstk script, and its picture
+layout:
+	$(PYTHON) layout/ring_osc.py --out build/gds/ring_osc.gds
+
+# extracted ring for the benches: Magic's netlist from sign-off, its floating nets tied at 1e12 ohm
+extract: layout
+	signoff extract -D ring_netlist= signoff/errclk_ring.toml ring_osc
+	$(PYTHON) -m errclk.reduce build/extracted/ring_osc.spice build/extracted/ring_osc_sim.spice
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/ring_osc.gds doc/ring_osc_layout.png
 
 signoff:
 	signoff run signoff/errclk.toml

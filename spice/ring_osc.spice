@@ -3,11 +3,18 @@
 * MOS junction areas come from w and ng, so as, ad, ps and pd are left unset.
 
 * stage 1
-* Nx=2 keeps the pair below 1.5 mA a unit at band 31 of ff_cold, near peak fT
-xq1p s1p outp tail1 vss npn13G2 Nx=2
-xq1n s1n outn tail1 vss npn13G2 Nx=2
+* Nx=2 keeps the pair below 1.5 mA a unit at band 31 of ff_cold, near peak fT.
+* Every Nx=2 or Nx=4 device is drawn as Nx=1 units in parallel, because the kit's
+* npn generators give GDS that the rule deck refuses and only its Nx=1 cell passes.
+xq1pa s1p outp tail1 vss npn13G2 Nx=1
+xq1pb s1p outp tail1 vss npn13G2 Nx=1
+xq1na s1n outn tail1 vss npn13G2 Nx=1
+xq1nb s1n outn tail1 vss npn13G2 Nx=1
 * tail mirrors the Nx=1 replica tail 4:1, 170 ohm against 680 ohm
-xq1t tail1 vtail emit1 vss npn13G2 Nx=4
+xq1ta tail1 vtail emit1 vss npn13G2 Nx=1
+xq1tb tail1 vtail emit1 vss npn13G2 Nx=1
+xq1tc tail1 vtail emit1 vss npn13G2 Nx=1
+xq1td tail1 vtail emit1 vss npn13G2 Nx=1
 xr1e emit1 vss vss rsil w=2u l=47.5u
 
 * s1p load
@@ -30,8 +37,9 @@ xrs1pl4 leg4s1p s1p vss rsil w=2u l=106.5u
 * charge cancelled half the tuning at band 31. vp is half of vi to keep band 0 low.
 xms1pp s1p vp vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=4
 xms1pi s1p vi vdd vdd sg13_hv_pmos w=5u l=0.45u ng=4
-* node capacitor sets the band grid, 96 fF
-xcs1p s1p vdd cap_cmim w=8.0u l=8.0u
+* The node capacitor sets the band grid. Each one is trimmed by its node's extracted
+* wiring, so that both together stay at the 105 fF the bands were designed with.
+xcs1p s1p vdd cap_cmim w=7.25u l=7.25u
 * dummy for the cml_div2 and cml_outbuf inputs on outp and outn, 11 fF
 xcs1pd s1p vss cap_cmim w=2.7u l=2.7u
 
@@ -49,13 +57,18 @@ xms1ns4 leg4s1n bandb4 vdd vdd sg13_hv_pmos w=80u l=0.45u ng=16
 xrs1nl4 leg4s1n s1n vss rsil w=2u l=106.5u
 xms1np s1n vp vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=4
 xms1ni s1n vi vdd vdd sg13_hv_pmos w=5u l=0.45u ng=4
-xcs1n s1n vdd cap_cmim w=8.0u l=8.0u
+xcs1n s1n vdd cap_cmim w=7.26u l=7.26u
 xcs1nd s1n vss cap_cmim w=2.7u l=2.7u
 
 * stage 2
-xq2p s2p s1p tail2 vss npn13G2 Nx=2
-xq2n s2n s1n tail2 vss npn13G2 Nx=2
-xq2t tail2 vtail emit2 vss npn13G2 Nx=4
+xq2pa s2p s1p tail2 vss npn13G2 Nx=1
+xq2pb s2p s1p tail2 vss npn13G2 Nx=1
+xq2na s2n s1n tail2 vss npn13G2 Nx=1
+xq2nb s2n s1n tail2 vss npn13G2 Nx=1
+xq2ta tail2 vtail emit2 vss npn13G2 Nx=1
+xq2tb tail2 vtail emit2 vss npn13G2 Nx=1
+xq2tc tail2 vtail emit2 vss npn13G2 Nx=1
+xq2td tail2 vtail emit2 vss npn13G2 Nx=1
 xr2e emit2 vss vss rsil w=2u l=47.5u
 
 * s2p load
@@ -72,7 +85,7 @@ xms2ps4 leg4s2p bandb4 vdd vdd sg13_hv_pmos w=80u l=0.45u ng=16
 xrs2pl4 leg4s2p s2p vss rsil w=2u l=106.5u
 xms2pp s2p vp vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=4
 xms2pi s2p vi vdd vdd sg13_hv_pmos w=5u l=0.45u ng=4
-xcs2p s2p vdd cap_cmim w=8.0u l=8.0u
+xcs2p s2p vdd cap_cmim w=7.23u l=7.23u
 xcs2pd s2p vss cap_cmim w=2.7u l=2.7u
 
 * s2n load
@@ -89,13 +102,18 @@ xms2ns4 leg4s2n bandb4 vdd vdd sg13_hv_pmos w=80u l=0.45u ng=16
 xrs2nl4 leg4s2n s2n vss rsil w=2u l=106.5u
 xms2np s2n vp vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=4
 xms2ni s2n vi vdd vdd sg13_hv_pmos w=5u l=0.45u ng=4
-xcs2n s2n vdd cap_cmim w=8.0u l=8.0u
+xcs2n s2n vdd cap_cmim w=7.26u l=7.26u
 xcs2nd s2n vss cap_cmim w=2.7u l=2.7u
 
 * stage 3
-xq3p outp s2p tail3 vss npn13G2 Nx=2
-xq3n outn s2n tail3 vss npn13G2 Nx=2
-xq3t tail3 vtail emit3 vss npn13G2 Nx=4
+xq3pa outp s2p tail3 vss npn13G2 Nx=1
+xq3pb outp s2p tail3 vss npn13G2 Nx=1
+xq3na outn s2n tail3 vss npn13G2 Nx=1
+xq3nb outn s2n tail3 vss npn13G2 Nx=1
+xq3ta tail3 vtail emit3 vss npn13G2 Nx=1
+xq3tb tail3 vtail emit3 vss npn13G2 Nx=1
+xq3tc tail3 vtail emit3 vss npn13G2 Nx=1
+xq3td tail3 vtail emit3 vss npn13G2 Nx=1
 xr3e emit3 vss vss rsil w=2u l=47.5u
 
 * outp load
@@ -112,7 +130,7 @@ xmoutps4 leg4outp bandb4 vdd vdd sg13_hv_pmos w=80u l=0.45u ng=16
 xroutpl4 leg4outp outp vss rsil w=2u l=106.5u
 xmoutpp outp vp vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=4
 xmoutpi outp vi vdd vdd sg13_hv_pmos w=5u l=0.45u ng=4
-xcoutp outp vdd cap_cmim w=8.0u l=8.0u
+xcoutp outp vdd cap_cmim w=6.95u l=6.95u
 
 * outn load
 xroutnf vdd outn vss rsil w=0.5u l=400u
@@ -128,20 +146,6 @@ xmoutns4 leg4outn bandb4 vdd vdd sg13_hv_pmos w=80u l=0.45u ng=16
 xroutnl4 leg4outn outn vss rsil w=2u l=106.5u
 xmoutnp outn vp vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=4
 xmoutni outn vi vdd vdd sg13_hv_pmos w=5u l=0.45u ng=4
-xcoutn outn vdd cap_cmim w=8.0u l=8.0u
+xcoutn outn vdd cap_cmim w=6.98u l=6.98u
 
-* wire estimates
-* 60 um from each collector to the next bases and across the load legs
-cwire_s1p s1p vss 8f
-cwire_s1n s1n vss 8f
-cwire_s2p s2p vss 8f
-cwire_s2n s2n vss 8f
-cwire_outp outp vss 8f
-cwire_outn outn vss 8f
-* 20 um tail nodes
-cwire_tail1 tail1 vss 4f
-cwire_tail2 tail2 vss 4f
-cwire_tail3 tail3 vss 4f
-* 100 um vtail line along the three stages
-cwire_vtail vtail vss 12f
 .ends

@@ -21,9 +21,10 @@ LEVELS = {"low": 0.9, "mid": VMID, "high": 2.4}
 TARGET_HZ = 3.0e9
 KVCO_STEP = 0.1
 
-# Run length in periods of the slowest ring, and steps in a period of the fastest
-SETTLE_PERIODS = 2
-MEASURE_PERIODS = 4
+# Run length in periods of the slowest ring, and steps in a period of the fastest. A run of 1.5 and
+# 3 periods reads bands 0 and 16 within 0.1 % of one of 2 and 4 periods, for a quarter less CPU.
+SETTLE_PERIODS = 1.5
+MEASURE_PERIODS = 3
 STEPS_PER_PERIOD = 55
 
 # The HBT self-heating node stalls the solver at steps near 20 ps, so cap the step
