@@ -6,7 +6,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: build tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
-	outbuf logic msel flow tuning signoff plots layout layout-png extract
+	outbuf logic msel flow tuning signoff plots layout layout-png extract ring-ratio ring-drawn
 
 # build the sizing tables from kit sweeps
 build: tables
@@ -108,6 +108,14 @@ layout:
 extract: layout
 	signoff extract -D ring_netlist= signoff/errclk_ring.toml ring_osc
 	$(PYTHON) -m errclk.reduce build/extracted/ring_osc.spice build/extracted/ring_osc_sim.spice
+
+# extracted against schematic ring frequency in bands 0, 9, 16 and 31
+ring-ratio:
+	$(call record,python3 benches/ring_drawn/ratio.py --corner $(CORNER),ring_ratio_$(CORNER))
+
+# the drawn ring alone at its top band
+ring-drawn:
+	$(call record,python3 benches/ring_drawn/ring_drawn.py --corner $(CORNER),ring_drawn_$(CORNER))
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/ring_osc.gds doc/ring_osc_layout.png

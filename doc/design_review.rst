@@ -207,8 +207,12 @@ Review of the first loop
      - medium
      - Take each node's estimated wiring out of its cap_cmim before drawing, and redesign a drawn
        ring that falls short.
-     - ``ring`` rows on the extracted ring.
-     - no (comes with the drawn ring)
+     - ``ring`` rows on the extracted ring, and the drawn ring's own configuration
+       (``signoff/errclk_ring.toml``, row drawn_ceiling).
+     - yes. The extracted ring runs at 0.90 to 0.98 of its schematic, which no longer carries a
+       wire estimate (``make ring-ratio``). Against the first cut with its estimate, band 0 at vmid
+       is unchanged at tt (1.02 against 1.01 GHz) and band 31 is 12 % faster (8.58 against
+       7.64 GHz), so the top has gained headroom.
    * - D6
      - C_I's bottom plate on vss lets 30 mV of 1 MHz ripple on vdd move the ring by about 21 MHz.
      - medium

@@ -25,7 +25,7 @@ CAP_Y = 97.0
 RAIL_VSS_TOP = (107.0, 109.0)
 HEIGHT = 110.0
 
-# Node capacitors in um a side, trimmed by the estimate below, and the dummy load on s1 and s2
+# Node capacitors in um a side, trimmed to each node's extracted wiring, and the dummy load on s1 and s2
 NODE_CAP_SIDE = {"s1p": 7.25, "s1n": 7.26, "s2p": 7.23, "s2n": 7.26, "outp": 6.95, "outn": 6.98}
 DUMMY_SIDE = 2.7
 
@@ -78,10 +78,10 @@ def cap_side(capacitance_ff):
 
 
 def main():
-    print(f"{'node':6} {'wire fF':>8} {'cap_cmim fF':>12} {'side um':>8}")
-    for node in NODE_CAP_SIDE:
+    print(f"{'node':6} {'wire fF':>8} {'cap_cmim fF':>12} {'side um':>8} {'drawn um':>9}")
+    for node, drawn in NODE_CAP_SIDE.items():
         wire = estimate(node)
-        print(f"{node:6} {wire:8.1f} {DESIGN_FF - wire:12.1f} {cap_side(DESIGN_FF - wire):8.2f}")
+        print(f"{node:6} {wire:8.1f} {DESIGN_FF - wire:12.1f} {cap_side(DESIGN_FF - wire):8.2f} {drawn:9.2f}")
 
 
 if __name__ == "__main__":

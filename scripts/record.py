@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+
 
 # Where the figures come from, by the bench that printed them
 SOURCES = {
@@ -18,13 +20,24 @@ SOURCES = {
                 "# own extraction at the kit's slow and fast standard-cell corners."),
 }
 SCHEMATIC = ("# Figures are from the schematic (transistor blocks with estimated wire loads).",)
+EXTRACTED_RING = ("# ring_osc, where the run holds it, is its extracted layout (build/extracted/ring_osc_sim.spice,",
+                  "# from make extract); every other block is its schematic.")
+RATIO = ("# Figures compare the extracted layout of ring_osc (build/extracted/ring_osc_sim.spice) with its",
+         "# schematic (spice/ring_osc.spice), with ring_bias, cml_div2 and cml_outbuf from their schematics.")
 
 
-def source(command):
+def source(command, extracted=ROOT / "build" / "extracted" / "ring_osc_sim.spice"):
+    if "ratio.py" in command:
+        return list(RATIO)
     for bench, lines in SOURCES.items():
         if bench in command:
-            return list(lines)
-    return list(SCHEMATIC)
+            found = list(lines)
+            break
+    else:
+        found = list(SCHEMATIC)
+    if extracted.is_file() and "flow.py" not in command:
+        found += list(EXTRACTED_RING)
+    return found
 
 
 def main():

@@ -45,7 +45,7 @@ def setup(arguments):
         return signoff
     corner = arguments.corner
     folder = Path(arguments.out or ROOT / "build" / "work" / "model" / arguments.mode / corner)
-    cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+    cells = kit.cell_netlists(CELLS)
     return folder, kit.header(corner), cells, corner
 
 

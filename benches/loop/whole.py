@@ -52,7 +52,7 @@ def setup(arguments):
     if behavioural:
         log(f"behavioural stand-ins for {', '.join(sorted(behavioural))}")
     cells = "".join(settling.stand_in(name) for name in sorted(behavioural))
-    cells += "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in CELLS if name not in behavioural)
+    cells += kit.cell_netlists([name for name in CELLS if name not in behavioural])
     return folder, kit.header(corner), cells, corner
 
 

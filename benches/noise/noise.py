@@ -56,7 +56,7 @@ def main():
     folder = Path(arguments.out or ROOT / "build" / "work" / "noise" / corner)
     folder.mkdir(parents=True, exist_ok=True)
     header = kit.header(corner)
-    cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+    cells = kit.cell_netlists(CELLS)
     started = cpu_seconds()
 
     # Measure the blocks, or read them. The estimate takes nothing from the transistor wake run,

@@ -45,7 +45,7 @@ def models(corner):
     if os.environ.get("SIGNOFF_HEADER"):
         return (f".include {os.environ['SIGNOFF_HEADER']}\n"
                 f".include {os.environ['SIGNOFF_NETLIST']}\n")
-    cells = "".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CELLS)
+    cells = "".join(f".include {kit.cell_path(cell)}\n" for cell in CELLS)
     return kit.header(corner) + cells
 
 

@@ -83,7 +83,7 @@ def cell_texts(corner):
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     else:
-        cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+        cells = kit.cell_netlists(CELLS)
         header = kit.header(corner)
     bias = re.search(r"(?ms)^\.subckt ring_bias .*?^\.ends[^\n]*\n", cells)
     if not bias:

@@ -14,7 +14,7 @@ from errclk import kit, measure  # noqa: E402
 NEIGHBOURS = ["ring_bias", "cml_div2", "cml_outbuf"]
 BANDS = (0, 9, 16, 31)
 NETLISTS = {"schematic": ROOT / "spice" / "ring_osc.spice",
-            "extracted": ROOT / "build" / "extracted" / "ring_osc.spice"}
+            "extracted": ROOT / "build" / "extracted" / "ring_osc_sim.spice"}
 
 
 def models_from(source):
@@ -54,12 +54,12 @@ def main():
             found[name, band] = frequency(options.corner, options.out / options.corner / f"{name}_{band:02d}", band)
 
     # Print the table
-    print(f"corner = {options.corner}")
-    print(f"schematic = {NETLISTS['schematic']}")
-    print("band  schematic_ghz  extracted_ghz  ratio")
+    ring.progress(f"corner {options.corner}, schematic {NETLISTS['schematic']}")
     for band in BANDS:
         schematic, extracted = found["schematic", band], found["extracted", band]
-        print(f"{band:4d}  {schematic / 1e9:13.4f}  {extracted / 1e9:13.4f}  {extracted / schematic:5.3f}")
+        print(f"schematic_band{band:02d}_ghz = {schematic / 1e9:.4f}")
+        print(f"extracted_band{band:02d}_ghz = {extracted / 1e9:.4f}")
+        print(f"ratio_band{band:02d} = {extracted / schematic:.3f}")
 
 
 if __name__ == "__main__":

@@ -23,8 +23,7 @@ def models(corner):
     if os.environ.get("SIGNOFF_HEADER"):
         return (f".include {os.environ['SIGNOFF_HEADER']}\n"
                 f".include {os.environ['SIGNOFF_NETLIST']}\n" + neighbours)
-    extracted = ROOT / "build" / "extracted" / "ring_osc.spice"
-    source = extracted if extracted.is_file() else ROOT / "spice" / "ring_osc.spice"
+    source = kit.cell_path("ring_osc")
     ring.progress(f"ring_osc from {source.relative_to(ROOT)}")
     return kit.header(corner) + f".include {source}\n" + neighbours
 

@@ -274,7 +274,7 @@ def with_ring_loads(cells):
     for cell in RING_LOADS:
         if not re.search(rf"^\.subckt\s+{cell}\s", cells, re.MULTILINE | re.IGNORECASE):
             log(f"the cell netlist has no {cell}, so its schematic in spice/ loads the ring")
-            cells += (ROOT / "spice" / f"{cell}.spice").read_text()
+            cells += kit.cell_path(cell).read_text()
     return cells
 
 

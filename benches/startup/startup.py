@@ -63,7 +63,7 @@ def setup(arguments):
         return folder, header, cells, corner, vdd, vdd_logic
     corner = arguments.corner
     entry = kit.corners(crossings=True)[corner]
-    cells = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+    cells = kit.cell_netlists(CELLS)
     folder = arguments.out / corner
     return folder, kit.header(corner), cells, corner, entry["vdd"], entry["params"]["vdd_logic"]
 

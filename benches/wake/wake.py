@@ -17,7 +17,7 @@ def main():
     parser.add_argument("--out", help="run folder, build/work/wake/CORNER by default")
     arguments = parser.parse_args()
     folder = Path(arguments.out or ROOT / "build" / "work" / "wake" / arguments.corner)
-    cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in wake.CELLS)
+    cells = kit.cell_netlists(wake.CELLS)
 
     # Run and measure
     figures = wake.measure(kit.header(arguments.corner), cells, folder, arguments.corner)

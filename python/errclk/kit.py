@@ -12,8 +12,24 @@ LIMITS = ROOT / "signoff" / "errclk.limits.toml"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# the drawn block's extracted netlist, which runs by hand use as sign-off does once make extract has run
+EXTRACTED = {"ring_osc": ROOT / "build" / "extracted" / "ring_osc_sim.spice"}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def cell_path(cell):
+    """A cell's netlist for runs by hand: the extracted one of a drawn block when built, else its schematic."""
+    extracted = EXTRACTED.get(cell)
+    if extracted is not None and extracted.is_file():
+        return extracted
+    return ROOT / "spice" / f"{cell}.spice"
+
+
+def cell_netlists(cells):
+    return "".join(cell_path(cell).read_text() for cell in cells)
 
 
 def pdk_root():
@@ -95,7 +111,7 @@ def bench_setup(bench, corner, out, cells):
     root = Path(__file__).resolve().parents[2]
     table = corners(crossings=True)[corner]
     folder = Path(out or root / "build" / "work" / bench / corner)
-    netlist = "".join((root / "spice" / f"{cell}.spice").read_text() for cell in cells)
+    netlist = cell_netlists(cells)
     return folder, header(corner), netlist, corner, float(table["vdd"]), float(table["params"]["vdd_logic"])
 
 

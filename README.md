@@ -80,8 +80,10 @@ ended SIGNOFF OPEN.
 
 You need the tools of this machine image: `ngspice` (45, with the OSDI models of the kit), the
 IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and
-`signoff`, the project's sign-off command. `signoff run signoff/errclk.toml` runs every bench at
-the typical, slow and fast corners and holds each figure to the specification. Its last line is
+`signoff`, the project's sign-off command, and gdstk for the ring's layout script.
+`signoff run signoff/errclk.toml` runs every bench at the typical, slow and fast corners and holds
+each figure to the specification, and `signoff run signoff/errclk_ring.toml` signs off the drawn
+ring alone (DRC, LVS, extraction and its own row). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which lists every figure not yet met and every part not yet
 built, with its reason.
@@ -91,6 +93,14 @@ minutes):
 
 ```
 make loop
+```
+
+Build the ring's layout and the extracted netlist that the benches simulate, before any sign-off
+run:
+
+```
+make layout
+make extract
 ```
 
 Run the tests:
@@ -105,15 +115,17 @@ and then ten reference cycles with every block on transistors, and records it in
 `doc/results/loop_runs_tt.txt`. Other targets run single benches by hand and record them the same
 way (`make model`, `make wake`, `make startup`, `make level_up`, `make vmid`, `make divider`,
 `make flow`) or only print them (`make ring`, `make pump`, `make tspc`, `make pfd`,
-`make outbuf`), each with `CORNER=tt`, `ss_hot` or `ff_cold`. `make logic` runs the controller
-cases and `make tuning` draws the tuning curves. `make signoff` runs the sign-off, and `.ci/run` is
+`make outbuf`), each with `CORNER=tt`, `ss_hot` or `ff_cold`. `make ring-drawn` and
+`make ring-ratio` run the extracted ring alone and against its schematic. `make logic` runs the
+controller cases, `make tuning` draws the tuning curves and `make layout-png` draws the layout. `make signoff` runs the sign-off, and `.ci/run` is
 what CI runs on every landing.
 
-Sign-off also plants three faults, each a patch in `tests/faults/` that it applies to a copy of
+Sign-off also plants four faults, each a patch in `tests/faults/` that it applies to a copy of
 the project: a lock detector that counts one good cycle short (the logic bench must fail), a
 pump_st whose output mirrors have four times their fingers (the phase margin at N = 16 must
-fail), and a pump_prop whose pfet mirror has 50 fingers against the nfet's 47 (the pump
-mismatch must fail).
+fail), a pump_prop whose pfet mirror has 50 fingers against the nfet's 47 (the pump mismatch
+must fail), and a ring layout whose tail collectors lose their via to the pair emitters (LVS of
+the drawn ring must fail).
 
 ## Documents
 
@@ -127,6 +139,8 @@ mismatch must fail).
 - [doc/jitter.rst](doc/jitter.rst): the jitter estimate at the worst corner
   (doc/phase_noise.png).
 - [doc/tuning_curves.png](doc/tuning_curves.png): the ring's tuning curves.
+- [doc/design_notes/ring-layout.rst](doc/design_notes/ring-layout.rst): the drawn ring, its node
+  wiring and the failures met while drawing it (doc/ring_osc_layout.png).
 - [doc/design_review.rst](doc/design_review.rst): the review findings and what covers each one.
 - [doc/design_notes/](doc/design_notes): one short note for each design failure, with its cause
   and fix.
