@@ -93,7 +93,7 @@ flow:
 
 # tuning curves of every band at tt
 tuning:
-	$(PYTHON) benches/ring/ring.py --corner tt --out build/work/ring/tt
+	$(PYTHON) benches/ring/ring.py --corner tt --every-mid --out build/work/ring/tt
 	$(PYTHON) scripts/plot_tuning.py build/work/ring/tt/ring_bands.csv doc/tuning_curves.png
 
 # lock transient plot from the last loop-runs settling run

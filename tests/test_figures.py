@@ -87,3 +87,17 @@ def test_ring_figures_refuse_a_missing_band_or_value():
     table[5]["mid"] = float("nan")
     with pytest.raises(MeasureError):
         ring_figures(table)
+
+
+def test_ring_figures_need_vmid_only_in_the_end_bands():
+    print("inner bands without vmid give the same figures; band 0 or 31 without it, or a band without 2.4 V, fail")
+    full = ring_figures(band_table())
+    table = band_table()
+    for band in range(1, 31):
+        del table[band]["mid"]
+    assert ring_figures(table) == pytest.approx(full)
+    for band, level in ((0, "mid"), (31, "mid"), (5, "high"), (5, "low")):
+        broken = band_table()
+        del broken[band][level]
+        with pytest.raises(MeasureError):
+            ring_figures(broken)

@@ -425,3 +425,12 @@ def test_a_shorter_list_of_nudges_is_kept_to(monkeypatch):
     with pytest.raises(SettlingError):
         run_aided(PRESET_DECK, "folder", 1, "test", TEN_CYCLE_NUDGES)
     assert len(TEN_CYCLE_NUDGES) == 3 and len(decks) == 4
+
+
+def test_every_preset_of_the_first_ic_line_is_moved():
+    from errclk.settling import nudged
+    print("both v_i and cpi of a wake deck moved together")
+    deck = "* wake\n.ic v(xpll.vi)=1.7430 v(xpll.cpi)=1.7430\n.tran 1p 1n\n"
+    text = nudged(deck, 1.3e-4)
+    assert ".ic v(xpll.vi)=1.74313 v(xpll.cpi)=1.74313\n" in text
+    assert nudged("* no preset\n.tran 1p 1n\n", 1.3e-4) is None

@@ -291,3 +291,32 @@ def test_a_deck_without_a_seed_goes_to_the_shunt(monkeypatch):
     decks = fake_runs(monkeypatch, ["Error: Transient op failed"])
     assert wake.run(DECK, "folder/run") == "log"
     assert "rshunt=1e9" in decks[1] and ".nodeset" not in decks[1]
+
+
+PRESET_DECK = DECK.replace(".options", ".ic v(xpll.vi)=1.7430 v(xpll.cpi)=1.7430\n.options")
+
+
+def test_a_deck_with_a_preset_is_nudged_before_any_seed(monkeypatch):
+    from errclk import settling, wake
+    print("a failed operating point, then the preset 0.13 mV lower")
+    monkeypatch.setattr(settling, "supply_seed", lambda *args: pytest.fail("no seed expected"))
+    wake.aided.clear()
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 2)
+    assert wake.run(PRESET_DECK, "folder/run") == "log"
+    assert ".ic v(xpll.vi)=1.74313 v(xpll.cpi)=1.74313" in decks[1]
+    assert ".ic v(xpll.vi)=1.74287 v(xpll.cpi)=1.74287" in decks[2]
+    assert wake.aided == ["run"]
+
+
+def test_nudges_that_fail_lead_to_the_seeds_of_the_deck_as_fitted(monkeypatch):
+    from errclk import settling, wake
+    seeded = []
+
+    def seed(deck, folder, minutes, supply):
+        seeded.append(deck)
+        return ".nodeset v(a)=1.0"
+    monkeypatch.setattr(settling, "supply_seed", seed)
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * (1 + len(settling.TEN_CYCLE_NUDGES)))
+    assert wake.run(PRESET_DECK, "folder/run") == "log"
+    assert seeded == [PRESET_DECK]
+    assert ".ic v(xpll.vi)=1.7430 v(xpll.cpi)=1.7430" in decks[-1] and ".nodeset v(a)=1.0" in decks[-1]

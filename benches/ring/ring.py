@@ -183,6 +183,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--quick", action="store_true", help="bands 0, 31 and the one nearest 3.0 GHz at vmid")
+    parser.add_argument("--every-mid", action="store_true", help="every band at vmid too, for the tuning curves")
     parser.add_argument("--out", help="run folder, build/work/ring by default")
     options = parser.parse_args()
     out = Path(os.environ.get("SIGNOFF_DIR") or options.out or ROOT / "build" / "work" / "ring")
@@ -195,27 +196,34 @@ def main():
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
         return
 
-    # Sweep from band 31 down, each run sized from the bands above
+    # Sweep from band 31 down at both ends of v_i, each run sized from the bands above
     bands, swing = {}, {}
     for band in range(31, -1, -1):
         progress(f"band {band} at {options.corner}")
         bands[band] = {}
-        for level in LEVELS:
+        for level in ("low", "high"):
             bands[band][level] = sweep_level(options.corner, out / f"band{band:02d}_{level}", band, level,
                                              guess(bands, band, level))
-            if level == "mid":
-                swing[band] = swings["mid"]
-        progress("  " + "  ".join(f"{name} {bands[band][name] / 1e9:.3f}" for name in LEVELS) + " GHz")
 
-    # Write the band table
+        # Take vmid where a row or the gains need it: bands 0 and 31, and every band whose span holds
+        # 3.0 GHz, which saves a third of the runs
+        if options.every_mid or band in (0, 31) or bands[band]["high"] <= TARGET_HZ <= bands[band]["low"]:
+            bracket = (1.05 * bands[band]["low"], 0.9 * bands[band]["high"])
+            bands[band]["mid"] = sweep_level(options.corner, out / f"band{band:02d}_mid", band, "mid", bracket)
+            swing[band] = swings["mid"]
+        progress("  " + "  ".join(f"{name} {bands[band][name] / 1e9:.3f}" for name in LEVELS if name in bands[band])
+                 + " GHz")
+
+    # Write the band table, with vmid left empty where it was not run
     with open(out / "ring_bands.csv", "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["band", "f_vi_0p9_ghz", "f_vi_vmid_ghz", "f_vi_2p4_ghz"])
         for band in range(32):
-            table.writerow([band] + [f"{bands[band][name] / 1e9:.4f}" for name in LEVELS])
+            table.writerow([band] + [f"{bands[band][name] / 1e9:.4f}" if name in bands[band] else ""
+                                     for name in LEVELS])
 
     # Measure both gains on the band the controller would pick for 3.0 GHz
-    chosen = min(bands, key=lambda band: abs(bands[band]["mid"] - TARGET_HZ))
+    chosen = min((band for band in bands if "mid" in bands[band]), key=lambda band: abs(bands[band]["mid"] - TARGET_HZ))
     progress(f"tuning gains on band {chosen}")
     low, high = VMID - KVCO_STEP, VMID + KVCO_STEP
     rings = [("il", chosen, low, VMID), ("ih", chosen, high, VMID),

@@ -56,13 +56,17 @@ def boost_ratio(voltage, current, distance=BOOST_DISTANCE):
 # Ring bands
 
 def ring_figures(bands):
-    """The five range figures from {band: {"low": f, "mid": f, "high": f}} at v_i = 0.9 V, vmid and 2.4 V."""
+    """The five range figures from {band: {"low": f, "mid": f, "high": f}} at v_i = 0.9 V, vmid and 2.4 V.
+
+    Every band needs low and high, and bands 0 and 31 mid as well.
+    """
     expected = set(range(32))
     if set(bands) != expected:
         raise MeasureError(f"ring table lacks bands {sorted(expected - set(bands))}")
     for band, row in bands.items():
-        if set(row) != {"low", "mid", "high"} or not all(np.isfinite(list(row.values()))):
-            raise MeasureError(f"band {band} needs finite frequencies at low, mid and high")
+        needed = {"low", "mid", "high"} if band in (0, 31) else {"low", "high"}
+        if not needed <= set(row) <= {"low", "mid", "high"} or not all(np.isfinite(list(row.values()))):
+            raise MeasureError(f"band {band} needs finite frequencies at {', '.join(sorted(needed))}")
 
     # Overlap of each band's span with the next one up, over the lower band's span
     overlaps = []

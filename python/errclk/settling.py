@@ -153,12 +153,13 @@ def seeded_start(deck, folder, minutes, label, report=None):
 
 
 def nudged(deck, nudge):
-    """The deck with its first preset (.ic) moved by nudge volts, or None when it has no preset."""
-    match = re.search(r"(?m)^\.ic v\(([^)]+)\)=(\S+)", deck)
-    if not match:
+    """The deck with every preset of its first .ic line moved by nudge volts, or None without one."""
+    match = re.search(r"(?m)^\.ic\b.*$", deck)
+    if not match or not re.search(r"v\([^)]+\)=\S+", match.group(0)):
         return None
-    value = float(match.group(2)) + nudge
-    line = NUDGE_REASON.format(nudge=nudge * 1e3) + f"\n.ic v({match.group(1)})={value:.5f}"
+    line = re.sub(r"(v\([^)]+\))=(\S+)", lambda found: f"{found.group(1)}={float(found.group(2)) + nudge:.5f}",
+                  match.group(0))
+    line = NUDGE_REASON.format(nudge=nudge * 1e3) + "\n" + line
     return deck[:match.start()] + line + deck[match.end():]
 
 

@@ -197,11 +197,11 @@ aided = []
 
 
 def run(deck, folder, minutes=10):
-    """Run a deck, retrying a failed operating point from a supply-step seed, then from a power-up
-    seed, and then with the aids in turn."""
+    """Run a deck, retrying a failed operating point with its preset nudged, from a supply-step
+    seed, then from a power-up seed, and then with the aids in turn."""
     from errclk import settling
 
-    level, seed = 0, None
+    level, seed, nudged = 0, None, False
     while True:
         text = deck
         if seed:
@@ -223,6 +223,22 @@ def run(deck, folder, minutes=10):
             if not failed:
                 raise
             last = error
+
+        # Try a preset moved by a fraction of a millivolt, as the loop decks do
+        if seed is None and level == 0 and not nudged:
+            nudged = True
+            for nudge in settling.TEN_CYCLE_NUDGES:
+                moved = settling.nudged(deck, nudge)
+                if moved is None:
+                    break
+                log(f"{Path(folder).name}: no operating point, trying the preset moved by {nudge * 1e3:+.2f} mV")
+                try:
+                    log_text = kit.run(moved, folder, minutes)
+                    aided.append(Path(folder).name)
+                    return log_text
+                except kit.SimulationError as error:
+                    if "op failed" not in str(error) and "operating point" not in str(error):
+                        raise
 
         # Seed a transient deck once, from the first supply at which it solves, before any aid
         if seed is None and level == 0 and re.search(r"(?m)^\.tran ", deck):
