@@ -823,6 +823,13 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True):
     log(f"ring fit: worst error {worst:.3f} % against {len(check_runs)} check runs, at band {int(band)}, "
         f"vi {vi:.3f} V, vp {vp:.3f} V")
 
+    # Judge the fit before the wake run, which a failed fit would leave unused
+    if worst > FIT_BOUND_PCT:
+        raise CharacteriseError(f"the ring fit misses a check run by {worst:.2f} %, over {FIT_BOUND_PCT} %")
+    if figures["ring_gain_error_pct"] > GAIN_BOUND_PCT:
+        raise CharacteriseError(f"the ring fit's gain misses by {figures['ring_gain_error_pct']:.2f} %, "
+                                f"over {GAIN_BOUND_PCT} %")
+
     # Take the wake run's restart and first error, whose CPU time is counted apart
     figures["characterise_cpu_s"] = cpu_seconds() - started
     before = cpu_seconds()
@@ -849,11 +856,6 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True):
                     c_p=c_p, z_vmid=z_vmid, ring=ring, divider_latency_s=latency, reset_pulse_s=pulse,
                     leakage_a=leakage, wake_restart_s=wake[0] if wake else None,
                     wake_first_error_s=wake[1] if wake else None)
-    if worst > FIT_BOUND_PCT:
-        raise CharacteriseError(f"the ring fit misses a check run by {worst:.2f} %, over {FIT_BOUND_PCT} %")
-    if figures["ring_gain_error_pct"] > GAIN_BOUND_PCT:
-        raise CharacteriseError(f"the ring fit's gain misses by {figures['ring_gain_error_pct']:.2f} %, "
-                                f"over {GAIN_BOUND_PCT} %")
     if wake_error is not None:
         raise WakeFailed(f"the wake run failed: {wake_error}", blocks)
     return blocks
