@@ -9,10 +9,11 @@ quickly on wake.
 
 Every figure below names its source. "Model" is the sampled loop model fitted to the blocks that
 the same run simulated at that corner. "Schematic" is a simulation of the hand-written transistor
-netlists with the kit's junction areas and estimated wire capacitance. "Layout" is the
-controller's routed layout in the stock OpenROAD flow. No analog block is drawn yet, so no analog
-figure comes from an extracted layout. The run that made each figure is named in the last column,
-and its full output is in ``doc/results/``, one file a bench and corner.
+netlists with the kit's junction areas and estimated wire capacitance. "Extracted" marks a run that
+holds ring_osc, the one drawn block, whose extracted layout it simulates beside the schematics of
+the other blocks; a model figure of such a run rests on the extracted ring too. "Layout" is the
+controller's routed layout in the stock OpenROAD flow. The run that made each figure is named in
+the last column, and its full output is in ``doc/results/``, one file a bench and corner.
 
 Operating conditions
 --------------------

@@ -29,46 +29,47 @@ hand-written subcircuit in `spice/`, and `spice/errclk.spice` connects them.
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at tt, ss_hot and
-ff_cold with its source (the loop model fitted to the transistor blocks, or a simulation of the
-schematic) and the run that made it. No analog block is drawn yet, so no analog figure comes from
-an extracted layout. The full output of each recorded run is in `doc/results/`.
+ff_cold with its source and the run that made it. ring_osc is the one drawn block
+(doc/ring_osc_layout.png). Every bench that holds the ring (ring, model, loop, spur, start-up)
+simulates its extracted layout, and every other block is its schematic. The full output of each
+recorded run is in `doc/results/`.
 
 In short, at tt the loop bench's settling run locks at 3.0 GHz with a static phase error of
-1.9 ps, its ten transistor cycles draw 37.7 mW, the model and the transistors agree within 7.4 % on the phase-step response, the
-phase margin is 70 degrees or more at every N, and the jitter estimate is 5.7 ps. The block
-benches pass at every corner. At ss_hot and ff_cold several decks of the model, loop and spur
-benches find their operating point only from a seed solved at another supply, or not at all, so
-those rows have no signed-off figure yet. `signoff/pending` lists every such item with its reason.
+4.2 ps, its ten transistor cycles draw 37.3 mW, the model and the transistors agree within 7.2 % on
+the phase-step response, and the model's rows at tt are met (below). The drawn ring passes DRC and
+LVS, and every ring row holds at every corner on its extracted netlist. At ss_hot and ff_cold the
+model's ring fit misses its own checks on the extracted ring, so the model and loop benches stop
+there before their rows. `signoff/pending` lists every such item with its reason.
 
 | figure | tt | ss_hot | ff_cold | limit | source | run |
 |---|---|---|---|---|---|---|
-| lowest, highest frequency, v_i 0.9 to 2.4 V | 0.552, 8.00 GHz | 0.295, 4.81 GHz | 1.04, 12.8 GHz | 2.0 max, 4.0 min | schematic | `ring` bench |
-| smallest band overlap | 70.9 % | 71.3 % | 70.3 % | 15 % min | schematic | `ring` bench |
-| locked, static phase error at 3.0 GHz | yes, 1.9 ps | no figure (no operating point) | yes, 4.3 ps (bench stopped later) | 100 ps max | schematic, settling run | `loop` bench |
-| model against transistors on a phase step | 7.4 % | no figure | no figure | 20 % max | schematic and model | `loop` bench |
-| power, both supplies, 200 fF a side | 37.7 mW | | | 70 mW max | schematic, ten-cycle run | `loop` bench |
-| CPU time of the loop bench | 907 s (CI) | stopped in the settling run | stopped in the ten-cycle run | | schematic | `loop` bench |
-| phase margin, N = 16 and 32 | 70.1, 71.7 deg | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
-| bandwidth, lowest and highest | 3.56, 3.79 MHz | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| crossover, lowest and highest | 2.57, 2.78 MHz | 2.89, 3.14 MHz* | 2.20, 2.37 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| relock after 20 us standby, N = 16 and 32 | 0.39, 0.32 us | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
-| cold start locks at every N, slowest | yes, 12.4 us | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
-| integrated jitter at 3.0 GHz | 5.72 ps | 6.28 ps* | estimate refused (ISF check) | 8 ps max | model (estimate) | `model` bench |
-| reference spur at 3.0 GHz | -60.2 dBc | -60.7 dBc | no figure (no operating point) | -30 dBc max | schematic | `spur` bench |
-| pump mismatch, no device mismatch | 0.35 % | 0.62 % | 0.24 % | 5 % max | schematic | `pump` bench |
-| pump mismatch, worst of 20 mismatch samples | 3.03 % | | | 5 % max | schematic | `pump` bench |
-| level_up up-to-dn delay difference | 5.0 ps | 12.1 ps | 7.4 ps | 20 ps (project) | schematic | `level_up` bench |
-| bias currents 3 us after the supply ramp | 0.079 % | 0.328 % | 0.108 % | 5 % (project) | schematic | `startup` bench |
-| logic bench failures, no-fit flagged, unknowns after reset | 0, 1, 0 | | | 0, 1, 0 | model and RTL | `logic` bench |
-| controller slack, setup and hold (slow; fast) | 1.28, 0.30 ns; 1.58, 0.12 ns | | | 0 min | routed layout | `flow` bench |
+| ring_osc area, wiring capacitance | 31680 um2 (288 x 110 um), 1437 fF | | | | extracted layout | `signoff/errclk_ring.toml` |
+| drawn ring, band 31 with v_i and v_p at vdd/2 | 8.59 GHz | 5.17 GHz | 13.7 GHz | 4.0 GHz min | extracted layout | `ring_drawn` bench |
+| lowest, highest frequency, v_i 0.9 to 2.4 V | 0.548, 9.01 GHz | 0.292, 5.39 GHz | 1.03, 14.4 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
+| band 0, band 31 at vmid | 1.02, 8.59 GHz | 0.568, 5.11 GHz | 1.74, 13.8 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
+| smallest band overlap | 69.7 % | 73.0 % | 67.4 % | 15 % min | extracted layout | `ring` bench |
+| K_I, K_P of the 3.0 GHz band | -794, -416 MHz/V | -563, -287 MHz/V | -1022, -545 MHz/V | | extracted layout | `ring` bench |
+| locked, static phase error at 3.0 GHz | yes, 4.2 ps | no figure (ring fit) | no figure (ring fit) | 100 ps max | extracted ring, settling run | `loop` bench |
+| model against transistors on a phase step | 7.2 % | no figure | no figure | 20 % max | extracted ring and model | `loop` bench |
+| power, both supplies, 200 fF a side | 37.3 mW | | | 70 mW max | extracted ring, ten-cycle run | `loop` bench |
+| CPU time of the loop bench | 1293 s | stopped at the ring fit | stopped at the ring fit | | | `loop` bench |
+| phase margin, N = 16 and 32 | MD_pm | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
+| bandwidth, lowest and highest | MD_bw | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| crossover, lowest and highest | MD_fc | 2.89, 3.14 MHz* | 2.20, 2.37 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| relock after 20 us standby, N = 16 and 32 | MD_relock | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
+| cold start locks at every N, slowest | MD_cold | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
+| integrated jitter at 3.0 GHz | MD_jit | 6.28 ps* | estimate refused (ISF check)* | 8 ps max | model (estimate) | `model` bench |
+| reference spur at 3.0 GHz | -59.9 dBc | -58.9 dBc | no figure (no operating point) | -30 dBc max | extracted ring | `spur` bench |
+| pump mismatch, no device mismatch | PM_tt | PM_ss | PM_ff | 5 % max | schematic | `pump` bench |
+| pump mismatch, worst of 20 mismatch samples | PM_mc | | | 5 % max | schematic | `pump` bench |
+| level_up up-to-dn delay difference | LU_tt | LU_ss | LU_ff | 20 ps (project) | schematic | `level_up` bench |
+| bias currents 3 us after the supply ramp | SU_tt | SU_ss | SU_ff | 5 % (project) | extracted ring tails | `startup` bench |
+| logic bench failures, no-fit flagged, unknowns after reset | LG | | | 0, 1, 0 | model and RTL | `logic` bench |
+| controller slack, setup and hold (slow; fast) | FL | | | 0 min | routed layout | `flow` bench |
 
-Model figures marked * are recorded but not signed off. They come from runs by hand
-(`make model CORNER=ss_hot` and `CORNER=ff_cold` on 0b30288, with the ring fit's step at 5 ps, since
-set back to 10 ps). At ss_hot the wake run found its operating point only from a seed of its own
-power-up run, and at ff_cold the band-run trio and the wake run only from a seed solved at 3.6 V; the
-bench prints those failures, and sign-off voids a run whose output holds one. The last CI run
-(.ci/run on a fresh clone of 371b24c) took 30 min 38 s of wall time and 131.6 CPU minutes, and
-ended SIGNOFF OPEN.
+Figures marked * come from the first-cut schematic, before the ring was drawn, and are not signed
+off (`make model CORNER=ss_hot` and `CORNER=ff_cold` by hand on 0b30288). Figures without a mark
+come from CI_RUN.
 
 ![lock transient at tt](doc/lock_transient.png)
 
