@@ -38,14 +38,15 @@ Frequency and calibration
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
-lowest frequency, band 0, v_i 0.9-2.4 V    0.552 GHz   0.295 GHz   1.044 GHz   2.0 max       schematic   ``ring`` bench
-highest frequency, band 31                 8.00 GHz    4.81 GHz    12.79 GHz   4.0 min       schematic   ``ring`` bench
-band 0 at vmid                             1.01 GHz    0.565 GHz   1.74 GHz    2.0 max       schematic   ``ring`` bench
-band 31 at vmid                            7.64 GHz    4.57 GHz    12.28 GHz   4.0 min       schematic   ``ring`` bench
-smallest overlap of adjacent bands         70.9 %      71.3 %      70.3 %      15 % min      schematic   ``ring`` bench
-K_I, K_P of the 3.0 GHz band (MHz/V)       -698, -366  -461, -235  -949, -508                schematic   ``ring`` bench
-cold start locks at every N                yes         yes*        yes*        yes           model       ``model`` bench
-slowest cold start                         12.4 us     12.6 us*    12.2 us*    20 us         model       ``model`` bench
+lowest frequency, band 0, v_i 0.9-2.4 V    0.548 GHz   0.292 GHz   1.031 GHz   2.0 max       extracted   ``ring`` bench
+highest frequency, band 31                 9.01 GHz    5.39 GHz    14.41 GHz   4.0 min       extracted   ``ring`` bench
+band 0 at vmid                             1.02 GHz    0.566 GHz   1.74 GHz    2.0 max       extracted   ``ring`` bench
+band 31 at vmid                            8.63 GHz    5.12 GHz    13.90 GHz   4.0 min       extracted   ``ring`` bench
+smallest overlap of adjacent bands         69.7 %      73.0 %      67.4 %      15 % min      extracted   ``ring`` bench
+K_I, K_P of the 3.0 GHz band (MHz/V)       -793, -416  -563, -287  -1022,                    extracted   ``ring`` bench
+                                                                    -545
+cold start locks at every N                yes+        yes*        yes*        yes           model       ``model`` bench
+slowest cold start                         12.4 us+    12.6 us*    12.2 us*    20 us         model       ``model`` bench
 highest ring frequency the dividers count  8.5 GHz     5.5 GHz     10.0 GHz    band plus     schematic   ``make divider``
                                                                                10 %
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
@@ -56,28 +57,30 @@ Loop dynamics
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
-phase margin, N = 16                       70.1 deg    69.6 deg*   58.4 deg*   50 deg min    model       ``model`` bench
-phase margin, N = 32                       71.7 deg    69.6 deg*   65.7 deg*   50 deg min    model       ``model`` bench
-closed-loop bandwidth, lowest-highest      3.56-3.79   4.24-4.69*  3.13-3.42*  1.5-6 MHz     model       ``model`` bench
+phase margin, N = 16                       68.6 deg+   69.6 deg*   58.4 deg*   50 deg min    model       ``model`` bench
+phase margin, N = 32                       72.0 deg+   69.6 deg*   65.7 deg*   50 deg min    model       ``model`` bench
+closed-loop bandwidth, lowest-highest      3.92-4.42+  4.24-4.69*  3.13-3.42*  1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-crossover, lowest-highest                  2.57-2.78   2.89-3.14*  2.20-2.37*  1.5-6 MHz     model       ``model`` bench
+crossover, lowest-highest                  2.77-3.19+  2.89-3.14*  2.20-2.37*  1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-relock to 50 ps after 20 us standby,       0.39, 0.32  0.80,       0.46,       1.5 us max    model       ``model`` bench
-N = 16 and 32                              us          0.85 us*    0.47 us*
-integrated jitter, 10 kHz-62.5 MHz,        5.72 ps     6.28 ps*    refused     8 ps max      model       ``model`` bench
+relock to 50 ps after 20 us standby,       no figure   0.80,       0.46,       1.5 us max    model       ``model`` bench
+N = 16 and 32                                          0.85 us*    0.47 us*
+integrated jitter, 10 kHz-62.5 MHz,        5.78 ps+    6.28 ps*    refused     8 ps max      model       ``model`` bench
 3.0 GHz
-relock time saved by the self-tracking     -11.1 %     12.4 %*     0 %*        30 % min      model       ``model`` bench
+relock time saved by the self-tracking     no figure   12.4 %*     0 %*        30 % min      model       ``model`` bench
 pump (stretch)                                                                 (stretch)
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 
-Figures marked * are recorded but not signed off. The tt column is from the ``model`` bench in CI;
-the ss_hot and ff_cold columns are from ``make model CORNER=<corner>``, run by hand on 0b30288 with
-the ring fit's step at 5 ps, since set back to 10 ps (``doc/results/model_<corner>.txt``). At ss_hot the transistor wake
-run found no operating point from the zero start or from seeds solved at 3.3 and 3.6 V, and ran
-from a seed of its own power-up run; at ff_cold the band-run trio and the wake run found theirs only
-from the 3.6 V seed. The bench prints those failures, and sign-off voids a run whose output holds
-one. At ff_cold the jitter estimate refused its kicked ring (ISF of double kicks 7.2 % off single
-ones, over its 5 % check). These rows stay in ``signoff/pending``.
+The ring rows come from the extracted ring in CI on a fresh clone of c6827d9. Figures marked + were printed at tt
+by the ``model`` bench of that run on the extracted ring, which then failed because its transistor
+wake run stopped with a time-step failure in bias_gen after 33 ns, so they are not signed off and
+the relock rows have no figure. Against the first cut, the extracted ring moved K_I and K_P of the
+3.0 GHz band from -698 and -366 to -793 and -416 MHz/V at tt (+14 %), and the jitter estimate
+from 5.72 to 5.78 ps. At ss_hot and ff_cold the model's ring fit misses its own checks on the
+extracted ring (the gain of the 3.0 GHz band 11.5 % off at ss_hot, over 10 %; a check run 1.53 %
+off at ff_cold, over 1.5 %), so the model bench stops there. Figures marked * come from the
+first-cut schematic (``make model CORNER=<corner>`` by hand on 0b30288, ``doc/results/model_<corner>.txt``)
+and are not signed off. These rows stay in ``signoff/pending``.
 
 Lock on transistors
 -------------------
@@ -92,20 +95,22 @@ behavioural oscillator and dividers fitted to their benches at the corner, and s
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
-locked at the end of the settling run      yes         no figure   yes         yes           schematic   ``loop`` bench
-static phase error                         1.9 ps      no figure   4.3 ps      100 ps max    schematic   ``loop`` bench
-model against transistors, phase step      7.4 %       no figure   no figure   20 % max      schematic   ``loop`` bench
+locked at the end of the settling run      yes         no figure   no figure   yes           extracted   ``loop`` bench
+static phase error                         4.2 ps      no figure   no figure   100 ps max    extracted   ``loop`` bench
+model against transistors, phase step      7.2 %       no figure   no figure   20 % max      extracted   ``loop`` bench
                                                                                              and model
-ten cycles: error first, last              -306, -100  no figure   no figure                 schematic   ``loop`` bench
-                                           ps
-power, both supplies, 200 fF a side        37.7 mW                             70 mW max     schematic   ``loop`` bench
-first reference spur at 3.0 GHz            -60.2 dBc   -60.7 dBc   no figure   -30 dBc max   schematic   ``spur`` bench
+ten cycles: first error                    -305 ps     no figure   no figure                 extracted   ``loop`` bench
+power, both supplies, 200 fF a side        37.3 mW                             70 mW max     extracted   ``loop`` bench
+first reference spur at 3.0 GHz            -59.9 dBc   -58.9 dBc   no figure   -30 dBc max   extracted   ``spur`` bench
 =========================================  ==========  ==========  ==========  ============  ==========  =====================
 
-At ss_hot the settling run finds no operating point from the zero start, and the run seeded from
-3.3 V is aborted. At ff_cold the settling run locks, but the ten-cycle run and the spur bench's
-lock deck find no operating point, so the bench stops and its ff_cold figures are not signed off.
-The 4.3 ps at ff_cold is the settling run's own log line from that stopped run.
+The tt column of the loop rows comes from CI on a fresh clone of c6827d9, with the drawn ring
+extracted. Both transistor runs at tt found
+their operating point only from a preset moved by a fraction of a millivolt
+(``doc/design_notes/corner-operating-points-level_up.rst``). At ss_hot and ff_cold the model's ring
+fit misses its own checks on the extracted ring, so the loop bench stops before its runs; on the
+first-cut schematic the ten-cycle decks there found no operating point. At ff_cold the spur
+bench's vmid deck finds no operating point. These rows stay in ``signoff/pending``.
 
 Charge pumps
 ------------
@@ -149,6 +154,24 @@ setup and hold slack, slow corner            1.281 ns, 0.302 ns      0 min      
 setup and hold slack, fast corner            1.580 ns, 0.117 ns      0 min         layout      ``flow`` bench
 routing and antenna violations               0                       0             layout      ``flow`` bench
 ===========================================  ======================  ============  ==========  =====================
+
+Drawn ring
+----------
+
+ring_osc is drawn by ``layout/ring_osc.py`` (``make layout``), 288 um by 110 um (31680 um2), with
+1437 fF of extracted wiring capacitance in all (``signoff run signoff/errclk_ring.toml``: DRC
+clean in the kit's deck, LVS matched with 115 devices and 12 ports). Each ring node's cap_cmim
+was trimmed by its extracted wiring (24.6 to 31.8 fF a node). Against its own schematic, which no
+longer carries a wire estimate, the extracted ring runs at 0.90 in band 0 and 0.97 to 0.98 in
+band 31 at every corner (``make ring-ratio``, ``doc/results/ring_ratio_<corner>.txt``).
+
+=========================================  ==========  ==========  ==========  ============  ==========  =====================
+parameter                                  tt          ss_hot      ff_cold     limit         source      run
+=========================================  ==========  ==========  ==========  ============  ==========  =====================
+band 31, v_i and v_p at vdd/2              8.59 GHz    5.17 GHz    13.7 GHz    4.0 GHz min   extracted   ``ring_drawn`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  =====================
+
+.. image:: ring_osc_layout.png
 
 Open items
 ----------

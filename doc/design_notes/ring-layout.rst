@@ -171,3 +171,24 @@ The pair (Nx=2) and tail (Nx=4) devices are drawn as parallel Nx=1 cells from th
 schematic lists the same Nx=1 units. The vp pfets keep their 0.625 um fingers, which are above the
 0.3 um under which the pmosHV PCell needs a 10 nm multiple to draw contacts. The rsil segments are
 spaced so that their EXTBlock overlaps (EXTB.b), and the ntap row is 1 um wide (NBL.a).
+
+Figures that moved
+------------------
+
+In CI with the drawn ring extracted (a fresh clone of c6827d9), against the first cut
+with its wire estimate (``doc/results/ring_<corner>.txt``):
+
+=========================================  ==================  ==================
+figure at tt                               first cut           extracted ring
+=========================================  ==================  ==================
+band 0 at vmid                             1.01 GHz            1.02 GHz
+band 31 at vmid                            7.64 GHz            8.63 GHz
+K_I, K_P of the 3.0 GHz band               -698, -366 MHz/V    -793, -416 MHz/V
+phase margin, N = 16 and 32 (model)        70.1, 71.7 deg      68.6, 72.0 deg
+jitter estimate (model)                    5.72 ps             5.78 ps
+static phase error (settling run)          1.9 ps              4.2 ps
+=========================================  ==================  ==================
+
+The model figures of the extracted ring come from a model bench that failed at its end
+(``wake-extracted-timestep.rst``), so they are not signed off. Band 0 keeps its frequency while
+band 31 runs 12 % faster, so the ring gained headroom at the top and its gains rose by 14 %.

@@ -35,47 +35,60 @@ simulates its extracted layout, and every other block is its schematic. The full
 recorded run is in `doc/results/`.
 
 In short, at tt the loop bench's settling run locks at 3.0 GHz with a static phase error of
-4.2 ps, its ten transistor cycles draw 37.3 mW, the model and the transistors agree within 7.2 % on
-the phase-step response, and the model's rows at tt are met (below). The drawn ring passes DRC and
-LVS, and every ring row holds at every corner on its extracted netlist. At ss_hot and ff_cold the
-model's ring fit misses its own checks on the extracted ring, so the model and loop benches stop
-there before their rows. `signoff/pending` lists every such item with its reason.
+4.2 ps, its ten transistor cycles draw 37.3 mW, and the model and the transistors agree within
+7.2 % on the phase-step response. The drawn ring passes DRC and LVS, and every ring row holds at
+every corner on its extracted netlist. The model bench at tt prints margins, bandwidths and a
+jitter estimate inside their limits, but then fails because its transistor wake run stops in its
+transient, and the logic bench, which fits its model with the same run, gives no figure. At
+ss_hot and ff_cold the model's ring fit misses its own checks on the extracted ring, so the model
+and loop benches stop there before their rows. `signoff/pending` lists every such item with its
+reason.
 
 | figure | tt | ss_hot | ff_cold | limit | source | run |
 |---|---|---|---|---|---|---|
 | ring_osc area, wiring capacitance | 31680 um2 (288 x 110 um), 1437 fF | | | | extracted layout | `signoff/errclk_ring.toml` |
 | drawn ring, band 31 with v_i and v_p at vdd/2 | 8.59 GHz | 5.17 GHz | 13.7 GHz | 4.0 GHz min | extracted layout | `ring_drawn` bench |
 | lowest, highest frequency, v_i 0.9 to 2.4 V | 0.548, 9.01 GHz | 0.292, 5.39 GHz | 1.03, 14.4 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
-| band 0, band 31 at vmid | 1.02, 8.59 GHz | 0.568, 5.11 GHz | 1.74, 13.8 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
+| band 0, band 31 at vmid | 1.02, 8.63 GHz | 0.566, 5.12 GHz | 1.74, 13.9 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
 | smallest band overlap | 69.7 % | 73.0 % | 67.4 % | 15 % min | extracted layout | `ring` bench |
-| K_I, K_P of the 3.0 GHz band | -794, -416 MHz/V | -563, -287 MHz/V | -1022, -545 MHz/V | | extracted layout | `ring` bench |
+| K_I, K_P of the 3.0 GHz band | -793, -416 MHz/V | -563, -287 MHz/V | -1022, -545 MHz/V | | extracted layout | `ring` bench |
 | locked, static phase error at 3.0 GHz | yes, 4.2 ps | no figure (ring fit) | no figure (ring fit) | 100 ps max | extracted ring, settling run | `loop` bench |
 | model against transistors on a phase step | 7.2 % | no figure | no figure | 20 % max | extracted ring and model | `loop` bench |
 | power, both supplies, 200 fF a side | 37.3 mW | | | 70 mW max | extracted ring, ten-cycle run | `loop` bench |
-| CPU time of the loop bench | 1293 s | stopped at the ring fit | stopped at the ring fit | | | `loop` bench |
-| phase margin, N = 16 and 32 | MD_pm | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
-| bandwidth, lowest and highest | MD_bw | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| crossover, lowest and highest | MD_fc | 2.89, 3.14 MHz* | 2.20, 2.37 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| relock after 20 us standby, N = 16 and 32 | MD_relock | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
-| cold start locks at every N, slowest | MD_cold | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
-| integrated jitter at 3.0 GHz | MD_jit | 6.28 ps* | estimate refused (ISF check)* | 8 ps max | model (estimate) | `model` bench |
+| CPU time of the loop bench | 1216 s | stopped at the ring fit | stopped at the ring fit | | | `loop` bench |
+| phase margin, N = 16 and 32 | 68.6, 72.0 deg+ | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
+| bandwidth, lowest and highest | 3.92, 4.42 MHz+ | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| crossover, lowest and highest | 2.77, 3.19 MHz+ | 2.89, 3.14 MHz* | 2.20, 2.37 MHz* | 1.5 to 6 MHz | model | `model` bench |
+| relock after 20 us standby, N = 16 and 32 | no figure (wake run) | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
+| cold start locks at every N, slowest | yes, 12.4 us+ | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
+| integrated jitter at 3.0 GHz | 5.78 ps+ | 6.28 ps* | estimate refused (ISF check)* | 8 ps max | model (estimate) | `model` bench |
 | reference spur at 3.0 GHz | -59.9 dBc | -58.9 dBc | no figure (no operating point) | -30 dBc max | extracted ring | `spur` bench |
-| pump mismatch, no device mismatch | PM_tt | PM_ss | PM_ff | 5 % max | schematic | `pump` bench |
-| pump mismatch, worst of 20 mismatch samples | PM_mc | | | 5 % max | schematic | `pump` bench |
-| level_up up-to-dn delay difference | LU_tt | LU_ss | LU_ff | 20 ps (project) | schematic | `level_up` bench |
-| bias currents 3 us after the supply ramp | SU_tt | SU_ss | SU_ff | 5 % (project) | extracted ring tails | `startup` bench |
-| logic bench failures, no-fit flagged, unknowns after reset | LG | | | 0, 1, 0 | model and RTL | `logic` bench |
-| controller slack, setup and hold (slow; fast) | FL | | | 0 min | routed layout | `flow` bench |
+| pump mismatch, no device mismatch | 0.35 % | 0.62 % | 0.24 % | 5 % max | schematic | `pump` bench |
+| level_up up-to-dn delay difference | 5.0 ps | 12.1 ps | 7.4 ps | 20 ps (project) | schematic | `level_up` bench |
+| bias currents 3 us after the supply ramp | 0.079 % | 0.328 % | 0.108 % | 5 % (project) | extracted ring tails | `startup` bench |
+| logic bench failures, no-fit flagged, unknowns after reset | no figure (wake run) | | | 0, 1, 0 | model and RTL | `logic` bench |
+| controller slack, setup and hold (slow; fast) | 1.28, 0.30 ns; 1.58, 0.12 ns | | | 0 min | routed layout | `flow` bench |
 
+Figures without a mark come from CI on a fresh clone of c6827d9, with the drawn ring extracted.
+Figures marked + were printed by the model bench at tt in that run, which then failed because its
+transistor wake run stopped with a time-step failure in bias_gen after 33 ns, so they are not
+signed off; the logic bench fits its model with the same wake run and gave no figure either.
 Figures marked * come from the first-cut schematic, before the ring was drawn, and are not signed
-off (`make model CORNER=ss_hot` and `CORNER=ff_cold` by hand on 0b30288). Figures without a mark
-come from CI_RUN.
+off (`make model CORNER=ss_hot` and `CORNER=ff_cold` by hand on 0b30288). The level_up bench holds
+no ring, so its figures are those of CI on 371b24c; the start-up, pump and flow figures of the run
+on c6827d9 equal those of that run. That run of `.ci/run` took 35 min 19 s of wall time and
+165.4 CPU minutes, over the 150 CPU minutes of its budget (`signoff/pending`, ci_cpu_time), and
+ended with the drawn ring's configuration at SIGNOFF PASS and the whole IP's at SIGNOFF OPEN.
+
+The three plots below were made on the first-cut schematic, before the ring was drawn.
 
 ![lock transient at tt](doc/lock_transient.png)
 
 ![tuning curves](doc/tuning_curves.png)
 
 ![phase noise at the worst corner](doc/phase_noise.png)
+
+![ring_osc layout](doc/ring_osc_layout.png)
 
 ## Running it
 
