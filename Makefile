@@ -5,11 +5,17 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: build tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
+.PHONY: build osdi tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
 	outbuf logic msel flow tuning signoff plots layout layout-png extract ring-ratio ring-drawn
 
-# build the sizing tables from kit sweeps
-build: tables
+# build the sizing tables from kit sweeps, and the power-up start's step cap
+build: tables osdi
+
+osdi: build/osdi/step_limit.osdi
+
+build/osdi/step_limit.osdi: benches/behavioural/step_limit.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
 
 tables:
 	$(PYTHON) -m errclk.tables --corner $(CORNER)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -84,10 +85,16 @@ def stdcells():
     return f".include {pdk_root()}/{STDCELLS}\n"
 
 
+# the power-up start's step cap, built from benches/behavioural/step_limit.va by make build
+STEP_LIMIT = ROOT / "build" / "osdi" / "step_limit.osdi"
+
+
 def spiceinit(folder):
     osdi = sorted(Path(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not STEP_LIMIT.is_file():
+        raise SimulationError(f"{STEP_LIMIT} is missing; make build compiles it")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
+    lines += [f"osdi {path}" for path in osdi + [STEP_LIMIT]]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -115,24 +122,56 @@ def bench_setup(bench, corner, out, cells):
     return folder, header(corner), netlist, corner, float(table["vdd"]), float(table["params"]["vdd_logic"])
 
 
-def run(deck, folder, minutes=30):
-    """Run a deck text in folder with one ngspice thread; return the log text or raise on any error."""
+TRAN_STOP = re.compile(r"(?im)^\s*\.?tran\s+\S+\s+(\S+)")
+STOPPED = re.compile(r"Timestep too small; time = (\S+),")
+
+
+def run_record(folder, deck, log, failed, cpu):
+    """One line for the table of decks: folder, how far the transient reached, its stop and CPU time.
+    It goes to standard error, and to the file that ERRCLK_RUN_RECORD names, if any."""
+    from errclk import start
+
+    found = TRAN_STOP.search(deck)
+    stop = start.seconds(found.group(1)) if found else None
+    reached = stop
+    stopped = STOPPED.search(log)
+    if stopped:
+        reached = float(stopped.group(1))
+    elif failed:
+        reached = None
+    def shown(value):
+        return "-" if value is None else f"{value:.6g}"
+    line = f"{folder}\t{shown(reached)}\t{shown(stop)}\t{cpu:.1f}\t{'failed' if failed else 'done'}"
+    print(f"ngspice {folder}: reached {shown(reached)} s of {shown(stop)} s, {cpu:.1f} CPU s"
+          f"{', failed' if failed else ''}", file=sys.stderr, flush=True)
+    if os.environ.get("ERRCLK_RUN_RECORD"):
+        with open(os.environ["ERRCLK_RUN_RECORD"], "a") as handle:
+            handle.write(line + "\n")
+
+
+def run(deck, folder, minutes=None):
+    """Run a deck text in folder with one ngspice thread; return the log text or raise on any error.
+
+    minutes is kept for the callers and bounds nothing: sign-off's own bench limit is the guard
+    against a run that hangs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / "deck.sp"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice ran over {minutes} minutes in {folder}") from error
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log = done.stdout
     (folder / "run.log").write_text(log)
     bad = [line for line in log.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", line)]
-    if done.returncode != 0 or bad:
+    failed = done.returncode != 0 or bool(bad)
+    run_record(folder, deck, log, failed, cpu)
+    if failed:
         raise SimulationError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log
 

@@ -1,153 +1,236 @@
-"""Operating point from a power-up ramp.
-
-Newton's method from the zero start finds no operating point for several of the larger decks, and
-then neither gmin nor source stepping does (doc/design_notes/corner-operating-points-level_up.rst).
-A transient from zero in which the supplies rise as at power-up gets through them. So a deck is
-first run that way, its node voltages at the end seed the deck's own operating point as a .nodeset,
-and ngspice's own sequence (Newton, then gmin and source stepping) solves that point from there. The
-ramp run changes no element of the deck. The wake bench takes this seed for a deck that no supply
-seed solves (python/errclk/wake.py, run); it is not a start that serves every deck at every corner.
-
-The logic supply and every source that is not tied to vdd rise first, then vdd. With both supplies
-rising together, each level_up whose input is low holds node_a low until vdd_logic opens its
-node_c pull-down, and at about 1.8 V of vdd all of them flip at once, and the transient stopped
-there in the dividers (timestep too small).
-"""
+"""Power-up start of the transistor decks"""
 
 import re
 from pathlib import Path
 
-from errclk import kit, measure
 from errclk.measure import MeasureError
 
-# The logic supply rises over FIRST, vdd over the next RAMP, as in the start-up bench's 1 us ramp.
-# Every bias current of the start-up bench is within 0.33 % of its settled value 2 us after its
-# ramp at every corner (doc/results/startup_*.txt), so the run stops 2 us after vdd is up.
-FIRST = 0.5e-6
-RAMP = 1e-6
-STOP = FIRST + RAMP + 2e-6
-# The start-up bench's print step and step cap
-PRINT_STEP = 1e-9
-STEP = 2e-9
+ROOT = Path(__file__).resolve().parents[2]
+STEP_LIMIT_SOURCE = ROOT / "benches" / "behavioural" / "step_limit.va"
+STEP_LIMIT = ROOT / "build" / "osdi" / "step_limit.osdi"
 
-REASON = ("* Node voltages {stop:g} us into a power-up ramp of this deck run from zero, the logic supply and "
-          "controls first (python/errclk/start.py)")
+# Power-up: the logic supply and its controls rise first, then vdd. With both supplies rising together
+# each level_up whose input is low flips at about 1.8 V of vdd, all at once, and the run stopped there.
+LOGIC_RISE = (0.0, 0.5e-6)
+VDD_RISE = (0.5e-6, 1.5e-6)
 
-SOURCE = re.compile(r"(?i)^([vi]\S*)\s+(\S+)\s+(\S+)\s+(.*)$")
-HIGH = re.compile(r"(?i)\bvdd\b(?!_logic)")
+# Every bias current of the start-up bench is within 0.33 % of its settled value 2 us after its ramp
+# at every corner, so the sequence starts 2 us after vdd is up.
+READY = 3.5e-6
+
+# Step caps while the supplies ramp and until READY. At 10 ns through the ramp the wake deck at
+# ss_hot stopped at 0.75 us, vdd at 0.78 V, on a NaN in the dividers' HBTs; at 2 ns it ran through.
+RAMP_STEP = 2e-9
+SETTLED = VDD_RISE[1] + 0.5e-6
+HOLD_STEP = 10e-9
+
+# A held source moves to its sequence level over this edge, which ends at READY
+EDGE = 50e-12
+
+# A preset pulls its node with this conductance and lets go of it entirely before READY
+PRESET_CONDUCTANCE = 1e-3
+PRESET_RELEASE = (READY - 200e-9, READY - 100e-9)
+
+# Controller outputs in reset and in standby (rtl/standby_ctrl.sv), as fractions of vdd_logic
+RESET = {"ring_en": 0, "pump_en": 0, "int_iso": 1, "vint_force": 1, "prop_reset": 1, "div_rst_n": 0, "pfd_rst": 1}
+STANDBY = RESET | {"vint_force": 0}
+
+SOURCE = re.compile(r"(?i)^([vi]\S*)\s+(\S+)\s+(\S+)\s+(.*?)\s*$")
+TRAN = re.compile(r"(?i)^(\s*\.?tran)\s+(.*)$")
+NUMBER = re.compile(r"(?i)^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?([a-z]*)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SUPPLIES = {"vdd": VDD_RISE, "vdd_logic": LOGIC_RISE}
 
 
 class StartError(MeasureError):
     pass
 
 
-def value_at_zero(spec):
-    """The value of an independent source's specification at t = 0."""
-    spec = spec.strip()
-    found = re.match(r"(?i)^(?:dc\s+)?(pwl|pulse)\s*\(\s*(\S+)\s+(\S+)", spec)
-    if found:
-        kind, first, second = found.groups()
-        # pwl(t0 v0 ...) holds v0 from t0 = 0; pulse(v1 v2 ...) starts at v1
-        if kind.lower() == "pwl":
-            if first not in ("0", "0.0", "0s"):
-                raise StartError(f"a pwl that does not start at t = 0: {spec}")
-            return second
-        return first
-    found = re.match(r"(?i)^(?:dc\s+)?(\{[^}]*\}|[^\s(){}]+)$", spec)
+def seconds(text):
+    """A SPICE number with an optional scale suffix, such as 5p or 1.5e-6."""
+    found = NUMBER.match(text.strip())
     if not found:
-        raise StartError(f"an independent source this start cannot read: {spec}")
-    return found.group(1)
+        raise StartError(f"not a number: {text!r}")
+    suffix = found.group(3).lower()
+    scale = 1.0
+    if suffix:
+        key = "meg" if suffix.startswith("meg") else suffix[0]
+        if key not in SCALE:
+            raise StartError(f"unknown scale in {text!r}")
+        scale = SCALE[key]
+    return float(found.group(1) + (found.group(2) or "")) * scale
 
 
-def ramp_source(name, plus, minus, value):
-    """The source rising from zero to value, with vdd or ahead of it."""
-    if HIGH.search(value) or plus.lower() == "vdd":
-        return f"{name} {plus} {minus} pwl(0 0 {FIRST:.4g} 0 {FIRST + RAMP:.4g} {value})"
-    return f"{name} {plus} {minus} pwl(0 0 {FIRST:.4g} {value})"
+def is_zero(level):
+    try:
+        return seconds(level) == 0.0
+    except StartError:
+        return False
 
 
-def ramp_deck(deck):
-    """The deck as a power-up run: every top-level independent source rises from zero to its value
-    at t = 0, the transient starts from zero (uic), and the control block only runs it and writes
-    every node."""
-    lines, inside, sources, supply = [], False, 0, False
-    tran = f".tran {PRINT_STEP:.4g} {STOP:.4g} 0 {STEP:.4g} uic"
-    for line in deck.split("\n"):
-        if re.match(r"(?i)^\.subckt\b", line):
+def domain(level):
+    """The supply rise that a held level follows: the logic supply's for levels written from it."""
+    return LOGIC_RISE if "vdd_logic" in level else VDD_RISE
+
+
+def waveform(spec):
+    """(kind, fields) of a source specification: ('dc', [level]), ('pwl', [t0, v0, ...]) or ('pulse', [...])."""
+    spec = re.sub(r"(?i)^dc\s+", "", spec.strip())
+    found = re.match(r"(?i)^(pwl|pulse)\s*\((.*)\)$", spec)
+    if found:
+        fields = found.group(2).replace(",", " ").split()
+        kind = found.group(1).lower()
+        if kind == "pwl" and (len(fields) < 2 or len(fields) % 2 or seconds(fields[0]) != 0.0):
+            raise StartError(f"a pwl must hold pairs from t = 0: {spec}")
+        if kind == "pulse" and len(fields) < 2:
+            raise StartError(f"a pulse needs its two levels: {spec}")
+        return kind, fields
+    if re.match(r"^(\{[^}]*\}|[^\s(){}]+)$", spec):
+        return "dc", [spec]
+    raise StartError(f"a source this start cannot hold: {spec}")
+
+
+def rise(level):
+    """PWL points of a held level rising with its supply from zero."""
+    if is_zero(level):
+        return ["0", "0"]
+    begin, end = domain(level)
+    points = ["0", "0"]
+    if begin > 0:
+        points += [f"{begin:.6g}", "0"]
+    return points + [f"{end:.6g}", level]
+
+
+def held_source(name, plus, minus, spec, held):
+    """The source line that holds its power-up level, then runs its sequence from READY."""
+    kind, fields = waveform(spec)
+    start_level = fields[0] if kind == "pulse" else fields[1] if kind == "pwl" else fields[0]
+    level = start_level if held is None else str(held)
+    if kind == "pulse":
+        if not (is_zero(level) and is_zero(fields[0])):
+            raise StartError(f"{name}: a pulse must start at zero and be held at zero; write it as a pwl")
+        delay = seconds(fields[2]) if len(fields) > 2 else 0.0
+        fields = fields[:2] + [f"{READY + delay:.9e}"] + fields[3:]
+        return f"{name} {plus} {minus} pulse({' '.join(fields)})"
+    if kind == "dc" and level == start_level and is_zero(level):
+        return f"{name} {plus} {minus} {start_level}"
+    points = rise(level) + [f"{READY - EDGE:.9e}", level]
+    if kind == "dc":
+        points += [f"{READY:.9e}", start_level]
+    else:
+        for time, value in zip(fields[0::2], fields[1::2]):
+            points += [f"{READY + seconds(time):.9e}", value]
+    return f"{name} {plus} {minus} pwl({' '.join(points)})"
+
+
+def supply_source(name, plus, minus, spec):
+    kind, fields = waveform(spec)
+    if kind != "dc":
+        raise StartError(f"supply {name} must be a plain level, not a {kind}")
+    begin, end = SUPPLIES[plus.lower()]
+    points = ["0", "0"] + ([f"{begin:.6g}", "0"] if begin > 0 else []) + [f"{end:.6g}", fields[0]]
+    # The point at READY gives the run a time point where the sequence starts
+    points += [f"{READY:.9e}", fields[0]]
+    return f"{name} {plus} {minus} pwl({' '.join(points)})"
+
+
+def tran_line(prefix, arguments):
+    """The transient from zero with uic, running the sequence from READY, and its cap after READY."""
+    words = arguments.split()
+    if words and words[-1].lower() == "uic":
+        raise StartError("the deck's own transient must not take uic, the start adds it")
+    if len(words) != 4:
+        raise StartError(f"the transient must give its step, stop, start and cap: {arguments}")
+    step, stop, begin, cap = (seconds(word) for word in words)
+    if cap <= 0:
+        raise StartError("the transient needs a positive step cap")
+    line = f"{prefix} {step:.6g} {READY + stop:.9e} {READY + begin:.9e} {HOLD_STEP:.6g} uic"
+    return line, cap
+
+
+def pull_lines(kind, pulls, conductance, release):
+    """Bench sources that pull each node to its level and let go of it entirely over release."""
+    lines = []
+    low, high = release
+    for index, (node, level) in enumerate(sorted(pulls.items())):
+        if isinstance(level, str):
+            value = level.strip("{}")
+        else:
+            value = f"{float(level):.6f}"
+        lines.append(f"b{kind}{index} 0 {node} i = {conductance:g} * (({value}) - v({node})) * "
+                     f"pwl(time, 0, 1, {low:.9e}, 1, {high:.9e}, 0)")
+    return lines
+
+
+# A deck is written as its own sequence from t = 0 with its supplies at their levels. It runs from
+# zero with uic: the supplies rise, every other source holds its level at the start of the sequence
+# or the one named in held, and at READY the sources move to the sequence, shifted by READY, in the
+# same transient. No operating point is solved, so a node that only an off channel reaches starts
+# from zero as on the chip. A step_limit device, which carries no current, caps the step through the
+# ramps, until READY and after it.
+def deck(text, held=None, presets=None):
+    """The deck as a power-up run. held maps a node to its level until READY; presets maps a node to
+    the voltage that it is set to before READY, with nothing of the bench left on it after."""
+    held = {node.lower(): level for node, level in (held or {}).items()}
+    presets = presets or {}
+    text = re.sub(r"\n\+", " ", text)
+    lines, inside, supplies, cap, used = [], False, set(), None, set()
+    control = False
+    for line in text.split("\n"):
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if re.match(r"\.subckt\b", lowered):
             inside = True
-        elif re.match(r"(?i)^\.ends\b", line):
+        elif re.match(r"\.ends\b", lowered):
             inside = False
-        elif not inside and (match := SOURCE.match(line)):
-            name, plus, minus, spec = match.groups()
-            line = ramp_source(name, plus, minus, value_at_zero(spec))
-            sources += 1
-            supply |= plus.lower() == "vdd"
-        elif re.match(r"(?i)^\.(ic|save)\b", line):
-            continue
-        elif re.match(r"(?i)^\.tran\b", line):
-            line = tran
-            tran = ""
+        elif re.match(r"\.control\b", lowered):
+            control = True
+        elif re.match(r"\.endc\b", lowered):
+            control = False
+        elif inside:
+            pass
+        elif control and not TRAN.match(line):
+            pass
+        elif re.match(r"\.(ic|nodeset)\b", lowered):
+            raise StartError(f"the start sets no node by {stripped.split()[0]}; preset the node instead")
+        elif re.match(r"\.options?\b", lowered) and re.search(r"\b(rshunt|gmin|gshunt)\b", lowered):
+            raise StartError(f"the start takes no solver aid: {stripped}")
+        elif (found := TRAN.match(line)) and not lowered.startswith("*"):
+            if cap is not None:
+                raise StartError("the start runs one transient a deck")
+            line, cap = tran_line(found.group(1), found.group(2))
+        elif (found := SOURCE.match(stripped)) and not lowered.startswith("*"):
+            name, plus, minus, spec = found.groups()
+            if plus.lower() in SUPPLIES and minus == "0" and name[0] in "vV":
+                line = supply_source(name, plus, minus, spec)
+                supplies.add(plus.lower())
+            else:
+                line = held_source(name, plus, minus, spec, held.get(plus.lower()))
+                used.add(plus.lower())
         lines.append(line)
-    if not supply:
-        raise StartError("the deck has no source on vdd to ramp")
-    text = "\n".join(lines)
-    control = ".control\nset filetype=binary\nrun\nwrite ramp.raw\n.endc"
-    text, count = re.subn(r"(?ms)^\.control\b.*?^\.endc\b[^\n]*", (tran + "\n" if tran else "") + control, text)
-    if count != 1:
-        raise StartError("the deck needs one control block")
-    return text
+    if "vdd" not in supplies:
+        raise StartError("the deck has no vdd source to ramp")
+    if cap is None:
+        raise StartError("the deck has no transient to start")
+    unknown = set(held) - used
+    if unknown:
+        raise StartError(f"no source drives the held nodes {sorted(unknown)}")
+
+    # Cap the step from READY on, and add the presets
+    added = ["* step cap: the power-up's until the sequence starts, then the deck's own",
+             "npower_up_steps 0 power_up_steps",
+             f".model power_up_steps step_limit settle={SETTLED:.9e} start={READY:.9e} ramp={RAMP_STEP:.6g} "
+             f"hold={HOLD_STEP:.6g} run={cap:.6g}"]
+    if presets:
+        added += ["* presets, let go before the sequence starts"]
+        added += pull_lines("preset", presets, PRESET_CONDUCTANCE, PRESET_RELEASE)
+    body = "\n".join(lines)
+    place = re.search(r"(?im)^\.control\b|^\.end\b", body)
+    if not place:
+        raise StartError("the deck has neither a control block nor an .end")
+    return body[:place.start()] + "\n".join(added) + "\n" + body[place.start():]
 
 
-def nodeset(values, skip=()):
-    """.nodeset lines for node voltages by name, leaving out device-internal nodes and skip."""
-    pairs = [(name, value) for name, value in values.items() if "#" not in name and name not in skip]
-    if not pairs:
-        raise StartError("no node voltages to seed from")
-    return "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in pairs[index:index + 16])
-                     for index in range(0, len(pairs), 16))
-
-
-def final_voltages(path):
-    data = measure.read_raw(path)
-    values = {name[2:-1]: float(vector[-1]) for name, vector in data.items() if name.startswith("v(")}
-    if not values:
-        raise StartError(f"{path} holds no node voltages")
-    return values
-
-
-def held(deck):
-    """Nodes that the deck fixes during its operating point: those of its .ic lines and those that a
-    top-level voltage source drives against ground. KLU refuses a .nodeset on the latter."""
-    nodes = {name.lower() for line in re.findall(r"(?im)^\.ic\b.*$", deck)
-             for name in re.findall(r"v\(([^)]+)\)", line)}
-    inside = False
-    for line in deck.split("\n"):
-        if re.match(r"(?i)^\.subckt\b", line):
-            inside = True
-        elif re.match(r"(?i)^\.ends\b", line):
-            inside = False
-        elif not inside and (match := SOURCE.match(line)) and match.group(1)[0] in "vV" and match.group(3) == "0":
-            nodes.add(match.group(2).lower())
-    return nodes
-
-
-def seeded(deck, seed):
-    """The deck with the seed ahead of its first .options line, or of its control block when it has
-    none."""
-    lines = f"{REASON.format(stop=STOP * 1e6)}\n{seed}\n"
-    text, count = re.subn(r"(?m)^\.options\b", lines + ".options", deck, count=1)
-    if not count:
-        text, count = re.subn(r"(?m)^\.control\b", lines + ".control", deck, count=1)
-    if not count:
-        raise StartError("the deck has neither .options nor a control block to seed ahead of")
-    return text
-
-
-def run(deck, folder, minutes=30):
-    """Run the deck from the operating point that its own power-up run seeds; return ngspice's log."""
-    folder = Path(folder)
-    kit.run(ramp_deck(deck), folder / "ramp", minutes=minutes)
-    raw = folder / "ramp" / "ramp.raw"
-    seed = nodeset(final_voltages(raw), skip=held(deck))
-    raw.unlink()
-    return kit.run(seeded(deck, seed), folder, minutes=minutes)
+def sequence(time):
+    """Times of a power-up run as the sequence's own, zero at READY."""
+    return time - READY
