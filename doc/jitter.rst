@@ -24,8 +24,9 @@ N = 24 on the band that the RTL cold start leaves and prints ``jitter_rms_ps``. 
 
 which runs ``benches/noise/noise.py`` at tt, ss_hot and ff_cold, records each in
 ``doc/results/noise_<corner>.txt`` and draws ``doc/phase_noise.png`` at the corner with the most
-jitter. One corner takes 5 to 9 CPU minutes, most of it the block characterisation, which leaves
-out the transistor wake run because the estimate takes nothing from it. You can run
+jitter. The estimate itself is 14 runs of 100 to 125 CPU s in all, most of it the kicked ring,
+and the block characterisation before it, which leaves out the transistor wake run because the
+estimate takes nothing from it, takes most of a corner's time. You can run
 one corner with ``python3 benches/noise/noise.py --corner ss_hot``, and ``--blocks FILE`` skips
 the characterisation by reading a ``blocks.json`` that the model bench wrote.
 
@@ -43,10 +44,11 @@ source             simulated as                                    enters the lo
 ``ring_bias``      ``.noise`` of ``ring_bias`` at ``vtail``,       the ring phase, ``from_vco``
                    times the ring's gain from its tail bias
 ``pump_st``        ``.noise`` of the held pump output with both    v_i, ``from_int_current``
-                   pumps on, less idle, gated by the on time
+                   sides on, less idle, with its reference's
+                   noise, gated by the on time
 ``pump_prop``      the same at v_P                                 v_P, ``from_prop_current``
-``r_p``            thermal current 4kT/R_P, checked against the    v_P, ``from_prop_current``
-                   idle current noise at the held v_P
+``r_p``            ``.noise`` of the loop filter alone into the    v_P, ``from_prop_current``
+                   held v_P
 ``vmid``           ``.noise`` of ``bias_gen`` at vmid, through     v_P, ``from_prop_current``
                    R_P and C_P
 ``dividers_pfd``   edge jitter of the dividers, PFD and level      the reference phase,
@@ -62,29 +64,37 @@ Ring
 
 The kicked run is the free-running ring at the lock point's band, v_i and v_P, with
 ``ring_bias``, the first ``cml_div2`` and ``cml_outbuf`` into 200 fF a side, as the ring bench
-drives it. A B source, a measurement stimulus outside the IP, injects 25 Gaussian charge pulses
-into the stage node s1p: 20 of 0.4 fC, one at each twentieth of the cycle, and 5 of 0.8 fC, each
-one spacing after a small kick at the same phase. The pulses are 0.04 of a period wide (sigma)
-and 5 periods apart. The edges of outp - outn in the 2.5 periods before each kick and after
-it, from 2.5 periods on, are fitted with one line each, and the gap between the lines at the kick
-gives the phase shift. The run uses 40 steps a period. ``doc/design_notes/noise-kick-shape.rst``
-explains the pulse shape.
+drives it. It starts from the power-up with the ring's tails held off, which are enabled at the
+start of the sequence, and the first kick comes 8 ns later. A B source, a measurement stimulus
+outside the IP, injects 25 Gaussian charge pulses into the stage node s1p: 20 of 0.4 fC and 5 of
+0.8 fC. Each kick has a slot of 6 periods. A small kick is offset into its slot by the
+bit-reversed fraction of its number of periods, and every fourth is followed by a double kick at
+the same offset in the next slot. The ring never runs at exactly the planned period, and the
+bit-reversed order keeps the small kicks spread over the cycle when it does not. The pulses are
+0.04 of a period wide (sigma). The edges of outp - outn, each placed by a cubic through the
+samples around its crossing, are fitted with one line before each kick and one after it, from 2.5
+periods on, and the gap between the lines at the kick gives the phase shift. The run uses 40
+steps a period. ``doc/design_notes/noise-kick-shape.rst`` explains the pulse shape and
+``doc/design_notes/noise-kick-phase.rst`` the plan and the crossings.
 
-Three checks fail the estimate:
+The ISF is a Fourier series of four harmonics fitted to the small kicks at their measured phases.
+Four checks fail the estimate:
 
-* linearity: the least-squares ratio of the double kicks' ISF to that of their small partners
+* coverage: no stretch of more than a quarter of the cycle may lack a small kick;
+* linearity: the least-squares ratio of the double kicks' ISF to the series at their own phases
   must lie within 5 % of 1, or the kicks are not small;
-* scatter: the rms difference of each double kick from its scaled partner must stay below 10 % of
+* scatter: the rms difference of each double kick from the scaled series must stay below 10 % of
   the ISF's rms, or the step is too coarse for single kicks;
 * settling: no edge may stray from its fit by more than 5 % of a small kick's shift, or the ring
   has not settled between kicks.
 
 The ratio separates the kicks' nonlinearity from the numerical noise of single kicks, which has
-no sign. ``isf_linearity_pct``, ``isf_scatter_pct`` and ``isf_settling_pct`` report the three.
+no sign. ``isf_largest_gap``, ``isf_linearity_pct``, ``isf_scatter_pct`` and ``isf_settling_pct``
+report the four.
 
-The device noise comes from the same ring with its six stage nodes and its tail line held by
-voltage sources at their values at 8 phases of an undisturbed cycle. At each phase ``.noise``
-gives the short-circuit noise current into s1p and into s1p - s1n. The noise of s1n is that of
+The device noise comes from ``ring_osc`` alone, with its six stage nodes and its tail line held
+by voltage sources at their values at 8 phases of an undisturbed cycle of the kicked run. At each
+phase ``.noise`` gives the short-circuit noise current into s1p and into s1p - s1n. The noise of s1n is that of
 s1p half a cycle later, and the difference gives the cross-spectrum of the two nodes. With the
 ISF g(x) in rad/C, the rate of phase change has the PSD
 
@@ -95,25 +105,31 @@ converts through the mean of g times its amplitude, the ISF's DC term. The part 
 that both nodes share converts as one source. The three stages are taken as equal, and the
 ring's open-loop phase noise is S_phi = 3 S_rate / (2 pi f)^2.
 
-``ring_bias`` is left out of the held runs. Its noise at ``vtail``, with the ring's tails as the
-load, is converted with the ring's gain from its tail bias, which the kicked run measures by
-stepping a 0 V source in the tail line by 10 mV after the last kick: S_phi = K^2 S_vtail / f^2.
+``ring_bias`` is left out of the held runs. Its noise at ``vtail`` comes from ``ring_bias`` alone,
+whose tail line carries the current that the ring's tails drew in the kicked run, through 10 kohm
+(``doc/design_notes/noise-tail-load.rst``). It is converted with the ring's gain from its tail
+bias, which the kicked run measures by stepping a 0 V source in the tail line by 10 mV after the
+last kick: S_phi = K^2 S_vtail / f^2.
 
 Pumps, R_P and vmid
 -------------------
 
-``bias_gen`` at M = 6, both pumps and the loop filter run with the pump outputs held at the lock
-point's v_i and v_P and the switch gates held by the level shifters' levels. ``.noise`` gives the
-current noise at each held output with both pumps idle and with both on. A pump's own noise is
-the difference. The pumps are on for the reset pulse plus the static phase error, a share d of
-the reference cycle, so their white noise is weighted by d and their slow noise by d^2, the mean
-of the gate squared. The idle current noise at v_i stays in ``pump_st`` at all times.
+Each block runs alone with its operating point held by bench sources. ``bias_gen`` at the lock
+point's M gives the noise current of each pump reference into its diode's level and vmid's noise
+voltage. Each pump runs on a noiseless current source of bias_gen's own reference current, with
+its output held at the lock point's v_i or v_P and its switch gates at the level shifters'
+levels. ``.noise`` gives the current noise at the held output with the pump idle and with both
+sides on, referred to the reference source, so the same run gives the pump's gain from its
+reference. A state's noise is the pump's own plus the reference's noise times that gain, and the
+pump's noise while on is the difference of the two states. The pumps are on for the reset pulse
+plus the static phase error, a share d of the reference cycle, so their white noise is weighted by
+d and their slow noise by d^2, the mean of the gate squared. The idle current noise at v_i stays in
+``pump_st`` at all times.
 
-The idle current at the held v_P holds vmid's noise, which reaches v_P through R_P and C_P, and
-that of R_P itself. vmid's share is its ``.noise`` voltage over |R_P / (1 + j w R_P C_P)|^2. R_P
-enters as its thermal current 4kT/R_P, and ``r_p_over_thermal_1mhz`` gives the idle current less
-vmid's share over 4kT/R_P at 1 MHz, which should be near 1. Above the corner of R_P and C_P, vmid's
-share is most of the idle current, so the difference itself is not used as a source.
+vmid's noise reaches v_P through R_P and C_P, as its voltage over
+``|R_P / (1 + j w R_P C_P)|^2``. R_P's own noise is the current noise into v_P of the loop filter
+alone, with v_P, vmid and cpi held, and ``r_p_over_thermal_1mhz`` gives it over 4kT/R_P at 1 MHz,
+which should be near 1.
 
 Reference
 ---------
@@ -134,13 +150,17 @@ It is multiplied by N^2 inside the loop bandwidth. ``jitter_without_reference_ps
 Dividers and PFD
 ----------------
 
-Each edge on the feedback path and in the PFD is taken at its output driver. The cell's inputs
-and any internal nodes that set the driver's state (the master outputs of ``cml_div2``, the gates
-behind the coupling capacitors of ``cml_to_cmos``, the flop outputs of ``pfd``) are held at their
-levels just after the edge, and the output is held at the middle of its swing. ``tspc_divm`` is
-held in reset, which is its state just after a rising fb. The hold source gives the driving
-current I, ``.noise`` the noise current S into the node, and the rise of the node's admittance
-between 1 and 10 GHz its capacitance C. A charge q on the node before the crossing moves the edge by
+Each edge on the feedback path and in the PFD is taken at its output driver, on the cell alone.
+The cell's inputs and any internal nodes that set the driver's state (the master outputs of
+``cml_div2``, the gates behind the coupling capacitors of ``cml_to_cmos``, the flop outputs of
+``pfd``) are held at their levels just after the edge, and the output is held at the middle of its
+swing. ``tspc_divm`` is held in reset, which is its state just after a rising fb. The hold source
+gives the driving current I, ``.noise`` the noise current S into the node, and the rise of the
+node's admittance between 1 and 10 GHz its capacitance. The next stage's input capacitance at the
+same levels, from an AC run on that stage's own deck, is added to give C: ``cml_div2``'s input pair
+on div1, ``cml_to_cmos``'s on div2, ``tspc_divm``'s clock on ``cml_to_cmos``, ``tspc_div2``'s clock
+and the PFD's fb on ``tspc_divm``, ``level_up``'s input on the PFD, and both pumps' up gates on
+``level_up``. A charge q on the node before the crossing moves the edge by
 q / I, and the node collects noise for t_w = C V_swing / (2 I), so
 
    sigma_t^2 = stages (S / 2) t_w / I^2
@@ -177,7 +197,8 @@ What the estimate leaves out
 
 * The supplies are ideal, so supply and substrate noise are not in the estimate.
 * The three ring stages are taken as copies of the first, and s1n as s1p half a cycle later. The
-  input noise of ``cml_div2`` and ``cml_outbuf`` at outp and outn is not counted.
+  input noise of ``cml_div2`` and ``cml_outbuf`` at outp and outn is not counted, nor is the shot
+  noise of the ring tails' base current at ``vtail``.
 * Each held phase is a DC operating point, so the device noise follows the node voltages but not
   their rate of change.
 * The internal stages of the divider, PFD and level-shifter cells are counted at the jitter of the
@@ -188,36 +209,37 @@ What the estimate leaves out
 Results
 -------
 
-The estimate at each corner, from ``python3 benches/noise/noise.py --corner <corner>`` and recorded
-in ``doc/results/noise_<corner>.txt``. Every figure is a model estimate from the schematic blocks,
-with the reference as assumed above.
+The estimate at each corner, from ``python3 benches/noise/noise.py --corner <corner> --blocks
+FILE``, where FILE is the ``blocks.json`` of a full run of the same bench at that corner. Every
+figure is a model estimate from the schematic blocks and the extracted ring, with the reference as
+assumed above.
 
 ==============================  ======  ======  =======
 figure                          tt      ss_hot  ff_cold
 ==============================  ======  ======  =======
-band at N = 24                  9       18      4
-closed-loop bandwidth (MHz)     3.69    4.30    3.12
-``jitter_rms_ps``               5.72    6.37    6.33
-without the reference (ps)      5.72    6.37    6.33
-ring devices (ps)               5.60    6.13    6.25
-``ring_bias`` (ps)              0.96    1.64    0.001
-vmid (ps)                       0.67    0.54    0.93
-``pump_st`` (ps)                0.17    0.16    0.19
-``pump_prop`` (ps)              0.09    0.11    0.07
-R_P (ps)                        0.08    0.07    0.10
-dividers and PFD (ps)           0.08    0.14    0.05
+band at N = 24                  9       16      4
+closed-loop bandwidth (MHz)     4.18    4.78    3.31
+``jitter_rms_ps``               6.36    7.87    6.66
+without the reference (ps)      6.36    7.87    6.66
+ring devices (ps)               6.22    7.60    6.58
+``ring_bias`` (ps)              1.06    1.91    0.06
+vmid (ps)                       0.74    0.60    0.98
+``pump_st`` (ps)                0.14    0.14    0.15
+``pump_prop`` (ps)              0.09    0.12    0.07
+R_P (ps)                        0.09    0.08    0.11
+dividers and PFD (ps)           0.09    0.15    0.05
 reference, assumed (ps)         0.08    0.08    0.08
-ISF rms (rad/fC)                0.0252  0.0256  0.0265
-ISF DC term (rad/fC)            0.0010  0.0010  0.0010
-CPU of the estimate (s)         72      79      109
+ring at the lock point (GHz)    2.989   3.005   3.000
+ISF rms (rad/fC)                0.0301  0.0340  0.0293
+ISF DC term (rad/fC)            0.0009  0.0055  0.0015
+CPU of the estimate (s)         103     109     122
 ==============================  ======  ======  =======
 
 The row's limit is 8 ps. The ring's own devices set the estimate at every corner, through their
-white noise (about 11 pA/sqrt(Hz) into each stage node) above the loop bandwidth. The ISF's DC
-term is about 4 % of its rms, so little of the devices' flicker noise reaches the phase. ss_hot is
-the worst corner, 1.6 ps inside the limit, and ``doc/phase_noise.png`` (drawn by
-``scripts/plot_phase_noise.py`` from the three runs) shows it by source. At ff_cold the ring's
-frequency hardly moves with its tail bias (-0.004 MHz/mV against 1.8 to 2.1 MHz/mV at the other
-corners), so ``ring_bias`` adds almost nothing there.
+white noise (10 to 11.4 pA/sqrt(Hz) into each stage node) above the loop bandwidth. ss_hot is
+the worst corner, 0.14 ps inside the limit. At ff_cold the ring's frequency moves little with its
+tail bias (0.22 MHz/mV against 2.4 to 2.6 MHz/mV at the other corners), so ``ring_bias`` adds
+almost nothing there. ``doc/phase_noise.png`` was drawn by ``scripts/plot_phase_noise.py`` from the
+earlier runs recorded in ``doc/results/noise_<corner>.txt`` and does not show these figures.
 
 .. image:: phase_noise.png

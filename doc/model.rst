@@ -38,7 +38,7 @@ Loop filter
    which is integrated exactly over each substep.
 
 Ring
-   The ring runs at f(band, v_i, v_P) from the fit below and its phase is integrated over each
+   The ring runs at f(band, v_i, v_P) from the ring table below and its phase is integrated over each
    substep, with v_i linear and v_C exponential in time and the ring linearised about the middle
    of the substep. It stops while ``ring_en`` is low and starts ``wake_restart_s`` after it rises.
 
@@ -69,7 +69,7 @@ field                   measured by ``characterise.measure`` as
                         from 1 to 30 MHz
 ``z_vmid``              vmid's impedance from 10 kHz to 1 GHz with bias_gen, both pumps and the
                         loop filter attached
-``ring``                the ring fit below (``RingFit``)
+``ring``                the ring table below (``RingTable``)
 ``divider_latency_s``   from the ring crossing that clocks the first cml_div2 to the fb edge, summed
                         stage by stage on a chain driven at 3.0 GHz and released at N = 16
 ``reset_pulse_s``       how long both level_up outputs stay above vdd/2 when the reference and fb
@@ -83,44 +83,63 @@ field                   measured by ``characterise.measure`` as
 The pump and loop-filter decks start bias_gen with a 1e12 ohm node shunt and retry with gmin
 raised to 1e-11 and 1e-10, as the pump bench does.
 
-Ring fit
---------
+Ring table
+----------
 
-The fit describes the ring's load as a conductance u and a capacitance c, both relative to band 0
-at v_i = v_P = 1.65 V:
+The ring is a table of measured frequencies at the corner, not a formula. It holds only what the
+model reads. Every run is a deck of ``python/errclk/ring_runs.py``: ring_osc with its replica bias,
+cml_div2 and cml_outbuf into 200 fF a side, started from the power-up at 50 steps a period of the
+fastest ring in the deck and measured over its last four periods. A run at vmid takes v_i and v_P
+from bias_gen through the loop filter's force and reset gates, which also give the table's vmid
+(``vmid_vi``, ``vmid_vp``). Any other level comes from a bench source. ``ring_table.build`` runs:
 
-   f = 1 GHz * u / (scale c + saturation u + quadratic u^2)
+1. the bands that band search visits at vmid. It starts with band 16, then, round by round, runs
+   the bands that the controller's binary search and centring step (``model.band_search``) can
+   reach at each N from the counts of the bands run so far. A count within 1.25 of a decision is
+   followed both ways, because the window can hold one fb2 edge more or less with its phase;
+2. the bands that the search finds, their upper neighbours, and bands 0 and 31 at v_i = 0.9 and
+   2.4 V, with v_P at vmid;
+3. the bands that centring leaves at v_P = vmid - 0.5 V and vmid + 0.5 V, with v_i at vmid;
+4. at N = 16 and 32, a pair at the lock point: v_i 50 mV either side with v_P at vmid, and v_P
+   50 mV either side with v_i held. The pair is run again, twice at most, when the lock point that
+   its own runs give lies more than 10 mV from it.
 
-   u = 1 + G + (t(x_i) + vp_ratio t(x_P)) (1 + coupling G)
+Rings whose estimated frequencies lie within a ratio of 1.3 share a deck of up to six. Note that the
+power-up costs about 8 CPU s a ring at tt whatever the deck holds, more than the rings' cycles, so a
+table costs in proportion to its runs.
 
-   G = sum over the set bits k of conductance_k
+A band's frequency is its run at vmid plus a change along v_i and a change along v_P:
 
-   c = 1 + sum over the set bits k of capacitance_k + gate (x_i + vp_ratio x_P)
+   f(band, v_i, v_P) = f_0 + D_i(v_i) + D_P(v_P)
 
-   t(x) = strength width (softplus((knee - x) / width) - softplus(knee / width)) + curvature x^2
+D_i is a cubic through the band's runs along v_i (v_P at vmid), and D_P through its runs along v_P
+(v_i at vmid). The slope at each knot is that of the parabola through it and its neighbours, kept
+between zero and three times the smaller secant beside it, so the cubic falls wherever the runs do.
+Where the band has a pair, its K_P is the slope at vmid along v_P. Knots within 10 mV of another are
+left out. The table refuses a band whose runs rise with v_i or v_P, a run off vmid in both, a band
+run off vmid but never at it, and a pair whose gains are not negative.
 
-with x = v - 1.65 V. The softplus term is the triode pfets' conductance, which falls linearly with
-their gate voltage and fades as they near cut-off. Outside 0.9 to 2.4 V the voltages are held at the
-nearer edge, and the gains there are zero. The fit weights the runs within 0.4 V of vmid twice,
-starts from three knees and keeps the best, and penalises any rise of frequency with v_i or v_P on a
-grid of 31 points across the window for every band. It refuses a result that still rises by more
-than 0.01 % in one grid step, because a tuning gain of the wrong sign would make the model's loop
-run away.
+A state that the chip can reach but the table does not cover holds the nearest measured value:
 
-The ring runs with its replica bias, the first cml_div2 and cml_outbuf into 200 fF a side, as in
-the ring bench, and each run is measured over its last two periods. The fit takes 29 runs:
+* beyond a band's runs the frequency stays at the end run and the gain is zero;
+* a band that ran only at vmid takes its changes from the nearest band (by code) that ran along
+  v_i or v_P, and counts as inside within 5 mV of vmid;
+* a band that never ran takes the nearest run band's frequency.
 
-* bands 0, 8 and 31 at v_i = 0.9 V, vmid - 0.35 V, vmid, vmid + 0.35 V and 2.4 V;
-* bands 1, 2, 4, 5, 10, 12, 16, 18, 20 and 24 at vmid;
-* band 8 at v_P = 0.9 V, vmid - 0.35 V, vmid + 0.35 V and 2.4 V.
+Every such lookup counts in ``RingTable.outside`` by kind (band, vi, vp). The time-domain loop goes
+on, so the cold start and the controller's cocotb cases run through a rail or a band not run.
+Each reported figure reads the table strictly and stops with a ``ModelError`` at such a point:
+``lock_point`` (lock point, static error, crossover, bandwidth, margin), ``lock_state``,
+``relock_case`` and any ``Loop(blocks, strict=True)``.
 
-It is then checked against runs it was not fitted on: band 13 at v_i = 0.9 V, band 27 at
-v_i = 2.4 V with v_P = 0.9 V, and the band nearest 3.0 GHz with v_i and then v_P 0.1 V either
-side of vmid. The bench fails when the fit misses a check run by more than 1.5 % of frequency,
-less than half the smallest band step up to 4.0 GHz at any corner, or K_I or K_P from a pair of
-check runs by more than 10 %, which moves the crossover and bandwidth by 10 % and the margin by
-about two degrees, less than any of those rows lies from its limit in the recorded runs.
-``ring_fit_error_pct`` and ``ring_gain_error_pct`` report both.
+At an N listed in ``margin_divides`` (16 and 32 in the model bench) ``lock_point`` takes K_I and K_P
+from that N's pair, whose centre must lie within 25 mV of the lock point in both voltages, and
+``LoopPoint.gain_source`` says ``pair``. At other N the gains are the table's slopes.
+
+The bench prints ``ring_runs``, ``ring_decks``, ``ring_cpu_s``, ``ring_bands`` (bands run at vmid),
+``ring_pairs`` and ``ring_band_n<N>``, the band that search and centring leave at vmid on the
+table. ``characterise.measure(..., divides=(24,))`` builds the table for N = 24 alone, with no pair,
+as the loop bench needs. ``RingTable.sample(function)`` makes a table of a known function, for tests.
 
 Linearised loop
 ---------------
@@ -133,7 +152,7 @@ pump_prop's net current leaves across R_P. At that point the continuous open loo
 
    Z_I = 1 / (s C_I + g_I),  Z_P = 1 / (1 / (R_P / (1 + s R_P C_P) + Z_vmid(s)) + g_P)
 
-where I_I and I_P are the means of up and dn at the lock point, K_I and K_P the fit's gains, g the
+where I_I and I_P are the means of up and dn at the lock point, K_I and K_P the ring's gains, g the
 pumps' output conductance (the slope of the idle current, and of the up and dn mismatch over the
 reset pulse) and t_d the divider latency. The pumps deliver one charge packet a cycle, so the
 sampled open loop is the sum of L over the images f + k 125 MHz, 2000 on either side. The zero is
@@ -181,7 +200,10 @@ that the next fb edge lands ``error`` after the next reference edge, with the ri
 present frequency until then, which is how a phase step or a measured first error is applied.
 ``Loop(blocks, self_tracking=False)`` replaces pump_st's up and dn by their smallest mean inside
 0.9 to 2.4 V at every voltage, and ``Loop(blocks, self_tracking=False, constant_at=v)`` by their
-mean at v_i = v. ``lock_point`` and ``lock_state`` take the same options.
+mean at v_i = v. ``lock_point`` and ``lock_state`` take the same options. A loop behind a reported figure
+should be made with ``Loop(blocks, strict=True)``, which stops at a ring point outside the table
+instead of holding it. ``blocks.ring.search(n)`` gives the band that band search and centring leave
+at N on the table's own vmid frequencies.
 
 Rows
 ----
@@ -189,7 +211,8 @@ Rows
 The model bench runs as ``python3 benches/loop/loop.py model``. It characterises the blocks,
 writes them to ``blocks.json`` in its folder, runs the controller's RTL cold start against the
 model at every N (``python/errclk/coldstart.py``) and takes the band that the cold start leaves
-at each N.
+at each N. The cold start reads the table without strictness, and ``coldstart.cold_start`` says
+for each N how many of its lookups fell outside the table.
 
 =========================  ==========================================================================
 figure                     definition
@@ -221,7 +244,7 @@ with the prefix ``noise_``. When the estimate's own checks refuse it, the bench 
 the jitter row out, and the missing row fails in sign-off; a simulation that fails ends the bench.
 
 The bench also prints, for every N, the band, v_i, I_I, I_P, the zero, crossover, bandwidth and
-margin, K_I and K_P of the 3.0 GHz band, the fit's checks, each measured block figure, the wake
+margin, K_I and K_P of the 3.0 GHz band, the ring table's figures, each measured block figure, the wake
 run's restart and first error, and the CPU time of the block runs without the wake run
 (``characterise_cpu_s``), of the wake run (``wake_cpu_s``), of everything up to the Blocks
 (``blocks_cpu_s``) and of the whole bench (``cpu_s``).
@@ -248,7 +271,7 @@ What the model leaves out
 * ``vint_force`` sets v_i to vmid at once, and ``prop_reset`` sets v_P to vmid at once.
 * vmid is a resistor of its impedance at 1 MHz in the time domain; the linearised loop uses the
   whole measured impedance.
-* The ring's frequency is held beyond 0.9 to 2.4 V, and it restarts at full frequency.
+* The ring's frequency is held beyond the table's runs, and it restarts at full frequency.
 * The first fb edge after a release may come up to one ring period away from the transistors',
   because the divider's count starts at the release; the relock case takes its first error from
   the wake run instead.
@@ -258,8 +281,40 @@ What the model leaves out
 Results
 -------
 
-The model bench was run at each corner by hand with ``make model CORNER=<corner>`` on 0b30288, with
-the ring fit's step cap at 5 ps and the wake bench's power-up seed. The ss_hot and ff_cold runs are
+The ring table was built by hand at three corners on the extracted ring_osc, with ring_bias,
+cml_div2, cml_outbuf, bias_gen, both pumps and the loop filter from their schematics, through
+``ring_table.measure`` alone. The model bench itself has not run on the table yet. The CPU times
+were taken on a machine shared with other runs, which made the same deck up to 40 % slower. The
+ff_cold table ran before the pair rule became 10 mV, but every pair there already lay within 9 mV
+of its lock point, so the present rule makes the same runs.
+
+=========================  ================  ================  ================
+figure                     tt                ss_hot            ff_cold
+=========================  ================  ================  ================
+``ring_runs``              76                82                53
+``ring_decks``             26                27                19
+``ring_cpu_s``             1661              1796              1409
+``ring_bands``             14                16                11
+``ring_pairs``             3                 3                 3
+vmid at v_i, V             1.6547            1.5860            1.7365
+band at N = 16 to 32       5 7 9 11 12       10 13 16 19 23    1 3 4 5 7
+=========================  ================  ================  ================
+
+Centring can go either way at N = 32 at every corner (bands 12 and 13 at tt, 22 and 23 at
+ss_hot, 6 and 7 at ff_cold), so each table holds both bands with their pairs. At tt and ss_hot
+each pair was run twice, because the lock point of its first runs lay 14 to 32 mV from it. The
+pair gains at tt are K_I = -754 and K_P = -373 MHz/V (N = 16, band 5) and -742 and -427 MHz/V
+(N = 32, band 12).
+
+As a check of the table alone, the RTL cold start was run against each table with the pumps and
+loop filter of the hand-written tt sketch (``tests/logic/sketch.py``), not the corner's own. It
+locked at every N in the band that the table's own search gives, with no lookup outside the table.
+The controller's 23 cocotb cases passed on the tt table with the same sketch blocks.
+
+The figures below come from the model bench run at each corner by hand with
+``make model CORNER=<corner>`` on 0b30288, on the first-cut schematic ring and with the
+twelve-parameter ring fit that the table replaced, with
+the fit's step cap at 5 ps and the wake bench's power-up seed. The ss_hot and ff_cold runs are
 recorded in ``doc/results/model_<corner>.txt``. The step cap went back to 10 ps afterwards, because
 the fit at 5 ps moved the tt lock point to v_i 1.5585 V, from which the loop bench's settling run
 found no operating point in CI; ``doc/results/model_tt.txt`` therefore keeps the tt run at 10 ps
@@ -281,14 +336,12 @@ figure                     tt            ss_hot        ff_cold       limit
 ``coldstart_us``           12.4          12.6          12.2          20 max, stretch
 ``st_speedup_pct``         -10.8         12.4          0             30 min, stretch
 ``jitter_rms_ps``          5.55          6.28          refused       8 max
-``ring_fit_error_pct``     0.72          0.81          1.15          1.5 max
-``ring_gain_error_pct``    2.9           7.0           1.9           10 max
 ``characterise_cpu_s``     129           296           159
 ``wake_cpu_s``             155           279           283
 ``cpu_s``                  335           632           512
 =========================  ============  ============  ============  ==============
 
-At 5 ps every ring run of the fit passed on its first attempt at all three corners. The wake bench at
+The wake bench at
 ss_hot found no operating point from the zero start or from seeds solved at 3.3 and 3.6 V, and its
 wake run came from a seed of its own power-up run; at ff_cold the band-run trio and the wake run
 came from the 3.6 V seed (``doc/design_notes/corner-operating-points-level_up.rst``). The bench

@@ -168,6 +168,17 @@ xpshunt shuntgate followgate vmid vmid sg13_hv_pmos w=20u l=0.45u ng=2
 xnshuntbias shuntgate nbias vss vss sg13_hv_nmos w=16u l=4u ng=4
 xnshunt vmid shuntgate vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 
+* vmid decoupling
+* Six 5.0 pF tiles to vdd take each pulse of the proportional pump, which the followers cannot
+* answer within its 0.5 ns. 745 uA for 0.5 ns then moves vmid by about 12 mV. The bottom plates
+* sit on vdd, as under C_I, so vmid still follows vdd at the ripple's frequency.
+xcvmid1 vmid vdd cap_cmim w=57.7u l=57.7u
+xcvmid2 vmid vdd cap_cmim w=57.7u l=57.7u
+xcvmid3 vmid vdd cap_cmim w=57.7u l=57.7u
+xcvmid4 vmid vdd cap_cmim w=57.7u l=57.7u
+xcvmid5 vmid vdd cap_cmim w=57.7u l=57.7u
+xcvmid6 vmid vdd cap_cmim w=57.7u l=57.7u
+
 * Wire capacitance
 * 2 fF plus 0.1 fF/um over about 300 um of gate bus
 cwire_punit punit vss 32f

@@ -43,6 +43,9 @@ xrmn vdd mn vss rsil w=0.5u l=55u
 xqst stail vbias semit vss npn13G2 Nx=1
 xrse semit sswitch vss rsil w=1u l=40u
 xmse sswitch rstb vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+* xmsb bleeds 2.5 uA around xmse. In reset it keeps the slave's tail, pairs and latch conducting,
+* because with no current at all their nodes float.
+xmsb sswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
 xqsck strack clkn stail vss npn13G2 Nx=1
 xqsckb shold clkp stail vss npn13G2 Nx=1
 xqsdp outn mp strack vss npn13G2 Nx=1
@@ -65,8 +68,19 @@ xqrd2 rdiode rdiode rcollector vss npn13G2 Nx=1
 xqrt rcollector vbias remit vss npn13G2 Nx=1
 xrre remit rswitch vss rsil w=1u l=40u
 xmre rswitch rst vss vss sg13_hv_nmos w=6u l=0.45u ng=2
-* idle diode loads outn like the reset path loads outp
-xqdum outn outn dummy vss npn13G2 Nx=1
+* Out of reset xmrs shorts the tail and xmrb bleeds about 10 uA through the diodes, so the chain
+* stays defined with no Vce across the tail. A tail left to run the bleed itself sat at 1.5 V of
+* Vce, close to the npn13G2's limit, and the tt wake run stopped on it.
+xmrs rcollector rstb remit vss sg13_hv_nmos w=1u l=0.45u
+xmrb rswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
+
+* idle reset chain
+* The reset chain as it is out of reset loads outn as that chain loads outp, and takes the same
+* bleed from it, so the outputs stay matched out of reset.
+xqdd1 outn outn ddiode vss npn13G2 Nx=1
+xqdd2 ddiode ddiode demit vss npn13G2 Nx=1
+xrde demit dswitch vss rsil w=1u l=40u
+xmdb dswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
 
 * wire estimates
 * 2 fF + 0.1 fF/um: master outputs 20 um, clock lines 30 um, slave outputs 50 um to the next cell

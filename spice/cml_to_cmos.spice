@@ -12,7 +12,9 @@ xccn inn gn cap_cmim w=8.2u l=8.2u
 xm1pn ap gp vss vss sg13_lv_nmos w=2u l=0.13u
 xm1pp ap gp vdd_logic vdd_logic sg13_lv_pmos w=4.6u l=0.13u
 xm1nn an gn vss vss sg13_lv_nmos w=2u l=0.13u
-xm1np an gn vdd_logic vdd_logic sg13_lv_pmos w=4.6u l=0.13u
+* 2 % narrower than xm1pp, so that with no input an rests about 20 mV below ap and the keeper
+* settles with bp low and out high, not balanced between its two states
+xm1np an gn vdd_logic vdd_logic sg13_lv_pmos w=4.5u l=0.13u
 
 * trip-point replica
 * The pfet is 4 % narrower than the inverters' ratio. That biases the gates a few millivolts low,

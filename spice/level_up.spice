@@ -36,6 +36,9 @@ xkeep_c node_c node_a vdd vdd sg13_hv_pmos w=0.5u l=1u
 * Both inb and held are high only from in falling until held falls.
 xdis_top node_b inb dis vss sg13_hv_nmos w=8u l=0.45u ng=2
 xdis_bottom dis held vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+* While held is low both discharge devices are off and dis would float, so xpark_dis holds it
+* at vdd_logic, where xdis_top stays off with no gate drive. held rises before every discharge.
+xpark_dis dis held vdd_logic vdd_logic sg13_hv_pmos w=0.45u l=0.45u
 
 * node_b recharge
 * xcharge_b acts once node_a is back high. xkeep_b holds node_b through long high inputs.

@@ -28,6 +28,11 @@ xpresetinv resetb reset vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 * about 0.7 kohm at mid-rail, small beside the pump's own output resistance
 xniso cpi isob vi vss sg13_hv_nmos w=4u l=0.45u ng=1
 xpiso cpi iso vi vdd sg13_hv_pmos w=8u l=0.45u ng=2
+* While the gate isolates C_I the pump side would float, so it is parked at vmid. When the gate
+* conducts again, its 22 fF shares charge with C_I and moves vi by about 1 mV for each volt
+* between vi and vmid.
+xnpark cpi iso vmid vss sg13_hv_nmos w=0.45u l=0.45u ng=1
+xppark cpi isob vmid vdd sg13_hv_pmos w=0.45u l=0.45u ng=1
 
 * Force gate
 * 0.7 kohm settles C_I to vmid in about 0.1 us, far inside one search trial

@@ -41,10 +41,15 @@ xsw_dnb source_dump dn source_top vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * Output gates
 * In standby these alone open, so the mirrors keep running into the dump and the pump
-* delivers its full current as soon as en rises. Two off devices in series hold the leakage.
+* delivers its full current as soon as en rises.
 * Twice the switch width, for a small drop at full current
 xgate_sink out en sink_out vss sg13_hv_nmos w=20u l=0.45u ng=4
 xgate_source out enb source_out vdd sg13_hv_pmos w=40u l=0.45u ng=4
+* With en low the gates and both steering switches are off, so these tie the switch nodes to
+* the dump, which rests near vmid as out does in standby. The gates then open onto a node at
+* about the output's own level.
+xpark_sink sink_out enb dump vss sg13_hv_nmos w=0.45u l=0.45u
+xpark_source source_out en dump vdd sg13_hv_pmos w=0.45u l=0.45u
 * Matching drops on the dump side, so a switch node sits at one voltage whichever way it steers
 xbalance_sink dump vdd sink_dump vss sg13_hv_nmos w=20u l=0.45u ng=4
 xbalance_source dump vss source_dump vdd sg13_hv_pmos w=40u l=0.45u ng=4

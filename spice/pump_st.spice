@@ -60,9 +60,13 @@ xsw_dnb source_dump dn source_top vdd sg13_hv_pmos w=4u l=0.45u
 
 * Output gates
 * In standby these alone open, so the mirrors keep running into the dump and the pump
-* delivers its full current as soon as en rises. Two off devices in series hold the leakage.
+* delivers its full current as soon as en rises.
 xgate_sink out en sink_out vss sg13_hv_nmos w=2u l=0.45u
 xgate_source out enb source_out vdd sg13_hv_pmos w=4u l=0.45u
+* With en low the gates and both steering switches are off, so these tie the switch nodes to
+* the dump, which follows out. The gates then open onto a node at the output's own level.
+xpark_sink sink_out enb dump vss sg13_hv_nmos w=0.45u l=0.45u
+xpark_source source_out en dump vdd sg13_hv_pmos w=0.45u l=0.45u
 * Matching drops on the dump side, so a switch node sits at one voltage whichever way it steers
 xbalance_sink dump vdd sink_dump vss sg13_hv_nmos w=2u l=0.45u
 xbalance_source dump vss source_dump vdd sg13_hv_pmos w=4u l=0.45u

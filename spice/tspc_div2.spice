@@ -13,6 +13,8 @@ xn_a x q_b x_n vss sg13_lv_nmos w=0.3u l=0.13u
 xn_b x_n rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 xn_k x_p q_b x_n vss sg13_lv_nmos w=0.15u l=0.13u
 xp_r x_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+* holds x high in reset also while clk rests high, when x would otherwise keep its charge alone
+xp_x x rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 
 * evaluate y on the rising clk edge
 xp_c y clk vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
@@ -23,6 +25,8 @@ xn_d y_n clk vss vss sg13_lv_nmos w=0.4u l=0.13u
 xp_e q_b y vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_e q_b clk q_b_n vss sg13_lv_nmos w=0.3u l=0.13u
 xn_f q_b_n y vss vss sg13_lv_nmos w=0.3u l=0.13u
+* holds the stack node below q_b at vdd_logic in reset, where clk edges would pump it
+xp_n q_b_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_s q_b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 
 * drive out

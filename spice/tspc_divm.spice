@@ -60,6 +60,9 @@ xn_1a x1 next_b x1_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_1b x1_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn_1k x1_p next_b x1_n vss sg13_lv_nmos w=0.15u l=0.13u
 xp_1r x1_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+* xp_1x holds x1 high in reset also while clk rests high, when x1 would otherwise be held
+* by its charge alone. Flops 2 to 4 have the same.
+xp_1x x1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 * Discharge y1 fast and keep the q1 pulldown weak, so q1 dips little at each clk rise while it
 * stays high. The slow falling edge of q1 only sets the duty cycle of out.
 xp_1c y1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
@@ -68,6 +71,9 @@ xn_1d y1_n clk vss vss sg13_lv_nmos w=0.8u l=0.13u
 xp_1e q1 y1 vdd_logic vdd_logic sg13_lv_pmos w=1.5u l=0.13u
 xn_1e q1 clk q1_n vss sg13_lv_nmos w=0.3u l=0.13u
 xn_1f q1_n y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* In reset the stack node below q1 is held at vdd_logic. Left alone, clk edges in reset
+* pumped it to 1.6 V at ss_hot, above the lv limit. Flops 2 to 4 have the same.
+xp_1n q1_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_1s q1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 xp_1i q1b q1 vdd_logic vdd_logic sg13_lv_pmos w=1.6u l=0.13u
 xn_1i q1b q1 vss vss sg13_lv_nmos w=0.8u l=0.13u
@@ -81,12 +87,14 @@ xn_2a x2 q1 x2_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_2b x2_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn_2k x2_p q1 x2_n vss sg13_lv_nmos w=0.15u l=0.13u
 xp_2r x2_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xp_2x x2 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_2c y2 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_2c y2 x2 y2_n vss sg13_lv_nmos w=0.6u l=0.13u
 xn_2d y2_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 xp_2e q2b y2 vdd_logic vdd_logic sg13_lv_pmos w=0.9u l=0.13u
 xn_2e q2b clk q2b_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_2f q2b_n y2 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_2n q2b_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_2s q2b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 xp_2i q2 q2b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_2i q2 q2b vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -98,12 +106,14 @@ xn_3a x3 q2 x3_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_3b x3_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn_3k x3_p q2 x3_n vss sg13_lv_nmos w=0.15u l=0.13u
 xp_3r x3_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xp_3x x3 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_3c y3 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_3c y3 x3 y3_n vss sg13_lv_nmos w=0.6u l=0.13u
 xn_3d y3_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 xp_3e q3b y3 vdd_logic vdd_logic sg13_lv_pmos w=0.9u l=0.13u
 xn_3e q3b clk q3b_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_3f q3b_n y3 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_3n q3b_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_3s q3b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 xp_3i q3 q3b vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u
 xn_3i q3 q3b vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -115,12 +125,14 @@ xn_4a x4 q3 x4_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_4b x4_n rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn_4k x4_p q3 x4_n vss sg13_lv_nmos w=0.15u l=0.13u
 xp_4r x4_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
+xp_4x x4 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_4c y4 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_4c y4 x4 y4_n vss sg13_lv_nmos w=0.6u l=0.13u
 xn_4d y4_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 xp_4e q4b y4 vdd_logic vdd_logic sg13_lv_pmos w=0.9u l=0.13u
 xn_4e q4b clk q4b_n vss sg13_lv_nmos w=0.4u l=0.13u
 xn_4f q4b_n y4 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp_4n q4b_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_4s q4b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 
 * drive out

@@ -4,12 +4,13 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit  # noqa: E402
+from errclk import kit, start  # noqa: E402
 from errclk.measure import MeasureError  # noqa: E402
 
 
@@ -76,42 +77,156 @@ def test_header_swap_needs_an_rsil_section(monkeypatch):
         vmid.header("tt", "wcs")
 
 
-def write_raw(path, times, volts):
-    lines = ["Title: hold case", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 2",
-             f"No. Points: {len(times)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(vi)\tvoltage", "Values:"]
-    for index, (time, volt) in enumerate(zip(times, volts)):
-        lines += [f" {index}\t{time:.15e}", f"\t{volt:.15e}"]
-    path.write_text("\n".join(lines) + "\n")
+def series(times, **vectors):
+    """Raw data as read_raw gives it: time in run time, which starts the sequence at READY."""
+    data = {"time": np.asarray(times, dtype=float) + start.READY}
+    data |= {name: np.asarray(values, dtype=float) for name, values in vectors.items()}
+    return data
 
 
-def test_droop_of_a_known_hold(tmp_path):
+def test_droop_of_a_known_hold():
     print("checking the droop of a linear hold")
     filt = load("loop_filter")
     stop = filt.HOLD_START + filt.HOLD
     times = [0.0, filt.HOLD_START, stop]
-    write_raw(tmp_path / "fall.raw", times, [1.65, 1.65, 1.649])
-    assert filt.droop_mv(tmp_path / "fall.raw") == pytest.approx(1.0, rel=1e-9, abs=0)
-    write_raw(tmp_path / "rise.raw", times, [1.65, 1.65, 1.6505])
-    assert filt.droop_mv(tmp_path / "rise.raw") == pytest.approx(-0.5, rel=1e-9, abs=0)
+    assert filt.droop_mv(series(times, **{"v(vi)": [1.65, 1.65, 1.649]})) == pytest.approx(1.0, rel=1e-9)
+    assert filt.droop_mv(series(times, **{"v(vi)": [1.65, 1.65, 1.6505]})) == pytest.approx(-0.5, rel=1e-9)
 
 
-def test_droop_refuses_a_short_or_empty_run(tmp_path):
+def test_droop_refuses_a_short_or_empty_run():
     print("checking a hold that ends early")
     filt = load("loop_filter")
-    write_raw(tmp_path / "short.raw", [0.0, filt.HOLD_START, filt.HOLD_START + filt.HOLD / 2], [1.65, 1.65, 1.6])
+    short = [0.0, filt.HOLD_START, filt.HOLD_START + filt.HOLD / 2]
     with pytest.raises(SystemExit):
-        filt.droop_mv(tmp_path / "short.raw")
-    (tmp_path / "empty.raw").write_text("")
+        filt.droop_mv(series(short, **{"v(vi)": [1.65, 1.65, 1.6]}))
     with pytest.raises(MeasureError):
-        filt.droop_mv(tmp_path / "empty.raw")
+        filt.droop_mv(series(short))
 
 
-def test_loop_filter_figures_must_all_be_there(tmp_path):
-    print("checking loop filter figure files")
+def gate_run(filt, r_force, r_iso, r_vp, r_reset, offset=0.003):
+    """Gate-run waveforms of gates with known resistances, each phase flat."""
+    times = np.linspace(0, len(filt.GATE_PHASES) * filt.PHASE, 5001)
+    phase = np.minimum((times / filt.PHASE).astype(int), len(filt.GATE_PHASES) - 1)
+    vmid = np.full_like(times, 1.65)
+    vi = vmid + offset + np.where(phase == 1, r_force * filt.TEST_CURRENT, 0.0)
+    cpi = vi + np.where(phase == 2, r_iso * filt.TEST_CURRENT, 0.0)
+    vp = vmid + np.select([phase == 3, phase == 4], [r_vp * filt.RESET_CURRENT, r_reset * filt.RESET_CURRENT], 0.0)
+    return series(times, **{"v(vi)": vi, "v(vmid)": vmid, "v(cpi)": cpi, "v(vp)": vp})
+
+
+def test_gate_resistances_of_known_gates():
+    print("checking the gate resistances against known gates")
     filt = load("loop_filter")
-    (tmp_path / "figures.txt").write_text("leak_na = -5.684e-02\n")
-    assert filt.figures(tmp_path, ["leak_na"]) == pytest.approx({"leak_na": -0.05684}, rel=1e-12, abs=0)
+    found = filt.gate_resistances(gate_run(filt, 700.0, 650.0, 2000.0, 210.0))
+    assert found == pytest.approx({"r_force_ohm": 700.0, "r_iso_ohm": 650.0, "r_vp_ohm": 2000.0,
+                                   "r_vp_reset_ohm": 210.0}, rel=1e-6)
+    swapped = filt.gate_resistances(gate_run(filt, 650.0, 700.0, 210.0, 2000.0))
+    assert swapped["r_force_ohm"] == pytest.approx(650.0, rel=1e-6)
+    assert swapped["r_vp_reset_ohm"] == pytest.approx(2000.0, rel=1e-6)
+
+
+def test_gate_resistances_refuse_a_short_run():
+    print("checking a gate run that ends early")
+    filt = load("loop_filter")
+    data = gate_run(filt, 700.0, 650.0, 2000.0, 210.0)
+    keep = data["time"] < start.READY + 3.5 * filt.PHASE
     with pytest.raises(SystemExit):
-        filt.figures(tmp_path, ["leak_na", "r_force_ohm"])
+        filt.gate_resistances({name: values[keep] for name, values in data.items()})
+
+
+def test_phase_source_steps_at_each_phase():
+    print("checking the phase sources")
+    filt = load("loop_filter")
+    line = filt.phase_source("itest", 0, "vi", [0, 5e-06, 0])
+    points = [float(word) for word in line.split("pwl(")[1].rstrip(")\n").split()]
+    assert points[:2] == [0.0, 0.0]
+    assert points[2:6] == pytest.approx([filt.PHASE, 0.0, filt.PHASE + filt.EDGE, 5e-06])
+    assert points[6:] == pytest.approx([2 * filt.PHASE, 5e-06, 2 * filt.PHASE + filt.EDGE, 0.0])
+
+
+def test_leakage_of_a_known_current():
+    print("checking the leakage figure")
+    filt = load("loop_filter")
+    times = np.linspace(0, filt.LEAK_STOP, 201)
+    assert filt.leakage_na(series(times, **{"i(vhold)": np.full_like(times, -2.5e-12)})) == pytest.approx(-0.0025)
     with pytest.raises(SystemExit):
-        filt.figures(tmp_path / "absent", ["leak_na"])
+        filt.leakage_na(series(times[:100], **{"i(vhold)": np.full(100, 1e-12)}))
+
+
+def test_excursion_of_known_pulses():
+    print("checking the pulse excursion on triangles of both signs")
+    vmid = load("vmid_impedance")
+    time = np.linspace(0, 200e-9, 20001)
+    for height in (0.012, -0.006):
+        volts = 1.65 + height * np.clip(1 - np.abs(time - 30e-9) / 2e-9, 0, None)
+        found = vmid.excursion(time, volts, 25e-9, 50e-9)
+        assert found == pytest.approx(height, rel=1e-3)
+        assert found != pytest.approx(2 * height, rel=0.1)
+
+
+def test_excursion_refuses_missing_samples():
+    print("checking an excursion outside the run")
+    vmid = load("vmid_impedance")
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(MeasureError):
+        vmid.excursion(time, np.full_like(time, 1.65), 100e-9, 20e-9)
+    volts = np.full_like(time, 1.65)
+    volts[300] = np.nan
+    with pytest.raises(MeasureError):
+        vmid.excursion(time, volts, 20e-9, 20e-9)
+
+
+def test_step_response_of_a_known_decay():
+    print("checking the step figures on exponential decays of both signs")
+    vmid = load("vmid_impedance")
+    at, hold, tau = 100e-9, 1e-6, 20e-9
+    time = np.linspace(0, at + hold, 110001)
+    for peak, shift in ((-0.045, -0.001), (0.055, 0.002)):
+        moved = np.where(time < at, 0.0, shift + (peak - shift) * np.exp(-(time - at) / tau))
+        found = vmid.step_response(time, 1.65 + moved, at, hold)
+        assert found["peak"] == pytest.approx(peak, rel=1e-3)
+        assert found["shift"] == pytest.approx(shift, rel=1e-3)
+        assert found["settle"] == pytest.approx(tau * np.log(abs(peak - shift) / 1e-3), rel=1e-2)
+        assert found["ripple"] < 1e-9
+        drifting = vmid.step_response(time, 1.65 + moved + 2e-3 * time / 1e-6, at, hold)
+        assert drifting["settle"] == pytest.approx(found["settle"], rel=2e-2)
+
+
+def test_step_response_sees_ringing():
+    print("checking that a step which keeps ringing shows its ripple and no settling")
+    vmid = load("vmid_impedance")
+    at, hold = 100e-9, 1e-6
+    time = np.linspace(0, at + hold, 110001)
+    moved = np.where(time < at, 0.0, 0.004 * np.sin(2 * np.pi * 50e6 * (time - at)))
+    found = vmid.step_response(time, 1.65 + moved, at, hold)
+    assert found["ripple"] == pytest.approx(0.008, rel=0.1)
+    assert found["settle"] > 0.9 * hold
+
+
+def test_load_pulses_carry_their_charge():
+    print("checking the charge of the load pulses")
+    vmid = load("vmid_impedance")
+    points = [(0.0, 0.0)] + vmid.pulse_points()
+    times, amps = zip(*points)
+    for at, sign in zip(vmid.PULSE_TIMES, (1, -1)):
+        inside = [(time, amp) for time, amp in points if at <= time <= at + vmid.PULSE_WIDTH + vmid.PULSE_EDGE]
+        charge = np.trapezoid([amp for _, amp in inside], [time for time, _ in inside])
+        assert charge == pytest.approx(sign * vmid.PULSE * vmid.PULSE_WIDTH, rel=1e-9)
+    assert list(times) == sorted(times)
+    steps = vmid.step_points()
+    assert [time for time, _ in steps] == sorted(time for time, _ in steps)
+    assert {amp for _, amp in steps} == {0.0, vmid.LOAD, -vmid.LOAD}
+
+
+def test_reference_diode_comes_from_the_pump(tmp_path, monkeypatch):
+    print("checking the pump reference diodes used as loads")
+    vmid = load("vmid_impedance")
+    line = vmid.reference_diode("pump_prop", "iprop_pump")
+    assert line.startswith("xload_pump_prop iprop_pump iprop_pump 0 0 sg13_hv_nmos")
+    source = (ROOT / "spice" / "pump_prop.spice").read_text()
+    width = next(word for word in source.split("\n") if word.startswith("xmnb ")).split()[6]
+    assert width in line.split()
+    (tmp_path / "pump_st.spice").write_text("* no diode here\n.subckt pump_st a b\n.ends\n")
+    monkeypatch.setattr(vmid, "SPICE", tmp_path)
+    with pytest.raises(SystemExit):
+        vmid.reference_diode("pump_st", "ist_pump")

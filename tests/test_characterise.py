@@ -1,23 +1,18 @@
 """Block characterisation for the loop model"""
 
-import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from errclk import characterise
-from errclk.characterise import (CharacteriseError, admittance_fit, at_frequency, chain_delay, fit_error_pct,
-                                 fit_ring, gain_error_pct, header_value, last_periods, leakage_value, overlap,
-                                 place, ports, pump_curves, ring_plan)
+from errclk import characterise, kit, start
+from errclk.characterise import (CharacteriseError, admittance_fit, at_frequency, chain_delay, header_value,
+                                 leakage_value, overlap, place, ports, pump_curves)
 from errclk.measure import MeasureError
-from errclk.model import M_VALUES, RingFit
+from errclk.model import M_VALUES
 
 ROOT = Path(__file__).resolve().parents[1]
-KNOWN_RING = {"scale": 0.97, "saturation": 0.012, "quadratic": 0.008,
-              "conductance": [0.19, 0.35, 0.73, 1.44, 3.08], "capacitance": [-0.02, -0.04, -0.075, -0.15, -0.27],
-              "strength": 0.62, "knee": 0.75, "width": 0.18, "curvature": -0.05, "coupling": -0.037, "gate": 0.057,
-              "vp_ratio": 0.52}
 
 
 def write_raw(path, names, columns, complex_values=False):
@@ -35,152 +30,158 @@ def write_raw(path, names, columns, complex_values=False):
     path.write_text("\n".join(lines) + "\n")
 
 
-# Ring fit
-
-def test_fit_recovers_a_known_ring_from_the_planned_runs():
-    known = RingFit(KNOWN_RING)
-    fit_plan, check_plan = ring_plan(1.65)
-    runs = [(band, vi, vp, known.frequency(band, vi, vp)) for band, vi, vp in fit_plan]
-    print(f"fitting {len(runs)} runs")
-    fit = fit_ring(runs)
-    for band in range(32):
-        for vi in (0.9, 1.3, 1.65, 2.0, 2.4):
-            for vp in (0.9, 1.65, 2.4):
-                assert fit.frequency(band, vi, vp) == pytest.approx(known.frequency(band, vi, vp), rel=1e-6)
-    for band, vi, vp in ((9, 1.6, 1.65), (20, 1.2, 1.9)):
-        for fitted, expected in zip(fit.gains(band, vi, vp), known.gains(band, vi, vp)):
-            assert fitted == pytest.approx(expected, rel=1e-5)
-    assert fit_error_pct(fit, [(*key, known.frequency(*key)) for key in check_plan])[0] < 1e-4
-
-
-def test_fit_refuses_a_ring_that_tunes_the_wrong_way():
-    rising = RingFit(dict(KNOWN_RING, strength=0.62, curvature=0.9))
-    fit_plan, _ = ring_plan(1.65)
-    with pytest.raises(MeasureError):
-        fit_ring([(band, vi, vp, rising.frequency(band, vi, vp)) for band, vi, vp in fit_plan])
-
-
-def test_fit_refuses_garbled_runs():
-    known = RingFit(KNOWN_RING)
-    fit_plan, _ = ring_plan(1.65)
-    runs = [(band, vi, vp, known.frequency(band, vi, vp)) for band, vi, vp in fit_plan]
-    with pytest.raises(MeasureError):
-        fit_ring(runs[:10])
-    with pytest.raises(MeasureError):
-        fit_ring(runs[:-1] + [(3, 1.65, 1.65, float("nan"))])
-    with pytest.raises(MeasureError):
-        fit_ring(runs[:-1] + [(3, 1.65, 1.65, -2e9)])
-    with pytest.raises(MeasureError):
-        fit_ring([(band, vi, vp) for band, vi, vp, _ in runs])
-
-
-def test_fit_error_takes_the_worst_run_either_order():
-    known = RingFit(KNOWN_RING)
-    good = (5, 1.65, 1.65, known.frequency(5, 1.65, 1.65))
-    two = (9, 1.0, 1.65, known.frequency(9, 1.0, 1.65) * 1.02)
-    one = (20, 2.2, 1.65, known.frequency(20, 2.2, 1.65) / 1.01)
-    for runs in ([good, two, one], [one, good, two]):
-        worst, run = fit_error_pct(known, runs)
-        assert worst == pytest.approx(100 * (1 / 1.02 - 1) * -1, rel=1e-6)
-        assert run[0] == 9
-    with pytest.raises(MeasureError):
-        fit_error_pct(known, [])
-
-
-def test_gain_error_compares_both_slopes():
-    known = RingFit(KNOWN_RING)
-    runs = [(band, vi, vp, known.frequency(band, vi, vp)) for band, vi, vp in characterise.gain_plan(9, 1.65)]
-    assert gain_error_pct(known, runs) < 0.1
-
-    # Steepen the measured K_P by 10 %: the fit then reads 1/1.1 of it
-    steep = list(runs)
-    middle = known.frequency(9, 1.65, 1.65)
-    steep[2] = (*runs[2][:3], middle + (runs[2][3] - middle) * 1.1)
-    steep[3] = (*runs[3][:3], middle + (runs[3][3] - middle) * 1.1)
-    assert gain_error_pct(known, steep) == pytest.approx(100 * (1 - 1 / 1.1), rel=0.02)
-    with pytest.raises(MeasureError):
-        gain_error_pct(known, runs[:3])
-    rising = [(*runs[0][:3], runs[1][3]), (*runs[1][:3], runs[0][3]), runs[2], runs[3]]
-    with pytest.raises(MeasureError):
-        gain_error_pct(known, rising)
-
-
-def test_last_periods_of_a_settling_sine():
-    time = np.linspace(0, 3e-9, 30001)
-    swing = np.sin(2 * np.pi * 3e9 * time) * (1 - np.exp(-time / 0.3e-9))
-    assert last_periods(time, swing) == pytest.approx(3e9, rel=1e-4)
-    with pytest.raises(MeasureError):
-        last_periods(time[:5000], swing[:5000])
-
-
 # Pumps
 
-def pump_files(folder, up_sign=1.0):
-    """Sweeps where pump_st sinks 30 uA and sources 31 uA, pump_prop 500 and 520 uA, at every M."""
-    voltage = np.linspace(0.2, 3.1, 59)
-    for m in M_VALUES:
-        scale = m / 6
-        states = {"up": (up_sign * 30e-6, up_sign * 500e-6), "dn": (-31e-6, -520e-6), "idle": (-1e-12, 2e-12)}
-        for state, (st, prop) in states.items():
-            write_raw(folder / f"pump_m{m}_{state}.raw", ["v-sweep", "v(out)", "i(vmeter_st)", "i(vmeter_prop)"],
-                      [voltage, voltage, np.full_like(voltage, st * scale), np.full_like(voltage, prop * scale)])
+def pump_run(current, drift=0.0, cut=False, levels=None):
+    """Raw vectors of the pump staircase: the output on its grid at the end of every hold and a
+    quarter hold before, and the meter currents that current(pump, m, state, v) gives there.
+
+    drift makes the earlier sample differ by that share; cut leaves out the last staircase."""
+    grid = characterise.pump_grid()
+    segments = characterise.pump_segments()
+    if cut:
+        segments = segments[:-1]
+    time, voltage, meters = [], [], {"st": [], "prop": []}
+    step = characterise.PUMP_EDGE + characterise.PUMP_HOLD
+    for m, state, _, first in segments:
+        for k, v in enumerate(grid if levels is None else levels):
+            for moment, scale in ((first + k * step - characterise.PUMP_HOLD / 4, 1 + drift), (first + k * step, 1.0)):
+                time.append(moment)
+                voltage.append(v)
+                for pump in meters:
+                    meters[pump].append(current(pump, m, state, v) * scale)
+    return {"time": np.array(time) + start.READY, "v(out)": np.array(voltage),
+            "i(vmeter_st)": np.array(meters["st"]), "i(vmeter_prop)": np.array(meters["prop"])}
 
 
-def test_pump_curves_take_magnitudes_and_the_idle_sign(tmp_path):
-    pump_files(tmp_path)
-    st, prop = pump_curves(tmp_path)
+def known_current(pump, m, state, v, up_sign=1.0):
+    """pump_st sinks 30 uA plus a bowl and sources 31 uA, pump_prop 500 and 520 uA, scaled with M."""
+    scale = m / 6
+    if state == "up":
+        return up_sign * scale * (30e-6 + 10e-6 * (v - 1.65) ** 2 if pump == "st" else 500e-6)
+    if state == "dn":
+        return -scale * (31e-6 if pump == "st" else 520e-6)
+    return -1e-12 if pump == "st" else 2e-12
+
+
+def test_pump_curves_take_magnitudes_and_the_idle_sign():
+    print("a staircase of known currents at every M and state")
+    st, prop, drift = pump_curves(pump_run(known_current), characterise.pump_segments())
     assert st[6].sink(1.65) == pytest.approx(30e-6)
+    assert st[6].sink(2.4) == pytest.approx(30e-6 + 10e-6 * 0.75 ** 2, rel=1e-9)
     assert st[6].source(1.65) == pytest.approx(31e-6)
     assert st[6].leak(1.65) == pytest.approx(1e-12)
     assert prop[8].sink(1.65) == pytest.approx(500e-6 * 8 / 6)
+    assert prop[4].source(0.9) == pytest.approx(520e-6 * 4 / 6)
     assert prop[4].leak(1.65) == pytest.approx(-2e-12)
+    assert drift == pytest.approx(0.0, abs=1e-12)
 
 
-def test_pump_curves_refuse_a_swapped_or_garbled_sweep(tmp_path):
-    pump_files(tmp_path, up_sign=-1.0)
+def test_pump_curves_report_a_current_still_moving_in_its_hold():
+    _, _, drift = pump_curves(pump_run(known_current, drift=0.02), characterise.pump_segments())
+    assert drift == pytest.approx(0.02, rel=1e-6)
+
+
+def test_pump_curves_refuse_a_swapped_short_or_misplaced_sweep():
+    segments = characterise.pump_segments()
     with pytest.raises(MeasureError):
-        pump_curves(tmp_path)
-    pump_files(tmp_path)
-    text = (tmp_path / "pump_m5_dn.raw").read_text().replace("No. Points: 59", "No. Points: 60")
-    (tmp_path / "pump_m5_dn.raw").write_text(text)
+        pump_curves(pump_run(lambda *args: known_current(*args, up_sign=-1.0)), segments)
     with pytest.raises(MeasureError):
-        pump_curves(tmp_path)
-    pump_files(tmp_path)
-    (tmp_path / "pump_m7_idle.raw").unlink()
+        pump_curves(pump_run(known_current, cut=True), segments)
     with pytest.raises(MeasureError):
-        pump_curves(tmp_path)
+        pump_curves(pump_run(known_current, levels=characterise.pump_grid() + 0.01), segments)
+    data = pump_run(known_current)
+    del data["i(vmeter_prop)"]
+    with pytest.raises(MeasureError):
+        pump_curves(data, segments)
+
+
+def charge_run(capacitance, pump="prop"):
+    """The idle staircase at M = 6, each step taking the charge of capacitance on the pump's meter."""
+    grid = characterise.pump_grid()
+    (first,) = [first for m, state, _, first in characterise.pump_segments() if m == 6 and state == "idle"]
+    step = characterise.PUMP_EDGE + characterise.PUMP_HOLD
+    time, current = [first], [0.0]
+    for k in range(1, len(grid)):
+        begin = first + (k - 1) * step
+        peak = capacitance(grid[k]) * (grid[k] - grid[k - 1]) / 1e-9
+        time += [begin + 0.5e-9, begin + 1.5e-9, begin + 2.5e-9, begin + step]
+        current += [0.0, peak, 0.0, 0.0]
+    other = "st" if pump == "prop" else "prop"
+    return {"time": np.array(time) + start.READY, f"i(vmeter_{pump})": np.array(current),
+            f"i(vmeter_{other})": np.zeros(len(time))}
+
+
+def test_output_capacitance_from_the_charge_of_each_step():
+    print("150 fF, then a capacitance that rises with the output")
+    segments = characterise.pump_segments()
+    voltage, found = characterise.output_capacitance(charge_run(lambda v: 150e-15), segments, "prop")
+    assert found == pytest.approx(np.full(len(found), 150e-15), rel=1e-9)
+    assert voltage[0] == pytest.approx(0.225)
+    voltage, found = characterise.output_capacitance(charge_run(lambda v: 50e-15 * v, "st"), segments, "st")
+    assert np.interp(1.65, voltage, found) == pytest.approx(50e-15 * 1.675, rel=1e-3)
+
+
+def test_output_capacitance_refuses_a_wrong_sign_or_a_missing_staircase():
+    segments = characterise.pump_segments()
+    with pytest.raises(MeasureError):
+        characterise.output_capacitance(charge_run(lambda v: -150e-15), segments, "prop")
+    with pytest.raises(MeasureError):
+        characterise.output_capacitance(charge_run(lambda v: 150e-15), segments, "prop", m=9)
+    data = charge_run(lambda v: 150e-15)
+    data["time"] = data["time"][:-5]
+    data["i(vmeter_prop)"] = data["i(vmeter_prop)"][:-5]
+    with pytest.raises(MeasureError):
+        characterise.output_capacitance(data, segments, "prop")
 
 
 # Loop filter and vmid
 
-def filter_files(folder, c_i=20e-12, r_p=2e3, c_p=4e-12, r_vmid=1.0):
+def filter_files(folder, c_i=20e-12, r_p=2e3, c_p=4e-12):
     frequency = np.logspace(4, 9, 51)
     s = 2j * np.pi * frequency
     write_raw(folder / "filter_vi.raw", ["frequency", "v(vi)"], [frequency, 1 / (s * c_i)], True)
-    network = r_p / (1 + s * r_p * c_p)
-    write_raw(folder / "filter_vp.raw", ["frequency", "v(vp)", "v(vmid)"],
-              [frequency, network + r_vmid, np.full_like(s, r_vmid)], True)
-    write_raw(folder / "filter_vmid.raw", ["frequency", "v(vmid)"], [frequency, np.full_like(s, r_vmid)], True)
-    return "v(vmid) = 1.650000e+00\n"
+    write_raw(folder / "filter_vp.raw", ["frequency", "v(vp)"], [frequency, r_p / (1 + s * r_p * c_p)], True)
 
 
 def test_filter_values_of_known_elements(tmp_path):
-    log = filter_files(tmp_path, c_i=21e-12, r_p=2.1e3, c_p=3.9e-12, r_vmid=0.8)
-    c_i, r_p, c_p, vmid, (frequency, impedance) = characterise.filter_values(tmp_path, log)
+    filter_files(tmp_path, c_i=21e-12, r_p=2.1e3, c_p=3.9e-12)
+    c_i, r_p, c_p = characterise.filter_values(tmp_path)
     assert c_i == pytest.approx(21e-12, rel=1e-3)
     assert r_p == pytest.approx(2.1e3, rel=1e-3)
     assert c_p == pytest.approx(3.9e-12, rel=1e-3)
-    assert vmid == 1.65
-    assert abs(at_frequency(frequency, impedance, 1e6)) == pytest.approx(0.8)
 
 
-def test_filter_values_refuse_garbled_input(tmp_path):
-    log = filter_files(tmp_path)
+def test_filter_values_refuse_garbled_or_negative_input(tmp_path):
+    filter_files(tmp_path, c_i=-20e-12)
     with pytest.raises(MeasureError):
-        characterise.filter_values(tmp_path, "no operating point printed\n")
+        characterise.filter_values(tmp_path)
+    filter_files(tmp_path)
     (tmp_path / "filter_vp.raw").write_text("Title: cut short\n")
     with pytest.raises(MeasureError):
-        characterise.filter_values(tmp_path, log)
+        characterise.filter_values(tmp_path)
+
+
+def vmid_log(ist=6.0e-5, iprop=6.0e-5):
+    return f"v(vmid) = 1.649000e+00\ni(vload_ist) = {ist:.6e}\ni(vload_iprop) = {iprop:.6e}\n"
+
+
+def test_vmid_values_read_the_level_and_the_impedance(tmp_path):
+    frequency = np.logspace(4, 9, 51)
+    write_raw(tmp_path / "vmid.raw", ["frequency", "v(vmid)"], [frequency, 0.8 + 2j * np.pi * frequency * 1e-6], True)
+    vmid, (found, impedance) = characterise.vmid_values(tmp_path, vmid_log())
+    assert vmid == pytest.approx(1.649)
+    assert abs(at_frequency(found, impedance, 1e6)) == pytest.approx(abs(0.8 + 2j * np.pi))
+
+
+def test_vmid_values_refuse_a_dead_bias_or_a_missing_print(tmp_path):
+    frequency = np.logspace(4, 9, 51)
+    write_raw(tmp_path / "vmid.raw", ["frequency", "v(vmid)"], [frequency, np.full(51, 0.8 + 0j)], True)
+    print("a pump reference at 2e-11 A, under 40 % of 60 uA, on either side")
+    for log in (vmid_log(ist=2e-11), vmid_log(iprop=2e-11), "v(vmid) = 1.65\n", vmid_log().replace("1.649000e+00", "x")):
+        with pytest.raises(MeasureError):
+            characterise.vmid_values(tmp_path, log)
+    assert characterise.vmid_values(tmp_path, vmid_log(ist=0.41 * 60e-6))[0] == pytest.approx(1.649)
 
 
 def test_admittance_fit_of_a_known_rc():
@@ -195,12 +196,43 @@ def test_admittance_fit_of_a_known_rc():
 
 # Logs, pulses and the divider chain
 
-def test_leakage_reads_the_printed_current():
-    assert leakage_value("op done\n-i(vhold) = 5.25e-12\n") == pytest.approx(5.25e-12)
-    assert leakage_value("-i(vhold) = -3.0e-11\n") == pytest.approx(-3e-11)
-    for bad in ("no current here\n", "-i(vhold) = nan\n", "-i(vhold) = failed\n"):
+def leakage_log(low, high):
+    return f"Circuit: leakage\ncpi low\n-i(vhold) = {low}\ncpi high\n-i(vhold) = {high}\n"
+
+
+def test_leakage_takes_the_worse_cpi_level_in_either_order():
+    assert leakage_value(leakage_log("5.25e-12", "-3.0e-11")) == pytest.approx(-3e-11)
+    assert leakage_value(leakage_log("-3.0e-11", "5.25e-12")) == pytest.approx(-3e-11)
+    assert leakage_value(leakage_log("4.0e-13", "2.0e-13")) == pytest.approx(4e-13)
+    for bad in ("no current here\n", leakage_log("nan", "1e-12"), leakage_log("1e-12", "failed"),
+                "cpi low\n-i(vhold) = 1e-12\n"):
         with pytest.raises(MeasureError):
             leakage_value(bad)
+
+
+def test_decks_start_from_the_power_up_without_aids():
+    header = kit.header("tt")
+    cells = kit.cell_netlists(["bias_gen", "pump_st", "pump_prop", "loop_filter", "pfd", "level_up", "cml_div2",
+                               "cml_to_cmos", "tspc_divm", "tspc_div2"])
+    decks = [characterise.pump_deck(header, cells, 3.3)[0], characterise.pfd_deck(header, cells, 3.3),
+             characterise.divider_deck(header, cells, 3.3, 1.2)]
+    for deck in decks:
+        assert "npower_up_steps" in deck
+        assert not re.search(r"(?im)^\.(nodeset|ic)\b|rshunt|gmin", deck)
+    for deck in (characterise.filter_deck(header, cells), characterise.leakage_deck(header, cells),
+                 characterise.vmid_deck(header, cells, 3.3)):
+        assert not re.search(r"(?im)^\.(nodeset|ic)\b|rshunt|gmin", deck)
+
+
+def test_reset_pulse_reads_sequence_time(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    up = np.where((time > 1.0e-9) & (time < 1.6e-9), 3.3, 0.0)
+    dn = np.where((time > 1.2e-9) & (time < 1.5e-9), 3.3, 0.0)
+    write_raw(tmp_path / "pfd.raw", ["time", "v(up_level)", "v(dn_level)"], [time + start.READY, up, dn])
+    assert characterise.reset_pulse(tmp_path, 3.3) == pytest.approx(0.3e-9, abs=2e-12)
+    write_raw(tmp_path / "pfd.raw", ["time", "v(up_level)", "v(dn_level)"], [time + start.READY, up, 0 * dn])
+    with pytest.raises(MeasureError):
+        characterise.reset_pulse(tmp_path, 3.3)
 
 
 def test_overlap_of_two_pulses_either_order():
@@ -308,15 +340,6 @@ def test_measure_fails_without_a_simulator_result(tmp_path):
     header = ".param vdd=3.3\n.param vdd_logic=1.2\n.temp 27\n"
     with pytest.raises((CharacteriseError, MeasureError)):
         characterise.measure(header, CELLS, tmp_path, "tt")
-    assert math.isfinite(characterise.FIT_BOUND_PCT)
-
-
-def test_nodeset_takes_node_voltages_and_leaves_currents():
-    log = ("Note: op done\nvdd = 3.300000e+00\nxbias.pgate = 2.1e+00\nvsupply#branch = -1.0e-03\n"
-           "xosc.s1p = 3.1250e+00\n")
-    assert characterise.nodeset_from(log) == ".nodeset v(vdd)=3.300000e+00 v(xbias.pgate)=2.1e+00 v(xosc.s1p)=3.1250e+00"
-    with pytest.raises(MeasureError):
-        characterise.nodeset_from("no listing\nvsupply#branch = -1e-3\n")
 
 
 def test_tuning_plot_reads_the_band_table_and_refuses_a_short_one(tmp_path):

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 from errclk import coldstart  # noqa: E402
 from errclk.coldstart import ColdStart  # noqa: E402
@@ -70,3 +71,30 @@ def test_cold_start_on_sketch_blocks(tmp_path):
         assert 5 < result.time_us < 20
     assert coldstart.figures(found)[0] == 1
     assert cpu > 0
+
+
+def test_band_31_short_of_the_reference_drives_v_i_to_the_rail_and_sets_cal_fail(tmp_path):
+    # A built table whose band 31 tops out at 3.9 GHz, so that N = 32 cannot lock. The loop closes in
+    # band 31 and pulls v_i far below the table's runs, which hold their nearest value with no error.
+    # This ring is slower than any corner's, so the deck windows are not checked.
+    import sketch
+    from test_ring_table import Runner, curved
+
+    from errclk import ring_table
+
+    scale = 3.9e9 / curved(31, 0.9, 1.6546)
+    table, _ = ring_table.build(Runner(lambda band, vi, vp: curved(band, vi, vp, scale), windows=False))
+    blocks = sketch.blocks()
+    blocks.ring = table
+    path = tmp_path / "blocks.json"
+    blocks.to_json(path)
+    found, _ = coldstart.cold_start(path, tmp_path / "run")
+    short = found[32]
+    print(f"N = 32: band {short.band}, cal_fail {short.cal_fail}, lowest v_i {short.vi_low:.3f} V, "
+          f"{short.outside} lookups outside the table")
+    assert short.band == 31 and short.cal_fail and not short.locked
+    assert short.vi_low < 0.5
+    assert short.outside > 0
+    for n in (16, 20, 24):
+        assert found[n].locked and not found[n].cal_fail
+        assert found[n].band == table.search(n)

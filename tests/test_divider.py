@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches" / "divider"))
 
 import divider  # noqa: E402
 from errclk import kit  # noqa: E402
-from errclk.measure import MeasureError  # noqa: E402
+from errclk.measure import MeasureError, edges  # noqa: E402
 
 FREQUENCY = 5e9
 MSEL = 2
@@ -161,7 +161,7 @@ def ring_data(frequency=4e9, amplitude=0.1, high_centre=3.15):
 
 
 def test_ring_drive_of_a_sine():
-    drive = divider.ring_drive(ring_data())
+    drive = divider.ring_drive(ring_data(), 1e-9)
     assert drive["frequency"] == pytest.approx(4e9, rel=1e-3)
     assert drive["high"] == pytest.approx(3.25, abs=0.002)
     assert drive["low"] == pytest.approx(3.05, abs=0.002)
@@ -172,12 +172,20 @@ def test_ring_drive_of_a_sine():
 
 def test_ring_drive_of_a_stopped_ring_raises():
     with pytest.raises(MeasureError):
-        divider.ring_drive(ring_data(amplitude=0.005))
+        divider.ring_drive(ring_data(amplitude=0.005), 1e-9)
 
 
 def test_ring_drive_of_a_short_run_raises():
     with pytest.raises(MeasureError):
-        divider.ring_drive(ring_data(), start=5e-9)
+        divider.ring_drive(ring_data(), 5e-9)
+
+
+def test_ring_drive_reads_the_named_ring():
+    data = ring_data()
+    data = {"time": data["time"], "v(pr1)": data["v(ringp)"], "v(nr1)": data["v(ringn)"]}
+    assert divider.ring_drive(data, 1e-9, ("v(pr1)", "v(nr1)"))["frequency"] == pytest.approx(4e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        divider.ring_drive(data, 1e-9)
 
 
 # Band and timing
@@ -253,62 +261,48 @@ def test_swing_in_window():
 
 # Source
 
-def test_ring_source_rests_midway_then_repeats_one_period():
-    text = divider.ring_source(3.2, 3.0, 200e-12, 40e-12)
-    numbers = [float(value) for value in text[4:text.index(")")].split()]
-    times, values = numbers[0::2], numbers[1::2]
-    repeat = float(text.split("r=")[1])
-    assert values[0] == pytest.approx(3.1)
-    assert max(values) == pytest.approx(3.2) and min(values) == pytest.approx(3.0)
-    assert repeat in times
-    assert times[-1] - repeat == pytest.approx(200e-12)
-    assert values[-1] == values[times.index(repeat)]
+def pulse_wave(lines, time):
+    """The waveform of a level source and a pulse in series, from the two source lines."""
+    level = float(lines[0].split()[-1])
+    fields = [float(value) for value in lines[1].split("pulse(")[1].rstrip(")").split()]
+    _, amplitude, delay, rise, fall, width, period = fields
+    phase = np.mod(time - delay, period)
+    shape = np.clip(phase / rise, 0, 1) - np.clip((phase - rise - width) / fall, 0, 1)
+    return level + amplitude * np.where(time < delay, 0.0, shape)
+
+
+def test_ring_source_falls_through_its_middle_at_whole_periods():
+    period, ramp = 200e-12, 40e-12
+    lines = divider.ring_source("ring_p", "ring_source_p", 3.2, 3.0, period, ramp)
+    assert lines[0].startswith("vring_p_level ring_p_level 0 ") and "ring_source_p ring_p_level pulse(0 " in lines[1]
+    time = np.arange(0, 10 * period, 1e-14)
+    wave = pulse_wave(lines, time)
+    assert wave[0] == pytest.approx(3.2) and wave.min() == pytest.approx(3.0)
+    falls = edges(time, wave, 3.1, rising=False)
+    assert falls == pytest.approx(period * np.arange(1, len(falls) + 1), abs=2e-14)
+    assert np.mean(wave[time > period] > 3.1) == pytest.approx(0.5, abs=0.01)
 
 
 def test_ring_sources_of_a_pair_are_complementary():
-    positive = divider.ring_source(3.2, 3.0, 200e-12, 40e-12)
-    negative = divider.ring_source(3.0, 3.2, 200e-12, 40e-12)
-    first = [float(value) for value in positive[4:positive.index(")")].split()][1::2]
-    second = [float(value) for value in negative[4:negative.index(")")].split()][1::2]
-    assert [a + b for a, b in zip(first, second)] == pytest.approx([6.2] * len(first))
+    period, ramp = 200e-12, 40e-12
+    time = np.arange(0, 5 * period, 1e-14)
+    positive = pulse_wave(divider.ring_source("ring_p", "ring_source_p", 3.2, 3.0, period, ramp), time)
+    negative = pulse_wave(divider.ring_source("ring_n", "ring_source_n", 3.0, 3.2, period, ramp), time)
+    assert positive + negative == pytest.approx(np.full(time.shape, 6.2))
 
 
-# Operating-point retry
+# Power-up start
 
-class Runner:
-    def __init__(self, failures):
-        self.failures, self.decks = list(failures), []
-
-    def __call__(self, deck, folder, minutes):
-        self.decks.append(deck)
-        if self.failures:
-            raise kit.SimulationError(self.failures.pop(0))
-
-
-def test_retry_shunts_only_after_a_failed_operating_point(tmp_path):
-    runner, notes = Runner(["ngspice failed in x: Error: Transient op failed, timestep too small"]), []
-    assert divider.run_chain(runner, lambda shunt: f"shunt {shunt}", tmp_path, 1, notes.append)
-    assert runner.decks == ["shunt False", "shunt True"]
-    assert len(notes) == 1
-
-
-def test_clean_run_takes_no_shunt(tmp_path):
-    runner = Runner([])
-    assert not divider.run_chain(runner, lambda shunt: f"shunt {shunt}", tmp_path, 1, print)
-    assert runner.decks == ["shunt False"]
-
-
-def test_other_failures_are_not_retried(tmp_path):
-    runner = Runner(["ngspice failed in x: doAnalyses: TRAN: Timestep too small; time = 1e-8"])
-    with pytest.raises(kit.SimulationError):
-        divider.run_chain(runner, lambda shunt: f"shunt {shunt}", tmp_path, 1, print)
-    assert runner.decks == ["shunt False"]
-
-
-def test_shunted_deck_carries_the_shunt():
+def test_chain_deck_starts_from_the_power_up_in_reset():
+    from errclk import start
     drive = {"high": 3.2, "low": 3.0, "edge": 30e-12}
-    assert "rshunt=1e+09" in divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12, shunt=True)
-    assert "rshunt" not in divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12)
+    text = start.deck(divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12))
+    assert "step_limit" in text and " uic" in text and "rshunt" not in text
+    reset = next(line for line in text.split("\n") if line.startswith("vrst "))
+    release = next(line for line in text.split("\n") if line.startswith("vrstn "))
+    # div_rst high and rst_n low through the power-up
+    assert reset.split("pwl(")[1].split()[5] == "{vdd}" and release.split("pwl(")[1].split()[-1] == "{vdd_logic})"
+    assert release.split("pwl(")[1].split()[1] == "0"
 
 
 # Bench
@@ -324,6 +318,8 @@ def test_check_fails_without_its_models(tmp_path):
 
 
 def test_check_fails_without_vdd_logic(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
                        SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3")

@@ -101,3 +101,46 @@ def test_ring_figures_need_vmid_only_in_the_end_bands():
         del broken[band][level]
         with pytest.raises(MeasureError):
             ring_figures(broken)
+
+
+def load_plot_tuning():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "scripts" / "plot_tuning.py"
+    spec = importlib.util.spec_from_file_location("plot_tuning", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_bands(path, rows):
+    header = "band,f_vi_0p9_ghz,f_vi_vmid_ghz,f_vi_2p4_ghz,swing_vi_0p9_v,swing_vi_vmid_v,swing_vi_2p4_v,vi_vmid_v\n"
+    path.write_text(header + "".join(",".join(str(value) for value in row) + "\n" for row in rows))
+
+
+def test_tuning_table_keeps_vmid_only_where_run(tmp_path):
+    print("a band table from the ring bench, with vmid in bands 0 and 31 only")
+    plot = load_plot_tuning()
+    rows = [[band, 1.2 + 0.25 * band, 1.0 + 0.25 * band if band in (0, 31) else "", 0.85 + 0.25 * band,
+             0.17, 0.17 if band in (0, 31) else "", 0.17, 1.65 if band in (0, 31) else ""] for band in range(32)]
+    write_bands(tmp_path / "ring_bands.csv", rows)
+    bands = plot.read_bands(tmp_path / "ring_bands.csv")
+    assert bands[0] == pytest.approx([1.2, 1.0, 0.85])
+    assert bands[5][1] is None and bands[5][0] == pytest.approx(2.45)
+
+
+def test_tuning_table_refuses_a_missing_end_or_band(tmp_path):
+    print("a band without its 2.4 V value, and a table without band 17")
+    plot = load_plot_tuning()
+    rows = [[band, 1.2, 1.0, 0.85, 0.17, 0.17, 0.17, 1.65] for band in range(32)]
+    rows[4][3] = ""
+    write_bands(tmp_path / "ring_bands.csv", rows)
+    with pytest.raises(SystemExit):
+        plot.read_bands(tmp_path / "ring_bands.csv")
+    rows[4][3] = 0.85
+    write_bands(tmp_path / "ring_bands.csv", rows[:17] + rows[18:])
+    with pytest.raises(SystemExit):
+        plot.read_bands(tmp_path / "ring_bands.csv")
+    with pytest.raises(SystemExit):
+        plot.read_bands(tmp_path / "missing.csv")

@@ -219,7 +219,7 @@ def test_worst_gain_refuses_no_gain_or_a_garbled_one():
         bench.worst_gain({"up": 1.0, "dn": float("nan")})
 
 
-# Operating-point retry
+# Power-up start
 
 class FakeRun:
     """Stands in for kit.run, failing with the given messages in turn."""
@@ -235,36 +235,29 @@ class FakeRun:
         return "done"
 
 
-def test_run_deck_retries_once_with_more_gmin_steps(monkeypatch):
-    print("level_up: no operating point, then a second run with 40 gmin steps")
+def match_deck():
+    return bench.MATCH_DECK.format(header="* header", cells="* cells", first=bench.FIRST_EDGE, high=1.95e-9,
+                                   period=bench.PERIOD, loads=bench.LOADS, step=bench.STEP, stop=7.8e-9)
+
+
+def test_run_deck_starts_from_the_power_up_without_aids(monkeypatch):
+    print("level_up: the match deck runs once, from the power-up")
+    fake = FakeRun([])
+    monkeypatch.setattr(bench.kit, "run", fake)
+    assert bench.run_deck(match_deck(), "folder") == "done"
+    assert len(fake.decks) == 1
+    deck = fake.decks[0]
+    assert "step_limit" in deck and " uic" in deck
+    assert "gmin" not in deck and "rshunt" not in deck
+    # the PFD stays in reset through the power-up
+    rst = next(line for line in deck.split("\n") if line.startswith("vrst "))
+    assert "{vdd_logic}" in rst.split("pwl(")[1].split()[3]
+
+
+def test_run_deck_does_not_retry(monkeypatch):
+    print("level_up: an ngspice failure fails at once")
     fake = FakeRun(["ngspice failed in x: Error: Transient op failed, timestep too small"])
     monkeypatch.setattr(bench.kit, "run", fake)
-    assert bench.run_deck("* title\nr1 a 0 1\n.end\n", "folder", "test") == "done"
-    assert len(fake.decks) == 2
-    assert fake.decks[1].split("\n")[:2] == ["* title", ".option gminsteps=40"]
-
-
-def test_run_deck_does_not_retry_other_errors(monkeypatch):
-    print("level_up: any other ngspice error fails at once")
-    fake = FakeRun(["ngspice failed in x: Error: no such vector v(out)"])
-    monkeypatch.setattr(bench.kit, "run", fake)
     with pytest.raises(bench.kit.SimulationError):
-        bench.run_deck("* title\n.end\n", "folder", "test")
+        bench.run_deck(match_deck(), "folder")
     assert len(fake.decks) == 1
-
-
-def test_run_deck_tries_each_aid_in_turn(monkeypatch):
-    print("level_up: gmin steps, then a node shunt")
-    fake = FakeRun(["Transient op failed", "Transient op failed"])
-    monkeypatch.setattr(bench.kit, "run", fake)
-    assert bench.run_deck("* title\nr1 a 0 1\n.end\n", "folder", "test") == "done"
-    assert [deck.split("\n")[1] for deck in fake.decks] == ["r1 a 0 1", ".option gminsteps=40", ".option rshunt=1e12"]
-
-
-def test_run_deck_fails_when_every_aid_fails(monkeypatch):
-    print("level_up: a failure with the last aid fails")
-    fake = FakeRun(["Transient op failed"] * 3)
-    monkeypatch.setattr(bench.kit, "run", fake)
-    with pytest.raises(bench.kit.SimulationError):
-        bench.run_deck("* title\n.end\n", "folder", "test")
-    assert len(fake.decks) == 3

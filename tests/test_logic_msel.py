@@ -1,6 +1,7 @@
 """Tests of the msel run's parsing and judgement"""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -69,3 +70,16 @@ def test_judge_passes_a_right_code():
 def test_judge_catches_each_fault(code, counts, ratio, currents, words):
     failed = msel.judge(24, code, counts, ratio, currents)
     assert len(failed) >= 1 and any(words in text for text in failed)
+
+
+def test_bias_deck_reads_after_the_power_up():
+    from errclk import start
+    text = msel.bias_deck("* header", "* cells", 2)
+    assert "step_limit" in text and " uic" in text
+    window = re.search(r"from=(\S+) to=(\S+)", text)
+    begin, end = (float(value) for value in window.groups())
+    print(f"references read from {begin:.3g} to {end:.3g} s")
+    assert begin >= start.READY and end - begin == pytest.approx(msel.AVERAGE)
+    # msel bit 1 high from the logic supply, the others low
+    assert re.search(r"(?m)^vmsel1 msel_source1 0 pwl\(.*\{vdd_logic\}\)", text)
+    assert re.search(r"(?m)^vmsel0 msel_source0 0 0$", text)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from errclk import model
-from errclk.model import (Blocks, Controls, Curve, Loop, LoopPoint, ModelError, RingFit, lock_point, lock_state,
+from errclk.model import (Blocks, Controls, Curve, Loop, LoopPoint, ModelError, RingTable, lock_point, lock_state,
                           relock_case, settle_time, step_error_pct)
 
 F_REF = 125e6
@@ -22,14 +22,10 @@ def flat(up, dn=None, idle=0.0):
 
 
 def linear_ring(k_i=K_I, k_p=K_P):
-    """A ring whose frequency is BAND_0 + band * BAND_STEP + k_i x_i + k_p x_p, to 1e-20.
-
-    With the knee 50 V away the triode term is a straight line of slope -strength.
-    """
-    return RingFit({"scale": 1e9 / BAND_0, "saturation": 0.0, "quadratic": 0.0,
-                    "conductance": [BAND_STEP / BAND_0 * 2 ** bit for bit in range(5)], "capacitance": [0.0] * 5,
-                    "strength": -k_i / BAND_0, "knee": 50.0, "width": 1.0, "curvature": 0.0, "coupling": 0.0,
-                    "gate": 0.0, "vp_ratio": k_p / k_i})
+    """A table of a ring whose frequency is BAND_0 + band * BAND_STEP + k_i x_i + k_p x_p."""
+    def linear(band, vi, vp):
+        return BAND_0 + band * BAND_STEP + k_i * (vi - 1.65) + k_p * (vp - 1.65)
+    return RingTable.sample(linear)
 
 
 def linear_blocks(i_i=5e-6, i_p=92e-6, c_i=20e-12, r_p=2e3, c_p=4e-12, z_vmid=22.0, latency=0.5e-9,
@@ -327,28 +323,84 @@ def test_step_error_is_the_largest_difference_either_way():
 
 # Inputs
 
-def test_ring_gains_are_the_slopes_and_vanish_outside_the_window():
-    ring = RingFit({"scale": 1.0, "saturation": 0.05, "quadratic": 0.01, "conductance": [0.2, 0.4, 0.8, 1.6, 3.2],
-                    "capacitance": [-0.01, -0.02, -0.04, -0.08, -0.16], "strength": 0.6, "knee": 0.8,
-                    "width": 0.2, "curvature": -0.1, "coupling": -0.03, "gate": 0.05, "vp_ratio": 0.5})
-    for band, vi, vp in ((3, 1.2, 1.7), (22, 2.1, 1.0)):
-        k_i, k_p = ring.gains(band, vi, vp)
-        step = 1e-5
-        assert k_i == pytest.approx((ring.frequency(band, vi + step, vp) - ring.frequency(band, vi - step, vp))
-                                    / (2 * step), rel=1e-5)
-        assert k_p == pytest.approx((ring.frequency(band, vi, vp + step) - ring.frequency(band, vi, vp - step))
-                                    / (2 * step), rel=1e-5)
-        assert k_i < k_p < 0
-    assert ring.gains(5, 2.6, 1.65)[0] == 0
-    assert ring.frequency(5, 2.6, 1.65) == ring.frequency(5, 2.4, 1.65)
-    assert ring.frequency(np.array([1, 2]), np.array([1.0, 1.0]), np.array([1.6, 1.6]))[1] == pytest.approx(
-        ring.frequency(2, 1.0, 1.6))
-    with pytest.raises(ModelError):
-        ring.frequency(32, 1.65, 1.65)
-    with pytest.raises(ModelError):
-        RingFit({"scale": 1.0})
-    with pytest.raises(ModelError):
-        RingFit(dict(ring.parameters, width=0.0))
+def linear(band, vi, vp):
+    return BAND_0 + band * BAND_STEP + K_I * (vi - 1.65) + K_P * (vp - 1.65)
+
+
+def paired_ring(n, band, k_i=1.1 * K_I, k_p=0.9 * K_P, offset=0.0, vp_levels=model.V_WINDOW):
+    """A linear table whose margin rows at N take a pair with gains of their own, centred offset from lock."""
+    table = RingTable.sample(linear, vp_levels=vp_levels)
+    vi = 1.65 + (n * F_REF - linear(band, 1.65, 1.65)) / K_I + offset
+    f = linear(band, vi, 1.65)
+    pair = model.RingPair(n=n, band=band, vi=vi, vp=1.65, vi_low=vi - 0.05, vi_high=vi + 0.05,
+                          f_vi_low=f - 0.05 * k_i, f_vi_high=f + 0.05 * k_i, vp_low=1.6, vp_high=1.7,
+                          f_vp_low=f - 0.05 * k_p, f_vp_high=f + 0.05 * k_p)
+    return RingTable(1.65, 1.65, table.runs, [pair], [n])
+
+
+def test_margin_rows_take_their_gains_from_the_pair():
+    blocks = linear_blocks()
+    band = band_for(blocks, 32)
+    plain = lock_point(blocks, 32, band)
+    assert plain.gain_source == "table"
+    assert plain.k_i == pytest.approx(K_I, rel=1e-9) and plain.k_p == pytest.approx(K_P, rel=1e-9)
+    paired = lock_point(linear_blocks(ring=paired_ring(32, band)), 32, band)
+    assert paired.gain_source == "pair"
+    assert paired.k_i == pytest.approx(1.1 * K_I, rel=1e-9) and paired.k_p == pytest.approx(0.9 * K_P, rel=1e-9)
+    assert paired.vi == pytest.approx(plain.vi, abs=1e-6)
+    assert paired.crossover_hz() < plain.crossover_hz()
+
+    # Other N read the table's slopes, even with the pair there
+    other = lock_point(linear_blocks(ring=paired_ring(32, band)), 24, band_for(blocks, 24))
+    assert other.gain_source == "table"
+
+
+@pytest.mark.parametrize("offset", [0.04, -0.04])
+def test_a_margin_row_refuses_a_pair_away_from_its_lock_point(offset):
+    blocks = linear_blocks()
+    band = band_for(blocks, 16)
+    with pytest.raises(ModelError, match="from the lock point"):
+        lock_point(linear_blocks(ring=paired_ring(16, band, offset=offset)), 16, band)
+    lock_point(linear_blocks(ring=paired_ring(16, band, offset=offset / 4)), 16, band)
+
+
+def test_a_margin_row_without_its_pair_fails():
+    blocks = linear_blocks()
+    band = band_for(blocks, 16)
+    with pytest.raises(ModelError, match="no pair"):
+        lock_point(linear_blocks(ring=paired_ring(16, band + 1)), 16, band)
+
+
+def test_a_lock_point_outside_the_table_fails():
+    # Band 9 run at vmid alone, band 10 along both voltages
+    runs = [(9, None, None, linear(9, 1.65, 1.65)), (10, None, None, linear(10, 1.65, 1.65))]
+    runs += [(10, vi, None, linear(10, vi, 1.65)) for vi in model.V_WINDOW]
+    runs += [(10, None, vp, linear(10, 1.65, vp)) for vp in model.V_WINDOW]
+    blocks = linear_blocks(ring=RingTable(1.65, 1.65, runs))
+    with pytest.raises(ModelError, match="outside the ring table"):
+        lock_point(blocks, 24, 9)
+    with pytest.raises(ModelError, match="outside the ring table"):
+        lock_point(blocks, 24, 11)
+    point = lock_point(blocks, 24, 10)
+    assert blocks.ring.frequency(10, point.vi, point.vp) == pytest.approx(24 * F_REF, abs=1e3)
+
+
+def test_relock_fails_where_v_p_leaves_the_table():
+    # A 1 ns first error swings v_p by about 0.1 V, beyond runs 30 mV either side of vmid
+    wide = linear_blocks(leakage=2e-9)
+    narrow = linear_blocks(leakage=2e-9, ring=RingTable.sample(linear, vp_levels=(1.62, 1.68)))
+    time, _, _ = relock_case(wide, 24, 9, 1.0e-9)
+    assert time is not None
+    with pytest.raises(ModelError, match="vp"):
+        relock_case(narrow, 24, 9, 1.0e-9)
+
+    # The same swing in a loop that reports nothing is held and counted
+    loop = Loop(narrow)
+    loop.state = lock_state(narrow, 24, 9)
+    loop.place_next_fb(1.0e-9)
+    for _ in range(20):
+        loop.step(loop.state.controls)
+    assert narrow.ring.outside["vp"] > 0
 
 
 def test_curve_refuses_garbled_input():
@@ -385,7 +437,8 @@ def test_blocks_round_trip_through_json(tmp_path):
     assert again.vmid_impedance(1e6) == blocks.vmid_impedance(1e6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "extra", "short_curve", "bad_m", "not_json"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "extra", "short_curve", "bad_m", "not_json", "ring_fit",
+                                    "ring_run", "ring_missing"])
 def test_blocks_json_refuses_damage(tmp_path, damage):
     import json
     path = tmp_path / "blocks.json"
@@ -401,6 +454,12 @@ def test_blocks_json_refuses_damage(tmp_path, damage):
         data["pump_st"]["6"]["up"] = data["pump_st"]["6"]["up"][:-1]
     elif damage == "bad_m":
         data["pump_prop"]["9"] = data["pump_prop"].pop("8")
+    elif damage == "ring_fit":
+        data["ring"] = {"scale": 1.0, "knee": 0.8}
+    elif damage == "ring_run":
+        data["ring"]["runs"][3] = [3, 1.2, None, "fast"]
+    elif damage == "ring_missing":
+        del data["ring"]
     path.write_text("{" if damage == "not_json" else json.dumps(data))
     with pytest.raises(ModelError):
         Blocks.from_json(path)

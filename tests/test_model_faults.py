@@ -1,13 +1,13 @@
 """Circuit fault that moves a model row"""
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from errclk import characterise, kit
+from errclk import characterise, kit, measure, start
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "pump_st_output_mirrors.patch"
@@ -22,18 +22,21 @@ def patched_copy(folder):
 
 
 def sink_current(spice, folder):
-    """pump_st's sink current at M = 6 with its output held at 1.65 V, in A."""
+    """pump_st's sink current at M = 6 with its output held at 1.65 V, in A, 100 ns after the power-up."""
     header = kit.header("tt")
     cells = "".join((spice / f"{cell}.spice").read_text() for cell in ("bias_gen", "pump_st", "pump_prop"))
     lines = ["* pump_st sink current", header, cells, "vsupply vdd 0 {vdd}"]
-    lines += characterise.bias_lines(cells, 2, 3.3)
+    lines += characterise.bias_lines(cells, 2, "{vdd}")
     lines += [line for line in characterise.pump_lines(cells, True, "out_st", "out_prop") if "vup_level" not in line
               and "vupb_level" not in line]
     lines += ["vup_level up_level 0 {vdd}", "vupb_level upb_level 0 0", "vout out 0 1.65",
-              "vmeter_st out out_st 0", "vmeter_prop out out_prop 0", ".option rshunt=1e12",
-              ".control", "op", "print i(vmeter_st)", ".endc", ".end"]
-    log = kit.run("\n".join(lines) + "\n", folder)
-    return float(re.findall(r"^\s*i\(vmeter_st\)\s*=\s*(\S+)", log, re.MULTILINE)[-1])
+              "vmeter_st out out_st 0", "vmeter_prop out out_prop 0", ".tran 1n 100n 0 10n",
+              ".control", "set filetype=binary", "run", "write sink.raw i(vmeter_st)", ".endc", ".end"]
+    kit.run(start.deck("\n".join(lines) + "\n"), folder)
+    data = measure.read_raw(Path(folder) / "sink.raw")
+    time = start.sequence(measure.vector(data, "time"))
+    current = measure.vector(data, "i(vmeter_st)")
+    return float(np.mean(current[time > 80e-9]))
 
 
 def test_patch_says_it_is_a_deliberate_bug_and_applies(tmp_path):

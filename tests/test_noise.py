@@ -2,12 +2,14 @@
 
 import json
 import math
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
-from errclk import kit, noise
+from errclk import kit, noise, start
+from errclk import measure as waves
 from errclk.measure import MeasureError
 
 BOLTZMANN = 1.380649e-23
@@ -87,8 +89,9 @@ def test_a_common_flicker_current_adds_coherently_through_the_dc_terms():
     assert separate[0] == pytest.approx(2e24 * 1e-20, rel=1e-9)
 
 
-def kicked_sine(frequency, times, charges, isf, step=0.5e-12):
-    """A swing whose phase jumps by isf(phase) * charge at each kick, over a 2 ps ramp."""
+def kicked_sine(frequency, times, charges, isf, step=0.5e-12, extra=None):
+    """A swing whose phase jumps by isf(phase) * charge at each kick, over a 2 ps ramp, plus any
+    extra phase against time."""
     stop = times[-1] + (noise.KICK_PERIODS + 1) / frequency
     time = np.arange(0, stop, step)
     phase = np.zeros_like(time)
@@ -99,6 +102,8 @@ def kicked_sine(frequency, times, charges, isf, step=0.5e-12):
         jump = isf(where) * charge
         jumps.append((where, jump / charge))
         phase += jump * np.clip((time - moment) / 2e-12, 0, 1)
+    if extra is not None:
+        phase = phase + extra(time)
     return time, np.sin(2 * math.pi * frequency * time + phase), jumps
 
 
@@ -114,7 +119,8 @@ def test_kicks_recover_a_known_isf_with_its_sign():
     time, swing, jumps = kicked_sine(frequency, times, charges, isf)
     found = noise.sensitivity(time, swing, times, charges, period)
     small = [(where, gain) for (where, gain), charge in zip(jumps, charges) if charge < 1.5 * charges.min()]
-    assert np.allclose(found.phases, [where for where, _ in small], atol=2e-3)
+    apart = (found.phases - np.array([where for where, _ in small]) + 0.5) % 1.0 - 0.5
+    assert np.allclose(apart, 0.0, atol=2e-3)
     assert np.allclose(found.gain, [gain for _, gain in small], rtol=0.01, atol=3e11)
     assert found.rms() == pytest.approx(math.sqrt(3e13 ** 2 / 2 + 5e12 ** 2), rel=0.02)
     assert np.mean(found.on_grid()) == pytest.approx(5e12, rel=0.05)
@@ -132,22 +138,71 @@ def test_a_kick_that_delays_the_edges_has_a_negative_isf():
 
 
 def test_linearity_is_the_ratio_of_double_to_small_kicks_and_scatter_the_rest():
-    base = dict(phases=np.linspace(0, 0.9, 10), gain=np.full(10, 1e13), period_s=1 / 3e9, residual_s=0.0)
-    partners = np.array([1e13, -2e13, 1.5e13])
-    print("double kicks 8 % larger than their partners, then one of them off by 3e11")
-    found = noise.Sensitivity(check_gain=1.08 * partners, partner_gain=partners, **base)
+    phases = np.arange(20) / 20
+    isf = lambda x: 2e13 * np.cos(2 * np.pi * x) + 3e12  # noqa: E731
+    base = dict(phases=phases, gain=isf(phases), period_s=1 / 3e9, residual_s=0.0)
+    checks = np.array([0.03, 0.41, 0.77])
+    print("double kicks 8 % larger than the small kicks' series at their own phases, then one off by 1e12")
+    found = noise.Sensitivity(check_phases=checks, check_gain=1.08 * isf(checks), **base)
     assert found.ratio() == pytest.approx(1.08)
     assert found.linearity() == pytest.approx(0.08)
-    assert found.scatter() == pytest.approx(0.0, abs=1e-12)
-    shrunk = noise.Sensitivity(check_gain=0.92 * partners, partner_gain=partners, **base)
+    assert found.scatter() == pytest.approx(0.0, abs=1e-9)
+    shrunk = noise.Sensitivity(check_phases=checks, check_gain=0.92 * isf(checks), **base)
     assert shrunk.linearity() == pytest.approx(0.08)
     for index in (0, 2):
-        checks = partners.copy()
-        checks[index] += 3e11
-        noisy = noise.Sensitivity(check_gain=checks, partner_gain=partners, **base)
-        residual = checks - noisy.ratio() * partners
-        assert noisy.scatter() == pytest.approx(math.sqrt(np.mean(residual ** 2)) / 1e13)
+        gains = isf(checks)
+        gains[index] += 1e12
+        noisy = noise.Sensitivity(check_phases=checks, check_gain=gains, **base)
+        residual = gains - noisy.ratio() * isf(checks)
+        assert noisy.scatter() == pytest.approx(math.sqrt(np.mean(residual ** 2)) / noisy.rms())
         assert noisy.scatter() > 0.01
+
+
+def test_a_double_kick_is_compared_at_its_own_phase():
+    # The partner sits 0.08 of a cycle earlier, as with a ring 1.6 % off its planned period
+    phases = (np.arange(20) * 0.37) % 1.0
+    isf = lambda x: 3e13 * np.sin(2 * np.pi * x) + 1e13 * np.cos(4 * np.pi * x)  # noqa: E731
+    checks = np.array([0.1, 0.3, 0.5, 0.7, 0.9]) + 0.08
+    found = noise.Sensitivity(phases, isf(phases), checks, isf(checks), 1 / 3e9, 0.0)
+    assert found.linearity() < 1e-9
+    partners = isf(checks - 0.08)
+    print(f"against the partners' own values the ratio would read {np.sum(isf(checks) * partners) / np.sum(partners ** 2):.3f}")
+    assert abs(np.sum(isf(checks) * partners) / np.sum(partners ** 2) - 1) > 0.05
+
+
+def test_the_widest_uncovered_stretch_of_the_cycle():
+    found = noise.Sensitivity(np.array([0.9, 0.1, 0.2, 0.5]), np.ones(4), np.zeros(1), np.zeros(1), 1 / 3e9, 0.0)
+    assert found.largest_gap() == pytest.approx(0.4)
+    found = noise.Sensitivity(np.array([0.5, 0.1, 0.2, 0.95]), np.ones(4), np.zeros(1), np.zeros(1), 1 / 3e9, 0.0)
+    assert found.largest_gap() == pytest.approx(0.45)
+
+
+def test_too_few_small_kicks_for_the_series_fail():
+    found = noise.Sensitivity(np.arange(5) / 5, np.ones(5), np.zeros(1), np.zeros(1), 1 / 3e9, 0.0)
+    with pytest.raises(noise.NoiseError):
+        found.rms()
+
+
+def test_cubic_crossings_of_a_coarsely_sampled_edge():
+    # 40 samples a period of a wave with a harmonic, whose zero crossings are known
+    frequency = 3.1e9
+    time = np.arange(0, 4e-9, 1 / (40 * 3e9))
+    wave = np.sin(2 * np.pi * frequency * time) + 0.3 * np.sin(4 * np.pi * frequency * time + 0.7)
+    fine = np.arange(0, 4e-9, 1e-15)
+    exact = noise.crossings(fine, np.sin(2 * np.pi * frequency * fine) + 0.3 * np.sin(4 * np.pi * frequency * fine + 0.7))
+    found = noise.crossings(time, wave)
+    line = waves.edges(time, wave, 0.0)
+    print(f"cubic off by {np.max(np.abs(found - exact[:len(found)])) * 1e15:.2f} fs, a line by "
+          f"{np.max(np.abs(line - exact[:len(line)])) * 1e15:.0f} fs")
+    assert len(found) == len(exact)
+    assert np.max(np.abs(found - exact)) < 2e-15
+    assert np.max(np.abs(line - exact)) > 10e-15
+    falling = noise.crossings(time, wave, rising=False)
+    assert np.all(np.abs(np.interp(falling, time, wave)) < 0.05) and len(falling) == len(found)
+
+
+def test_bit_reversed_fractions():
+    assert [noise.bit_reversed(index) for index in range(6)] == [0.0, 0.5, 0.25, 0.75, 0.125, 0.625]
 
 
 def test_a_larger_kick_without_a_small_partner_is_refused():
@@ -456,9 +511,129 @@ def test_inputs_without_the_reset_pulse_fail(tmp_path):
 def test_the_kick_plan_stays_within_twenty_to_fifty_kicks():
     times, charges = noise.kick_plan(1 / 3e9)
     assert 20 <= len(times) <= 50
-    assert np.all(np.diff(times) >= noise.KICK_PERIODS / 3e9 * (1 - 1e-9))
+    assert np.all(np.diff(times) >= (noise.KICK_PERIODS - 1) / 3e9 * (1 - 1e-9))
     assert set(np.round(charges / noise.KICK_CHARGE, 6)) == {1.0, 2.0}
+    assert times[0] == pytest.approx(noise.START_TIME)
+
+
+def test_the_kick_phases_cover_the_cycle_off_the_planned_period():
+    period = 1 / 3e9
+    times, charges = noise.kick_plan(period)
+    small = charges < 1.5 * noise.KICK_CHARGE
+    for offset in (-0.02, -0.01, 0.0, 0.004, 0.016, 0.02):
+        phases = np.sort((times[small] / (period * (1 + offset))) % 1.0)
+        gap = np.max(np.diff(np.concatenate([phases, phases[:1] + 1])))
+        assert gap < 0.2, offset
 
 
 def test_kit_header_gives_the_temperature():
     assert noise.header_temperature(kit.header("ss_hot")) == pytest.approx(125)
+
+
+def test_the_last_kick_stops_its_window_before_the_tail_step():
+    frequency = 3.0e9
+    period = 1 / frequency
+    times, charges = noise.kick_plan(period)
+    step = times[-1] + 4.5 * period
+    print("the ring 1 % faster from 4.5 periods after the last kick")
+    time, swing, _ = kicked_sine(frequency, times, charges, lambda x: 1e13 + 0 * x,
+                                 extra=lambda t: np.where(t > step, 2 * math.pi * 0.01 * frequency * (t - step), 0.0))
+    clean = noise.sensitivity(time, swing, times, charges, period, last=step)
+    spoilt = noise.sensitivity(time, swing, times, charges, period)
+    assert clean.settling() < 0.02
+    assert spoilt.settling() > 0.5
+
+
+def test_capacitance_of_a_load_from_its_ac_run(tmp_path):
+    frequency = np.logspace(9, 10, 4)
+    current = 2e-4 + 2j * np.pi * frequency * 30e-15
+    lines = ["Title: test case", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 3",
+             f"No. Points: {len(frequency)}", "Variables:", "\t0\tfrequency\tfrequency", "\t1\ti(vhold_in)\tcurrent",
+             "\t2\ti(vhold_inn)\tcurrent", "Values:"]
+    for index, (f, i) in enumerate(zip(frequency, current)):
+        lines += [f" {index}\t{f:.15e},0.0", f"\t{i.real:.15e},{i.imag:.15e}",
+                  f"\t{-0.25 * i.real:.15e},{-0.25 * i.imag:.15e}"]
+    (tmp_path / "input.raw").write_text("\n".join(lines) + "\n")
+    print("30 fF behind 5 kohm, and the pair's other side taking a quarter of it back")
+    assert noise.load_capacitance(tmp_path / "input.raw", "in") == pytest.approx(30e-15, rel=1e-6)
+    assert noise.load_capacitance(tmp_path / "input.raw", "in", "inn") == pytest.approx(37.5e-15, rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise.load_capacitance(tmp_path / "input.raw", "absent")
+    with pytest.raises(MeasureError):
+        noise.load_capacitance(tmp_path / "missing.raw", "in")
+
+
+def test_an_edge_takes_its_load_on_its_node(tmp_path):
+    frequency = np.logspace(3, 10, 22)
+    admittance = np.abs(1e-3 + 2j * np.pi * frequency * 40e-15)
+    density = np.full_like(frequency, 1e-11)
+    write_noise_raw(tmp_path / "pfd_rise.raw", frequency, density, density / admittance)
+    edge_log(tmp_path / "run.log", "pfd_rise", ["i(vhold_up) = -1.0e-03"])
+    bare, _ = noise.edge_noise(tmp_path, "pfd_rise", 1.2, 1, np.array([1e4]))
+    loaded, _ = noise.edge_noise(tmp_path, "pfd_rise", 1.2, 1, np.array([1e4]), load=40e-15)
+    assert loaded == pytest.approx(2 * bare, rel=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_noise(tmp_path, "pfd_rise", 1.2, 1, np.array([1e4]), load=-1e-15)
+
+
+def test_a_pump_adds_its_reference_through_its_own_gain(tmp_path):
+    frequency = np.logspace(3, 9, 19)
+    own = np.full_like(frequency, 2e-12)
+    gain = 9.2
+    print("a pump of 2 pA/rtHz whose reference of 0.5 pA/rtHz reaches the output 9.2 times")
+    write_noise_raw(tmp_path / "both.raw", frequency, own, own / gain)
+    found, psd = noise.pump_noise(tmp_path, "both", (frequency, np.full_like(frequency, 0.25e-24)))
+    assert np.allclose(found, frequency)
+    assert psd == pytest.approx(np.full_like(frequency, 4e-24 + gain ** 2 * 0.25e-24), rel=1e-9)
+    write_noise_raw(tmp_path / "idle.raw", frequency, own, 0 * own)
+    with pytest.raises(noise.NoiseError):
+        noise.pump_noise(tmp_path, "idle", (frequency, np.full_like(frequency, 0.25e-24)))
+    with pytest.raises(MeasureError):
+        noise.pump_noise(tmp_path, "absent", (frequency, np.full_like(frequency, 0.25e-24)))
+
+
+def test_bias_gen_alone_must_be_alive():
+    point = type("Point", (), {"n": 24})()
+    alive = noise.bias_currents("i(vhold_ist) = 5.9e-05\ni(vhold_iprop) = 6.1e-05\n", point)
+    assert alive == {"ist": pytest.approx(5.9e-5), "iprop": pytest.approx(6.1e-5)}
+    for log in ("i(vhold_ist) = 2e-11\ni(vhold_iprop) = 6e-05\n", "i(vhold_ist) = 6e-05\ni(vhold_iprop) = 2e-11\n",
+                "i(vhold_ist) = 6e-05\n"):
+        with pytest.raises(MeasureError):
+            noise.bias_currents(log, point)
+
+
+def top_instances(deck):
+    """Subcircuit names of the instances outside every .subckt of a deck."""
+    found, inside = [], False
+    for line in deck.lower().splitlines():
+        if line.startswith(".subckt"):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        elif not inside and line.startswith("x"):
+            found.append(line.split()[-1])
+    return found
+
+
+def test_the_noise_decks_hold_one_block_and_take_no_aid():
+    header = kit.header("tt")
+    cells = kit.cell_netlists(["bias_gen", "pump_st", "pump_prop", "loop_filter", "ring_osc", "ring_bias", "pfd",
+                               "level_up", "cml_div2", "cml_to_cmos", "tspc_divm", "tspc_div2", "cml_outbuf"])
+    point = type("Point", (), {"n": 24, "band": 9, "vi": 1.55, "vp": 1.65, "f_ref": 125e6})()
+    levels = dict.fromkeys(noise.HELD_RING, np.full(noise.PHASES, 3.1))
+    run = noise.RingRun(None, 2e15, levels, 0.9, -25e-6, (3.3, 3.0), (3.3, 2.95), 1 / 3e9)
+    decks = {"ring_osc_nodes": noise.held_deck(header, cells, point, run), "ring_bias": noise.tail_deck(header, cells, point, run),
+             "bias_gen": noise.bias_deck(header, cells, point, 3.3),
+             "pump_st": noise.pump_deck(header, cells, point, 3.3, "st", 60e-6),
+             "pump_prop": noise.pump_deck(header, cells, point, 3.3, "prop", 60e-6),
+             "loop_filter": noise.filter_deck(header, cells, point, 1.65),
+             "level_up": noise.level_deck(header, cells, 3.3, 1.2), "pfd_nodes": noise.pfd_deck(header, cells, 1.2),
+             "cml_div2_nodes": noise.divider_deck(header, cells, run),
+             "cml_to_cmos_nodes": noise.converter_deck(header, cells, 1.2),
+             "cml_to_cmos": noise.converter_input_deck(header, cells, run),
+             "tspc_divm": noise.counter_deck(header, cells, point, 1.2), "tspc_div2": noise.halver_deck(header, cells, 1.2)}
+    for cell, deck in decks.items():
+        assert top_instances(deck) == [cell], cell
+        assert not re.search(r"(?im)^\.(nodeset|ic)\b|rshunt|gmin", deck), cell
+    deck, *_ = noise.kick_deck(header, cells, point)
+    assert "npower_up_steps" in deck and f"{start.READY + noise.START_TIME:.9e}" in deck

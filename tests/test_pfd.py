@@ -126,10 +126,10 @@ def test_threshold_refuses_unbracketed_or_unordered_sweeps():
         bench.threshold([0.4, 0.5], [True])
 
 
-# Operating-point retry
+# Power-up start
 
-def test_run_deck_retries_once_then_fails(monkeypatch):
-    print("pfd: one retry with 40 gmin steps, and no more")
+def test_run_deck_starts_once_from_the_power_up(monkeypatch):
+    print("pfd: one run from the power-up, no retry")
     decks = []
 
     def fail(deck, folder):
@@ -137,7 +137,11 @@ def test_run_deck_retries_once_then_fails(monkeypatch):
         raise bench.kit.SimulationError("ngspice failed in x: Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(bench.kit, "run", fail)
+    references, feedbacks = bench.staircase([0.3], bench.FIRST_EDGE, bench.PERIOD)
+    deck = bench.GOOD_DECK.format(header="* header", cells="* cells", stop=references[-1] + 0.5e-9,
+                                  ref_points=bench.clock_points(references, 1.9e-9, "{vdd_logic}"),
+                                  fb_points=bench.clock_points(feedbacks, 1.9e-9, "{vdd_logic}"))
     with pytest.raises(bench.kit.SimulationError):
-        bench.run_deck("* title\n.end\n", "folder", "test")
-    assert len(decks) == 2
-    assert ".option gminsteps=40" in decks[1] and ".option gminsteps=40" not in decks[0]
+        bench.run_deck(deck, "folder")
+    assert len(decks) == 1
+    assert "step_limit" in decks[0] and " uic" in decks[0] and "gmin" not in decks[0]

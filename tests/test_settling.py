@@ -1,6 +1,7 @@
 """Settling run and ten-cycle run: judging, stand-in fit and presets"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,9 +11,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from errclk.measure import MeasureError  # noqa: E402
-from errclk.settling import (T_REF, SettlingError, StandIn, corrected, fit_stand_in, header_value,  # noqa: E402
-                             judge_settling, judge_ten_cycles, mean_over, placed, preset_vi, settling_length,
-                             two_point_vi)
+from errclk import start  # noqa: E402
+from errclk.settling import (T_REF, SettlingError, StandIn, excursion, fit_stand_in, header_value,  # noqa: E402
+                             judge_settling, judge_ten_cycles, linear_law, mean_over, placed, preset_vi,
+                             settling_length, two_point_vi)
 
 FIRST_REF = 12e-9
 STEP = 0.5e-9
@@ -136,6 +138,20 @@ def test_ten_cycle_count_mismatch_fails():
     assert result.fb_count == 9
 
 
+@pytest.mark.parametrize("error", [0.3e-9, -0.3e-9])
+def test_correction_is_judged_until_the_error_turns(error):
+    from errclk.settling import correction_end
+    print(f"first error {error * 1e12:.0f} ps that crosses zero after four cycles, and one that never does")
+    ref = FIRST_REF + T_REF * np.arange(-2, 12)
+    turning = error * (1 - np.arange(-2, 12) / 3.5)
+    end, cycles = correction_end(ref, ref + turning, FIRST_REF)
+    assert cycles == 4 and end == pytest.approx(FIRST_REF + 3.5 * T_REF, abs=1e-15)
+    end, cycles = correction_end(ref, ref + error * 0.8 ** np.arange(-2, 12), FIRST_REF)
+    assert cycles == 10 and end == pytest.approx(FIRST_REF + 9.5 * T_REF, abs=1e-15)
+    with pytest.raises(MeasureError):
+        correction_end(ref, [], FIRST_REF)
+
+
 def test_ten_cycle_error_too_small_to_judge_fails():
     ref, fb = ten_cycle_edges(40e-12)
     with pytest.raises(MeasureError):
@@ -191,11 +207,15 @@ def test_two_point_fit():
         two_point_vi((1.5, 3.0e9), (1.5, 3.1e9), 3.0e9)
 
 
-def test_correction_meets_both_measured_points():
+def test_linear_law_meets_both_points_and_its_gain_along_vp():
     points = ((1.5, 3.02e9), (1.7, 2.90e9))
-    fixed = corrected(law, *points, 1.6)
+    law = linear_law(*points, 1.62, -0.35e9)
     for vi, frequency in points:
-        assert fixed(vi, 1.6) == pytest.approx(frequency, rel=1e-12)
+        assert law(vi, 1.62) == pytest.approx(frequency, rel=1e-12)
+    assert law(1.6, 1.72) - law(1.6, 1.62) == pytest.approx(-0.035e9, rel=1e-9)
+    assert linear_law(*reversed(points), 1.62, -0.35e9)(1.55, 1.5) == pytest.approx(law(1.55, 1.5), rel=1e-12)
+    with pytest.raises(MeasureError):
+        linear_law((1.5, 3.0e9), (1.5, 2.9e9), 1.62, 0.0)
 
 
 def test_stand_in_phase_places_the_first_edge():
@@ -205,7 +225,20 @@ def test_stand_in_phase_places_the_first_edge():
     phase = float(values["phase"]) / 360
     first = FIRST_REF + 0.5e-9 - 0.25e-9 - 15e-12
     assert ((phase + first * 125e6) % 1.0) == pytest.approx(0.5, abs=1e-9)
-    assert values["n"] == "24"
+    assert values["n"] == "24" and float(values["hold"]) == 0.0
+
+
+def test_stand_in_held_through_the_power_up_is_phased_on_the_run_time():
+    print("first compared edge 12 ns into the sequence, the stand-in held until it starts")
+    model = StandIn(band=9, n=24, centre=1.65, coefficients={(0, 0): 3.0e9}, latency_s=0.25e-9)
+    line = model.instance(1.6, 0.5e-9, start.READY + FIRST_REF, hold=start.READY)
+    values = dict(item.split("=") for item in line.split()[8:])
+    phase = float(values["phase"]) / 360
+    first = start.READY + FIRST_REF + 0.5e-9 - 0.25e-9 - 15e-12
+    assert ((phase + first * 125e6) % 1.0) == pytest.approx(0.5, abs=1e-6)
+    assert float(values["hold"]) == pytest.approx(start.READY)
+    with pytest.raises(SettlingError):
+        model.instance(1.6, 0.5e-9, FIRST_REF, hold=start.READY)
 
 
 # Small helpers
@@ -215,6 +248,29 @@ def test_mean_over_a_ramp():
     assert mean_over(time, 2 * time / 10e-9, 2e-9, 6e-9) == pytest.approx(0.8, rel=1e-12)
     with pytest.raises(MeasureError):
         mean_over(time, time, 5e-9, 11e-9)
+
+
+@pytest.mark.parametrize("amplitude", [8e-3, -16e-3])
+def test_excursion_of_a_ringing_vmid(amplitude):
+    print(f"vmid at 1.62 V with a decaying ring of {abs(amplitude) * 1e3:.0f} mV after each of two pulses")
+    time = np.linspace(0, 40e-9, 40001)
+    since = np.mod(time - 3e-9, 20e-9)
+    ring = amplitude * np.exp(-since / 1e-9) * np.cos(2 * np.pi * 55e6 * since) * (time > 3e-9)
+    vmid = 1.62 + ring
+    centre = mean_over(time, vmid, 0.0, 40e-9)
+    found = excursion(time, vmid, 0.0, 40e-9)
+    assert found == pytest.approx(abs(amplitude) + np.sign(amplitude) * (1.62 - centre), rel=1e-3)
+    assert excursion(time, vmid, 10e-9, 20e-9) < 1e-3 * abs(amplitude) / 8e-3
+
+
+def test_excursion_refuses_bad_traces():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        excursion(time, np.full(101, np.nan), 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        excursion(time, np.ones(50), 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        excursion(time, np.ones(101), 1e-9, 12e-9)
 
 
 def test_header_and_log_values():
@@ -230,207 +286,100 @@ def test_header_and_log_values():
         placed(" ref_first = 2.7e-08\n")
 
 
-# Operating-point aids
+# Decks on the power-up start
 
-def fake_runs(monkeypatch, failures):
-    """Replace kit.run by one that fails with the given messages in turn, then passes."""
+def pwl_points(deck, name):
+    line = next(entry for entry in deck.split("\n") if entry.startswith(name + " "))
+    return re.findall(r"\{[^}]*\}|[^\s{}]+", line.split("pwl(")[1].rstrip(")"))
+
+
+def test_ten_cycle_deck_holds_the_reset_levels_and_presets_v_i():
     from errclk import kit, settling
-    decks = []
+    print("ten-cycle deck with the ring stopped, the pumps off and C_I isolated until the sequence starts")
+    cells = "".join(settling.stand_in(name) for name in ("bias_gen", "pump_st", "pump_prop", "loop_filter",
+                                                         "ring_osc", "ring_bias", "cml_div2", "cml_to_cmos",
+                                                         "tspc_divm", "tspc_div2", "pfd", "level_up",
+                                                         "cml_outbuf"))
+    text = settling.loop_deck(kit.header("tt"), cells, 10, 2, 1.55, -0.3e-9, 76e-9, 1.2, 3.0e9)
+    assert ".ic" not in text and "uic" not in text
+    deck = settling.loop_power_up(text, 1.55)
+    for name, level in (("vring_en", "0"), ("vpump_en", "0"), ("vint_iso", "{vdd_logic}"),
+                        ("vprop_reset", "{vdd_logic}")):
+        points = pwl_points(deck, name)
+        assert points[-3] == level and float(points[-2]) == pytest.approx(start.READY), name
+    assert set(pwl_points(deck, "vvint_force")[1::2]) <= {"0", "{vdd_logic * 0}"}
+    presets = [line for line in deck.split("\n") if line.startswith("bpreset")]
+    assert len(presets) == 2 and all("1.550000" in line for line in presets)
+    assert {line.split()[2] for line in presets} == {"xpll.vi", "xpll.cpi"}
 
-    def run(deck, folder, minutes=30):
-        decks.append(deck)
-        if len(decks) <= len(failures):
-            raise kit.SimulationError(failures[len(decks) - 1])
-        return "log"
-    monkeypatch.setattr(settling.kit, "run", run)
-    return decks
-
-
-DECK = "* deck\n.options method=trap klu\n.tran 1p 1n\n.end\n"
-
-
-def test_a_deck_that_converges_gets_no_aid(monkeypatch):
-    from errclk.settling import run_aided
-    decks = fake_runs(monkeypatch, [])
-    assert run_aided(DECK, "folder", 1, "test") == ("log", 0, False)
-    assert decks == [DECK]
-
-
-def fake_seed(monkeypatch, calls):
-    from errclk import settling
-
-    def seed(deck, folder, minutes, supply):
-        calls.append(deck)
-        return ".nodeset v(a)=1.0"
-    monkeypatch.setattr(settling, "supply_seed", seed)
+    # the control block's times are the run's own
+    release = re.search(r"stop when time > (\S+)", deck).group(1)
+    assert float(release) == pytest.approx(start.READY + settling.RELEASE)
+    assert float(re.search(r"from=(\S+)", deck).group(1)) == pytest.approx(start.READY + settling.RELEASE)
+    assert "alter @vpfd_rst[pwl] = vpfd_rst_pwl" in deck and "alter @vref[pulse] = vref_pulse" in deck
+    assert "let vref_pulse[2] = ref_start" in deck
 
 
-def test_a_failed_operating_point_is_seeded_before_any_aid(monkeypatch):
-    from errclk.settling import OPERATING_POINT_AIDS, run_aided
-    print("a failed operating point, then a seeded run")
-    calls = []
-    fake_seed(monkeypatch, calls)
-    decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: Transient op failed, timestep too small"])
-    assert run_aided(DECK, "folder", 1, "test") == ("log", 0, True)
-    assert calls == [DECK]
-    assert ".nodeset v(a)=1.0\n.options method=trap klu" in decks[1]
-    assert OPERATING_POINT_AIDS[1] not in decks[1]
-
-
-def test_a_seeded_run_that_fails_gets_the_next_aid(monkeypatch):
-    from errclk.settling import OPERATING_POINT_AIDS, run_aided
-    print("three failed operating points, then a seeded run with both aids")
-    calls = []
-    fake_seed(monkeypatch, calls)
-    decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: Transient op failed, timestep too small",
-                                    "ngspice failed in x: Error: The operating point could not be simulated",
-                                    "ngspice failed in x: Error: Transient op failed"])
-    assert run_aided(DECK, "folder", 1, "test") == ("log", 2, True)
-    assert len(calls) == 1
-    assert f".options {OPERATING_POINT_AIDS[1]} method=trap klu" in decks[2]
-    assert f".options {OPERATING_POINT_AIDS[2]} method=trap klu" in decks[3]
-    assert all(".nodeset v(a)=1.0" in deck for deck in decks[1:])
-
-
-def test_a_seed_that_fails_raises(monkeypatch):
+def test_settling_deck_holds_the_pumps_off_and_the_stand_in_until_the_sequence():
     from errclk import kit, settling
-    from errclk.settling import SettlingError, run_aided
-
-    supplies = []
-
-    def seed(deck, folder, minutes, supply):
-        supplies.append(supply)
-        raise kit.SimulationError("Error: Transient op failed")
-    monkeypatch.setattr(settling, "supply_seed", seed)
-    fake_runs(monkeypatch, ["Error: Transient op failed"])
-    with pytest.raises(SettlingError, match="none at vdd"):
-        run_aided(DECK, "folder", 1, "test")
-    assert supplies == list(settling.SEED_SUPPLIES)
-
-
-def test_other_failures_and_the_last_aid_raise(monkeypatch):
-    from errclk import kit
-    from errclk.settling import OPERATING_POINT_AIDS, run_aided
-    decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: fb did not move"])
-    with pytest.raises(kit.SimulationError, match="fb did not move"):
-        run_aided(DECK, "folder", 1, "test")
-    assert len(decks) == 1
-    fake_seed(monkeypatch, [])
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * (len(OPERATING_POINT_AIDS) + 1))
-    with pytest.raises(kit.SimulationError, match="op failed"):
-        run_aided(DECK, "folder", 1, "test")
-    assert len(decks) == len(OPERATING_POINT_AIDS) + 1
-
-
-PRESET_DECK = "* deck\n.ic v(vi)=1.55519\n.options method=trap klu\n.tran 1p 1n\n.end\n"
-
-
-def test_a_failed_operating_point_first_moves_the_preset(monkeypatch):
-    from errclk.settling import run_aided
-    print("a failed operating point, then the preset 0.13 mV higher")
-    decks = fake_runs(monkeypatch, ["ngspice failed in x: Error: Transient op failed, timestep too small"])
-    assert run_aided(PRESET_DECK, "folder", 1, "test") == ("log", 0, False)
-    assert ".ic v(vi)=1.55532\n" in decks[1]
-    assert "preset moved by +0.13 mV" in decks[1]
-    assert ".ic v(vi)=1.55519" not in decks[1]
-
-
-def test_the_nudges_alternate_in_sign_and_grow(monkeypatch):
-    from errclk.settling import PRESET_NUDGES, run_aided
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 3)
-    run_aided(PRESET_DECK, "folder", 1, "test")
-    assert [deck.count(".ic v(vi)=") for deck in decks] == [1, 1, 1, 1]
-    assert ".ic v(vi)=1.55506\n" in decks[2] and ".ic v(vi)=1.55546\n" in decks[3]
-    assert max(abs(nudge) for nudge in PRESET_NUDGES) <= 1e-3
-
-
-def test_seeds_start_from_the_fitted_preset_after_every_nudge_fails(monkeypatch):
-    from errclk.settling import PRESET_NUDGES, run_aided
-    calls = []
-    fake_seed(monkeypatch, calls)
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * (1 + len(PRESET_NUDGES)))
-    assert run_aided(PRESET_DECK, "folder", 1, "test") == ("log", 0, True)
-    assert calls == [PRESET_DECK]
-    assert ".ic v(vi)=1.55519\n" in decks[-1] and ".nodeset v(a)=1.0" in decks[-1]
-
-
-def test_a_failure_that_is_no_operating_point_is_not_nudged(monkeypatch):
-    from errclk import kit
-    from errclk.settling import run_aided
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed", "ngspice failed in x: Timestep too small"])
-    with pytest.raises(kit.SimulationError, match="Timestep too small"):
-        run_aided(PRESET_DECK, "folder", 1, "test")
-    assert len(decks) == 2
-
-
-def test_the_supply_seed_reads_the_node_voltages(monkeypatch, tmp_path):
-    import numpy as np
-    from errclk import settling
-    ran = []
-
-    def run(deck, folder, minutes=30):
-        ran.append(deck)
-        return "log"
-    monkeypatch.setattr(settling.kit, "run", run)
-    monkeypatch.setattr(settling.measure, "read_raw", lambda path: {
-        "time": np.array([0.0, 1e-11]), "v(vdd)": np.array([3.3, 3.3]), "v(xpll.vi)": np.array([1.6, 1.6]),
-        "v(xpll.x.n#i1)": np.array([0.1, 0.1]), "i(vsupply)": np.array([1e-3, 1e-3])})
-    deck = ("* deck\n.param vdd=3.465\n.save time v(a)\n.options method=trap klu\n.tran 5p 1n 0 6.5p\n"
-            ".control\nrun\nquit 1\n.endc\n.end\n")
-    line = settling.supply_seed(deck, tmp_path, 1, 3.3)
-    assert line == ".nodeset v(vdd)=3.3 v(xpll.vi)=1.6"
-    assert ".param vdd=3.3" in ran[0] and "3.465" not in ran[0]
-    assert ".save" not in ran[0] and "quit 1" not in ran[0] and "write seed.raw" in ran[0]
+    model = StandIn(band=9, n=24, centre=1.65, coefficients={(0, 0): 3.0e9, (1, 0): -0.7e9}, latency_s=0.25e-9)
+    cells = "".join(settling.stand_in(name) for name in ("bias_gen", "pump_st", "pump_prop", "loop_filter", "pfd",
+                                                         "level_up"))
+    text = settling.settling_deck(kit.header("tt"), cells, model, 1.6, 0.5e-9, 2e-6, 2)
+    deck = start.deck(text, held=settling.SETTLING_HELD, presets={"vi": 1.6, "cpi": 1.6})
+    assert pwl_points(deck, "vpump_en")[-3] == "0" and pwl_points(deck, "vpump_en")[-1] == "{vdd}"
+    assert pwl_points(deck, "viso")[-3] == "{vdd}" and pwl_points(deck, "viso")[-1] == "0"
+    assert re.search(rf"hold={start.READY:.9e}", deck)
+    assert ".ic" not in text
 
 
 # Band choice and figures
-
-def test_controller_band_is_the_nearest_at_vmid():
-    from errclk.settling import controller_band
-    grid = [1.0e9 + 0.214e9 * band for band in range(32)]
-    assert controller_band(lambda band: grid[band], 3.0e9) == 9
-    assert controller_band(lambda band: grid[band], 3.1e9) == 10
-    assert controller_band(lambda band: grid[band], 0.5e9) == 0
-
 
 def test_figures_name_their_run():
     from errclk.settling import LoopRuns, Settling, TenCycles
     settling = Settling(locked=True, settled=True, counts_equal=True, ref_count=250, fb_count=250,
                         static_phase_error_s=12e-12, offset_s=-12e-12, initial_error_s=0.51e-9,
-                        settle_after_s=1.9e-6, times_s=np.zeros(250), errors_s=np.zeros(250), cpu_s=300.0)
+                        settle_after_s=1.9e-6, times_s=np.zeros(250), errors_s=np.zeros(250), cpu_s=300.0,
+                        vi_start_v=1.551)
     ten = TenCycles(passed=False, counts_equal=True, correction_right=False, ref_count=10, fb_count=10,
                     first_error_s=-0.3e-9, last_error_s=-0.2e-9, vi_change_v=-1e-3, vp_offset_v=2e-3,
-                    power_w=0.044, cpu_s=250.0)
+                    power_w=0.044, cpu_s=250.0, vi_start_v=1.5502, vmid_excursion_v=9e-3,
+                    correction_cycles=4)
     runs = LoopRuns(band=9, n=24, vi_preset=1.55, vi_settling=1.551, zero_hz=0.42e6, phase_step_s=0.5e-9,
-                    ring_points=[], settling=settling, ten_cycles=ten)
+                    ring_points=[], settling=settling, ten_cycles=ten, k_p=-0.36e9)
     figures = runs.figures()
     assert figures["locked"] == 0
     assert figures["static_phase_error_ps"] == pytest.approx(12.0)
     assert figures["power_mw"] == pytest.approx(44.0)
+    assert figures["vmid_excursion_mv"] == pytest.approx(9.0)
+    assert figures["ten_cycle_vi_start_v"] == pytest.approx(1.5502)
     for name, value in figures.items():
         assert isinstance(value, (int, float)) and math.isfinite(value), name
-        if name not in ("locked", "static_phase_error_ps", "power_mw", "band"):
+        if name not in ("locked", "static_phase_error_ps", "power_mw", "vmid_excursion_mv", "band"):
             assert name.split("_")[0] in ("preset", "settling", "ten"), name
 
 
-def test_a_shorter_list_of_nudges_is_kept_to(monkeypatch):
-    from errclk import kit
-    from errclk.settling import SettlingError, TEN_CYCLE_NUDGES, run_aided
-    print("the ten-cycle deck tries its three nudges, then the seeds")
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 20)
+def test_preset_rings_give_the_two_points_vmid_and_k_p(monkeypatch):
+    from errclk import settling
+    from errclk.ring_runs import RingResult
+    print("four rings of band 9 on a law with K_I -700 MHz/V and K_P -350 MHz/V, vmid at 1.62 V")
 
-    def seed(deck, folder, minutes, supply):
-        raise kit.SimulationError("Error: Transient op failed")
-    monkeypatch.setattr("errclk.settling.supply_seed", seed)
-    with pytest.raises(SettlingError):
-        run_aided(PRESET_DECK, "folder", 1, "test", TEN_CYCLE_NUDGES)
-    assert len(TEN_CYCLE_NUDGES) == 3 and len(decks) == 4
+    def law(vi, vp):
+        return 3.0e9 - 0.7e9 * (vi - 1.55) - 0.35e9 * (vp - 1.62)
+    decks = []
 
-
-def test_every_preset_of_the_first_ic_line_is_moved():
-    from errclk.settling import nudged
-    print("both v_i and cpi of a wake deck moved together")
-    deck = "* wake\n.ic v(xpll.vi)=1.7430 v(xpll.cpi)=1.7430\n.tran 1p 1n\n"
-    text = nudged(deck, 1.3e-4)
-    assert ".ic v(xpll.vi)=1.74313 v(xpll.cpi)=1.74313\n" in text
-    assert nudged("* no preset\n.tran 1p 1n\n", 1.3e-4) is None
+    def run(header, cells, folder, rings, fastest, slowest, title=""):
+        decks.append(rings)
+        found = []
+        for ring in rings:
+            vp = 1.62 if ring.vp is None else ring.vp
+            found.append(RingResult(ring=ring, frequency_hz=law(ring.vi, vp), swing_v=0.3, vi_v=ring.vi, vp_v=vp,
+                                    drift=0.0))
+        return found, 30.0
+    monkeypatch.setattr(settling.ring_runs, "run", run)
+    points, vmid, k_p, spent = settling.preset_rings("", "", "folder", 9, 1.55, 1.60)
+    assert [vi for vi, _ in points] == pytest.approx([1.45, 1.65])
+    assert vmid == pytest.approx(1.62) and k_p == pytest.approx(-0.35e9, rel=1e-9) and spent == 30.0
+    assert settling.two_point_vi(*points, 3.0e9) == pytest.approx(1.55, abs=1e-9)
+    assert len(decks) == 1 and [ring.vp for ring in decks[0]] == [None, None, pytest.approx(1.5),
+                                                                  pytest.approx(1.7)]

@@ -108,37 +108,31 @@ def test_zero_offset_refuses_a_wrong_slope_and_bad_points():
         bench.zero_offset((0.0, float("nan")), (20e-12, -8e-6))
 
 
-def test_slope_in_hertz_per_volt():
-    print("spur: gain from two ring runs")
-    assert bench.slope((1.45, 3.066e9), (1.65, 2.934e9)) == pytest.approx(-660e6)
-    assert bench.slope((1.65, 2.934e9), (1.45, 3.066e9)) == pytest.approx(-660e6)
+# v_i at vmid and the lock deck
+
+def test_vi_near_vmid_within_ten_millivolts():
+    print("spur: v_i 8 mV either side of vmid passes, 12 mV fails")
+    for offset in (8e-3, -8e-3):
+        assert bench.vi_near_vmid(1.62 + offset, 1.62) == pytest.approx(1.62 + offset)
+    for offset in (12e-3, -12e-3):
+        with pytest.raises(MeasureError, match="from vmid"):
+            bench.vi_near_vmid(1.62 + offset, 1.62)
     with pytest.raises(MeasureError):
-        bench.slope((1.65, 3e9), (1.65, 2.9e9))
+        bench.vi_near_vmid(float("nan"), 1.62)
 
 
-# Band pick
-
-def test_nearest_band_in_either_order():
-    print("spur: the band nearest 3.0 GHz, with the dict in both orders")
-    below_nearer = {9: 2.95e9, 10: 3.15e9}
-    assert bench.nearest_band(below_nearer, 3.0e9) == 9
-    assert bench.nearest_band(dict(reversed(list(below_nearer.items()))), 3.0e9) == 9
-    above_nearer = {9: 2.80e9, 10: 3.05e9}
-    assert bench.nearest_band(above_nearer, 3.0e9) == 10
-    assert bench.nearest_band(dict(reversed(list(above_nearer.items()))), 3.0e9) == 10
-
-
-def test_nearest_band_needs_a_bracket():
-    print("spur: unbracketed, gapped, empty and garbled bands fail")
-    with pytest.raises(MeasureError):
-        bench.nearest_band({9: 2.9e9}, 3.0e9)
-    with pytest.raises(MeasureError):
-        bench.nearest_band({8: 2.9e9, 10: 3.1e9}, 3.0e9)
-    with pytest.raises(MeasureError):
-        bench.nearest_band({}, 3.0e9)
-    with pytest.raises(MeasureError):
-        bench.nearest_band({9: float("nan"), 10: 3.1e9}, 3.0e9)
-    assert bench.nearest_band({0: 3.2e9, 1: 3.4e9}, 3.0e9) == 0
+def test_lock_deck_forces_v_i_to_vmid_through_the_power_up():
+    from errclk import start
+    print("spur: force and prop_reset high and the pumps off until the sequence, nothing else on v_i")
+    cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in bench.CELLS)
+    text = bench.lock_deck(".param vdd=3.3\n.param vdd_logic=1.2\n", cells, 9, 0.0)
+    assert ".ic" not in text and "rshunt" not in text and "\nop\n" not in text
+    deck = start.deck(text, held=bench.HELD)
+    for name, held, running in (("vforce", "{vdd}", "0"), ("vprop_reset", "{vdd}", "0"), ("ven", "0", "{vdd}")):
+        line = next(entry for entry in deck.split("\n") if entry.startswith(name + " "))
+        assert line.endswith(f"{start.READY - start.EDGE:.9e} {held} {start.READY:.9e} {running})"), name
+    assert "bpreset" not in deck
+    assert "xfilter cpi vi vp vmid low force prop_reset vdd 0 loop_filter" in deck
 
 
 # Spur

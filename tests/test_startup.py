@@ -125,9 +125,10 @@ def run_vectors(bench, scale):
 def test_bench_figures_of_a_healthy_run():
     print("checking the bench figures of a healthy run")
     bench = load_bench()
-    found = bench.figures(run_vectors(bench, 1.0))
-    assert found["bias_share_low_pct"] == pytest.approx(100, rel=1e-4, abs=0)
-    assert found["bias_share_high_pct"] == pytest.approx(100, rel=1e-4, abs=0)
+    found, shares = bench.figures(run_vectors(bench, 1.0))
+    # each share is taken at the check time, where the charging trace is not quite settled
+    expect = 100 * (1 - math.exp(-bench.CHECK / TAU))
+    assert shares == pytest.approx({name: expect for name in bench.DESIGN}, rel=1e-4, abs=0)
     assert found["bias_error_pct"] == pytest.approx(100 * math.exp(-bench.CHECK / TAU), rel=1e-3, abs=0)
     assert found["iprop_settled_ua"] == pytest.approx(60, rel=1e-4, abs=0)
 
@@ -135,9 +136,20 @@ def test_bench_figures_of_a_healthy_run():
 def test_bench_figures_of_a_run_stuck_at_zero_fail():
     print("checking the bench figures of a run stuck at zero")
     bench = load_bench()
-    found = bench.figures(run_vectors(bench, 0.0))
-    assert found["bias_share_low_pct"] == 0
+    found, shares = bench.figures(run_vectors(bench, 0.0))
+    assert min(shares.values()) == 0
     assert math.isinf(found["bias_error_pct"])
+
+
+def test_share_is_taken_at_the_check_time():
+    print("a run at half its design current that is settled, and one that is still rising")
+    bench = load_bench()
+    _, shares = bench.figures(run_vectors(bench, 0.5))
+    assert shares["ist"] == pytest.approx(50, rel=1e-3, abs=0)
+    data = run_vectors(bench, 1.0)
+    data["i(vmeter_ist)"] = data["i(vmeter_ist)"] * (data["time"] > bench.CHECK)
+    _, shares = bench.figures(data)
+    assert shares["ist"] == pytest.approx(0, abs=1e-9)
 
 
 def test_bench_figures_need_every_vector():
@@ -147,6 +159,55 @@ def test_bench_figures_need_every_vector():
     del data["i(vmeter_ist)"]
     with pytest.raises(MeasureError):
         bench.figures(data)
+
+
+@pytest.mark.parametrize("order", [("power-up", "dead start"), ("dead start", "power-up")])
+def test_lowest_share_over_both_cases_either_order(order):
+    print(f"the lowest share found with the cases in the order {order}")
+    bench = load_bench()
+    cases = {"power-up": {"iprop": 99.0, "ring_tail": 70.0}, "dead start": {"iprop": 41.0, "ring_tail": 98.0}}
+    assert bench.lowest_share({name: cases[name] for name in order}) == ("dead start", "iprop", 41.0)
+
+
+def test_held_share_reads_the_references_before_the_release():
+    print("references dead until the release, and one that leaked to 3 % of design")
+    bench = load_bench()
+    data = run_vectors(bench, 1.0)
+    t = data["time"]
+    for name in ("i(vmeter_iprop)", "i(vmeter_ist)"):
+        data[name] = np.where(t < bench.DEAD_RELEASE[1], 0.0, 60e-6)
+    assert bench.held_share(data) == pytest.approx(0, abs=1e-9)
+    data["i(vmeter_ist)"] = np.where(t < bench.DEAD_RELEASE[1], 1.8e-6, 60e-6)
+    assert bench.held_share(data) == pytest.approx(3.0, rel=1e-6)
+    assert bench.held_share(data) > bench.HELD_LIMIT
+
+
+def test_hold_fades_to_nothing_and_stays_there():
+    print("the hold's weight after its release, which ngspice would extend along the last segment")
+    bench = load_bench()
+    lines = bench.hold_lines()
+    assert len(lines) == 2 and all("(v(vdd)) - v(xbias.p" in line for line in lines)
+    for line in lines:
+        times_values = re.search(r"pwl\(time, (.*)\)", line).group(1).split(", ")
+        points = [(float(a), float(b)) for a, b in zip(times_values[0::2], times_values[1::2])]
+        assert points[-1][1] == 0 and points[-2][1] == 0 and points[-1][0] > bench.DEAD_STOP
+        assert points[-2][0] == pytest.approx(bench.DEAD_RELEASE[1])
+
+
+def test_decks_ramp_as_the_start_and_only_the_dead_one_holds():
+    print("both decks ramp vdd_logic, then vdd; the dead deck alone holds bias_gen")
+    bench = load_bench()
+    cells = (ROOT / "spice" / "ring_osc.spice").read_text()
+    ramped = bench.deck("* header", cells, 3.3, 1.2)
+    dead = bench.deck("* header", cells, 3.3, 1.2, dead=True)
+    start = bench.start
+    assert f"vsupply vdd 0 pwl(0 0 {start.VDD_RISE[0]:.6g} 0 {start.VDD_RISE[1]:.6g} 3.3)" in ramped
+    assert f"vlogic vdd_logic 0 pwl(0 0 {start.LOGIC_RISE[0]:.6g} 0 {start.LOGIC_RISE[1]:.6g} 1.2)" in ramped
+    assert "bdead" not in ramped and dead.count("bdead") == 2
+    for text in (ramped, dead):
+        assert not re.search(r"(?im)^\s*\.(ic|nodeset)\b|\buic\b|rshunt|gmin", text)
+    assert f"tran 1n {bench.STOP:.6g} 0" in ramped and f"tran 1n {bench.DEAD_STOP:.6g} 0" in dead
+    assert bench.DEAD_CHECK - bench.DEAD_RELEASE[1] == pytest.approx(bench.CHECK - start.VDD_RISE[1])
 
 
 def test_ring_tails_come_from_the_ring():

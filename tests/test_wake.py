@@ -1,5 +1,6 @@
 """Wake run measurements"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -222,101 +223,147 @@ def test_divider_latency_after_the_count():
         divider_latency(ring_edges, after[10], release)
 
 
-# Operating-point retries
+# Presets and pump currents
 
-def fake_runs(monkeypatch, failures):
+def test_preset_held_within_five_millivolts():
+    from errclk import start
+    from errclk.wake import preset_held
+    print("v_i 3 mV above and below its preset passes, 6 mV fails")
+    time = start.READY + np.linspace(0, 5e-9, 51)
+    for offset in (3e-3, -3e-3):
+        assert preset_held(time, np.full(51, 1.5 + offset), 1.5) == pytest.approx(1.5 + offset)
+    for offset in (6e-3, -6e-3):
+        with pytest.raises(MeasureError, match="from its preset"):
+            preset_held(time, np.full(51, 1.5 + offset), 1.5)
+
+
+def test_preset_held_refuses_a_missing_or_late_trace():
+    from errclk import start
+    from errclk.wake import preset_held
+    time = start.READY + np.linspace(0, 5e-9, 51)
+    with pytest.raises(MeasureError):
+        preset_held(time, np.full(50, 1.5), 1.5)
+    with pytest.raises(MeasureError):
+        preset_held(time, np.full(51, np.nan), 1.5)
+    with pytest.raises(MeasureError, match="start of the sequence"):
+        preset_held(time + 1e-9, np.full(51, 1.5), 1.5)
+    with pytest.raises(MeasureError):
+        preset_held([], [], 1.5)
+
+
+def test_settled_current_averages_the_last_window():
+    from errclk.wake import settled_current
+    print("a current that settles to 600 uA sourcing, then -580 uA sinking")
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.where(time < 20e-9, 600e-6 * (1 - np.exp(-time / 1e-9)), -580e-6)
+    assert settled_current(time, current, 20e-9 - 1e-12) == pytest.approx(600e-6, rel=1e-6)
+    assert settled_current(time, current, 40e-9) == pytest.approx(-580e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        settled_current(time, current, 60e-9 + 10e-9)
+    with pytest.raises(MeasureError):
+        settled_current(time, np.full_like(time, np.nan), 40e-9)
+
+
+# Band pick on ring runs
+
+def fake_rings(monkeypatch, law):
+    """ring_runs.run replaced by one whose rings follow law(band, vi, vp), vmid at 1.62 V."""
     from errclk import wake
+    from errclk.ring_runs import RingResult
     decks = []
 
-    def run(deck, folder, minutes=30):
-        decks.append(deck)
-        if len(decks) <= len(failures):
-            raise wake.kit.SimulationError(failures[len(decks) - 1])
-        return "log"
-    monkeypatch.setattr(wake.kit, "run", run)
+    def run(header, cells, folder, rings, fastest, slowest, title=""):
+        decks.append((Path(folder).name, list(rings), fastest, slowest))
+        found = []
+        for ring in rings:
+            vi = 1.62 if ring.vi is None else ring.vi
+            vp = 1.62 if ring.vp is None else ring.vp
+            found.append(RingResult(ring=ring, frequency_hz=law(ring.band, vi, vp), swing_v=0.3, vi_v=vi, vp_v=vp,
+                                    drift=0.0))
+        return found, 10.0
+    monkeypatch.setattr(wake.ring_runs, "run", run)
     return decks
 
 
-DECK = "* deck\n.options method=trap klu\n.tran 5p 1n 0 10p\n.control\nrun\n.endc\n.end\n"
+def grid(band, vi, vp):
+    return 1.0e9 + 0.214e9 * band - 0.7e9 * (vi - 1.62) - 0.35e9 * (vp - 1.62)
 
 
-def test_a_failed_operating_point_is_seeded_before_the_shunt(monkeypatch):
-    from errclk import settling, wake
-    print("a failed operating point, then a seeded run")
-    monkeypatch.setattr(settling, "supply_seed", lambda deck, folder, minutes, supply: ".nodeset v(a)=1.0")
-    wake.aided.clear()
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed, timestep too small"])
-    assert wake.run(DECK, "folder/run") == "log"
-    assert ".nodeset v(a)=1.0\n.options method=trap klu" in decks[1]
-    assert "rshunt" not in decks[1]
-    assert wake.aided == ["run"]
+def test_band_pick_finds_the_nearest_band_and_its_gains(monkeypatch):
+    from errclk.wake import pick_band
+    print("a grid of 214 MHz a band, K_I -700 MHz/V and K_P -350 MHz/V")
+    decks = fake_rings(monkeypatch, grid)
+    pick = pick_band("", "", "folder", vp_gain=True, report=print)
+    assert pick.band == 9 and pick.f_mid == pytest.approx(grid(9, 1.62, 1.62))
+    assert pick.k_i == pytest.approx(-0.7e9, rel=1e-9) and pick.k_p == pytest.approx(-0.35e9, rel=1e-9)
+    assert pick.vmid == pytest.approx(1.62) and pick.decks == len(decks) == 2
+    for _, rings, fastest, slowest in decks:
+        frequencies = [grid(ring.band, ring.vi or 1.62, ring.vp or 1.62) for ring in rings]
+        assert slowest < min(frequencies) and fastest > max(frequencies)
 
 
-def test_a_seeded_run_that_fails_gets_the_shunt_and_then_raises(monkeypatch):
-    from errclk import settling, wake
-    monkeypatch.setattr(wake.start, "run", lambda deck, folder, minutes: pytest.fail("no power-up run expected"))
-    monkeypatch.setattr(settling, "supply_seed", lambda deck, folder, minutes, supply: ".nodeset v(a)=1.0")
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 2)
-    assert wake.run(DECK, "folder/run") == "log"
-    assert ".nodeset v(a)=1.0" in decks[2] and "rshunt=1e9" in decks[2]
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 3)
-    with pytest.raises(wake.kit.SimulationError, match="op failed"):
-        wake.run(DECK, "folder/run")
-    assert len(decks) == 3
+def test_band_pick_measures_the_gains_on_the_band_it_chooses(monkeypatch):
+    from errclk.wake import pick_band
+    print("bands that slow down above band 8, so the first estimate lies one band too high")
+
+    def bent(band, vi, vp):
+        return grid(band, vi, vp) - (0.08e9 * (band - 8) if band > 8 else 0.0) + (0.1e9 if band > 16 else 0.0)
+    decks = fake_rings(monkeypatch, bent)
+    pick = pick_band("", "", "folder", report=print)
+    chosen = min(range(32), key=lambda band: abs(bent(band, 1.62, 1.62) - 3.0e9))
+    assert pick.band == chosen
+    assert pick.k_i == pytest.approx(-0.7e9, rel=1e-9) and pick.k_p is None
+    gains = [ring for _, rings, _, _ in decks for ring in rings if ring.vi is not None]
+    assert {ring.band for ring in gains[-2:]} == {chosen}
 
 
-def test_a_deck_without_a_supply_seed_takes_its_power_up_seed(monkeypatch):
-    from errclk import settling, wake
-
-    def seed(deck, folder, minutes, supply):
-        raise wake.kit.SimulationError("Error: Transient op failed")
-    monkeypatch.setattr(settling, "supply_seed", seed)
-    monkeypatch.setattr(wake.start, "run", lambda deck, folder, minutes: "power-up log")
-    wake.aided.clear()
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"])
-    assert wake.run(DECK, "folder/run") == "power-up log"
-    assert len(decks) == 1 and wake.aided == ["run"]
+def test_band_pick_refuses_a_grid_that_does_not_rise(monkeypatch):
+    from errclk.wake import pick_band
+    fake_rings(monkeypatch, lambda band, vi, vp: grid(31 - band, vi, vp))
+    with pytest.raises(WakeError):
+        pick_band("", "", "folder", report=print)
 
 
-def test_a_deck_without_a_seed_goes_to_the_shunt(monkeypatch):
-    from errclk import settling, wake
+# Decks on the power-up start
 
-    def seed(deck, folder, minutes, supply):
-        raise wake.kit.SimulationError("Error: Transient op failed")
-
-    def power_up(deck, folder, minutes):
-        raise wake.kit.SimulationError("Error: Transient op failed")
-    monkeypatch.setattr(settling, "supply_seed", seed)
-    monkeypatch.setattr(wake.start, "run", power_up)
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"])
-    assert wake.run(DECK, "folder/run") == "log"
-    assert "rshunt=1e9" in decks[1] and ".nodeset" not in decks[1]
-
-
-PRESET_DECK = DECK.replace(".options", ".ic v(xpll.vi)=1.7430 v(xpll.cpi)=1.7430\n.options")
-
-
-def test_a_deck_with_a_preset_is_nudged_before_any_seed(monkeypatch):
-    from errclk import settling, wake
-    print("a failed operating point, then the preset 0.13 mV lower")
-    monkeypatch.setattr(settling, "supply_seed", lambda *args: pytest.fail("no seed expected"))
-    wake.aided.clear()
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * 2)
-    assert wake.run(PRESET_DECK, "folder/run") == "log"
-    assert ".ic v(xpll.vi)=1.74313 v(xpll.cpi)=1.74313" in decks[1]
-    assert ".ic v(xpll.vi)=1.74287 v(xpll.cpi)=1.74287" in decks[2]
-    assert wake.aided == ["run"]
+def test_wake_deck_starts_in_standby_with_v_i_preset():
+    from errclk import start, wake
+    print("wake deck: every control at its standby level until its move, C_I and c_pi preset")
+    cells = cells_text()
+    top = metered_top(cells)
+    text = wake.wake_deck(".param vdd=3.3\n.param vdd_logic=1.2\n", cells, top, 9, 44e-9).replace(
+        wake.kit.stdcells(), "")
+    assert ".ic" not in text
+    deck = start.deck(text, presets=wake.wake_presets(top, cells, 1.55))
+    for name, level in start.STANDBY.items():
+        line = next(entry for entry in deck.split("\n") if entry.startswith(f"v{name} "))
+        if level:
+            assert f"{start.READY - start.EDGE:.9e} {{vdd_logic}}" in line, name
+        else:
+            assert line.endswith(" 0") or f"{start.READY - start.EDGE:.9e} 0" in line, name
+    presets = [line for line in deck.split("\n") if line.startswith("bpreset")]
+    assert {line.split()[2] for line in presets} == {"xpll.vi", "xpll.cpi"}
 
 
-def test_nudges_that_fail_lead_to_the_seeds_of_the_deck_as_fitted(monkeypatch):
-    from errclk import settling, wake
-    seeded = []
+def test_pump_deck_sources_then_sinks():
+    from errclk import start, wake
+    deck = start.deck(wake.pump_deck(".param vdd=3.3\n", cells_text(), 1.55))
+    assert not re.search(r"(?m)^op\b", deck) and re.search(r"(?m)^\.tran .* uic$", deck)
+    up = next(line for line in deck.split("\n") if line.startswith("vup "))
+    assert up.rstrip(")").endswith(f"{start.READY + wake.SOURCE_END + wake.CONTROL_EDGE:.9e} 0")
 
-    def seed(deck, folder, minutes, supply):
-        seeded.append(deck)
-        return ".nodeset v(a)=1.0"
-    monkeypatch.setattr(settling, "supply_seed", seed)
-    decks = fake_runs(monkeypatch, ["Error: Transient op failed"] * (1 + len(settling.TEN_CYCLE_NUDGES)))
-    assert wake.run(PRESET_DECK, "folder/run") == "log"
-    assert seeded == [PRESET_DECK]
-    assert ".ic v(xpll.vi)=1.7430 v(xpll.cpi)=1.7430" in decks[-1] and ".nodeset v(a)=1.0" in decks[-1]
+
+def test_a_given_band_pick_runs_no_band_decks(monkeypatch, tmp_path):
+    from errclk import wake
+    print("the wake run with the band, vmid and K_I given by its caller")
+    monkeypatch.setattr(wake.ring_runs, "run", lambda *args, **kwargs: pytest.fail("no band deck expected"))
+    ran = []
+
+    def stop(*args, **kwargs):
+        ran.append(args)
+        raise wake.kit.SimulationError("stopped here")
+    monkeypatch.setattr(wake, "nominal_currents", stop)
+    pick = wake.BandPick(band=9, f_mid=3.08e9, vmid=1.655, k_i=-0.8e9)
+    with pytest.raises(wake.kit.SimulationError, match="stopped here"):
+        wake.measure(".param vdd=3.3\n.param vdd_logic=1.2\n", cells_text(), tmp_path, "tt", pick=pick)
+    assert ran and ran[0][3] == pytest.approx(1.655 + 0.08e9 / 0.8e9)

@@ -68,6 +68,8 @@ cp vp vmid 4p
 biso cpi vi i = (v(iso) < 1.65) * (v(cpi) - v(vi)) / 200
 bforce vi vmid i = (v(force) > 1.65) * (v(vi) - v(vmid)) / 200
 breset vp vmid i = (v(reset) > 1.65) * (v(vp) - v(vmid)) / 200
+* the pump side's wire, as in the schematic, gives cpi a state while int_iso holds it apart
+cwire_cpi cpi vss 22f
 .ends loop_filter
 
 * ring bias: fixed tail voltage, zero when disabled
@@ -142,11 +144,12 @@ bn outn vss v = v(inn)
 
 * Oscillator and dividers of the settling run
 .subckt osc_div vi vp fb vdd vdd_logic vss params: n=24 centre=1.65 f0=3e9 c00=3e9 c10=0 c01=0 c20=0
-+ c11=0 c02=0 c30=0 c21=0 c12=0 c03=0 phase=0 latency=1n vhigh=1.2 edge=30p
++ c11=0 c02=0 c30=0 c21=0 c12=0 c03=0 phase=0 latency=1n vhigh=1.2 edge=30p hold=0
 * frequency of the band in GHz, as its offset from f0 so that the DC pass never sees zero
 bx x vss v = v(vi) - {centre}
 by y vss v = v(vp) - {centre}
-bfreq offset vss v = ({c00} - {f0} + {c10} * v(x) + {c01} * v(y) + {c20} * v(x) * v(x)
+* held at f0 until hold, while the deck powers up, so its phase at hold is known
+bfreq offset vss v = (time > {hold}) * ({c00} - {f0} + {c10} * v(x) + {c01} * v(y) + {c20} * v(x) * v(x)
 + + {c11} * v(x) * v(y) + {c02} * v(y) * v(y) + {c30} * v(x) * v(x) * v(x)
 + + {c21} * v(x) * v(x) * v(y) + {c12} * v(x) * v(y) * v(y) + {c03} * v(y) * v(y) * v(y)) / 1e9
 * fb phase, integrated at f / N

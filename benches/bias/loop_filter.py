@@ -6,10 +6,12 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit, measure  # noqa: E402
+from errclk import kit, measure, start  # noqa: E402
 
 SPICE = ROOT / "spice"
 CELLS = ("bias_gen", "pump_prop", "pump_st", "loop_filter")
@@ -22,6 +24,13 @@ RELEASE = 1e-6
 HOLD_START = 2e-6
 HOLD = 20e-6
 PARKED = (0.9, 2.4)
+
+# Gate run: each test current or control change opens a phase, and its last part is averaged
+PHASE = 1e-6
+AVERAGE = 0.2e-6
+EDGE = 1e-9
+GATE_STEP = 10e-9
+LEAK_STOP = 2e-6
 
 
 def progress(text):
@@ -50,54 +59,69 @@ def control(name, level):
     return f"v{name} {name}_drive 0 {level}\nr{name} {name}_drive {name} 1k\n"
 
 
+def phase_source(name, plus, minus, levels):
+    """A source that takes levels[k] in phase k, each change over EDGE."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = index * PHASE
+            points += [f"{at:.6e} {levels[index - 1]}", f"{at + EDGE:.6e} {levels[index]}"]
+    return f"{name} {plus} {minus} pwl({' '.join(points)})\n"
+
+
+# Phases of the gate run: force gate against a current into vi, isolation gate against a current
+# into cpi, then R_P and the closed reset gate against a current into vp
+GATE_PHASES = ("rest", "force", "iso", "rp", "reset")
+
+
 def gates_deck(corner):
-    """On-resistance of each gate, at DC."""
-    supply = kit.corners(crossings=True)[corner]["vdd"]
+    """On-resistance of each gate, from the power-up with one test current in each phase."""
+    vi = [0, TEST_CURRENT, 0, 0, 0]
+    cpi = [0, 0, TEST_CURRENT, 0, 0]
+    vp = [0, 0, 0, RESET_CURRENT, RESET_CURRENT]
+    reset = [0, 0, 0, 0, "{vdd}"]
     return f"""* loop filter gates
 {kit.header(corner)}
 {cells()}
 vsupply vdd 0 {{vdd}}
 {blocks("vdd")}
-{control("iso", 0)}{control("force", "{vdd}")}{control("reset", 0)}
+{control("iso", 0)}{control("force", "{vdd}")}vreset reset_drive 0 pwl(0 0 {4 * PHASE:.6e} 0 {4 * PHASE + EDGE:.6e} {{vdd}})
+rreset reset_drive reset 1k
 xfilter cpi vi vp vmid iso force reset vdd 0 loop_filter
-itest_vi 0 vi 0
-itest_vp 0 vp 0
-itest_cpi 0 cpi 0
-
+{phase_source("itest_vi", 0, "vi", vi)}{phase_source("itest_cpi", 0, "cpi", cpi)}{phase_source("itest_vp", 0, "vp", vp)}.options method=trap
+.save v(vi) v(vmid) v(cpi) v(vp)
+.tran 1n {len(GATE_PHASES) * PHASE:.6e} 0 {GATE_STEP:.4g}
 .control
-set noaskquit
-echo "* figures" > figures.txt
-
-* force: current into vi, with cpi on vi as in band search
-alter itest_vi dc = {TEST_CURRENT}
-op
-let r_force_ohm = (v(vi) - v(vmid)) / {TEST_CURRENT}
-print r_force_ohm >> figures.txt
-alter itest_vi dc = 0
-
-* isolation: current into cpi, through the closed gate into the forced vi
-alter itest_cpi dc = {TEST_CURRENT}
-op
-let r_iso_ohm = (v(cpi) - v(vi)) / {TEST_CURRENT}
-print r_iso_ohm >> figures.txt
-alter itest_cpi dc = 0
-
-* reset: current into vp across R_P, then with the reset gate closed
-alter itest_vp dc = {RESET_CURRENT}
-op
-let r_vp_ohm = (v(vp) - v(vmid)) / {RESET_CURRENT}
-print r_vp_ohm >> figures.txt
-alter vreset dc = {supply}
-op
-let r_vp_reset_ohm = (v(vp) - v(vmid)) / {RESET_CURRENT}
-print r_vp_reset_ohm >> figures.txt
+set filetype=binary
+run
+write gates.raw v(vi) v(vmid) v(cpi) v(vp)
 .endc
 .end
 """
 
 
+def level(time, values, phase):
+    """Mean of values over the last AVERAGE of a phase of the gate run, clear of the next edge."""
+    end = (GATE_PHASES.index(phase) + 1) * PHASE - EDGE
+    inside = (time >= end - AVERAGE) & (time <= end)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(values[inside])):
+        raise SystemExit(f"loop_filter: no usable samples at the end of the {phase} phase")
+    return float(np.mean(values[inside]))
+
+
+def gate_resistances(data):
+    """Each gate's resistance from the change of the voltage across it between two phases."""
+    time = start.sequence(measure.vector(data, "time").real)
+    vi, vmid, cpi, vp = (measure.vector(data, f"v({name})").real for name in ("vi", "vmid", "cpi", "vp"))
+    across = lambda high, low, phase: level(time, high, phase) - level(time, low, phase)
+    return {"r_force_ohm": (across(vi, vmid, "force") - across(vi, vmid, "rest")) / TEST_CURRENT,
+            "r_iso_ohm": (across(cpi, vi, "iso") - across(cpi, vi, "rest")) / TEST_CURRENT,
+            "r_vp_ohm": (across(vp, vmid, "rp") - across(vp, vmid, "rest")) / RESET_CURRENT,
+            "r_vp_reset_ohm": (across(vp, vmid, "reset") - across(vp, vmid, "rest")) / RESET_CURRENT}
+
+
 def hold_deck(corner):
-    """Standby: pumps disabled, cpi isolated and vi forced to vmid, then released."""
+    """Standby from the power-up: pumps disabled, cpi isolated and vi forced to vmid, then released."""
     return f"""* C_I hold in standby
 {kit.header(corner)}
 {cells()}
@@ -110,11 +134,12 @@ riso iso_drive iso 1k
 vforce force_drive 0 pwl(0 {{vdd}} {RELEASE} {{vdd}} {RELEASE + 1e-9} 0)
 rforce force_drive force 1k
 xfilter cpi vi vp vmid iso force reset vdd 0 loop_filter
-
+.options method=trap
+.save v(vi) v(vmid) v(cpi)
+.tran 10n {HOLD_START + HOLD} 0 100n
 .control
-set noaskquit
 set filetype=binary
-tran 10n {HOLD_START + HOLD} 0 100n
+run
 write hold.raw v(vi) v(vmid) v(cpi)
 .endc
 .end
@@ -122,7 +147,8 @@ write hold.raw v(vi) v(vmid) v(cpi)
 
 
 def leakage_deck(corner, parked):
-    """Standby leakage into vi held at vmid by a meter, with cpi parked at one voltage."""
+    """Standby leakage into vi held at one voltage by a meter, with cpi parked at vmid by the loop
+    filter itself, from the power-up."""
     return f"""* C_I leakage in standby
 {kit.header(corner)}
 {cells()}
@@ -130,42 +156,44 @@ vsupply vdd 0 {{vdd}}
 {blocks(0)}
 {control("iso", "{vdd}")}{control("force", 0)}{control("reset", 0)}
 xfilter cpi vi vp vmid iso force reset vdd 0 loop_filter
-vhold vmid vi 0
-vpark cpi 0 {parked}
-
+vlevel vi_level 0 {parked}
+vhold vi_level vi 0
+.options method=trap
+.save i(vhold)
+.tran 10n {LEAK_STOP:.6e} 0 20n
 .control
-set noaskquit
-op
-let leak_na = i(vhold) * 1e9
-print leak_na > figures.txt
+set filetype=binary
+run
+write leak.raw i(vhold)
 .endc
 .end
 """
 
 
-def run(deck, folder):
-    """Run a deck in its folder after clearing the figures of an earlier run there."""
-    Path(folder, "figures.txt").unlink(missing_ok=True)
-    return kit.run(deck, folder, minutes=5)
+def leakage_na(data):
+    """Current out of vi's meter over the last AVERAGE of the leakage run, in nA."""
+    time = start.sequence(measure.vector(data, "time").real)
+    current = measure.vector(data, "i(vhold)").real
+    inside = time >= LEAK_STOP - AVERAGE
+    if np.count_nonzero(inside) < 2 or time[-1] < LEAK_STOP * (1 - 1e-6):
+        raise SystemExit("loop_filter: the leakage run does not reach its stop")
+    return float(np.mean(current[inside])) * 1e9
 
 
-def figures(folder, names):
-    """The named figures that a deck printed into figures.txt, each present and finite."""
-    try:
-        return measure.measures((Path(folder) / "figures.txt").read_text(), names)
-    except (OSError, measure.MeasureError) as error:
-        raise SystemExit(f"loop_filter: {error} in {folder}") from None
+def run(deck, folder, raw):
+    """A deck from the power-up in its folder, and its raw data."""
+    kit.run(start.deck(deck), folder)
+    return measure.read_raw(Path(folder) / raw)
 
 
-def droop_mv(raw):
-    """Fall of vi over the hold, from the full-precision vector."""
-    data = measure.read_raw(raw)
-    time = measure.vector(data, "time").real
+def droop_mv(data):
+    """Fall of vi over the hold, from the full-precision vector, in sequence time."""
+    time = start.sequence(measure.vector(data, "time").real)
     vi = measure.vector(data, "v(vi)").real
     if time[-1] < HOLD_START + HOLD * (1 - 1e-6):
-        raise SystemExit(f"loop_filter: the hold run ends at {time[-1]:g} s")
-    start, end = (float(measure.np.interp(when, time, vi)) for when in (HOLD_START, HOLD_START + HOLD))
-    return (start - end) * 1e3
+        raise SystemExit(f"loop_filter: the hold run ends at {time[-1]:g} s of its sequence")
+    begin, end = (float(np.interp(when, time, vi)) for when in (HOLD_START, HOLD_START + HOLD))
+    return (begin - end) * 1e3
 
 
 def main():
@@ -178,25 +206,22 @@ def main():
 
     # Close each gate against a test current
     progress(f"gate resistances at {options.corner} in {folder}")
-    run(gates_deck(options.corner), folder / "gates")
-    for name, value in figures(folder / "gates", ["r_force_ohm", "r_iso_ohm", "r_vp_ohm", "r_vp_reset_ohm"]).items():
+    for name, value in gate_resistances(run(gates_deck(options.corner), folder / "gates", "gates.raw")).items():
         print(f"{name} = {value:.1f}")
 
     # Hold C_I in standby after the force gate opens
     progress(f"standby hold at {temp} C")
-    run(hold_deck(options.corner), folder / "hold")
-    droop = droop_mv(folder / "hold" / "hold.raw")
+    droop = droop_mv(run(hold_deck(options.corner), folder / "hold", "hold.raw"))
     print(f"droop_mv_20us = {droop:.4g}")
     print(f"droop_leak_na = {droop * 1e-3 * C_I / HOLD * 1e9:.4g}")
 
-    # Meter the leakage into vi with cpi parked at both ends of the window
+    # Meter the leakage out of vi held at both ends of the window, with cpi parked at vmid
     worst = 0.0
     for parked in PARKED:
         label = str(parked).replace(".", "v")
-        progress(f"standby leakage with cpi at {parked} V")
-        run(leakage_deck(options.corner, parked), folder / f"leak_{label}")
-        leak = figures(folder / f"leak_{label}", ["leak_na"])["leak_na"]
-        print(f"leak_na_cpi_{label} = {leak:.4g}")
+        progress(f"standby leakage with vi at {parked} V")
+        leak = leakage_na(run(leakage_deck(options.corner, parked), folder / f"leak_{label}", "leak.raw"))
+        print(f"leak_na_vi_{label} = {leak:.4g}")
         worst = max(worst, abs(leak))
     print(f"leak_na = {worst:.4g}")
 

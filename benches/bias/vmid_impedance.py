@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vmid impedance, supply tracking and pump references of bias_gen"""
+"""vmid impedance, pulses and steps, supply tracking and pump references of bias_gen"""
 
 import argparse
 import re
@@ -10,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit, measure  # noqa: E402
+import numpy as np  # noqa: E402
+
+from errclk import kit, measure, start  # noqa: E402
 
 SPICE = ROOT / "spice"
 CELLS = ("bias_gen", "pump_prop", "pump_st", "loop_filter")
@@ -19,13 +21,43 @@ LOAD = 1e-3
 RIPPLE_HZ = 1e6
 POLE_PROBE_HZ = 1e4
 
+# Each pulse of the proportional pump returns up to 745 uA through R_P into vmid. Both signs are
+# applied, each with 50 ps edges.
+PULSE = 745e-6
+PULSE_WIDTH = 0.5e-9
+PULSE_EDGE = 50e-12
+PULSE_TIMES = (20e-9, 120e-9)
+PULSE_WINDOW = 80e-9
+PULSE_STOP = 220e-9
+PULSE_STEP = 10e-12
+
+# Steps of the full load out of vmid and into it, each held for a microsecond
+STEP_EDGE = 100e-12
+STEP_HOLD = 1e-6
+STEP_LEVELS = ((0.3e-6, LOAD, "step_out"), (1.3e-6, 0.0, "step_out_release"), (2.3e-6, -LOAD, "step_in"),
+               (3.3e-6, 0.0, "step_in_release"))
+STEP_STOP = 4.3e-6
+STEP_CAP = 0.1e-9
+BASELINE = 10e-9
+SETTLE_TOLERANCE = 1e-3
+
 
 def progress(text):
     print(f"vmid: {text}", file=sys.stderr, flush=True)
 
 
-def cells():
-    return "".join(f".include {SPICE / cell}.spice\n" for cell in CELLS)
+def cells(names=CELLS):
+    return "".join(f".include {SPICE / cell}.spice\n" for cell in names)
+
+
+def reference_diode(pump, node):
+    """The pump's own reference diode, as the load that bias_gen drives into that pump."""
+    text = (SPICE / f"{pump}.spice").read_text()
+    found = [line.split() for line in text.split("\n") if line.split()[:4] == ["xmnb", "ibias", "ibias", "vss"]]
+    if len(found) != 1:
+        raise SystemExit(f"vmid: {pump} holds {len(found)} reference diodes, one expected")
+    words = found[0]
+    return " ".join([f"xload_{pump}", node, node, "0", "0"] + words[5:])
 
 
 SEED = None
@@ -45,11 +77,15 @@ def header(corner, res=None):
 
 
 def loads():
+    """Each pump reference into that pump's reference diode, through a meter."""
+    return "\n".join(["vmeter_iprop iprop iprop_pump 0", "vmeter_ist ist ist_pump 0",
+                      reference_diode("pump_prop", "iprop_pump"), reference_diode("pump_st", "ist_pump")]) + "\n"
+
+
+def blocks():
     """Both pumps enabled and idle, and the loop filter with vi forced to vmid as in band search."""
-    return """vmeter_iprop iprop iprop_pump 0
-vmeter_ist ist ist_pump 0
-xpump_prop 0 vdd 0 vdd vdd iprop_pump vp vdd 0 pump_prop
-xpump_st 0 vdd 0 vdd vdd ist_pump cpi vdd 0 pump_st
+    return """xpump_prop 0 vdd 0 vdd vdd iprop vp vdd 0 pump_prop
+xpump_st 0 vdd 0 vdd vdd ist cpi vdd 0 pump_st
 xfilter cpi vi vp vmid 0 vdd 0 vdd 0 loop_filter
 """
 
@@ -59,8 +95,9 @@ def msel_sources(code):
 
 
 def impedance_deck(corner):
-    """Operating points and AC at M = 6 with no load, 1 mA drawn out of vmid and 1 mA pushed in,
-    then the supply-to-vmid transfer, then the pump references at every M."""
+    """bias_gen alone with its pump loads: operating points and AC at M = 6 with no load, 1 mA drawn
+    out of vmid and 1 mA pushed in, then the supply-to-vmid transfer, then the pump references at
+    every M."""
     codes = []
     for code in range(5):
         levels = "\n".join(f"alter vmsel{bit} dc = {'{vdd}' if code >> bit & 1 else 0}" for bit in range(3))
@@ -86,7 +123,7 @@ print zvmid_1mhz{name}_ohm zvmid_10mhz{name}_ohm zvmid_peak{name}_ohm >> figures
 """)
     return f"""* vmid impedance and pump references
 {header(corner)}
-{cells()}
+{cells(["bias_gen"])}
 vsupply vdd 0 dc {{vdd}} ac 0
 vmeter_bias vdd vdd_bias 0
 {msel_sources(MSEL)}
@@ -120,7 +157,7 @@ def compliance_deck(corner):
     """Pump references at M = 6 into fixed voltages at both ends of the pumps' diode range."""
     return f"""* pump reference compliance
 {header(corner)}
-{cells()}
+{cells(["bias_gen"])}
 vsupply vdd 0 {{vdd}}
 {msel_sources(MSEL)}
 xbias msel0 msel1 msel2 iprop ist vmid vdd 0 bias_gen
@@ -146,10 +183,10 @@ print iprop_ua_1v0 ist_ua_1v0 >> figures.txt
 
 
 def reference_deck(corner, res):
-    """iprop at M = 6 into the pumps with the corner's rsil section swapped for res."""
+    """iprop at M = 6 into the pumps' reference diodes with the corner's rsil section swapped for res."""
     return f"""* pump reference with rsil at {res}
 {header(corner, res)}
-{cells()}
+{cells(["bias_gen"])}
 vsupply vdd 0 {{vdd}}
 {msel_sources(MSEL)}
 xbias msel0 msel1 msel2 iprop ist vmid vdd 0 bias_gen
@@ -162,6 +199,86 @@ print iprop_res_ua > figures.txt
 .endc
 .end
 """
+
+
+def load_source(points):
+    """A current out of vmid through the given (time, amps) corners, as a pwl from zero."""
+    return "iload vmid 0 pwl(0 0 " + " ".join(f"{time:.9e} {amps:.6g}" for time, amps in points) + ")"
+
+
+def pulse_points():
+    points = []
+    for at, sign in zip(PULSE_TIMES, (1, -1)):
+        points += [(at, 0), (at + PULSE_EDGE, sign * PULSE), (at + PULSE_WIDTH, sign * PULSE),
+                   (at + PULSE_WIDTH + PULSE_EDGE, 0)]
+    return points
+
+
+def step_points():
+    points, level = [], 0.0
+    for at, target, _ in STEP_LEVELS:
+        points += [(at, level), (at + STEP_EDGE, target)]
+        level = target
+    return points
+
+
+def transient_deck(corner, title, points, stop, cap, raw):
+    """bias_gen with both pumps and the loop filter as in band search, from the power-up, with a
+    load current out of vmid from the start of the sequence."""
+    text = f"""* {title}
+{header(corner)}
+{cells()}
+vsupply vdd 0 {{vdd}}
+{msel_sources(MSEL)}
+xbias msel0 msel1 msel2 iprop ist vmid vdd 0 bias_gen
+{blocks()}{load_source(points)}
+.options method=trap
+.save v(vmid)
+.tran 5p {stop:.6e} 0 {cap:.4g}
+.control
+set filetype=binary
+run
+write {raw} v(vmid)
+.endc
+.end
+"""
+    return start.deck(text)
+
+
+def window(time, volts, begin, end):
+    """The samples of volts from begin to end; at least two, all finite."""
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(volts[inside])):
+        raise measure.MeasureError(f"no usable samples from {begin:.4g} to {end:.4g} s")
+    return time[inside], volts[inside]
+
+
+def excursion(time, volts, at, span, before=BASELINE):
+    """The largest move of volts from its mean over before ahead of at, within span after at, signed."""
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
+    base = float(np.mean(window(time, volts, at - before, at)[1]))
+    moved = window(time, volts, at, at + span)[1] - base
+    return float(moved[np.argmax(np.abs(moved))])
+
+
+def step_response(time, volts, at, hold, before=BASELINE, tolerance=SETTLE_TOLERANCE):
+    """Peak move, settled shift, settling time to tolerance and remaining spread of a step at at,
+    whose level holds until at + hold.
+
+    The last fifth of the hold is taken as settled. vref still creeps by a few mV over its own
+    time constant after the power-up, so the settled level is a line fitted to that fifth, and the
+    settling time is taken against that line carried back to the step."""
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
+    base = float(np.mean(window(time, volts, at - before, at)[1]))
+    end = at + hold
+    late_t, late = window(time, volts, end - hold / 5, end)
+    slope, offset = np.polyfit(late_t - end, late, 1)
+    during_t, during = window(time, volts, at, end)
+    moved = during - base
+    outside = np.nonzero(np.abs(during - (offset + slope * (during_t - end))) > tolerance)[0]
+    settle = float(during_t[outside[-1]] - at) if len(outside) else 0.0
+    return {"peak": float(moved[np.argmax(np.abs(moved))]), "shift": float(offset) - base, "settle": settle,
+            "ripple": float(np.ptp(late - (offset + slope * (late_t - end))))}
 
 
 def pole_hz(transfer, frequency):
@@ -211,7 +328,7 @@ def main():
         folder = folder.with_name(f"{options.corner}_seed{options.seed}")
     supply = kit.corners(crossings=True)[options.corner]["vdd"]
 
-    # Load vmid both ways at M = 6, then track the supply, then step M
+    # Load vmid both ways at M = 6, then track the supply, then step M, on bias_gen alone
     progress(f"impedance, supply tracking and references at {options.corner} in {folder}")
     log = run(impedance_deck(options.corner), folder / "impedance")
     names = ["vmid_v", "supply_v", "bias_ma"]
@@ -238,6 +355,28 @@ def main():
         print(f"ist_ua_m{m} = {found[f'ist_ua_m{m}']:.3f}")
     print(f"bias_power_mw = {found['bias_ma'] * supply:.3f}")
     print(f"bias_power_m8_mw = {found['bias_ma_m8'] * supply:.3f}")
+
+    # Pulses and steps of the load in time, from the power-up with every load on vmid
+    progress("pump pulses into vmid")
+    kit.run(transient_deck(options.corner, "vmid pulses", pulse_points(), PULSE_STOP, PULSE_STEP, "pulse.raw"),
+            folder / "pulses")
+    data = measure.read_raw(folder / "pulses" / "pulse.raw")
+    time, vmid = start.sequence(measure.vector(data, "time")), measure.vector(data, "v(vmid)")
+    moves = [excursion(time, vmid, at, PULSE_WINDOW) for at in PULSE_TIMES]
+    print(f"pulse_out_mv = {moves[0] * 1e3:.3f}")
+    print(f"pulse_in_mv = {moves[1] * 1e3:.3f}")
+    print(f"pulse_max_mv = {max(abs(move) for move in moves) * 1e3:.3f}")
+
+    progress("steps of 1 mA out of vmid and into it")
+    kit.run(transient_deck(options.corner, "vmid steps", step_points(), STEP_STOP, STEP_CAP, "step.raw"),
+            folder / "steps")
+    data = measure.read_raw(folder / "steps" / "step.raw")
+    time, vmid = start.sequence(measure.vector(data, "time")), measure.vector(data, "v(vmid)")
+    for at, _, name in STEP_LEVELS:
+        response = step_response(time, vmid, at, STEP_HOLD)
+        print(f"{name}_peak_mv = {response['peak'] * 1e3:.3f}")
+        print(f"{name}_settle_ns = {response['settle'] * 1e9:.1f}")
+        print(f"{name}_late_ptp_mv = {response['ripple'] * 1e3:.4f}")
 
     # Swap the rsil section to both of its corners, which a reference free of 1/R must not follow
     spread = {}

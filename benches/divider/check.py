@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import divider  # noqa: E402
 from errclk import kit  # noqa: E402
-from errclk.measure import MeasureError, read_raw  # noqa: E402
+from errclk.measure import MeasureError  # noqa: E402
+from errclk.start import deck as power_up  # noqa: E402
 
 MSEL = 2
 
@@ -26,23 +27,20 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", help="run folder, build/work/divider/<corner> unless given")
     options = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "divider" / f"check_{options.corner}"))
-    model_text = divider.models(options.corner)
-    vdd, vdd_logic = divider.supplies(options.corner)
+    folder, header, cells, corner, vdd, vdd_logic = divider.setup("divider", options.corner, options.out)
 
     # Find the highest band that band search can visit
-    print(f"divider: {options.corner}, ring at band {divider.FIRST_BAND} and the top band", file=sys.stderr, flush=True)
-    band, drive, check = divider.top_drive(model_text, folder, kit.run)
+    print(f"divider: {corner}, ring at band {divider.FIRST_BAND} and the top band", file=sys.stderr, flush=True)
+    band, drive, check = divider.top_drive(header, cells, folder / "rings")
     print(f"divider: band {band} runs {drive['frequency'] / 1e9:.3f} GHz", file=sys.stderr, flush=True)
 
     # Run the chain 10 % above that band
     print(f"divider: chain at {check / 1e9:.3f} GHz", file=sys.stderr, flush=True)
     step, release, start, end, stop = divider.chain_timing(check, MSEL, drive)
-    shunted = divider.run_chain(kit.run, lambda shunt: divider.chain_deck(model_text, check, drive, MSEL, release,
-                                                                          stop, step, shunt),
-                                folder / "chain", 20, lambda text: print(f"divider: {text}", file=sys.stderr, flush=True))
-    data = read_raw(folder / "chain" / "chain.raw")
+    kit.run(power_up(divider.chain_deck(header + cells, check, drive, MSEL, release, stop, step)), folder / "chain")
+    data = divider.read_run(folder / "chain" / "chain.raw")
     start, restart = divider.judging_start(data, vdd_logic, release, start, check)
 
     # Judge every stage and the lv nets
@@ -68,7 +66,6 @@ def main():
         "drive_swing_v": divider.swing(data, start, end),
         "duty_pct": 100 * divider.duty(data, vdd_logic, start, end),
         "p_cml_div2_mw": 1e3 * power["cml_div2"],
-        "node_shunts": int(shunted),
         "clk4_restart_ns": 1e9 * restart,
         "cpu_seconds": cpu_seconds(),
     }

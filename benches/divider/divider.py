@@ -1,6 +1,5 @@
 """Divider chain decks and checks"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,27 +8,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit  # noqa: E402
+from errclk import kit, ring_runs  # noqa: E402
 from errclk.measure import MeasureError, edges, frequency, read_raw, supply_power, vector  # noqa: E402
+from errclk.start import sequence  # noqa: E402
 
 CHAIN_CELLS = ("cml_div2", "cml_to_cmos", "tspc_divm", "tspc_div2")
-RING_CELLS = ("ring_osc", "ring_bias", "cml_div2", "cml_outbuf")
-VMID = 1.65
+CELLS = tuple(dict.fromkeys(CHAIN_CELLS + ring_runs.RING_CELLS + ring_runs.VMID_CELLS))
 
 # Band search
 # The highest reference multiple is N = 32, so band search never needs more than 4.0 GHz. It tries
 # band 16 first and climbs above it only while the count reads slow. A drawn ring may run 20 %
-# below its schematic, so the check takes band 31 unless band 16 stays above the top target even then.
+# below its schematic, so the check takes band 31 unless band 16 stays above the top target even then,
+# which on the extracted ring is a margin beyond that.
 TOP_TARGET = 32 * 125e6
 FIRST_BAND = 16
 TOP_BAND = 31
 DRAWN_RING = 0.8
 MARGIN = 1.1
 
-# Ring run
-RING_STOP = 3e-9
-RING_START = 1e-9
-RING_STEP = 2e-12
+# Ring runs: both bands in one deck, v_i and v_p at vmid, frequencies in Hz that bracket every corner
+RING_FASTEST = 9e9
+RING_SLOWEST = 2e9
 
 # Chain run
 # Hold the step near the latch regeneration time (about 3 ps), see the note on the solver stall.
@@ -44,10 +43,6 @@ RESET_RELEASE = 0.5e-9
 # no sooner than 16 input cycles after the first clk4 edge.
 RESTART_SETTLE = 6e-9
 CLOCK_SETTLE_CYCLES = 16
-# At ss_hot the operating point of cml_div2 fails without help, because the emitters of its
-# switched-off tails float, so a retry shunts every node with 1 Gohm (at most 3.5 nA each).
-SHUNT = 1e9
-
 # sg13_lv terminals may see at most vdd_logic plus 10 %
 LV_LIMIT = 1.1
 LV_INSTANCES = ("xcmos.", "xdivm.", "xfb2.")
@@ -58,52 +53,21 @@ LOAD_INSTANCES = ("xpfd.", "xcount.")
 HIGH_SIDE = ("xcmos.xccp.", "xcmos.xccn.")
 
 
-def models(corner):
-    """Model and cell includes, from sign-off when it runs the bench."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        text = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    else:
-        cells = sorted(set(CHAIN_CELLS) | set(RING_CELLS))
-        text = kit.header(corner) + "".join(f".include {ROOT}/spice/{cell}.spice\n" for cell in cells)
-    return text + kit.stdcells()
+def setup(bench, corner, out=None):
+    """Run folder, header with the kit's standard cells, cell netlists, corner and both supplies, from
+    sign-off or from the project's own files, in which ring_osc is the extracted ring once built."""
+    try:
+        folder, header, cells, corner, vdd, vdd_logic = kit.bench_setup(bench, corner, out, CELLS)
+    except (KeyError, ValueError, OSError) as error:
+        raise MeasureError(f"no usable corner, supply setting or netlist: {error}") from error
+    return Path(folder), header + kit.stdcells(), cells, corner, vdd, vdd_logic
 
 
-def supplies(corner):
-    """vdd and vdd_logic of a corner, from sign-off when it runs the bench."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        try:
-            return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LOGIC"])
-        except (KeyError, ValueError) as error:
-            raise MeasureError(f"sign-off left no usable supply setting: {error}") from error
-    entry = kit.corners(crossings=True)[corner]
-    return float(entry["vdd"]), float(entry["params"]["vdd_logic"])
-
-
-def ring_deck(model_text, band):
-    """Ring and replica bias at one band with v_i and v_p at vmid, loaded as in the loop."""
-    bits = " ".join(f"bandb{bit}" for bit in range(5))
-    lines = [f"* ring at band {band}", model_text.rstrip(), "vdd vdd 0 {vdd}"]
-
-    # Drive the band bits, a leg is on while its bit is low
-    lines += [f"vband{bit} bandb{bit} 0 {'0' if band >> bit & 1 else '{vdd}'}" for bit in range(5)]
-    lines += [f"vvi vi 0 {VMID}", f"vvp vp 0 {VMID}",
-              f"xbias {bits} vi vp vdd vtail vdd 0 ring_bias",
-              f"xring {bits} vi vp vtail ringp ringn vdd 0 ring_osc"]
-
-    # Load it with the first divider and the output buffer into its pads
-    lines += ["xdiv ringp ringn 0 divp divn vdd 0 cml_div2",
-              "xbuf ringp ringn padp padn vdd 0 cml_outbuf",
-              "xpadp padp 0 cap_cmim w=11.5u l=11.5u",
-              "xpadn padn 0 cap_cmim w=11.5u l=11.5u"]
-
-    # Kick the ring off its balanced operating point and seed the replica loop
-    lines += ["ikick ringp 0 pulse(0 200u 10p 20p 20p 50p 1)",
-              ".nodeset v(vtail)=1.1 v(xbias.aout)=2.3 v(xbias.rep)={vdd-0.35}",
-              ".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in
-                                     ("xring.s1p", "xring.s1n", "xring.s2p", "xring.s2n", "ringp", "ringn"))]
-    lines += [".options method=trap rshunt=1e9", ".control", "set filetype=binary",
-              f"tran {RING_STEP} {RING_STOP}", "write ring.raw v(ringp) v(ringn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def read_run(path):
+    """A power-up run's vectors with time counted from the start of its sequence."""
+    data = read_raw(path)
+    data["time"] = sequence(vector(data, "time"))
+    return data
 
 
 def levels(values):
@@ -115,15 +79,15 @@ def levels(values):
     return float(np.mean(ordered[-share:])), float(np.mean(ordered[:share]))
 
 
-def ring_drive(data, start=RING_START):
-    """Frequency, single-ended levels and 20 to 80 % edge time of a running ring."""
+def ring_drive(data, begin, names=("v(ringp)", "v(ringn)")):
+    """Frequency, single-ended levels and 20 to 80 % edge time of a running ring from begin."""
     time = vector(data, "time")
-    positive, negative = vector(data, "v(ringp)"), vector(data, "v(ringn)")
-    window = time >= start
+    positive, negative = (vector(data, name) for name in names)
+    window = time >= begin
     if np.count_nonzero(window) < 10:
         raise MeasureError("ring run ends before its measuring window")
     difference = positive - negative
-    result = {"frequency": frequency(time, difference, 0.0, start=start)}
+    result = {"frequency": frequency(time, difference, 0.0, start=begin)}
 
     # Take the levels from the settled cycles
     result["high"], result["low"] = levels(positive[window])
@@ -132,8 +96,8 @@ def ring_drive(data, start=RING_START):
 
     # Time each rising edge of the difference from 20 % to 80 % of its swing
     low, high = np.min(difference[window]), np.max(difference[window])
-    lower = edges(time, difference, low + 0.2 * (high - low), start=start)
-    upper = edges(time, difference, low + 0.8 * (high - low), start=start)
+    lower = edges(time, difference, low + 0.2 * (high - low), start=begin)
+    upper = edges(time, difference, low + 0.8 * (high - low), start=begin)
     rises = [edge - lower[lower < edge][-1] for edge in upper if np.any(lower < edge)]
     if len(rises) < 2:
         raise MeasureError("too few ring edges to time")
@@ -148,14 +112,18 @@ def top_band(first_band_frequency):
     return FIRST_BAND if DRAWN_RING * first_band_frequency >= TOP_TARGET else TOP_BAND
 
 
-def top_drive(model_text, folder, run):
-    """Band, ring drive and check frequency of the highest band that band search can visit."""
-    run(ring_deck(model_text, FIRST_BAND), Path(folder) / f"ring{FIRST_BAND}", minutes=10)
-    drive = ring_drive(read_raw(Path(folder) / f"ring{FIRST_BAND}" / "ring.raw"))
-    band = top_band(drive["frequency"])
-    if band != FIRST_BAND:
-        run(ring_deck(model_text, band), Path(folder) / f"ring{band}", minutes=10)
-        drive = ring_drive(read_raw(Path(folder) / f"ring{band}" / "ring.raw"))
+def top_drive(header, cells, folder):
+    """Band, ring drive and check frequency of the highest band that band search can visit.
+
+    Bands 16 and 31 run in one deck from the power-up, each with its replica bias and loop loads."""
+    rings = [ring_runs.Ring(FIRST_BAND), ring_runs.Ring(TOP_BAND)]
+    found, _ = ring_runs.run(header, cells, folder, rings, RING_FASTEST, RING_SLOWEST, title="rings for the divider")
+    band = top_band(found[0].frequency_hz)
+    index = rings.index(ring_runs.Ring(band))
+    data = read_run(Path(folder) / "ring.raw")
+    _, stop = ring_runs.window(RING_FASTEST, RING_SLOWEST)
+    begin = stop - (ring_runs.MEASURE_PERIODS + 1) / found[index].frequency_hz
+    drive = ring_drive(data, begin, (f"v(pr{index})", f"v(nr{index})"))
     return band, drive, MARGIN * drive["frequency"]
 
 
@@ -192,18 +160,18 @@ def chain_timing(frequency, msel, drive, settle_periods=0, window_periods=2):
     return step, release, start, end, float(stop)
 
 
-def ring_source(first, second, period, ramp):
-    """Trapezoid that rests midway for the operating point, as a balanced ring does, then repeats."""
-    middle = (first + second) / 2
-    hold = period / 2 - ramp
-    start = period / 2 + ramp / 2
-    points = [(0, middle), (period / 2, middle), (start, first), (start + hold, first),
-              (start + hold + ramp, second), (start + 2 * hold + ramp, second), (start + period, first)]
-    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + f") r={start:.9g}"
+def ring_source(name, node, first, second, period, ramp):
+    """Source lines of one ring output: a level at first, and a pulse in series that swings it to second
+    and back once a period, midway down its first swing at one period."""
+    pulse = (f"pulse(0 {second - first:.6g} {period - ramp / 2:.9g} {ramp:.9g} {ramp:.9g} "
+             f"{period / 2 - ramp:.9g} {period:.9g})")
+    return [f"v{name}_level {name}_level 0 {first:.6g}", f"v{name} {node} {name}_level {pulse}"]
 
 
-def chain_deck(model_text, frequency, drive, msel, release, stop, step, shunt=False, title="divider chain"):
-    """The four divider blocks in their loop order, driven like the ring's output."""
+def chain_deck(model_text, frequency, drive, msel, release, stop, step, title="divider chain"):
+    """The four divider blocks in their loop order, driven like the ring's output, from the power-up.
+
+    Both resets hold the dividers through the power-up, as the controller does in reset."""
     period, ramp = 1 / frequency, ramp_time(frequency, drive)
     high, low = drive["high"], drive["low"]
     bits = [(msel >> index) & 1 for index in range(3)]
@@ -212,6 +180,7 @@ def chain_deck(model_text, frequency, drive, msel, release, stop, step, shunt=Fa
         model_text.rstrip(),
         "",
         "* supplies, one for each group under test",
+        "vsupply vdd 0 {vdd}",
         "vcml vdd_cml 0 {vdd}",
         "vcmos vdd_cmos 0 {vdd_logic}",
         "vtspc vdd_tspc 0 {vdd_logic}",
@@ -219,8 +188,8 @@ def chain_deck(model_text, frequency, drive, msel, release, stop, step, shunt=Fa
         "vload vdd_load 0 {vdd_logic}",
         "",
         "* ring output at its measured levels and edges, through about its load resistance",
-        f"vringp ring_source_p 0 {ring_source(high, low, period, ramp)}",
-        f"vringn ring_source_n 0 {ring_source(low, high, period, ramp)}",
+        *ring_source("ring_p", "ring_source_p", high, low, period, ramp),
+        *ring_source("ring_n", "ring_source_n", low, high, period, ramp),
         f"rringp ring_source_p ringp {SOURCE_RESISTANCE}",
         f"rringn ring_source_n ringn {SOURCE_RESISTANCE}",
         "xbuf ringp ringn padp padn vdd_buf 0 cml_outbuf",
@@ -246,7 +215,7 @@ def chain_deck(model_text, frequency, drive, msel, release, stop, step, shunt=Fa
         "xpfd flop_q fb vdd_load rst_n vdd_load 0 sg13g2_dfrbpq_1",
         "xcount count_in fb2 vdd_load 0 sg13g2_inv_1",
         "",
-        ".options method=trap" + (f" rshunt={SHUNT:g}" if shunt else ""),
+        ".options method=trap",
         f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         ".control",
         "save all",
@@ -256,19 +225,6 @@ def chain_deck(model_text, frequency, drive, msel, release, stop, step, shunt=Fa
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run_chain(run, deck_for, folder, minutes, report):
-    """Run a chain deck, again with node shunts if ngspice finds no operating point; True if shunted."""
-    try:
-        run(deck_for(False), folder, minutes=minutes)
-        return False
-    except kit.SimulationError as error:
-        if "op failed" not in str(error):
-            raise
-    report(f"no operating point in {Path(folder).name}, running again with {SHUNT:g} ohm node shunts")
-    run(deck_for(True), folder, minutes=minutes)
-    return True
 
 
 def judging_start(data, vdd_logic, release, planned, frequency):

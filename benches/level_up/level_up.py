@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
 from errclk import kit, measure  # noqa: E402
+from errclk.start import deck as power_up, sequence  # noqa: E402
 
 CELLS = ["pfd", "level_up", "pump_prop", "pump_st", "bias_gen"]
 PERIOD = 4e-9
@@ -29,9 +30,6 @@ TRANSFER_WIDTHS_PS = [300, 800]
 TRANSFER_GAP = 4e-9
 TRANSFER_STEP = "5p"
 MIN_WIDTH_SPAN = 100e-12
-
-# Operating-point aids, tried in turn
-OPERATING_POINT_AIDS = ("", "gminsteps=40", "rshunt=1e12")
 
 # Pumps at msel code 2 as the load, outputs held at mid-rail
 LOADS = """
@@ -94,6 +92,7 @@ write pulse.raw v(up) v(up_h) v(upb_h) v(dn_h) v(dnb_h)
 .end
 """
 
+# One block, whose operating point solves first time at every corner and crossing
 STATIC_DECK = """* level_up bench, static supply current in both states
 {header}
 {cells}
@@ -124,25 +123,9 @@ def setup(arguments):
     return folder, header + kit.stdcells(), cells, corner, vdd, vdd_logic
 
 
-def run_deck(deck, folder, name):
-    """Run a deck, and again with the next operating-point aid while ngspice finds no operating point.
-
-    bias_gen with both pumps and level_up on their gates has no operating point with the default
-    dynamic gmin stepping at ss_cold, and none with the spice3 stepping at ss_passives_fast. Which
-    corner fails moves with small changes anywhere in the deck, so a 1e12 ohm shunt on every node,
-    as in the loop runs, is the last aid. It adds at most 3.5 pA a node.
-    """
-    title, _, rest = deck.partition("\n")
-    for index, aid in enumerate(OPERATING_POINT_AIDS):
-        text = f"{title}\n.option {aid}\n{rest}" if aid else deck
-        try:
-            return kit.run(text, folder)
-        except kit.SimulationError as error:
-            if "op failed" not in str(error) and "operating point" not in str(error):
-                raise
-            if index == len(OPERATING_POINT_AIDS) - 1:
-                raise
-        log(f"{name}: no operating point with {aid or 'no aid'}, running again with {OPERATING_POINT_AIDS[index + 1]}")
+def run_deck(deck, folder):
+    """Run a deck of more than one block from the power-up."""
+    return kit.run(power_up(deck), folder)
 
 
 # Measurements
@@ -269,9 +252,9 @@ def run_match(folder, header, cells, vdd, vdd_logic):
     stop = FIRST_EDGE + PERIOD + 2.5e-9
     deck = MATCH_DECK.format(header=header, cells=cells, first=FIRST_EDGE, high=PERIOD / 2 - 50e-12, period=PERIOD,
                              loads=LOADS, step=STEP, stop=stop)
-    run_deck(deck, folder, "match")
+    run_deck(deck, folder)
     data = measure.read_raw(folder / "match.raw")
-    t = data["time"]
+    t = sequence(data["time"])
     wave = {name: measure.vector(data, f"v({name})") for name in ("ref", "fb", "up", "dn", "up_h", "upb_h", "dn_h", "dnb_h")}
 
     # Take the second cycle, after the reset and the first comparison
@@ -294,9 +277,9 @@ def run_match(folder, header, cells, vdd, vdd_logic):
 def run_pulses(folder, header, cells, vdd, vdd_logic):
     points, stop = pulse_points(WIDTHS_PS, vdd_logic, 1e-9, PULSE_GAP)
     deck = PULSE_DECK.format(header=header, cells=cells, points=points, loads=LOADS, step=PULSE_STEP, stop=stop)
-    run_deck(deck, folder, "pulses")
+    run_deck(deck, folder)
     data = measure.read_raw(folder / "pulse.raw")
-    t = data["time"]
+    t = sequence(data["time"])
     gates = {name: measure.vector(data, f"v({name})") for name in ("up_h", "upb_h", "dn_h", "dnb_h")}
     drive = measure.vector(data, "v(up)")
     results = []
@@ -314,9 +297,9 @@ def run_transfer(folder, header, cells, vdd, vdd_logic):
     """Width of the up path (up_h high) and the dn path (dnb_h low) for each transfer width."""
     points, stop = pulse_points(TRANSFER_WIDTHS_PS, vdd_logic, 1e-9, TRANSFER_GAP)
     deck = PULSE_DECK.format(header=header, cells=cells, points=points, loads=LOADS, step=TRANSFER_STEP, stop=stop)
-    run_deck(deck, folder, "transfer")
+    run_deck(deck, folder)
     data = measure.read_raw(folder / "pulse.raw")
-    t = data["time"]
+    t = sequence(data["time"])
     drive, up_h, dnb_h = (measure.vector(data, f"v({name})") for name in ("up", "up_h", "dnb_h"))
     pairs = {"up": [], "dn": []}
     for index in range(len(TRANSFER_WIDTHS_PS)):
@@ -329,7 +312,7 @@ def run_transfer(folder, header, cells, vdd, vdd_logic):
 
 
 def run_static(folder, header, cells, vdd):
-    text = run_deck(STATIC_DECK.format(header=header, cells=cells, vdd=vdd), folder, "static")
+    text = kit.run(STATIC_DECK.format(header=header, cells=cells, vdd=vdd), folder)
     found = measure.measures(text, ["static_low", "static_high", "v(out_low)", "v(outb_low)", "v(out_high)", "v(outb_high)"])
     return found
 

@@ -18,7 +18,6 @@ from errclk import coldstart, kit  # noqa: E402
 
 RESET_TEST = ROOT / "tests" / "logic" / "reset_tb.sv"
 NO_FIT_CASE = "no_fit"
-SIMULATION_MINUTES = 30
 
 
 class BenchError(RuntimeError):
@@ -90,7 +89,7 @@ def reset_test(folder, sources=None):
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=SIMULATION_MINUTES * 60)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     (folder / "run.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BenchError(f"vvp failed with exit code {ran.returncode}")

@@ -13,22 +13,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit  # noqa: E402
+from errclk import kit, start  # noqa: E402
 from errclk.coldstart import MODULES, N_VALUES, RTL  # noqa: E402
 from errclk.measure import edges, read_raw, vector  # noqa: E402
 
 MSEL_TEST = ROOT / "tests" / "logic" / "msel_tb.sv"
-SPICE = ROOT / "spice"
+CELLS = ["tspc_divm", "tspc_div2", "bias_gen", "level_up", "pump_prop", "pump_st"]
 F_REF = 125e6
 
 # tspc_divm runs at M f_ref in lock, so fb must come out at f_ref
 RESET_CYCLES = 6
 OUTPUT_PERIODS = 6
 
-# bias_gen: one power-up a code, each code held from the start, read 3.7 us after the ramp
-RAMP = 1e-6
-SETTLE_TIME = 4.7e-6
-READ_BEFORE = 0.3e-6
+# bias_gen: one power-up a code, each code held from the start, read 2.3 to 2.5 us after vdd is up
+READ_END = 0.5e-6
 AVERAGE = 0.2e-6
 UNIT_CURRENT = 10e-6
 CURRENT_TOLERANCE = 0.05
@@ -76,7 +74,7 @@ def rtl_codes(folder):
 
 # Divide ratio of tspc_divm
 
-def divider_deck(corner, code):
+def divider_deck(header, cells, code):
     modulus = 4 + code
     clock = modulus * F_REF
     period = 1 / clock
@@ -85,10 +83,10 @@ def divider_deck(corner, code):
     bits = [(code >> index) & 1 for index in range(3)]
     lines = [
         f"* tspc_divm at msel {code}, clk {clock / 1e9:.3f} GHz",
-        kit.header(corner).rstrip(),
+        header.rstrip(),
         kit.stdcells().rstrip(),
-        f".include {SPICE / 'tspc_divm.spice'}",
-        f".include {SPICE / 'tspc_div2.spice'}",
+        cells.rstrip(),
+        "vsupply vdd 0 {vdd}",
         "vlogic vdd_logic 0 {vdd_logic}",
         "",
         "* clk with 50 ps edges through about the output resistance of a x4 inverter",
@@ -98,8 +96,8 @@ def divider_deck(corner, code):
         "* reset released in a low half of clk, msel from the controller through 1 kohm",
         f"vrst rst_source 0 pwl(0 0 {release - 25e-12} 0 {release + 25e-12} {{vdd_logic}})",
         "rrst rst_source rst_n 1k",
-        *[f"vmsel{index} msel_source{index} 0 {{vdd_logic * {bit}}}\nrmsel{index} msel_source{index} msel{index} 1k"
-          for index, bit in enumerate(bits)],
+        *[f"vmsel{index} msel_source{index} 0 {'{vdd_logic}' if bit else 0}\n"
+          f"rmsel{index} msel_source{index} msel{index} 1k" for index, bit in enumerate(bits)],
         "",
         "xdivm clk msel0 msel1 msel2 rst_n fb vdd_logic 0 tspc_divm",
         "",
@@ -114,7 +112,7 @@ def divider_deck(corner, code):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", release, clock
+    return start.deck("\n".join(lines) + "\n"), release, clock
 
 
 def divide_ratio(time, clk, fb, release, vdd_logic):
@@ -131,25 +129,21 @@ def divide_ratio(time, clk, fb, release, vdd_logic):
 
 # Pump references of bias_gen
 
-def bias_deck(corner, code):
-    supply = kit.corners()[corner]["vdd"]
-    stop = SETTLE_TIME + READ_BEFORE
+def bias_deck(header, cells, code):
+    stop = READ_END + 10e-9
 
     # Average the reading over 0.2 us, because trap can ring point to point in the sensed currents.
-    window = f"from={SETTLE_TIME - AVERAGE:.4e} to={SETTLE_TIME:.4e}"
+    window = f"from={start.READY + READ_END - AVERAGE:.4e} to={start.READY + READ_END:.4e}"
     reads = f"meas tran iprop_0 avg i(vpropsense) {window}\nmeas tran ist_0 avg i(vstsense) {window}"
-    sources = "\n".join(f"vmsel{bit} msel_source{bit} 0 pwl(0 0 {RAMP:.4e} {'{vdd_logic}' if code >> bit & 1 else 0})\n"
+    sources = "\n".join(f"vmsel{bit} msel_source{bit} 0 {'{vdd_logic}' if code >> bit & 1 else 0}\n"
                         f"rmsel{bit} msel_source{bit} msel{bit} 250\n"
                         f"xshift{bit} msel{bit} msel_high{bit} mselb_high{bit} vdd_logic vdd vss level_up"
                         for bit in range(3))
-    return f"""* bias_gen pump references at msel {code}
-{kit.header(corner).rstrip()}
-.include {SPICE / 'bias_gen.spice'}
-.include {SPICE / 'level_up.spice'}
-.include {SPICE / 'pump_prop.spice'}
-.include {SPICE / 'pump_st.spice'}
-vsupply vdd 0 pwl(0 0 {RAMP:.4e} {supply})
-vlogic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd_logic}})
+    return start.deck(f"""* bias_gen pump references at msel {code}
+{header.rstrip()}
+{cells.rstrip()}
+vsupply vdd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd_logic}}
 vground vss 0 0
 
 * msel from the controller, rising with its supply, through 250 ohm and level_up as on chip
@@ -161,16 +155,15 @@ vpropsense iprop ipropin 0
 vstsense ist istin 0
 xpumpprop vss vdd vss vdd vdd ipropin pumpout vdd vss pump_prop
 xpumpst vss vdd vss vdd vdd istin pumpout vdd vss pump_st
-vpumpout pumpout 0 1.65
+vpumpout pumpout 0 {{vdd/2}}
 
-* start from zero with the supplies, as at power-up, so the run needs no operating point
 .control
 set noaskquit
-tran 10n {stop:.4e} uic
+tran 10n {stop:.4e} 0 10n
 {reads}
 .endc
 .end
-"""
+""")
 
 
 def bias_currents(log, count):
@@ -204,11 +197,13 @@ def judge(n, code, counts, ratio, currents):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners(crossings=True)))
     parser.add_argument("--folder", type=Path, default=None)
     arguments = parser.parse_args()
-    folder = (arguments.folder or ROOT / "build" / "work" / "logic" / f"msel_{arguments.corner}").resolve()
-    vdd_logic = float(kit.corners()[arguments.corner]["params"]["vdd_logic"])
+    folder, header, cells, corner, _, vdd_logic = kit.bench_setup(
+        "logic", arguments.corner, arguments.folder or ROOT / "build" / "work" / "logic" / f"msel_{arguments.corner}",
+        CELLS)
+    folder = Path(folder).resolve()
 
     # Take the codes from the RTL
     print("msel: codes from the RTL in Icarus", flush=True)
@@ -221,19 +216,19 @@ def main():
     ratios = {}
     for n in N_VALUES:
         code = codes[n]
-        text, release, clock = divider_deck(arguments.corner, code)
+        text, release, clock = divider_deck(header, cells, code)
         run_folder = folder / f"divider_msel{code}"
         print(f"msel: tspc_divm at msel {code}, clk {clock / 1e9:.3f} GHz", flush=True)
         kit.run(text, run_folder)
         data = read_raw(run_folder / "divider.raw")
-        ratios[n] = divide_ratio(vector(data, "time"), vector(data, "v(clk)"), vector(data, "v(fb)"), release,
-                                 vdd_logic)
+        ratios[n] = divide_ratio(start.sequence(vector(data, "time")), vector(data, "v(clk)"), vector(data, "v(fb)"),
+                                 release, vdd_logic)
 
     # Pump references, one power-up for each code
     currents = {}
     for n in N_VALUES:
         print(f"msel: bias_gen references at msel {codes[n]} through level_up", flush=True)
-        log = kit.run(bias_deck(arguments.corner, codes[n]), folder / f"bias_msel{codes[n]}")
+        log = kit.run(bias_deck(header, cells, codes[n]), folder / f"bias_msel{codes[n]}")
         currents[n] = bias_currents(log, 1)[0]
 
     for n in N_VALUES:

@@ -224,8 +224,10 @@ def main():
         log(f"blocks read from {arguments.blocks}, not simulated")
     else:
         try:
+            # The loop runs read the ring table at N = 24 only
+            divides = DIVIDES if arguments.mode == "model" else (24,)
             blocks = characterise.measure(header, cells, folder / "blocks", corner, figures,
-                                           wake_run=arguments.mode == "model")
+                                           wake_run=arguments.mode == "model", divides=divides)
         except characterise.WakeFailed as error:
             # Go on without the relock rows, and fail the bench at its end
             failure = str(error)

@@ -31,11 +31,6 @@ def show(name, value):
     print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def skip_wake(header, cells, folder, corner):
-    log("the wake run is left out, since the estimate does not use it")
-    return None
-
-
 def band_at_lock(blocks, folder):
     """The band that the controller's cold start leaves at N = 24."""
     blocks.to_json(folder / "blocks.json")
@@ -61,12 +56,14 @@ def main():
 
     # Measure the blocks, or read them. The estimate takes nothing from the transistor wake run,
     # which costs about 4 CPU minutes, so the characterisation here leaves it out.
-    characterise.wake_figures = skip_wake
     if arguments.blocks:
         blocks = model.Blocks.from_json(arguments.blocks)
         log(f"blocks read from {arguments.blocks}, not simulated")
     else:
-        blocks = characterise.measure(header, cells, folder / "blocks", corner)
+        figures = {}
+        blocks = characterise.measure(header, cells, folder / "blocks", corner, figures, wake_run=False)
+        for name, value in figures.items():
+            show(name, value)
     characterised = cpu_seconds() - started
 
     # Lock at 3.0 GHz on the band that calibration picks

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import resource
 import sys
 from pathlib import Path
@@ -34,26 +35,26 @@ def log(text):
 
 
 def setup(arguments):
-    """Header and cell netlist, from sign-off or from the project's own files."""
+    """Folder, header, cell netlist, corner and supply, from sign-off or from the project's own files."""
     if signoff := kit.from_signoff():
-        return signoff
+        # the supply comes with the corner from sign-off, whose name may be one the project never named
+        if not os.environ.get("SIGNOFF_VDD"):
+            raise SystemExit("outbuf: sign-off set no SIGNOFF_VDD")
+        return *signoff, float(os.environ["SIGNOFF_VDD"])
     corner = arguments.corner
+    vdd = float(kit.corners(crossings=True)[corner]["vdd"])
     cells = (ROOT / "spice" / "cml_outbuf.spice").read_text()
     name = corner + ("" if arguments.seed is None else f"_seed{arguments.seed}")
     name += "_sine" if arguments.drive == "sine" else ""
     folder = Path(arguments.out or ROOT / "build" / "work" / "outbuf" / name)
     if arguments.seed is None:
-        return folder, kit.header(corner), cells, corner
+        return folder, kit.header(corner), cells, corner, vdd
 
     # Swap in the mismatch sections with the chosen seed
     header = kit.header(corner, mismatch=True)
     if ".option seed=1" not in header:
         raise SystemExit("outbuf: the kit header has no seed line to replace")
-    return folder, header.replace(".option seed=1", f".option seed={arguments.seed}"), cells, corner
-
-
-def supply_volts(corner):
-    return float(kit.corners(crossings=True)[corner]["vdd"])
+    return folder, header.replace(".option seed=1", f".option seed={arguments.seed}"), cells, corner, vdd
 
 
 def clock_wave(vdd, period, invert):
@@ -211,8 +212,7 @@ def main():
     parser.add_argument("--drive", default="trapezoid", choices=("trapezoid", "sine"),
                         help="input waveform, 50 ps trapezoid edges or a sine like the ring's")
     arguments = parser.parse_args()
-    folder, header, cells, corner = setup(arguments)
-    vdd = supply_volts(corner)
+    folder, header, cells, corner, vdd = setup(arguments)
     log(f"corner {corner}, vdd {vdd} V, {arguments.drive} drive, runs in {folder}")
 
     # Run one transient a frequency

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
 from errclk import kit, measure  # noqa: E402
+from errclk.start import deck as power_up, sequence  # noqa: E402
 
 CELLS = ["pfd", "level_up", "pump_prop", "pump_st", "bias_gen"]
 EDGE = 50e-12
@@ -135,20 +136,9 @@ def staircase(errors_ns, first, period, settle=SETTLE_CYCLES):
     return references, np.append(feedbacks, references[-1])
 
 
-def run_deck(deck, folder, name):
-    """Run a deck, and once more with 40 spice3 gmin steps if ngspice finds no operating point.
-
-    bias_gen with both pumps and level_up on their gates has no operating point with the default
-    dynamic gmin stepping at ss_cold, and none with the spice3 stepping at ss_passives_fast.
-    """
-    try:
-        return kit.run(deck, folder)
-    except kit.SimulationError as error:
-        if "op failed" not in str(error) and "operating point" not in str(error):
-            raise
-    log(f"{name}: no operating point with dynamic gmin stepping, running again with 40 gmin steps")
-    title, _, rest = deck.partition("\n")
-    return kit.run(f"{title}\n.option gminsteps=40\n{rest}", folder)
+def run_deck(deck, folder):
+    """Run a deck of more than one block from the power-up."""
+    return kit.run(power_up(deck), folder)
 
 
 # Measurements
@@ -216,9 +206,9 @@ def run_pulse(folder, header, cells, vdd, vdd_logic, error=0.0):
     stop = FIRST_EDGE + PERIOD + 2.5e-9
     deck = PULSE_DECK.format(header=header, cells=cells, ref_delay=ref_delay, fb_delay=ref_delay + error,
                              high=PERIOD / 2 - EDGE, period=PERIOD, loads=LOADS, step=STEP, stop=stop)
-    run_deck(deck, folder, f"error {error * 1e12:.0f} ps")
+    run_deck(deck, folder)
     data = measure.read_raw(folder / "pulse.raw")
-    t = data["time"]
+    t = sequence(data["time"])
     wave = {name: measure.vector(data, f"v({name})") for name in
             ("ref", "fb", "up", "dn", "up_h", "upb_h", "dn_h", "dnb_h", "xlu_up.inb", "xlu_dn.inb")}
     start = FIRST_EDGE + PERIOD - 0.3e-9 - max(0.0, -error)
@@ -243,9 +233,9 @@ def run_good(folder, header, cells, vdd_logic, errors_ns):
     stop = references[-1] + 0.5e-9
     deck = GOOD_DECK.format(header=header, cells=cells, ref_points=clock_points(references, high, "{vdd_logic}"),
                             fb_points=clock_points(feedbacks, high, "{vdd_logic}"), stop=stop)
-    run_deck(deck, folder, "phase good")
+    run_deck(deck, folder)
     data = measure.read_raw(folder / "good.raw")
-    t = data["time"]
+    t = sequence(data["time"])
     ref_edges = measure.edges(t, measure.vector(data, "v(ref)"), vdd_logic / 2, rising=True)
     if len(ref_edges) != len(references):
         raise measure.MeasureError(f"{len(ref_edges)} reference edges in the run, {len(references)} were driven")

@@ -1,9 +1,7 @@
-"""Ring oscillator band bench."""
+"""Ring oscillator band bench"""
 
 import argparse
 import csv
-import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,246 +10,259 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit, measure  # noqa: E402
+from errclk import kit, measure, ring_runs  # noqa: E402
 from errclk.figures import ring_figures  # noqa: E402
+from errclk.ring_runs import Ring  # noqa: E402
 
-CELLS = ["ring_osc", "ring_bias", "cml_div2", "cml_outbuf"]
-VMID = 1.65
-LEVELS = {"low": 0.9, "mid": VMID, "high": 2.4}
+CELLS = list(ring_runs.RING_CELLS + ring_runs.VMID_CELLS)
+LEVELS = {"low": 0.9, "high": 2.4}
 TARGET_HZ = 3.0e9
 KVCO_STEP = 0.1
 
-# Run length in periods of the slowest ring, and steps in a period of the fastest. A run of 1.5 and
-# 3 periods reads bands 0 and 16 within 0.1 % of one of 2 and 4 periods, for a quarter less CPU.
-SETTLE_PERIODS = 1.5
-MEASURE_PERIODS = 3
-STEPS_PER_PERIOD = 55
+# v_i and v_p of every ring must sit this close to their targets: the bench source's level, or
+# the vmid node itself for a control set through the loop filter's gates. vmid's own distance from
+# vdd/2 is printed, since at READY it has not yet settled (18 mV high at ss_hot, 11 mV of which
+# settles by 8 us).
+PLACEMENT = 10e-3
 
-# The HBT self-heating node stalls the solver at steps near 20 ps, so cap the step
-MAX_STEP = 10e-12
-FINE_STEP = 2e-12
-SHUNT = "rshunt=1e12"
+# Rings a deck. Every ring pays for its own power-up, so a deck saves only by holding rings of
+# one speed, which share its step and its length.
+DECK_RINGS = 4
 
-# decks that needed the shunt, and the last swing of each ring name
-shunted = 0
-swings = {}
+# The first deck holds the two top bands at both ends of v_i and brackets them over every corner.
+# Later decks are sized from the bands already run, with these margins on their estimates.
+FIRST = [(31, "low"), (31, "high"), (30, "low"), (30, "high")]
+FIRST_BRACKET = (16e9, 3e9)
+FAST_MARGIN = 1.1
+SLOW_MARGIN = 0.8
+
+# Adjacent bands can run out of order where a higher bit takes over (band 27 ran faster than
+# band 28 at tt), so an estimate takes its slope from several bands
+SLOPE_BANDS = 6
 
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def models(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return (f".include {os.environ['SIGNOFF_HEADER']}\n"
-                f".include {os.environ['SIGNOFF_NETLIST']}\n")
-    cells = "".join(f".include {kit.cell_path(cell)}\n" for cell in CELLS)
-    return kit.header(corner) + cells
+def ring_of(key, vmid):
+    """The ring of a (band, level) key: v_i at an end from a bench source, or at vmid through the
+    loop filter's force gate with v_p through its reset gate."""
+    band, level = key
+    if level == "mid":
+        return Ring(band)
+    return Ring(band, LEVELS[level], vmid)
 
 
-def ring(name, band, vi, vp):
-    """One oscillator with its replica bias and both loads it drives in the loop."""
-    bits = " ".join(f"b{name}_{k}" for k in range(5))
-    lines = [f"* ring {name}: band {band}, vi {vi} V, vp {vp} V"]
+def estimate(found, band, level, vmid):
+    """Frequency of a band at a level, measured or estimated from the bands already run, or None.
 
-    # Drive the band bits as static levels, a leg is on while its bit is low
-    for k in range(5):
-        level = "0" if band >> k & 1 else "{vdd}"
-        lines.append(f"vb{name}_{k} b{name}_{k} 0 {level}")
-    lines.append(f"vvi{name} vi{name} 0 {vi}")
-    lines.append(f"vvp{name} vp{name} 0 {vp}")
+    An end of v_i is drawn from the nearest band run at that end, with the slope of up to
+    SLOPE_BANDS bands run nearest it, never falling. vmid is placed between both ends of its band,
+    scaled by how far the nearest band run at vmid fell from that."""
+    if (band, level) in found:
+        return found[band, level]
+    if level in LEVELS:
+        bands = sorted((b for b, name in found if name == level), key=lambda b: (abs(b - band), b))
+        if len(bands) < 2:
+            return None
+        near = bands[:SLOPE_BANDS]
+        slope = max(float(np.polyfit(near, [found[b, level] for b in near], 1)[0]), 0.0)
+        value = found[near[0], level] + slope * (band - near[0])
+        return max(value, 0.3 * min(found[b, level] for b in bands))
+    share = (vmid - LEVELS["low"]) / (LEVELS["high"] - LEVELS["low"])
 
-    # Place the oscillator and its replica bias
-    lines.append(f"xbias{name} {bits} vi{name} vp{name} vdd vtail{name} vdd 0 ring_bias")
-    lines.append(f"xosc{name} {bits} vi{name} vp{name} vtail{name} outp{name} outn{name} vdd 0 ring_osc")
+    def between(b):
+        low, high = estimate(found, b, "low", vmid), estimate(found, b, "high", vmid)
+        return None if low is None or high is None else low + share * (high - low)
 
-    # Load it with the first divider and the output buffer into its 200 fF pads
-    lines.append(f"xdiv{name} outp{name} outn{name} 0 divp{name} divn{name} vdd 0 cml_div2")
-    lines.append(f"xbuf{name} outp{name} outn{name} padp{name} padn{name} vdd 0 cml_outbuf")
-    lines.append(f"xpadp{name} padp{name} 0 cap_cmim w=11.5u l=11.5u")
-    lines.append(f"xpadn{name} padn{name} 0 cap_cmim w=11.5u l=11.5u")
-
-    # Kick one output so the ring leaves its balanced operating point at once
-    lines.append(f"ikick{name} outp{name} 0 pulse(0 200u 10p 20p 20p 50p 1)")
-    return "\n".join(lines) + "\n"
-
-
-def simulate(corner, folder, rings, fastest, slowest):
-    """Run one deck of rings; return each ring's frequency in Hz and single-ended swing in V."""
-    settle = SETTLE_PERIODS / slowest
-    stop = settle + MEASURE_PERIODS / slowest
-    step = min(1.0 / (STEPS_PER_PERIOD * fastest), MAX_STEP)
-    saves = " ".join(f"v(outp{name}) v(outn{name})" for name, *_ in rings)
-
-    # Retry a transient that stalls once with a 2 ps step, which gets the self-heating HBTs past it.
-    # Retry an operating point that fails once with a 1e12 ohm shunt on every node (at most 3.5 pA
-    # each), and count the decks that took it (ring-operating-point.rst).
-    global shunted
-    options, max_step = "", step
-    for attempt in range(3):
-        deck = f"* ring bench deck\n{models(corner)}\nvdd vdd 0 {{vdd}}\n"
-        deck += "".join(ring(*entry) for entry in rings)
-        deck += (f".options method=trap {options}\n.control\nset filetype=binary\n"
-                 f"tran {max_step:.4g} {stop:.4g}\nwrite ring.raw {saves}\n.endc\n.end\n")
-        try:
-            kit.run(deck, folder)
-            break
-        except kit.SimulationError as error:
-            text = str(error).lower()
-            no_point = "op failed" in text or "operating point" in text
-            if attempt < 2 and not options and no_point:
-                options = SHUNT
-                progress(f"  {Path(folder).name} found no operating point, trying again with {SHUNT}")
-            elif attempt < 2 and max_step > FINE_STEP and "timestep too small" in text and not no_point:
-                max_step = FINE_STEP
-                progress(f"  {Path(folder).name} stalled, trying again with a {FINE_STEP * 1e12:.0f} ps step")
-            else:
-                raise
-    shunted += bool(options)
-
-    # Measure each ring from its differential output
-    data = measure.read_raw(Path(folder) / "ring.raw")
-    time = measure.vector(data, "time")
-    result = {}
-    for name, *_ in rings:
-        outp = measure.vector(data, f"v(outp{name})")
-        swing = outp - measure.vector(data, f"v(outn{name})")
-        result[name] = measure.frequency(time, swing, 0.0, start=settle)
-        swings[name] = float(np.ptp(outp[time >= settle]))
-    return result
+    value = between(band)
+    if value is None:
+        return None
+    nearest = sorted((b for b, name in found if name == "mid"), key=lambda b: (abs(b - band), b))
+    if nearest and between(nearest[0]):
+        value *= found[nearest[0], "mid"] / between(nearest[0])
+    return value
 
 
-def sweep_level(corner, folder, band, level, guess):
-    """Measure one band at one integral voltage, retrying once with a longer run."""
-    fastest, slowest = guess
-    for attempt in range(2):
-        try:
-            return simulate(corner, folder, [(level, band, LEVELS[level], VMID)], fastest, slowest)[level]
-        except measure.MeasureError as error:
-            if attempt:
-                raise kit.SimulationError(f"band {band} at vi {LEVELS[level]} V did not oscillate: {error}") from error
-            progress(f"  band {band} at vi {LEVELS[level]} V: too few edges, running twice as long")
-            slowest /= 2
+def straddle(found, vmid, target=TARGET_HZ):
+    """Bands at vmid either side of target, as far as the bands run so far tell."""
+    values = [estimate(found, band, "mid", vmid) for band in range(32)]
+    if any(value is None for value in values):
+        return set()
+    if values[0] >= target:
+        return {0}
+    for band in range(31):
+        if values[band] <= target < values[band + 1]:
+            return {band, band + 1}
+    return {31}
 
 
-def guess(bands, band, level):
-    """Bracket a band's frequency from the two bands above it."""
-    if band == 31:
-        return 14e9, 3e9
-    above = bands[band + 1][level]
-    ratio = above / bands[band + 2][level] if band < 30 else 1.0
-    return 1.05 * above, 0.9 * above * min(ratio, 1.0)
+def pending(found, vmid, every_mid=False):
+    """Rings still to run: every band at both ends, vmid in the end bands and about target."""
+    keys = {(band, level) for band in range(32) for level in LEVELS}
+    mids = {0, 31} | straddle(found, vmid) | (set(range(32)) if every_mid else set())
+    keys |= {(band, "mid") for band in mids}
+    return keys - set(found)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def next_deck(found, vmid, every_mid=False, size=DECK_RINGS):
+    """(keys, fastest, slowest) of the next deck: the fastest rings still to run, or None when done."""
+    waiting = pending(found, vmid, every_mid)
+    if not waiting:
+        return None
+    if not found:
+        return list(FIRST), *FIRST_BRACKET
+    guessed = {key: estimate(found, *key, vmid) for key in waiting}
+    ready = sorted((key for key, value in guessed.items() if value is not None),
+                   key=lambda key: (-guessed[key], key))
+    if not ready:
+        raise measure.MeasureError(f"no estimate for the rings still to run: {sorted(waiting)}")
+    keys = ready[:size]
+    values = [guessed[key] for key in keys]
+    return keys, FAST_MARGIN * max(values), SLOW_MARGIN * min(values)
 
 
-def quick(corner, out):
-    """Bands 0 and 31 and the band nearest 3.0 GHz, at vmid only, for the corner crossings."""
-    found, swing = {}, {}
+def placement_errors(result):
+    """(v_i, v_p) distances from their targets, in volts."""
+    ring = result.ring
+    if (ring.vi is None or ring.vp is None) and result.vmid_v is None:
+        raise measure.MeasureError(f"band {ring.band} at vmid has no vmid to compare with")
+    vi_target = result.vmid_v if ring.vi is None else ring.vi
+    vp_target = result.vmid_v if ring.vp is None else ring.vp
+    return abs(result.vi_v - vi_target), abs(result.vp_v - vp_target)
 
-    def trial(band, fastest, slowest):
-        if band not in found:
-            progress(f"band {band} at vmid, {corner}")
-            found[band] = sweep_level(corner, out / f"band{band:02d}_mid", band, "mid", (fastest, slowest))
-            swing[band] = swings["mid"]
-            progress(f"  {found[band] / 1e9:.3f} GHz")
-        return found[band]
 
-    low = trial(0, 4e9, 0.3e9)
-    high = trial(31, 16e9, 2e9)
+def sweep(header, cells, out, vmid, every_mid=False):
+    """{(band, level): RingResult} of every ring the figures need, deck by deck."""
+    results, found, cpu, index = {}, {}, 0.0, 0
+    while (deck := next_deck(found, vmid, every_mid)) is not None:
+        keys, fastest, slowest = deck
+        rings = [ring_of(key, vmid) for key in keys]
+        names = ", ".join(f"{band} {level}" for band, level in keys)
+        progress(f"deck {index}: {names}, {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz")
+        got, spent = ring_runs.run(header, cells, out / f"deck{index:02d}", rings, fastest, slowest,
+                                   title=f"ring bench deck {index}")
+        cpu += spent
+        for key, result in zip(keys, got):
+            results[key] = result
+            found[key] = result.frequency_hz
+            node = "" if result.vmid_v is None else f", vmid {result.vmid_v:.4f} V"
+            progress(f"  band {key[0]} {key[1]}: {result.frequency_hz / 1e9:.4f} GHz, swing "
+                     f"{result.swing_v:.4f} V, v_i {result.vi_v:.4f} V, v_p {result.vp_v:.4f} V{node}")
+        index += 1
+    return results, cpu, index
 
-    # Walk from the interpolated band towards 3.0 GHz, as far as the next band passes it
-    band = min(max(round(31 * (TARGET_HZ - low) / (high - low)), 0), 31)
-    for _ in range(4):
-        here = trial(band, 1.5 * TARGET_HZ, 0.5 * TARGET_HZ)
-        step = 1 if here < TARGET_HZ else -1
-        if not 0 <= band + step <= 31:
-            break
-        there = trial(band + step, 1.5 * TARGET_HZ, 0.5 * TARGET_HZ)
-        if (there - TARGET_HZ) * (here - TARGET_HZ) <= 0:
-            break
-        band += step
-    chosen = min(found, key=lambda key: abs(found[key] - TARGET_HZ))
-    return {"f_low_mid_ghz": low / 1e9, "f_high_mid_ghz": high / 1e9, "band_3ghz": chosen,
-            "f_band_3ghz_ghz": found[chosen] / 1e9, "swing_3ghz_v": swing[chosen]}
+
+def gains(header, cells, out, band, frequency, vmid):
+    """K_I and K_P in Hz/V of one band about vmid, from bench sources either side of it."""
+    low, high = vmid - KVCO_STEP, vmid + KVCO_STEP
+    rings = [Ring(band, low, vmid), Ring(band, high, vmid), Ring(band, vmid, low), Ring(band, vmid, high)]
+    progress(f"tuning gains on band {band}")
+    got, spent = ring_runs.run(header, cells, out / "gains", rings, 1.15 * frequency, 0.85 * frequency,
+                               title="ring bench tuning gains")
+    f = [result.frequency_hz for result in got]
+    return (f[1] - f[0]) / (high - low), (f[3] - f[2]) / (high - low), got, spent
+
+
+def band_table(results):
+    """{band: {level: frequency}} for ring_figures."""
+    bands = {}
+    for (band, level), result in results.items():
+        bands.setdefault(band, {})[level] = result.frequency_hz
+    return bands
+
+
+def write_table(path, results):
+    columns = (("low", "0p9"), ("mid", "vmid"), ("high", "2p4"))
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["band"] + [f"f_vi_{name}_ghz" for _, name in columns]
+                       + [f"swing_vi_{name}_v" for _, name in columns] + ["vi_vmid_v"])
+        for band in range(32):
+            row = [results.get((band, level)) for level, _ in columns]
+            mid = results.get((band, "mid"))
+            table.writerow([band] + [f"{r.frequency_hz / 1e9:.4f}" if r else "" for r in row]
+                           + [f"{r.swing_v:.4f}" if r else "" for r in row] + [f"{mid.vi_v:.4f}" if mid else ""])
+
+
+def figures(results, vmid):
+    """The printed figures, each range figure followed by the v_i it was run at."""
+    found = ring_figures(band_table(results))
+    ends = [key for key in results if key[1] in LEVELS]
+    slowest = min((key for key in ends if key[0] == 0), key=lambda key: results[key].frequency_hz)
+    fastest = max((key for key in ends if key[0] == 31), key=lambda key: results[key].frequency_hz)
+    printed = {
+        "f_low_ghz": found["f_low_ghz"], "f_low_vi_v": results[slowest].vi_v,
+        "f_high_ghz": found["f_high_ghz"], "f_high_vi_v": results[fastest].vi_v,
+        "f_low_mid_ghz": found["f_low_mid_ghz"], "f_low_mid_vi_v": results[0, "mid"].vi_v,
+        "f_high_mid_ghz": found["f_high_mid_ghz"], "f_high_mid_vi_v": results[31, "mid"].vi_v,
+        "overlap_min_pct": found["overlap_min_pct"],
+    }
+    chosen = min((key for key in results if key[1] == "mid"),
+                 key=lambda key: (abs(results[key].frequency_hz - TARGET_HZ), key))
+    swings = {key: result.swing_v for key, result in results.items()}
+    low, high = min(swings, key=swings.get), max(swings, key=swings.get)
+    progress(f"smallest swing in band {low[0]} {low[1]}, largest in band {high[0]} {high[1]}")
+    errors = [placement_errors(result) for result in results.values()]
+    offsets = [abs(result.vmid_v - vmid) for result in results.values() if result.vmid_v is not None]
+    printed |= {
+        "band_3ghz": chosen[0], "f_band_3ghz_ghz": results[chosen].frequency_hz / 1e9,
+        "band_3ghz_vi_v": results[chosen].vi_v, "swing_3ghz_v": results[chosen].swing_v,
+        "swing_min_v": swings[low], "swing_max_v": swings[high],
+        "vi_error_max_mv": 1e3 * max(vi for vi, _ in errors),
+        "vp_error_max_mv": 1e3 * max(vp for _, vp in errors),
+        "vmid_offset_max_mv": 1e3 * max(offsets),
+    }
+    return printed
+
+
+def misplaced(results):
+    """Rings whose v_i or v_p sits farther than PLACEMENT from its target."""
+    return [result for result in results if max(placement_errors(result)) > PLACEMENT]
+
+
+def show(name, value):
+    print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--quick", action="store_true", help="bands 0, 31 and the one nearest 3.0 GHz at vmid")
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--every-mid", action="store_true", help="every band at vmid too, for the tuning curves")
-    parser.add_argument("--out", help="run folder, build/work/ring by default")
+    parser.add_argument("--out", help="run folder, build/work/ring/<corner> by default")
     options = parser.parse_args()
-    out = Path(os.environ.get("SIGNOFF_DIR") or options.out or ROOT / "build" / "work" / "ring")
+    out, header, cells, corner, vdd, _ = kit.bench_setup("ring", options.corner, options.out, CELLS)
+    out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    vmid = vdd / 2
+    progress(f"ring bench at {corner}, vdd {vdd} V, v_i at {LEVELS['low']} V, vmid and {LEVELS['high']} V, "
+             f"v_p at {vmid:.4f} V, in {out}")
 
-    if options.quick:
-        figures = quick(options.corner, out)
-        figures |= {"shunted_decks": shunted, "cpu_seconds": cpu_seconds()}
-        for name, value in figures.items():
-            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-        return
+    # Run every band at both ends of v_i and the vmid bands, fastest rings first
+    results, cpu, decks = sweep(header, cells, out, vmid, options.every_mid)
+    write_table(out / "ring_bands.csv", results)
+    printed = figures(results, vmid)
 
-    # Sweep from band 31 down at both ends of v_i, each run sized from the bands above
-    bands, swing = {}, {}
-    for band in range(31, -1, -1):
-        progress(f"band {band} at {options.corner}")
-        bands[band] = {}
-        for level in ("low", "high"):
-            bands[band][level] = sweep_level(options.corner, out / f"band{band:02d}_{level}", band, level,
-                                             guess(bands, band, level))
+    # Measure both gains on the band nearest 3.0 GHz at vmid
+    band = printed["band_3ghz"]
+    kvco_i, kvco_p, extra, spent = gains(header, cells, out, band, results[band, "mid"].frequency_hz, vmid)
+    printed |= {"kvco_i_mhz_per_v": kvco_i / 1e6, "kvco_p_mhz_per_v": kvco_p / 1e6,
+                "decks": decks + 1, "cpu_seconds": cpu + spent}
+    for name, value in printed.items():
+        show(name, value)
 
-        # Take vmid where a row or the gains need it: bands 0 and 31, and every band whose span holds
-        # 3.0 GHz, which saves a third of the runs
-        if options.every_mid or band in (0, 31) or bands[band]["high"] <= TARGET_HZ <= bands[band]["low"]:
-            bracket = (1.05 * bands[band]["low"], 0.9 * bands[band]["high"])
-            bands[band]["mid"] = sweep_level(options.corner, out / f"band{band:02d}_mid", band, "mid", bracket)
-            swing[band] = swings["mid"]
-        progress("  " + "  ".join(f"{name} {bands[band][name] / 1e9:.3f}" for name in LEVELS if name in bands[band])
-                 + " GHz")
-
-    # Write the band table, with vmid left empty where it was not run
-    with open(out / "ring_bands.csv", "w", newline="") as handle:
-        table = csv.writer(handle)
-        table.writerow(["band", "f_vi_0p9_ghz", "f_vi_vmid_ghz", "f_vi_2p4_ghz"])
-        for band in range(32):
-            table.writerow([band] + [f"{bands[band][name] / 1e9:.4f}" if name in bands[band] else ""
-                                     for name in LEVELS])
-
-    # Measure both gains on the band the controller would pick for 3.0 GHz
-    chosen = min((band for band in bands if "mid" in bands[band]), key=lambda band: abs(bands[band]["mid"] - TARGET_HZ))
-    progress(f"tuning gains on band {chosen}")
-    low, high = VMID - KVCO_STEP, VMID + KVCO_STEP
-    rings = [("il", chosen, low, VMID), ("ih", chosen, high, VMID),
-             ("pl", chosen, VMID, low), ("ph", chosen, VMID, high)]
-    reference = bands[chosen]["mid"]
-    gains = simulate(options.corner, out / "kvco", rings, 1.2 * reference, 0.8 * reference)
-    kvco_i = (gains["ih"] - gains["il"]) / (high - low) / 1e6
-    kvco_p = (gains["ph"] - gains["pl"]) / (high - low) / 1e6
-
-    # Report
-    figures = ring_figures(bands)
-    figures |= {
-        "kvco_i_mhz_per_v": kvco_i,
-        "kvco_p_mhz_per_v": kvco_p,
-        "band_3ghz": chosen,
-        "swing_min_v": min(swing.values()),
-        "swing_max_v": max(swing.values()),
-        "swing_3ghz_v": swing[chosen],
-        "shunted_decks": shunted,
-        "cpu_seconds": cpu_seconds(),
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    # A ring whose controls are off their targets voids the figures
+    wrong = misplaced(list(results.values()) + extra)
+    for result in wrong:
+        progress(f"band {result.ring.band}: v_i {result.vi_v:.4f} V and v_p {result.vp_v:.4f} V, "
+                 f"more than {PLACEMENT * 1e3:.0f} mV from their targets")
+    return 1 if wrong else 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (kit.SimulationError, measure.MeasureError) as error:
         progress(f"ring bench failed: {error}")
         sys.exit(1)

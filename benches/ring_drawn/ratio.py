@@ -1,4 +1,4 @@
-"""Extracted against schematic ring frequency."""
+"""Extracted against schematic ring frequency"""
 
 import argparse
 import sys
@@ -6,32 +6,40 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches" / "ring"))
 
-import ring  # noqa: E402
-from errclk import kit, measure  # noqa: E402
+from errclk import kit, measure, ring_runs  # noqa: E402
+from errclk.ring_runs import Ring  # noqa: E402
 
 NEIGHBOURS = ["ring_bias", "cml_div2", "cml_outbuf"]
-BANDS = (0, 9, 16, 31)
+BANDS = (31, 16, 9, 0)
 NETLISTS = {"schematic": ROOT / "spice" / "ring_osc.spice",
             "extracted": ROOT / "build" / "extracted" / "ring_osc_sim.spice"}
 
+# Band 31 is bracketed over every corner. The lower bands are run about a share of it that
+# follows the schematic at tt, with these margins.
+TOP_BRACKET = (16e9, 3e9)
+FAST_MARGIN = 1.4
+SLOW_MARGIN = 0.6
 
-def models_from(source):
-    neighbours = "".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in NEIGHBOURS)
-    return lambda corner: kit.header(corner) + f".include {source}\n" + neighbours
+
+def progress(text):
+    print(f"ratio: {text}", file=sys.stderr, flush=True)
 
 
-def frequency(corner, folder, band):
-    """One band at vi and vp of vmid, with a longer run when too few edges are seen."""
-    slowest = 0.3e9 if band < 9 else 1.0e9
-    for attempt in range(2):
-        try:
-            return ring.simulate(corner, folder, [("mid", band, ring.VMID, ring.VMID)], 16e9, slowest)["mid"]
-        except measure.MeasureError as error:
-            if attempt:
-                raise kit.SimulationError(f"band {band} did not oscillate: {error}") from error
-            slowest /= 2
+def share_of_top(band):
+    return 0.12 + 0.88 * band / 31
+
+
+def frequency(header, cells, folder, band, vmid, top=None):
+    """One band with v_i and v_p at vmid from bench sources."""
+    if top is None:
+        fastest, slowest = TOP_BRACKET
+    else:
+        guess = share_of_top(band) * top
+        fastest, slowest = FAST_MARGIN * guess, SLOW_MARGIN * guess
+    (result,), _ = ring_runs.run(header, cells, folder, [Ring(band, vmid, vmid)], fastest, slowest,
+                                 title=f"ring_osc ratio, band {band}")
+    return result.frequency_hz
 
 
 def main():
@@ -44,18 +52,22 @@ def main():
     for name, path in NETLISTS.items():
         if not path.is_file():
             raise SystemExit(f"ratio: no {name} ring_osc at {path} (make layout, then signoff extract)")
+    header = kit.header(options.corner)
+    vmid = float(kit.corners(crossings=True)[options.corner]["vdd"]) / 2
+    others = kit.cell_netlists(NEIGHBOURS)
 
-    # Run each band on both netlists
+    # Run each band on both netlists, the top band first
     found = {}
     for name, path in NETLISTS.items():
-        ring.models = models_from(path)
+        cells = path.read_text() + others
         for band in BANDS:
-            ring.progress(f"{name} band {band} at {options.corner}")
-            found[name, band] = frequency(options.corner, options.out / options.corner / f"{name}_{band:02d}", band)
+            progress(f"{name} band {band} at {options.corner}")
+            folder = options.out / options.corner / f"{name}_{band:02d}"
+            found[name, band] = frequency(header, cells, folder, band, vmid, found.get((name, 31)))
 
     # Print the table
-    ring.progress(f"corner {options.corner}, schematic {NETLISTS['schematic']}")
-    for band in BANDS:
+    progress(f"corner {options.corner}, schematic {NETLISTS['schematic']}")
+    for band in sorted(BANDS):
         schematic, extracted = found["schematic", band], found["extracted", band]
         print(f"schematic_band{band:02d}_ghz = {schematic / 1e9:.4f}")
         print(f"extracted_band{band:02d}_ghz = {extracted / 1e9:.4f}")
@@ -66,5 +78,5 @@ if __name__ == "__main__":
     try:
         main()
     except (kit.SimulationError, measure.MeasureError) as error:
-        ring.progress(f"ratio failed: {error}")
+        progress(f"failed: {error}")
         sys.exit(1)

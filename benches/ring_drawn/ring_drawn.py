@@ -1,65 +1,62 @@
-"""Drawn ring bench."""
+"""Drawn ring bench"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches" / "ring"))
 
-import ring  # noqa: E402
-from errclk import kit, measure  # noqa: E402
+from errclk import kit, measure, ring_runs  # noqa: E402
+from errclk.ring_runs import Ring  # noqa: E402
 
 # ring_osc comes from sign-off, extracted; its bias and loads come from their schematics
 NEIGHBOURS = ["ring_bias", "cml_div2", "cml_outbuf"]
 BAND = 31
 
+# The band's frequency over every corner lies inside this bracket
+BRACKET = (16e9, 3e9)
 
-def models(corner):
-    """Kit header and ring_osc from sign-off, or from the schematic by hand, with its neighbours."""
-    neighbours = "".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in NEIGHBOURS)
-    if os.environ.get("SIGNOFF_HEADER"):
-        return (f".include {os.environ['SIGNOFF_HEADER']}\n"
-                f".include {os.environ['SIGNOFF_NETLIST']}\n" + neighbours)
-    source = kit.cell_path("ring_osc")
-    ring.progress(f"ring_osc from {source.relative_to(ROOT)}")
-    return kit.header(corner) + f".include {source}\n" + neighbours
+# v_i and v_p must sit this close to vdd/2
+PLACEMENT = 10e-3
+
+
+def progress(text):
+    print(f"ring_drawn: {text}", file=sys.stderr, flush=True)
+
+
+def neighbours():
+    return "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in NEIGHBOURS)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", help="run folder, build/work/ring_drawn by default")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", help="run folder, build/work/ring_drawn/<corner> by default")
     options = parser.parse_args()
-    out = Path(os.environ.get("SIGNOFF_DIR") or options.out or ROOT / "build" / "work" / "ring_drawn" / options.corner)
-    out.mkdir(parents=True, exist_ok=True)
+    out, header, ring, corner, vdd, _ = kit.bench_setup("ring_drawn", options.corner, options.out, ["ring_osc"])
+    if not kit.from_signoff():
+        progress(f"ring_osc from {kit.cell_path('ring_osc').relative_to(ROOT)}")
 
     # Run the top band with both tuning inputs at half the supply
-    ring.models = models
-    ring.progress(f"band {BAND}, vi and vp at vdd/2, {options.corner}")
-    half = "{vdd/2}"
-    high = None
-    for attempt in range(2):
-        slowest = 2e9 / (attempt + 1)
-        try:
-            high = ring.simulate(options.corner, out / f"band{BAND}", [("top", BAND, half, half)], 16e9, slowest)["top"]
-            break
-        except measure.MeasureError as error:
-            if attempt:
-                raise kit.SimulationError(f"band {BAND} did not oscillate: {error}") from error
-            ring.progress("  too few edges, running twice as long")
-
-    print(f"f_high_mid_ghz = {high / 1e9:.4g}")
-    print(f"swing_high_v = {ring.swings['top']:.4g}")
-    print(f"shunted_decks = {ring.shunted}")
-    print(f"cpu_seconds = {ring.cpu_seconds():.4g}")
+    half = vdd / 2
+    progress(f"band {BAND}, v_i and v_p at {half:.4f} V, {corner}, in {out}")
+    (result,), cpu = ring_runs.run(header, ring + neighbours(), Path(out), [Ring(BAND, half, half)], *BRACKET,
+                                   title="drawn ring at its top band")
+    print(f"f_high_mid_ghz = {result.frequency_hz / 1e9:.4g}")
+    print(f"vi_v = {result.vi_v:.4f}")
+    print(f"vp_v = {result.vp_v:.4f}")
+    print(f"swing_high_v = {result.swing_v:.4g}")
+    print(f"cpu_seconds = {cpu:.4g}")
+    if max(abs(result.vi_v - half), abs(result.vp_v - half)) > PLACEMENT:
+        progress(f"v_i or v_p more than {PLACEMENT * 1e3:.0f} mV from {half:.4f} V")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (kit.SimulationError, measure.MeasureError) as error:
-        ring.progress(f"ring_drawn bench failed: {error}")
+        progress(f"failed: {error}")
         sys.exit(1)

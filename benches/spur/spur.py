@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import characterise, kit, measure, settling  # noqa: E402
+from errclk import kit, measure, settling, start, wake  # noqa: E402
 from errclk.measure import MeasureError  # noqa: E402
 
 CELLS = ["pfd", "level_up", "pump_prop", "pump_st", "bias_gen", "loop_filter", "ring_osc", "ring_bias"]
@@ -23,14 +23,6 @@ T_REF = 1 / F_REF
 N = 24
 MSEL = N // 4 - 4
 F_TARGET = N * F_REF
-BANDS = 32
-
-# Ring runs
-GAIN_STEP = 0.1
-FIRST_BAND = 9
-NOMINAL_BASE, NOMINAL_STEP = 1.0e9, 0.214e9
-WIDE = (1.8, 0.5)
-NARROW = (1.2, 0.85)
 
 # Lock runs
 FIRST_EDGE = 1.5e-9
@@ -42,6 +34,12 @@ OFFSET_TOLERANCE = 1e-12
 LOCK_RUNS = 6
 STEP = "5p"
 MAX_STEP = "20p"
+# v_i is forced to vmid through the power-up and must still sit this close to vmid in the window
+VI_TOLERANCE = 10e-3
+
+# Controls at 3.3 V that hold their reset levels through the power-up: v_i and c_pi forced to vmid,
+# v_p reset to vmid and the pumps off
+HELD = {"force": "{vdd}", "prop_reset": "{vdd}", "en": 0}
 
 
 class SpurError(MeasureError):
@@ -115,38 +113,6 @@ def zero_offset(first, second):
     return o1 - d1 / slope
 
 
-def slope(first, second):
-    """Gain in Hz/V from two (volts, Hz) points."""
-    (v1, f1), (v2, f2) = first, second
-    if not all(math.isfinite(x) for x in (v1, f1, v2, f2)) or v1 == v2:
-        raise SpurError("a gain needs two finite points at different voltages")
-    return (f2 - f1) / (v2 - v1)
-
-
-def nearest_band(frequencies, target):
-    """Band whose frequency lies nearest target, among measured bands that bracket it.
-
-    frequencies maps band to Hz. The band below target and the one above it must both be measured,
-    unless target lies beyond band 0 or band 31.
-    """
-    if not frequencies:
-        raise SpurError("no band frequencies")
-    for band, value in frequencies.items():
-        if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS and math.isfinite(value) and value > 0):
-            raise SpurError(f"band {band!r} at {value!r} Hz is not a band and a positive frequency")
-    below = [band for band, value in frequencies.items() if value <= target]
-    above = [band for band, value in frequencies.items() if value > target]
-    low = max(below) if below else None
-    high = min(above) if above else None
-    if low is not None and high is not None and high != low + 1:
-        raise SpurError(f"bands {low} and {high} bracket {target / 1e9:.3f} GHz, so the grid is not monotonic "
-                        "or a band between them is not measured")
-    if low is None and high != 0 or high is None and low != BANDS - 1:
-        raise SpurError(f"the measured bands do not bracket {target / 1e9:.3f} GHz")
-    chosen = [band for band in (low, high) if band is not None]
-    return min(chosen, key=lambda band: (abs(frequencies[band] - target), band))
-
-
 def spur_dbc(k_p, a_p, k_i, a_i, f_ref=F_REF):
     """First reference spur of narrowband FM from both control phasors (V) and gains (Hz/V)."""
     values = (k_p, a_p, k_i, a_i, f_ref)
@@ -167,41 +133,30 @@ def setup(arguments):
 
 # Lock deck
 
-def run_aided(deck, folder):
-    """Run a deck; when it finds no operating point, again with gmin 1e-10, then from a seed solved at
-    another supply. Returns the log and the number of the aid that was needed (0 for none)."""
-    try:
-        return kit.run(deck, folder, minutes=10), 0
-    except kit.SimulationError as error:
-        if not re.search(r"op failed|operating point|gmin|source stepping", str(error), re.IGNORECASE):
-            raise
-    log(f"{Path(folder).name}: no operating point with the node shunt, trying gmin 1e-10 as well")
-    aided = deck.replace(".options rshunt=1e12", ".options rshunt=1e12 gmin=1e-10", 1)
-    try:
-        return kit.run(aided, folder, minutes=10), 1
-    except kit.SimulationError as error:
-        if not re.search(r"op failed|operating point|gmin|source stepping", str(error), re.IGNORECASE):
-            raise
-
-    # Seed the operating point from the same deck at another supply, which changes no element
-    seed, _ = settling.seeded_start(deck, folder, 10, Path(folder).name, log)
-    return kit.run(deck.replace(".control", seed + "\n.control", 1), folder, minutes=10), 2
+def vi_near_vmid(vi, vmid, tolerance=VI_TOLERANCE):
+    """v_i, which must lie within tolerance of vmid for the figures that depend on it."""
+    if not (math.isfinite(vi) and math.isfinite(vmid)):
+        raise SpurError("v_i or vmid of the lock run is not finite")
+    if abs(vi - vmid) > tolerance:
+        raise SpurError(f"v_i sits at {vi:.4f} V, {(vi - vmid) * 1e3:+.1f} mV from vmid {vmid:.4f} V")
+    return vi
 
 
-def lock_deck(header, cells, band, vi, offset, cycles=CYCLES, solve=False):
-    """PFD, level_up, both pumps, bias_gen and loop_filter in lock, with the stopped ring's tuning
-    gates on v_i and v_p; fb follows ref by offset."""
-    place = characterise.place
+def lock_deck(header, cells, band, offset, cycles=CYCLES):
+    """PFD, level_up, both pumps, bias_gen and loop_filter in lock at v_i = vmid, with the stopped
+    ring's tuning gates on v_i and v_p; fb follows ref by offset. Written as its sequence for the
+    power-up start, through which the force gate holds v_i and c_pi at vmid."""
+    place = settling.place
     logic = "{vdd_logic}"
     high = T_REF / 2 - EDGE
     stop = FIRST_EDGE + (cycles - 0.5) * T_REF
     bandb = {f"bandb{bit}": f"bandb{bit}" for bit in range(5)}
     lines = ["* spur bench in lock", header, kit.stdcells(), cells,
              "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
-             "* controller levels, held",
+             "* controller levels in lock",
              *(f"vmsel{bit} msel_h{bit} 0 {'{vdd}' if MSEL >> bit & 1 else 0}" for bit in range(3)),
              *(f"vbandb{bit} bandb{bit} 0 {0 if band >> bit & 1 else '{vdd}'}" for bit in range(5)),
-             "ven en 0 {vdd}", "vlow low 0 0",
+             "ven en 0 {vdd}", "vlow low 0 0", "vforce force 0 0", "vprop_reset prop_reset 0 0",
              "* reference and feedback through 100 ohm with 50 ps edges",
              f"vref ref_source 0 pulse(0 {logic} {FIRST_EDGE:.6e} {EDGE:.1e} {EDGE:.1e} {high:.6e} {T_REF:.6e})",
              "rref ref_source ref 100",
@@ -226,44 +181,36 @@ def lock_deck(header, cells, band, vi, offset, cycles=CYCLES, solve=False):
     lines += [place(cells, "pump_prop", "prop", switches | {"ibias": "iprop", "out": "vp"}),
               place(cells, "pump_st", "st", switches | {"ibias": "ist", "out": "cpi"}),
               place(cells, "loop_filter", "filter", {"cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid",
-                                                     "iso": "low", "force": "low", "reset": "low", "vdd": "vdd",
-                                                     "vss": "0"}),
+                                                     "iso": "low", "force": "force", "reset": "prop_reset",
+                                                     "vdd": "vdd", "vss": "0"}),
               "* the ring is stopped, so v_i and v_p carry its tuning gates and those of its replica",
               place(cells, "ring_bias", "ring_bias", bandb | {"vi": "vi", "vp": "vp", "en": "low",
                                                               "vtail": "vtail", "vdd": "vdd", "vss": "0"}),
               place(cells, "ring_osc", "ring", bandb | {"vi": "vi", "vp": "vp", "vtail": "vtail", "outp": "ringp",
                                                         "outn": "ringn", "vdd": "vdd", "vss": "0"}),
-              f".ic v(vi)={vi:.5f} v(cpi)={vi:.5f}",
-              "* 1e12 ohm on every node, at most 3.5 pA each, lets bias_gen with both pumps find its point",
-              ".options rshunt=1e12 method=trap", ".control", "set filetype=binary"]
-    if solve:
-        lines += ["op", "print v(vmid)", ".endc", ".end"]
-    else:
-        lines += [f"tran {STEP} {stop:.6e} 0 {MAX_STEP}", "write lock.raw v(ref) v(fb) v(vi) v(vp) v(vmid)",
-                  ".endc", ".end"]
+              ".options method=trap klu", ".control", "set filetype=binary",
+              f"tran {STEP} {stop:.6e} 0 {MAX_STEP}", "write lock.raw v(ref) v(fb) v(vi) v(vp) v(vmid)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def lock_run(folder, header, cells, band, vi, offset):
-    """Ripple phasors of v_p and v_i over the last cycle, and v_i's drift over it."""
+def lock_run(folder, header, cells, band, offset):
+    """Ripple phasors of v_p and v_i over the last cycle, v_i's drift over it, and v_i and vmid at its start."""
     started = cpu_seconds()
-    _, aid = run_aided(lock_deck(header, cells, band, vi, offset), folder)
+    kit.run(start.deck(lock_deck(header, cells, band, offset), held=HELD), folder)
     data = measure.read_raw(folder / "lock.raw")
-    t = measure.vector(data, "time")
-    start = FIRST_EDGE + (CYCLES - 1.5) * T_REF
+    t = start.sequence(measure.vector(data, "time"))
+    begin = FIRST_EDGE + (CYCLES - 1.5) * T_REF
     vi_wave, vp_wave = measure.vector(data, "v(vi)"), measure.vector(data, "v(vp)")
-    found = {"a_p": fundamental(t, vp_wave, start, T_REF), "a_i": fundamental(t, vi_wave, start, T_REF),
-             "drift": drift(t, vi_wave, start, T_REF), "vi": float(np.interp(start, t, vi_wave)),
-             "vp_offset": float(np.interp(start, t, vp_wave - measure.vector(data, "v(vmid)"))),
-             "aid": aid, "cpu_s": cpu_seconds() - started}
-    log(f"offset {offset * 1e12:6.2f} ps: v_i drifts {found['drift'] * 1e6:8.2f} uV a cycle, "
+    vmid_wave = measure.vector(data, "v(vmid)")
+    found = {"a_p": fundamental(t, vp_wave, begin, T_REF), "a_i": fundamental(t, vi_wave, begin, T_REF),
+             "drift": drift(t, vi_wave, begin, T_REF), "vi": float(np.interp(begin, t, vi_wave)),
+             "vmid": float(np.interp(begin, t, vmid_wave)),
+             "vp_offset": float(np.interp(begin, t, vp_wave - vmid_wave)), "cpu_s": cpu_seconds() - started}
+    log(f"offset {offset * 1e12:6.2f} ps: v_i {found['vi']:.4f} V, drifts {found['drift'] * 1e6:8.2f} uV a cycle, "
         f"|A_p| {abs(found['a_p']) * 1e6:.1f} uV, |A_i| {abs(found['a_i']) * 1e6:.2f} uV ({found['cpu_s']:.0f} CPU s)")
+    vi_near_vmid(found["vi"], found["vmid"])
     return found
-
-
-def vmid_point(folder, header, cells, band):
-    text, _ = run_aided(lock_deck(header, cells, band, 1.65, 0.0, solve=True), folder)
-    return measure.measures(text, ["v(vmid)"])["v(vmid)"]
 
 
 # Ring runs
@@ -278,72 +225,6 @@ def with_ring_loads(cells):
     return cells
 
 
-def ring_gains(folder, header, cells, vmid):
-    """Band for 3.0 GHz, lock v_i, K_I and K_P, from ring runs at this corner."""
-    runs, spent = {}, 0.0
-    cells = with_ring_loads(cells)
-
-    def frequency(band, vi, vp, bracket):
-        nonlocal spent
-        key = (band, round(vi, 5), round(vp, 5))
-        if key not in runs:
-            name = f"ring_b{band:02d}_vi{vi:.3f}_vp{vp:.3f}"
-            runs[key], used = characterise.ring_run(header, cells, folder / name, band, vi, vp, bracket)
-            spent += used
-            log(f"band {band:2d}, v_i {vi:.3f} V, v_p {vp:.3f} V: {runs[key] / 1e9:.4f} GHz ({used:.0f} CPU s)")
-        return runs[key]
-
-    # Scale the nominal grid from one band
-    def nominal(band):
-        return NOMINAL_BASE + NOMINAL_STEP * band
-
-    guess = nominal(FIRST_BAND)
-    scale = frequency(FIRST_BAND, vmid, vmid, (WIDE[0] * guess, WIDE[1] * guess)) / guess
-
-    def near(band):
-        expected = scale * nominal(band)
-        return (NARROW[0] * expected, NARROW[1] * expected)
-
-    # Walk the bands at vmid until 3.0 GHz is bracketed
-    at_mid = {FIRST_BAND: runs[(FIRST_BAND, round(vmid, 5), round(vmid, 5))]}
-    band = min(range(BANDS), key=lambda code: abs(scale * nominal(code) - F_TARGET))
-    for _ in range(BANDS):
-        at_mid[band] = frequency(band, vmid, vmid, near(band))
-        if at_mid[band] > F_TARGET and band > 0 and band - 1 not in at_mid:
-            band -= 1
-        elif at_mid[band] <= F_TARGET and band < BANDS - 1 and band + 1 not in at_mid:
-            band += 1
-        else:
-            try:
-                chosen = nearest_band(at_mid, F_TARGET)
-                break
-            except SpurError:
-                band = band - 1 if at_mid[band] > F_TARGET else band + 1
-                if not 0 <= band < BANDS:
-                    raise
-    else:
-        raise SpurError("the band walk did not end")
-
-    # Find the lock v_i on the chosen band
-    centre = at_mid[chosen]
-    toward = GAIN_STEP if centre > F_TARGET else -GAIN_STEP
-    probe = frequency(chosen, vmid + toward, vmid, near(chosen))
-    vi_lock = settling.two_point_vi((vmid, centre), (vmid + toward, probe), F_TARGET)
-    vi_lock = min(max(vi_lock, settling.V_WINDOW[0]), settling.V_WINDOW[1])
-
-    # Measure both gains either side of the lock point
-    below = frequency(chosen, vi_lock - GAIN_STEP, vmid, near(chosen))
-    above = frequency(chosen, vi_lock + GAIN_STEP, vmid, near(chosen))
-    k_i = slope((vi_lock - GAIN_STEP, below), (vi_lock + GAIN_STEP, above))
-    below = frequency(chosen, vi_lock, vmid - GAIN_STEP, near(chosen))
-    above = frequency(chosen, vi_lock, vmid + GAIN_STEP, near(chosen))
-    k_p = slope((vmid - GAIN_STEP, below), (vmid + GAIN_STEP, above))
-    if not (k_i < 0 and k_p < 0):
-        raise SpurError(f"band {chosen} tunes the wrong way: K_I {k_i / 1e6:.0f}, K_P {k_p / 1e6:.0f} MHz/V")
-    return {"band": chosen, "f_mid": centre, "vi_lock": vi_lock, "k_i": k_i, "k_p": k_p, "ring_runs": len(runs),
-            "ring_cpu_s": spent}
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(kit.corners(crossings=True)))
@@ -353,19 +234,18 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     log(f"corner {corner}, vdd {vdd} V, vdd_logic {vdd_logic} V, runs in {folder}")
 
-    # Find vmid with the loop at rest
-    vmid = vmid_point(folder / "vmid", header, cells, FIRST_BAND)
-    log(f"vmid {vmid:.4f} V")
-
-    # Measure the band, lock v_i and both gains on the ring
-    ring = ring_gains(folder, header, cells, vmid)
-    log(f"band {ring['band']}, v_i {ring['vi_lock']:.3f} V, K_I {ring['k_i'] / 1e6:.0f} MHz/V, "
-        f"K_P {ring['k_p'] / 1e6:.0f} MHz/V")
+    # Measure the band, both gains at vmid and vmid itself on the ring
+    ring = wake.pick_band(header, with_ring_loads(cells), folder / "rings", F_TARGET, vp_gain=True, report=log)
+    log(f"band {ring.band} at {ring.f_mid / 1e9:.4f} GHz, v_i at vmid {ring.vmid:.4f} V, "
+        f"K_I {ring.k_i / 1e6:.0f} MHz/V, K_P {ring.k_p / 1e6:.0f} MHz/V ({ring.decks} decks, {ring.cpu_s:.0f} CPU s)")
+    if not (ring.k_i < 0 and ring.k_p < 0):
+        raise SpurError(f"band {ring.band} tunes the wrong way: K_I {ring.k_i / 1e6:.0f}, "
+                        f"K_P {ring.k_p / 1e6:.0f} MHz/V")
 
     # Find the offset at which pump_st's charge a cycle is zero, by secant steps
-    runs = [(0.0, lock_run(folder / "lock_0", header, cells, ring["band"], ring["vi_lock"], 0.0))]
+    runs = [(0.0, lock_run(folder / "lock_0", header, cells, ring.band, 0.0))]
     probe = -PROBE_OFFSET if runs[0][1]["drift"] < 0 else PROBE_OFFSET
-    runs.append((probe, lock_run(folder / "lock_1", header, cells, ring["band"], ring["vi_lock"], probe)))
+    runs.append((probe, lock_run(folder / "lock_1", header, cells, ring.band, probe)))
     while True:
         offset = zero_offset(*[(value, run["drift"]) for value, run in runs[-2:]])
         if len(runs) > 2 and abs(offset - runs[-1][0]) < OFFSET_TOLERANCE:
@@ -373,30 +253,31 @@ def main():
         if len(runs) == LOCK_RUNS:
             raise SpurError(f"the offset search has not settled within {OFFSET_TOLERANCE * 1e12:.0f} ps "
                             f"after {LOCK_RUNS} runs")
-        runs.append((offset, lock_run(folder / f"lock_{len(runs)}", header, cells, ring["band"], ring["vi_lock"],
-                                      offset)))
+        runs.append((offset, lock_run(folder / f"lock_{len(runs)}", header, cells, ring.band, offset)))
     offset, locked = runs[-1]
 
-    # Combine both paths
-    spur = spur_dbc(ring["k_p"], locked["a_p"], ring["k_i"], locked["a_i"])
+    # Combine both paths; every figure from here on depends on v_i
+    spur = spur_dbc(ring.k_p, locked["a_p"], ring.k_i, locked["a_i"])
     print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"vi_v = {locked['vi']:.4f}")
+    print(f"vi_from_vmid_mv = {(locked['vi'] - locked['vmid']) * 1e3:.2f}")
+    print(f"vmid_v = {locked['vmid']:.4f}")
     print(f"a_p_uv = {abs(locked['a_p']) * 1e6:.2f}")
     print(f"a_p_deg = {math.degrees(np.angle(locked['a_p'])):.1f}")
     print(f"a_i_uv = {abs(locked['a_i']) * 1e6:.3f}")
     print(f"a_i_deg = {math.degrees(np.angle(locked['a_i'])):.1f}")
-    print(f"k_p_mhz_per_v = {ring['k_p'] / 1e6:.1f}")
-    print(f"k_i_mhz_per_v = {ring['k_i'] / 1e6:.1f}")
-    print(f"band = {ring['band']}")
-    print(f"band_f_mid_ghz = {ring['f_mid'] / 1e9:.4f}")
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"vi_lock_v = {ring['vi_lock']:.4f}")
+    print(f"k_p_mhz_per_v = {ring.k_p / 1e6:.1f}")
+    print(f"k_i_mhz_per_v = {ring.k_i / 1e6:.1f}")
+    print(f"ring_vi_v = {ring.vmid:.4f}")
+    print(f"band = {ring.band}")
+    print(f"band_f_mid_ghz = {ring.f_mid / 1e9:.4f}")
     print(f"vp_offset_mv = {locked['vp_offset'] * 1e3:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"residual_drift_uv = {locked['drift'] * 1e6:.3f}")
     print(f"lock_runs = {len(runs)}")
-    print(f"lock_op_aid = {max(run['aid'] for _, run in runs)}")
-    print(f"ring_runs = {ring['ring_runs']}")
-    print(f"ring_cpu_s = {ring['ring_cpu_s']:.1f}")
+    print(f"ring_runs = {ring.rings}")
+    print(f"ring_decks = {ring.decks}")
+    print(f"ring_cpu_s = {ring.cpu_s:.1f}")
     print(f"lock_cpu_s = {sum(run['cpu_s'] for _, run in runs):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
@@ -404,6 +285,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (kit.SimulationError, MeasureError, characterise.CharacteriseError) as error:
+    except (kit.SimulationError, MeasureError, wake.WakeError) as error:
         log(f"failed: {error}")
         sys.exit(1)

@@ -2,6 +2,7 @@
 """TSPC divider bench"""
 
 import argparse
+import math
 import re
 import resource
 import sys
@@ -11,16 +12,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "divider"))
 
+import divider  # noqa: E402
 from errclk import kit  # noqa: E402
-from errclk.measure import edges, read_raw, supply_power, vector  # noqa: E402
+from errclk.measure import MeasureError, edges, supply_power, vector  # noqa: E402
+from errclk.start import deck as power_up  # noqa: E402
 
 LOCK_FREQUENCY = 0.75e9
 
-# Band search visits at most band 31 at typical and ss_hot (7.64 and 4.57 GHz) and band 16 at
-# ff_cold (7.55 GHz), which is 1.91, 1.14 and 1.89 GHz at clk, so each check holds at least 10 %
-# above the highest clk that band search visits.
-CHECK_FREQUENCY = {"tt": 2.2e9, "ss_hot": 1.5e9, "ff_cold": 2.1e9}
+# Each code is checked at clk a quarter of the highest band that band search visits at the corner,
+# plus 10 %, from a ring run at the same corner
 SWEEP_START = 1.5e9
 SWEEP_STEP = 0.25e9
 SWEEP_COUNT = 16
@@ -34,20 +36,18 @@ LV_MARGIN = 1.1
 PEAKS = []
 
 
-def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=None):
-    vdd_logic = float(kit.corners()[corner]["params"]["vdd_logic"])
+def deck(header, cells, vdd_logic, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=None):
     period = 1 / frequency
     release = (RESET_CYCLES + 0.25) * period if start_state is None else 0.0
     stop = release + (output_periods * (4 + msel) + 2) * period
     bits = [(msel >> index) & 1 for index in range(3)]
     lines = [
         f"* tspc dividers at {frequency / 1e9:.3f} GHz, msel {msel}",
-        kit.header(corner).rstrip(),
-        kit.stdcells().rstrip(),
-        f".include {ROOT}/spice/tspc_divm.spice",
-        f".include {ROOT}/spice/tspc_div2.spice",
+        header.rstrip(),
+        cells.rstrip(),
         "",
         "* supplies, one for each block under test",
+        "vsupply vdd 0 {vdd}",
         "vdivm vdd_divm 0 {vdd_logic}",
         "vdiv2 vdd_div2 0 {vdd_logic}",
         "vload vdd_load 0 {vdd_logic}",
@@ -62,7 +62,7 @@ def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=Non
         "rrst rst_source rst_n 1k",
         "",
         "* static modulus",
-        *[f"vmsel{index} msel{index} 0 {vdd_logic * bit}" for index, bit in enumerate(bits)],
+        *[f"vmsel{index} msel{index} 0 {'{vdd_logic}' if bit else 0}" for index, bit in enumerate(bits)],
         "",
         "xdivm clk msel0 msel1 msel2 rst_n fb vdd_divm 0 tspc_divm",
         "xdiv2 fb rst_n fb2 vdd_div2 0 tspc_div2",
@@ -73,7 +73,6 @@ def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=Non
         "* counter input on fb2",
         "xcount count_in fb2 vdd_load 0 sg13g2_inv_1",
         "",
-        *initial_conditions(start_state, vdd_logic),
         ".options method=trap",
         f".tran {period / 100} {stop} 0 {period / 60}",
         ".control",
@@ -82,27 +81,39 @@ def deck(corner, frequency, msel, output_periods=OUTPUT_PERIODS, start_state=Non
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", release, stop, vdd_logic
+    return power_up("\n".join(lines) + "\n", presets=start_presets(start_state, vdd_logic)), release, stop
 
 
-def initial_conditions(start_state, vdd_logic):
+# Flop outputs that hold their state by charge alone while clk rests low
+STATE_NODES = ("xdivm.q1", "xdivm.q2b", "xdivm.q3b", "xdivm.q4b")
+
+
+def start_presets(start_state, vdd_logic):
+    """Presets of the flop outputs for a state outside the counting cycle, or none."""
     if start_state is None:
-        return []
-
-    # Hold the flop outputs at a state outside the counting cycle for the operating point
-    q1, q2, q3, q4 = (vdd_logic * bit for bit in start_state)
-    nodes = {"q1": q1, "q1b": vdd_logic - q1, "q2b": vdd_logic - q2, "q2": q2,
-             "q3b": vdd_logic - q3, "q3": q3, "q4b": vdd_logic - q4}
-    return ["* start outside the counting cycle",
-            ".ic " + " ".join(f"v(xdivm.{node})={value}" for node, value in nodes.items())]
+        return {}
+    q1, q2, q3, q4 = start_state
+    return dict(zip(STATE_NODES, (vdd_logic * q1, vdd_logic * (1 - q2), vdd_logic * (1 - q3),
+                                  vdd_logic * (1 - q4))))
 
 
-def simulate(corner, frequency, msel, folder, output_periods=OUTPUT_PERIODS, start_state=None):
-    text, release, stop, vdd_logic = deck(corner, frequency, msel, output_periods, start_state)
+def started_in(data, start_state, vdd_logic):
+    """Fail unless the flops hold start_state when the sequence starts."""
+    time = vector(data, "time")
+    for node, level in start_presets(start_state, vdd_logic).items():
+        found = float(np.interp(0.0, time, vector(data, f"v({node})")))
+        if abs(found - level) > 0.25 * vdd_logic:
+            raise MeasureError(f"{node} starts at {found:.3f} V, not at its preset {level:.3f} V")
+
+
+def simulate(setup, frequency, msel, folder, output_periods=OUTPUT_PERIODS, start_state=None):
+    header, cells, vdd_logic = setup
+    text, release, stop = deck(header, cells, vdd_logic, frequency, msel, output_periods, start_state)
     suffix = "" if start_state is None else "_from" + "".join(map(str, start_state))
     run_folder = folder / f"msel{msel}_{frequency / 1e6:.0f}mhz{suffix}"
     kit.run(text, run_folder)
-    data = read_raw(run_folder / "tspc.raw")
+    data = divider.read_run(run_folder / "tspc.raw")
+    started_in(data, start_state, vdd_logic)
     result = analyse(data, frequency, msel, release, stop, vdd_logic)
     PEAKS.append((result["v_lv_max"], result["v_lv_max_net"], run_folder.name))
     return result
@@ -171,18 +182,27 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners(crossings=True)))
     parser.add_argument("--check", type=float, default=None, help="clk frequency of the per-code check, Hz")
     parser.add_argument("--folder", type=Path, default=None)
     arguments = parser.parse_args()
-    folder = arguments.folder or ROOT / "build" / "work" / "tspc" / arguments.corner
-    arguments.check = arguments.check or CHECK_FREQUENCY[arguments.corner]
+    folder, header, cells, corner, _, vdd_logic = divider.setup("tspc", arguments.corner, arguments.folder)
+    setup = (header, cells, vdd_logic)
     failures = 0
 
+    # Take the check frequency from the highest band that band search visits
+    if arguments.check is None:
+        band, drive, check = divider.top_drive(header, cells, folder / "rings")
+        arguments.check = math.ceil(check / 4 / 1e7) * 1e7
+        print(f"band {band} runs {drive['frequency'] / 1e9:.3f} GHz, so each code is checked at "
+              f"{arguments.check / 1e9:.3f} GHz", flush=True)
+        print(f"f_band_ghz = {drive['frequency'] / 1e9:.3f}", flush=True)
+    print(f"f_check_ghz = {arguments.check / 1e9:.3f}", flush=True)
+
     # Check every code at the check frequency
-    print(f"corner {arguments.corner}, every code at {arguments.check / 1e9:.3f} GHz", flush=True)
+    print(f"corner {corner}, every code at {arguments.check / 1e9:.3f} GHz", flush=True)
     for msel in range(5):
-        result = simulate(arguments.corner, arguments.check, msel, folder)
+        result = simulate(setup, arguments.check, msel, folder)
         failures += not result["correct"]
         print(f"msel {msel}: ratio {result['ratio']:.3f} (M = {4 + msel}), clk edges per period "
               f"{sorted(set(result['counts']))}, first fb edge after {result['latency']} clk edges, "
@@ -193,7 +213,7 @@ def main():
 
     # Measure the lock condition, 3.0 GHz with M = 6
     print(f"lock condition, msel 2 at {LOCK_FREQUENCY / 1e9:.3f} GHz", flush=True)
-    lock = simulate(arguments.corner, LOCK_FREQUENCY, 2, folder, output_periods=8)
+    lock = simulate(setup, LOCK_FREQUENCY, 2, folder, output_periods=8)
     failures += not lock["correct"]
     print(f"ratio_lock = {lock['ratio']:.3f}", flush=True)
     print(f"delay_ps = {lock['delay_mean'] * 1e12:.1f}", flush=True)
@@ -206,7 +226,7 @@ def main():
     # Start even moduli from states that trap a plain twisted ring
     print(f"recovery from states outside the counting cycle at {arguments.check / 1e9:.3f} GHz", flush=True)
     for msel, state in ((2, (0, 1, 0, 0)), (4, (0, 1, 0, 0)), (4, (1, 0, 1, 0))):
-        result = simulate(arguments.corner, arguments.check, msel, folder, output_periods=8, start_state=state)
+        result = simulate(setup, arguments.check, msel, folder, output_periods=8, start_state=state)
         failures += not result["recovered"] or result["runts"] > 0
         print(f"  msel {msel} from q1..q4 = {''.join(map(str, state))}: clk edges per period {result['counts']}, "
               f"{'recovered' if result['recovered'] else 'STUCK'}, {result['runts']} runt pulses on fb", flush=True)
@@ -216,7 +236,7 @@ def main():
     passed, failed = None, None
     for step in range(SWEEP_COUNT):
         frequency = SWEEP_START + step * SWEEP_STEP
-        result = simulate(arguments.corner, frequency, 2, folder)
+        result = simulate(setup, frequency, 2, folder)
         print(f"  {frequency / 1e9:.3f} GHz: ratio {result['ratio']:.3f}, "
               f"{'correct' if result['correct'] else 'wrong'}", flush=True)
         if not result["correct"]:
@@ -228,7 +248,7 @@ def main():
     if passed is not None and failed is not None:
         for _ in range(REFINE_COUNT):
             frequency = (passed + failed) / 2
-            result = simulate(arguments.corner, frequency, 2, folder)
+            result = simulate(setup, frequency, 2, folder)
             print(f"  {frequency / 1e9:.3f} GHz: ratio {result['ratio']:.3f}, "
                   f"{'correct' if result['correct'] else 'wrong'}", flush=True)
             if result["correct"]:
@@ -243,7 +263,6 @@ def main():
         print(f"f_max_ghz = {passed / 1e9:.3f}{bound}", flush=True)
 
     # Report the highest voltage seen on any net of either cell
-    vdd_logic = float(kit.corners()[arguments.corner]["params"]["vdd_logic"])
     peak, net, run = max(PEAKS)
     failures += peak > LV_MARGIN * vdd_logic
     print(f"v_lv_max = {peak:.3f}", flush=True)
@@ -255,4 +274,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (kit.SimulationError, MeasureError) as error:
+        print(f"tspc: failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

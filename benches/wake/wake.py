@@ -37,7 +37,7 @@ def main():
     print(f"st_on_ps = {figures['st_on_s'] * 1e12:.1f}")
     print(f"prop_nominal_ua = {figures['prop_nominal_a'] * 1e6:.1f}")
     print(f"st_nominal_ua = {figures['st_nominal_a'] * 1e6:.1f}")
-    print(f"aided_runs = {len(figures['aided_runs'])}")
+    print(f"vi_start_v = {figures['vi_start_v']:.4f}")
     print(f"wake_cpu_s = {figures['wake_cpu_s']:.0f}")
     print(f"cpu_seconds = {figures['cpu_s']:.0f}")
 

@@ -7,75 +7,29 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
-from errclk import kit
+from errclk import kit, start
 from errclk import measure as waves
-from errclk.model import (BANDS, M_VALUES, RING_PARAMETERS, V_ORIGIN, V_WINDOW, Blocks, Curve, ModelError,
-                          RingFit)
+from errclk import ring_table
+from errclk.model import DIVIDES, M_VALUES, V_WINDOW, Blocks, Curve, ModelError
 
-# Pump sweeps
-SWEEP = (0.2, 3.1, 0.05)
-GMIN_TRIES = (1e-12, 1e-11, 1e-10)
+# Pump sweeps: the grid of the curves, and the staircase of the output through it in each state
+PUMP_SWEEP = (0.2, 3.1, 0.05)
+PUMP_HOLD = 80e-9
+PUMP_EDGE = 2e-9
+PUMP_SETTLE_M = 0.5e-6
+PUMP_SETTLE_STATE = 0.1e-6
+PUMP_CAP = 5e-9
 
-# Leakage: the second standby run's node shunt
-FINE_SHUNT = 1e14
+# A current that settles exponentially and still moves 1 % over the last quarter of its hold is
+# within about 0.3 % of its settled value
+PUMP_DRIFT = 0.01
 
 # Loop filter and vmid
 AC_SWEEP = "dec 10 1e4 1e9"
 C_I_AT = 1e6
 C_P_BAND = (1e6, 3e7)
 R_P_AT = 1e4
-
-# Ring runs: five v_i levels on three bands, v_i at vmid on more bands for the leg weights, and
-# v_p levels on one band. The check runs are two corners of the (v_i, v_p) plane on bands
-# that the fit does not use, and v_i and v_p 0.1 V either side of vmid on the 3.0 GHz band.
-FULL_BANDS = (0, 8, 31)
-LEVEL_OFFSETS = (-0.35, 0.35)
-MID_BANDS = (1, 2, 4, 16, 5, 10, 12, 18, 20, 24)
-VP_BAND = 8
-CHECKS = ((13, 0.9, None), (27, 2.4, 0.9))
-GAIN_STEP = 0.1
-
-# The fit starts at three triode knees, and penalises any rise of frequency with v_i or v_p on
-# a grid of 31 points a band, which it refuses beyond a hundredth of a percent a step.
-TRIODE_STARTS = ((0.5, 0.8, 0.2), (0.6, 0.5, 0.1), (0.8, 1.0, 0.3))
-MIN_WIDTH = 0.02
-GRID_POINTS = 31
-RISE_WEIGHT = 10.0
-RISE_LIMIT = 1e-4
-
-# Runs within 0.4 V of vmid in both voltages count twice, because the loop locks there and its
-# margin follows the gains there.
-NEAR_VMID = 0.4
-NEAR_WEIGHT = 2.0
-
-# Worst frequency error of the fit against the check runs, as a share of the frequency.
-# One band step is at least 3.2 % of its frequency up to 4.0 GHz at every corner (129 MHz at
-# ss_hot), so an error of 1.5 % leaves the band that calibration picks within half a step of the
-# chip's.
-FIT_BOUND_PCT = 1.5
-
-# Worst error of K_I or K_P against the check runs. The crossover follows K_P and the zero
-# K_I/K_P, so 10 % moves the crossover and bandwidth by 10 % and the margin by about two degrees,
-# less than the distance of any of those rows from its limit in the recorded runs.
-GAIN_BOUND_PCT = 10.0
-
-# The ring settles to 0.1 % in four periods from its kick, and the last two are measured
-RUN_PERIODS = 5.5
-STEPS_PER_PERIOD = 40
-# The HBTs' self-heating nodes stall the solver at steps near 20 ps, so the step is held to 10 ps.
-# At 5 ps every run of the fit passed first time at tt, ss_hot and ff_cold, where at 10 ps the band 0
-# runs at ff_cold can stall after the kick and pass on a retry; but the fit at 5 ps moved the tt
-# lock point to v_i 1.5585 V, from which the loop bench's settling run found no operating point
-# (CI on 0b30288), so the cap stays at 10 ps (doc/design_notes/corner-operating-points-level_up.rst).
-MAX_STEP = 10e-12
-FINE_STEP = 2e-12
-
-# Bracket of an unknown corner around the nominal grid, then around the measured one
-NOMINAL_BASE, NOMINAL_STEP, NOMINAL_TUNING = 1.0e9, 0.214e9, 0.6e9
-WIDE = (0.5, 1.8)
-NARROW = (0.85, 1.2)
 
 # Divider latency at N = 16 from a 3.0 GHz drive. The step stays near the latches'
 # regeneration time, because longer steps diverge in a latch transition.
@@ -84,6 +38,8 @@ LATENCY_DRIVE = 3.0e9
 RELEASE = 0.3e-9
 LATENCY_START = 8e-9
 LATENCY_STEP = 3e-12
+LATENCY_POINTS = 16
+RING_SWING = 0.35
 
 # PFD reset pulse
 # The pulse reaches the pumps about 1.1 ns after the clock edges at ss_hot and lasts up to about
@@ -91,6 +47,12 @@ LATENCY_STEP = 3e-12
 PFD_EDGE = 0.9e-9
 PFD_STOP = 4.9e-9
 PFD_STEP = 5e-12
+
+# vmid: the level of the pumps' reference diodes (0.79 to 0.92 V over the corners), and the share
+# of M x 10 uA that shows bias_gen alive
+REFERENCE_DIODE_V = 0.85
+UNIT_CURRENT = 10e-6
+BIAS_ALIVE = 0.4
 
 OPTIONAL_OUTPUTS = {"pfd": {"phase_good"}}
 
@@ -143,26 +105,10 @@ def place(cells, cell, name, nodes):
     return f"x{name} " + " ".join(nodes.get(port, f"{name}_{port}") for port in names) + f" {cell}"
 
 
-def run(deck, folder, minutes=10):
+def run(deck, folder):
     started = cpu_seconds()
-    kit.run(deck, folder, minutes)
+    kit.run(deck, folder)
     return cpu_seconds() - started
-
-
-def run_with_aids(deck, folder, label):
-    """Run a deck with bias_gen and the pumps, raising gmin when the operating point fails.
-
-    Returns the CPU seconds of every attempt.
-    """
-    started = cpu_seconds()
-    for attempt, gmin in enumerate(GMIN_TRIES, 1):
-        try:
-            run(deck.replace("GMIN", f"{gmin:g}"), folder)
-            return cpu_seconds() - started
-        except kit.SimulationError as error:
-            if attempt == len(GMIN_TRIES):
-                raise
-            log(f"{label}: attempt {attempt} with gmin {gmin:g} failed ({error}), retrying")
 
 
 def bias_lines(cells, msel, vdd):
@@ -188,74 +134,166 @@ def pump_lines(cells, enable, st_out, prop_out, sources=True):
 
 # Pumps
 
-PUMP_STATES = {"up": ("{vdd}", 0, 0, "{vdd}"), "dn": (0, "{vdd}", "{vdd}", 0), "idle": (0, "{vdd}", 0, "{vdd}")}
+# Switch levels (up, upb, dn, dnb) of each state, as fractions of vdd
+PUMP_STATES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "idle": (0, 1, 0, 1)}
 
 
-def pump_deck(header, cells, vdd, nodeset=None):
-    """Both pumps on one swept output, one sweep for every M and switch state.
+def pump_grid():
+    low, high, step = PUMP_SWEEP
+    return np.round(np.arange(low, high + step / 2, step), 6)
 
-    Without a nodeset the deck only solves and prints the operating point at M = 4 idle, which
-    then seeds the start of every sweep.
+
+def pump_segments():
+    """(M, state, start, first sample) of every staircase in the order the deck runs them, in
+    sequence time."""
+    segments, moment = [], 0.0
+    points = len(pump_grid())
+    for m in M_VALUES:
+        for index, state in enumerate(PUMP_STATES):
+            settle = PUMP_SETTLE_M if index == 0 else PUMP_SETTLE_STATE
+            segments.append((m, state, moment, moment + settle))
+            moment += settle + (points - 1) * (PUMP_EDGE + PUMP_HOLD)
+    return segments
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def pump_deck(header, cells, vdd):
+    """Both pumps on one output, which steps up through the grid in every switch state at every M.
+
+    The pumps are enabled at the start of the sequence. Each staircase starts after a settling time
+    at its new state, the longer one after a change of M, since bias_gen's pump references move then.
     """
-    start, stop, step = SWEEP
+    grid = pump_grid()
+    segments = pump_segments()
+    stop = segments[-1][3] + (len(grid) - 1) * (PUMP_EDGE + PUMP_HOLD)
+
+    def steps(levels):
+        """PWL points of a control that takes levels[k] at the start of segment k."""
+        points = [(0.0, levels[0])]
+        for (_, _, moment, _), level, previous in zip(segments[1:], levels[1:], levels):
+            if level != previous:
+                points += [(moment, previous), (moment + PUMP_EDGE, level)]
+        return pwl_text(points)
+
+    # The output returns to the bottom of the grid with each new state, then climbs
+    staircase = [(0.0, grid[0])]
+    for index, (_, _, moment, first) in enumerate(segments):
+        if index:
+            staircase += [(moment, grid[-1]), (moment + PUMP_EDGE, grid[0])]
+        for k in range(1, len(grid)):
+            sample = first + (k - 1) * (PUMP_EDGE + PUMP_HOLD)
+            staircase += [(sample, grid[k - 1]), (sample + PUMP_EDGE, grid[k])]
+
     lines = ["* pump curves at M = 4 to 8", header, cells, "vsupply vdd 0 {vdd}"]
-    lines += bias_lines(cells, 0, vdd)
-    lines += pump_lines(cells, True, "out_st", "out_prop")
-    lines += ["vout out 0 1.65", "vmeter_st out out_st 0", "vmeter_prop out out_prop 0",
-              "* a node shunt and gmin let bias_gen with both pumps find its operating point",
-              ".option rshunt=1e12 gmin=GMIN"]
-    if nodeset is None:
-        return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
-    lines += [nodeset, ".control", "set filetype=binary"]
-    for m in M_VALUES:
-        code = m - 4
-        lines += [f"alter vmsel{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(3)]
-        for state, levels in PUMP_STATES.items():
-            for name, level in zip(("up", "upb", "dn", "dnb"), levels):
-                lines.append(f"alter v{name}_level dc={vdd if level else 0}")
-            lines += [f"dc vout {start} {stop} {step}",
-                      f"write pump_m{m}_{state}.raw v(out) i(vmeter_st) i(vmeter_prop)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    for bit in range(3):
+        lines.append(f"vmsel{bit} msel{bit} 0 pwl({steps([vdd * ((m - 4) >> bit & 1) for m, *_ in segments])})")
+    lines.append(place(cells, "bias_gen", "bias", {"msel0": "msel0", "msel1": "msel1", "msel2": "msel2",
+                                                   "iprop": "iprop", "ist": "ist", "vmid": "vmid", "vdd": "vdd",
+                                                   "vss": "0"}))
+    for position, name in enumerate(("up", "upb", "dn", "dnb")):
+        levels = [vdd * PUMP_STATES[state][position] for _, state, *_ in segments]
+        lines.append(f"v{name}_level {name}_level 0 pwl({steps(levels)})")
+    common = {name: f"{name}_level" for name in ("up", "upb", "dn", "dnb")} | {"en": "en_level", "vdd": "vdd",
+                                                                             "vss": "0"}
+    lines += [f"ven_level en_level 0 {vdd:.6g}",
+              place(cells, "pump_st", "st", common | {"ibias": "ist", "out": "out_st"}),
+              place(cells, "pump_prop", "prop", common | {"ibias": "iprop", "out": "out_prop"}),
+              f"vout out 0 pwl({pwl_text(staircase)})", "vmeter_st out out_st 0", "vmeter_prop out out_prop 0",
+              "* Gear's method, since the trapezoidal rule leaves the current of the output's capacitance",
+              "* alternating after each step, tens of nA against an idle current of picoamperes",
+              ".options method=gear", ".save v(out) i(vmeter_st) i(vmeter_prop)",
+              f".tran {PUMP_CAP:.4g} {stop:.9g} 0 {PUMP_CAP:.4g}",
+              ".control", "set filetype=binary", "run", "write pump.raw", ".endc", ".end"]
+    return start.deck("\n".join(lines) + "\n", held={"en_level": 0}), segments
 
 
-def pump_curves(folder):
-    """Curves of both pumps from the sweeps; a meter current is positive into the pump."""
+def staircase_samples(time, current, first, points):
+    """Current at the end of every hold of one staircase, and at three quarters of each hold."""
+    ends = first + np.arange(points) * (PUMP_EDGE + PUMP_HOLD)
+    if len(time) < 2 or ends[-1] > time[-1] + 1e-12 or ends[0] - PUMP_HOLD / 4 < time[0] - 1e-12:
+        raise waves.MeasureError(f"the pump run does not cover the staircase at {first:.4g} s")
+    return np.interp(ends, time, current), np.interp(ends - PUMP_HOLD / 4, time, current)
+
+
+def output_capacitance(data, segments, pump, m=6):
+    """Output capacitance of an idle pump against the output voltage, from the charge of each step.
+
+    Returns (midpoint voltages, capacitance in F)."""
+    grid = pump_grid()
+    time = start.sequence(waves.vector(data, "time"))
+    current = waves.vector(data, f"i(vmeter_{pump})")
+    chosen = [first for level, state, _, first in segments if level == m and state == "idle"]
+    if len(chosen) != 1:
+        raise waves.MeasureError(f"the pump run has no idle staircase at M = {m}")
+    ends = chosen[0] + np.arange(len(grid)) * (PUMP_EDGE + PUMP_HOLD)
+    if ends[-1] > time[-1] + 1e-12 or ends[0] < time[0]:
+        raise waves.MeasureError("the pump run does not cover its idle staircase")
+    charge = []
+    for begin, end in zip(ends[:-1], ends[1:]):
+        inside = (time > begin) & (time < end)
+        moments = np.concatenate([[begin], time[inside], [end]])
+        values = np.interp(moments, time, current)
+        charge.append(np.sum(np.diff(moments) * (values[1:] + values[:-1]) / 2))
+    capacitance = np.array(charge) / np.diff(grid)
+    if np.any(capacitance <= 0):
+        raise waves.MeasureError(f"pump_{pump}'s output takes no charge on some step of its idle staircase")
+    return (grid[1:] + grid[:-1]) / 2, capacitance
+
+
+def pump_curves(data, segments):
+    """Curves of both pumps, and the largest move of an up or dn current over the last quarter of its
+    hold, as a share of its value in the window. A meter current is positive into the pump."""
+    grid = pump_grid()
+    time = start.sequence(waves.vector(data, "time"))
+    voltage = waves.vector(data, "v(out)")
+    meters = {"st": waves.vector(data, "i(vmeter_st)"), "prop": waves.vector(data, "i(vmeter_prop)")}
+    window = (grid >= V_WINDOW[0]) & (grid <= V_WINDOW[1])
+    found, drift = {}, 0.0
+    for m, state, _, first in segments:
+        levels, _ = staircase_samples(time, voltage, first, len(grid))
+        if np.max(np.abs(levels - grid)) > 1e-3:
+            raise waves.MeasureError(f"the pump output misses its grid by {np.max(np.abs(levels - grid)):.3g} V "
+                                     f"at M = {m}, {state}")
+        for pump, current in meters.items():
+            end, earlier = staircase_samples(time, current, first, len(grid))
+            found[pump, m, state] = end
+            if state != "idle":
+                drift = max(drift, float(np.max(np.abs(end - earlier)[window] / np.abs(end[window]))))
     curves = {"st": {}, "prop": {}}
-    for m in M_VALUES:
-        sweeps = {}
-        for state in PUMP_STATES:
-            data = waves.read_raw(Path(folder) / f"pump_m{m}_{state}.raw")
-            sweeps[state] = [waves.vector(data, name) for name in ("v(out)", "i(vmeter_st)", "i(vmeter_prop)")]
-        voltage = sweeps["up"][0]
-        for index, pump in ((1, "st"), (2, "prop")):
+    for pump in curves:
+        for m in M_VALUES:
+            if any((pump, m, state) not in found for state in PUMP_STATES):
+                raise waves.MeasureError(f"the pump sweeps lack pump_{pump} at M = {m}")
             try:
-                curves[pump][m] = Curve(voltage, sweeps["up"][index], -sweeps["dn"][index], -sweeps["idle"][index])
+                curves[pump][m] = Curve(grid, found[pump, m, "up"], -found[pump, m, "dn"], -found[pump, m, "idle"])
             except ModelError as error:
                 raise waves.MeasureError(f"pump_{pump} at M = {m}: {error}") from None
-    return curves["st"], curves["prop"]
+    return curves["st"], curves["prop"], drift
 
 
-# Loop filter and vmid
+# Loop filter
 
-def filter_deck(header, cells, vdd):
-    lines = ["* loop filter and vmid impedance at M = 6", header, cells, "vsupply vdd 0 {vdd}"]
-    lines += bias_lines(cells, 2, vdd)
-    lines += pump_lines(cells, True, "cpi", "vp")
-    lines += ["vcontrol_low control_low 0 0",
-              place(cells, "loop_filter", "filter", {"cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid",
-                                                     "iso": "control_low", "force": "control_low",
-                                                     "reset": "control_low", "vdd": "vdd", "vss": "0"}),
-              "* 1 Gohm holds the idle pump_st output at mid-rail, far above C_I's 8 kohm at 1 MHz",
-              "vhold_source hold 0 {vdd/2}", "rhold hold cpi 1e9",
-              "iac_vi 0 cpi dc 0 ac 0", "iac_vp 0 vp dc 0 ac 0", "iac_vmid 0 vmid dc 0 ac 0",
-              "* 1e12 ohm on every node, against C_I's 8 kohm at 1 MHz, lets bias_gen find its point",
-              ".option rshunt=1e12 gmin=GMIN", ".control", "set filetype=binary", "op", "print v(vmid)",
-              "alter @iac_vi[acmag]=1", f"ac {AC_SWEEP}", "write filter_vi.raw v(vi)",
-              "alter @iac_vi[acmag]=0", "alter @iac_vp[acmag]=1", f"ac {AC_SWEEP}",
-              "write filter_vp.raw v(vp) v(vmid)",
-              "alter @iac_vp[acmag]=0", "alter @iac_vmid[acmag]=1", f"ac {AC_SWEEP}",
-              "write filter_vmid.raw v(vmid)", ".endc", ".end"]
+def filter_deck(header, cells):
+    """The loop filter alone, with C_I on its pump side and vmid from a source, for C_I, R_P and C_P.
+
+    bias_gen's own impedance at vmid is measured apart and enters the model in series with R_P,
+    so here vmid is an AC ground.
+    """
+    lines = ["* loop filter: C_I, R_P and C_P", header, cells, "vsupply vdd 0 {vdd}",
+             "vcontrol_low control_low 0 0", "vmid_level vmid 0 {vdd/2}",
+             place(cells, "loop_filter", "filter", {"cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid",
+                                                    "iso": "control_low", "force": "control_low",
+                                                    "reset": "control_low", "vdd": "vdd", "vss": "0"}),
+             "* 1 Gohm holds cpi and v_i at mid-rail, where an idle pump_st leaves them; C_I is 8 kohm at 1 MHz",
+             "vhold_source hold 0 {vdd/2}", "rhold hold cpi 1e9",
+             "iac_vi 0 cpi dc 0 ac 0", "iac_vp 0 vp dc 0 ac 0",
+             ".control", "set filetype=binary", "op", "print v(vi) v(vp)",
+             "alter @iac_vi[acmag]=1", f"ac {AC_SWEEP}", "write filter_vi.raw v(vi)",
+             "alter @iac_vi[acmag]=0", "alter @iac_vp[acmag]=1", f"ac {AC_SWEEP}", "write filter_vp.raw v(vp)",
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -279,8 +317,8 @@ def at_frequency(frequency, values, where):
     return complex(np.interp(math.log(where), grid, values.real), np.interp(math.log(where), grid, values.imag))
 
 
-def filter_values(folder, log_text):
-    """C_I, R_P, C_P, vmid and vmid's impedance from the AC runs with 1 A injected."""
+def filter_values(folder):
+    """C_I, R_P and C_P from the AC runs with 1 A injected into cpi and into vp."""
     folder = Path(folder)
     data = waves.read_raw(folder / "filter_vi.raw")
     frequency = waves.vector(data, "frequency")
@@ -289,81 +327,90 @@ def filter_values(folder, log_text):
 
     data = waves.read_raw(folder / "filter_vp.raw")
     frequency = waves.vector(data, "frequency")
-    network = waves.vector(data, "v(vp)") - waves.vector(data, "v(vmid)")
+    network = waves.vector(data, "v(vp)")
     r_p = 1 / at_frequency(frequency, 1 / network, R_P_AT).real
     _, c_p = admittance_fit(frequency, 1 / network, *C_P_BAND)
-
-    data = waves.read_raw(folder / "filter_vmid.raw")
-    frequency = waves.vector(data, "frequency")
-    impedance = waves.vector(data, "v(vmid)")
-
-    found = re.findall(r"^\s*v\(vmid\)\s*=\s*(\S+)", log_text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise waves.MeasureError("the filter run printed no v(vmid)")
-    vmid = float(found[0])
     for name, value in (("C_I", c_i), ("R_P", r_p), ("C_P", c_p)):
         if not value > 0:
             raise waves.MeasureError(f"{name} measures {value:.4g}, not positive")
-    return c_i, r_p, c_p, vmid, (frequency, impedance)
+    return c_i, r_p, c_p
+
+
+# vmid
+
+def vmid_deck(header, cells, vdd, msel=2):
+    """bias_gen alone at M = 6 for vmid and its impedance, the pump references into their diodes' level."""
+    lines = ["* vmid and its impedance", header, cells, "vsupply vdd 0 {vdd}"]
+    lines += bias_lines(cells, msel, vdd)
+    lines += [f"* each pump's reference diode sits about {REFERENCE_DIODE_V} V above vss",
+              f"vload_ist ist 0 {REFERENCE_DIODE_V}", f"vload_iprop iprop 0 {REFERENCE_DIODE_V}",
+              "iac_vmid 0 vmid dc 0 ac 0",
+              ".control", "set filetype=binary", "op", "print v(vmid) i(vload_ist) i(vload_iprop)",
+              "alter @iac_vmid[acmag]=1", f"ac {AC_SWEEP}", "write vmid.raw v(vmid)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed(log_text, name):
+    """The last value that a print of name gave in the log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log_text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise waves.MeasureError(f"the run printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise waves.MeasureError(f"the run printed {name} = {found[-1]!r}") from None
+    if not math.isfinite(value):
+        raise waves.MeasureError(f"the run printed {name} = {value}")
+    return value
+
+
+def vmid_values(folder, log_text, m=6):
+    """vmid and its impedance against frequency. bias_gen alone has a zero-current state, so an
+    operating point whose pump references carry under BIAS_ALIVE of M x 10 uA is refused."""
+    for name in ("i(vload_ist)", "i(vload_iprop)"):
+        share = printed(log_text, name) / (m * UNIT_CURRENT)
+        if share < BIAS_ALIVE:
+            raise waves.MeasureError(f"bias_gen's {name[8:-1]} carries {share * 100:.1f} % of M x 10 uA at its "
+                                     f"operating point, so it solved in its zero-current state")
+    vmid = printed(log_text, "v(vmid)")
+    data = waves.read_raw(Path(folder) / "vmid.raw")
+    return vmid, (waves.vector(data, "frequency"), waves.vector(data, "v(vmid)"))
 
 
 # C_I leakage in standby
 
-def leakage_deck(header, cells, vdd, nodeset=""):
-    """Standby with v_i held at vdd/2: with the node shunt to find the point, or from its nodeset."""
-    lines = ["* C_I leakage in standby", header, cells, "vsupply vdd 0 {vdd}"]
-    lines += bias_lines(cells, 2, vdd)
-    lines += pump_lines(cells, False, "cpi", "vp")
-    lines += ["vcontrol_low control_low 0 0", "vcontrol_high control_high 0 {vdd}",
-              place(cells, "loop_filter", "filter", {"cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid",
-                                                     "iso": "control_high", "force": "control_low",
-                                                     "reset": "control_low", "vdd": "vdd", "vss": "0"}),
-              "vhold vi 0 {vdd/2}"]
-    if nodeset:
-        lines += [nodeset, f".option rshunt={FINE_SHUNT:g}", ".control", "op", "print -i(vhold)", ".endc", ".end"]
-    else:
-        lines += [".option rshunt=1e12 gmin=GMIN", ".control", "op", "print all", ".endc", ".end"]
+def leakage_deck(header, cells):
+    """The loop filter in standby with v_i held at mid-rail and cpi at each rail in turn.
+
+    In standby cpi lies between the iso gate and the pump's own off output gates, so its voltage
+    is set by leakage alone. The iso gate then has no more across it than with cpi at a rail, and
+    the worse rail bounds the current that leaves C_I.
+    """
+    lines = ["* C_I leakage in standby", header, cells, "vsupply vdd 0 {vdd}",
+             "vcontrol_low control_low 0 0", "vcontrol_high control_high 0 {vdd}", "vmid_level vmid 0 {vdd/2}",
+             place(cells, "loop_filter", "filter", {"cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid",
+                                                    "iso": "control_high", "force": "control_low",
+                                                    "reset": "control_low", "vdd": "vdd", "vss": "0"}),
+             "vhold vi 0 {vdd/2}", "vcpi cpi 0 0", ".control", "op", "echo cpi low", "print -i(vhold)",
+             "alter vcpi dc={vdd}", "op", "echo cpi high", "print -i(vhold)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def leakage_runs(header, cells, vdd, folder):
-    """Find the standby point with the 1e12 ohm node shunt, then solve it again from there.
-
-    bias_gen has a node with no DC path, so the second run keeps a shunt, but of 1e14 ohm. It
-    draws 17 fA from v_i and from each C_I tile's inner node, under 0.1 pA in all, against the
-    5 nA that the droop budget allows.
-    """
-    spent = run_with_aids(leakage_deck(header, cells, vdd), folder / "shunted", "leakage")
-    nodeset = nodeset_from((folder / "shunted" / "run.log").read_text())
-    return spent + run(leakage_deck(header, cells, vdd, nodeset), folder)
-
-
-def nodeset_from(log_text):
-    """A .nodeset line of every node voltage that a print all listed."""
-    found = re.findall(r"^\s*([\w.#\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
-    nodes = [(name, value) for name, value in found if "#" not in name and not name.startswith("@")]
-    if not nodes:
-        raise waves.MeasureError("the shunted standby run printed no node voltages")
-    return ".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes)
-
-
 def leakage_value(log_text):
-    """Current out of C_I, positive when it lowers v_i: the current that the hold source supplies."""
-    found = re.findall(r"^\s*-i\(vhold\)\s*=\s*(\S+)", log_text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise waves.MeasureError("the leakage run printed no -i(vhold)")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise waves.MeasureError(f"the leakage run printed {found[-1]!r}") from None
-    if not math.isfinite(value):
-        raise waves.MeasureError("the leakage is not finite")
-    return value
+    """Current out of C_I, positive when it lowers v_i, at the worse of the two cpi levels."""
+    found = []
+    for level in ("low", "high"):
+        section = re.search(rf"^cpi {level}\s*$(.*?)(?=^cpi |\Z)", log_text, re.MULTILINE | re.DOTALL)
+        if not section:
+            raise waves.MeasureError(f"the leakage run has no cpi {level} operating point")
+        found.append(printed(section.group(1), "-i(vhold)"))
+    return max(found, key=abs)
 
 
 # PFD reset pulse
 
 def pfd_deck(header, cells, vdd):
+    """The PFD at zero phase error into both level shifters, which drive the switches of both pumps."""
     level = "{vdd_logic}"
     lines = ["* pfd reset pulse at zero phase error", header, kit.stdcells(), cells,
              "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
@@ -380,10 +427,10 @@ def pfd_deck(header, cells, vdd):
     lines += bias_lines(cells, 2, vdd)
     lines += pump_lines(cells, True, "st_out", "prop_out", sources=False)
     lines += ["vst_out st_out 0 {vdd/2}", "vprop_out prop_out 0 {vdd/2}",
-                      "* a node shunt and gmin let bias_gen with both pumps find its operating point",
-                      ".option rshunt=1e12 gmin=GMIN", ".control", "set filetype=binary",
-                      f"tran {PFD_STEP:.3g} {PFD_STOP:.4g} 0 {PFD_STEP:.3g}", "write pfd.raw v(up_level) v(dn_level)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              ".options method=trap", ".control", "set filetype=binary",
+              f"tran {PFD_STEP:.3g} {PFD_STOP:.4g} 0 {PFD_STEP:.3g}", "write pfd.raw v(up_level) v(dn_level)",
+              ".endc", ".end"]
+    return start.deck("\n".join(lines) + "\n", held={"en_level": 0})
 
 
 def overlap(time, first, second, level, start=0.0):
@@ -406,265 +453,24 @@ def overlap(time, first, second, level, start=0.0):
 
 def reset_pulse(folder, vdd):
     data = waves.read_raw(Path(folder) / "pfd.raw")
-    time = waves.vector(data, "time")
+    time = start.sequence(waves.vector(data, "time"))
     return overlap(time, waves.vector(data, "v(up_level)"), waves.vector(data, "v(dn_level)"), vdd / 2,
                    start=PFD_EDGE - 0.2e-9)
 
 
 # Ring
 
-def nominal(band, vi):
-    return NOMINAL_BASE + NOMINAL_STEP * band - NOMINAL_TUNING * (vi - V_ORIGIN)
-
-
-def ring_deck(header, cells, band, vi, vp, bracket, seed=True, cap=MAX_STEP, nodeset="", solve=False):
-    """One ring with its replica bias, loaded by cml_div2 and cml_outbuf into 200 fF a side.
-
-    With solve set, the deck only prints its operating point, for the nodeset of later runs.
-    """
-    fastest, slowest = bracket
-    stop = RUN_PERIODS / slowest
-    step = min(1 / (STEPS_PER_PERIOD * fastest), cap)
-    bits = {f"bandb{bit}": f"bandb{bit}" for bit in range(5)}
-    lines = [f"* ring at band {band}, vi {vi:.4f} V, vp {vp:.4f} V", header, cells, "vsupply vdd 0 {vdd}"]
-    lines += [f"vbandb{bit} bandb{bit} 0 {0 if band >> bit & 1 else '{vdd}'}" for bit in range(5)]
-    lines += [f"vvi vi 0 {vi:.5f}", f"vvp vp 0 {vp:.5f}",
-              place(cells, "ring_bias", "bias", bits | {"vi": "vi", "vp": "vp", "en": "vdd", "vtail": "vtail",
-                                                        "vdd": "vdd", "vss": "0"}),
-              place(cells, "ring_osc", "osc", bits | {"vi": "vi", "vp": "vp", "vtail": "vtail", "outp": "outp",
-                                                      "outn": "outn", "vdd": "vdd", "vss": "0"}),
-              place(cells, "cml_div2", "div", {"inp": "outp", "inn": "outn", "rst": "0", "outp": "divp",
-                                               "outn": "divn", "vdd": "vdd", "vss": "0"}),
-              place(cells, "cml_outbuf", "buf", {"inp": "outp", "inn": "outn", "outp": "padp", "outn": "padn",
-                                                 "vdd": "vdd", "vss": "0"}),
-              "xpadp padp 0 cap_cmim w=11.5u l=11.5u", "xpadn padn 0 cap_cmim w=11.5u l=11.5u",
-              "* kick one output so the ring leaves its balanced operating point at once",
-              "ikick outp 0 pulse(0 200u 10p 20p 20p 50p 1)",
-              ".nodeset v(vtail)=1.1 v(xbias.aout)=2.3 v(xbias.rep)={vdd-0.35}"]
-    if nodeset:
-        lines = [line for line in lines if not line.startswith(".nodeset")] + [nodeset]
-    elif seed:
-        nodes = ["xosc.s1p", "xosc.s1n", "xosc.s2p", "xosc.s2n", "outp", "outn"]
-        lines.append(".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in nodes))
-    lines += ["* 1 Gohm on every node, at most 3.5 nA each, lets the fast corner converge",
-              ".options method=trap rshunt=1e9", ".control", "set filetype=binary"]
-    if solve:
-        lines += ["op", "print all", ".endc", ".end"]
-    else:
-        lines += [f"tran {step:.4g} {stop:.4g}", "write ring.raw v(outp) v(outn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def last_periods(time, swing, periods=2, least=6):
-    """Frequency over the last periods of a differential swing, after at least least rising edges."""
-    rising = waves.edges(time, swing, 0.0)
-    if len(rising) < least:
-        raise waves.MeasureError(f"{len(rising)} rising edges, {least} needed to settle and measure")
-    return periods / (rising[-1] - rising[-1 - periods])
-
-
-def ring_frequency(folder):
-    data = waves.read_raw(Path(folder) / "ring.raw")
-    swing = waves.vector(data, "v(outp)") - waves.vector(data, "v(outn)")
-    return last_periods(waves.vector(data, "time"), swing)
-
-
-def ring_run(header, cells, folder, band, vi, vp, bracket, nodeset=""):
-    """Frequency of one ring, retried with the partial seeds alone, without them, with a 2 ps step
-    and twice as long."""
-    attempts = [dict(nodeset=nodeset), dict(), dict(seed=False), dict(cap=FINE_STEP), dict(stretch=2.0)]
-    if not nodeset:
-        attempts = attempts[1:]
-    spent = 0.0
-    for number, attempt in enumerate(attempts, 1):
-        fastest, slowest = bracket
-        stretch = attempt.pop("stretch", 1.0)
-        deck = ring_deck(header, cells, band, vi, vp, (fastest, slowest / stretch), **attempt)
-        try:
-            spent += run(deck, folder)
-            return ring_frequency(folder), spent
-        except (kit.SimulationError, waves.MeasureError) as error:
-            if number == len(attempts):
-                raise kit.SimulationError(f"ring at band {band}, vi {vi:.3f} V, vp {vp:.3f} V: {error}") from error
-            log(f"ring at band {band}, vi {vi:.3f} V: {error}; trying again")
-
-
-# Ring fit
-
-def ring_parameters(vector):
-    values, index = {}, 0
-    for name, size in RING_PARAMETERS.items():
-        values[name] = [float(x) for x in vector[index:index + size]] if size > 1 else float(vector[index])
-        index += size
-    return values
-
-
-def ring_model(parameters, bands, vi, vp):
-    return RingFit(ring_parameters(parameters)).frequency(np.asarray(bands), np.asarray(vi, dtype=float),
-                                                          np.asarray(vp, dtype=float))
-
-
-def fit_ring(runs):
-    """RingFit from runs of (band, vi, vp, frequency in Hz), fitted on relative error.
-
-    The frequency of every band must fall with v_i and with v_p over the whole window, so rises on
-    a grid are penalised during the fit and refused after it.
-    """
-    runs = list(runs)
-    if len(runs) < sum(RING_PARAMETERS.values()):
-        raise waves.MeasureError(f"{len(runs)} ring runs cannot fit {sum(RING_PARAMETERS.values())} parameters")
-    try:
-        table = np.array(runs, dtype=float)
-    except (TypeError, ValueError):
-        raise waves.MeasureError("ring runs must be (band, vi, vp, frequency) rows of numbers") from None
-    if table.ndim != 2 or table.shape[1] != 4 or not np.all(np.isfinite(table)) or np.any(table[:, 3] <= 0):
-        raise waves.MeasureError("ring runs must be finite (band, vi, vp, frequency) rows with f > 0")
-    bands, vi, vp, frequency = table.T
-    names = [name for name, size in RING_PARAMETERS.items() for _ in range(size)]
-    free = np.ones(len(names), dtype=bool)
-    if len(set(vp)) < 2:
-        free[names.index("vp_ratio")] = False
-    lower = np.full(len(names), -np.inf)
-    lower[names.index("width")] = MIN_WIDTH
-    lower[names.index("strength")] = 0.0
-    grid = monotonic_grid()
-
-    near = (np.abs(vi - np.median(vi)) < NEAR_VMID) & (np.abs(vp - np.median(vp)) < NEAR_VMID)
-    weight = np.where(near, NEAR_WEIGHT, 1.0)
-
-    def residual(values, vector):
-        trial = vector.copy()
-        trial[free] = values
-        error = weight * (ring_model(trial, bands, vi, vp) / frequency - 1)
-        rise = np.diff(ring_model(trial, *grid).reshape(-1, GRID_POINTS), axis=1)
-        return np.concatenate([error, RISE_WEIGHT * np.maximum(rise / 1e9, 0.0).ravel()])
-
-    # Start from the nominal grid at a few triode knees and keep the best
-    best = None
-    for strength, knee, width in TRIODE_STARTS:
-        start = {"scale": 1.0, "saturation": 0.0, "quadratic": 0.0,
-                 "conductance": [0.2 * 2 ** bit for bit in range(5)], "capacitance": [0.0] * 5,
-                 "strength": strength, "knee": knee, "width": width, "curvature": 0.0, "coupling": 0.0,
-                 "gate": 0.0, "vp_ratio": 0.5}
-        vector = np.concatenate([np.atleast_1d(start[name]) for name in RING_PARAMETERS]).astype(float)
-        result = least_squares(residual, vector[free], args=(vector,), bounds=(lower[free], np.inf),
-                               x_scale="jac", max_nfev=20000, ftol=1e-14, xtol=1e-14, gtol=1e-14)
-        if best is None or result.cost < best[0]:
-            vector[free] = result.x
-            best = (result.cost, vector)
-    fit = RingFit(ring_parameters(best[1]))
-
-    # Refuse a fit that rises anywhere in the window
-    rise = np.diff(fit.frequency(*grid).reshape(-1, GRID_POINTS), axis=1) / fit.frequency(*grid).reshape(
-        -1, GRID_POINTS)[:, 1:]
-    if np.max(rise) > RISE_LIMIT:
-        raise waves.MeasureError(f"the fitted ring rises by {np.max(rise) * 100:.3f} % in one grid step")
-    return fit
-
-
-def monotonic_grid():
-    """Every band against v_i, then against v_p, the other at 1.65 V."""
-    sweep = np.linspace(*V_WINDOW, GRID_POINTS)
-    bands, vi, vp = [], [], []
-    for band in range(BANDS):
-        for moving in ("vi", "vp"):
-            bands += [band] * GRID_POINTS
-            vi += list(sweep) if moving == "vi" else [V_ORIGIN] * GRID_POINTS
-            vp += list(sweep) if moving == "vp" else [V_ORIGIN] * GRID_POINTS
-    return np.array(bands), np.array(vi), np.array(vp)
-
-
-def fit_error_pct(fit, runs):
-    """Worst |f_fit / f_run - 1| in % over runs of (band, vi, vp, frequency), and the run it was at."""
-    errors = [(abs(fit.frequency(int(band), vi, vp) / frequency - 1) * 100, (band, vi, vp, frequency))
-              for band, vi, vp, frequency in runs]
-    if not errors:
-        raise waves.MeasureError("no check runs to judge the ring fit")
-    return max(errors, key=lambda item: item[0])
-
-
-def ring_plan(vmid):
-    """Fit runs as (band, vi, vp), then the check runs that do not depend on the fit."""
-    levels = (V_WINDOW[0], vmid + LEVEL_OFFSETS[0], vmid, vmid + LEVEL_OFFSETS[1], V_WINDOW[1])
-    fit = [(band, vi, vmid) for band in FULL_BANDS for vi in levels]
-    fit += [(band, vmid, vmid) for band in MID_BANDS]
-    fit += [(VP_BAND, vmid, vp) for vp in levels if vp != vmid]
-    checks = [(band, vi, vmid if vp is None else vp) for band, vi, vp in CHECKS]
-    return fit, checks
-
-
-def gain_plan(band, vmid):
-    return [(band, vmid - GAIN_STEP, vmid), (band, vmid + GAIN_STEP, vmid),
-            (band, vmid, vmid - GAIN_STEP), (band, vmid, vmid + GAIN_STEP)]
-
-
-def gain_error_pct(fit, runs):
-    """Worst error of the fit's K_I and K_P, each as the slope between a pair of runs, in %."""
-    table = {(band, round(vi, 6), round(vp, 6)): frequency for band, vi, vp, frequency in runs}
-    if len(table) != 4 or len({band for band, _, _ in table}) != 1:
-        raise waves.MeasureError("gain check needs four runs on one band")
-    (band,) = {band for band, _, _ in table}
-    worst = 0.0
-    for low, high in ((0, 1), (2, 3)):
-        a, b = runs[low], runs[high]
-        measured = (b[3] - a[3]) / ((b[1] - a[1]) + (b[2] - a[2]))
-        fitted = (fit.frequency(band, b[1], b[2]) - fit.frequency(band, a[1], a[2])) / ((b[1] - a[1]) + (b[2] - a[2]))
-        if measured >= 0:
-            raise waves.MeasureError(f"band {band} tunes the wrong way between {a[:3]} and {b[:3]}")
-        worst = max(worst, abs(fitted / measured - 1) * 100)
-    return worst
-
-
-def measure_ring(header, cells, folder, vmid, target, figures):
-    """RingFit and the check runs; target is the frequency whose band gets the gain check."""
-    fit_plan, check_plan = ring_plan(vmid)
-    results = {}
-
-    # Solve one operating point of the corner, which seeds every run after it
-    spent = run(ring_deck(header, cells, FULL_BANDS[1], vmid, vmid, (1.0, 1.0), solve=True), folder / "point")
-    nodeset = nodeset_from((folder / "point" / "run.log").read_text())
-
-    def run_one(band, vi, vp, bracket):
-        nonlocal spent
-        frequency, used = ring_run(header, cells, folder / f"band{band:02d}_vi{vi:.3f}_vp{vp:.3f}", band, vi, vp,
-                                   bracket, nodeset)
-        spent += used
-        results[(band, vi, vp)] = frequency
-        log(f"ring band {band:2d}, vi {vi:.3f} V, vp {vp:.3f} V: {frequency / 1e9:.4f} GHz")
-        return frequency
-
-    # Find the corner's scale of the band grid from one wide run
-    band = FULL_BANDS[1]
-    guess = nominal(band, vmid)
-    scale = run_one(band, vmid, vmid, (WIDE[1] * guess, WIDE[0] * guess)) / guess
-
-    def bracket(band, vi, vp):
-        middle = scale * (nominal(band, vi) - 0.5 * NOMINAL_TUNING * (vp - vmid))
-        return NARROW[1] * middle, NARROW[0] * middle
-
-    # Run the rest of the fit runs and the fixed checks with a narrow bracket
-    for key in fit_plan + check_plan:
-        if key not in results:
-            run_one(*key, bracket(*key))
-    fit = fit_ring([(*key, results[key]) for key in fit_plan])
-
-    # Check both gains on the band nearest the target
-    chosen = min(range(BANDS), key=lambda code: abs(fit.frequency(code, vmid, vmid) - target))
-    gain_runs = []
-    for key in gain_plan(chosen, vmid):
-        gain_runs.append((*key, run_one(*key, bracket(*key))))
-
-    figures["ring_runs"] = len(results)
-    figures["ring_cpu_s"] = spent
-    figures["ring_fit_residual_pct"] = fit_error_pct(fit, [(*key, results[key]) for key in fit_plan])[0]
-    figures["ring_gain_error_pct"] = gain_error_pct(fit, gain_runs)
-    figures["ring_gain_band"] = chosen
-    return fit, [(*key, results[key]) for key in check_plan] + gain_runs
+def measure_ring(header, cells, folder, figures, divides=DIVIDES, margin_divides=ring_table.MARGIN_DIVIDES):
+    """The ring table for the N given, its run count, deck count and CPU time in figures."""
+    log(f"ring table for N = {', '.join(str(n) for n in divides)}")
+    table, summary = ring_table.measure(header, cells, folder, divides, margin_divides)
+    figures.update(summary)
+    return table
 
 
 # Divider latency
 
-def divider_deck(header, cells, vdd_logic):
+def divider_deck(header, cells, vdd, vdd_logic):
     """The divider chain from reset at N = 16, driven as the ring drives it, to its first fb edge.
 
     cml_to_cmos needs up to about 3 ns after the release before clk4 runs, so the run stops
@@ -673,11 +479,17 @@ def divider_deck(header, cells, vdd_logic):
     period = 1 / LATENCY_DRIVE
     stop = RELEASE + (4 * (LATENCY_MSEL + 4) + 1) * period + LATENCY_START
     level = "{vdd_logic}"
+    moments = np.arange(0, stop + period, period / LATENCY_POINTS)
+    swing = RING_SWING / 2 * np.sin(2 * np.pi * LATENCY_DRIVE * moments)
+    centre = vdd - RING_SWING / 2
+
+    def sine(sign):
+        return pwl_text(zip(moments, centre + sign * swing))
+
     lines = ["* divider latency", header, kit.stdcells(), cells, "vsupply vdd 0 {vdd}",
              "vlogic vdd_logic 0 {vdd_logic}",
-             "* ring swing, 0.35 V below vdd, through about the ring's output resistance",
-             f"vringp ring_source_p 0 sin({{vdd - 0.175}} 0.175 {LATENCY_DRIVE:.4g} 0 0 0)",
-             f"vringn ring_source_n 0 sin({{vdd - 0.175}} 0.175 {LATENCY_DRIVE:.4g} 0 0 180)",
+             f"* ring swing, {RING_SWING} V below vdd, through about the ring's output resistance",
+             f"vringp ring_source_p 0 pwl({sine(1)})", f"vringn ring_source_n 0 pwl({sine(-1)})",
              "rringp ring_source_p ringp 300", "rringn ring_source_n ringn 300",
              "* resets from the controller through 1 kohm",
              f"vrst rst_source 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 50e-12:.4e} 0)",
@@ -699,11 +511,11 @@ def divider_deck(header, cells, vdd_logic):
               "* fb drives the clock pin of the PFD's kit flop, which this flop stands for",
               "xload load_q fb vdd_logic vdd_logic vdd_logic 0 sg13g2_dfrbpq_1",
               ".options method=trap", ".control", "set filetype=binary",
-              f"stop when v(fb2) > {0.8 * vdd_logic:.3f}",
+              f"stop when time > {start.READY:.9e} when v(fb2) > {0.8 * vdd_logic:.3f}",
               f"tran {LATENCY_STEP:.3g} {stop:.4e} 0 {LATENCY_STEP:.3g}",
               "write divider.raw v(ringp) v(ringn) v(div1p) v(div1n) v(div2p) v(div2n) v(clk4) v(fb) v(div_rst_n)",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return start.deck("\n".join(lines) + "\n")
 
 
 def chain_delay(time, stages, vdd_logic, release=None, m=None):
@@ -777,10 +589,74 @@ class WakeFailed(CharacteriseError):
         self.blocks = blocks
 
 
+# Blocks other than the ring
+
+def timed(figures, part, runs):
+    """Run (deck, folder) pairs in turn, adding their count and CPU time to the part's figures."""
+    spent = 0.0
+    for deck, folder in runs:
+        spent += run(deck, folder)
+    figures[f"{part}_runs"] = figures.get(f"{part}_runs", 0) + len(runs)
+    figures[f"{part}_cpu_s"] = figures.get(f"{part}_cpu_s", 0.0) + spent
+    log(f"{part}: {figures[f'{part}_runs']} runs, {figures[f'{part}_cpu_s']:.1f} CPU s")
+
+
+def measure_blocks(header, cells, folder, corner, figures):
+    """Pump curves, C_I, R_P, C_P, vmid and its impedance, C_I's standby leakage, the reset pulse
+    and the divider latency, each part's runs and CPU time in figures."""
+    folder = Path(folder)
+    vdd = header_value(header, "vdd")
+    vdd_logic = header_value(header, "vdd_logic")
+
+    # Step both pumps through the grid at every M
+    log(f"pump curves at M = 4 to 8, {corner}")
+    deck, segments = pump_deck(header, cells, vdd)
+    timed(figures, "pump", [(deck, folder / "pumps")])
+    pump_st, pump_prop, drift = pump_curves(waves.read_raw(folder / "pumps" / "pump.raw"), segments)
+    figures["pump_hold_drift_pct"] = drift * 100
+    if drift > PUMP_DRIFT:
+        raise CharacteriseError(f"a pump current still moves {drift * 100:.2f} % over the last quarter of its "
+                                f"hold, over {PUMP_DRIFT * 100:g} %")
+
+    # Measure the loop filter, then vmid on bias_gen alone. The model's C_P lies across R_P, and
+    # pump_prop's output capacitance to vss, with vmid an AC ground, acts in parallel with it.
+    log("loop filter and vmid impedance")
+    timed(figures, "filter", [(filter_deck(header, cells), folder / "filter")])
+    c_i, r_p, c_p = filter_values(folder / "filter")
+    timed(figures, "vmid", [(vmid_deck(header, cells, vdd), folder / "vmid")])
+    vmid, z_vmid = vmid_values(folder / "vmid", (folder / "vmid" / "run.log").read_text())
+
+    # Add each idle pump's output capacitance at vmid to the node that it loads
+    data = waves.read_raw(folder / "pumps" / "pump.raw")
+    loads = {pump: float(np.interp(vmid, *output_capacitance(data, segments, pump))) for pump in ("st", "prop")}
+    figures |= {"pump_st_output_ff": loads["st"] * 1e15, "pump_prop_output_ff": loads["prop"] * 1e15}
+    c_i += loads["st"]
+    c_p += loads["prop"]
+
+    # Measure C_I's standby leakage
+    log("C_I leakage in standby")
+    timed(figures, "leakage", [(leakage_deck(header, cells), folder / "leakage")])
+    leakage = leakage_value((folder / "leakage" / "run.log").read_text())
+
+    # Measure the reset pulse at the pumps
+    log("PFD reset pulse")
+    timed(figures, "pfd", [(pfd_deck(header, cells, vdd), folder / "pfd")])
+    pulse = reset_pulse(folder / "pfd", vdd)
+
+    # Measure the divider chain's latency
+    log("divider latency")
+    timed(figures, "divider", [(divider_deck(header, cells, vdd, vdd_logic), folder / "divider")])
+    latency = divider_latency(folder / "divider", vdd_logic)
+    return pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, latency
+
+
 # Whole characterisation
 
-def measure(header, cells, folder, corner, figures=None, wake_run=True):
-    """Blocks at one corner from the header and cell netlist given; figures collects the checks."""
+def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=DIVIDES,
+            margin_divides=ring_table.MARGIN_DIVIDES):
+    """Blocks at one corner from the header and cell netlist given; figures collects the checks.
+    The ring table holds what the model reads at the N in divides, with the margin rows' pairs at
+    the N in margin_divides."""
     figures = {} if figures is None else figures
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -788,47 +664,12 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True):
     vdd_logic = header_value(header, "vdd_logic")
     started = cpu_seconds()
 
-    # Sweep both pumps at every M
-    log(f"pump curves at M = 4 to 8, {corner}")
-    spent = run_with_aids(pump_deck(header, cells, vdd), folder / "pumps" / "point", "pump point")
-    nodeset = nodeset_from((folder / "pumps" / "point" / "run.log").read_text())
-    figures["pump_cpu_s"] = spent + run_with_aids(pump_deck(header, cells, vdd, nodeset), folder / "pumps", "pumps")
-    pump_st, pump_prop = pump_curves(folder / "pumps")
+    (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse,
+     (latency, stages)) = measure_blocks(header, cells, folder, corner, figures)
 
-    # Measure the loop filter and vmid
-    log("loop filter and vmid impedance")
-    figures["filter_cpu_s"] = run_with_aids(filter_deck(header, cells, vdd), folder / "filter", "filter")
-    c_i, r_p, c_p, vmid, z_vmid = filter_values(folder / "filter", (folder / "filter" / "run.log").read_text())
-
-    # Measure C_I's standby leakage
-    log("C_I leakage in standby")
-    figures["leakage_cpu_s"] = leakage_runs(header, cells, vdd, folder / "leakage")
-    leakage = leakage_value((folder / "leakage" / "run.log").read_text())
-
-    # Measure the reset pulse
-    log("PFD reset pulse")
-    figures["pfd_cpu_s"] = run_with_aids(pfd_deck(header, cells, vdd), folder / "pfd", "pfd")
-    pulse = reset_pulse(folder / "pfd", vdd)
-
-    # Fit the ring and check it on runs it was not fitted on
-    ring, check_runs = measure_ring(header, cells, folder / "ring", vmid, 3.0e9, figures)
-
-    # Measure the divider chain's latency
-    log("divider latency")
-    figures["divider_cpu_s"] = run(divider_deck(header, cells, vdd_logic), folder / "divider")
-    latency, stages = divider_latency(folder / "divider", vdd_logic)
-    worst, (band, vi, vp, _) = fit_error_pct(ring, check_runs)
-    figures["ring_fit_error_pct"] = worst
-    figures["ring_checks"] = len(check_runs)
-    log(f"ring fit: worst error {worst:.3f} % against {len(check_runs)} check runs, at band {int(band)}, "
-        f"vi {vi:.3f} V, vp {vp:.3f} V")
-
-    # Judge the fit before the wake run, which a failed fit would leave unused
-    if worst > FIT_BOUND_PCT:
-        raise CharacteriseError(f"the ring fit misses a check run by {worst:.2f} %, over {FIT_BOUND_PCT} %")
-    if figures["ring_gain_error_pct"] > GAIN_BOUND_PCT:
-        raise CharacteriseError(f"the ring fit's gain misses by {figures['ring_gain_error_pct']:.2f} %, "
-                                f"over {GAIN_BOUND_PCT} %")
+    # Measure the ring table, before the wake run, which a failed table would leave unused
+    ring = measure_ring(header, cells, folder / "ring", figures, divides, margin_divides)
+    figures["ring_vmid_offset_mv"] = (ring.vmid_vi - vmid) * 1e3
 
     # Take the wake run's restart and first error, whose CPU time is counted apart
     figures["characterise_cpu_s"] = cpu_seconds() - started

@@ -282,11 +282,17 @@ class ColdStart:
     time_us: float | None
     band: int
     cal_fail: bool
+    outside: int = 0
+    vi_low: float | None = None
 
 
 async def cold_start_one(dut, blocks, n, model, f_ref=F_REF, limit_s=COLD_START_LIMIT_S):
-    """Reset the RTL, write N and step until lock or cal_fail; return the ColdStart."""
+    """Reset the RTL, write N and step until lock or cal_fail; return the ColdStart.
+
+    outside counts the ring lookups that fell outside the ring table, which held their nearest
+    measured value."""
     loop = model.Loop(blocks, f_ref=f_ref)
+    before = blocks.ring.outside_count()
     harness = Harness(dut, loop, model.Controls, f_ref)
     await harness.start()
     harness.write(NSEL, n)
@@ -298,7 +304,10 @@ async def cold_start_one(dut, blocks, n, model, f_ref=F_REF, limit_s=COLD_START_
     locked = bool(record.outputs["locked"])
     time_us = (record.time_s - harness.release_time_s) * 1e6 if locked else None
     time_us = None if time_us is None else round(time_us, 4)
-    return ColdStart(n, locked, time_us, record.outputs["band"], bool(record.outputs["cal_fail"])), harness
+    outside = blocks.ring.outside_count() - before
+    vi_low = min(entry.vi for entry in harness.records)
+    return ColdStart(n, locked, time_us, record.outputs["band"], bool(record.outputs["cal_fail"]), outside,
+                     vi_low), harness
 
 
 @cocotb.test()
@@ -310,7 +319,7 @@ async def cold_start_every_n(dut):
     for n in N_VALUES:
         result, _ = await cold_start_one(dut, blocks, n, model)
         dut._log.info(f"N = {n}: locked {result.locked}, {result.time_us} us, band {result.band}, "
-                      f"cal_fail {result.cal_fail}")
+                      f"cal_fail {result.cal_fail}, {result.outside} ring lookups outside the table")
         results.append(asdict(result))
         Path(os.environ["ERRCLK_RESULTS"]).write_text(json.dumps(results, indent=1))
 
@@ -398,10 +407,16 @@ def cold_start(blocks_json, folder):
     results = read_results(results_path, len(N_VALUES))
     found = {}
     for entry in results:
-        result = ColdStart(**entry)
+        try:
+            result = ColdStart(**entry)
+        except TypeError as error:
+            raise HarnessError(f"garbled cold start result in {results_path}: {error}") from None
         if result.n not in N_VALUES or result.n in found:
             raise HarnessError(f"unexpected N {result.n} in {results_path}")
         found[result.n] = result
+        if result.outside:
+            print(f"coldstart: N = {result.n} read the ring table outside its runs {result.outside} times, "
+                  "holding the nearest measured value", file=sys.stderr, flush=True)
     return found, cpu
 
 

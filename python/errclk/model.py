@@ -1,5 +1,6 @@
 """Sampled loop model"""
 
+import bisect
 import copy
 import json
 import math
@@ -114,136 +115,403 @@ class Curve:
         return cls(data["v"], data["up"], data["dn"], data["idle"])
 
 
-# Oscillator
+# Oscillator table
 
-RING_PARAMETERS = {
-    "scale": 1, "saturation": 1, "quadratic": 1, "conductance": 5, "capacitance": 5,
-    "strength": 1, "knee": 1, "width": 1, "curvature": 1, "coupling": 1, "gate": 1, "vp_ratio": 1,
-}
+# A control voltage this close to the table's vmid counts as at vmid. Knots on one axis must lie
+# this far apart, because runs in different decks differ by about 0.01 % and closer knots would
+# turn that into a gain.
+VMID_TOLERANCE = 5e-3
+KNOT_SPACING = 10e-3
+END_TOLERANCE = 1e-6
+
+# The margin rows take their gains from a pair whose centre lies this close to the lock point
+PAIR_REACH = 25e-3
+
+DIVIDES = (16, 20, 24, 28, 32)
+
+# Band search window in reference cycles (rtl/band_search.sv); the count is fb2 edges, N f_ref / 2
+# a second, so a band at exactly N f_ref counts half the window.
+SEARCH_WINDOW = 256
+SEARCH_HALF = SEARCH_WINDOW // 2
 
 
-def _softplus(z):
-    return z + math.log1p(math.exp(-z)) if z > 0 else math.log1p(math.exp(z))
+class _Axis:
+    """Frequency change along one control voltage from its value at vmid: a cubic through the
+    measured knots, held at the end knots beyond them.
+
+    Each knot's slope is that of the parabola through it and its neighbours, which a pair of runs
+    can replace at vmid, and is kept between zero and three times the smaller secant beside it,
+    so the cubic falls monotonically wherever the runs do."""
+
+    def __init__(self, x, f, centre, slope=None):
+        order = np.argsort(x)
+        self.x = [float(value) for value in np.asarray(x, dtype=float)[order]]
+        values = np.asarray(f, dtype=float)[order]
+        base = float(values[self.x.index(centre)])
+        self.y = [float(value - base) for value in values]
+        x, y = self.x, self.y
+        widths = [x[k + 1] - x[k] for k in range(len(x) - 1)]
+        secants = [(y[k + 1] - y[k]) / widths[k] for k in range(len(widths))]
+        if len(x) == 2:
+            slopes = [secants[0], secants[0]]
+        else:
+            slopes = [((2 * widths[0] + widths[1]) * secants[0] - widths[0] * secants[1]) / (widths[0] + widths[1])]
+            slopes += [(widths[k] * secants[k - 1] + widths[k - 1] * secants[k]) / (widths[k - 1] + widths[k])
+                       for k in range(1, len(widths))]
+            slopes.append(((2 * widths[-1] + widths[-2]) * secants[-1] - widths[-1] * secants[-2])
+                          / (widths[-1] + widths[-2]))
+        index = x.index(centre)
+        if slope is not None and 0 < index < len(x) - 1:
+            slopes[index] = slope
+
+        # Keep every slope falling, and under three times the smaller secant beside it
+        self.d = []
+        for k, value in enumerate(slopes):
+            beside = [abs(secants[j]) for j in (k - 1, k) if 0 <= j < len(secants)]
+            self.d.append(-min(max(-value, 0.0), 3 * min(beside)))
+        self.low, self.high = x[0], x[-1]
+
+    def covers(self, v):
+        return self.low - END_TOLERANCE <= v <= self.high + END_TOLERANCE
+
+    def at(self, v):
+        """(change from vmid in Hz, slope in Hz/V, whether v lies outside the knots)."""
+        x, y, d = self.x, self.y, self.d
+        if v <= x[0]:
+            return y[0], 0.0, v < x[0] - END_TOLERANCE
+        if v >= x[-1]:
+            return y[-1], 0.0, v > x[-1] + END_TOLERANCE
+        k = bisect.bisect_right(x, v) - 1
+        h = x[k + 1] - x[k]
+        t = (v - x[k]) / h
+        t2, t3 = t * t, t * t * t
+        value = ((2 * t3 - 3 * t2 + 1) * y[k] + (t3 - 2 * t2 + t) * h * d[k] + (-2 * t3 + 3 * t2) * y[k + 1]
+                 + (t3 - t2) * h * d[k + 1])
+        slope = ((6 * t2 - 6 * t) * (y[k] - y[k + 1]) / h + (3 * t2 - 4 * t + 1) * d[k]
+                 + (3 * t2 - 2 * t) * d[k + 1])
+        return value, slope, False
 
 
-def _logistic(z):
-    return 1 / (1 + math.exp(-z)) if z > -700 else 0.0
+class _Borrowed:
+    """Another band's axis, for a band that was run at vmid alone: inside only at vmid."""
+
+    def __init__(self, axis, centre):
+        self.axis = axis
+        self.centre = centre
+
+    def at(self, v):
+        value, slope, _ = self.axis.at(v)
+        return value, slope, abs(v - self.centre) > VMID_TOLERANCE
 
 
 @dataclass
-class RingFit:
-    """Ring frequency from its load conductance u and capacitance c, both relative to band 0.
-
-    f = 1 GHz * u / (scale * c + saturation * u + quadratic * u^2). u adds one conductance a band
-    bit and a triode term t(x) for v_i and vp_ratio times t for v_p, with x = v - 1.65 V:
-    t(x) = strength * width * (softplus((knee - x) / width) - softplus(knee / width)) + curvature x^2,
-    a conductance that fades as the pfets near cut-off. The triode term grows by coupling times the
-    band's own conductance, and c adds one capacitance a bit and gate times the triode voltages.
-    """
-    parameters: dict
+class RingPair:
+    """Runs either side of a lock point: v_i moved with v_p at vmid, then v_p moved with v_i held."""
+    n: int
+    band: int
+    vi: float
+    vp: float
+    vi_low: float
+    vi_high: float
+    f_vi_low: float
+    f_vi_high: float
+    vp_low: float
+    vp_high: float
+    f_vp_low: float
+    f_vp_high: float
 
     def __post_init__(self):
-        if not isinstance(self.parameters, dict) or set(self.parameters) != set(RING_PARAMETERS):
-            raise ModelError(f"ring fit needs exactly {sorted(RING_PARAMETERS)}")
-        checked = {}
-        for name, size in RING_PARAMETERS.items():
-            value = self.parameters[name]
-            checked[name] = (list(_array(value, f"ring {name}", size)) if size > 1
-                             else _number(value, f"ring {name}"))
-        if checked["width"] <= 0:
-            raise ModelError("ring width must be positive")
-        self.parameters = checked
+        if self.n not in DIVIDES:
+            raise ModelError(f"a ring pair needs N of 16 to 32 in steps of 4, not {self.n!r}")
+        if isinstance(self.band, bool) or not isinstance(self.band, int) or not 0 <= self.band < BANDS:
+            raise ModelError(f"a ring pair's band must be an integer 0 to {BANDS - 1}, got {self.band!r}")
+        for name in ("vi", "vp", "vi_low", "vi_high", "vp_low", "vp_high"):
+            setattr(self, name, _number(getattr(self, name), f"ring pair {name}", positive=True))
+        for name in ("f_vi_low", "f_vi_high", "f_vp_low", "f_vp_high"):
+            setattr(self, name, _number(getattr(self, name), f"ring pair {name}", positive=True))
+        if not self.vi_low < self.vi < self.vi_high or not self.vp_low < self.vp < self.vp_high:
+            raise ModelError(f"the ring pair of band {self.band} at N = {self.n} does not straddle its centre")
+        if self.k_i >= 0 or self.k_p >= 0:
+            raise ModelError(f"the ring pair of band {self.band} at N = {self.n} gives a gain of the wrong sign "
+                             f"(K_I {self.k_i / 1e6:.1f}, K_P {self.k_p / 1e6:.1f} MHz/V)")
 
-    @staticmethod
-    def _bits(band):
-        band = np.asarray(band)
-        if np.any((band < 0) | (band >= BANDS)) or np.any(band != np.round(band)):
-            raise ModelError(f"band must be an integer 0 to {BANDS - 1}")
-        return np.stack([(band.astype(int) >> bit) & 1 for bit in range(5)], axis=-1)
+    @property
+    def k_i(self):
+        return (self.f_vi_high - self.f_vi_low) / (self.vi_high - self.vi_low)
 
-    def _triode(self, x):
-        p = self.parameters
-        width = p["width"]
-        fading = np.logaddexp(0, (p["knee"] - x) / width) - np.logaddexp(0, p["knee"] / width)
-        return p["strength"] * width * fading + p["curvature"] * x * x
-
-    def _triode_slope(self, x):
-        p = self.parameters
-        return -p["strength"] / (1 + np.exp(-(p["knee"] - x) / p["width"])) + 2 * p["curvature"] * x
-
-    def _terms(self, band, vi, vp):
-        p = self.parameters
-        bits = self._bits(band)
-        xi = np.clip(vi, *V_WINDOW) - V_ORIGIN
-        xp = np.clip(vp, *V_WINDOW) - V_ORIGIN
-        ratio = p["vp_ratio"]
-        triode = self._triode(xi) + ratio * self._triode(xp)
-        legs = bits @ np.array(p["conductance"])
-        u = 1 + legs + triode * (1 + p["coupling"] * legs)
-        c = 1 + bits @ np.array(p["capacitance"]) + p["gate"] * (xi + ratio * xp)
-        return u, c, xi, xp, legs
-
-    def frequency(self, band, vi, vp):
-        """Frequency in Hz; v_i and v_p are held at the edges of 0.9 to 2.4 V outside it."""
-        p = self.parameters
-        if np.ndim(band) == 0 and np.ndim(vi) == 0 and np.ndim(vp) == 0:
-            return self._scalar(band, vi, vp)[0]
-        u, c, _, _, _ = self._terms(band, vi, vp)
-        return 1e9 * u / (p["scale"] * c + p["saturation"] * u + p["quadratic"] * u ** 2)
-
-    def gains(self, band, vi, vp):
-        """(K_I, K_P) in Hz/V, zero outside the window where the frequency is held."""
-        p = self.parameters
-        if np.ndim(band) == 0 and np.ndim(vi) == 0 and np.ndim(vp) == 0:
-            return self._scalar(band, vi, vp)[1:]
-        u, c, xi, xp, legs = self._terms(band, vi, vp)
-        denominator = p["scale"] * c + p["saturation"] * u + p["quadratic"] * u ** 2
-        d_u = (p["scale"] * c - p["quadratic"] * u ** 2) / denominator ** 2
-        d_c = -u * p["scale"] / denominator ** 2
-        result = []
-        for x, v, weight in ((xi, vi, 1.0), (xp, vp, p["vp_ratio"])):
-            du = weight * self._triode_slope(x) * (1 + p["coupling"] * legs)
-            inside = (np.asarray(v) >= V_WINDOW[0]) & (np.asarray(v) <= V_WINDOW[1])
-            result.append(1e9 * (d_u * du + d_c * weight * p["gate"]) * inside)
-        return tuple(result)
-
-    def _scalar(self, band, vi, vp):
-        # plain arithmetic, because the time-domain loop calls this millions of times
-        p = self.parameters
-        if not (0 <= band < BANDS) or band != int(band):
-            raise ModelError(f"band must be an integer 0 to {BANDS - 1}")
-        band = int(band)
-        low, high = V_WINDOW
-        ratio, width, knee = p["vp_ratio"], p["width"], p["knee"]
-        legs = 0.0
-        c = 1.0
-        for bit in range(5):
-            if band >> bit & 1:
-                legs += p["conductance"][bit]
-                c += p["capacitance"][bit]
-        triode, slopes = 0.0, []
-        for v, weight in ((vi, 1.0), (vp, ratio)):
-            x = min(max(v, low), high) - V_ORIGIN
-            fading = _softplus((knee - x) / width) - _softplus(knee / width)
-            triode += weight * (p["strength"] * width * fading + p["curvature"] * x * x)
-            c += weight * p["gate"] * x
-            inside = low <= v <= high
-            slopes.append((weight * (-p["strength"] * _logistic((knee - x) / width) + 2 * p["curvature"] * x),
-                           weight * p["gate"], inside))
-        u = 1 + legs + triode * (1 + p["coupling"] * legs)
-        denominator = p["scale"] * c + p["saturation"] * u + p["quadratic"] * u * u
-        d_u = (p["scale"] * c - p["quadratic"] * u * u) / denominator ** 2
-        d_c = -u * p["scale"] / denominator ** 2
-        gains = [1e9 * (d_u * du * (1 + p["coupling"] * legs) + d_c * dc) if inside else 0.0
-                 for du, dc, inside in slopes]
-        return 1e9 * u / denominator, gains[0], gains[1]
+    @property
+    def k_p(self):
+        return (self.f_vp_high - self.f_vp_low) / (self.vp_high - self.vp_low)
 
     def to_dict(self):
-        return dict(self.parameters)
+        return {name: getattr(self, name) for name in self.__dataclass_fields__}
+
+
+class _Band:
+    __slots__ = ("centre", "vi", "vp", "run")
+
+    def __init__(self, centre, vi, vp, run):
+        self.centre, self.vi, self.vp, self.run = centre, vi, vp, run
+
+
+class RingTable:
+    """Measured ring frequencies at one corner, and the gains that the margin rows take.
+
+    runs holds (band, vi, vp, frequency in Hz), with vi or vp None for a run that took it at vmid
+    through the loop filter's gates, which measured vmid_vi and vmid_vp. A band's frequency is its
+    vmid run plus a change along v_i (runs with v_p at vmid) and a change along v_p (runs with v_i at
+    vmid), each a monotone cubic through its runs. A band that was not run, or a voltage beyond the
+    band's runs, holds the nearest measured value and counts in outside; evaluate with strict
+    set refuses such a point.
+    """
+
+    def __init__(self, vmid_vi, vmid_vp, runs, pairs=(), margin_divides=()):
+        self.vmid_vi = _number(vmid_vi, "ring table vmid_vi", positive=True)
+        self.vmid_vp = _number(vmid_vp, "ring table vmid_vp", positive=True)
+        self.runs = self._checked_runs(runs)
+        self.pairs = [pair if isinstance(pair, RingPair) else RingPair(**pair) for pair in pairs]
+        if not all(isinstance(pair, RingPair) for pair in self.pairs):
+            raise ModelError("ring table pairs must be RingPair")
+        self.margin_divides = tuple(sorted(set(margin_divides)))
+        if any(n not in DIVIDES for n in self.margin_divides):
+            raise ModelError(f"margin divides must be among {DIVIDES}, got {self.margin_divides}")
+        self.outside = {"band": 0, "vi": 0, "vp": 0}
+        self.first_outside = None
+        self._bands = self._laws()
+
+    @staticmethod
+    def _checked_runs(runs):
+        checked, seen = [], set()
+        if isinstance(runs, (str, bytes, dict)) or not hasattr(runs, "__iter__"):
+            raise ModelError("ring table runs must be a list of (band, vi, vp, frequency)")
+        for run in runs:
+            if isinstance(run, (str, bytes, dict)) or not hasattr(run, "__len__") or len(run) != 4:
+                raise ModelError(f"a ring run must be (band, vi, vp, frequency), got {run!r}")
+            band, vi, vp, frequency = run
+            if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+                raise ModelError(f"a ring run's band must be an integer 0 to {BANDS - 1}, got {band!r}")
+            vi = None if vi is None else _number(vi, "ring run vi", positive=True)
+            vp = None if vp is None else _number(vp, "ring run vp", positive=True)
+            frequency = _number(frequency, "ring run frequency", positive=True)
+            if vi is not None and vp is not None:
+                raise ModelError(f"band {band} was run off vmid in both v_i and v_p, which no axis holds")
+            key = (int(band), vi, vp)
+            if key in seen:
+                raise ModelError(f"band {band} at v_i {vi}, v_p {vp} is in the ring table twice")
+            seen.add(key)
+            checked.append((int(band), vi, vp, frequency))
+        if not checked:
+            raise ModelError("the ring table holds no runs")
+        return checked
+
+    def _laws(self):
+        centres, vi_runs, vp_runs = {}, {}, {}
+        for band, vi, vp, frequency in self.runs:
+            if vi is None and vp is None:
+                centres[band] = frequency
+            elif vp is None:
+                vi_runs.setdefault(band, []).append((vi, frequency))
+            else:
+                vp_runs.setdefault(band, []).append((vp, frequency))
+        for band in set(vi_runs) | set(vp_runs):
+            if band not in centres:
+                raise ModelError(f"band {band} was run off vmid but never at vmid")
+
+        def axis(band, runs, centre, name, slope=None):
+            knots = [(centre, centres[band])]
+            for v, frequency in sorted(runs):
+                if all(abs(v - x) >= KNOT_SPACING for x, _ in knots):
+                    knots.append((v, frequency))
+            knots.sort()
+            for (x0, f0), (x1, f1) in zip(knots, knots[1:]):
+                if f1 >= f0:
+                    raise ModelError(f"band {band} rises with {name} from {x0:.3f} to {x1:.3f} V "
+                                     f"({f0 / 1e9:.4f} to {f1 / 1e9:.4f} GHz)")
+            return _Axis([x for x, _ in knots], [f for _, f in knots], centre, slope)
+
+        own_vi = {band: axis(band, runs, self.vmid_vi, "v_i") for band, runs in vi_runs.items()}
+        own_vp = {}
+        for band, runs in vp_runs.items():
+            slopes = [pair.k_p for pair in self.pairs if pair.band == band]
+            own_vp[band] = axis(band, runs, self.vmid_vp, "v_p", float(np.mean(slopes)) if slopes else None)
+        if not own_vi or not own_vp:
+            raise ModelError("the ring table needs a band run along v_i and one run along v_p")
+        for pair in self.pairs:
+            if pair.band not in own_vi:
+                raise ModelError(f"the ring pair of band {pair.band} has no v_i runs of its band to lie on")
+
+        # Bands without runs borrow from the nearest band that has them, the lower one on a tie
+        def nearest(band, found):
+            return min(found, key=lambda other: (abs(other - band), other))
+
+        laws = []
+        for band in range(BANDS):
+            vi = own_vi.get(band) or _Borrowed(own_vi[nearest(band, own_vi)], self.vmid_vi)
+            vp = own_vp.get(band) or _Borrowed(own_vp[nearest(band, own_vp)], self.vmid_vp)
+            centre = centres[band] if band in centres else centres[nearest(band, centres)]
+            laws.append(_Band(centre, vi, vp, band in centres))
+        return laws
+
+    # Lookups
+
+    def evaluate(self, band, vi, vp, strict=False):
+        """(frequency in Hz, K_I, K_P in Hz/V) of a band; a point outside the table is held and
+        counted, or refused when strict."""
+        if isinstance(band, bool) or not 0 <= band < BANDS or band != int(band):
+            raise ModelError(f"band must be an integer 0 to {BANDS - 1}, got {band!r}")
+        law = self._bands[int(band)]
+        change_i, k_i, out_i = law.vi.at(vi)
+        change_p, k_p, out_p = law.vp.at(vp)
+        if out_i or out_p or not law.run:
+            self._outside(band, vi, vp, not law.run, out_i, out_p, strict)
+        return law.centre + change_i + change_p, k_i, k_p
+
+    def _outside(self, band, vi, vp, band_out, vi_out, vp_out, strict):
+        reasons = [name for name, out in (("band", band_out), ("vi", vi_out), ("vp", vp_out)) if out]
+        text = (f"band {int(band)} at v_i {vi:.4f} V, v_p {vp:.4f} V lies outside the ring table "
+                f"({', '.join(reasons)})")
+        if strict:
+            raise ModelError(text)
+        for reason in reasons:
+            self.outside[reason] += 1
+        if self.first_outside is None:
+            self.first_outside = text
+
+    def outside_count(self):
+        return sum(self.outside.values())
+
+    def frequency(self, band, vi, vp):
+        if np.ndim(band) or np.ndim(vi) or np.ndim(vp):
+            return np.vectorize(lambda b, x, y: self.evaluate(b, x, y)[0])(band, vi, vp)
+        return self.evaluate(band, vi, vp)[0]
+
+    def gains(self, band, vi, vp):
+        """(K_I, K_P) in Hz/V, zero where a voltage is held beyond the band's runs."""
+        return self.evaluate(band, vi, vp)[1:]
+
+    def covers(self, band, vi, vp):
+        """Whether a point lies inside the table."""
+        law = self._bands[band]
+        inside = [law.run]
+        for axis, v, centre in ((law.vi, vi, self.vmid_vi), (law.vp, vp, self.vmid_vp)):
+            inside.append(axis.covers(v) if isinstance(axis, _Axis) else abs(v - centre) <= VMID_TOLERANCE)
+        return all(inside)
+
+    def bands_run(self):
+        return sorted({band for band, vi, vp, _ in self.runs if vi is None and vp is None})
+
+    def span(self, band, control):
+        """(low, high) volts of a band's own runs along vi or vp, or None when it has none."""
+        axis = getattr(self._bands[band], control)
+        return (axis.low, axis.high) if isinstance(axis, _Axis) else None
+
+    def pair(self, n, band):
+        found = [pair for pair in self.pairs if pair.n == n and pair.band == band]
+        return found[-1] if found else None
+
+    def count(self, band, n, f_ref=F_REF):
+        """Expected band search count of a band at vmid."""
+        return SEARCH_HALF * self.frequency(band, self.vmid_vi, self.vmid_vp) / (n * f_ref)
+
+    def search(self, n, f_ref=F_REF):
+        """The band that the controller's search and centring leave at N, with v_i and v_p at vmid.
+        Only the bands that the search visits are read."""
+        (band,) = band_search(lambda code: self.count(code, n, f_ref)).chosen
+        return band
+
+    # Storage
+
+    def to_dict(self):
+        return {"vmid_vi": self.vmid_vi, "vmid_vp": self.vmid_vp,
+                "runs": [[band, vi, vp, frequency] for band, vi, vp, frequency in self.runs],
+                "pairs": [pair.to_dict() for pair in self.pairs], "margin_divides": list(self.margin_divides)}
 
     @classmethod
     def from_dict(cls, data):
-        return cls(dict(data) if isinstance(data, dict) else data)
+        fields = {"vmid_vi", "vmid_vp", "runs", "pairs", "margin_divides"}
+        if not isinstance(data, dict) or set(data) != fields:
+            raise ModelError(f"a ring table needs exactly {sorted(fields)}")
+        if not isinstance(data["pairs"], list) or not all(isinstance(pair, dict) for pair in data["pairs"]):
+            raise ModelError("ring table pairs must be a list of objects")
+        try:
+            pairs = [RingPair(**pair) for pair in data["pairs"]]
+        except TypeError as error:
+            raise ModelError(f"a ring pair is garbled: {error}") from None
+        if not isinstance(data["margin_divides"], list):
+            raise ModelError("ring table margin_divides must be a list")
+        return cls(data["vmid_vi"], data["vmid_vp"], data["runs"], pairs, data["margin_divides"])
+
+    @classmethod
+    def sample(cls, function, vmid=V_ORIGIN, bands=range(BANDS), vi_levels=V_WINDOW, vp_levels=V_WINDOW):
+        """A table of function(band, vi, vp) in Hz at vmid and at the levels given, for every band."""
+        runs = []
+        for band in bands:
+            runs.append((band, None, None, function(band, vmid, vmid)))
+            runs += [(band, vi, None, function(band, vi, vmid)) for vi in vi_levels if abs(vi - vmid) > KNOT_SPACING]
+            runs += [(band, None, vp, function(band, vmid, vp)) for vp in vp_levels if abs(vp - vmid) > KNOT_SPACING]
+        return cls(vmid, vmid, runs)
+
+
+@dataclass
+class Search:
+    visited: set = field(default_factory=set)
+    found: set = field(default_factory=set)
+    chosen: set = field(default_factory=set)
+    unknown: set = field(default_factory=set)
+
+
+def band_search(count, slack=0.0):
+    """Bands that the controller's binary search visits, finds and leaves after centring.
+
+    count(band) is the band's expected fb2 count over one window, or None while it is not known.
+    A trial counts fast above half the window plus a half, as a rounded count would. With slack,
+    a count within slack of a decision goes both ways, and a centring step within twice slack.
+    """
+    result = Search()
+    fast_above = SEARCH_HALF + 0.5
+
+    def ways(value, threshold, spread):
+        return [way for way, possible in ((True, value + spread > threshold), (False, value - spread <= threshold))
+                if possible]
+
+    def walk(trial, bit, upper, lower):
+        value = count(trial)
+        if value is None:
+            result.unknown.add(trial)
+            return
+        result.visited.add(trial)
+        for fast in ways(value, fast_above, slack):
+            kept = trial & ~(1 << bit) if fast else trial
+            next_upper, next_lower = (value, lower) if fast else (upper, value)
+            if bit > 0:
+                walk(kept | 1 << (bit - 1), bit - 1, next_upper, next_lower)
+            elif kept == 0:
+                zero = count(0)
+                if zero is None:
+                    result.unknown.add(0)
+                    continue
+                result.visited.add(0)
+                centre(0, zero, next_upper)
+            else:
+                centre(kept, next_lower, next_upper)
+
+    def centre(found, lower, upper):
+        result.found.add(found)
+        if upper is None:
+            result.chosen.add(BANDS - 1)
+            return
+        if found == 0:
+            end = ways(lower, fast_above, slack)
+            if True in end:
+                result.chosen.add(0)
+            if False not in end:
+                return
+        above, below = upper - SEARCH_HALF, SEARCH_HALF - lower
+        for up in ways(below - above, 0.0, 2 * slack):
+            result.chosen.add(found + 1 if up else found)
+
+    walk(BANDS // 2, 4, None, None)
+    return result
 
 
 # Block figures at one corner
@@ -263,7 +531,7 @@ class Blocks:
     r_p: float
     c_p: float
     z_vmid: tuple
-    ring: RingFit
+    ring: RingTable
     divider_latency_s: float
     reset_pulse_s: float
     leakage_a: float
@@ -287,8 +555,8 @@ class Blocks:
                 raise ModelError(f"{name} needs curves at M = 4 to 8")
             if not all(isinstance(curve, Curve) for curve in curves.values()):
                 raise ModelError(f"{name} holds something other than curves")
-        if not isinstance(self.ring, RingFit):
-            raise ModelError("ring must be a RingFit")
+        if not isinstance(self.ring, RingTable):
+            raise ModelError("ring must be a RingTable")
         frequencies, impedance = self.z_vmid
         frequencies = _array(frequencies, "z_vmid frequencies")
         impedance = np.asarray(impedance, dtype=complex)
@@ -341,7 +609,7 @@ class Blocks:
             impedance = [complex(*pair) for pair in z["z"]]
             arguments = {name: data[name] for name in BLOCK_FIELDS
                          if name not in ("pump_st", "pump_prop", "z_vmid", "ring")}
-            return cls(**arguments, **curves, z_vmid=(z["f"], impedance), ring=RingFit.from_dict(data["ring"]))
+            return cls(**arguments, **curves, z_vmid=(z["f"], impedance), ring=RingTable.from_dict(data["ring"]))
         except (AttributeError, KeyError, TypeError, ValueError) as error:
             raise ModelError(f"{path} is garbled: {error}") from None
 
@@ -417,10 +685,13 @@ def constant_pumps(blocks, constant_at=None):
 
 
 class Loop:
-    def __init__(self, blocks, f_ref=F_REF, self_tracking=True, constant_at=None):
+    def __init__(self, blocks, f_ref=F_REF, self_tracking=True, constant_at=None, strict=False):
         if not isinstance(blocks, Blocks):
             raise ModelError("Loop needs Blocks")
         self.blocks = blocks
+
+        # A loop behind a reported figure refuses any ring point outside the table
+        self.strict = strict
         self.f_ref = _number(f_ref, "f_ref", positive=True)
         self.period = 1 / self.f_ref
         self.self_tracking = self_tracking
@@ -450,7 +721,7 @@ class Loop:
         state = self._state
         if state.ring_start_s is None or state.ring_start_s > state.time_s:
             return 0.0
-        return self.blocks.ring.frequency(state.controls.band, state.vi, self.vp())
+        return self.blocks.ring.evaluate(state.controls.band, state.vi, self.vp(), self.strict)[0]
 
     def place_next_fb(self, error_s):
         """Move the divider so that the next fb edge falls error_s after the next reference edge.
@@ -633,8 +904,7 @@ class Loop:
             vi_middle = vi_start + rate * middle
             vcp_middle = vcp_at(middle)
             vp_middle = blocks.vmid + vcp_middle + lift
-            f_middle = blocks.ring.frequency(controls.band, vi_middle, vp_middle)
-            k_i, k_p = blocks.ring.gains(controls.band, vi_middle, vp_middle)
+            f_middle, k_i, k_p = blocks.ring.evaluate(controls.band, vi_middle, vp_middle, self.strict)
             drift = (0.0 if controls.prop_reset else target) - vcp_middle
 
             def antiderivative(s):
@@ -685,6 +955,7 @@ class LoopPoint:
     g_p: float = 0.0
     static_error_s: float = 0.0
     f_ref: float = F_REF
+    gain_source: str = "table"
 
     def _vmid(self, f):
         f = np.abs(np.asarray(f, dtype=float))
@@ -783,8 +1054,11 @@ def _slope(curve_function, v, step=0.02):
 
 
 def lock_point(blocks, n, band, self_tracking=True, f_ref=F_REF, constant_at=None):
-    """The loop linearised where the band runs at n f_ref, with the static error that balances C_I."""
-    if n not in (16, 20, 24, 28, 32):
+    """The loop linearised where the band runs at n f_ref, with the static error that balances C_I.
+
+    Every ring point that it reads must lie inside the table. At an N whose margin rows the table
+    serves, K_I and K_P come from the table's pair of runs at this lock point."""
+    if n not in DIVIDES:
         raise ModelError(f"N must be 16 to 32 in steps of 4, not {n}")
     m = n // 4
     period = 1 / f_ref
@@ -793,6 +1067,9 @@ def lock_point(blocks, n, band, self_tracking=True, f_ref=F_REF, constant_at=Non
     ring = blocks.ring
     target = n * f_ref
     tau = blocks.reset_pulse_s
+
+    def frequency(vi, vp):
+        return ring.evaluate(band, vi, vp, strict=True)[0]
     resistance = blocks.r_p + blocks.vmid_impedance(1e3).real
 
     def charge(curve, v, error):
@@ -808,13 +1085,13 @@ def lock_point(blocks, n, band, self_tracking=True, f_ref=F_REF, constant_at=Non
     for _ in range(20):
         # Solve the band for v_i at this v_p
         low, high = V_WINDOW
-        f_low, f_high = ring.frequency(band, low, vp), ring.frequency(band, high, vp)
+        f_low, f_high = frequency(low, vp), frequency(high, vp)
         if not min(f_low, f_high) <= target <= max(f_low, f_high):
             raise ModelError(f"band {band} spans {f_high / 1e9:.3f} to {f_low / 1e9:.3f} GHz "
                              f"and cannot reach {target / 1e9:.3f} GHz")
         for _ in range(60):
             middle = (low + high) / 2
-            if (ring.frequency(band, middle, vp) - target) * (f_low - target) > 0:
+            if (frequency(middle, vp) - target) * (f_low - target) > 0:
                 low = middle
             else:
                 high = middle
@@ -837,7 +1114,19 @@ def lock_point(blocks, n, band, self_tracking=True, f_ref=F_REF, constant_at=Non
             break
         vp = updated
 
-    k_i, k_p = ring.gains(band, vi, vp)
+    # Take the margin rows' gains from their pair, the others from the table's slopes
+    _, k_i, k_p = ring.evaluate(band, vi, vp, strict=True)
+    source = "table"
+    if n in ring.margin_divides:
+        pair = ring.pair(n, band)
+        if pair is None:
+            raise ModelError(f"the ring table holds no pair of runs for band {band} at N = {n}, "
+                             "whose margin rows need one")
+        if abs(pair.vi - vi) > PAIR_REACH or abs(pair.vp - vp) > PAIR_REACH:
+            raise ModelError(f"the ring pair of band {band} at N = {n} lies at v_i {pair.vi:.3f} V, v_p "
+                             f"{pair.vp:.3f} V, more than {PAIR_REACH * 1e3:.0f} mV from the lock point at "
+                             f"v_i {vi:.3f} V, v_p {vp:.3f} V")
+        k_i, k_p, source = pair.k_i, pair.k_p, "pair"
     if k_i >= 0 or k_p >= 0:
         raise ModelError(f"band {band} has a gain of the wrong sign at v_i {vi:.3f} V")
 
@@ -849,7 +1138,7 @@ def lock_point(blocks, n, band, self_tracking=True, f_ref=F_REF, constant_at=Non
     return LoopPoint(n=n, band=band, vi=vi, vp=vp, i_i=st.mean(vi), i_p=prop.mean(vp), k_i=k_i, k_p=k_p,
                      r_p=blocks.r_p, c_p=blocks.c_p, c_i=blocks.c_i, z_vmid=blocks.vmid_impedance,
                      latency_s=blocks.divider_latency_s, g_i=conductance(st, vi), g_p=conductance(prop, vp),
-                     static_error_s=error, f_ref=f_ref)
+                     static_error_s=error, f_ref=f_ref, gain_source=source)
 
 
 PREROLL_CYCLES = 12
@@ -864,7 +1153,7 @@ def lock_state(blocks, n, band, self_tracking=True, f_ref=F_REF, constant_at=Non
     point = lock_point(blocks, n, band, self_tracking, f_ref, constant_at)
     controls = Controls(band=band, msel=n // 4 - 4, ring_en=1, pump_en=1, int_iso=0, vint_force=0,
                         prop_reset=0, div_rst_n=1, pfd_rst=0)
-    loop = Loop(blocks, f_ref, self_tracking, constant_at)
+    loop = Loop(blocks, f_ref, self_tracking, constant_at, strict=True)
     loop.state = State(vi=point.vi, vcp=point.vp - blocks.vmid, ring_start_s=-1.0, count_phase=0.0,
                        controls=controls)
     for _ in range(PREROLL_CYCLES):
@@ -919,12 +1208,12 @@ def relock_case(blocks, n, band, first_error_s, standby_s=20e-6, run_s=RELOCK_RU
     """Standby from lock, then wake as the controller sequences it, with the first error given.
 
     Returns (relock time from the wake request in s or None, per-cycle times, per-cycle errors).
-    The ring restarts wake_restart_s after ring_en, the dividers leave reset on the fourth
+    A ring point outside the table stops the case with an error. The ring restarts wake_restart_s after ring_en, the dividers leave reset on the fourth
     reference edge after it, and the PFD, pumps and C_I follow on the next falling edge. Without
     self-tracking, pump_st is held at the current it gives at the self-tracking lock point.
     """
     constant_at = None if self_tracking else lock_point(blocks, n, band, True, f_ref).vi
-    loop = Loop(blocks, f_ref, self_tracking, constant_at)
+    loop = Loop(blocks, f_ref, self_tracking, constant_at, strict=True)
     loop.state = lock_state(blocks, n, band, self_tracking, f_ref, constant_at)
     running = loop.state.controls
     msel = n // 4 - 4

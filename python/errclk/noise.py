@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from errclk import characterise, kit
+from errclk import characterise, kit, ring_runs, start
 from errclk import measure as waves
 
 BOLTZMANN = 1.380649e-23
@@ -26,28 +26,38 @@ KICKS = 20
 CHECK_EVERY = 4
 KICK_CHARGE = 0.4e-15
 KICK_SIGMA_PERIODS = 0.04
-KICK_PERIODS = 5
+KICK_PERIODS = 6
 SETTLE_PERIODS = 2.5
-START_PERIODS = 10
 STEPS_PER_PERIOD = 40
+
+# The ring restarts within 1.5 to 3.5 ns of its tails' enable, so the first kick waits START_TIME.
+# Its period is taken over the PRE_PERIODS before that kick.
+START_KICK = "pulse(0 200u 0.3n 20p 20p 50p 1)"
+START_TIME = 8e-9
+PRE_PERIODS = 5
 LINEARITY_BOUND = 0.05
 SCATTER_BOUND = 0.10
 SETTLING_BOUND = 0.05
+GAP_BOUND = 0.25
 
 # Tail step for the ring's gain from its tail bias, after the last kick
 TAIL_STEP = 10e-3
 TAIL_LEAD_PERIODS = 6
 TAIL_SETTLE_PERIODS = 3
 TAIL_MEASURE_PERIODS = 6
+TAIL_LOAD_OHM = 10e3
 
-# Phases of the cycle at which the stage is held for .noise, and the ISF grid
+# Phases of the cycle at which the stage is held for .noise, the ISF grid, and the harmonics of
+# the ISF's series
 PHASES = 8
 GRID = 64
+HARMONICS = 4
 
 # .noise sweeps
 RING_SWEEP = "dec 3 1e3 1e10"
 BLOCK_SWEEP = "dec 3 1e3 1e9"
 EDGE_SWEEP = "dec 3 1e3 1e10"
+LOAD_SWEEP = "dec 3 1e9 1e10"
 
 # Reference: outside the IP, so its phase noise is an input assumption (offset Hz, dBc/Hz)
 REFERENCE = ((1e3, -130.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0), (1e9, -155.0))
@@ -206,15 +216,44 @@ def phase_from_rate(f, rate_psd):
     return np.asarray(rate_psd, dtype=float) / (2 * np.pi * np.asarray(f, dtype=float)) ** 2
 
 
-def kick_shifts(time, swing, kicks, period, settle=SETTLE_PERIODS, spacing=KICK_PERIODS):
+def crossings(time, signal, rising=True):
+    """Times at which signal crosses zero, each from a cubic through the two samples either side.
+
+    A straight line between samples misplaces a crossing by up to a few tens of fs at 40 steps a
+    period, by an amount that changes from edge to edge unless the period is a whole number of
+    steps, so the kicked ring's edges take the cubic.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    below = signal < 0
+    found = np.nonzero(below[:-1] & ~below[1:] if rising else ~below[:-1] & below[1:])[0]
+    result = []
+    for index in found:
+        if index < 1 or index + 2 >= len(signal):
+            continue
+        moments = time[index - 1:index + 3] - time[index]
+        span = moments[2]
+        roots = np.roots(np.polyfit(moments / span, signal[index - 1:index + 3], 3))
+        roots = roots[np.abs(roots.imag) < 1e-9].real
+        roots = roots[(roots >= -1e-9) & (roots <= 1 + 1e-9)]
+        if len(roots) == 1:
+            result.append(time[index] + roots[0] * span)
+        else:
+            result.append(np.interp(0.0, signal[index:index + 2] * (1 if rising else -1),
+                                    time[index:index + 2]))
+    return np.array(result)
+
+
+def kick_shifts(time, swing, kicks, period, settle=SETTLE_PERIODS, spacing=KICK_PERIODS, last=None):
     """Edge shift in s caused by each kick, its phase in cycles and the worst fit residual in s.
 
     kicks holds the kick centres. The edges in the window before a kick and in the window after
     it (from settle periods on) are fitted together: one slope and intercept each, and a common
     offset of falling against rising edges. The shift is the gap between the two lines at the kick.
+    The last kick's window ends spacing periods on, or at last if that comes first.
     """
-    rising = waves.edges(time, swing, 0.0)
-    falling = waves.edges(time, swing, 0.0, rising=False)
+    rising = crossings(time, swing)
+    falling = crossings(time, swing, rising=False)
     if len(rising) < 4 or len(falling) < 4:
         raise NoiseError("the kicked ring has too few edges")
     edges = np.concatenate([rising, falling])
@@ -223,12 +262,14 @@ def kick_shifts(time, swing, kicks, period, settle=SETTLE_PERIODS, spacing=KICK_
     edges, polarity = edges[order], polarity[order]
     kicks = np.asarray(kicks, dtype=float)
 
+    # An edge within four sigma ahead of a kick's centre takes part of that kick
+    reach = 4 * KICK_SIGMA_PERIODS * period
     shifts, phases, residuals = [], [], []
     for index, kick in enumerate(kicks):
-        start = kicks[index - 1] + settle * period if index else kick - (spacing - settle) * period
-        stop = kicks[index + 1] if index + 1 < len(kicks) else kick + spacing * period
-        before = (edges > start) & (edges < kick)
-        after = (edges > kick + settle * period) & (edges < stop)
+        begin = kicks[index - 1] + settle * period if index else kick - (spacing - settle) * period
+        end = kicks[index + 1] if index + 1 < len(kicks) else min(kick + spacing * period, last or math.inf)
+        before = (edges > begin) & (edges < kick - reach)
+        after = (edges > kick + settle * period) & (edges < end - reach)
         if before.sum() < 4 or after.sum() < 4:
             raise NoiseError(f"kick {index} has {before.sum()} edges before and {after.sum()} after it, "
                              "4 each needed")
@@ -248,35 +289,68 @@ def kick_shifts(time, swing, kicks, period, settle=SETTLE_PERIODS, spacing=KICK_
     return np.array(shifts), np.array(phases), max(residuals)
 
 
+def harmonics(x, count=HARMONICS):
+    """Columns of a Fourier series of the cycle at phases x: 1, then cos and sin of each harmonic."""
+    x = np.asarray(x, dtype=float)
+    columns = [np.ones_like(x)]
+    for k in range(1, count + 1):
+        columns += [np.cos(2 * np.pi * k * x), np.sin(2 * np.pi * k * x)]
+    return np.stack(columns, axis=-1)
+
+
 @dataclass
 class Sensitivity:
+    """ISF of the small kicks at their phases, and the double kicks at theirs.
+
+    The ring seldom runs at exactly the planned frequency, so a double kick does not land at its
+    partner's phase (at 1.6 % off, 0.08 of a cycle five periods later). Each double kick is
+    therefore compared with the small kicks' Fourier series at its own phase.
+    """
     phases: np.ndarray
     gain: np.ndarray
+    check_phases: np.ndarray
     check_gain: np.ndarray
-    partner_gain: np.ndarray
     period_s: float
     residual_s: float
 
+    def coefficients(self):
+        if len(self.phases) < 2 * HARMONICS + 2:
+            raise NoiseError(f"{len(self.phases)} small kicks cannot fit {HARMONICS} harmonics of the ISF")
+        found, *_ = np.linalg.lstsq(harmonics(self.phases), np.asarray(self.gain, dtype=float), rcond=None)
+        return found
+
+    def at(self, x):
+        return harmonics(x) @ self.coefficients()
+
     def on_grid(self, grid=GRID):
-        return periodic(np.arange(grid) / grid, self.phases, self.gain)
+        return self.at(np.arange(grid) / grid)
 
     def rms(self):
         return math.sqrt(np.mean(self.on_grid() ** 2))
 
+    def largest_gap(self):
+        """The widest stretch of the cycle, in cycles, that no small kick falls in."""
+        phases = np.sort(np.mod(self.phases, 1.0))
+        return float(np.max(np.diff(np.concatenate([phases, phases[:1] + 1]))))
+
+    def partner_gain(self):
+        return self.at(self.check_phases)
+
     def ratio(self):
         """Least-squares ratio of the double kicks' ISF to that of the small kicks at their phases."""
-        return float(np.sum(self.check_gain * self.partner_gain) / np.sum(self.partner_gain ** 2))
+        partner = self.partner_gain()
+        return float(np.sum(self.check_gain * partner) / np.sum(partner ** 2))
 
     def linearity(self):
         """How far the double kicks' ISF departs from the small kicks' as a whole, |ratio - 1|."""
         return abs(self.ratio() - 1)
 
     def scatter(self):
-        """rms difference of each double kick from its scaled partner, over the ISF's rms.
+        """rms difference of each double kick from the scaled series, over the ISF's rms.
 
         This is the numerical noise of a single kick, which the ratio averages out.
         """
-        residual = self.check_gain - self.ratio() * self.partner_gain
+        residual = self.check_gain - self.ratio() * self.partner_gain()
         return math.sqrt(np.mean(residual ** 2)) / self.rms()
 
     def settling(self, charge=KICK_CHARGE):
@@ -284,19 +358,20 @@ class Sensitivity:
         return self.residual_s / (self.rms() * charge * self.period_s / (2 * math.pi))
 
 
-def sensitivity(time, swing, kicks, charges, period):
+def sensitivity(time, swing, kicks, charges, period, last=None):
     """ISF in rad/C from kicks of the given charges; a kick that advances the edges is positive.
 
-    Each larger kick is paired with the small kick one spacing before it, at the same phase.
+    Each larger kick must follow a small kick, one spacing before it. last ends the last kick's
+    window, before the run goes on to another stimulus.
     """
-    shifts, phases, residual = kick_shifts(time, swing, kicks, period)
+    shifts, phases, residual = kick_shifts(time, swing, kicks, period, last=last)
     charges = np.asarray(charges, dtype=float)
     gain = -2 * np.pi * shifts / period / charges
     small = charges < 1.5 * charges.min()
     checks = np.nonzero(~small)[0]
     if len(checks) == 0 or checks[0] == 0 or not np.all(small[checks - 1]):
         raise NoiseError("every larger kick must follow a small kick")
-    return Sensitivity(phases[small], gain[small], gain[checks], gain[checks - 1], period, residual)
+    return Sensitivity(phases[small], gain[small], phases[checks], gain[checks], period, residual)
 
 
 # Edge jitter
@@ -385,10 +460,18 @@ def sense(node, differential=None):
             f"hsense_{pair} sense_{pair} sense_{pair}_a vhold_{differential} -1"]
 
 
-def noise_commands(output, source, sweep, raw):
-    return [f"alter @vhold_{source}[acmag]=1", f"noise v({output}) vhold_{source} {sweep}", "setplot previous",
-            f"write {raw} onoise_spectrum inoise_spectrum", "destroy all",
-            f"alter @vhold_{source}[acmag]=0"]
+def noise_commands(output, source, sweep, raw, device=None):
+    """.noise at an output, referred to the hold source of a node or to the named device."""
+    device = device or f"vhold_{source}"
+    return [f"alter @{device}[acmag]=1", f"noise v({output}) {device} {sweep}", "setplot previous",
+            f"write {raw} onoise_spectrum inoise_spectrum", "destroy all", f"alter @{device}[acmag]=0"]
+
+
+def admittance_commands(node, raw, differential=None):
+    """AC of 1 V on a node's hold source, writing the current into it, or into a pair."""
+    currents = f"i(vhold_{node})" + (f" i(vhold_{differential})" if differential else "")
+    return [f"alter @vhold_{node}[acmag]=1", f"ac {LOAD_SWEEP}", f"write {raw} {currents}", "destroy all",
+            f"alter @vhold_{node}[acmag]=0"]
 
 
 def noise_spectrum(path):
@@ -431,77 +514,85 @@ def ring_instance(cells, tail="vtail"):
     return "xosc " + " ".join(nodes[port] for port in names) + " " + " ".join(RING_NODES) + " ring_osc_nodes"
 
 
+def bit_reversed(index):
+    """The van der Corput fraction of index: its binary digits mirrored about the point."""
+    fraction, scale = 0.0, 0.5
+    while index:
+        index, digit = divmod(index, 2)
+        fraction += digit * scale
+        scale /= 2
+    return fraction
+
+
 def kick_plan(period):
-    """Kick centres and charges: each phase step is one spacing plus 1/KICKS of a period."""
+    """Kick centres and charges in sequence time, from START_TIME after the ring's tails are enabled.
+
+    Each kick has a slot of KICK_PERIODS, and each small one is offset into its slot by the
+    bit-reversed fraction of its number of periods, as is the double kick in the slot after it. The ring runs some way off the planned period, which adds a phase that grows
+    with each kick; with steps of 1/KICKS a ring 0.4 % off covered only 60 % of the cycle, and with
+    the bit-reversed order no gap exceeds a fifth of the cycle up to 2 % off.
+    """
     times, charges = [], []
-    moment = START_PERIODS * period
+    moment = START_TIME
     for index in range(KICKS):
-        times.append(moment)
+        offset = bit_reversed(index) * period
+        times.append(moment + offset)
         charges.append(KICK_CHARGE)
         moment += KICK_PERIODS * period
         if index % CHECK_EVERY == 0:
-            times.append(moment)
+            times.append(moment + offset)
             charges.append(2 * KICK_CHARGE)
             moment += KICK_PERIODS * period
-        moment += period / KICKS
     return np.array(times), np.array(charges)
 
 
-def kick_deck(header, cells, point, seed=True, steps=STEPS_PER_PERIOD):
+def kick_deck(header, cells, point):
+    """The free-running ring at the lock point, kicked at s1p, then its tail line stepped.
+
+    The ring's tails are held off through the power-up and enabled at the start of the sequence.
+    Returns the deck, the kick times and charges and the time of the tail step, in sequence time.
+    """
     period = 1 / (point.n * point.f_ref)
     times, charges = kick_plan(period)
     tail_step = times[-1] + TAIL_LEAD_PERIODS * period
     stop = tail_step + (TAIL_SETTLE_PERIODS + TAIL_MEASURE_PERIODS + 0.5) * period
     bits = {f"bandb{bit}": f"bandb{bit}" for bit in range(5)}
     sigma = KICK_SIGMA_PERIODS * period
-    pulses = " + ".join(f"{charge / (sigma * math.sqrt(2 * math.pi)):.6g}*exp(-(time-{centre:.6e})^2/"
+    pulses = " + ".join(f"{charge / (sigma * math.sqrt(2 * math.pi)):.6g}*exp(-(time-{start.READY + centre:.9e})^2/"
                         f"{2 * sigma ** 2:.4e})" for centre, charge in zip(times, charges))
     lines = [f"* ring kicks at band {point.band}, vi {point.vi:.4f} V, vp {point.vp:.4f} V", header, ring_cells(cells),
-             "vsupply vdd 0 {vdd}"] + bits_lines(point.band)
+             "vsupply vdd 0 {vdd}", "ven en 0 {vdd}"] + bits_lines(point.band)
     lines += [f"vvi vi 0 {point.vi:.5f}", f"vvp vp 0 {point.vp:.5f}",
-              characterise.place(cells, "ring_bias", "bias", bits | {"vi": "vi", "vp": "vp", "en": "vdd",
+              characterise.place(cells, "ring_bias", "bias", bits | {"vi": "vi", "vp": "vp", "en": "en",
                                                                      "vtail": "vtail_bias", "vdd": "vdd", "vss": "0"}),
               "* measurement stimulus outside the IP: a 0 V tail source that steps after the last kick",
-              f"vtail_step vtail vtail_bias pwl(0 0 {tail_step:.6e} 0 {tail_step + 20e-12:.6e} {TAIL_STEP:g})",
+              f"vtail_step vtail vtail_bias pwl(0 0 {tail_step:.9e} 0 {tail_step + 20e-12:.9e} {TAIL_STEP:g})",
               ring_instance(cells),
               characterise.place(cells, "cml_div2", "div", {"inp": "outp", "inn": "outn", "rst": "0", "outp": "divp",
                                                             "outn": "divn", "vdd": "vdd", "vss": "0"}),
               characterise.place(cells, "cml_outbuf", "buf", {"inp": "outp", "inn": "outn", "outp": "padp",
                                                               "outn": "padn", "vdd": "vdd", "vss": "0"}),
               "xpadp padp 0 cap_cmim w=11.5u l=11.5u", "xpadn padn 0 cap_cmim w=11.5u l=11.5u",
-              "* start the ring off its balanced point at once",
-              "istart outp 0 pulse(0 200u 10p 20p 20p 50p 1)",
+              "* start the ring off its balanced point as its tails come on",
+              f"istart outp 0 {START_KICK}",
               "* measurement stimulus outside the IP: charge kicks into s1p. Gaussian pulses over about three",
               "* steps set no breakpoints, which would shorten the steps at each kick and shift the ring's",
-              "* numerical phase, and are still sampled finely enough to deliver their charge.",
-              f"bkick 0 s1p i = {pulses}",
-              ".nodeset v(vtail_bias)=1.1 v(xbias.aout)=2.3 v(xbias.rep)={vdd-0.35}"]
-    if seed:
-        lines.append(".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in HELD_RING))
-    step = period / steps
+              "* numerical phase, and are still sampled finely enough to deliver their charge. The B source",
+              "* runs on the absolute time of the power-up run.",
+              f"bkick 0 s1p i = {pulses}"]
+    # The ring decks' step cap holds here too: at 40 steps a period (8.3 ps) the ff_cold run stopped
+    # in cml_outbuf's tail as the ring started, on a NaN from the HBTs' self-heating
+    step = min(period / STEPS_PER_PERIOD, ring_runs.MAX_STEP)
     saves = " ".join(f"v({node})" for node in HELD_RING + ("vtail", "divp", "divn"))
-    lines += ["* 1 Gohm on every node, as in the ring bench, lets the fast corner converge",
-              ".options method=trap rshunt=1e9", ".control", "set filetype=binary",
-              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"write kicks.raw {saves}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", times, charges, tail_step
+    lines += [".options method=trap", ".control", "set filetype=binary",
+              f"tran {step:.4g} {stop:.9g} 0 {step:.4g}", f"write kicks.raw {saves} i(vtail_step)", ".endc", ".end"]
+    return start.deck("\n".join(lines) + "\n", held={"en": 0}), times, charges, tail_step
 
 
 def kick_run(header, cells, point, folder):
-    """The kicked ring, retried without the output seeds and then with a finer step."""
-    attempts = [dict(), dict(seed=False), dict(steps=2 * STEPS_PER_PERIOD)]
-    spent = 0.0
-    for number, attempt in enumerate(attempts, 1):
-        deck, times, charges, tail_step = kick_deck(header, cells, point, **attempt)
-        started = cpu_seconds()
-        try:
-            kit.run(deck, folder, 20)
-            spent += cpu_seconds() - started
-            return times, charges, tail_step, spent
-        except kit.SimulationError as error:
-            spent += cpu_seconds() - started
-            if number == len(attempts) or "timestep too small" not in str(error).lower():
-                raise
-            log(f"kicked ring did not converge ({error}), trying again")
+    """(kick times, charges, tail step, CPU seconds) of the kicked ring's one run."""
+    deck, times, charges, tail_step = kick_deck(header, cells, point)
+    return times, charges, tail_step, characterise.run(deck, folder)
 
 
 @dataclass
@@ -510,27 +601,31 @@ class RingRun:
     tail_gain: float
     phase_voltages: dict
     tail_voltage: float
+    tail_current: float
     ring_swing: tuple
     divider_swing: tuple
     period_s: float
 
 
 def read_kicks(folder, times, charges, tail_step, guess_period):
+    """The ring's ISF, tail gain and the levels of one undisturbed cycle from the kicked run.
+
+    times and tail_step are in sequence time, as the raw file is read."""
     data = waves.read_raw(Path(folder) / "kicks.raw")
-    time = waves.vector(data, "time")
+    time = start.sequence(waves.vector(data, "time"))
     swing = waves.vector(data, "v(outp)") - waves.vector(data, "v(outn)")
-    rising = waves.edges(time, swing, 0.0)
-    early = rising[(rising > times[0] - (START_PERIODS / 2) * guess_period) & (rising < times[0])]
+    rising = crossings(time, swing)
+    early = rising[(rising > times[0] - PRE_PERIODS * guess_period) & (rising < times[0])]
     if len(early) < 4:
         raise NoiseError("the ring has fewer than four rising edges before the first kick")
     period = float(np.mean(np.diff(early)))
     if abs(period / guess_period - 1) > 0.1:
         raise NoiseError(f"the ring runs at {1e-9 / period:.3f} GHz, not near {1e-9 / guess_period:.3f} GHz")
-    found = sensitivity(time, swing, times, charges, period)
+    found = sensitivity(time, swing, times, charges, period, last=tail_step)
 
     # Frequency before the tail step, from the last kick's settled window, and after it
-    def frequency(start, stop):
-        inside = rising[(rising > start) & (rising < stop)]
+    def frequency(begin, end):
+        inside = rising[(rising > begin) & (rising < end)]
         if len(inside) < 3:
             raise NoiseError("too few edges to measure the tail gain")
         return (len(inside) - 1) / (inside[-1] - inside[0])
@@ -540,27 +635,33 @@ def read_kicks(folder, times, charges, tail_step, guess_period):
     tail_gain = (after - before) / TAIL_STEP
 
     # Node voltages at each held phase of the last period before the first kick
-    start = early[-2]
-    if start + period > times[0] - 4 * KICK_SIGMA_PERIODS * period:
-        start = early[-3]
-    instants = start + np.arange(PHASES) / PHASES * period
+    begin = early[-2]
+    if begin + period > times[0] - 4 * KICK_SIGMA_PERIODS * period:
+        begin = early[-3]
+    instants = begin + np.arange(PHASES) / PHASES * period
     voltages = {node: np.interp(instants, time, waves.vector(data, f"v({node})")) for node in HELD_RING}
-    window = (time > start) & (time < start + period)
+    window = (time > begin) & (time < begin + period)
     tail = float(np.mean(waves.vector(data, "v(vtail)")[window]))
+
+    # The ring draws its tail line's current through the 0 V source, from vtail_bias to vtail
+    drawn = -float(np.mean(waves.vector(data, "i(vtail_step)")[window]))
     outp = waves.vector(data, "v(outp)")[window]
-    divider = waves.vector(data, "v(divp)")[(time > start - 2 * period) & (time < start + period)]
-    return RingRun(found, tail_gain, voltages, tail, (float(np.max(outp)), float(np.min(outp))),
+    divider = waves.vector(data, "v(divp)")[(time > begin - 2 * period) & (time < begin + period)]
+    return RingRun(found, tail_gain, voltages, tail, drawn, (float(np.max(outp)), float(np.min(outp))),
                    (float(np.max(divider)), float(np.min(divider))), period)
 
 
 def held_deck(header, cells, point, run):
-    """The ring with all six stage nodes and its tail held at each phase in turn, for .noise."""
+    """ring_osc alone, its six stage nodes and its tail line held at each phase in turn.
+
+    It carries the noise of the ring's own devices into s1p and into s1p - s1n.
+    """
     lines = [f"* ring held along its cycle at band {point.band}", header, ring_cells(cells), "vsupply vdd 0 {vdd}"]
     lines += bits_lines(point.band) + [f"vvi vi 0 {point.vi:.5f}", f"vvp vp 0 {point.vp:.5f}", ring_instance(cells)]
     lines += [hold(node, run.phase_voltages[node][0]) for node in HELD_RING]
     lines.append(hold("vtail", run.tail_voltage))
     lines += sense("s1p") + sense("s1p", "s1n")
-    lines += [".options rshunt=1e9", ".control", "set filetype=binary"]
+    lines += [".control", "set filetype=binary"]
     for phase in range(PHASES):
         lines += [alter(node, run.phase_voltages[node][phase]) for node in HELD_RING]
         lines += noise_commands("sense_s1p", "s1p", RING_SWEEP, f"ring_p{phase}.raw")
@@ -570,16 +671,25 @@ def held_deck(header, cells, point, run):
 
 
 def tail_deck(header, cells, point, run):
-    """ring_bias driving the ring's tails, the ring held at the first phase, for .noise at vtail."""
+    """ring_bias alone, its tail line loaded as the ring loads it, for .noise at vtail.
+
+    It carries ring_bias's noise. The ring's tails draw the current that the kicked run measured
+    at its vtail, through some kilohms, beside the follower's output resistance of a few hundred
+    ohms. The load stands for them as a level behind TAIL_LOAD_OHM, which gives that current at
+    that vtail; the base current's own shot noise is left out.
+    """
+    behind = run.tail_voltage - run.tail_current * TAIL_LOAD_OHM
     bits = {f"bandb{bit}": f"bandb{bit}" for bit in range(5)}
-    lines = [f"* ring bias noise at band {point.band}", header, ring_cells(cells), "vsupply vdd 0 {vdd}"]
-    lines += bits_lines(point.band) + [f"vvi vi 0 {point.vi:.5f}", f"vvp vp 0 {point.vp:.5f}", ring_instance(cells)]
-    lines.append(characterise.place(cells, "ring_bias", "bias", bits | {"vi": "vi", "vp": "vp", "en": "vdd",
-                                                                        "vtail": "vtail", "vdd": "vdd", "vss": "0"}))
-    lines += [hold(node, run.phase_voltages[node][0]) for node in HELD_RING]
-    lines += [f".nodeset v(vtail)={run.tail_voltage:.5f} v(xbias.aout)=2.3 v(xbias.rep)={{vdd-0.35}}",
-              ".options rshunt=1e9", ".control", "set filetype=binary"]
-    lines += noise_commands("vtail", "s1p", RING_SWEEP, "tail.raw")
+    lines = [f"* ring bias noise at band {point.band}", header, cells, "vsupply vdd 0 {vdd}"]
+    lines += bits_lines(point.band) + [f"vvi vi 0 {point.vi:.5f}", f"vvp vp 0 {point.vp:.5f}",
+                                       characterise.place(cells, "ring_bias", "bias", bits | {
+                                           "vi": "vi", "vp": "vp", "en": "vdd", "vtail": "vtail", "vdd": "vdd",
+                                           "vss": "0"}),
+                                       f"vtail_load tail_load 0 dc {behind:.6f} ac 0",
+                                       "* the bench load makes no noise of its own",
+                                       f"rtail_load vtail tail_load {TAIL_LOAD_OHM:g} noisy=0",
+                                       ".control", "set filetype=binary", "op", "print v(vtail)"]
+    lines += noise_commands("vtail", "tail", RING_SWEEP, "tail.raw", device="vtail_load")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -623,89 +733,129 @@ def ring_noise(folder, run, f, carrier_hz):
 
 
 # Block decks
+#
+# Each block is a deck of its own with its operating point held by bench sources, so .noise
+# carries that block's devices alone. A block's load is the next stage's input, whose
+# capacitance at the same levels is measured on that stage's own deck and added to the node.
 
-PUMP_STATES = {"idle": (0, 1, 0, 1), "both": (1, 0, 1, 0)}
+# Switch levels (up, upb, dn, dnb) of the pump states, as fractions of vdd
+PUMP_STATES = {"idle": (0, 1, 0, 1), "both": (1, 0, 1, 0), "level_rise": (0.5, 0, 0, 1),
+               "level_fall": (0.5, 1, 0, 1)}
+PUMP_CELLS = {"st": "pump_st", "prop": "pump_prop"}
 
 
-def level_lines(cells):
-    return [characterise.place(cells, "level_up", f"shift_{side}", {
-        "in": side, "out": f"{side}_level", "outb": f"{side}b_level", "vdd_logic": "vdd_logic", "vdd": "vdd",
-        "vss": "0"}) for side in ("up", "dn")]
+def msel_code(point):
+    return point.n // 4 - 4
 
 
-def pump_deck(header, cells, point, vdd, vdd_logic):
-    """bias_gen, both pumps, the loop filter and both level shifters, with every interface held."""
-    msel = point.n // 4 - 4
-    lines = [f"* pumps and level shifters at N = {point.n}", header, cells, "vsupply vdd 0 {vdd}",
-             "vlogic vdd_logic 0 {vdd_logic}"]
-    lines += characterise.bias_lines(cells, msel, vdd)
-    lines += characterise.pump_lines(cells, True, "cpi", "vp", sources=False)
-    lines += [characterise.place(cells, "loop_filter", "filter", {
-                  "cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid", "iso": "control_low", "force": "control_low",
-                  "reset": "control_low", "vdd": "vdd", "vss": "0"}),
-              "vcontrol_low control_low 0 0"]
-    lines += level_lines(cells)
-    lines += [hold(node, value) for node, value in pump_state(point, vdd, vdd_logic, "idle").items()]
-    lines += sense("cpi") + sense("vp") + sense("up_level")
-    lines += ["* a node shunt and gmin let bias_gen with both pumps find its operating point",
-              ".option rshunt=1e12 gmin=GMIN", ".control", "set filetype=binary"]
-
-    # Pumps idle and both on
-    lines += noise_commands("sense_cpi", "cpi", BLOCK_SWEEP, "pump_st_idle.raw")
-    lines += noise_commands("sense_vp", "vp", BLOCK_SWEEP, "pump_prop_idle.raw")
-    lines += noise_commands("vmid", "vp", BLOCK_SWEEP, "vmid.raw")
-    lines += [alter(node, value) for node, value in pump_state(point, vdd, vdd_logic, "both").items()]
-    lines += noise_commands("sense_cpi", "cpi", BLOCK_SWEEP, "pump_st_both.raw")
-    lines += noise_commands("sense_vp", "vp", BLOCK_SWEEP, "pump_prop_both.raw")
-
-    # Level shifter edges with up_level held at the crossing
-    for name in ("level_rise", "level_fall"):
-        lines += [alter(node, value) for node, value in pump_state(point, vdd, vdd_logic, name).items()]
-        lines += edge_commands(name, "up_level")
+def bias_deck(header, cells, point, vdd):
+    """bias_gen alone: the noise current of each pump reference into its diode's level, and vmid's
+    noise voltage."""
+    lines = [f"* bias_gen noise at M = {point.n // 4}", header, cells, "vsupply vdd 0 {vdd}"]
+    lines += characterise.bias_lines(cells, msel_code(point), vdd)
+    lines += [hold(node, characterise.REFERENCE_DIODE_V) for node in ("ist", "iprop")]
+    lines += sense("ist") + sense("iprop")
+    lines += [".control", "set filetype=binary", "op", "print i(vhold_ist) i(vhold_iprop) v(vmid)"]
+    lines += noise_commands("sense_ist", "ist", BLOCK_SWEEP, "ist.raw")
+    lines += noise_commands("sense_iprop", "iprop", BLOCK_SWEEP, "iprop.raw")
+    lines += noise_commands("vmid", "ist", BLOCK_SWEEP, "vmid.raw")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_state(point, vdd, vdd_logic, name):
-    """Held levels of the pump deck: both pumps idle or on, or a level shifter edge."""
-    state = {"up": 0.0, "dn": 0.0, "cpi": point.vi, "vp": point.vp}
-    levels = PUMP_STATES["both" if name == "both" else "idle"]
-    for node, level in zip(("up_level", "upb_level", "dn_level", "dnb_level"), levels):
-        state[node] = vdd * level
-    if name == "both":
-        state |= {"up": vdd_logic, "dn": vdd_logic}
-    elif name == "level_rise":
-        state |= {"up": vdd_logic, "up_level": vdd / 2, "upb_level": 0.0}
-    elif name == "level_fall":
-        state |= {"up_level": vdd / 2, "upb_level": vdd}
-    elif name != "idle":
-        raise NoiseError(f"no pump deck state {name}")
-    return state
+def bias_currents(log_text, point):
+    """The pump reference currents that bias_gen alone gives, refused in its zero-current state."""
+    found = {}
+    for name in ("ist", "iprop"):
+        found[name] = characterise.printed(log_text, f"i(vhold_{name})")
+        share = found[name] / (point.n // 4 * characterise.UNIT_CURRENT)
+        if share < characterise.BIAS_ALIVE:
+            raise NoiseError(f"bias_gen's {name} carries {share * 100:.1f} % of M x 10 uA, so it solved in its "
+                             "zero-current state")
+    return found
+
+
+def pump_deck(header, cells, point, vdd, pump, current):
+    """One pump alone on a noiseless reference of bias_gen's current, its output held at the lock
+    point, idle and with both sides on; then the up gate's capacitance at level_up's crossing."""
+    level = point.vi if pump == "st" else point.vp
+    gates = ("up", "upb", "dn", "dnb")
+    lines = [f"* {PUMP_CELLS[pump]} noise", header, cells, "vsupply vdd 0 {vdd}", "ven en 0 {vdd}",
+             f"iref vdd ibias dc {current:.6e} ac 0", hold("out", level)]
+    lines += [hold(gate, vdd * on) for gate, on in zip(gates, PUMP_STATES["idle"])]
+    lines += [characterise.place(cells, PUMP_CELLS[pump], "pump", {gate: gate for gate in gates} | {
+                  "en": "en", "ibias": "ibias", "out": "out", "vdd": "vdd", "vss": "0"})]
+    lines += sense("out") + [".control", "set filetype=binary", "op", "print v(ibias)"]
+    for state, levels in PUMP_STATES.items():
+        lines += [alter(gate, vdd * on) for gate, on in zip(gates, levels)]
+        if state.startswith("level"):
+            lines += admittance_commands("up", f"gate_{state[6:]}.raw")
+        else:
+            lines += noise_commands("sense_out", "out", BLOCK_SWEEP, f"{state}.raw", device="iref")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_deck(header, cells, point, vmid):
+    """The loop filter alone with v_P, vmid and cpi held: R_P's noise current into v_P."""
+    lines = ["* loop filter noise", header, cells, "vsupply vdd 0 {vdd}", "vcontrol_low control_low 0 0",
+             hold("vp", point.vp), hold("vmid", vmid), hold("cpi", point.vi),
+             characterise.place(cells, "loop_filter", "filter", {
+                 "cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid", "iso": "control_low", "force": "control_low",
+                 "reset": "control_low", "vdd": "vdd", "vss": "0"})]
+    lines += sense("vp") + [".control", "set filetype=binary"]
+    lines += noise_commands("sense_vp", "vp", BLOCK_SWEEP, "r_p.raw")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def level_deck(header, cells, vdd, vdd_logic):
+    """level_up alone: its out edges held at the crossing, then its input's capacitance."""
+    lines = ["* level_up edges", header, cells, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}"]
+    states = level_states(vdd, vdd_logic)
+    lines += [hold(node, value) for node, value in states["level_rise"].items()]
+    lines += [characterise.place(cells, "level_up", "shift", {"in": "in", "out": "out", "outb": "outb",
+                                                              "vdd_logic": "vdd_logic", "vdd": "vdd", "vss": "0"})]
+    lines += sense("out") + [".control", "set filetype=binary"]
+    for name in ("level_rise", "level_fall"):
+        lines += [alter(node, value) for node, value in states[name].items()]
+        lines += edge_commands(name, "out")
+    lines += [alter(node, value) for node, value in states["input"].items()]
+    lines += admittance_commands("in", "input.raw") + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def level_states(vdd, vdd_logic):
+    """out held at its crossing after in rises or falls, and in at the PFD's crossing with out low."""
+    return {"level_rise": {"in": vdd_logic, "out": vdd / 2, "outb": 0.0},
+            "level_fall": {"in": 0.0, "out": vdd / 2, "outb": vdd},
+            "input": {"in": vdd_logic / 2, "out": 0.0, "outb": vdd}}
 
 
 def pfd_deck(header, cells, vdd_logic):
-    """The PFD loaded by both level shifters, its flop outputs and ports held."""
+    """The PFD alone, its ports and flop outputs held: its up edges, then fb's capacitance."""
     exposed = cells + expose(cells, "pfd", ("up_q", "dn_q"), "pfd_nodes")
     lines = ["* pfd edges", header, kit.stdcells(), exposed, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
              characterise.place(exposed, "pfd_nodes", "pfd", {
                  "ref": "ref", "fb": "fb", "rst": "rst", "up": "up", "dn": "dn", "phase_good": "phase_good",
                  "vdd_logic": "vdd_logic", "vss": "0", "up_q": "up_q", "dn_q": "dn_q"})]
-    lines += level_lines(cells)
     states = pfd_states(vdd_logic)
     lines += [hold(node, value) for node, value in states["pfd_rise"].items()]
-    lines += sense("up") + [".options rshunt=1e9", ".control", "set filetype=binary"]
-    for name, state in states.items():
-        lines += [alter(node, value) for node, value in state.items()]
+    lines += sense("up") + [".control", "set filetype=binary"]
+    for name in ("pfd_rise", "pfd_fall"):
+        lines += [alter(node, value) for node, value in states[name].items()]
         lines += edge_commands(name, "up")
-    lines += [".endc", ".end"]
+    lines += [alter(node, value) for node, value in states["fb"].items()]
+    lines += admittance_commands("fb", "fb.raw") + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pfd_states(vdd_logic):
-    """up_q set for a rising up and cleared for a falling one, the dn side idle."""
-    idle = {"ref": 0.0, "fb": 0.0, "rst": 0.0, "up_q": 0.0, "dn_q": 0.0, "up": vdd_logic / 2, "dn": 0.0,
-            "up_level": 0.0, "upb_level": 0.0, "dn_level": 0.0, "dnb_level": 0.0}
-    return {"pfd_rise": idle | {"ref": vdd_logic, "up_q": vdd_logic}, "pfd_fall": idle}
+    """up_q set for a rising up and cleared for a falling one, the dn side idle; then fb at its
+    crossing with both flops clear."""
+    idle = {"ref": 0.0, "fb": 0.0, "rst": 0.0, "up_q": 0.0, "dn_q": 0.0, "up": vdd_logic / 2, "dn": 0.0}
+    return {"pfd_rise": idle | {"ref": vdd_logic, "up_q": vdd_logic}, "pfd_fall": idle,
+            "fb": idle | {"up": 0.0, "fb": vdd_logic / 2}}
 
 
 def edge_commands(name, node, differential=None):
@@ -717,91 +867,124 @@ def edge_commands(name, node, differential=None):
 
 
 def divider_deck(header, cells, run):
-    """Both cml_div2 stages and cml_to_cmos as the load, every node of the edges held."""
+    """cml_div2 alone, every node of its output edge held, for both stages' levels; then its input
+    pair's capacitance, which loads the stage before it."""
     exposed = cells + expose(cells, "cml_div2", ("mp", "mn"), "cml_div2_nodes")
-    lines = ["* divider edges", header, exposed, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}"]
-    for stage, clock in (("div1", "ring"), ("div2", "div1")):
-        lines.append(characterise.place(exposed, "cml_div2_nodes", stage, {
-            "inp": f"{clock}p", "inn": f"{clock}n", "rst": "0", "outp": f"{stage}p", "outn": f"{stage}n",
-            "vdd": "vdd", "vss": "0", "mp": f"{stage}_mp", "mn": f"{stage}_mn"}))
-    lines.append(characterise.place(cells, "cml_to_cmos", "cmos", {"inp": "div2p", "inn": "div2n", "out": "clk4",
-                                                                   "vdd": "vdd", "vdd_logic": "vdd_logic",
-                                                                   "vss": "0"}))
+    lines = ["* divider edges", header, exposed, "vsupply vdd 0 {vdd}", "vrst rst 0 0",
+             characterise.place(exposed, "cml_div2_nodes", "div", {
+                 "inp": "inp", "inn": "inn", "rst": "rst", "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "0",
+                 "mp": "mp", "mn": "mn"})]
     states = divider_states(run)
     lines += [hold(node, value) for node, value in states["div1"].items()]
-    lines += sense("div1p", "div1n") + sense("div2p", "div2n")
-    lines += [".options rshunt=1e9", ".control", "set filetype=binary"]
+    lines += sense("outp", "outn") + [".control", "set filetype=binary"]
     for name in ("div1", "div2"):
         lines += [alter(node, value) for node, value in states[name].items()]
-        lines += edge_commands(name, f"{name}p", f"{name}n")
-    lines += [".endc", ".end"]
+        lines += edge_commands(name, "outp", "outn")
+    lines += [alter(node, value) for node, value in states["input"].items()]
+    lines += admittance_commands("inp", "input.raw", "inn") + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def divider_states(run):
-    """Held levels: the slave of the measured stage tracks a settled master, its outputs cross."""
+    """The slave of the measured stage tracks a settled master and its outputs cross; div1 is
+    clocked by the ring's swing and div2 by div1's. Then the inputs cross with the stage settled,
+    as div2 sits while div1's outputs cross."""
     ring_high, ring_low = run.ring_swing
     high, low = run.divider_swing
     middle = (high + low) / 2
-    states = {}
-    for name in ("div1", "div2"):
-        state = {"ringp": ring_low, "ringn": ring_high}
-        for stage in ("div1", "div2"):
-            state |= {f"{stage}_mp": high, f"{stage}_mn": low, f"{stage}p": high, f"{stage}n": low}
-        if name == "div1":
-            state |= {"div1p": middle, "div1n": middle}
-        else:
-            state |= {"div1p": low, "div1n": high, "div2p": middle, "div2n": middle}
-        states[name] = state
-    return states
+    settled = {"mp": high, "mn": low}
+    return {"div1": settled | {"inp": ring_low, "inn": ring_high, "outp": middle, "outn": middle},
+            "div2": settled | {"inp": low, "inn": high, "outp": middle, "outn": middle},
+            "input": settled | {"inp": middle, "inn": middle, "outp": high, "outn": low}}
 
 
-def logic_deck(header, cells, point, vdd_logic):
-    """cml_to_cmos into tspc_divm, and tspc_divm into tspc_div2 and a kit flop as the PFD's clock pin."""
+def converter_deck(header, cells, vdd_logic):
+    """cml_to_cmos alone, the gates behind its coupling capacitors held for a rising out, which is
+    held at its crossing."""
     exposed = cells + expose(cells, "cml_to_cmos", ("gp", "gn"), "cml_to_cmos_nodes")
-    msel = point.n // 4 - 4
-    lines = [f"* logic edges at M = {point.n // 4}", header, kit.stdcells(), exposed, "vsupply vdd 0 {vdd}",
-             "vlogic vdd_logic 0 {vdd_logic}", "vreset rst_n 0 0"]
-    lines += [f"vmsel{bit} msel{bit} 0 {vdd_logic if msel >> bit & 1 else 0}" for bit in range(3)]
-    lines += [characterise.place(exposed, "cml_to_cmos_nodes", "cmos", {
-                  "inp": "div2p", "inn": "div2n", "out": "clk4", "vdd": "vdd", "vdd_logic": "vdd_logic", "vss": "0",
-                  "gp": "gp", "gn": "gn"}),
-              "vdiv2p div2p 0 {vdd}", "vdiv2n div2n 0 {vdd}",
-              characterise.place(cells, "tspc_divm", "divm", {"clk": "clk4", "msel0": "msel0", "msel1": "msel1",
-                                                              "msel2": "msel2", "rst_n": "rst_n", "out": "fb",
-                                                              "vdd_logic": "vdd_logic", "vss": "0"}),
-              characterise.place(cells, "tspc_div2", "fb2", {"clk": "fb", "rst_n": "rst_n", "out": "fb2",
-                                                             "vdd_logic": "vdd_logic", "vss": "0"}),
-              "* fb drives the clock pin of the PFD's kit flop, which this flop stands for",
-              "xload load_q fb vdd_logic vdd_logic vdd_logic 0 sg13g2_dfrbpq_1"]
-    states = logic_states(vdd_logic)
-    lines += [hold(node, value) for node, value in states["cml_to_cmos"].items()]
-    lines += sense("clk4") + sense("fb")
-    lines += [".options rshunt=1e9", ".control", "set filetype=binary"]
-    for name, node in (("cml_to_cmos", "clk4"), ("tspc_divm", "fb")):
-        lines += [alter(key, value) for key, value in states[name].items()]
-        lines += edge_commands(name, node)
+    lines = ["* cml_to_cmos edge", header, exposed, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
+             "vinp inp 0 {vdd}", "vinn inn 0 {vdd}",
+             characterise.place(exposed, "cml_to_cmos_nodes", "cmos", {
+                 "inp": "inp", "inn": "inn", "out": "out", "vdd": "vdd", "vdd_logic": "vdd_logic", "vss": "0",
+                 "gp": "gp", "gn": "gn"}),
+             hold("gp", 0.0), hold("gn", vdd_logic), hold("out", vdd_logic / 2)]
+    lines += sense("out") + [".control", "set filetype=binary"] + edge_commands("cml_to_cmos", "out")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def logic_states(vdd_logic):
-    """cml_to_cmos's gates set for a rising clk4; tspc_divm in reset, the state after a rising fb."""
-    return {"cml_to_cmos": {"gp": 0.0, "gn": vdd_logic, "clk4": vdd_logic / 2, "fb": vdd_logic},
-            "tspc_divm": {"gp": 0.0, "gn": vdd_logic, "clk4": vdd_logic, "fb": vdd_logic / 2}}
+def converter_input_deck(header, cells, run):
+    """cml_to_cmos alone, self-biased, with its inputs held where div2's outputs cross: the input
+    pair's capacitance through the coupling capacitors."""
+    high, low = run.divider_swing
+    middle = (high + low) / 2
+    lines = ["* cml_to_cmos input", header, cells, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
+             hold("inp", middle), hold("inn", middle),
+             characterise.place(cells, "cml_to_cmos", "cmos", {"inp": "inp", "inn": "inn", "out": "out", "vdd": "vdd",
+                                                                "vdd_logic": "vdd_logic", "vss": "0"}),
+             ".control", "set filetype=binary"]
+    lines += admittance_commands("inp", "input.raw", "inn") + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def counter_deck(header, cells, point, vdd_logic):
+    """tspc_divm alone in reset, the state just after a rising fb: fb held at its crossing, then the
+    clock input's capacitance."""
+    msel = msel_code(point)
+    lines = [f"* tspc_divm edge at M = {point.n // 4}", header, cells, "vsupply vdd 0 {vdd}",
+             "vlogic vdd_logic 0 {vdd_logic}", "vreset rst_n 0 0"]
+    lines += [f"vmsel{bit} msel{bit} 0 {vdd_logic if msel >> bit & 1 else 0}" for bit in range(3)]
+    lines += [characterise.place(cells, "tspc_divm", "divm", {"clk": "clk", "msel0": "msel0", "msel1": "msel1",
+                                                              "msel2": "msel2", "rst_n": "rst_n", "out": "out",
+                                                              "vdd_logic": "vdd_logic", "vss": "0"}),
+              hold("clk", vdd_logic), hold("out", vdd_logic / 2)]
+    lines += sense("out") + [".control", "set filetype=binary"] + edge_commands("tspc_divm", "out")
+    lines += [alter("clk", vdd_logic / 2), alter("out", vdd_logic)]
+    lines += admittance_commands("clk", "input.raw") + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def halver_deck(header, cells, vdd_logic):
+    """tspc_div2 alone in reset, its clock held at the crossing of fb: the clock input's capacitance."""
+    lines = ["* tspc_div2 input", header, cells, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
+             "vreset rst_n 0 0", hold("clk", vdd_logic / 2),
+             characterise.place(cells, "tspc_div2", "fb2", {"clk": "clk", "rst_n": "rst_n", "out": "out",
+                                                            "vdd_logic": "vdd_logic", "vss": "0"}),
+             ".control", "set filetype=binary"]
+    lines += admittance_commands("clk", "input.raw") + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance(frequency, admittance_squared, low=1e9, high=1e10):
+    """Capacitance from |Y|^2 at two frequencies, whose conductance drops out of the difference."""
+    magnitude = loglog(np.array([low, high]), frequency, admittance_squared)
+    difference = magnitude[1] - magnitude[0]
+    if not difference > 0:
+        raise NoiseError("the node's admittance does not rise with frequency")
+    return math.sqrt(difference) / (2 * math.pi * math.sqrt(high ** 2 - low ** 2))
 
 
 def edge_capacitance(frequency, output, referred, low=1e9, high=1e10):
-    """Capacitance of a held node from |Y| = output / input-referred noise at two frequencies.
+    """Capacitance of a held node from |Y|^2 = output / input-referred noise at two frequencies.
 
-    The noise input is the hold source itself, so the gain is the node's admittance, whose
-    conductance drops out of |Y(high)|^2 - |Y(low)|^2.
+    The noise input is the hold source itself, so the gain is the node's admittance.
     """
-    magnitude = loglog(np.array([low, high]), frequency, output) / loglog(np.array([low, high]), frequency, referred)
-    difference = magnitude[1] - magnitude[0]
-    if not difference > 0:
-        raise NoiseError("the held node's admittance does not rise with frequency")
-    return math.sqrt(difference) / (2 * math.pi * math.sqrt(high ** 2 - low ** 2))
+    if np.any(np.asarray(referred) <= 0):
+        raise NoiseError("an input-referred noise is not positive")
+    return capacitance(frequency, np.asarray(output) / np.asarray(referred), low, high)
+
+
+def load_capacitance(path, node, differential=None):
+    """Capacitance of a load's input from an AC run of 1 V on its hold source, or on one of a pair
+    with the other held, from the difference of the two currents."""
+    data = waves.read_raw(path)
+    frequency = np.asarray(np.real(waves.vector(data, "frequency")), dtype=float)
+    current = waves.vector(data, f"i(vhold_{node})")
+    if differential:
+        current = current - waves.vector(data, f"i(vhold_{differential})")
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{path} does not hold a rising frequency sweep")
+    return capacitance(frequency, np.abs(current) ** 2, frequency[0], frequency[-1])
 
 
 # Estimate
@@ -914,6 +1097,9 @@ def simulate(header, cells, folder, corner, point, reset_pulse_s=None):
     vdd_logic = characterise.header_value(header, "vdd_logic")
     spent = {}
 
+    def timed(label, deck, place):
+        spent[label] = characterise.run(deck, folder / place)
+
     # Kick the free-running ring
     log(f"kicked ring at band {point.band}, vi {point.vi:.3f} V, {corner}")
     times, charges, tail_step, spent["kicks"] = kick_run(header, cells, point, folder / "kicks")
@@ -921,22 +1107,32 @@ def simulate(header, cells, folder, corner, point, reset_pulse_s=None):
 
     # Hold the ring along its cycle, and ring_bias at the tails
     log(f"ring held at {PHASES} phases, and ring_bias, for .noise")
-    spent["ring_noise"] = characterise.run(held_deck(header, cells, point, run), folder / "held", 20)
-    spent["tail_noise"] = characterise.run(tail_deck(header, cells, point, run), folder / "tail", 10)
+    timed("ring_noise", held_deck(header, cells, point, run), "held")
+    timed("tail_noise", tail_deck(header, cells, point, run), "tail")
 
-    # Pumps, vmid, level shifters, PFD and dividers
-    log("pumps, vmid and level shifters")
-    spent["pumps"] = characterise.run_with_aids(pump_deck(header, cells, point, vdd, vdd_logic), folder / "pumps",
-                                                "noise pumps")
-    log("PFD, divider and logic edges")
-    spent["pfd"] = characterise.run(pfd_deck(header, cells, vdd_logic), folder / "pfd", 10)
-    spent["dividers"] = characterise.run(divider_deck(header, cells, run), folder / "dividers", 10)
-    spent["logic"] = characterise.run(logic_deck(header, cells, point, vdd_logic), folder / "logic", 10)
+    # bias_gen, then each pump on bias_gen's own current, and R_P
+    log("bias_gen, pumps and R_P")
+    timed("bias", bias_deck(header, cells, point, vdd), "bias")
+    currents = bias_currents((folder / "bias" / "run.log").read_text(), point)
+    vmid = characterise.printed((folder / "bias" / "run.log").read_text(), "v(vmid)")
+    timed("pump_st", pump_deck(header, cells, point, vdd, "st", currents["ist"]), "pump_st")
+    timed("pump_prop", pump_deck(header, cells, point, vdd, "prop", currents["iprop"]), "pump_prop")
+    timed("filter", filter_deck(header, cells, point, vmid), "filter")
+
+    # Level shifter, PFD, divider and logic edges, and the inputs that load them
+    log("level shifter, PFD, divider and logic edges")
+    timed("level_up", level_deck(header, cells, vdd, vdd_logic), "level_up")
+    timed("pfd", pfd_deck(header, cells, vdd_logic), "pfd")
+    timed("cml_div2", divider_deck(header, cells, run), "cml_div2")
+    timed("cml_to_cmos", converter_deck(header, cells, vdd_logic), "cml_to_cmos")
+    timed("cml_to_cmos_input", converter_input_deck(header, cells, run), "cml_to_cmos_input")
+    timed("tspc_divm", counter_deck(header, cells, point, vdd_logic), "tspc_divm")
+    timed("tspc_div2", halver_deck(header, cells, vdd_logic), "tspc_div2")
     if reset_pulse_s is None:
         log("PFD reset pulse")
-        spent["reset_pulse"] = characterise.run_with_aids(characterise.pfd_deck(header, cells, vdd),
-                                                          folder / "reset_pulse", "reset pulse")
+        timed("reset_pulse", characterise.pfd_deck(header, cells, vdd), "reset_pulse")
         reset_pulse_s = characterise.reset_pulse(folder / "reset_pulse", vdd)
+    log(f"{len(spent)} runs, {sum(spent.values()):.1f} CPU s")
     inputs = {"corner": corner, "vdd": vdd, "vdd_logic": vdd_logic, "temp": header_temperature(header),
               "reset_pulse_s": reset_pulse_s, "cpu_s": spent}
     (folder / "inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
@@ -951,6 +1147,15 @@ def read_inputs(folder):
     if not isinstance(data, dict) or any(name not in data for name in needed):
         raise NoiseError(f"{folder}/inputs.json lacks one of {needed}")
     return data
+
+
+def pump_noise(folder, state, reference):
+    """Output current PSD of a pump in one state: its own devices, and its reference's noise
+    current through the pump's gain from the reference, which the run referred to its input."""
+    frequency, own, referred = noise_spectrum(Path(folder) / f"{state}.raw")
+    if np.any(referred <= 0):
+        raise NoiseError(f"{folder}/{state}.raw holds an input-referred noise that is not positive")
+    return frequency, own + own / referred * loglog(frequency, *reference)
 
 
 def evaluate(folder, point):
@@ -972,6 +1177,11 @@ def evaluate(folder, point):
                 "isf_dc_rad_per_fc": float(np.mean(gain)) * 1e-15, "isf_linearity_pct": linearity * 100,
                 "isf_scatter_pct": scatter * 100, "isf_settling_pct": settling * 100, "kicks": len(times),
                 "k_tail_mhz_per_mv": run.tail_gain * 1e-9}
+    gap = found.largest_gap()
+    figures["isf_largest_gap"] = gap
+    if gap > GAP_BOUND:
+        raise NoiseError(f"the small kicks leave {gap:.2f} of the cycle uncovered, over {GAP_BOUND}, because the "
+                         f"ring runs at {1e-9 / run.period_s:.4f} GHz against {carrier * 1e-9:.4f} GHz")
     if linearity > LINEARITY_BOUND:
         raise NoiseError(f"double kicks give {linearity * 100:.1f} % more or less ISF than single ones, over "
                          f"{LINEARITY_BOUND * 100:.0f} %, so the kicks are not small")
@@ -989,52 +1199,68 @@ def evaluate(folder, point):
     sources["ring_bias"] = run.tail_gain ** 2 * loglog(f, frequency, tail_psd) / f ** 2
 
     # Pumps while on, weighted by their share of the cycle; pump_st's idle current always
-    pumps = folder / "pumps"
     duty = (inputs["reset_pulse_s"] + abs(point.static_error_s)) * point.f_ref
     idle = {}
-    for pump in ("pump_st", "pump_prop"):
-        frequency, idle[pump], _ = noise_spectrum(pumps / f"{pump}_idle.raw")
-        _, both, _ = noise_spectrum(pumps / f"{pump}_both.raw")
+    for pump, reference in (("pump_st", "ist"), ("pump_prop", "iprop")):
+        frequency, psd, _ = noise_spectrum(folder / "bias" / f"{reference}.raw")
+        frequency, idle[pump] = pump_noise(folder / pump, "idle", (frequency, psd))
+        _, both = pump_noise(folder / pump, "both", (frequency, psd))
         on_white, on_excess = split(frequency, np.maximum(both - idle[pump], 0.0))
         sources[pump] = gated(on_white, loglog(f, frequency, on_excess), duty)
         figures[f"{pump}_on_pa_per_rthz"] = math.sqrt(on_white) * 1e12
     sources["pump_st"] = sources["pump_st"] + loglog(f, frequency, idle["pump_st"])
 
-    # vmid reaches the held vp through R_P and C_P. R_P's own noise is its thermal current, which the
-    # idle current at vp, less vmid's share, checks at 1 MHz. Above the R_P C_P corner vmid's share
-    # dominates that current, so the difference is not used as the source.
-    frequency, vmid_psd, _ = noise_spectrum(pumps / "vmid.raw")
+    # vmid reaches the held v_P through R_P and C_P; R_P's own current noise from the loop filter
+    frequency, vmid_psd, _ = noise_spectrum(folder / "bias" / "vmid.raw")
     network = np.abs(point.r_p / (1 + 2j * np.pi * f * point.r_p * point.c_p)) ** 2
     sources["vmid"] = loglog(f, frequency, vmid_psd) / network
+    frequency, resistor, _ = noise_spectrum(folder / "filter" / "r_p.raw")
+    sources["r_p"] = loglog(f, frequency, resistor)
     thermal = 4 * BOLTZMANN * (inputs["temp"] + 273.15) / point.r_p
-    sources["r_p"] = np.full_like(f, thermal)
-    remainder = loglog(1e6, frequency, idle["pump_prop"]) - float(loglog(1e6, f, sources["vmid"]))
     figures |= {"pump_duty_pct": duty * 100, "reset_pulse_ps": inputs["reset_pulse_s"] * 1e12,
-                "r_p_over_thermal_1mhz": float(remainder / thermal),
+                "r_p_over_thermal_1mhz": float(loglog(1e6, frequency, resistor)) / thermal,
                 "vmid_nv_per_rthz_1mhz": math.sqrt(float(loglog(1e6, frequency, vmid_psd))) * 1e9}
 
-    # Edges of the dividers, the PFD and the level shifters
+    # Edges of the dividers, the PFD and the level shifters, each with its load's capacitance
     swings = {"cml_div2": 2 * (run.divider_swing[0] - run.divider_swing[1]), "cml_to_cmos": inputs["vdd_logic"],
               "tspc_divm": inputs["vdd_logic"], "pfd": inputs["vdd_logic"], "level_up": inputs["vdd"]}
-    places = {"div1": "dividers", "div2": "dividers", "cml_to_cmos": "logic", "tspc_divm": "logic",
-              "pfd_rise": "pfd", "pfd_fall": "pfd", "level_rise": "pumps", "level_fall": "pumps"}
+    places = {"div1": "cml_div2", "div2": "cml_div2", "cml_to_cmos": "cml_to_cmos", "tspc_divm": "tspc_divm",
+              "pfd_rise": "pfd", "pfd_fall": "pfd", "level_rise": "level_up", "level_fall": "level_up"}
+    loads = edge_loads(folder)
     variance, slow = 0.0, np.zeros_like(f)
     for name, (cell, stages, count) in EDGES.items():
-        one, low = edge_noise(folder / places[name], name, swings[cell], stages, f, cell == "cml_div2")
+        one, low = edge_noise(folder / places[name], name, swings[cell], stages, f, cell == "cml_div2", loads[name])
         variance += count * one
         slow = slow + count * low
         figures[f"edge_{name}_fs"] = math.sqrt(one) * 1e15
+        figures[f"edge_{name}_load_ff"] = loads[name] * 1e15
     sources["dividers_pfd"] = sampled_phase_psd(f, variance, slow, point.f_ref)
     figures["edges_fs"] = math.sqrt(variance) * 1e15
 
     # Reference, assumed
     sources["reference"] = reference_psd(f)
     figures |= {f"cpu_{name}_s": value for name, value in inputs["cpu_s"].items()}
+    figures["noise_runs"] = len(inputs["cpu_s"])
     return combine(point, f, {name: sources[name] for name in SOURCES}, carrier, inputs["corner"], figures)
 
 
-def edge_noise(folder, name, swing, stages, f, differential=False):
-    """White variance and slow timing PSD of one edge from its held-output runs."""
+def edge_loads(folder):
+    """Capacitance of the next stage's input on each edge's output node."""
+    folder = Path(folder)
+    gates = {side: sum(load_capacitance(folder / pump / f"gate_{side}.raw", "up") for pump in ("pump_st", "pump_prop"))
+             for side in ("rise", "fall")}
+    stage = load_capacitance(folder / "cml_div2" / "input.raw", "inp", "inn")
+    shifter = load_capacitance(folder / "level_up" / "input.raw", "in")
+    return {"div1": stage, "div2": load_capacitance(folder / "cml_to_cmos_input" / "input.raw", "inp", "inn"),
+            "cml_to_cmos": load_capacitance(folder / "tspc_divm" / "input.raw", "clk"),
+            "tspc_divm": load_capacitance(folder / "tspc_div2" / "input.raw", "clk")
+            + load_capacitance(folder / "pfd" / "fb.raw", "fb"),
+            "pfd_rise": shifter, "pfd_fall": shifter, "level_rise": gates["rise"], "level_fall": gates["fall"]}
+
+
+def edge_noise(folder, name, swing, stages, f, differential=False, load=0.0):
+    """White variance and slow timing PSD of one edge from its held-output runs, with load the
+    capacitance that the next stage adds to the node."""
     folder = Path(folder)
     sections = re.split(r"^edge (\w+)\s*$", (folder / "run.log").read_text(), flags=re.MULTILINE)
     found = {sections[index]: sections[index + 1] for index in range(1, len(sections) - 1, 2)}
@@ -1047,8 +1273,10 @@ def edge_noise(folder, name, swing, stages, f, differential=False):
         currents = [float(text) for _, text in values]
     except ValueError:
         raise NoiseError(f"edge {name} printed a hold current that is not a number") from None
+    if not load >= 0:
+        raise NoiseError(f"edge {name} got a load of {load!r} F")
     current = abs(currents[0] - currents[1]) if differential else abs(currents[0])
     frequency, psd, referred = noise_spectrum(folder / f"{name}.raw")
     white, excess = split(frequency[frequency <= 1e9], psd[frequency <= 1e9])
     return edge_timing(white, loglog(f, frequency, np.maximum(psd - white, 0)),
-                       edge_capacitance(frequency, psd, referred), current, swing, stages)
+                       edge_capacitance(frequency, psd, referred) + load, current, swing, stages)

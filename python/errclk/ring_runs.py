@@ -23,6 +23,11 @@ SETTLE_TIME = 2.5e-9
 SETTLE_PERIODS = 4
 MEASURE_PERIODS = 4
 
+# The step is held to 5 ps however slow the rings, because the HBTs' self-heating nodes stall the
+# solver at longer steps: decks of bands 0 and 1 stopped in cml_outbuf's tail at 18 ps at tt and at
+# 10 ps at ff_cold, where the same ff_cold deck ran through at 5 ps.
+MAX_STEP = 5e-12
+
 # The last two measured periods may differ from the two before them by this share at most
 DRIFT_LIMIT = 2e-3
 
@@ -45,6 +50,7 @@ class RingResult:
     vi_v: float
     vp_v: float
     drift: float
+    vmid_v: float = None
 
 
 def window(fastest_hz, slowest_hz):
@@ -52,7 +58,7 @@ def window(fastest_hz, slowest_hz):
     if not 0 < slowest_hz <= fastest_hz:
         raise MeasureError(f"a ring deck needs 0 < slowest <= fastest, got {slowest_hz:g}, {fastest_hz:g}")
     settle = max(SETTLE_TIME, SETTLE_PERIODS / slowest_hz)
-    return 1 / (STEPS_PER_PERIOD * fastest_hz), settle + (MEASURE_PERIODS + 1) / slowest_hz
+    return min(1 / (STEPS_PER_PERIOD * fastest_hz), MAX_STEP), settle + (MEASURE_PERIODS + 1) / slowest_hz
 
 
 def deck(header, cells, rings, fastest_hz, slowest_hz, title="ring runs"):
@@ -65,9 +71,10 @@ def deck(header, cells, rings, fastest_hz, slowest_hz, title="ring runs"):
         raise MeasureError("a ring deck needs at least one ring")
     step, stop = window(fastest_hz, slowest_hz)
     lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}", "ven en 0 {vdd}"]
-    if any(ring.vi is None or ring.vp is None for ring in rings):
+    at_vmid = any(ring.vi is None or ring.vp is None for ring in rings)
+    if at_vmid:
         lines += vmid_lines(cells)
-    saves = []
+    saves = ["v(vmid)"] if at_vmid else []
     for index, ring in enumerate(rings):
         if not 0 <= ring.band <= 31:
             raise MeasureError(f"band {ring.band} does not exist")
@@ -141,9 +148,10 @@ def results(data, rings):
         swing = 0.5 * (np.ptp(positive[inside]) + np.ptp(negative[inside]))
         vi = measure.vector(data, f"v({'vi_mid' if ring.vi is None else 'vi' + name})")
         vp = measure.vector(data, f"v({'vp_mid' if ring.vp is None else 'vp' + name})")
+        vmid = float(np.mean(measure.vector(data, "v(vmid)")[inside])) if "v(vmid)" in data else None
         found.append(RingResult(ring=ring, frequency_hz=float(frequency), swing_v=float(swing),
                                 vi_v=float(np.mean(vi[inside])), vp_v=float(np.mean(vp[inside])),
-                                drift=float(drift)))
+                                drift=float(drift), vmid_v=vmid))
     return found
 
 

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from errclk import kit, measure
+from errclk import kit, measure, ring_runs, start
 from errclk.measure import MeasureError
+from errclk.ring_runs import Ring
+from errclk.wake import GAIN_BOUND, GAIN_STEP, preset_held, run_span
 
 ROOT = Path(__file__).resolve().parents[2]
 STAND_INS = ROOT / "benches" / "behavioural" / "stand_ins.spice"
@@ -46,34 +48,16 @@ TEN_CYCLE_ERROR = -0.3e-9
 SIGN_ERROR_MIN = 100e-12
 RELEASE = 10e-9
 LOOP_MAX_STEP = 6.5e-12
+# The stop of the control block is a $& substitution of six digits, so it carries this margin
+STOP_MARGIN = 20e-12
 
 # Two-point fit of the band around the model's lock point
 PRESET_SPAN = 0.1
 
-# Operating-point aids, tried in turn only after a run without them has found no operating point.
-# 1e12 ohm on every node adds at most 3.5 pA, and gmin 1e-10 S at most 0.35 nA a junction.
-OPERATING_POINT_AIDS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-10")
-AID_REASON = ("* {aid}: the same deck without it found no operating point "
-              "(doc/design_notes/loop-operating-point-corners.rst)")
-
-# Supply step. Newton from the zero start fails at some corners where the operating point exists,
-# so the deck is solved first at another supply and its node voltages seed the corner's run. The
-# nominal supply comes first, then the top of the 5 % range with margin.
-SEED_SUPPLIES = (3.3, 3.6)
-SEED_REASON = ("* Node voltages of this deck's operating point at vdd = {supply} V, because Newton from zero "
-               "found none at the corner's vdd (doc/design_notes/loop-operating-point-corners.rst)")
-
-
-# Preset nudges. At tt the settling deck's operating point is found for about half of the presets
-# tried near its fitted one, with no pattern at 10 uV apart, so a failed start is tried again with
-# the first preset moved by these steps before any seed or aid. Steps of whole tenths of a millivolt
-# from 1.55519 V all failed there, hence the odd sizes. Half a millivolt of v_i moves the ring by
-# well under a megahertz. A failed start of the ten-cycle deck costs about 50 CPU s at tt against
-# 4 s for the settling deck, so that deck tries only the first three.
-PRESET_NUDGES = (1.3e-4, -1.3e-4, 2.7e-4, -2.7e-4, 4.1e-4, -4.1e-4, 5.5e-4, -5.5e-4)
-TEN_CYCLE_NUDGES = PRESET_NUDGES[:3]
-NUDGE_REASON = ("* preset moved by {nudge:+.2f} mV: the deck with the preset as fitted found no operating point "
-                "(doc/design_notes/corner-operating-points-level_up.rst)")
+# Controls that the loop decks hold at the controller's reset levels through the power-up, so the
+# ring is stopped, the pumps are off, C_I is isolated and v_p sits at vmid. vint_force is held low
+# instead, because v_i and c_pi are preset.
+LOOP_HELD = ("ring_en", "pump_en", "int_iso", "prop_reset")
 
 
 class SettlingError(MeasureError):
@@ -120,97 +104,6 @@ def place(cells, cell, name, nodes, open_outputs=()):
     return f"x{name} " + " ".join(nodes.get(port, f"{name}_{port}") for port in names) + f" {cell}"
 
 
-def supply_seed(deck, folder, minutes, supply):
-    """A .nodeset line of the deck's operating point with vdd at supply, every other setting kept."""
-    text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={supply}", deck)
-    if not count:
-        raise SettlingError("the deck sets no vdd to step from")
-    text = re.sub(r"(?m)^\.save .*$", "", text)
-    text = re.sub(r"(?m)^\.tran .*$", ".tran 5p 10p 0 5p", text)
-    text = re.sub(r"(?ms)^\.control.*?^\.endc[^\n]*\n", ".control\nset filetype=binary\nrun\nwrite seed.raw\n.endc\n",
-                  text)
-    kit.run(text, folder, minutes=minutes)
-    data = measure.read_raw(Path(folder) / "seed.raw")
-    nodes = [(name[2:-1], float(values[0])) for name, values in data.items()
-             if name.startswith("v(") and "#" not in name]
-    if not nodes:
-        raise SettlingError("the supply-step run wrote no node voltages")
-    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes)
-
-
-def seeded_start(deck, folder, minutes, label, report=None):
-    """(comment and .nodeset lines, supply) from the first seed supply at which the deck solves."""
-    report = report or log
-    for supply in SEED_SUPPLIES:
-        report(f"{label}: no operating point from the zero start, seeding it from vdd = {supply} V")
-        try:
-            line = supply_seed(deck, Path(folder) / f"seed_{supply:g}", minutes, supply)
-            return SEED_REASON.format(supply=supply) + "\n" + line, supply
-        except (kit.SimulationError, MeasureError) as error:
-            report(f"{label}: no operating point at vdd = {supply} V either: {error}")
-    supplies = ", ".join(f"{supply} V" for supply in SEED_SUPPLIES)
-    raise SettlingError(f"{label}: no operating point, and none at vdd = {supplies} to seed it from")
-
-
-def nudged(deck, nudge):
-    """The deck with every preset of its first .ic line moved by nudge volts, or None without one."""
-    match = re.search(r"(?m)^\.ic\b.*$", deck)
-    if not match or not re.search(r"v\([^)]+\)=\S+", match.group(0)):
-        return None
-    line = re.sub(r"(v\([^)]+\))=(\S+)", lambda found: f"{found.group(1)}={float(found.group(2)) + nudge:.5f}",
-                  match.group(0))
-    line = NUDGE_REASON.format(nudge=nudge * 1e3) + "\n" + line
-    return deck[:match.start()] + line + deck[match.end():]
-
-
-def failed_op(error):
-    return re.search(r"op failed|operating point could not", str(error), re.IGNORECASE) is not None
-
-
-def run_aided(deck, folder, minutes, label, nudges=PRESET_NUDGES):
-    """Run a deck, and again with its preset nudged, from a supply step and with the next
-    operating-point aid while its operating point fails.
-
-    Returns the log, the index of the aid that was used (0 for none) and whether the supply step
-    seeded the run. A nudge, the seed and any aid are written into the deck that ran.
-    """
-    try:
-        return kit.run(deck, folder, minutes=minutes), 0, False
-    except kit.SimulationError as error:
-        if not failed_op(error):
-            raise
-
-    # Try the preset a fraction of a millivolt away
-    for nudge in nudges:
-        text = nudged(deck, nudge)
-        if text is None:
-            break
-        log(f"{label}: no operating point, trying the preset moved by {nudge * 1e3:+.2f} mV")
-        try:
-            return kit.run(text, folder, minutes=minutes), 0, False
-        except kit.SimulationError as error:
-            if not failed_op(error):
-                raise
-
-    # Seed from another supply, then add the aids in turn
-    seed = None
-    attempts = [(index, True) for index in range(len(OPERATING_POINT_AIDS))]
-    for number, (index, seeded) in enumerate(attempts):
-        aid = OPERATING_POINT_AIDS[index]
-        if seed is None:
-            seed, _ = seeded_start(deck, folder, minutes, label)
-        text = deck.replace(".options method=trap", seed + "\n.options method=trap", 1)
-        if aid:
-            text = text.replace(".options method=trap", AID_REASON.format(aid=aid) + f"\n.options {aid} method=trap", 1)
-        try:
-            return kit.run(text, folder, minutes=minutes), index, seeded
-        except kit.SimulationError as error:
-            if not failed_op(error) or number == len(attempts) - 1:
-                raise
-        log(f"{label}: no operating point with {aid or 'the seed alone'}, trying "
-            f"{OPERATING_POINT_AIDS[attempts[number + 1][0]]}")
-
-
 def stand_in(name):
     """One subcircuit of the behavioural stand-ins."""
     text = STAND_INS.read_text()
@@ -234,19 +127,25 @@ class StandIn:
         x, y = vi - self.centre, vp - self.centre
         return sum(value * x ** i * y ** j for (i, j), value in self.coefficients.items())
 
-    def instance(self, vi, phase_step, first_ref, vp=None):
-        """The stand-in's instance line, phased so that its first fb edge after first_ref lags by phase_step."""
+    def instance(self, vi, phase_step, first_ref, vp=None, hold=0.0):
+        """The stand-in's instance line, phased so that its first fb edge after first_ref lags by phase_step.
+
+        Until hold the stand-in runs at its frequency at (vi, vp) whatever its inputs, so a deck that
+        powers up first can place first_ref after hold, on the run's own time.
+        """
         vp = self.centre if vp is None else vp
         f_fb = self.frequency(vi, vp) / self.n
         if not f_fb > 0:
             raise SettlingError(f"the stand-in runs at {f_fb:.4g} Hz at v_i {vi:.3f} V")
+        if hold < 0 or first_ref + phase_step - self.latency_s < hold:
+            raise SettlingError("the stand-in's first compared edge must follow its hold")
 
         # d_osc rises at half a cycle of its own phase, and the latency follows
         start = first_ref + phase_step - self.latency_s - FB_EDGE / 2
         phase = (0.5 - f_fb * start) % 1.0
         values = {"n": self.n, "centre": f"{self.centre:.6f}", "f0": f"{self.frequency(vi, vp):.6e}",
                   "phase": f"{360 * phase:.6f}", "latency": f"{self.latency_s:.6e}", "vhigh": "{vdd_logic}",
-                  "edge": f"{FB_EDGE:.3e}"}
+                  "edge": f"{FB_EDGE:.3e}", "hold": f"{hold:.9e}"}
         values |= {f"c{i}{j}": f"{self.coefficients.get((i, j), 0.0):.9e}" for i, j in TERMS}
         return "xosc vi vp fb vdd vdd_logic 0 osc_div " + " ".join(f"{key}={value}" for key, value in values.items())
 
@@ -297,17 +196,6 @@ def two_point_vi(first, second, target):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def corrected(frequency, first, second, centre):
-    """frequency(vi, vp) scaled along v_i so that it meets two measured (v_i, f) points at v_p = centre."""
-    (v1, f1), (v2, f2) = first, second
-    r1, r2 = f1 / frequency(v1, centre), f2 / frequency(v2, centre)
-    slope = (r2 - r1) / (v2 - v1)
-
-    def law(vi, vp):
-        return frequency(vi, vp) * (r1 + slope * (vi - v1))
-    return law
-
-
 # Judging
 
 def window_edges(edges, start, stop):
@@ -329,8 +217,7 @@ class Settling:
     times_s: np.ndarray
     errors_s: np.ndarray
     cpu_s: float = 0.0
-    aid: int = 0
-    seeded: bool = False
+    vi_start_v: float = None
 
 
 def judge_settling(ref_edges, fb_edges, first_ref, stop, settle_after, phase_step, pairs=STATIC_PAIRS,
@@ -376,8 +263,9 @@ class TenCycles:
     vp_offset_v: float
     power_w: float = None
     cpu_s: float = 0.0
-    aid: int = 0
-    seeded: bool = False
+    vi_start_v: float = None
+    vmid_excursion_v: float = None
+    correction_cycles: int = None
 
 
 def judge_ten_cycles(ref_edges, fb_edges, first_ref, vi_change, vp_offset, cycles=TEN_CYCLES,
@@ -410,6 +298,25 @@ def judge_ten_cycles(ref_edges, fb_edges, first_ref, vi_change, vp_offset, cycle
                      vi_change_v=vi_change, vp_offset_v=vp_offset)
 
 
+def correction_end(ref_edges, fb_edges, first_ref, cycles=TEN_CYCLES):
+    """(end, cycles) of the span over which the ten-cycle run's correction is judged: half a period
+    before the first reference edge whose error has changed sign, or the window's end.
+
+    A loop that corrects the first error moves its controls back once the error has crossed zero,
+    so their change over the whole window does not show the sign of the first correction.
+    """
+    stop = first_ref + (cycles - 0.5) * T_REF
+    ref = window_edges(ref_edges, first_ref - T_REF / 2, stop)
+    fb = window_edges(fb_edges, first_ref - T_REF / 2, stop)
+    if len(ref) == 0 or len(fb) == 0:
+        raise MeasureError("no compared pair in the ten-cycle run")
+    times, errors = measure.phase_errors(ref, fb)
+    turned = np.where(np.sign(errors) != np.sign(errors[0]))[0]
+    if len(turned) == 0:
+        return stop, len(errors)
+    return float(times[turned[0]] - T_REF / 2), int(turned[0])
+
+
 def mean_over(time, values, start, stop):
     """Time average of values over [start, stop]."""
     time = np.asarray(time, dtype=float)
@@ -420,6 +327,20 @@ def mean_over(time, values, start, stop):
     grid = np.concatenate([[start], time[inside], [stop]])
     samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
     return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def excursion(time, values, start, stop):
+    """Largest deviation of values from their time average over [start, stop], in their unit."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("an excursion needs two equal one-dimensional arrays")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the trace holds values that are not finite")
+    centre = mean_over(time, values, start, stop)
+    inside = (time > start) & (time < stop)
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.max(np.abs(samples - centre)))
 
 
 # Settling run
@@ -435,13 +356,16 @@ def settling_length(zero_hz, first_ref=SETTLING_FIRST_REF, pairs=STATIC_PAIRS):
 
 def settling_deck(header, cells, model, vi, phase_step, stop, msel, first_ref=SETTLING_FIRST_REF,
                   max_step=SETTLING_MAX_STEP):
-    """pfd, level_up, both pumps, bias_gen and the loop filter on transistors around the stand-in."""
+    """pfd, level_up, both pumps, bias_gen and the loop filter on transistors around the stand-in,
+    written as its sequence for the power-up start."""
     vdd_level = "{vdd}"
     lines = [f"* errclk settling run, band {model.band}, N = {model.n}", header, kit.stdcells(), cells,
              stand_in("osc_div"), "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
              "* static controls at 3.3 V",
              *(f"vmsel{bit} msel_h{bit} 0 {vdd_level if msel >> bit & 1 else 0}" for bit in range(3)),
-             f"vpump_en pump_en_h 0 {vdd_level}", "vlow low 0 0",
+             "vlow low 0 0",
+             "* controls at 3.3 V that leave their reset levels when the sequence starts",
+             f"vpump_en pump_en_h 0 {vdd_level}", "viso iso 0 0", "vprop_reset prop_reset 0 0",
              "* reference through 50 ohm with 100 ps edges",
              f"vref ref_source 0 pulse(0 {{vdd_logic}} {first_ref - T_REF - REF_EDGE / 2:.9e} {REF_EDGE:.3e} "
              f"{REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.9e} {T_REF:.9e})",
@@ -463,12 +387,10 @@ def settling_deck(header, cells, model, vi, phase_step, stop, msel, first_ref=SE
                                                 "iprop": "iprop", "ist": "ist", "vmid": "vmid", "vdd": "vdd",
                                                 "vss": "0"}),
               place(cells, "loop_filter", "filter", {"cpi": "cpi", "vi": "vi", "vp": "vp", "vmid": "vmid",
-                                                     "iso": "low", "force": "low", "reset": "low", "vdd": "vdd",
-                                                     "vss": "0"}),
-              "* oscillator and dividers, behavioural",
-              model.instance(vi, phase_step, first_ref),
-              "* preset of the integral voltage, released at the start",
-              f".ic v(vi)={vi:.5f}",
+                                                     "iso": "iso", "force": "low", "reset": "prop_reset",
+                                                     "vdd": "vdd", "vss": "0"}),
+              "* oscillator and dividers, behavioural, at a fixed frequency until the sequence starts",
+              model.instance(vi, phase_step, start.READY + first_ref, hold=start.READY),
               ".options method=trap klu",
               ".save time v(ref) v(fb) v(vi) v(vp) v(vmid) v(up) v(dn)",
               f".tran 5p {stop:.9e} 0 {max_step:.4e}",
@@ -476,26 +398,31 @@ def settling_deck(header, cells, model, vi, phase_step, stop, msel, first_ref=SE
     return "\n".join(lines) + "\n"
 
 
-def settling_run(folder, header, cells, model, vi, zero_hz, phase_step=SETTLING_STEP, msel=None, corner="unnamed",
-                 minutes=30):
-    """Run the settling run and judge it; model is the StandIn."""
+# Reset levels of the settling deck's 3.3 V controls through the power-up
+SETTLING_HELD = {"pump_en_h": 0, "iso": "{vdd}", "prop_reset": "{vdd}"}
+
+
+def settling_run(folder, header, cells, model, vi, zero_hz, phase_step=SETTLING_STEP, msel=None, corner="unnamed"):
+    """Run the settling run from the power-up with v_i and c_pi preset, and judge it; model is the StandIn."""
     folder = Path(folder)
     msel = model.n // 4 - 4 if msel is None else msel
     vdd_logic = header_value(header, "vdd_logic")
     settle_after, stop = settling_length(zero_hz)
     started = cpu_seconds()
-    _, aid, seeded = run_aided(settling_deck(header, cells, model, vi, phase_step, stop, msel), folder, minutes,
-                               "settling run")
+    deck = start.deck(settling_deck(header, cells, model, vi, phase_step, stop, msel), held=SETTLING_HELD,
+                      presets={"vi": vi, "cpi": vi})
+    kit.run(deck, folder)
     spent = cpu_seconds() - started
 
     data = measure.read_raw(folder / "settling.raw")
-    time = measure.vector(data, "time")
+    vi_start = preset_held(measure.vector(data, "time"), measure.vector(data, "v(vi)"), vi)
+    log(f"settling run: v_i {vi_start:.4f} V at the start of the sequence, preset {vi:.4f} V")
+    time = start.sequence(measure.vector(data, "time"))
     ref = measure.edges(time, measure.vector(data, "v(ref)"), vdd_logic / 2)
     fb = measure.edges(time, measure.vector(data, "v(fb)"), vdd_logic / 2)
     result = judge_settling(ref, fb, SETTLING_FIRST_REF, stop, settle_after, phase_step)
     result.cpu_s = spent
-    result.aid = aid
-    result.seeded = seeded
+    result.vi_start_v = vi_start
     write_trace(folder, result.times_s, result.errors_s, time - SETTLING_FIRST_REF, data, "")
     write_names(folder, "settling run (transistor detector, pumps and filter, behavioural oscillator and "
                         "dividers), python/errclk/settling.py", corner, model.band)
@@ -523,19 +450,22 @@ def write_trace(folder, times, errors, time, data, prefix):
 
 def loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco, release=RELEASE,
               max_step=LOOP_MAX_STEP, saves=None, title="errclk loop"):
-    """The whole loop from preset codes and voltages, the reference placed from the first fb edge.
+    """The whole loop from preset codes and voltages, the reference placed from the first fb edge,
+    written as its sequence for the power-up start (loop_power_up).
 
-    The run pauses at the first fb edge after the dividers leave reset, sets the reference so that
-    the next fb edge lies error after it, releases the PFD half a period before that edge, and
-    runs on for after seconds.
+    The ring starts with the sequence and the dividers leave reset at release. The run pauses at
+    the first fb edge after that, sets the reference so that the next fb edge lies error after it,
+    releases the PFD half a period before that edge, and runs on for after seconds. Times in the
+    control block are the run's own, so they carry start.READY.
     """
     n = 4 * (msel + 4)
     fb_period = n / f_vco
     controls = {f"band{bit}": band >> bit & 1 for bit in range(5)}
     controls |= {f"msel{bit}": msel >> bit & 1 for bit in range(3)}
     controls |= {"ring_en": 1, "pump_en": 1, "int_iso": 0, "vint_force": 0, "prop_reset": 0}
-    latest = release + 3 * fb_period
-    limit = latest + fb_period + abs(error) + after + 2e-9
+    ready = start.READY
+    latest = ready + release + 3 * fb_period
+    limit = release + 3 * fb_period + fb_period + abs(error) + after + 2e-9
     level = f"{vdd_logic:.4f}"
     saves = saves or ["v(ref)", "v(xpll.fb)", "v(xpll.vi)", "v(xpll.vp)", "v(xpll.vmid)", "i(vsupply)",
                       "i(vlogic)"]
@@ -544,11 +474,11 @@ def loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco, rel
     pll_nodes |= {name: name for name in list(controls) + ["div_rst_n", "pfd_rst"]}
     lines = [f"* {title}, band {band}, N = {n}", header, kit.stdcells(), cells, TOP.read_text(),
              "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
-             "* controller outputs, held",
+             "* controller outputs in lock",
              *(f"v{name} {name} 0 {{vdd_logic * {value}}}" for name, value in controls.items()),
              "* dividers leave reset, the PFD waits for the reference that the control script places",
              f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.9e} 0 {release + CONTROL_EDGE:.9e} {{vdd_logic}})",
-             f"vpfd_rst pfd_rst 0 pulse({{vdd_logic}} 0 1 {CONTROL_EDGE:.3e} {CONTROL_EDGE:.3e} 1 2)",
+             "vpfd_rst pfd_rst 0 pwl(0 {vdd_logic} 1 {vdd_logic})",
              "* reference through 50 ohm with 100 ps edges, held low until placed",
              f"vref ref_source 0 pulse(0 {{vdd_logic}} 1 {REF_EDGE:.3e} {REF_EDGE:.3e} "
              f"{T_REF / 2 - REF_EDGE:.9e} {T_REF:.9e})",
@@ -557,29 +487,46 @@ def loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco, rel
              "xload_p outp 0 cap_cmim w=11.5u l=11.5u",
              "xload_n outn 0 cap_cmim w=11.5u l=11.5u",
              place(cells + TOP.read_text(), "errclk", "pll", pll_nodes),
-             "* preset of the integral voltage, released at the start",
-             f".ic v(xpll.vi)={vi:.5f}",
              "* KLU cuts the factor time of this large matrix by two thirds",
              ".options method=trap klu",
              ".save time " + " ".join(saves),
              f".tran 5p {limit:.9e} 0 {max_step:.4e}",
              ".control", "set filetype=binary",
-             "* pause at the first fall of fb after the release, then at its first rise",
-             f"stop when v(xpll.fb) < {vdd_logic * 0.2:.4f}", "run", "delete all", *late_check(latest),
+             "* pause at the divider release, at the first fall of fb after it, then at its first rise",
+             f"stop when time > {ready + release:.9e}", "run", "delete all",
+             f"stop when v(xpll.fb) < {vdd_logic * 0.2:.4f}", "resume", "delete all", *late_check(latest),
              f"stop when v(xpll.fb) > {vdd_logic / 2:.4f}", "resume", "delete all", *late_check(latest),
-             f"meas tran fb_first when v(xpll.fb)={vdd_logic / 2:.4f} rise=1 from={release:.9e}",
+             f"meas tran fb_first when v(xpll.fb)={vdd_logic / 2:.4f} rise=1 from={ready + release:.9e}",
              "* place the reference crossing error before the next fb edge",
              f"let ref_first = fb_first + {fb_period:.9e} - ({error:.6e})",
              f"let ref_start = ref_first - {REF_EDGE / 2:.3e}",
              f"let pfd_free = ref_first - {T_REF / 2:.9e}",
              f"let run_end = ref_first + {after:.9e}",
              "print ref_first", "print pfd_free", "print run_end",
-             f"alter @vref[pulse] = [ 0 {level} $&ref_start {REF_EDGE:.3e} {REF_EDGE:.3e} "
-             f"{T_REF / 2 - REF_EDGE:.9e} {T_REF:.9e} ]",
-             f"alter @vpfd_rst[pulse] = [ {level} 0 $&pfd_free {CONTROL_EDGE:.3e} {CONTROL_EDGE:.3e} 1 2 ]",
-             "stop when time > $&run_end", "resume",
+             *vector_alter("vref", "pulse", ["0", level, "ref_start", f"{REF_EDGE:.3e}", f"{REF_EDGE:.3e}",
+                                             f"{T_REF / 2 - REF_EDGE:.9e}", f"{T_REF:.9e}"]),
+             *vector_alter("vpfd_rst", "pwl", ["0", level, "pfd_free", level, f"pfd_free + {CONTROL_EDGE:.3e}",
+                                               "0"]),
+             f"let run_stop = run_end + {STOP_MARGIN:.3e}",
+             "stop when time > $&run_stop", "resume",
              "write loop.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def loop_power_up(text, vi):
+    """A loop deck on the power-up start: the controls of LOOP_HELD at their reset levels, vint_force
+    low, and v_i and c_pi preset to vi."""
+    held = {name: "{vdd_logic}" if start.RESET[name] else 0 for name in LOOP_HELD}
+    return start.deck(text, held=held, presets={"xpll.vi": vi, "xpll.cpi": vi})
+
+
+def vector_alter(source, kind, values):
+    """Control lines that set a source's waveform from a vector, which keeps every time at full
+    precision, where a $& substitution keeps six digits (10 ps at the sequence's start)."""
+    name = f"{source}_{kind}"
+    lines = [f"let {name} = vector({len(values)})"]
+    lines += [f"let {name}[{index}] = {value}" for index, value in enumerate(values)]
+    return lines + [f"alter @{source}[{kind}] = {name}"]
 
 
 def late_check(latest):
@@ -599,38 +546,41 @@ def placed(log_text):
     return values
 
 
-def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=TEN_CYCLE_ERROR, cycles=TEN_CYCLES,
-                  minutes=20):
+def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=TEN_CYCLE_ERROR, cycles=TEN_CYCLES):
     """The whole loop on transistors for ten reference cycles from lock, with a small known error."""
     folder = Path(folder)
     vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
     after = (cycles - 0.5) * T_REF
     started = cpu_seconds()
-    log_text, aid, seeded = run_aided(loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco,
-                                                title="errclk ten-cycle run"), folder, minutes,
-                                      "ten-cycle run", TEN_CYCLE_NUDGES)
+    deck = loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco, title="errclk ten-cycle run")
+    log_text = kit.run(loop_power_up(deck, vi), folder)
     spent = cpu_seconds() - started
     first_ref = placed(log_text)["ref_first"]
 
     data = measure.read_raw(folder / "loop.raw")
     time = measure.vector(data, "time")
+    vi_trace = measure.vector(data, "v(xpll.vi)")
+    vi_start = preset_held(time, vi_trace, vi)
+    log(f"ten-cycle run: v_i {vi_start:.4f} V at the start of the sequence, preset {vi:.4f} V")
     ref = measure.edges(time, measure.vector(data, "v(ref)"), vdd_logic / 2)
     fb = measure.edges(time, measure.vector(data, "v(xpll.fb)"), vdd_logic / 2)
-    start, stop = first_ref - T_REF / 2, first_ref + after
-    if stop > time[-1] * (1 + 1e-9):
-        raise MeasureError(f"the ten-cycle run ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    begin, stop = first_ref - T_REF / 2, first_ref + after
+    if stop > time[-1] + 1e-12:
+        raise MeasureError(f"the ten-cycle run ends at {time[-1]:.6g} s, before {stop:.6g} s")
     stop = min(stop, time[-1])
-    vi_trace = measure.vector(data, "v(xpll.vi)")
-    offset = measure.vector(data, "v(xpll.vp)") - measure.vector(data, "v(xpll.vmid)")
-    vi_change = float(np.interp(stop, time, vi_trace) - np.interp(start, time, vi_trace))
-    vp_offset = mean_over(time, offset, start, stop) - float(np.interp(start, time, offset))
+    vmid = measure.vector(data, "v(xpll.vmid)")
+    offset = measure.vector(data, "v(xpll.vp)") - vmid
+    end, judged = correction_end(ref, fb, first_ref, cycles)
+    vi_change = float(np.interp(end, time, vi_trace) - np.interp(begin, time, vi_trace))
+    vp_offset = mean_over(time, offset, begin, end) - float(np.interp(begin, time, offset))
     result = judge_ten_cycles(ref, fb, first_ref, vi_change, vp_offset, cycles)
+    result.correction_cycles = judged
     result.power_w = measure.supply_power(time, [(vdd, measure.vector(data, "i(vsupply)")),
-                                                 (vdd_logic, measure.vector(data, "i(vlogic)"))], start, stop)
+                                                 (vdd_logic, measure.vector(data, "i(vlogic)"))], begin, stop)
     result.cpu_s = spent
-    result.aid = aid
-    result.seeded = seeded
+    result.vi_start_v = vi_start
+    result.vmid_excursion_v = excursion(time, vmid, begin, stop)
     return result
 
 
@@ -649,20 +599,23 @@ class LoopRuns:
     ten_cycles: TenCycles
     ring_cpu_s: float = 0.0
     stand_in: StandIn = None
+    k_p: float = None
 
     @property
     def locked(self):
         return self.settling.locked and self.ten_cycles.passed
 
     def figures(self):
-        """Figures as the loop bench prints them; every name but the three rows' says its run."""
+        """Figures as the loop bench prints them; every name but the rows' says its run."""
         settling, ten = self.settling, self.ten_cycles
         return {
             "locked": int(self.locked),
             "static_phase_error_ps": settling.static_phase_error_s * 1e12,
             "power_mw": ten.power_w * 1e3,
+            "vmid_excursion_mv": ten.vmid_excursion_v * 1e3,
             "band": self.band,
             "preset_vi_v": self.vi_preset,
+            "preset_k_p_mhz_per_v": self.k_p / 1e6,
             "preset_ring_cpu_s": self.ring_cpu_s,
             "settling_locked": int(settling.locked),
             "settling_static_phase_error_ps": settling.static_phase_error_s * 1e12,
@@ -672,59 +625,73 @@ class LoopRuns:
             "settling_static_from_us": settling.settle_after_s * 1e6,
             "settling_pairs": len(settling.errors_s),
             "settling_vi_v": self.vi_settling,
+            "settling_vi_start_v": settling.vi_start_v,
             "settling_cpu_s": settling.cpu_s,
-            "settling_op_aid": settling.aid,
-            "settling_op_seeded": int(settling.seeded),
             "ten_cycle_passed": int(ten.passed),
             "ten_cycle_ref_edges": ten.ref_count,
             "ten_cycle_fb_edges": ten.fb_count,
             "ten_cycle_first_error_ps": ten.first_error_s * 1e12,
             "ten_cycle_last_error_ps": ten.last_error_s * 1e12,
+            "ten_cycle_vi_start_v": ten.vi_start_v,
+            "ten_cycle_correction_cycles": ten.correction_cycles,
             "ten_cycle_vi_change_mv": ten.vi_change_v * 1e3,
             "ten_cycle_vp_offset_mv": ten.vp_offset_v * 1e3,
             "ten_cycle_power_mw": ten.power_w * 1e3,
             "ten_cycle_cpu_s": ten.cpu_s,
-            "ten_cycle_op_aid": ten.aid,
-            "ten_cycle_op_seeded": int(ten.seeded),
         }
 
 
-def controller_band(frequency, target, bands=32):
-    """The band that the search and centring leave: the one whose frequency at vmid is nearest target."""
-    return min(range(bands), key=lambda band: abs(frequency(band) - target))
+def linear_law(first, second, vmid, k_p):
+    """frequency(vi, vp) through two (v_i, f) points at v_p = vmid, with gain k_p along v_p."""
+    (v1, f1), (v2, f2) = first, second
+    if v1 == v2:
+        raise MeasureError("a law through two points needs two values of v_i")
+    k_i = (f2 - f1) / (v2 - v1)
+
+    def law(vi, vp):
+        return f1 + k_i * (vi - v1) + k_p * (vp - vmid)
+    return law
+
+
+def preset_rings(header, cells, folder, band, vi, vmid, target=F_TARGET):
+    """Ring runs of the band PRESET_SPAN either side of vi with v_p at vmid, and GAIN_STEP either side
+    of vmid in v_p at vi. Returns the two (v_i, f) points, the measured vmid, K_P and CPU seconds."""
+    rings = [Ring(band, vi - PRESET_SPAN), Ring(band, vi + PRESET_SPAN),
+             Ring(band, vi, vmid - GAIN_STEP), Ring(band, vi, vmid + GAIN_STEP)]
+    fastest, slowest = run_span([target - PRESET_SPAN * GAIN_BOUND, target + PRESET_SPAN * GAIN_BOUND])
+    results, spent = ring_runs.run(header, cells, folder, rings, fastest, slowest, title="loop preset rings")
+    points = [(ring.vi, result.frequency_hz) for ring, result in zip(rings[:2], results[:2])]
+    measured_vmid = float(np.mean([result.vp_v for result in results[:2]]))
+    k_p = (results[3].frequency_hz - results[2].frequency_hz) / (2 * GAIN_STEP)
+    for ring, result in zip(rings, results):
+        log(f"band {band} at v_i {result.vi_v:.3f} V, v_p {result.vp_v:.3f} V: {result.frequency_hz / 1e9:.4f} GHz")
+    return points, measured_vmid, k_p, spent
 
 
 def loop_runs(folder, header, cells, blocks, n=N, phase_step=SETTLING_STEP):
     """Band, two-point preset, ten-cycle run and settling run at one corner from the model's Blocks."""
-    from errclk import characterise, model
+    from errclk import model
 
     folder = Path(folder)
     target = n * F_REF
-    vmid = blocks.vmid
-    band = controller_band(lambda code: blocks.ring.frequency(code, vmid, vmid), target)
+    band = blocks.ring.search(n)
     point = model.lock_point(blocks, n, band)
     log(f"band {band}, model lock point v_i {point.vi:.3f} V, zero {point.zero_hz() / 1e6:.3f} MHz")
 
-    # Fit the band on transistors either side of the model's v_i
-    points, ring_cpu = [], 0.0
-    for vi in (point.vi - PRESET_SPAN, point.vi + PRESET_SPAN):
-        guess = blocks.ring.frequency(band, vi, vmid)
-        frequency, spent = characterise.ring_run(header, cells, folder / f"ring_vi{vi:.3f}", band, vi, vmid,
-                                                 (1.25 * guess, 0.8 * guess))
-        points.append((vi, frequency))
-        ring_cpu += spent
-        log(f"band {band} at v_i {vi:.3f} V: {frequency / 1e9:.4f} GHz ({spent:.0f} CPU s)")
+    # Fit the band on transistors either side of the model's v_i, and its gain along v_p
+    points, vmid, k_p, ring_cpu = preset_rings(header, cells, folder / "preset_rings", band, point.vi, blocks.vmid,
+                                               target)
     vi_preset = two_point_vi(*points, target)
+    log(f"v_i preset {vi_preset:.4f} V, K_P {k_p / 1e6:.0f} MHz/V, vmid {vmid:.4f} V ({ring_cpu:.0f} CPU s)")
 
-    # Ten cycles of the whole loop from lock, first, since at some corners its operating point fails
-    # within minutes where the settling run would take a quarter of an hour before it
-    log(f"ten-cycle run from v_i {vi_preset:.4f} V")
+    # Ten cycles of the whole loop from lock
     ten = ten_cycle_run(folder / "ten_cycles", header, cells, band, n // 4 - 4, vi_preset, target)
     log(f"ten-cycle run: counts {ten.ref_count}/{ten.fb_count}, first error {ten.first_error_s * 1e12:.0f} ps, "
-        f"v_i {ten.vi_change_v * 1e3:+.2f} mV, v_p {ten.vp_offset_v * 1e3:+.2f} mV ({ten.cpu_s:.0f} CPU s)")
+        f"v_i {ten.vi_change_v * 1e3:+.2f} mV, v_p {ten.vp_offset_v * 1e3:+.2f} mV, vmid excursion "
+        f"{ten.vmid_excursion_v * 1e3:.1f} mV ({ten.cpu_s:.0f} CPU s)")
 
-    # Settling run on the stand-in, its law matched to the two points
-    law = corrected(lambda vi, vp: blocks.ring.frequency(band, vi, vp), *points, vmid)
+    # Settling run on the stand-in, whose law meets the measured points
+    law = linear_law(*points, vmid, k_p)
     model_in = fit_stand_in(law, band, n, vmid, vi_preset, blocks.divider_latency_s)
     vi_settling = preset_vi(model_in.frequency, target, vmid)
     log(f"settling run from v_i {vi_settling:.4f} V, step {phase_step * 1e12:.0f} ps")
@@ -734,4 +701,4 @@ def loop_runs(folder, header, cells, blocks, n=N, phase_step=SETTLING_STEP):
         f"({settling.cpu_s:.0f} CPU s)")
     return LoopRuns(band=band, n=n, vi_preset=vi_preset, vi_settling=vi_settling, zero_hz=point.zero_hz(),
                     phase_step_s=phase_step, ring_points=points, settling=settling, ten_cycles=ten,
-                    ring_cpu_s=ring_cpu, stand_in=model_in)
+                    ring_cpu_s=ring_cpu, stand_in=model_in, k_p=k_p)

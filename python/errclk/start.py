@@ -157,8 +157,9 @@ def pull_lines(kind, pulls, conductance, release):
             value = level.strip("{}")
         else:
             value = f"{float(level):.6f}"
+        # A B-source pwl carries its last slope on past its last point, so a last flat segment holds it at zero
         lines.append(f"b{kind}{index} 0 {node} i = {conductance:g} * (({value}) - v({node})) * "
-                     f"pwl(time, 0, 1, {low:.9e}, 1, {high:.9e}, 0)")
+                     f"pwl(time, 0, 1, {low:.9e}, 1, {high:.9e}, 0, {high + 1:.9e}, 0)")
     return lines
 
 

@@ -3,12 +3,14 @@
 import re
 import resource
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from errclk import kit, start
+from errclk import kit, ring_runs, start
 from errclk import measure as waves
+from errclk.ring_runs import Ring
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "errclk.spice"
@@ -35,23 +37,30 @@ REF_RESISTANCE = 50
 # when the stop time falls on a whole number of capped steps.
 AFTER_COMPARE = 3.5e-9 + 1.7e-12
 
-# One step cap for the band runs and the wake run, so that both integrate the ring alike. At
-# 10 ps, 33 steps a cycle at 3.0 GHz, the ring runs 0.3 % slower than at 3 ps in both.
+# Step cap of the wake run. At 10 ps, 33 steps a cycle at 3.0 GHz, the ring runs about 0.3 % slower
+# than in the band runs at 50 steps a cycle, which moves the first fb edge by about 25 ps.
 MAX_STEP = 10e-12
 
-# Band pick at vmid: two bands to interpolate, then the candidates around the estimate
+# Band pick at vmid: two bands to interpolate, then the candidates around the estimate. The search
+# deck's step is set for 6.5 GHz, which leaves band 18 at ff_cold (9.1 GHz) 36 steps a period,
+# enough for an estimate, and its length for band 6 at ss_hot (1.36 GHz).
 SEARCH_BANDS = (6, 18)
+SEARCH_SPAN = (6.5e9, 1.2e9)
 SEARCH_TRIES = 3
-SEARCH_RUN = (4e-9, 2e-9)
-TRIO_RUN = (3e-9, 1.5e-9)
-VI_PROBE = 0.15
+GAIN_STEP = 0.1
+GAIN_BOUND = 1.5e9
+RUN_MARGIN = 1.25
 VI_LOW, VI_HIGH = 0.9, 2.4
 
-# An operating point that fails is retried from a seed at another supply (python/errclk/settling.py),
-# then from a seed of the deck's own power-up run (python/errclk/start.py), then with a 1 Gohm shunt
-# on every node. The shunt draws at most 3.5 nA a node, which moves C_I by
-# under 10 uV over the run. The runs that needed either are counted.
-AIDS = ("", "rshunt=1e9")
+# v_i and c_pi are preset with nothing of the bench left on them after the power-up, and v_i must
+# sit this close to its preset when the sequence starts
+PRESET_TOLERANCE = 5e-3
+
+# Pump currents: sourcing until SOURCE_END, sinking until SINK_END, each averaged over its last AVERAGE
+SOURCE_END = 20e-9
+SINK_END = 40e-9
+AVERAGE = 5e-9
+PUMP_STEP = 50e-12
 
 # Figures
 FIRST_ERROR_BOUND = 1.2e-9
@@ -60,9 +69,6 @@ FINAL_WINDOW = 3e-9
 FINAL_HALF_CYCLES = 6
 SMALLEST_SWING = 0.02
 DELIVERY_SHARE = 0.5
-
-# Standby and running levels of the controls that move, as multiples of vdd_logic
-STANDBY = {"ring_en": 0, "pump_en": 0, "int_iso": 1, "prop_reset": 1, "div_rst_n": 0, "pfd_rst": 1}
 
 
 class WakeError(RuntimeError):
@@ -191,78 +197,6 @@ def first_delivery(t, current, start, threshold):
     return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
 
 
-# Runs
-
-aided = []
-
-
-def run(deck, folder, minutes=10):
-    """Run a deck, retrying a failed operating point with its preset nudged, from a supply-step
-    seed, then from a power-up seed, and then with the aids in turn."""
-    from errclk import settling
-
-    level, seed, nudged = 0, None, False
-    while True:
-        text = deck
-        if seed:
-            place = ".options method=trap" if ".options method=trap" in text else ".control"
-            text = text.replace(place, seed + "\n" + place, 1)
-        aid = AIDS[level]
-        if aid:
-            before = text
-            text = text.replace(".options method=trap", f".options method=trap {aid}", 1)
-            if text == before:
-                text = text.replace(".control", f".options {aid}\n.control", 1)
-        try:
-            log_text = kit.run(text, folder, minutes)
-            if aid or seed:
-                aided.append(Path(folder).name)
-            return log_text
-        except kit.SimulationError as error:
-            failed = "op failed" in str(error) or "operating point" in str(error)
-            if not failed:
-                raise
-            last = error
-
-        # Try a preset moved by a fraction of a millivolt, as the loop decks do
-        if seed is None and level == 0 and not nudged:
-            nudged = True
-            for nudge in settling.TEN_CYCLE_NUDGES:
-                moved = settling.nudged(deck, nudge)
-                if moved is None:
-                    break
-                log(f"{Path(folder).name}: no operating point, trying the preset moved by {nudge * 1e3:+.2f} mV")
-                try:
-                    log_text = kit.run(moved, folder, minutes)
-                    aided.append(Path(folder).name)
-                    return log_text
-                except kit.SimulationError as error:
-                    if "op failed" not in str(error) and "operating point" not in str(error):
-                        raise
-
-        # Seed a transient deck once, from the first supply at which it solves, before any aid
-        if seed is None and level == 0 and re.search(r"(?m)^\.tran ", deck):
-            try:
-                seed, _ = settling.seeded_start(deck, folder, minutes, Path(folder).name, log)
-                continue
-            except settling.SettlingError as error:
-                log(str(error))
-                seed = ""
-            # Then from a seed of its own power-up run (python/errclk/start.py), which solved the
-            # ss_hot wake deck where neither supply seed did
-            try:
-                log(f"{Path(folder).name}: seeding it from its own power-up run")
-                log_text = start.run(deck, folder, minutes)
-                aided.append(Path(folder).name)
-                return log_text
-            except (kit.SimulationError, start.StartError) as error:
-                log(f"{Path(folder).name}: no operating point from the power-up seed either: {error}")
-        if level == len(AIDS) - 1:
-            raise last
-        level += 1
-        log(f"no operating point in {Path(folder).name}, trying again with {AIDS[level]}")
-
-
 # Netlist helpers
 
 def header_value(header, name):
@@ -318,42 +252,6 @@ def band_levels(band):
 
 # Band pick
 
-def ring_deck(header, cells, rings, stop):
-    """Rings with their replica bias and their loop loads, v_i and v_p held, one line each."""
-    lines = ["* wake band runs", header, cells, "vsupply vdd 0 {vdd}"]
-    for name, band, vi in rings:
-        for bit, level in enumerate(band_levels(band)):
-            lines.append(f"vb{name}_{bit} b{name}_{bit} 0 {'0' if level else '{vdd}'}")
-        bits = " ".join(f"b{name}_{bit}" for bit in range(5))
-        lines += [f"vvi{name} vi{name} 0 {vi}", f"vvp{name} vp{name} 0 {{vdd/2}}",
-                  f"xbias{name} {bits} vi{name} vp{name} vdd vtail{name} vdd 0 ring_bias",
-                  f"xosc{name} {bits} vi{name} vp{name} vtail{name} p{name} n{name} vdd 0 ring_osc",
-                  f"xdiv{name} p{name} n{name} 0 dp{name} dn{name} vdd 0 cml_div2",
-                  f"xbuf{name} p{name} n{name} pad_p{name} pad_n{name} vdd 0 cml_outbuf",
-                  f"xpad_p{name} pad_p{name} 0 cap_cmim w=11.5u l=11.5u",
-                  f"xpad_n{name} pad_n{name} 0 cap_cmim w=11.5u l=11.5u",
-                  f"ikick{name} p{name} 0 pulse(0 200u 10p 20p 20p 50p 1)",
-                  # the partial seeds of the characterised ring runs (python/errclk/characterise.py), with
-                  # which the band runs find their point from zero at ff_cold as well
-                  f".nodeset v(vtail{name})=1.1 v(xbias{name}.aout)=2.3 v(xbias{name}.rep)={{vdd-0.35}}",
-                  ".nodeset " + " ".join(f"v({node})={{vdd-0.175}}" for node in
-                                         (f"xosc{name}.s1p", f"xosc{name}.s1n", f"xosc{name}.s2p",
-                                          f"xosc{name}.s2n", f"p{name}", f"n{name}"))]
-    saves = " ".join(f"v(p{name}) v(n{name})" for name, *_ in rings)
-    lines += [".options method=trap", f".save {saves}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.4e}",
-              ".control", "set filetype=binary", "run", "write ring.raw", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ring_frequencies(header, cells, folder, rings, timing):
-    stop, start = timing
-    run(ring_deck(header, cells, rings, stop), folder)
-    data = waves.read_raw(Path(folder) / "ring.raw")
-    time = waves.vector(data, "time")
-    return {name: waves.frequency(time, waves.vector(data, f"v(p{name})") - waves.vector(data, f"v(n{name})"), 0.0,
-                                  start=start) for name, *_ in rings}
-
-
 def nearest_band(frequencies, target):
     """(band nearest target, True unless a band beyond the run ones might be nearer).
 
@@ -370,64 +268,157 @@ def nearest_band(frequencies, target):
     return chosen, settled
 
 
-def pick_band(header, cells, folder, vmid):
-    """The band nearest 3.0 GHz at vmid, its frequency there and its K_I, from a few ring runs."""
-    low, high = SEARCH_BANDS
-    found = ring_frequencies(header, cells, folder / "search", [("a", low, vmid), ("b", high, vmid)],
-                               SEARCH_RUN)
-    slope = (found["b"] - found["a"]) / (high - low)
-    if not slope > 0:
-        raise WakeError(f"band {high} does not run faster than band {low}")
-    guess = int(np.clip(round(low + (F_TARGET - found["a"]) / slope), 0, 31))
-    log(f"bands {low} and {high} at {found['a'] / 1e9:.3f} and {found['b'] / 1e9:.3f} GHz, trying band {guess}")
+@dataclass
+class BandPick:
+    """The band nearest the target at vmid, with its gains measured on it."""
+    band: int
+    f_mid: float
+    vmid: float
+    k_i: float
+    k_p: float = None
+    frequencies: dict = field(default_factory=dict)
+    decks: int = 0
+    rings: int = 0
+    cpu_s: float = 0.0
 
-    # Run the guess and its neighbours, moving the trio until it brackets 3.0 GHz
+
+def run_span(expected):
+    """(fastest, slowest) of a ring deck whose rings are expected near these frequencies."""
+    return RUN_MARGIN * max(expected), min(expected) / RUN_MARGIN
+
+
+def gain_rings(band, vmid, vp_gain):
+    """Rings of one band GAIN_STEP either side of vmid in v_i, and in v_p when asked."""
+    rings = [Ring(band, vmid - GAIN_STEP), Ring(band, vmid + GAIN_STEP)]
+    if vp_gain:
+        rings += [Ring(band, None, vmid - GAIN_STEP), Ring(band, None, vmid + GAIN_STEP)]
+    return rings
+
+
+def gains(found, band, vmid, vp_gain):
+    """(K_I, K_P) in Hz/V from the gain rings of band among found {Ring: RingResult}."""
+    def slope(low, high):
+        return (found[high].frequency_hz - found[low].frequency_hz) / (2 * GAIN_STEP)
+    rings = gain_rings(band, vmid, vp_gain)
+    k_i = slope(rings[0], rings[1])
+    k_p = slope(rings[2], rings[3]) if vp_gain else None
+    return k_i, k_p
+
+
+def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None):
+    """BandPick of the band nearest target at vmid, from ring runs on the power-up start.
+
+    Bands SEARCH_BANDS at vmid give a first estimate; the estimate and its neighbours run at vmid
+    with the gain rings of the estimate, and the trio moves until it brackets the target. Gains
+    are measured on the band that is chosen, with one more deck when that is not the estimate.
+    """
+    report = report or log
+    folder = Path(folder)
+    pick = BandPick(band=-1, f_mid=0.0, vmid=0.0, k_i=0.0)
+
+    def ring_deck(name, rings, span):
+        fastest, slowest = span
+        results, spent = ring_runs.run(header, cells, folder / name, rings, fastest, slowest,
+                                       title=f"band pick, {name}")
+        pick.decks += 1
+        pick.rings += len(rings)
+        pick.cpu_s += spent
+        return {result.ring: result for result in results}
+
+    # Estimate the band from two runs at vmid
+    low, high = SEARCH_BANDS
+    found = ring_deck("search", [Ring(low), Ring(high)], SEARCH_SPAN)
+    f_low, f_high = found[Ring(low)].frequency_hz, found[Ring(high)].frequency_hz
+    vmid = float(np.mean([result.vi_v for result in found.values()]))
+    step = (f_high - f_low) / (high - low)
+    if not step > 0:
+        raise WakeError(f"band {high} does not run faster than band {low}")
+    guess = int(np.clip(round(low + (target - f_low) / step), 0, 31))
+    report(f"bands {low} and {high} at {f_low / 1e9:.3f} and {f_high / 1e9:.3f} GHz, v_i at vmid {vmid:.4f} V, "
+           f"trying band {guess}")
+
+    # Run the estimate and its neighbours until the trio brackets the target
+    at_mid = {}
     for attempt in range(SEARCH_TRIES):
-        trio = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31]
-        rings = [(f"m{band}", band, vmid) for band in trio] + [("gain", guess, vmid + VI_PROBE)]
-        result = ring_frequencies(header, cells, folder / f"trio{attempt}", rings, TRIO_RUN)
-        mid = {band: result[f"m{band}"] for band in trio}
-        log("  " + "  ".join(f"band {band} {mid[band] / 1e9:.3f}" for band in trio) + " GHz")
-        chosen, settled = nearest_band(mid, F_TARGET)
+        trio = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31 and band not in at_mid]
+        rings = [Ring(band) for band in trio] + gain_rings(guess, vmid, vp_gain)
+        centre = at_mid.get(guess, f_low + step * (guess - low))
+        expected = [centre - step, centre + step, centre - GAIN_STEP * GAIN_BOUND, centre + GAIN_STEP * GAIN_BOUND]
+        found |= ring_deck(f"trio{attempt}", rings, run_span(expected))
+        at_mid |= {band: found[Ring(band)].frequency_hz for band in trio}
+        report("  " + "  ".join(f"band {band} {at_mid[band] / 1e9:.3f}" for band in sorted(at_mid)) + " GHz")
+        window = {band: at_mid[band] for band in range(guess - 1, guess + 2) if band in at_mid}
+        chosen, settled = nearest_band(window, target)
         if settled:
-            # Take K_I from the middle band, whose neighbours tune within a few percent of it
-            gain = (result["gain"] - mid[guess]) / VI_PROBE
-            return chosen, mid[chosen], gain
+            break
         guess = chosen
-    raise WakeError(f"no band brackets 3.0 GHz after {SEARCH_TRIES} runs")
+    else:
+        raise WakeError(f"no band brackets {target / 1e9:.3f} GHz after {SEARCH_TRIES} decks")
+
+    # Measure the gains on the chosen band
+    if any(ring not in found for ring in gain_rings(chosen, vmid, vp_gain)):
+        f_chosen = at_mid[chosen]
+        found |= ring_deck("gains", gain_rings(chosen, vmid, vp_gain),
+                           run_span([f_chosen - GAIN_STEP * GAIN_BOUND, f_chosen + GAIN_STEP * GAIN_BOUND]))
+    k_i, k_p = gains(found, chosen, vmid, vp_gain)
+    pick.band, pick.f_mid, pick.vmid, pick.k_i, pick.k_p = chosen, at_mid[chosen], vmid, k_i, k_p
+    pick.frequencies = dict(sorted(at_mid.items()))
+    return pick
 
 
 # Pump currents
 
-def nominal_deck(header, cells, vdd, vi):
-    """bias_gen and both pumps at msel 2 with their outputs held, sinking, then sourcing."""
+def pump_deck(header, cells, vi):
+    """bias_gen and both pumps at msel 2 with their outputs held, sourcing, then sinking."""
     msel = ["{vdd}" if MSEL >> bit & 1 else "0" for bit in range(3)]
+    switch = f"{SOURCE_END:.6e} {{level}} {SOURCE_END + CONTROL_EDGE:.6e} {{other}}"
+
+    def source(name, node, level, other):
+        return f"v{name} {node} 0 pwl(0 {level} " + switch.format(level=level, other=other) + ")"
     lines = ["* pump currents", header, cells, "vsupply vdd 0 {vdd}",
              *(f"vmsel{bit} msel{bit} 0 {level}" for bit, level in enumerate(msel)),
-             "ven en 0 {vdd}", "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "ven en 0 {vdd}",
+             source("up", "up", "{vdd}", "0"), source("upb", "upb", "0", "{vdd}"),
+             source("dn", "dn", "0", "{vdd}"), source("dnb", "dnb", "{vdd}", "0"),
              "xbias msel0 msel1 msel2 iprop ist vmid vdd 0 bias_gen",
              "xprop up upb dn dnb en iprop prop_out vdd 0 pump_prop",
              "xst up upb dn dnb en ist st_out vdd 0 pump_st",
              "vprop prop_out 0 {vdd/2}", f"vst st_out 0 {vi:.4f}",
-             ".control", "op", "print i(vprop) i(vst)",
-             "alter vup = 0", f"alter vupb = {vdd:.4f}", f"alter vdn = {vdd:.4f}", "alter vdnb = 0",
-             "op", "print i(vprop) i(vst)", ".endc", ".end"]
+             ".options method=trap klu", ".save time i(vprop) i(vst)",
+             f".tran 5p {SINK_END:.6e} 0 {PUMP_STEP:.3e}",
+             ".control", "set filetype=binary", "run", "write pumps.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def nominal_currents(header, cells, folder, vdd, vi):
-    """The smaller of each pump's sink and source currents, in A."""
-    text = run(nominal_deck(header, cells, vdd, vi), folder)
-    prop = [abs(float(value)) for value in re.findall(r"^i\(vprop\)\s*=\s*(\S+)", text, re.MULTILINE)]
-    st = [abs(float(value)) for value in re.findall(r"^i\(vst\)\s*=\s*(\S+)", text, re.MULTILINE)]
-    if len(prop) != 2 or len(st) != 2:
-        raise WakeError("the pump current run did not print both operating points")
-    return min(prop), min(st)
+def settled_current(time, current, end, span=AVERAGE):
+    """Mean of current over the last span before end, in A."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= end - span) & (time <= end)
+    if inside.sum() < 3:
+        raise waves.MeasureError(f"fewer than three samples in the {span * 1e9:.1f} ns before {end * 1e9:.1f} ns")
+    if not np.all(np.isfinite(current[inside])):
+        raise waves.MeasureError("the pump current is not finite")
+    return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def nominal_currents(header, cells, folder, vi):
+    """The smaller of each pump's source and sink currents, in A."""
+    kit.run(start.deck(pump_deck(header, cells, vi)), folder)
+    data = waves.read_raw(Path(folder) / "pumps.raw")
+    time = start.sequence(waves.vector(data, "time"))
+    found = []
+    for name in ("vprop", "vst"):
+        current = waves.vector(data, f"i({name})")
+        found.append(min(abs(settled_current(time, current, SOURCE_END)),
+                         abs(settled_current(time, current, SINK_END))))
+    return tuple(found)
 
 
 # Wake run
 
-def wake_deck(header, cells, top, band, vi_preset, stop):
+def wake_deck(header, cells, top, band, stop):
+    """The whole loop in standby, woken by the controller's sequence from the first reference edge."""
     logic = "{vdd_logic}"
     t0 = FIRST_EDGE + WAKE_CYCLES * T_REF
     moves = {"ring_en": FIRST_EDGE, "div_rst_n": t0, "pfd_rst": t0 + T_REF / 2, "pump_en": t0 + T_REF / 2,
@@ -440,38 +431,56 @@ def wake_deck(header, cells, top, band, vi_preset, stop):
              f"rref ref_source ref {REF_RESISTANCE}",
              "* static controls"]
     static = {f"band{bit}": level for bit, level in enumerate(band_levels(band))}
-    static |= {f"msel{bit}": MSEL >> bit & 1 for bit in range(3)} | {"vint_force": 0}
+    static |= {f"msel{bit}": MSEL >> bit & 1 for bit in range(3)} | {"vint_force": start.STANDBY["vint_force"]}
     lines += [f"v{name} {name} 0 {logic if level else 0}" for name, level in static.items()]
     lines.append("* controls from the controller, each a clock-to-output delay after its edge")
     for name, edge in moves.items():
-        start = edge + CONTROLLER_DELAY - CONTROL_EDGE / 2
-        before, after = (logic, 0) if STANDBY[name] else (0, logic)
-        lines += [f"v{name} {name}_source 0 pwl(0 {before} {start:.6e} {before} {start + CONTROL_EDGE:.6e} {after})",
+        begin = edge + CONTROLLER_DELAY - CONTROL_EDGE / 2
+        before, after = (logic, 0) if start.STANDBY[name] else (0, logic)
+        lines += [f"v{name} {name}_source 0 pwl(0 {before} {begin:.6e} {before} {begin + CONTROL_EDGE:.6e} {after})",
                   f"r{name} {name}_source {name} {CONTROL_RESISTANCE:g}"]
     names = ports(top, "errclk")
     nodes = {name: name for name in names} | {"vss": "0"}
-    held = instance_nodes(top, "loop_filter", cells)
     counted = instance_nodes(top, "tspc_divm", cells)
     lines += ["* link load of 200 fF a side, and one logic input on each output to the controller",
               "xload_p outp 0 cap_cmim w=11.5u l=11.5u", "xload_n outn 0 cap_cmim w=11.5u l=11.5u",
               "xlogic_fb2 fb2_in fb2 vdd_logic 0 sg13g2_inv_1",
               "xlogic_good good_in phase_good vdd_logic 0 sg13g2_inv_1",
               "xpll " + " ".join(nodes[name] for name in names) + " errclk",
-              "* C_I holds the lock point while int_iso isolates it. The pump side of the isolation gate",
-              "* has no DC path in standby, so it starts where it was left when the gate opened.",
-              f".ic v(xpll.{held['vi']})={vi_preset:.4f} v(xpll.{held['cpi']})={vi_preset:.4f}",
               ".options method=trap klu",
               ".save v(ref) v(xpll.fb) v(xpll.ringp) v(xpll.ringn) v(ring_en) v(div_rst_n) v(pfd_rst) "
               "v(xpll.up) v(xpll.dn) v(xpll.vi) v(xpll.vp) i(v.xpll.vmeter_prop) i(v.xpll.vmeter_st) "
               f"v(xpll.{counted['clk']})",
               f".tran 5p {stop:.6e} 0 {MAX_STEP:.4e}",
-              ".control", "set filetype=binary", "run", "write wake.raw", "rusage all", ".endc", ".end"]
+              ".control", "set filetype=binary", "run", "write wake.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def wake_presets(top, cells, vi):
+    """C_I holds the lock point while int_iso isolates it, and the pump side of the isolation gate,
+    which has no DC path in standby, starts where it was left when the gate opened."""
+    held = instance_nodes(top, "loop_filter", cells)
+    return {f"xpll.{held['vi']}": vi, f"xpll.{held['cpi']}": vi}
+
+
+def preset_held(time, vi, preset, tolerance=PRESET_TOLERANCE):
+    """v_i where the sequence starts, which must lie within tolerance of its preset."""
+    time = np.asarray(time, dtype=float)
+    vi = np.asarray(vi, dtype=float)
+    if len(time) == 0 or time.shape != vi.shape or not np.all(np.isfinite(vi)):
+        raise waves.MeasureError("no v_i trace to check the preset on")
+    if time[0] > start.READY + 1e-12 or time[-1] < start.READY:
+        raise waves.MeasureError("the run does not hold the start of the sequence")
+    value = float(np.interp(start.READY, time, vi))
+    if abs(value - preset) > tolerance:
+        raise waves.MeasureError(f"v_i starts the sequence at {value:.4f} V, {(value - preset) * 1e3:+.1f} mV from "
+                                 f"its preset {preset:.4f} V")
+    return value
+
+
 def figures_from_run(data, vdd_logic, prop_nominal, st_nominal):
-    """Restart, first error and pump turn-on from the wake run's waveforms."""
-    time = waves.vector(data, "time")
+    """Restart, first error and pump turn-on from the wake run's waveforms, on the sequence's time."""
+    time = start.sequence(waves.vector(data, "time"))
     half = vdd_logic / 2
     enabled = single_crossing(time, waves.vector(data, "v(ring_en)"), half, True)
     released = single_crossing(time, waves.vector(data, "v(div_rst_n)"), half, True)
@@ -491,38 +500,47 @@ def figures_from_run(data, vdd_logic, prop_nominal, st_nominal):
             "divider_latency_s": latency, "ring_hz": ring_hz}
 
 
-def measure(header, cells, folder, corner):
-    """Wake the loop from standby at one corner; return its figures in SI units."""
+def measure(header, cells, folder, corner, pick=None):
+    """Wake the loop from standby at one corner; return its figures in SI units.
+
+    pick is the BandPick of the band for 3.0 GHz when the caller has measured it on this corner's
+    ring already (band, its frequency and v_i at vmid, and K_I), else the band decks run here.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
-    aided.clear()
-    vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
-    vmid = vdd / 2
 
     # Pick the band for 3.0 GHz and preset v_i where it runs there
-    log(f"band search at vmid, {corner}")
-    band, f_mid, gain = pick_band(header, cells, folder, vmid)
-    if not gain < 0:
-        raise WakeError(f"band {band} has a tuning gain of {gain / 1e6:.0f} MHz/V, not negative")
-    vi_preset = float(np.clip(vmid + (F_TARGET - f_mid) / gain, VI_LOW, VI_HIGH))
-    log(f"band {band} at {f_mid / 1e9:.3f} GHz, K_I {gain / 1e6:.0f} MHz/V, v_i preset {vi_preset:.3f} V")
+    if pick is None:
+        log(f"band pick at vmid, {corner}")
+        pick = pick_band(header, cells, folder)
+    if not pick.k_i < 0:
+        raise WakeError(f"band {pick.band} has a tuning gain of {pick.k_i / 1e6:.0f} MHz/V, not negative")
+    vi_preset = float(np.clip(pick.vmid + (F_TARGET - pick.f_mid) / pick.k_i, VI_LOW, VI_HIGH))
+    log(f"band {pick.band} at {pick.f_mid / 1e9:.3f} GHz, K_I {pick.k_i / 1e6:.0f} MHz/V, "
+        f"v_i preset {vi_preset:.4f} V ({pick.decks} ring decks, {pick.cpu_s:.0f} CPU s)")
 
     # Measure the pump currents that the turn-on is judged against
-    prop_nominal, st_nominal = nominal_currents(header, cells, folder / "pumps", vdd, vi_preset)
-    log(f"pump_prop {prop_nominal * 1e6:.1f} uA, pump_st {st_nominal * 1e6:.1f} uA")
+    before = cpu_seconds()
+    prop_nominal, st_nominal = nominal_currents(header, cells, folder / "pumps", vi_preset)
+    pump_cpu = cpu_seconds() - before
+    log(f"pump_prop {prop_nominal * 1e6:.1f} uA, pump_st {st_nominal * 1e6:.1f} uA ({pump_cpu:.0f} CPU s)")
 
     # Wake from standby
     top = metered_top(cells)
     stop = FIRST_EDGE + (WAKE_CYCLES + 1) * T_REF + AFTER_COMPARE
     before = cpu_seconds()
-    run(wake_deck(header, cells, top, band, vi_preset, stop), folder / "run", minutes=20)
+    deck = start.deck(wake_deck(header, cells, top, band=pick.band, stop=stop),
+                      presets=wake_presets(top, cells, vi_preset))
+    kit.run(deck, folder / "run")
     wake_cpu = cpu_seconds() - before
-    log(f"wake run took {wake_cpu:.0f} CPU s")
-    figures = figures_from_run(waves.read_raw(folder / "run" / "wake.raw"), vdd_logic, prop_nominal, st_nominal)
-    figures |= {"band": band, "band_f_mid_hz": f_mid, "kvco_i_hz_per_v": gain, "vi_preset_v": vi_preset,
-                "prop_nominal_a": prop_nominal, "st_nominal_a": st_nominal, "wake_cpu_s": wake_cpu,
-                "aided_runs": list(aided),
-                "cpu_s": cpu_seconds() - started}
+    data = waves.read_raw(folder / "run" / "wake.raw")
+    vi_start = preset_held(waves.vector(data, "time"), waves.vector(data, "v(xpll.vi)"), vi_preset)
+    log(f"wake run took {wake_cpu:.0f} CPU s, v_i {vi_start:.4f} V at the start of the sequence")
+    figures = figures_from_run(data, vdd_logic, prop_nominal, st_nominal)
+    figures |= {"band": pick.band, "band_f_mid_hz": pick.f_mid, "kvco_i_hz_per_v": pick.k_i, "vmid_v": pick.vmid,
+                "vi_preset_v": vi_preset, "vi_start_v": vi_start, "prop_nominal_a": prop_nominal,
+                "st_nominal_a": st_nominal, "ring_decks": pick.decks, "ring_cpu_s": pick.cpu_s,
+                "pump_cpu_s": pump_cpu, "wake_cpu_s": wake_cpu, "cpu_s": cpu_seconds() - started}
     return figures

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from errclk import characterise
-from errclk.model import M_VALUES, Blocks, Curve
+from errclk.model import M_VALUES, Blocks, Curve, RingTable
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ROOT / "tests" / "cases" / "logic_blocks_tt.json"
@@ -14,8 +13,7 @@ FIGURES = ROOT / "tests" / "cases" / "logic_blocks_tt.json"
 # pump output compliance, outside which the currents fall away
 COMPLIANCE = (0.35, 2.95)
 
-# ring points for the fit
-RING_BANDS = (0, 1, 2, 4, 8, 16, 31, 7, 15, 23)
+# ring table levels of v_i and v_p
 RING_VOLTAGES = (0.9, 1.3, 1.65, 2.0, 2.4)
 
 
@@ -34,15 +32,13 @@ def blocks(path=FIGURES):
         current = m * figures["pump_prop_unit_a"] * window + 1e-9
         pump_prop[m] = Curve(v, current, current, np.zeros_like(v))
 
-    # a ring linear in the band code, v_i and v_p, fitted by the model's own ring fit
+    # a ring linear in the band code, v_i and v_p, tabled at every band
     def linear(band, vi, vp):
         return (figures["band0_vmid_hz"] + band * step + figures["k_i_hz_per_v"] * (vi - figures["vmid"])
                 + figures["k_p_hz_per_v"] * (vp - figures["vmid"]))
 
     step = (figures["band31_vmid_hz"] - figures["band0_vmid_hz"]) / 31
-    runs = [(band, vi, figures["vmid"]) for band in RING_BANDS for vi in RING_VOLTAGES]
-    runs += [(RING_BANDS[4], figures["vmid"], vp) for vp in RING_VOLTAGES if vp != figures["vmid"]]
-    ring = characterise.fit_ring([(band, vi, vp, linear(band, vi, vp)) for band, vi, vp in runs])
+    ring = RingTable.sample(linear, figures["vmid"], vi_levels=RING_VOLTAGES, vp_levels=RING_VOLTAGES)
 
     frequencies = np.logspace(4, 9, 11)
     impedance = np.full(frequencies.shape, complex(figures["z_vmid_ohm"]))
