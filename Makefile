@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: build osdi tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd \
+.PHONY: build osdi tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd spur \
 	outbuf logic msel flow tuning signoff plots layout layout-png extract ring-ratio ring-drawn
 
 # build the sizing tables from kit sweeps, and the power-up start's step cap
@@ -58,10 +58,13 @@ level_up:
 
 # block benches run by hand
 ring:
-	$(PYTHON) benches/ring/ring.py --corner $(CORNER)
+	$(call record,python3 benches/ring/ring.py --corner $(CORNER),ring_$(CORNER))
 
 pump:
-	$(PYTHON) benches/pump/pump.py --corner $(CORNER)
+	$(call record,python3 benches/pump/pump.py --corner $(CORNER),pump_$(CORNER))
+
+spur:
+	$(call record,python3 benches/spur/spur.py --corner $(CORNER),spur_$(CORNER))
 
 vmid:
 	mkdir -p build
@@ -74,13 +77,13 @@ divider:
 	$(PYTHON) scripts/record.py "python3 benches/divider/chain.py --corner $(CORNER)" build/divider_$(CORNER).txt doc/results/divider_chain_$(CORNER).txt
 
 tspc:
-	$(PYTHON) benches/tspc/tspc.py --corner $(CORNER)
+	$(call record,python3 benches/tspc/tspc.py --corner $(CORNER),tspc_$(CORNER))
 
 pfd:
-	$(PYTHON) benches/pfd/pfd.py --corner $(CORNER)
+	$(call record,python3 benches/pfd/pfd.py --corner $(CORNER),pfd_$(CORNER))
 
 outbuf:
-	$(PYTHON) benches/outbuf/outbuf.py --corner $(CORNER)
+	$(call record,python3 benches/outbuf/outbuf.py --corner $(CORNER),outbuf_$(CORNER))
 
 # controller bench against the model at tt, and the msel codes from the RTL on transistors
 logic:
@@ -89,9 +92,7 @@ logic:
 	$(PYTHON) scripts/record.py "python3 benches/logic/logic.py" build/logic_tt.txt doc/results/logic_tt.txt
 
 msel:
-	mkdir -p build
-	set -o pipefail; $(PYTHON) benches/logic/msel.py --corner tt | tee build/msel_tt.txt
-	$(PYTHON) scripts/record.py "python3 benches/logic/msel.py --corner tt" build/msel_tt.txt doc/results/msel_tt.txt
+	$(call record,python3 benches/logic/msel.py --corner $(CORNER),msel_$(CORNER))
 
 # controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again after the first transistor loop, by
-reviewers who had no part in it and who worked concrete cases by hand. Each finding below was
-fixed in the plan. The last two columns name the
-test or run that covers it and whether that exists in the project yet.
+The plan was reviewed before design work, after the first transistor loop and after the first
+runs at the corners, by reviewers who had no part in it and who worked concrete cases by hand.
+Each finding below was fixed in the plan. The last two columns name the test or run that covers
+it and whether that exists in the project yet.
 
 First review
 ------------
@@ -77,8 +77,10 @@ First review
        on the following falling edge.
      - transistor wake run of ring, dividers and PFD at every corner, and a cocotb check of the
        order of the controls.
-     - cocotb order of the wake controls yes, transistor wake run at tt, at ff_cold only from a
-       seed solved at 3.6 V, and at ss_hot not since the level shifter's last revision
+     - cocotb order of the wake controls yes. The transistor wake run now powers up from zero with
+       no seed (F1). Its run at ss_hot gave a first error of 2.14 ns, outside the bound, for a
+       cause not yet found (design note "Wake first error at ss_hot"). No wake figures are
+       recorded in doc/results yet.
    * - R8
      - A change of N while running never relocks.
      - medium
@@ -171,8 +173,9 @@ Review of the first loop
        supply ramp with no shunt, gmin or nodeset aid at every corner and crossing.
      - ``make startup`` (benches/startup/startup.py): every current within 0.33 % of its settled
        value at 3 us at every corner and crossing (doc/results/startup_*.txt). The loop bench's
-       settling run locks at ff_cold, but its ten-cycle run finds no operating point there.
-     - start-up yes, loop at ff_cold no
+       runs now power up from zero (F1), and its ten-cycle run reaches its stop at ff_cold
+       (design note "Power-up start: a preset that never let go").
+     - start-up yes, loop at ff_cold runs, its figures not yet recorded
    * - D2
      - K_I is twice the plan, so the zero moves toward the crossover and the margin at ff_cold
        falls to 48 to 52 degrees.
@@ -199,8 +202,8 @@ Review of the first loop
      - Keep the replica loop biased in standby and gate only the ring's tails.
      - Transistor wake run (python/errclk/wake.py, benches/wake/wake.py), used by the model's
        relock rows.
-     - tt (restart 2.34 ns); ff_cold (1.81 ns) only from a seed solved at 3.6 V; ss_hot (3.39 ns)
-       only before the level shifter's last revision, no operating point since.
+     - The restart figures (2.34 ns at tt, 1.81 ns at ff_cold, 3.39 ns at ss_hot) came from the
+       earlier seeded wake runs and have not yet been taken again from the power-up start (F1).
    * - D5
      - Band 31 at ss_hot has 12 % of headroom, and extracted rings on this kit run at 0.45 to
        0.8 of their schematic.
@@ -259,8 +262,8 @@ Review of the revised plan
      - high
      - Keep the pump bias lines alive in standby and gate only the steering.
      - Both pumps in the transistor wake run, used by the model's relock rows.
-     - tt; ff_cold only from a seed solved at 3.6 V; ss_hot only before the level shifter's last
-       revision.
+     - Both pumps are in the wake run, which now powers up from zero (F1). Its figures at the
+       corners are not yet recorded.
    * - E3
      - Halving the v_i pfets for D2 leaves a band two steps wide and band 31 at ss_hot below
        4.4 GHz.
@@ -282,3 +285,200 @@ Review of the revised plan
      - Put the divider's filter capacitor on vdd with its pole below 0.1 MHz.
      - Supply-ripple make target.
      - 20 pF on vdd with a 55 kHz pole in spice/bias_gen.spice yes, ripple run no
+
+Review of the corners, the model and the drawn ring
+---------------------------------------------------
+
+The figures below come from the bench runs recorded under doc/results, on the schematic blocks
+with the extracted ring_osc wherever a run holds the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - F1
+     - The loop, wake and spur decks found their operating point at some corners only from a seed,
+       a retry or a preset moved by 0.13 mV. At ff_cold the whole deck gave NaN on most nodes in
+       the first Newton step, while every block alone solved.
+     - high
+     - One start for every deck of more than one block (python/errclk/start.py). The supplies ramp
+       from zero and the controls are held as the controller holds them in reset, so no operating
+       point is solved. Every node that floated in reset or standby gets a defined state from a
+       device of its own block, and cml_div2's idle diode gets a real connection.
+     - Every run prints how far its transient reached and its CPU time, and the table of decks
+       (doc/results/runs.rst) collects them. tests/test_start.py checks the ramps, the holds,
+       the presets' release and every refusal.
+     - yes. The start, its step cap (benches/behavioural/step_limit.va) and the defined states
+       are built: xpark_sink and xpark_source in both pumps, xpark_dis in level_up, xnpark and
+       xppark in loop_filter, xp_1x to xp_4x and xp_1n to xp_4n in tspc_divm (xp_x and xp_n in
+       tspc_div2), a narrower xm1np in cml_to_cmos, and xmrs, xmrb, xmsb and a loaded copy of
+       the reset chain in cml_div2. No bench seeds, retries or nudges a run. The wake and
+       ten-cycle decks reach their stop at tt, ss_hot and ff_cold (design note "Defined states
+       in reset and standby"). The other decks at the corners and crossings are not yet in the
+       table of decks.
+   * - F2
+     - A standalone ``op`` ignores ``.ic``, so the spur and vmid decks left v_i at 0.039 V at tt,
+       3.06 V at ss_hot and 0.004 V at ff_cold instead of at vmid.
+     - high
+     - v_i and c_pi are held at vmid through the loop filter's force gate during the power-up, and
+       v_i is printed beside every figure that depends on it.
+     - ``spur`` bench (vi_from_vmid_mv, which stops the bench beyond 10 mV) and ``ring`` bench
+       (vi_error_max_mv and vp_error_max_mv, the same bound).
+     - yes. The ring bench gives vi_error_max_mv of 4.9 mV at tt, 0.06 mV at ss_hot and 0.12 mV at
+       ff_cold (doc/results/ring_*.txt). The spur results in doc/results were recorded before this
+       change.
+   * - F3
+     - Each pulse of the proportional pump returns up to 745 uA into vmid, which had only about
+       32 fF of its own, so vmid moved from 1.59 to 1.88 V at tt and v_p followed it.
+     - high
+     - Six 5.0 pF cap_cmim tiles from vmid to vdd in bias_gen (xcvmid1 to xcvmid6), with the
+       buffer's impedance rechecked and fed to the model.
+     - ``make vmid`` (benches/bias/vmid_impedance.py: pulse_max_mv, zvmid_1mhz_ohm and
+       zvmid_10mhz_ohm), and the row vmid_excursion of the project's configuration
+       (loop.vmid_excursion_mv, at most 20 mV in the ten-cycle run).
+     - yes. A 745 uA pulse of 0.5 ns moves vmid by 10.4 to 12.7 mV at every corner and crossing
+       on the schematic (doc/results/vmid_impedance_*.txt). The loop bench has not yet recorded
+       vmid_excursion_mv.
+   * - F4
+     - One twelve-parameter fit of the extracted ring missed its own checks at ss_hot (the gain
+       of the 3.0 GHz band 11.5 % off) and at ff_cold (a check point 1.53 % off), which stopped
+       the model and loop benches there.
+     - high
+     - A table of measured ring runs at each corner (python/errclk/ring_table.py), in which the
+       model interpolates. A figure that would need a point outside the table stops with an
+       error.
+     - ``model`` bench at every corner. tests/test_ring_table.py, and
+       test_a_lock_point_outside_the_table_fails in tests/test_model.py.
+     - table, model and tests yes. The model results in doc/results were recorded before the
+       table, so no corner has a model figure from it yet.
+   * - F5
+     - The ring tails sit at a Vce of 2.2 to 2.4 V and ring_bias's xqf and xqrt at 2.37 V
+       (2.53 V at ff_cold), above the kit's 1.6 V warning for npn13G2.
+     - medium
+     - An sg13_hv nmos cascode or a resistor drop above each HBT tail, the replica's too, so that
+       no npn13G2 sees more than 1.5 V, and the ring drawn again.
+     - A row of the project's configuration for the highest npn13G2 Vce in the ring, ring_bias,
+       divider and buffer benches.
+     - no (open as hbt_vce in the pending list)
+   * - F6
+     - The extracted ring swings 0.15 to 0.18 V peak to peak against the replica's 0.35 V, since
+       the replica sets the swing at DC only, which raises the ring's share of the jitter.
+     - medium
+     - Hold the swing at speed, and budget the jitter at 4 ps at the worst corner.
+     - ``ring`` bench (swing in every band it runs, swing_min_v and swing_max_v) and the jitter row.
+     - partly. The ring bench prints the swing at every corner, 0.137 to 0.187 V over tt, ss_hot
+       and ff_cold (doc/results/ring_*.txt). The swing at speed and the 4 ps budget are not built.
+   * - F7
+     - The reset pulse reaches the pumps as 415 ps, and at ss_cold level_up needs 489 ps to rise
+       and 798 ps to fall, so short pulses do not pass and both pumps stay on for about 1 ns.
+     - medium
+     - A faster level_up at ss_cold, with the on time at the pumps within 250 +- 100 ps. Replaced
+       by G4.
+     - ``make level_up`` at every corner and crossing.
+     - partly. The level_up bench prints rise_ps, fall_ps, up_on_ps, dn_on_ps, pump_overlap_ps and
+       narrowest_pulse_ps at every corner and crossing (doc/results/level_up_*.txt). The faster
+       level_up is not built.
+   * - F8
+     - The output buffer bench looked its supply up by corner name and stopped with KeyError at
+       four crossings.
+     - medium
+     - Every bench takes supply and temperature from the corner that sign-off passes.
+     - ``make outbuf`` at the four crossings.
+     - yes. benches/outbuf/outbuf.py reads SIGNOFF_VDD under sign-off, and its results at the four
+       crossings are in doc/results/outbuf_*.txt.
+   * - F9
+     - Three benches characterised the extracted ring at each corner and the faults reran the model
+       bench, so CI took 147 to 165 CPU minutes against 150.
+     - medium
+     - Each bench runs only the bands it needs, the fault that must move a model row is aimed at
+       a short bench that the model reads, and CI prints its CPU time.
+     - CI's wall and CPU time, printed at the end of .ci/run.
+     - partly. .ci/run prints both times. The ring bench runs vmid only in the end bands and about
+       3.0 GHz, and the fault pump_st_output_mirrors now fails the pump bench's row pump_st_floor.
+       No CI run since shows the total.
+   * - F10
+     - At ss_cold the divider chain counts correctly only to 6.0 GHz while band 31 runs 7.26 GHz,
+       so a search that visits it would run on to band 31.
+     - medium
+     - Every divider stage counts correctly to the highest band that search can visit at its
+       corner plus 10 %, at every corner and crossing.
+     - ``make divider`` and ``make tspc`` against the ring's band at the same corner.
+     - partly. The tspc and divider benches take their check frequency from a ring run at their
+       own corner. tspc_divm still falls short at tt and ss_cold (design note "tspc_divm and the
+       chain at the drawn ring's top band").
+
+Review of the plan revised for F1 to F10
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - G1
+     - A start that shunts every node hides bias_gen's zero-current state, and the start-up row,
+       which compares each current with its own settled value, passes a die that stays dead.
+     - high
+     - A row on the lowest bias share (at least 40 %), and a start-up case that begins in the dead
+       state with no shunt and must reach the working state.
+     - ``make startup`` (benches/startup/startup.py, bias_share_min_pct) and the row
+       startup_bias_share, at tt, ss_hot and ff_cold in CI and at the crossings by hand.
+     - yes. The dead case pulls pgate and punit to vdd during the ramp, checks both pump references
+       below 1 % of design before it lets go, and reaches the working state at all seven corners
+       and crossings. The lowest share is 62.8 % at ss_cold (doc/results/startup_*.txt, schematic
+       blocks with the extracted ring tails).
+   * - G2
+     - A table that stops outside its points stops the model in the no-fit and beyond-range cases
+       and in the first comparisons of a cold start, which move v_p by up to 0.93 V.
+     - high
+     - Bands 0 and 31 are run at three v_i. A state outside the table holds the nearest measured
+       value and is counted, and only a margin, crossover, relock or lock-point figure stops on it.
+       K_I and K_P for the margin rows come from a +-50 mV pair at the lock point at N = 16 and 32.
+     - test_band_31_short_of_the_reference_drives_v_i_to_the_rail_and_sets_cal_fail in
+       tests/test_coldstart.py, the rail and pair cases of tests/test_ring_table.py, and the cocotb
+       no-fit and beyond-range cases.
+     - yes (python/errclk/ring_table.py and the ring table of python/errclk/model.py)
+   * - G3
+     - A table of every band with three v_i and two v_p for each chosen band is 107 to 122 runs a
+       corner, about 57 CPU minutes more in CI.
+     - high
+     - The table holds only what the model reads: the bands that search visits at vmid, the found
+       band and its upper neighbour at three v_i, the chosen band at two v_p, and bands 0 and 31
+       at three v_i. Every ring run powers up from zero and measures a few cycles.
+     - test_build_runs_only_what_the_model_reads in tests/test_ring_table.py, the ``model``
+       bench's ring_runs, ring_decks and ring_cpu_s, and CI's CPU time.
+     - yes in the code. The step is held to 5 ps, so slow bands take more than 50 steps a cycle
+       (design note "Ring table decks of the slowest bands stopped by the solver"). No corner's
+       run count or CPU time is recorded yet.
+   * - G4
+     - The on time at the pumps is the reset pulse plus level_up's stretch, 308 to 694 ps over the
+       corners, so F7's window cannot be met by shortening the reset delay.
+     - medium
+     - level_up's fall and rise delays match within 100 ps at every corner and crossing, and the
+       on time lies between the time both pumps need to reach full current at ff_cold and 400 ps
+       at ss_hot.
+     - A row of the project's configuration from the level_up bench at every corner, with the
+       crossings recorded.
+     - no. The level_up bench already prints rise_ps and fall_ps, whose difference
+       is 252 ps at tt, 415 ps at ss_hot and 160 ps at ff_cold (doc/results/level_up_*.txt).
+   * - G5
+     - The force gate can set v_i only to vmid, so a ten-cycle run started there drifts about
+       4.8 ns and does not start in lock.
+     - medium
+     - The deck presets v_i and c_pi and lets go of them before its sequence starts. The force gate
+       stays for the decks that need vmid.
+     - ``loop`` bench (settling_vi_start_v, ten_cycle_vi_start_v and ten_cycle_fb_edges), which
+       stops when v_i starts more than 5 mV from its preset.
+     - yes (python/errclk/settling.py and python/errclk/wake.py). The loop results in doc/results
+       were recorded before this change.

@@ -40,8 +40,10 @@ stopped, the pumps off, C_I isolated and v_p reset to vmid) and moves the contro
 The loop filter's force gate can only set v_i to vmid, so the preset v_i and c_pi are set by the
 start's presets. A bench source pulls each node to the preset with 1 mS and lets go of it 100 ns
 before the sequence starts, so nothing of the bench is connected in the measured window. Each run
-prints v_i where its sequence starts (``settling_vi_start_v``, ``ten_cycle_vi_start_v``) and stops
-with an error when it lies more than 5 mV from the preset.
+prints v_i where its sequence starts (``settling_vi_start_v``, ``ten_cycle_vi_start_v``) and where
+its measured window starts, half a reference period before the first compared edge
+(``settling_vi_window_v``, ``ten_cycle_vi_window_v``). The bench stops with an error when either
+lies more than 5 mV from the preset.
 
 Settling run
 ------------
@@ -53,7 +55,9 @@ The oscillator and dividers are the subcircuit ``osc_div`` in
   along v_p. It is written as a cubic in v_i and v_p (``fit_stand_in``), which must stay within
   0.1 % of the law over v_i +- 0.3 V and v_p +- 0.5 V.
 * Until the sequence starts it runs at its frequency at the preset, whatever its inputs do while the
-  supplies ramp, so that its phase when the PFD is released is known.
+  supplies ramp, so that its phase when the PFD is released is known. Its output is held low until
+  then, as the dividers are held in reset on the chip. A free-running fb clocked the PFD's
+  flip-flops through the whole power-up, which cost about 150 CPU s at tt.
 * An XSPICE ``d_osc`` integrates that frequency divided by N, a ``d_buffer`` adds the measured
   divider latency (``Blocks.divider_latency_s``, from the N-th ring edge after a divider release
   to the fb edge), and a ``dac_bridge`` with 30 ps edges drives ``fb`` through 1 kohm, about the
@@ -63,7 +67,10 @@ The oscillator and dividers are the subcircuit ``osc_div`` in
   ``ring_bias`` (69 fF and 35 fF at tt).
 
 Because the stand-in makes fb directly, the time step is not held to the ring's period. The step is
-capped at 200 ps, which the edges of the PFD and the pumps shorten as they need.
+capped at 200 ps, which the edges of the PFD and the pumps shorten as they need. Note that the
+stand-in's code models make ngspice lower trtol from 7 to 1 for the whole deck. It is left at 1,
+because at 7 the error trace stepped by up to 16 ps between successive pairs and the static offset
+at tt moved by 8 ps.
 
 The reference is a 125 MHz pulse with 100 ps edges through 50 ohm. The PFD is held in reset until
 half a period before the first compared reference edge, and the stand-in is phased so that its fb
@@ -111,7 +118,10 @@ static_phase_error_ps           settling         magnitude of the mean fb - ref 
                                                  pairs from five time constants of the zero on
 power_mw                        ten-cycle        both supplies over the ten cycles
 vmid_excursion_mv               ten-cycle        largest deviation of vmid from its mean over the
-                                                 ten cycles
+                                                 measured window of the ten-cycle run on
+                                                 transistors, from half a period before the first
+                                                 compared reference edge to half a period after
+                                                 the tenth
 settling_locked                 settling         1 when every pair from five time constants on lies
                                                  within 25 ps of their mean, that mean is under half
                                                  the step, and the fb and reference edge counts
@@ -131,6 +141,8 @@ ten_cycle_vp_offset_mv
 ten_cycle_correction_cycles     ten-cycle        cycles over which those moves are taken
 settling_vi_start_v,            each             v_i where the sequence starts, within 5 mV of the
 ten_cycle_vi_start_v                             preset
+settling_vi_window_v,           each             v_i where the measured window starts, within 5 mV
+ten_cycle_vi_window_v                            of the preset
 preset_vi_v                     ring runs        the preset v_i of both runs
 preset_k_p_mhz_per_v            ring runs        K_P of the band at the preset, for the stand-in
 settling_cpu_s,                 each             CPU seconds of the run alone
@@ -144,6 +156,39 @@ step_error_pct                  settling, model  largest difference of the model
 The settling run writes ``lock.csv``, ``controls.csv`` and ``run.csv`` in its folder, so you can draw
 it with ``scripts/plot_lock.py``.
 
+Results
+-------
+
+The figures below are from ``make loop-runs CORNER=C`` on this machine, on the schematics with the
+extracted ``ring_osc``. The tt run used ``level_up`` before its ``xlift_a`` device was added, and
+the other two runs used it. CPU seconds were measured with five other simulations running beside
+the bench.
+
+==============================  ==========  ==========  ==========
+figure                          tt          ss_hot      ff_cold
+==============================  ==========  ==========  ==========
+locked                          1           1           1
+static_phase_error_ps           6.46        21.02       0.13
+step_error_pct                  4.34        4.86        9.69
+vmid_excursion_mv               3.95        3.77        3.83
+power_mw                        37.36       26.57       53.71
+band                            9           16          4
+preset_vi_v                     1.752       1.444       1.739
+settling_zero_mhz               0.429       0.225       0.890
+ten_cycle_first_error_ps        -296.4      -279.8      -300.7
+ten_cycle_last_error_ps         -37.1       190.5       -51.4
+ten_cycle_vi_window_v           1.751       1.444       1.738
+characterisation CPU s          489         181         203
+preset rings CPU s              73          74          113
+ten-cycle run CPU s             496         490         706
+settling run CPU s              570         1049        323
+whole bench CPU s               1629        1795        1345
+==============================  ==========  ==========  ==========
+
+The bench needs more than the 900 CPU s a corner that CI's budget leaves for it. The ten-cycle run
+is held to 50 steps a ring period for its whole 103 ns, and the settling run to five time
+constants of the zero at trtol = 1.
+
 Whole transistor run
 --------------------
 
@@ -152,9 +197,10 @@ transistor lock, and records it in ``doc/results/loop_<corner>.txt``. It picks t
 3.0 GHz at vmid with ring runs (``wake.pick_band``, described under the wake run), presets v_i with
 the same deck of ring runs as the loop bench, and starts the loop from the power-up with the same
 pause as the ten-cycle run, the first compared fb edge 0.5 ns behind the reference. It then runs
-0.6 us, prints ``vmid_excursion_mv`` over the run from the first compared edge, and judges lock from the last 30
-pairs (within 25 ps of the mean of the last 20, that mean under half the step, and the counts within
-one). Note that 0.6 us is less than two time constants of the zero at tt, so its static phase error
+0.6 us, prints v_i where the sequence and the measured window start (``vi_start_v``,
+``vi_window_v``, each within 5 mV of the preset) and ``vmid_excursion_mv`` over the run from the
+first compared edge, and judges lock from the last 30 pairs (within 25 ps of the mean of the last
+20, that mean under half the step, and the counts within one). Note that 0.6 us is less than two time constants of the zero at tt, so its static phase error
 is taken before five time constants of the zero and still carries part of the integral path's
 settling. The run takes 20 to 40 CPU minutes a corner, so run one corner at a time.
 
@@ -223,9 +269,9 @@ run's first error is outside the 1.2 ns bound, because its dividers' latency fro
 first fb edge was 1.93 ns against 0.98 ns at tt. The vmid excursion at ss_hot and ff_cold is from the
 committed bias_gen, before its decoupling.
 
-The power-up costs a ring deck about half of its CPU time and a spur lock run nearly all of it. A
-loop bench at one corner takes about 1.5 minutes of preset rings, 8 to 10 minutes of ten-cycle run
-and 12 to 16 minutes of settling run, and the spur bench about 7 minutes.
+The power-up costs a ring deck about half of its CPU time and a spur lock run nearly all of it. The
+loop bench's own CPU time at each corner is given under Results above, and the spur bench takes
+about 7 minutes.
 
 Wake run
 --------

@@ -60,8 +60,8 @@ writes it, and ``Blocks.from_json`` reads it back and refuses a missing, extra o
 ======================  =============================================================================
 field                   measured by ``characterise.measure`` as
 ======================  =============================================================================
-``vdd``, ``vmid``       the corner's supply, and vmid at the operating point of bias_gen with both
-                        pumps and the loop filter at M = 6
+``vdd``, ``vmid``       the corner's supply, and vmid at the operating point of bias_gen at M = 6,
+                        with its pump references into 0.85 V as into the pumps' diodes
 ``pump_st``,            DC sweeps of each pump's output from 0.2 to 3.1 V in 50 mV steps with up,
 ``pump_prop``           dn or neither asserted, at M = 4 to 8, referenced by bias_gen (``Curve``)
 ``c_i``                 C_I from the admittance at v_i at 1 MHz, 1 A of AC current into cpi
@@ -80,33 +80,50 @@ field                   measured by ``characterise.measure`` as
 ``wake_first_error_s``  or null when that module is not there
 ======================  =============================================================================
 
-The pump and loop-filter decks start bias_gen with a 1e12 ohm node shunt and retry with gmin
-raised to 1e-11 and 1e-10, as the pump bench does.
+The pump sweeps, the reset pulse and the divider latency are power-ups from the one start
+(``python/errclk/start.py``). The loop filter, vmid and the leakage are single blocks whose plain
+operating point solves, and the vmid run is refused when bias_gen's references carry under 40 % of
+their current, as in its zero-current state.
 
 Ring table
 ----------
 
 The ring is a table of measured frequencies at the corner, not a formula. It holds only what the
-model reads. Every run is a deck of ``python/errclk/ring_runs.py``: ring_osc with its replica bias,
-cml_div2 and cml_outbuf into 200 fF a side, started from the power-up at 50 steps a period of the
-fastest ring in the deck and measured over its last four periods. A run at vmid takes v_i and v_P
-from bias_gen through the loop filter's force and reset gates, which also give the table's vmid
-(``vmid_vi``, ``vmid_vp``). Any other level comes from a bench source. ``ring_table.build`` runs:
+model reads, and ``ring_table.build`` measures it in stepped decks of ``python/errclk/ring_runs.py``.
+A stepped deck holds one ring_osc with its replica bias, cml_div2 and cml_outbuf into 200 fF a side,
+powered up once, and steps it through its points in one transient, ordered by band. Between two
+points the ring's tails are off for 150 ns, or 400 ns where the band changes, while bench sources
+move v_i, v_P and the band bits and the replica loop settles. Each point then starts with a 1 mA kick, runs at 50 steps a period of its own frequency and
+is measured over three periods, after 0.8 ns or five periods, whichever is longer. cml_div2 is held in
+reset through the deck, as the controller holds it in standby, because a running divider oscillates
+by itself near 20 GHz and stalls the solver at such steps
+(``doc/design_notes/ring-table-stepped-decks.rst``).
+
+A point "at vmid" takes v_i or v_P from a bench source at the vmid that the characterisation
+measured on bias_gen in the same run, which is also the table's ``vmid_vi`` and ``vmid_vp``. Any
+other level is a bench source as well. ``ring_table.build`` runs, one deck a step:
 
 1. the bands that band search visits at vmid. It starts with band 16, then, round by round, runs
    the bands that the controller's binary search and centring step (``model.band_search``) can
    reach at each N from the counts of the bands run so far. A count within 1.25 of a decision is
-   followed both ways, because the window can hold one fb2 edge more or less with its phase;
-2. the bands that the search finds, their upper neighbours, and bands 0 and 31 at v_i = 0.9 and
-   2.4 V, with v_P at vmid;
-3. the bands that centring leaves at v_P = vmid - 0.5 V and vmid + 0.5 V, with v_i at vmid;
-4. at N = 16 and 32, a pair at the lock point: v_i 50 mV either side with v_P at vmid, and v_P
-   50 mV either side with v_i held. The pair is run again, twice at most, when the lock point that
-   its own runs give lies more than 10 mV from it.
+   followed both ways, because the window can hold one fb2 edge more or less with its phase. A round
+   also takes the bands that the search will visit beyond the next trial, where the estimate of
+   their count lies clear of the decision by its own spread;
+2. the bands that the search finds and their upper neighbours at v_i = 0.9 and 2.4 V, with v_P at
+   vmid, together with the bands that centring leaves at v_P = vmid - 0.8 V and vmid + 0.8 V, with
+   v_i at vmid. When the table serves every N, bands 0 and 31 join the v_i runs for the cold start's
+   reference that no band fits;
+3. at N = 16 and 32, a v_i pair 50 mV either side of the lock point that the axes give, with v_P
+   at vmid;
+4. a v_P pair 50 mV either side of vmid, with v_i at the lock point that the table gives with the
+   v_i pair in it. The v_i pair is run again there, with the v_P pair, when that lock point lies
+   more than 25 mV from its centre.
 
-Rings whose estimated frequencies lie within a ratio of 1.3 share a deck of up to six. Note that the
-power-up costs about 8 CPU s a ring at tt whatever the deck holds, more than the rings' cycles, so a
-table costs in proportion to its runs.
+Each point's step and window come from a bracket of its estimated frequency. A point that makes too
+few edges, has a last period more than 0.2 % off its first, or runs more than 1.25 times faster
+than its bracket (so with fewer than 40 steps a period) is run once more in a deck of its own, with
+the bracket widened or taken from the failed run and, after a drift, twice the settle. A second
+failure stops the bench.
 
 A band's frequency is its run at vmid plus a change along v_i and a change along v_P:
 
@@ -134,12 +151,28 @@ Each reported figure reads the table strictly and stops with a ``ModelError`` at
 
 At an N listed in ``margin_divides`` (16 and 32 in the model bench) ``lock_point`` takes K_I and K_P
 from that N's pair, whose centre must lie within 25 mV of the lock point in both voltages, and
-``LoopPoint.gain_source`` says ``pair``. At other N the gains are the table's slopes.
+``LoopPoint.gain_source`` says ``pair``. K_I is the chord of the v_i pair and K_P the chord of the
+v_P pair. At other N the gains are the table's slopes.
 
-The bench prints ``ring_runs``, ``ring_decks``, ``ring_cpu_s``, ``ring_bands`` (bands run at vmid),
-``ring_pairs`` and ``ring_band_n<N>``, the band that search and centring leave at vmid on the
-table. ``characterise.measure(..., divides=(24,))`` builds the table for N = 24 alone, with no pair,
-as the loop bench needs. ``RingTable.sample(function)`` makes a table of a known function, for tests.
+The bench prints these figures of the table:
+
+=========================  ==========================================================================
+figure                     meaning
+=========================  ==========================================================================
+``ring_runs``              points measured, each a ring run at one band, v_i and v_P
+``ring_decks``             stepped decks, each one ngspice run with one power-up
+``ring_retries``           points run a second time after a failed check
+``ring_cpu_s``             CPU time of the decks
+``ring_power_up_steps``    time points of the decks before their sequence starts
+``ring_sequence_steps``    time points of the points, their off times included
+``ring_bands``             bands run at vmid
+``ring_pairs``             pairs for the margin rows
+``ring_band_n<N>``         the band that search and centring leave at vmid on the table
+=========================  ==========================================================================
+
+``characterise.measure(..., divides=(24,))`` builds the table for N = 24 alone, with no pair and
+without bands 0 and 31, as the loop bench needs. ``RingTable.sample(function)`` makes a table of a
+known function, for tests.
 
 Linearised loop
 ---------------
@@ -237,7 +270,9 @@ The relock case starts in lock, parks for 20 us with the controls of standby (ri
 dividers stopped, C_I isolated, PFD reset), so that v_i droops by the leakage, then wakes as the
 controller does: ring_en first, the dividers on the fourth reference edge after it and the PFD,
 pumps and C_I on the falling edge that follows. The first compared pair is placed at the wake
-run's first error.
+run's first error. A relock that the model refuses, for example because v_P leaves the table's
+runs, leaves its row out and the bench says why. The missing row then fails in sign-off, and the
+bench goes on to the jitter row.
 
 The jitter row is ``noise.estimate`` at the lock point of N = 24. Its other figures are printed
 with the prefix ``noise_``. When the estimate's own checks refuse it, the bench says so and leaves
@@ -281,77 +316,66 @@ What the model leaves out
 Results
 -------
 
-The ring table was built by hand at three corners on the extracted ring_osc, with ring_bias,
-cml_div2, cml_outbuf, bias_gen, both pumps and the loop filter from their schematics, through
-``ring_table.measure`` alone. The model bench itself has not run on the table yet. The CPU times
-were taken on a machine shared with other runs, which made the same deck up to 40 % slower. The
-ff_cold table ran before the pair rule became 10 mV, but every pair there already lay within 9 mV
-of its lock point, so the present rule makes the same runs.
+The figures below come from the model bench, run by hand at each corner as
+``python3 benches/loop/loop.py model --corner <corner>`` on the working tree after e442a5b, and are
+recorded in ``doc/results/model_<corner>.txt``. ring_osc is its extracted layout
+(``build/extracted/ring_osc_sim.spice`` from ``make extract``) and every other block its schematic.
+The rows come from the model fitted to the blocks of the same run, and the jitter from the
+estimate of ``noise.py``. The CPU times were taken on the eight-core machine while four to eight
+other simulations ran, which made the same deck about 10 to 20 % slower than on a quieter machine.
 
-=========================  ================  ================  ================
-figure                     tt                ss_hot            ff_cold
-=========================  ================  ================  ================
-``ring_runs``              76                82                53
-``ring_decks``             26                27                19
-``ring_cpu_s``             1661              1796              1409
-``ring_bands``             14                16                11
-``ring_pairs``             3                 3                 3
-vmid at v_i, V             1.6547            1.5860            1.7365
-band at N = 16 to 32       5 7 9 11 12       10 13 16 19 23    1 3 4 5 7
-=========================  ================  ================  ================
-
-Centring can go either way at N = 32 at every corner (bands 12 and 13 at tt, 22 and 23 at
-ss_hot, 6 and 7 at ff_cold), so each table holds both bands with their pairs. At tt and ss_hot
-each pair was run twice, because the lock point of its first runs lay 14 to 32 mV from it. The
-pair gains at tt are K_I = -754 and K_P = -373 MHz/V (N = 16, band 5) and -742 and -427 MHz/V
-(N = 32, band 12).
-
-As a check of the table alone, the RTL cold start was run against each table with the pumps and
-loop filter of the hand-written tt sketch (``tests/logic/sketch.py``), not the corner's own. It
-locked at every N in the band that the table's own search gives, with no lookup outside the table.
-The controller's 23 cocotb cases passed on the tt table with the same sketch blocks.
-
-The figures below come from the model bench run at each corner by hand with
-``make model CORNER=<corner>`` on 0b30288, on the first-cut schematic ring and with the
-twelve-parameter ring fit that the table replaced, with
-the fit's step cap at 5 ps and the wake bench's power-up seed. The ss_hot and ff_cold runs are
-recorded in ``doc/results/model_<corner>.txt``. The step cap went back to 10 ps afterwards, because
-the fit at 5 ps moved the tt lock point to v_i 1.5585 V, from which the loop bench's settling run
-found no operating point in CI; ``doc/results/model_tt.txt`` therefore keeps the tt run at 10 ps
-(pm 70.1 and 71.7 deg, bandwidth 3.56 to 3.79 MHz, relock 0.39 and 0.32 us, jitter 5.72 ps). The rows come from the model, the block figures from the schematic in the
-same run, and the jitter from the estimate of ``noise.py``.
-
-=========================  ============  ============  ============  ==============
+=========================  ============  ============  ============  ================
 figure                     tt            ss_hot        ff_cold       limit
-=========================  ============  ============  ============  ==============
-``pm_n16_deg``             70.0          69.6          58.4          50 min
-``pm_n32_deg``             71.7          69.6          65.7          50 min
-``fc_min_mhz``             2.57          2.89          2.20          1.5 min
-``fc_max_mhz``             2.78          3.14          2.37          6 max
-``bw_min_mhz``             3.56          4.24          3.13          1.5 min
-``bw_max_mhz``             3.78          4.69          3.42          6 max
-``relock_n16_us``          0.39          0.80          0.46          1.5 max
-``relock_n32_us``          0.33          0.85          0.47          1.5 max
+=========================  ============  ============  ============  ================
+``pm_n16_deg``             68.9          68.6          58.8          50 min
+``pm_n32_deg``             72.4          69.2          66.2          50 min
+``fc_min_mhz``             2.70          2.78          2.25          1.5 min
+``fc_max_mhz``             3.21          3.24          2.57          6 max
+``bw_min_mhz``             3.72          4.03          3.22          1.5 min
+``bw_max_mhz``             4.39          4.81          3.58          6 max
+``relock_n16_us``          0.50          1.03          0.46          1.5 max
+``relock_n32_us``          0.12          1.12          0.45          1.5 max
 ``coldstart_locked``       1             1             1             1 min
-``coldstart_us``           12.4          12.6          12.2          20 max, stretch
-``st_speedup_pct``         -10.8         12.4          0             30 min, stretch
-``jitter_rms_ps``          5.55          6.28          refused       8 max
-``characterise_cpu_s``     129           296           159
-``wake_cpu_s``             155           279           283
-``cpu_s``                  335           632           512
-=========================  ============  ============  ============  ==============
+``coldstart_us``           12.4          12.6          12.3          20 max, stretch
+``st_speedup_pct``         -37.0         4.4           1.7           30 min, stretch
+``jitter_rms_ps``          6.58          not printed   6.81          8 max
+=========================  ============  ============  ============  ================
 
-The wake bench at
-ss_hot found no operating point from the zero start or from seeds solved at 3.3 and 3.6 V, and its
-wake run came from a seed of its own power-up run; at ff_cold the band-run trio and the wake run
-came from the 3.6 V seed (``doc/design_notes/corner-operating-points-level_up.rst``). The bench
-prints those failures, and sign-off voids a run whose output holds one, so the ss_hot and ff_cold
-figures are recorded but not signed off. At ff_cold the jitter estimate refused its kicked ring:
-double kicks gave 7.2 % more or less ISF than single ones, over its 5 % check, where the run before
-the step change gave 6.33 ps (ISF linearity 1.05 %). The self-tracking pump saves little or no relock time
-against a constant pump at its lock-point current. A relock starts from a small error (0.47 ns at
-tt, 0.58 ns at ff_cold and 2.2 ns at ss_hot in the wake runs), and by a hand estimate that moves
-v_i by about a millivolt a cycle, far inside the 0.6 V over which the pump's current doubles.
+The CPU time of each part, in seconds:
+
+=========================  ============  ============  ============
+figure                     tt            ss_hot        ff_cold
+=========================  ============  ============  ============
+``ring_runs``              64            70            53
+``ring_decks``             6             7             6
+``ring_cpu_s``             411           439           362
+``characterise_cpu_s``     492           519           438
+``wake_cpu_s``             181           312           206
+``cpu_s``                  798           not printed   794
+=========================  ============  ============  ============
+
+``characterise_cpu_s`` holds the pump sweeps (50 to 62 s), the reset pulse and divider latency
+(about 15 s each) and the ring table. The ring table took 1409 to 1796 CPU s a corner before it
+moved to stepped decks (``doc/design_notes/ring-table-stepped-decks.rst``), in 53 to 82 runs of
+decks of up to six rings. A stepped deck pays its power-up (about 1200 time points, 5.5 CPU s at tt
+on a quiet machine) once for all its points, and a point then costs about 770 time points, of which
+about 600 are the ring's own at 50 a period. The pair gains at tt came out as before, K_I = -758
+and K_P = -373 MHz/V at N = 16 (band 5) against -754 and -373 from the old table, and -740 and
+-427 MHz/V at N = 32 (band 12) against -742 and -427.
+
+The characterisation is budgeted at 500 CPU s a corner, so that CI stays within its 150 CPU
+minutes. tt and ff_cold were within it and ss_hot took 519 s, under the load above. The loop bench
+builds the table for N = 24 alone, without pairs and without bands 0 and 31. Run by hand at tt
+through ``characterise.measure(..., wake_run=False, divides=(24,))``, its characterisation took
+158 CPU s, of which the table's 11 points in 4 decks took 81 s.
+
+The ss_hot run stopped in the jitter estimate. Its held ring (``noise.held_deck``) found no
+operating point at the fourth of its eight phases, after gmin and source stepping, so
+``jitter_rms_ps`` and ``cpu_s`` were not printed there, and ``doc/results/model_ss_hot.txt`` holds the figures printed before the stop.
+The wake runs gave a first error of 499 ps at tt, 2475 ps at ss_hot and 632 ps at ff_cold. The
+ss_hot relock from 2.5 ns took v_P 0.54 V below vmid, which is why the table's v_P runs lie 0.8 V
+either side of it. At ss_hot the wake run took its band from its own ring decks, since the table
+does not hold band 15, the lower neighbour of the band nearest 3.0 GHz, at vmid.
 
 Run as the loop bench at tt, the model and the settling run agree within 7.4 % of the phase step
 (``step_error_pct`` in ``doc/results/loop_runs_tt.txt``). Before the level shifter was revised

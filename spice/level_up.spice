@@ -31,6 +31,9 @@ xtop_a node_a node_b vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2
 xkeep_a node_a node_c vdd vdd sg13_hv_pmos w=0.4u l=1.5u
 xhold_c node_c inb vss vss sg13_hv_nmos w=1u l=0.45u
 xkeep_c node_c node_a vdd vdd sg13_hv_pmos w=0.5u l=1u
+* xlift_a holds node_a near vdd while vdd ramps with in low, because the keeper is too weak to
+* follow the ramp. Without it every level_up with a low input flipped at once near 0.8 V of vdd.
+xlift_a vdd inb node_a vss sg13_hv_nmos w=0.45u l=0.45u
 
 * node_b discharge
 * Both inb and held are high only from in falling until held falls.

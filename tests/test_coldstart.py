@@ -73,17 +73,19 @@ def test_cold_start_on_sketch_blocks(tmp_path):
     assert cpu > 0
 
 
-def test_band_31_short_of_the_reference_drives_v_i_to_the_rail_and_sets_cal_fail(tmp_path):
+def test_band_31_short_of_the_reference_drives_v_i_to_the_rail_and_sets_cal_fail(tmp_path, monkeypatch):
     # A built table whose band 31 tops out at 3.9 GHz, so that N = 32 cannot lock. The loop closes in
-    # band 31 and pulls v_i far below the table's runs, which hold their nearest value with no error.
-    # This ring is slower than any corner's, so the deck windows are not checked.
+    # band 31 and pulls v_i to 0.3 V, far below the table's runs, which hold their nearest value with
+    # no error. The pumps comply down to 0.3 V here, so that v_i gets there. This ring is slower
+    # than any corner's, so the deck brackets are not checked.
     import sketch
-    from test_ring_table import Runner, curved
+    from test_ring_table import VMID, Runner, curved
 
     from errclk import ring_table
 
     scale = 3.9e9 / curved(31, 0.9, 1.6546)
-    table, _ = ring_table.build(Runner(lambda band, vi, vp: curved(band, vi, vp, scale), windows=False))
+    table, _ = ring_table.build(Runner(lambda band, vi, vp: curved(band, vi, vp, scale), brackets=False), VMID)
+    monkeypatch.setattr(sketch, "COMPLIANCE", (0.3, 2.95))
     blocks = sketch.blocks()
     blocks.ring = table
     path = tmp_path / "blocks.json"
@@ -93,7 +95,7 @@ def test_band_31_short_of_the_reference_drives_v_i_to_the_rail_and_sets_cal_fail
     print(f"N = 32: band {short.band}, cal_fail {short.cal_fail}, lowest v_i {short.vi_low:.3f} V, "
           f"{short.outside} lookups outside the table")
     assert short.band == 31 and short.cal_fail and not short.locked
-    assert short.vi_low < 0.5
+    assert short.vi_low <= 0.31
     assert short.outside > 0
     for n in (16, 20, 24):
         assert found[n].locked and not found[n].cal_fail

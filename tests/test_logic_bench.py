@@ -63,6 +63,29 @@ def test_summary_refuses_missing_or_garbled_results(results):
         logic.summarise(results, CASES)
 
 
+# Cells for runs by hand
+
+def test_bench_cells_follow_the_configuration():
+    print("the logic bench's cells in errclk.toml, ring_osc and cml_div2 among them")
+    cells = logic.bench_cells()
+    assert "ring_osc" in cells and "cml_div2" in cells and "errclk" not in cells
+    assert len(cells) == len(set(cells)) == 13
+
+
+def test_bench_cells_refuse_a_missing_or_empty_entry(tmp_path):
+    print("no file, no logic bench, and a logic bench without cells")
+    with pytest.raises(logic.BenchError):
+        logic.bench_cells(tmp_path / "missing.toml")
+    other = tmp_path / "other.toml"
+    other.write_text('[[bench]]\nname = "flow"\ncell = ["pfd"]\n')
+    with pytest.raises(logic.BenchError):
+        logic.bench_cells(other)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('[[bench]]\nname = "logic"\ncommand = "x"\n')
+    with pytest.raises(logic.BenchError):
+        logic.bench_cells(empty)
+
+
 # Reset test output
 
 def test_reset_figure_is_read():

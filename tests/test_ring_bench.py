@@ -1,18 +1,24 @@
-"""Ring bench deck plan, figures and placement checks"""
+"""Ring bench walk plan, windows, figures and placement checks"""
 
 import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "ring"))
 
+import walk  # noqa: E402
+from errclk import start  # noqa: E402
 from errclk.measure import MeasureError  # noqa: E402
 from errclk.ring_runs import Ring, RingResult  # noqa: E402
 
-VMID = 1.65
+VDD = 3.3
+VMID = VDD / 2
+SCALE = {"low": 1.2, "mid": 1.0, "high": 0.85}
 
 
 def load(name, path):
@@ -27,183 +33,253 @@ def ring():
     return load("ring_bench", "benches/ring/ring.py")
 
 
-def grid(band, level, offset=0.0):
-    """A band grid of 250 MHz steps, falling with v_i: +20 % at 0.9 V and -15 % at 2.4 V."""
-    base = 1.0e9 + offset + 0.25e9 * band
-    return base * {"low": 1.2, "mid": 1.0, "high": 0.85}[level]
+def grid(band, vi, vp=VMID, scale=1.0):
+    """A band grid like the drawn ring's at tt: 245 MHz a band, with v_i moving the band's offset
+    from 5.71 at 0.9 V to 2.24 at 2.4 V, and 10 % of the frequency off a volt of v_p."""
+    offset = 5.71 + (2.24 - 5.71) * (vi - 0.9) / 1.5
+    return scale * 0.245e9 * (band + offset) * (1 - 0.1 * (vp - VMID))
 
 
-def fake_run(ring, monkeypatch, truth, swing=lambda band, level: 0.17, vi_offset=0.0, vmid_offset=0.0):
-    """Stand ring_runs.run in with the grid; return the list of decks it was given. v_i at vmid
-    sits vi_offset from the vmid node, which sits vmid_offset from vdd/2."""
-    decks = []
+def fake_walk(ring, monkeypatch, truth=grid, vi_offset=0.0):
+    """Stand walk.run in with the grid; return the list of walks it was given."""
+    walks = []
 
-    def run(header, cells, folder, rings, fastest, slowest, title=""):
-        decks.append((list(rings), fastest, slowest))
-        results = []
-        for entry in rings:
-            node = VMID + vmid_offset if entry.vi is None or entry.vp is None else None
-            if entry.vi is None:
-                level, vi, vp = "mid", node + vi_offset, node
-            else:
-                level = "low" if entry.vi < 1.0 else "high" if entry.vi > 2.0 else None
-                vi, vp = entry.vi, entry.vp
-            if level is None:
-                frequency = truth(entry.band, "mid") * (1 - 0.25 * (entry.vi - VMID) - 0.1 * (entry.vp - VMID))
-                level = "mid"
-            else:
-                frequency = truth(entry.band, level)
-            results.append(RingResult(ring=entry, frequency_hz=frequency, swing_v=swing(entry.band, level),
-                                      vi_v=vi, vp_v=vp, drift=0.0, vmid_v=node))
-        return results, 10.0
+    def run(header, cells, folder, windows, vdd, title=""):
+        walks.append(list(windows))
+        found = [RingResult(ring=window.ring, frequency_hz=truth(window.ring.band, window.ring.vi, window.ring.vp),
+                            swing_v=0.17, vi_v=window.ring.vi + vi_offset, vp_v=window.ring.vp, drift=0.0)
+                 for window in windows]
+        return found, 10.0
 
-    monkeypatch.setattr(ring.ring_runs, "run", run)
-    return decks
+    monkeypatch.setattr(ring.walk, "run", run)
+    return walks
 
 
-def test_estimate_draws_through_the_nearest_bands(ring):
-    print("a straight band grid is extended exactly, and vmid follows the nearest band run at vmid")
-    found = {(31, "low"): grid(31, "low"), (30, "low"): grid(30, "low"), (31, "high"): grid(31, "high"),
-             (30, "high"): grid(30, "high")}
-    assert ring.estimate(found, 27, "low", VMID) == pytest.approx(grid(27, "low"))
-    assert ring.estimate(found, 31, "low", VMID) == grid(31, "low")
-    assert ring.estimate({(31, "low"): 9e9}, 30, "low", VMID) is None
+# Walk deck
 
-    # half way in v_i is the mean of both ends, 1.025 of the grid's vmid, until a band is run at vmid
-    assert ring.estimate(found, 31, "mid", VMID) == pytest.approx(1.025 * grid(31, "mid"))
-    found[31, "mid"] = grid(31, "mid")
-    assert ring.estimate(found, 29, "mid", VMID) == pytest.approx(grid(29, "mid"))
+def windows():
+    return [walk.Window(Ring(31, 0.9, VMID), 10e9, 8e9), walk.Window(Ring(2, 2.4, VMID), 1.2e9, 0.9e9),
+            walk.Window(Ring(2, VMID, VMID - 0.1), 1.3e9, 1.0e9)]
 
 
-def test_estimate_never_falls_to_zero(ring):
-    print("a steep grid extended far below its last band stays above a third of it")
-    found = {(2, "high"): 0.3e9, (3, "high"): 0.9e9}
-    assert ring.estimate(found, 0, "high", VMID) == pytest.approx(0.09e9)
+def test_schedule_leaves_a_gap_between_windows():
+    print("three windows, each as long as its slowest ring needs, a gap apart")
+    times = walk.schedule(windows())
+    assert times[0][0] == 0.0
+    on, off = times[0]
+    assert off - on == pytest.approx(walk.SETTLE_TIME + (walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 8e9)
+    slow = walk.Window(Ring(0, 2.4, VMID), 0.3e9, 0.25e9)
+    assert slow.length() == pytest.approx((walk.SLOW_PERIODS + walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 0.25e9)
+
+    # the slow rings settle for SLOW_SETTLE before their last periods
+    on, off = times[1]
+    assert off - on == pytest.approx(walk.SLOW_SETTLE + (walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 0.9e9)
+    assert times[1][0] - times[0][1] == pytest.approx(walk.GAP)
 
 
-@pytest.mark.parametrize("offset", [0.0, 0.12e9, -0.4e9])
-def test_sweep_runs_every_ring_inside_its_bracket(ring, monkeypatch, tmp_path, offset):
-    print(f"the deck plan over a grid from {1.0 + offset / 1e9:.2f} GHz")
+def test_deck_holds_one_ring_and_caps_each_window():
+    print("one ring, its band bits and controls stepping between windows, a step cap a window")
+    text, times = walk.deck("* header", "* cells", windows(), VDD)
+    assert text.count("ring_osc") == 1 and text.count("ring_bias") == 1
+    assert "xdiv p n rst dp dn vdd 0 cml_div2" in text
+    caps = [line for line in text.split("\n") if line.startswith(".model window")]
+    assert len(caps) == 3
+    assert f"hold={1 / (walk.STEPS_PER_PERIOD * 10e9):.6g}" in caps[0]
+    assert f"hold={walk.MAX_STEP:.6g}" in caps[1]
 
-    def truth(band, level):
-        return grid(band, level, offset)
+    # a leg is on while its bit is low: band 31 starts with every leg on, band 2 then turns bit 0 off
+    bit0 = next(line for line in text.split("\n") if line.startswith("vband0 "))
+    change = times[0][1] + walk.CHANGE_DELAY
+    assert bit0.startswith("vband0 band0 0 pwl(0.000000e+00 0 ")
+    assert f"{change + walk.CHANGE_EDGE:.6e} 3.3" in bit0
+    assert next(line for line in text.split("\n") if line.startswith("vband1 ")) == "vband1 band1 0 pwl(0.000000e+00 0)"
+    vp = next(line for line in text.split("\n") if line.startswith("vvp "))
+    assert f"{VMID - 0.1:.6g}" in vp
 
-    decks = fake_run(ring, monkeypatch, truth)
-    results, cpu, count = ring.sweep("* header\n", "* cells\n", tmp_path, VMID)
-    assert count == len(decks) and cpu == pytest.approx(10.0 * count)
+    # the start holds the ring off and the divider in reset until the first window
+    started = start.deck(text.replace("* cells", "").replace("* header", ""), held={"en": 0, "rst": VDD})
+    assert "ven en 0 pwl(0 0" in started
+
+
+def test_deck_refuses_a_bad_window():
+    with pytest.raises(MeasureError):
+        walk.deck("", "", [], VDD)
+    with pytest.raises(MeasureError):
+        walk.schedule([walk.Window(Ring(3, 0.9, VMID), 1e9, 2e9)])
+    with pytest.raises(MeasureError):
+        walk.schedule([walk.Window(Ring(32, 0.9, VMID), 2e9, 1e9)])
+    with pytest.raises(MeasureError):
+        walk.schedule([walk.Window(Ring(3, None, VMID), 2e9, 1e9)])
+
+
+def waves(times, frequencies, points_per_ns=400, growth=None):
+    """Differential sines in each window, the ring at rest between them."""
+    stop = times[-1][1]
+    time = np.linspace(0, stop, int(stop * 1e9 * points_per_ns) + 1)
+    positive = np.full_like(time, VDD)
+    negative = np.full_like(time, VDD)
+    for (on, off), frequency in zip(times, frequencies):
+        inside = (time >= on) & (time <= off)
+        phase = 2 * np.pi * frequency * (time[inside] - on)
+        if growth is not None:
+            phase = phase * (1 + growth * (time[inside] - on) / (off - on))
+        positive[inside] = VDD - 0.1 + 0.08 * np.sin(phase)
+        negative[inside] = VDD - 0.1 - 0.08 * np.sin(phase)
+    return time, positive, negative
+
+
+def test_windows_read_their_own_frequency():
+    print("3.1 GHz and 1.05 GHz in two windows read back within 0.01 %")
+    chosen = windows()[1:]
+    times = walk.schedule(chosen)
+    time, positive, negative = waves(times, [1.05e9, 1.16e9])
+    vi = np.where(time < times[0][1] + walk.CHANGE_DELAY, 2.4, VMID)
+    vp = np.where(time < times[0][1] + walk.CHANGE_DELAY, VMID, VMID - 0.1)
+    data = {"time": time + start.READY, "v(p)": positive, "v(n)": negative, "v(vi)": vi, "v(vp)": vp}
+    found = walk.results(data, chosen, times)
+    assert found[0].frequency_hz == pytest.approx(1.05e9, rel=1e-4)
+    assert found[1].frequency_hz == pytest.approx(1.16e9, rel=1e-4)
+    assert found[0].swing_v == pytest.approx(0.16, rel=1e-3)
+    assert found[0].vi_v == pytest.approx(2.4) and found[1].vp_v == pytest.approx(VMID - 0.1)
+    assert max(result.drift for result in found) < 1e-4
+
+
+def test_a_window_too_short_or_drifting_fails(tmp_path, monkeypatch):
+    chosen = windows()[1:2]
+    times = walk.schedule(chosen)
+    time, positive, negative = waves(times, [0.3e9])
+    data = {"time": time + start.READY, "v(p)": positive, "v(n)": negative,
+            "v(vi)": np.full_like(time, 2.4), "v(vp)": np.full_like(time, VMID)}
+    with pytest.raises(MeasureError):
+        walk.results(data, chosen, times)
+    with pytest.raises(MeasureError):
+        walk.results({key: value for key, value in data.items() if key != "v(vi)"}, chosen, times)
+
+    # a chirp that speeds up through its window reads as drifting
+    time, positive, negative = waves(times, [1.05e9], growth=0.2)
+    data |= {"time": time + start.READY, "v(p)": positive, "v(n)": negative}
+    assert walk.results(data, chosen, times)[0].drift > walk.DRIFT_LIMIT
+
+
+# Walk plan
+
+def test_first_walk_brackets_band_31_alone(ring):
+    assert ring.next_walk({}, VMID) == [((31, "low"), *ring.FIRST_BRACKET)]
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.6, 1.6])
+def test_sweep_runs_every_ring_inside_its_bracket(ring, monkeypatch, tmp_path, scale):
+    print(f"the walk plan over the tt grid scaled by {scale}")
+
+    def truth(band, vi, vp):
+        return grid(band, vi, vp, scale)
+
+    walks = fake_walk(ring, monkeypatch, truth)
+    results, cpu, count = ring.sweep("* header\n", "* cells\n", tmp_path, VDD)
+    assert count == len(walks) <= 4 and cpu == pytest.approx(10.0 * count)
 
     # Every band at both ends, vmid in bands 0 and 31, each ring once
-    keys = list(results)
+    keys = [key for windows in walks for key in [(window.ring.band, window.ring.vi, window.ring.vp)
+                                                  for window in windows]]
     assert len(keys) == len(set(keys))
-    assert {(band, level) for band in range(32) for level in ("low", "high")} <= set(keys)
-    assert {(0, "mid"), (31, "mid")} <= set(keys)
-    for rings, fastest, slowest in decks:
-        assert len(rings) <= ring.DECK_RINGS
-        for entry in rings:
-            level = "mid" if entry.vi is None else "low" if entry.vi < 1 else "high"
-            assert slowest <= truth(entry.band, level) <= fastest
-            if entry.vi is not None:
-                assert entry.vp == VMID
+    assert {(band, level) for band in range(32) for level in ("low", "high")} <= set(results)
+    assert {(0, "mid"), (31, "mid")} <= set(results)
+    for windows in walks:
+        for window in windows:
+            assert window.slowest_hz <= truth(window.ring.band, window.ring.vi, window.ring.vp) <= window.fastest_hz
 
-    # The bands at vmid either side of 3.0 GHz were run
-    mids = sorted(band for band, level in keys if level == "mid")
-    below = [band for band in mids if truth(band, "mid") <= 3e9]
-    above = [band for band in mids if truth(band, "mid") > 3e9]
+    # The bands at vmid either side of 3.0 GHz were run, and the gains on the nearer one
+    mids = sorted(band for band, level in results if level == "mid")
+    below = [band for band in mids if results[band, "mid"].frequency_hz <= 3e9]
+    above = [band for band in mids if results[band, "mid"].frequency_hz > 3e9]
     assert below and above and min(above) == max(below) + 1
+    assert {(ring.chosen_band({key: r.frequency_hz for key, r in results.items()}), name)
+            for name in ring.GAINS} <= set(results)
 
 
-def test_decks_hold_rings_of_one_speed(ring, monkeypatch, tmp_path):
-    print("after the first deck, no deck holds rings more than a factor of two apart")
-    decks = fake_run(ring, monkeypatch, grid)
-    ring.sweep("* header\n", "* cells\n", tmp_path, VMID)
-    assert decks[0][1:] == ring.FIRST_BRACKET
-    for rings, _, _ in decks[1:]:
-        speeds = [grid(entry.band, "mid" if entry.vi is None else "low" if entry.vi < 1 else "high")
-                  for entry in rings]
-        assert max(speeds) / min(speeds) < 2.0
-
-
-def result(band, vi, vp, frequency, swing=0.17, vi_v=None, vp_v=None, vmid_v=VMID):
+def result(band, vi, vp, frequency, swing=0.17, vi_v=None, vp_v=None):
     return RingResult(ring=Ring(band, vi, vp), frequency_hz=frequency, swing_v=swing,
-                      vi_v=VMID if vi_v is None and vi is None else vi if vi_v is None else vi_v,
-                      vp_v=VMID if vp_v is None else vp_v, drift=0.0, vmid_v=vmid_v if vi is None else None)
+                      vi_v=vi if vi_v is None else vi_v, vp_v=vp if vp_v is None else vp_v, drift=0.0)
 
 
 def table(swings=None):
     results = {}
     for band in range(32):
-        results[band, "low"] = result(band, 0.9, VMID, grid(band, "low"), swing=(swings or {}).get((band, "low"), 0.17))
-        results[band, "high"] = result(band, 2.4, VMID, grid(band, "high"))
+        for level, vi in (("low", 0.9), ("high", 2.4)):
+            results[band, level] = result(band, vi, VMID, grid(band, vi), swing=(swings or {}).get((band, level), 0.17))
     for band in (0, 7, 8, 31):
-        results[band, "mid"] = result(band, None, None, grid(band, "mid"), vi_v=VMID + 0.001 * band)
+        results[band, "mid"] = result(band, VMID, VMID, grid(band, VMID), vi_v=VMID + 0.0001 * band)
     return results
 
 
 def test_figures_name_the_v_i_of_each_range_figure(ring):
     print("each range figure comes with the v_i of its ring")
-    printed = ring.figures(table(), VMID)
-    assert printed["f_low_ghz"] == pytest.approx(grid(0, "high") / 1e9)
+    printed = ring.figures(table())
+    assert printed["f_low_ghz"] == pytest.approx(grid(0, 2.4) / 1e9)
     assert printed["f_low_vi_v"] == 2.4
-    assert printed["f_high_ghz"] == pytest.approx(grid(31, "low") / 1e9)
+    assert printed["f_high_ghz"] == pytest.approx(grid(31, 0.9) / 1e9)
     assert printed["f_high_vi_v"] == 0.9
     assert printed["f_low_mid_vi_v"] == pytest.approx(VMID)
-    assert printed["f_high_mid_vi_v"] == pytest.approx(VMID + 0.031)
-    # 3.0 GHz lies between band 7 (2.75 GHz) and band 8 (3.0 GHz) at vmid
-    assert printed["band_3ghz"] == 8 and printed["band_3ghz_vi_v"] == pytest.approx(VMID + 0.008)
-    assert printed["vi_error_max_mv"] == pytest.approx(31)
+    assert printed["f_high_mid_vi_v"] == pytest.approx(VMID + 0.0031)
+    # 3.0 GHz lies between band 8 (2.93 GHz) and band 9 (3.18 GHz) at vmid, and band 9 is not in the table
+    assert printed["band_3ghz"] == 8 and printed["band_3ghz_vi_v"] == pytest.approx(VMID + 0.0008)
+    assert printed["vi_error_max_mv"] == pytest.approx(3.1)
 
 
 @pytest.mark.parametrize("low, high", [((3, "low"), (29, "low")), ((29, "low"), (3, "low"))])
 def test_swing_extremes_in_either_order(ring, low, high):
     print(f"smallest swing in band {low[0]}, largest in band {high[0]}")
-    printed = ring.figures(table({low: 0.12, high: 0.31}), VMID)
+    printed = ring.figures(table({low: 0.12, high: 0.31}))
     assert printed["swing_min_v"] == pytest.approx(0.12)
     assert printed["swing_max_v"] == pytest.approx(0.31)
 
 
 def test_misplaced_controls_are_caught(ring):
-    print("v_i 15 mV off the vmid node fails, 5 mV passes; a bench-driven v_p off its source fails too")
-    assert not ring.misplaced([result(0, None, None, 1e9, vi_v=VMID + 0.005)])
-    assert ring.misplaced([result(0, None, None, 1e9, vi_v=VMID + 0.015)])
-    assert ring.misplaced([result(0, None, None, 1e9, vi_v=VMID - 0.015)])
-    assert not ring.misplaced([result(0, None, None, 1e9, vi_v=VMID + 0.025, vp_v=VMID + 0.02, vmid_v=VMID + 0.02)])
+    print("v_i 15 mV off its source fails, 5 mV passes; v_p off its source fails too")
+    assert not ring.misplaced([result(0, VMID, VMID, 1e9, vi_v=VMID + 0.005)])
+    assert ring.misplaced([result(0, VMID, VMID, 1e9, vi_v=VMID + 0.015)])
+    assert ring.misplaced([result(0, VMID, VMID, 1e9, vi_v=VMID - 0.015)])
     assert ring.misplaced([result(5, 0.9, VMID, 1e9, vp_v=VMID + 0.02)])
-    with pytest.raises(MeasureError):
-        ring.misplaced([result(0, None, None, 1e9, vmid_v=None)])
 
 
-def test_bench_fails_when_vmid_is_off(ring, monkeypatch, tmp_path, capsys):
-    print("the whole bench on the grid, once with v_i at vmid and once 20 mV off it")
+def test_bench_fails_when_v_i_is_off(ring, monkeypatch, tmp_path, capsys):
+    print("the whole bench on the grid, once with v_i on its sources and once 20 mV off them")
     monkeypatch.setattr(sys, "argv", ["ring.py", "--out", str(tmp_path)])
-    monkeypatch.setattr(ring.kit, "bench_setup", lambda *args: (tmp_path, "* h\n", "* c\n", "tt", 3.3, 1.2))
-    fake_run(ring, monkeypatch, grid)
+    monkeypatch.setattr(ring.kit, "bench_setup", lambda *args: (tmp_path, "* h\n", "* c\n", "tt", VDD, 1.2))
+    fake_walk(ring, monkeypatch)
     assert ring.main() == 0
     printed = capsys.readouterr().out
     assert "band_3ghz = 8" in printed and "kvco_i_mhz_per_v = " in printed
     assert (tmp_path / "ring_bands.csv").read_text().count("\n") == 33
-    fake_run(ring, monkeypatch, grid, vi_offset=0.02)
+    fake_walk(ring, monkeypatch, vi_offset=0.02)
     assert ring.main() == 1
-    capsys.readouterr()
-
-    # vmid itself away from vdd/2 is reported, and v_i that follows it passes
-    fake_run(ring, monkeypatch, grid, vmid_offset=0.018)
-    assert ring.main() == 0
-    assert "vmid_offset_max_mv = 18" in capsys.readouterr().out
 
 
-def test_gains_take_the_sign_of_the_ring(ring, monkeypatch, tmp_path):
-    print("a ring that slows by 25 % of its frequency a volt of v_i and 10 % a volt of v_p")
-    fake_run(ring, monkeypatch, grid)
-    kvco_i, kvco_p, _, _ = ring.gains("* h\n", "* c\n", tmp_path, 8, grid(8, "mid"), VMID)
-    assert kvco_i == pytest.approx(-0.25 * grid(8, "mid"))
-    assert kvco_p == pytest.approx(-0.1 * grid(8, "mid"))
+def test_gains_take_the_sign_of_the_ring(ring):
+    print("a ring that slows by 567 MHz a volt of v_i and 10 % of its frequency a volt of v_p")
+    results = {(8, name): result(8, VMID + vi, VMID + vp, grid(8, VMID + vi, VMID + vp))
+               for name, (vi, vp) in ring.GAINS.items()}
+    kvco_i, kvco_p = ring.gains(results, 8)
+    assert kvco_i == pytest.approx(-0.245e9 * 3.47 / 1.5)
+    assert kvco_p == pytest.approx(-0.1 * grid(8, VMID))
+    with pytest.raises(KeyError):
+        ring.gains({key: value for key, value in results.items() if key[1] != "vp_up"}, 8)
+
+
+def test_chosen_band_waits_for_both_neighbours(ring):
+    print("3.0 GHz between bands 7 and 8: undecided until both are run at vmid")
+    assert ring.chosen_band({(7, "mid"): 2.75e9, (9, "mid"): 3.25e9}) is None
+    assert ring.chosen_band({(7, "mid"): 2.75e9, (8, "mid"): 3.02e9}) == 8
+    assert ring.chosen_band({(8, "mid"): 3.02e9, (7, "mid"): 2.99e9}) == 7
+    assert ring.chosen_band({(0, "mid"): 3.2e9, (1, "mid"): 3.4e9}) == 0
+    assert ring.chosen_band({(30, "mid"): 2.2e9}) is None
 
 
 def test_a_plan_with_nothing_to_estimate_fails(ring):
     print("rings left that no band run so far can place")
-    found = {(band, "low"): grid(band, "low") for band in range(32)}
+    found = {(5, "mid"): grid(5, VMID)}
     with pytest.raises(MeasureError):
-        ring.next_deck(found, VMID)
+        ring.next_walk(found, VMID)
 
 
 def test_drawn_ring_checks_its_controls(monkeypatch, tmp_path, capsys):
@@ -227,14 +303,3 @@ def test_drawn_ring_checks_its_controls(monkeypatch, tmp_path, capsys):
     assert ".subckt ring_bias " in given["cells"] and given["cells"].startswith("* ring\n")
     given["offset"] = 0.012
     assert drawn.main() == 1
-
-
-def test_estimate_holds_its_slope_over_bands_out_of_order(ring):
-    print("band 27 faster than band 28, as at tt: the bands below still come out slower")
-    found = {(band, "low"): grid(band, "low") for band in range(27, 32)}
-    found[27, "low"] = found[28, "low"] * 1.002
-    assert ring.estimate(found, 26, "low", VMID) < found[28, "low"]
-    assert ring.estimate(found, 25, "low", VMID) == pytest.approx(grid(25, "low"), rel=ring.FAST_MARGIN - 1)
-    falling = {(30, "high"): 8e9, (31, "high"): 7.9e9}
-    assert ring.estimate(falling, 29, "high", VMID) == pytest.approx(8e9)
-

@@ -5,46 +5,67 @@ import json
 import numpy as np
 import pytest
 
-from errclk import model, ring_table
+from errclk import measure, model, ring_runs, ring_table, start
 from errclk.measure import MeasureError
 from errclk.model import ModelError, RingPair, RingTable, band_search
-from errclk.ring_runs import RingResult
+from errclk.ring_runs import Ring, RingResult, SteppedRun
 
 F_REF = 125e6
 VMID = 1.6546
 
 
 def curved(band, vi, vp, scale=1.0):
-    """A ring that bends along v_i and v_p and grows as band + 4, near the drawn ring at tt."""
+    """A ring that bends along v_i and v_p and grows as band + 4, whose tuning share falls with the
+    band code as the drawn ring's does at tt (0.45 of its frequency a volt in band 0, 0.1 in band 31)."""
     x, y = vi - VMID, vp - VMID
-    return scale * 4.98e9 * (band + 4) / 20 * (1 - 0.23 * x - 0.1 * x * x - 0.12 * y - 0.05 * y * y)
+    tuning = 3.9 / (band + 8.6)
+    return scale * 4.98e9 * (band + 4) / 20 * (1 - tuning * x - 0.1 * x * x - 0.52 * tuning * y - 0.05 * y * y)
+
+
+def uniform(band, vi, vp):
+    """A ring that tunes by the same share in every band, far from the drawn ring's low bands."""
+    x, y = vi - VMID, vp - VMID
+    return 4.98e9 * (band + 4) / 20 * (1 - 0.23 * x - 0.1 * x * x - 0.12 * y - 0.05 * y * y)
 
 
 class Runner:
-    """Ring decks answered by a known function, checking that each deck's window holds its rings."""
+    """Stepped ring decks answered by a known function. A ring slower than its bracket makes too few
+    edges and one faster than FAST_LIMIT times it takes too few steps, and each fails as in a deck."""
 
-    def __init__(self, function=curved, vmid=(VMID, VMID), windows=True):
+    def __init__(self, function=curved, vmid=VMID, brackets=True):
         self.function = function
         self.vmid = vmid
-        self.windows = windows
+        self.brackets = brackets
         self.decks = []
+        self.misses = 0
 
-    def __call__(self, rings, fastest, slowest):
-        found = []
-        for ring in rings:
-            vi = self.vmid[0] if ring.vi is None else ring.vi
-            vp = self.vmid[1] if ring.vp is None else ring.vp
+    def __call__(self, points):
+        outcome = SteppedRun(results=[], cpu_s=10.0 * len(points), power_up_points=1000,
+                             sequence_points=500 * len(points))
+        for index, point in enumerate(points):
+            ring = point.ring
+            vi = self.vmid if ring.vi is None else ring.vi
+            vp = self.vmid if ring.vp is None else ring.vp
             frequency = self.function(ring.band, vi, vp)
-            assert not self.windows or slowest <= frequency <= fastest, (ring, frequency, slowest, fastest)
-            found.append(RingResult(ring, frequency, 0.16, vi, vp, 1e-4))
-        self.decks.append(list(rings))
-        return found, 10.0 * len(rings)
+            result = RingResult(ring, frequency, 0.16, vi, vp, 1e-4)
+            if self.brackets and frequency < point.slowest_hz:
+                outcome.results.append(None)
+                outcome.failures[index] = ("made 3 rising edges after the settle, 5 needed", None)
+                self.misses += 1
+            elif self.brackets and frequency > ring_runs.FAST_LIMIT * point.fastest_hz:
+                outcome.results.append(None)
+                outcome.failures[index] = ("ran over its bracket", result)
+                self.misses += 1
+            else:
+                outcome.results.append(result)
+        self.decks.append([point.ring for point in points])
+        return outcome
 
 
 @pytest.fixture(scope="module")
 def built():
     runner = Runner()
-    table, summary = ring_table.build(runner)
+    table, summary = ring_table.build(runner, VMID)
     return table, summary, runner
 
 
@@ -79,7 +100,7 @@ def test_gains_are_the_slopes_and_fall_with_both_voltages(built):
 
     # Near the lock point the slope along v_i is the true one within 1 %
     vi = ring_table.lock_vi(table, band, 24)
-    true = 4.98e9 * (band + 4) / 20 * (-0.23 - 0.2 * (vi - VMID))
+    true = 4.98e9 * (band + 4) / 20 * (-3.9 / (band + 8.6) - 0.2 * (vi - VMID))
     assert table.gains(band, vi, VMID)[0] == pytest.approx(true, rel=0.01)
 
 
@@ -105,6 +126,8 @@ def test_build_runs_only_what_the_model_reads(built):
     ran = {ring for deck in runner.decks for ring in deck}
     assert summary["ring_runs"] == len(ran) == sum(len(deck) for deck in runner.decks)
     assert summary["ring_decks"] == len(runner.decks)
+    for deck in runner.decks:
+        assert [ring.band for ring in deck] == sorted(ring.band for ring in deck)
     assert summary["ring_cpu_s"] == pytest.approx(10.0 * len(ran))
     centres = {ring.band for ring in ran if ring.vi is None and ring.vp is None}
     assert {0, 31, 16} <= centres
@@ -119,36 +142,108 @@ def test_build_runs_only_what_the_model_reads(built):
     print(summary)
 
 
-def test_decks_group_rings_of_similar_frequency(built):
-    _, _, runner = built
-    for deck in runner.decks:
-        frequencies = [curved(ring.band, ring.vi or VMID, ring.vp or VMID) for ring in deck]
-        assert len(deck) <= ring_table.DECK_RINGS
-        assert max(frequencies) / min(frequencies) < 1.6
+def test_search_runs_ahead_on_clear_estimates(built):
+    table, _, runner = built
+    searched = [deck for deck in runner.decks if all(ring.vi is None and ring.vp is None for ring in deck)]
+    assert len(searched) <= 4 < 7
+    visited = set().union(*(band_search(ring_table.counts(FakeBuilder(table), n), ring_table.COUNT_SLACK).visited
+                            for n in model.DIVIDES))
+    ahead = {ring.band for deck in searched for ring in deck} - visited
+    assert len(ahead) <= 2
+
+
+class FakeBuilder:
+    """The centres of a finished table, as the search reads them."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def centres(self):
+        return {band: self.table.frequency(band, VMID, VMID) for band in self.table.bands_run()}
+
+
+def test_pairs_run_v_i_first_then_v_p_at_the_centre_they_give(built):
+    table, _, runner = built
+    for n in (16, 32):
+        pair = table.pair(n, table.search(n))
+        decks = [index for index, deck in enumerate(runner.decks) for ring in deck
+                 if ring.band == pair.band and ring.vp is None and ring.vi is not None
+                 and abs(ring.vi - pair.vi) == pytest.approx(ring_table.PAIR_STEP)]
+        across = [index for index, deck in enumerate(runner.decks) for ring in deck
+                  if ring.band == pair.band and ring.vi is not None and ring.vp is not None]
+        assert decks and across and max(decks) < min(across)
+        assert all(ring.vi == pair.vi for deck in runner.decks for ring in deck
+                   if ring.band == pair.band and ring.vi is not None and ring.vp is not None)
+
+
+def test_a_ring_far_from_the_estimates_runs_its_misses_again(built):
+    table, summary, runner = built
+    assert summary["ring_retries"] == runner.misses == 0
+    far = Runner(uniform)
+    again, found = ring_table.build(far, VMID)
+    assert found["ring_retries"] == far.misses > 0
+    assert found["ring_decks"] > summary["ring_decks"]
+    for band, vi, vp, frequency in again.runs:
+        assert frequency == pytest.approx(uniform(band, VMID if vi is None else vi, VMID if vp is None else vp))
 
 
 def test_a_subset_of_n_builds_a_smaller_table():
     runner = Runner()
-    table, summary = ring_table.build(runner, divides=(24,))
+    table, summary = ring_table.build(runner, VMID, divides=(24,))
     assert table.margin_divides == ()
     assert summary["ring_pairs"] == 0
-    assert summary["ring_runs"] < 30
+    assert summary["ring_runs"] < 20
+    assert summary["ring_decks"] <= 4
     band = table.search(24)
     assert table.frequency(band, 1.2, 1.5) == pytest.approx(curved(band, 1.2, 1.5), rel=1e-3)
+
+    # Bands 0 and 31 serve the cold start, which only a table of every N feeds
+    assert 0 not in table.bands_run() and 31 not in table.bands_run()
     with pytest.raises(ModelError):
-        ring_table.build(runner, divides=(18,))
+        ring_table.build(runner, VMID, divides=(18,))
 
 
-def test_vmid_that_moves_between_decks_fails():
-    moving = Runner()
-    calls = []
+class Failing(Runner):
+    """A runner whose ring fails its checks the first times that it runs."""
 
-    def runner(rings, fastest, slowest):
-        calls.append(1)
-        moving.vmid = (VMID + 0.003 * len(calls), VMID)
-        return moving(rings, fastest, slowest)
-    with pytest.raises(MeasureError):
-        ring_table.build(runner, divides=(24,))
+    def __init__(self, ring, times, partial=False):
+        super().__init__()
+        self.ring, self.times, self.partial = ring, times, partial
+        self.points = []
+
+    def __call__(self, points):
+        outcome = super().__call__(points)
+        for index, point in enumerate(points):
+            if point.ring == self.ring:
+                self.points.append(point)
+            if point.ring == self.ring and self.times:
+                self.times -= 1
+                kept = outcome.results[index] if self.partial else None
+                outcome.failures[index] = ("failed on purpose", kept)
+                outcome.results[index] = None
+        return outcome
+
+
+@pytest.mark.parametrize("partial", [False, True])
+def test_a_point_that_fails_runs_once_more_with_a_wider_bracket(partial):
+    runner = Failing(Ring(16), 1, partial)
+    table, summary = ring_table.build(runner, VMID, divides=(24,))
+    assert summary["ring_retries"] == 1
+    first, second = runner.points
+    true = curved(16, VMID, VMID)
+    if partial:
+        assert second.slowest_hz == pytest.approx(0.8 * true) and second.fastest_hz == pytest.approx(1.1 * true)
+    else:
+        assert second.slowest_hz == pytest.approx(first.slowest_hz / 2)
+    assert table.frequency(16, VMID, VMID) == pytest.approx(curved(16, VMID, VMID))
+    with pytest.raises(MeasureError, match="twice"):
+        ring_table.build(Failing(Ring(16), 2, partial), VMID, divides=(24,))
+
+
+def test_a_vmid_that_is_not_a_level_fails():
+    for vmid in (0, -1.6, None, "1.65"):
+        with pytest.raises(ModelError):
+            ring_table.build(Runner(), vmid, divides=(24,))
 
 
 # Search
@@ -292,8 +387,161 @@ def test_a_table_round_trips_through_its_dictionary(built):
 def test_a_deck_that_returns_too_few_rings_fails():
     runner = Runner()
 
-    def short(rings, fastest, slowest):
-        found, spent = runner(rings, fastest, slowest)
-        return found[:-1], spent
+    def short(points):
+        outcome = runner(points)
+        outcome.results = outcome.results[:-1]
+        return outcome
     with pytest.raises(MeasureError, match="returned"):
-        ring_table.build(short, divides=(24,))
+        ring_table.build(short, VMID, divides=(24,))
+
+
+# Stepped decks
+
+def three_points():
+    return [ring_runs.Point(Ring(9), 3.4e9, 2.9e9), ring_runs.Point(Ring(9, 0.9), 3.9e9, 3.3e9),
+            ring_runs.Point(Ring(0, None, 2.1), 1.2e9, 0.8e9)]
+
+
+def source(deck, name):
+    """(times, values) of a pwl source of the deck."""
+    line = next(line for line in deck.split("\n") if line.split()[:1] == [name])
+    fields = [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(fields[0::2]), np.array(fields[1::2])
+
+
+def level_at(deck, name, time):
+    times, values = source(deck, name)
+    return float(np.interp(time, times, values))
+
+
+def test_schedule_spaces_the_points_by_the_off_time():
+    points = three_points()
+    timings = ring_runs.schedule(points)
+    assert timings[0].on == 0.0
+    for point, timing in zip(points, timings):
+        assert timing.measure - timing.on == pytest.approx(point.settle)
+        assert timing.off - timing.on == pytest.approx(point.on_time)
+        assert timing.off < timing.quiet < timing.off + 20e-9
+    # Points 0 and 1 share band 9, and point 2 is band 0
+    assert timings[1].on - timings[0].off == pytest.approx(ring_runs.STEPPED_OFF + ring_runs.ENABLE_EDGE)
+    assert timings[2].on - timings[1].off == pytest.approx(ring_runs.BAND_OFF + ring_runs.ENABLE_EDGE)
+
+    # A slow ring settles over periods, a fast one over the fixed time
+    assert points[2].settle == pytest.approx(ring_runs.STEPPED_SETTLE_PERIODS / 0.8e9)
+    fast = ring_runs.Point(Ring(31), 10e9, 8e9)
+    assert fast.settle == pytest.approx(ring_runs.STEPPED_SETTLE)
+    assert ring_runs.Point(Ring(31), 10e9, 8e9, 1e-9).settle == pytest.approx(fast.settle + 1e-9)
+
+
+def test_stepped_deck_runs_the_ring_only_in_each_window_with_the_divider_in_reset():
+    points = three_points()
+    deck, held, timings = ring_runs.stepped_deck("* corner", "* cells", points, 1.65, 3.3)
+    assert held == {"en": 0}
+    for timing in timings:
+        inside, outside = (timing.on + timing.off) / 2, timing.off + 5e-9
+        assert level_at(deck, "ven", inside) == 3.3 and level_at(deck, "ven", outside) == 0.0
+    assert "vreset divider_reset 0 3.3" in deck
+    assert "xdiv p n divider_reset dp dn vdd 0 cml_div2" in deck
+    assert "xbuf p n pad_p pad_n vdd 0 cml_outbuf" in deck
+
+
+def test_stepped_deck_moves_the_levels_only_once_the_step_is_long():
+    points = three_points()
+    deck, _, timings = ring_runs.stepped_deck("* corner", "* cells", points, 1.65, 3.3)
+    expected = {"vvi": [1.65, 0.9, 1.65], "vvp": [1.65, 1.65, 2.1]}
+    for name, levels in expected.items():
+        for level, timing in zip(levels, timings):
+            assert level_at(deck, name, timing.on) == pytest.approx(level)
+            assert level_at(deck, name, timing.off) == pytest.approx(level)
+        times, _ = source(deck, name)
+        for moment in times[1:]:
+            assert any(timing.quiet - 1e-15 <= moment <= timing.quiet + ring_runs.LEVEL_EDGE + 1e-15
+                       for timing in timings)
+
+    # Band 9 has bits 0 and 3 set, which the pfets take low; band 0 takes every bit high
+    for bit in range(5):
+        assert level_at(deck, f"vband{bit}", timings[0].on) == (0.0 if 9 >> bit & 1 else 3.3)
+        assert level_at(deck, f"vband{bit}", timings[2].on) == 3.3
+
+
+def test_step_caps_hold_each_window_to_its_ring_and_grow_after():
+    points = three_points()
+    deck, _, timings = ring_runs.stepped_deck("* corner", "* cells", points, 1.65, 3.3)
+    caps = {}
+    for line in deck.split("\n"):
+        if line.startswith(".model point_steps"):
+            fields = dict(word.split("=") for word in line.split()[3:])
+            index = int(line.split()[1][len("point_steps"):].split("_")[0])
+            caps.setdefault(index, []).append((float(fields["settle"]) - start.READY,
+                                               float(fields["start"]) - start.READY, float(fields["hold"])))
+    for index, (point, timing) in enumerate(zip(points, timings)):
+        first, *rest = caps[index]
+        assert first[0] < timing.on and first[1] > timing.off and first[2] == pytest.approx(point.step)
+        assert point.step == pytest.approx(1 / (50 * point.fastest_hz))
+        held = [cap for _, _, cap in caps[index]]
+        assert held == sorted(held) and held[-1] < ring_runs.OFF_STEP
+        assert rest[-1][1] == pytest.approx(timing.quiet)
+
+
+def synthetic(points, timings, frequencies, chirp=0.0, stop_early=None):
+    """Raw vectors of a stepped deck whose rings run at the frequencies given."""
+    end = timings[-1].off + 1e-9
+    sequence = np.arange(0.0, end, 2e-12)
+    positive = np.full(sequence.shape, 3.3)
+    vi = np.full(sequence.shape, 1.65)
+    vp = np.full(sequence.shape, 1.65)
+    for point, timing, frequency in zip(points, timings, frequencies):
+        stop = timing.off if stop_early is None else timing.on + stop_early
+        inside = (sequence >= timing.on) & (sequence < stop)
+        elapsed = sequence[inside] - timing.on
+        phase = 2 * np.pi * frequency * (elapsed + chirp * elapsed ** 2 * 1e9)
+        positive[inside] = 3.125 + 0.175 * np.sin(phase + 0.3)
+        vi[(sequence >= timing.on) & (sequence <= timing.off)] = 1.65 if point.ring.vi is None else point.ring.vi
+        vp[(sequence >= timing.on) & (sequence <= timing.off)] = 1.65 if point.ring.vp is None else point.ring.vp
+    negative = 6.25 - positive
+    negative[positive == 3.3] = 3.3
+    return {"time": sequence + start.READY, "v(p)": positive, "v(n)": negative, "v(vi)": vi, "v(vp)": vp}
+
+
+def test_stepped_results_give_each_point_its_own_frequency():
+    points = three_points()
+    timings = ring_runs.schedule(points)
+    frequencies = [3.1e9, 3.6e9, 0.95e9]
+    found = ring_runs.stepped_results(synthetic(points, timings, frequencies), points, timings, 1.65)
+    for (result, reason), point, frequency in zip(found, points, frequencies):
+        assert reason is None
+        assert result.ring == point.ring
+        assert result.frequency_hz == pytest.approx(frequency, rel=1e-6)
+        assert result.swing_v == pytest.approx(0.175 * 2, rel=1e-3)
+        assert result.drift < 1e-6
+    assert found[1][0].vi_v == pytest.approx(0.9) and found[2][0].vp_v == pytest.approx(2.1)
+
+    # Swapped frequencies come back swapped
+    swapped = ring_runs.stepped_results(synthetic(points, timings, [3.6e9, 3.1e9, 0.95e9]), points, timings, 1.65)
+    assert swapped[0][0].frequency_hz == pytest.approx(3.6e9, rel=1e-6)
+
+
+def test_a_point_that_stops_drifts_or_outruns_its_bracket_fails_with_its_reason():
+    points = three_points()
+    timings = ring_runs.schedule(points)
+    stopped = ring_runs.stepped_results(synthetic(points, timings, [3.1e9] * 3, stop_early=2e-9), points, timings,
+                                        1.65)
+    assert stopped[0][0] is None and "rising edges" in stopped[0][1]
+    drifting = ring_runs.stepped_results(synthetic(points, timings, [3.1e9, 3.6e9, 0.95e9], chirp=0.05), points,
+                                         timings, 1.65)
+    assert "drifts" in drifting[0][1] and drifting[0][0] is not None
+    fast = ring_runs.stepped_results(synthetic(points, timings, [4.5e9, 3.6e9, 0.95e9]), points, timings, 1.65)
+    assert "over" in fast[0][1] and fast[1][1] is None
+
+
+def test_a_missing_or_garbled_stepped_run_fails(tmp_path):
+    points = three_points()
+    timings = ring_runs.schedule(points)
+    with pytest.raises(MeasureError):
+        ring_runs.stepped_results({"time": np.arange(10.0)}, points, timings, 1.65)
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "ring.raw")
+    with pytest.raises(MeasureError):
+        ring_runs.Point(Ring(9), 2e9, 3e9)
+    with pytest.raises(MeasureError):
+        ring_runs.stepped_deck("* corner", "* cells", [], 1.65, 3.3)

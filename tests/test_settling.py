@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from errclk.measure import MeasureError  # noqa: E402
 from errclk import start  # noqa: E402
 from errclk.settling import (T_REF, SettlingError, StandIn, excursion, fit_stand_in, header_value,  # noqa: E402
-                             judge_settling, judge_ten_cycles, linear_law, mean_over, placed, preset_vi,
-                             settling_length, two_point_vi)
+                             held_at, judge_settling, judge_ten_cycles, linear_law, mean_over, measured_window,
+                             placed, preset_vi, settling_length, two_point_vi)
 
 FIRST_REF = 12e-9
 STEP = 0.5e-9
@@ -263,6 +263,40 @@ def test_excursion_of_a_ringing_vmid(amplitude):
     assert excursion(time, vmid, 10e-9, 20e-9) < 1e-3 * abs(amplitude) / 8e-3
 
 
+@pytest.mark.parametrize("height", [30e-3, -30e-3])
+def test_excursion_of_one_pulse_inside_the_window(height):
+    print(f"vmid at 1.65 V with one {height * 1e3:+.0f} mV pulse of 4 ns in a 40 ns window, and a 100 mV spike before it")
+    time = np.linspace(0, 50e-9, 50001)
+    vmid = np.full_like(time, 1.65)
+    vmid[(time >= 20e-9) & (time <= 24e-9)] += height
+    vmid[time <= 1e-9] += 0.1
+    found = excursion(time, vmid, 5e-9, 45e-9)
+    assert found == pytest.approx(abs(height) * 0.9, rel=2e-3)
+    assert excursion(time, vmid, 0.0, 45e-9) > 0.09
+
+
+def test_ten_cycle_window_spans_its_ten_edges():
+    begin, stop = measured_window(27e-9)
+    assert begin == pytest.approx(23e-9) and stop == pytest.approx(103e-9)
+    assert measured_window(27e-9, cycles=5) == pytest.approx((23e-9, 63e-9))
+
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_v_i_where_the_window_starts_is_held(offset):
+    time = np.linspace(0, 100e-9, 101)
+    vi = 1.55 + offset * time / 50e-9
+    assert held_at(time, vi, 50e-9, 1.55) == pytest.approx(1.55 + offset)
+    with pytest.raises(MeasureError):
+        held_at(time, vi, 75e-9, 1.55)
+
+
+def test_v_i_where_the_window_starts_refuses_a_missing_trace():
+    time = np.linspace(0, 100e-9, 101)
+    for trace, at in ((np.full(101, np.nan), 50e-9), (np.full(50, 1.55), 50e-9), (np.full(101, 1.55), 120e-9)):
+        with pytest.raises(MeasureError):
+            held_at(time, trace, at, 1.55)
+
+
 def test_excursion_refuses_bad_traces():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):
@@ -340,10 +374,10 @@ def test_figures_name_their_run():
     settling = Settling(locked=True, settled=True, counts_equal=True, ref_count=250, fb_count=250,
                         static_phase_error_s=12e-12, offset_s=-12e-12, initial_error_s=0.51e-9,
                         settle_after_s=1.9e-6, times_s=np.zeros(250), errors_s=np.zeros(250), cpu_s=300.0,
-                        vi_start_v=1.551)
+                        vi_start_v=1.551, vi_window_v=1.5512)
     ten = TenCycles(passed=False, counts_equal=True, correction_right=False, ref_count=10, fb_count=10,
                     first_error_s=-0.3e-9, last_error_s=-0.2e-9, vi_change_v=-1e-3, vp_offset_v=2e-3,
-                    power_w=0.044, cpu_s=250.0, vi_start_v=1.5502, vmid_excursion_v=9e-3,
+                    power_w=0.044, cpu_s=250.0, vi_start_v=1.5502, vi_window_v=1.5497, vmid_excursion_v=9e-3,
                     correction_cycles=4)
     runs = LoopRuns(band=9, n=24, vi_preset=1.55, vi_settling=1.551, zero_hz=0.42e6, phase_step_s=0.5e-9,
                     ring_points=[], settling=settling, ten_cycles=ten, k_p=-0.36e9)
@@ -353,6 +387,8 @@ def test_figures_name_their_run():
     assert figures["power_mw"] == pytest.approx(44.0)
     assert figures["vmid_excursion_mv"] == pytest.approx(9.0)
     assert figures["ten_cycle_vi_start_v"] == pytest.approx(1.5502)
+    assert figures["ten_cycle_vi_window_v"] == pytest.approx(1.5497)
+    assert figures["settling_vi_window_v"] == pytest.approx(1.5512)
     for name, value in figures.items():
         assert isinstance(value, (int, float)) and math.isfinite(value), name
         if name not in ("locked", "static_phase_error_ps", "power_mw", "vmid_excursion_mv", "band"):

@@ -223,6 +223,88 @@ def test_divider_latency_after_the_count():
         divider_latency(ring_edges, after[10], release)
 
 
+# Release path
+
+def release_waves(level_up=0.45e-9, div2_start=0.0, clk4_late=0.0, step=1e-12, stop=48e-9):
+    """Ideal waves of a release at 32.7 ns: the CML reset falls level_up later, div1 toggles 30 ps
+    after each falling ring edge, div2 on every second toggle, clk4 after every second div2 rise."""
+    time = np.arange(30e-9, stop, step)
+    released = 32.7e-9
+    cml = released + level_up
+    reset_high = np.where(time < cml, 3.3, 0.0)
+    ring = np.sin(2 * np.pi * RING * time)
+    falls = (np.arange(1, 200) - 0.5) / RING
+    counted = falls[falls > cml]
+    div1_edges = counted + 30e-12
+    div2_edges = div1_edges[::2][int(div2_start):] + 20e-12
+    clk4_edges = div2_edges[::2] + 0.25e-9 + clk4_late
+
+    def toggling(edges, low, high):
+        count = np.searchsorted(edges, time)
+        return np.where(count % 2 == 0, low, high)
+    div1 = toggling(div1_edges, -0.35, 0.35)
+    div2 = toggling(div2_edges, -0.35, 0.35)
+    clk4 = np.zeros_like(time)
+    for edge in clk4_edges:
+        clk4[(time >= edge) & (time < edge + 2 / RING)] = 1.2
+    return time, reset_high, div1, div2, clk4, ring, released, counted
+
+
+def test_release_path_times_each_stage():
+    from errclk.wake import release_path
+    print("level_up 450 ps, div1 30 ps after a ring edge, div2 20 ps after div1, clk4 250 ps after div2")
+    time, reset_high, div1, div2, clk4, ring, released, counted = release_waves()
+    first_fb = released + 9e-9
+    path = release_path(time, reset_high, div1, div2, clk4, ring, released, first_fb, 3.3, 1.2)
+    assert path["level_up_s"] == pytest.approx(0.45e-9, abs=2e-12)
+    assert path["ring_edge_s"] == pytest.approx(counted[0] - released - 0.45e-9, abs=2e-12)
+    assert path["div1_s"] == pytest.approx(counted[0] + 30e-12 - released, abs=2e-12)
+    assert path["div2_s"] - path["div1_s"] == pytest.approx(20e-12, abs=2e-12)
+    assert path["clk4_s"] - path["div2_s"] == pytest.approx(0.25e-9, abs=2e-12)
+    assert path["clk4_before_fb"] == np.sum(counted[::4] + 0.3e-9 <= first_fb) == 7
+
+
+def test_release_path_shows_a_slow_level_up_and_lost_clk4_pulses():
+    from errclk.wake import release_path
+    print("level_up 650 ps against 300 ps, and clk4 starting two div2 cycles late")
+    early = release_path(*release_waves(level_up=0.3e-9)[:7], 32.7e-9 + 9e-9, 3.3, 1.2)
+    late = release_path(*release_waves(level_up=0.65e-9, div2_start=4)[:7], 32.7e-9 + 9e-9, 3.3, 1.2)
+    assert late["level_up_s"] - early["level_up_s"] == pytest.approx(0.35e-9, abs=2e-12)
+    assert late["clk4_s"] - early["clk4_s"] > 4 / RING
+    assert late["clk4_before_fb"] < early["clk4_before_fb"]
+
+
+def test_release_path_refuses_a_stage_that_never_moves():
+    from errclk.wake import release_path
+    print("a CML reset that stays high, a dead second stage, and clk4 only after fb")
+    time, reset_high, div1, div2, clk4, ring, released, _ = release_waves()
+    with pytest.raises(MeasureError, match="CML reset"):
+        release_path(time, np.full_like(time, 3.3), div1, div2, clk4, ring, released, 45e-9, 3.3, 1.2)
+    with pytest.raises(MeasureError, match="second cml_div2"):
+        release_path(time, reset_high, div1, np.full_like(time, -0.35), clk4, ring, released, 45e-9, 3.3, 1.2)
+    with pytest.raises(MeasureError, match="clk4"):
+        release_path(time, reset_high, div1, div2, clk4, ring, released, 33.3e-9, 3.3, 1.2)
+
+
+def test_probes_name_the_release_path_in_the_top_level():
+    from errclk.wake import probes
+    print("the CML reset, both cml_div2 outputs and clk4 of the errclk top level")
+    cells = cells_text()
+    found = probes(metered_top(cells), cells)
+    assert found == {"reset_high": "xpll.div_rst_h", "div1p": "xpll.div1p", "div1n": "xpll.div1n",
+                     "div2p": "xpll.div2p", "div2n": "xpll.div2n", "clk4": "xpll.clk4"}
+
+
+def test_ring_on_target_within_one_and_a_half_percent():
+    from errclk.wake import ring_on_target
+    print("2.976 and 3.04 GHz pass, 2.95 and 3.05 GHz and no figure fail")
+    assert ring_on_target(2.976e9) == pytest.approx(2.976e9)
+    assert ring_on_target(3.04e9) == pytest.approx(3.04e9)
+    for frequency in (2.95e9, 3.05e9, float("nan")):
+        with pytest.raises(MeasureError):
+            ring_on_target(frequency)
+
+
 # Presets and pump currents
 
 def test_preset_held_within_five_millivolts():
@@ -322,6 +404,40 @@ def test_band_pick_refuses_a_grid_that_does_not_rise(monkeypatch):
     fake_rings(monkeypatch, lambda band, vi, vp: grid(31 - band, vi, vp))
     with pytest.raises(WakeError):
         pick_band("", "", "folder", report=print)
+
+
+def table_of(bands, vi_bands, law=grid, vmid=1.62):
+    from errclk.model import RingTable
+    runs = [(band, None, None, law(band, vmid, vmid)) for band in bands]
+    runs += [(band, vmid + step, None, law(band, vmid + step, vmid)) for band in vi_bands for step in (-0.3, 0.3)]
+    runs += [(band, None, vmid + step, law(band, vmid, vmid + step)) for band in vi_bands for step in (-0.3, 0.3)]
+    return RingTable(vmid, vmid, runs)
+
+
+def test_pick_from_a_ring_table():
+    from errclk.wake import pick_from_table
+    print("bands 7 to 11 of 214 MHz a band at vmid, band 9 run along v_i with -700 MHz/V")
+    pick = pick_from_table(table_of(range(7, 12), [9]))
+    assert pick.band == 9 and pick.f_mid == pytest.approx(grid(9, 1.62, 1.62))
+    assert pick.k_i == pytest.approx(-0.7e9, rel=1e-6) and pick.vmid == pytest.approx(1.62)
+    assert pick.decks == 0 and sorted(pick.frequencies) == [8, 9, 10]
+
+
+def test_pick_from_a_table_in_both_band_orders():
+    from errclk.wake import pick_from_table
+    print("a target a third of a band above band 9, then a third below band 10")
+    table = table_of(range(7, 12), [9, 10])
+    assert pick_from_table(table, grid(9, 1.62, 1.62) + 0.07e9).band == 9
+    assert pick_from_table(table, grid(10, 1.62, 1.62) - 0.07e9).band == 10
+
+
+def test_pick_from_a_table_refuses_a_band_it_cannot_settle():
+    from errclk.wake import pick_from_table
+    print("the nearest band with no upper neighbour, and one with no runs along v_i")
+    with pytest.raises(WakeError, match="neighbours"):
+        pick_from_table(table_of(range(5, 10), [9]))
+    with pytest.raises(WakeError, match="along v_i"):
+        pick_from_table(table_of(range(7, 12), [8]))
 
 
 # Decks on the power-up start

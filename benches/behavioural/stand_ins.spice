@@ -156,9 +156,16 @@ bfreq offset vss v = (time > {hold}) * ({c00} - {f0} + {c10} * v(x) + {c01} * v(
 aosc offset divided osc_model
 .model osc_model d_osc(cntl_array=[-1 0 1] freq_array=[{(f0 - 1e9) / n} {f0 / n} {(f0 + 1e9) / n}]
 + duty_cycle=0.5 init_phase={phase} rise_delay=1e-12 fall_delay=1e-12)
-* d_osc ignores its own delays, so the divider latency is a buffer
-alatency divided late latency_model
-.model latency_model d_buffer(rise_delay={latency} fall_delay={latency})
+* d_osc ignores its own delays, so the divider latency is a buffer, less the gate's 1 ps
+alatency divided early latency_model
+.model latency_model d_buffer(rise_delay={latency - 1p} fall_delay={latency - 1p})
+* Hold fb low until hold, as the dividers are in reset while the deck powers up. A free-running fb
+* clocked the PFD's flip-flops through the whole power-up and cost it more CPU time than the ramps.
+venable enable vss pwl(0 0 {hold + 1p} 0 {hold + 11p} 1)
+aenable [enable] [running] enable_model
+.model enable_model adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+agate [early running] late gate_model
+.model gate_model d_and(rise_delay=1e-12 fall_delay=1e-12)
 * tspc_divm's output inverter, about 1 kohm, with its wire and the tspc_div2 clock pin
 adrive [late] [drive] drive_model
 .model drive_model dac_bridge(out_low=0 out_high={vhigh} t_rise={edge} t_fall={edge})

@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from errclk import coldstart, kit  # noqa: E402
 
+CONFIGURATION = ROOT / "signoff" / "errclk.toml"
 RESET_TEST = ROOT / "tests" / "logic" / "reset_tb.sv"
 NO_FIT_CASE = "no_fit"
 
@@ -77,6 +79,18 @@ def parse_reset(log):
     return int(unknowns[0]), int(checks[0])
 
 
+def bench_cells(configuration=CONFIGURATION, name="logic"):
+    """The cells that sign-off hands this bench, from its entry in the configuration."""
+    try:
+        table = tomllib.loads(Path(configuration).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {configuration}: {error}") from None
+    found = [bench for bench in table.get("bench", []) if bench.get("name") == name]
+    if len(found) != 1 or not found[0].get("cell"):
+        raise BenchError(f"{configuration} holds no single {name} bench with its cells")
+    return list(found[0]["cell"])
+
+
 # Runs
 
 def reset_test(folder, sources=None):
@@ -108,9 +122,9 @@ def model_blocks(folder, blocks_path):
         if corner != "tt":
             raise BenchError(f"sign-off ran the logic bench at {corner}, but its rows and blocks are at tt")
     else:
+        # Take the cells as sign-off would, the extracted ring among them once it is built
         header = kit.header("tt")
-        cells = "".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice"))
-                        if path.stem != "errclk")
+        cells = kit.cell_netlists(bench_cells())
     figures = {}
     blocks = characterise.measure(header, cells, folder / "blocks", "tt", figures)
     path = folder / "blocks_tt.json"

@@ -105,8 +105,16 @@ def relock_rows(blocks, bands, folder, restart_s=None, first_error_s=None, label
     speedups = []
     for n in (16, 32):
         results = {}
-        for tracking in (True, False):
-            time, times, errors = model.relock_case(blocks, n, bands[n], first, self_tracking=tracking)
+
+        # A relock that the model refuses, such as one whose ring state leaves the table, leaves its
+        # row out, which fails in sign-off, and the bench goes on to the jitter row
+        try:
+            cases = {tracking: model.relock_case(blocks, n, bands[n], first, self_tracking=tracking)
+                     for tracking in (True, False)}
+        except model.ModelError as error:
+            log(f"the relock at N = {n} stopped, so relock_n{n}_us{label} is not printed: {error}")
+            continue
+        for tracking, (time, times, errors) in cases.items():
             results[tracking] = time
             name = "relock" if tracking else "relock_constant"
             with open(folder / f"{name}_n{n}{label}.csv", "w", newline="") as handle:

@@ -100,7 +100,9 @@ def main():
     first_ref = settling.placed(log_text)["ref_first"]
     time_axis = measure.vector(data, "time")
     vi_start = wake.preset_held(time_axis, measure.vector(data, "v(xpll.vi)"), vi_preset)
-    log(f"loop run took {spent:.0f} CPU s, v_i {vi_start:.4f} V at the start of the sequence")
+    vi_window = settling.held_at(time_axis, measure.vector(data, "v(xpll.vi)"), first_ref - T_REF / 2, vi_preset)
+    log(f"loop run took {spent:.0f} CPU s, v_i {vi_start:.4f} V at the start of the sequence and {vi_window:.4f} V "
+        "at the start of the measured window")
 
     # Judge lock from edge times
     ref_edges = measure.edges(time_axis, measure.vector(data, "v(ref)"), vdd_logic / 2, start=first_ref - T_REF / 2)
@@ -127,6 +129,7 @@ def main():
                                       ["band", pick.band], ["cpu_s", f"{spent:.0f}"]])
 
     print(f"vi_start_v = {vi_start:.4f}")
+    print(f"vi_window_v = {vi_window:.4f}")
     print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
     if settled:
         print(f"settle_us = {(settle - first_ref) * 1e6:.4f}")

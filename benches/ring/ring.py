@@ -9,36 +9,41 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from errclk import kit, measure, ring_runs  # noqa: E402
+import walk  # noqa: E402
+from errclk import kit, measure  # noqa: E402
 from errclk.figures import ring_figures  # noqa: E402
 from errclk.ring_runs import Ring  # noqa: E402
 
-CELLS = list(ring_runs.RING_CELLS + ring_runs.VMID_CELLS)
+CELLS = list(walk.CELLS)
 LEVELS = {"low": 0.9, "high": 2.4}
 TARGET_HZ = 3.0e9
 KVCO_STEP = 0.1
+GAINS = {"vi_down": (-KVCO_STEP, 0.0), "vi_up": (KVCO_STEP, 0.0), "vp_down": (0.0, -KVCO_STEP),
+         "vp_up": (0.0, KVCO_STEP)}
 
-# v_i and v_p of every ring must sit this close to their targets: the bench source's level, or
-# the vmid node itself for a control set through the loop filter's gates. vmid's own distance from
-# vdd/2 is printed, since at READY it has not yet settled (18 mV high at ss_hot, 11 mV of which
-# settles by 8 us).
+# v_i and v_p of every window must sit this close to their bench sources
 PLACEMENT = 10e-3
 
-# Rings a deck. Every ring pays for its own power-up, so a deck saves only by holding rings of
-# one speed, which share its step and its length.
-DECK_RINGS = 4
+# Walks. The first holds band 31 at v_i = 0.9 V, the fastest ring of all, bracketed over every
+# corner. The second holds the other ends of bands 0 and 31, and the third every band between
+# them, vmid about 3.0 GHz and the gains of the band estimated nearest it. A fourth runs only when
+# the bands measured at vmid choose another band.
+FIRST_BRACKET = (16e9, 4e9)
+SPREAD = (0,)
+SPREAD_MARGINS = (1.2, 0.75)
+FILL_MARGINS = (1.07, 0.9)
+MID_MARGINS = (1.1, 0.85)
+GAIN_MARGINS = (1.07, 0.9)
 
-# The first deck holds the two top bands at both ends of v_i and brackets them over every corner.
-# Later decks are sized from the bands already run, with these margins on their estimates.
-FIRST = [(31, "low"), (31, "high"), (30, "low"), (30, "high")]
-FIRST_BRACKET = (16e9, 3e9)
-FAST_MARGIN = 1.1
-SLOW_MARGIN = 0.8
+# Estimates before a band is run: frequency in proportion to band + offset at each level, and
+# band 31 at 2.4 V against 0.9 V. On the drawn ring at tt these hold bands 0 and 31 within 1 %.
+OFFSETS = {"low": 5.7, "mid": 4.0, "high": 2.24}
+HIGH_OVER_LOW = 0.9
 
-# Adjacent bands can run out of order where a higher bit takes over (band 27 ran faster than
-# band 28 at tt), so an estimate takes its slope from several bands
-SLOPE_BANDS = 6
+# A band at vmid within this share of the target on either side is run at vmid
+STRADDLE = 0.12
 
 
 def progress(text):
@@ -46,130 +51,180 @@ def progress(text):
 
 
 def ring_of(key, vmid):
-    """The ring of a (band, level) key: v_i at an end from a bench source, or at vmid through the
-    loop filter's force gate with v_p through its reset gate."""
+    """The ring of a (band, level) key, with v_i at 0.9 V, vmid, 2.4 V or a gain step from vmid."""
     band, level = key
+    if level in LEVELS:
+        return Ring(band, LEVELS[level], vmid)
     if level == "mid":
-        return Ring(band)
-    return Ring(band, LEVELS[level], vmid)
+        return Ring(band, vmid, vmid)
+    vi, vp = GAINS[level]
+    return Ring(band, vmid + vi, vmid + vp)
+
+
+def ratio_estimate(found, band, level):
+    """(frequency, bands to the nearest run band) of an end or vmid, from the bands run at that
+    level, or None. The ratio of frequency to band + offset is drawn linearly between the nearest
+    bands run either side and held beyond them."""
+    offset = OFFSETS[level]
+    run = sorted(b for b, name in found if name == level)
+    if not run:
+        return None
+    ratios = {b: found[b, level] / (b + offset) for b in run}
+    below = [b for b in run if b <= band]
+    above = [b for b in run if b >= band]
+    if below and above:
+        low, high = below[-1], above[0]
+        share = 0.0 if high == low else (band - low) / (high - low)
+        ratio = ratios[low] + share * (ratios[high] - ratios[low])
+        distance = min(band - low, high - band)
+    else:
+        nearest = below[-1] if below else above[0]
+        ratio, distance = ratios[nearest], abs(band - nearest)
+    return ratio * (band + offset), distance
 
 
 def estimate(found, band, level, vmid):
-    """Frequency of a band at a level, measured or estimated from the bands already run, or None.
-
-    An end of v_i is drawn from the nearest band run at that end, with the slope of up to
-    SLOPE_BANDS bands run nearest it, never falling. vmid is placed between both ends of its band,
-    scaled by how far the nearest band run at vmid fell from that."""
+    """Frequency of a band at a level, measured or estimated from the rings already run, or None."""
     if (band, level) in found:
         return found[band, level]
-    if level in LEVELS:
-        bands = sorted((b for b, name in found if name == level), key=lambda b: (abs(b - band), b))
-        if len(bands) < 2:
+    if level in LEVELS or level == "mid":
+        drawn = ratio_estimate(found, band, level)
+        if drawn is not None:
+            return drawn[0]
+    if level == "mid":
+        low, high = estimate(found, band, "low", vmid), estimate(found, band, "high", vmid)
+        if low is None or high is None:
             return None
-        near = bands[:SLOPE_BANDS]
-        slope = max(float(np.polyfit(near, [found[b, level] for b in near], 1)[0]), 0.0)
-        value = found[near[0], level] + slope * (band - near[0])
-        return max(value, 0.3 * min(found[b, level] for b in bands))
-    share = (vmid - LEVELS["low"]) / (LEVELS["high"] - LEVELS["low"])
-
-    def between(b):
-        low, high = estimate(found, b, "low", vmid), estimate(found, b, "high", vmid)
-        return None if low is None or high is None else low + share * (high - low)
-
-    value = between(band)
-    if value is None:
-        return None
-    nearest = sorted((b for b, name in found if name == "mid"), key=lambda b: (abs(b - band), b))
-    if nearest and between(nearest[0]):
-        value *= found[nearest[0], "mid"] / between(nearest[0])
-    return value
+        share = (vmid - LEVELS["low"]) / (LEVELS["high"] - LEVELS["low"])
+        return low + share * (high - low)
+    if level == "high" and (31, "low") in found:
+        low = ratio_estimate(found, band, "low")
+        return HIGH_OVER_LOW * low[0] * (band + OFFSETS["high"]) / (band + OFFSETS["low"]) * \
+            (31 + OFFSETS["low"]) / (31 + OFFSETS["high"])
+    if level in GAINS:
+        return estimate(found, band, "mid", vmid)
+    return None
 
 
 def straddle(found, vmid, target=TARGET_HZ):
-    """Bands at vmid either side of target, as far as the bands run so far tell."""
-    values = [estimate(found, band, "mid", vmid) for band in range(32)]
-    if any(value is None for value in values):
-        return set()
-    if values[0] >= target:
-        return {0}
-    for band in range(31):
-        if values[band] <= target < values[band + 1]:
-            return {band, band + 1}
-    return {31}
+    """Bands whose estimate at vmid lies within STRADDLE of the target."""
+    near = set()
+    for band in range(32):
+        value = estimate(found, band, "mid", vmid)
+        if value is not None and abs(value / target - 1) <= STRADDLE:
+            near.add(band)
+    return near
+
+
+def bracket(found, target=TARGET_HZ):
+    """(fastest band at or below the target, slowest above it) among the bands run at vmid."""
+    mids = {band: value for (band, level), value in found.items() if level == "mid"}
+    below = [band for band, value in mids.items() if value <= target]
+    above = [band for band, value in mids.items() if value > target]
+    return (max(below, key=mids.get) if below else None), (min(above, key=mids.get) if above else None)
+
+
+def chosen_band(found, target=TARGET_HZ):
+    """The band at vmid nearest the target, or None until the bands run at vmid settle it."""
+    mids = {band: value for (band, level), value in found.items() if level == "mid"}
+    top, bottom = bracket(found, target)
+    if top is None:
+        return 0 if 0 in mids else None
+    if bottom is None:
+        return 31 if 31 in mids else None
+    if bottom != top + 1:
+        return None
+    return min((top, bottom), key=lambda band: (abs(mids[band] - target), band))
 
 
 def pending(found, vmid, every_mid=False):
-    """Rings still to run: every band at both ends, vmid in the end bands and about target."""
+    """Keys still to run: every band at both ends, vmid in the end bands and about the target, and
+    the gain steps of the band nearest the target."""
     keys = {(band, level) for band in range(32) for level in LEVELS}
-    mids = {0, 31} | straddle(found, vmid) | (set(range(32)) if every_mid else set())
+    mids = {0, 31} | (set(range(32)) if every_mid else set())
+    if any(level == "high" for _, level in found):
+        mids |= straddle(found, vmid)
+    band = chosen_band(found)
+    if band is None and not any(level in GAINS for _, level in found) and any(level == "high" for _, level in found):
+        # run the gains with the bands at vmid on the band whose estimate lies nearest the target, which
+        # saves a walk whenever the measured choice agrees
+        estimates = {b: estimate(found, b, "mid", vmid) for b in range(32)}
+        if all(value is not None for value in estimates.values()):
+            keys |= {(min(estimates, key=lambda b: (abs(estimates[b] - TARGET_HZ), b)), name) for name in GAINS}
+    if band is not None:
+        keys |= {(band, name) for name in GAINS}
+    else:
+        top, bottom = bracket(found)
+        mids |= {band for band in ((top + 1) if top is not None else None,
+                                   (bottom - 1) if bottom is not None else None) if band is not None and 0 <= band <= 31}
     keys |= {(band, "mid") for band in mids}
     return keys - set(found)
 
 
-def next_deck(found, vmid, every_mid=False, size=DECK_RINGS):
-    """(keys, fastest, slowest) of the next deck: the fastest rings still to run, or None when done."""
+def margins_of(found, key):
+    band, level = key
+    if level in GAINS and (band, "mid") in found:
+        return GAIN_MARGINS
+    if level in GAINS or level == "mid":
+        return MID_MARGINS
+    run = [b for b, name in found if name == level]
+    inside = any(b <= band for b in run) and any(b >= band for b in run)
+    return FILL_MARGINS if inside else SPREAD_MARGINS
+
+
+def next_walk(found, vmid, every_mid=False):
+    """[(key, fastest, slowest)] of the next walk, fastest first, or None when every ring is run."""
+    if not found:
+        return [((31, "low"), *FIRST_BRACKET)]
     waiting = pending(found, vmid, every_mid)
     if not waiting:
         return None
-    if not found:
-        return list(FIRST), *FIRST_BRACKET
+    ends_run = sorted(band for band, level in found if level == "low")
+    if ends_run == [31]:
+        waiting = {key for key in waiting if key[0] in SPREAD + (31,) and key[1] in LEVELS}
     guessed = {key: estimate(found, *key, vmid) for key in waiting}
-    ready = sorted((key for key, value in guessed.items() if value is not None),
-                   key=lambda key: (-guessed[key], key))
-    if not ready:
-        raise measure.MeasureError(f"no estimate for the rings still to run: {sorted(waiting)}")
-    keys = ready[:size]
-    values = [guessed[key] for key in keys]
-    return keys, FAST_MARGIN * max(values), SLOW_MARGIN * min(values)
+    missing = sorted(key for key, value in guessed.items() if value is None)
+    if missing:
+        raise measure.MeasureError(f"no estimate for the rings still to run: {missing}")
+    plan = []
+    for key in sorted(waiting, key=lambda key: (-guessed[key], key)):
+        fast, slow = margins_of(found, key)
+        plan.append((key, fast * guessed[key], slow * guessed[key]))
+    return plan
 
 
-def placement_errors(result):
-    """(v_i, v_p) distances from their targets, in volts."""
-    ring = result.ring
-    if (ring.vi is None or ring.vp is None) and result.vmid_v is None:
-        raise measure.MeasureError(f"band {ring.band} at vmid has no vmid to compare with")
-    vi_target = result.vmid_v if ring.vi is None else ring.vi
-    vp_target = result.vmid_v if ring.vp is None else ring.vp
-    return abs(result.vi_v - vi_target), abs(result.vp_v - vp_target)
-
-
-def sweep(header, cells, out, vmid, every_mid=False):
-    """{(band, level): RingResult} of every ring the figures need, deck by deck."""
+def sweep(header, cells, out, vdd, every_mid=False):
+    """{key: RingResult} of every ring the figures need, walk by walk."""
+    vmid = vdd / 2
     results, found, cpu, index = {}, {}, 0.0, 0
-    while (deck := next_deck(found, vmid, every_mid)) is not None:
-        keys, fastest, slowest = deck
-        rings = [ring_of(key, vmid) for key in keys]
-        names = ", ".join(f"{band} {level}" for band, level in keys)
-        progress(f"deck {index}: {names}, {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz")
-        got, spent = ring_runs.run(header, cells, out / f"deck{index:02d}", rings, fastest, slowest,
-                                   title=f"ring bench deck {index}")
+    while (plan := next_walk(found, vmid, every_mid)) is not None:
+        windows = [walk.Window(ring_of(key, vmid), fastest, slowest) for key, fastest, slowest in plan]
+        progress(f"walk {index}: {len(windows)} windows, "
+                 f"{min(slow for _, _, slow in plan) / 1e9:.3f} to {max(fast for _, fast, _ in plan) / 1e9:.3f} GHz")
+        got, spent = walk.run(header, cells, out / f"walk{index}", windows, vdd, title=f"ring bench walk {index}")
         cpu += spent
-        for key, result in zip(keys, got):
+        for (key, _, _), result in zip(plan, got):
             results[key] = result
             found[key] = result.frequency_hz
-            node = "" if result.vmid_v is None else f", vmid {result.vmid_v:.4f} V"
             progress(f"  band {key[0]} {key[1]}: {result.frequency_hz / 1e9:.4f} GHz, swing "
-                     f"{result.swing_v:.4f} V, v_i {result.vi_v:.4f} V, v_p {result.vp_v:.4f} V{node}")
+                     f"{result.swing_v:.4f} V, v_i {result.vi_v:.4f} V, v_p {result.vp_v:.4f} V")
+        progress(f"walk {index} done in {spent:.1f} CPU s")
         index += 1
     return results, cpu, index
 
 
-def gains(header, cells, out, band, frequency, vmid):
-    """K_I and K_P in Hz/V of one band about vmid, from bench sources either side of it."""
-    low, high = vmid - KVCO_STEP, vmid + KVCO_STEP
-    rings = [Ring(band, low, vmid), Ring(band, high, vmid), Ring(band, vmid, low), Ring(band, vmid, high)]
-    progress(f"tuning gains on band {band}")
-    got, spent = ring_runs.run(header, cells, out / "gains", rings, 1.15 * frequency, 0.85 * frequency,
-                               title="ring bench tuning gains")
-    f = [result.frequency_hz for result in got]
-    return (f[1] - f[0]) / (high - low), (f[3] - f[2]) / (high - low), got, spent
+def gains(results, band):
+    """K_I and K_P in Hz/V of one band about vmid, from steps of KVCO_STEP either side of it."""
+    f = {name: results[band, name].frequency_hz for name in GAINS}
+    return ((f["vi_up"] - f["vi_down"]) / (2 * KVCO_STEP), (f["vp_up"] - f["vp_down"]) / (2 * KVCO_STEP))
 
 
 def band_table(results):
     """{band: {level: frequency}} for ring_figures."""
     bands = {}
     for (band, level), result in results.items():
-        bands.setdefault(band, {})[level] = result.frequency_hz
+        if level in LEVELS or level == "mid":
+            bands.setdefault(band, {})[level] = result.frequency_hz
     return bands
 
 
@@ -186,7 +241,7 @@ def write_table(path, results):
                            + [f"{r.swing_v:.4f}" if r else "" for r in row] + [f"{mid.vi_v:.4f}" if mid else ""])
 
 
-def figures(results, vmid):
+def figures(results):
     """The printed figures, each range figure followed by the v_i it was run at."""
     found = ring_figures(band_table(results))
     ends = [key for key in results if key[1] in LEVELS]
@@ -199,26 +254,30 @@ def figures(results, vmid):
         "f_high_mid_ghz": found["f_high_mid_ghz"], "f_high_mid_vi_v": results[31, "mid"].vi_v,
         "overlap_min_pct": found["overlap_min_pct"],
     }
-    chosen = min((key for key in results if key[1] == "mid"),
-                 key=lambda key: (abs(results[key].frequency_hz - TARGET_HZ), key))
-    swings = {key: result.swing_v for key, result in results.items()}
+    mids = [key for key in results if key[1] == "mid"]
+    chosen = min(mids, key=lambda key: (abs(results[key].frequency_hz - TARGET_HZ), key))
+    swings = {key: result.swing_v for key, result in results.items() if key[1] in LEVELS or key[1] == "mid"}
     low, high = min(swings, key=swings.get), max(swings, key=swings.get)
     progress(f"smallest swing in band {low[0]} {low[1]}, largest in band {high[0]} {high[1]}")
     errors = [placement_errors(result) for result in results.values()]
-    offsets = [abs(result.vmid_v - vmid) for result in results.values() if result.vmid_v is not None]
     printed |= {
         "band_3ghz": chosen[0], "f_band_3ghz_ghz": results[chosen].frequency_hz / 1e9,
         "band_3ghz_vi_v": results[chosen].vi_v, "swing_3ghz_v": results[chosen].swing_v,
         "swing_min_v": swings[low], "swing_max_v": swings[high],
         "vi_error_max_mv": 1e3 * max(vi for vi, _ in errors),
         "vp_error_max_mv": 1e3 * max(vp for _, vp in errors),
-        "vmid_offset_max_mv": 1e3 * max(offsets),
     }
     return printed
 
 
+def placement_errors(result):
+    """(v_i, v_p) distances from their bench sources, in volts."""
+    ring = result.ring
+    return abs(result.vi_v - ring.vi), abs(result.vp_v - ring.vp)
+
+
 def misplaced(results):
-    """Rings whose v_i or v_p sits farther than PLACEMENT from its target."""
+    """Rings whose v_i or v_p sits farther than PLACEMENT from its source."""
     return [result for result in results if max(placement_errors(result)) > PLACEMENT]
 
 
@@ -236,27 +295,27 @@ def main():
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     vmid = vdd / 2
-    progress(f"ring bench at {corner}, vdd {vdd} V, v_i at {LEVELS['low']} V, vmid and {LEVELS['high']} V, "
-             f"v_p at {vmid:.4f} V, in {out}")
+    progress(f"ring bench at {corner}, vdd {vdd} V, v_i at {LEVELS['low']} V, vmid {vmid:.4f} V and "
+             f"{LEVELS['high']} V, v_p at vmid, in {out}")
 
-    # Run every band at both ends of v_i and the vmid bands, fastest rings first
-    results, cpu, decks = sweep(header, cells, out, vmid, options.every_mid)
+    # Walk every band at both ends of v_i and the vmid bands, then the gains about 3.0 GHz
+    results, cpu, walks = sweep(header, cells, out, vdd, options.every_mid)
     write_table(out / "ring_bands.csv", results)
-    printed = figures(results, vmid)
-
-    # Measure both gains on the band nearest 3.0 GHz at vmid
-    band = printed["band_3ghz"]
-    kvco_i, kvco_p, extra, spent = gains(header, cells, out, band, results[band, "mid"].frequency_hz, vmid)
+    printed = figures(results)
+    band = chosen_band({key: result.frequency_hz for key, result in results.items()})
+    if band is None or band != printed["band_3ghz"]:
+        raise measure.MeasureError("the gains were not run on the band nearest 3.0 GHz")
+    kvco_i, kvco_p = gains(results, band)
     printed |= {"kvco_i_mhz_per_v": kvco_i / 1e6, "kvco_p_mhz_per_v": kvco_p / 1e6,
-                "decks": decks + 1, "cpu_seconds": cpu + spent}
+                "walks": walks, "windows": len(results), "cpu_seconds": cpu}
     for name, value in printed.items():
         show(name, value)
 
-    # A ring whose controls are off their targets voids the figures
-    wrong = misplaced(list(results.values()) + extra)
+    # A ring whose controls are off their sources voids the figures
+    wrong = misplaced(list(results.values()))
     for result in wrong:
         progress(f"band {result.ring.band}: v_i {result.vi_v:.4f} V and v_p {result.vp_v:.4f} V, "
-                 f"more than {PLACEMENT * 1e3:.0f} mV from their targets")
+                 f"more than {PLACEMENT * 1e3:.0f} mV from their sources")
     return 1 if wrong else 0
 
 

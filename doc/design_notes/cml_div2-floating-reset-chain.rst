@@ -34,3 +34,7 @@ before, and the outputs rest one swing apart at their normal levels (2.949 and 3
 
 With this cell and every other cell as it was, the tt wake deck runs to its stop. The bleeds add
 about 0.1 mW to both stages together.
+
+The wake deck at ss_hot then stopped inside the power-up at ``xqdd2``. The first-cut cell and
+a cell without the idle chain stopped at the same step, so the chain was not the cause. It lay in
+``level_up`` (see the note on the level_up power-up flip), and this cell is unchanged by the fix.

@@ -211,3 +211,10 @@ Attempts recorded
 No start found so far serves every deck at every corner. The rows that need the loop, wake and spur
 decks at ss_hot and ff_cold (``lock_corners``, ``static_phase_error``, ``model_agreement``,
 ``reference_spur`` and the model rows) stay in ``signoff/pending`` with their best figures.
+
+Resolution
+~~~~~~~~~~
+The seeds, retries and moved presets above were all removed. Every deck of more than one block now
+starts by the power-up from zero of ``python/errclk/start.py`` (``one-start.rst``), which needs no
+operating point, and the nodes that floated were given defined states in the cells
+(``defined-states.rst``).

@@ -69,3 +69,7 @@ Series stack nodes are left as they are, as in the kit's own cells. Every node i
 junction and wire capacitance, so the transient holds it, and the power-up start solves no
 operating point. With these changes the wake and ten-cycle decks run to their stop from the
 power-up at tt, ss_hot and ff_cold.
+
+The wake deck at ss_hot later stopped inside the power-up, at a device of ``cml_div2``. The cause
+lay in ``level_up``, whose ``node_a`` is now held by ``xlift_a`` while vdd ramps (see the note on
+the level_up power-up flip), and the wake deck again reaches its stop at all three corners.

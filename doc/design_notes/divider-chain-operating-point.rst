@@ -25,3 +25,8 @@ the ss_hot check finds its operating point with no aid. The bench keeps one retr
 shunts (at most 3.5 nA a node) for a run whose operating point fails, and it prints
 ``node_shunts`` (``steps_with_node_shunts`` in the sweep) so that a run that needed them is seen.
 The cells are unchanged.
+
+Later change
+------------
+The retry with node shunts was taken out when every deck moved to the power-up start
+(``one-start.rst``). The chain bench now starts from zero supplies and needs no operating point.

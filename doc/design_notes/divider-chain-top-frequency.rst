@@ -33,3 +33,11 @@ band 31 swings only 0.19 V single-ended at tt (3.036 V to 3.229 V), because its 
 settle within a cycle. The bench now runs the ring at the band it checks, takes its levels and its
 20 % to 80 % edge time, and drives the chain from a trapezoid with those levels and edges through
 300 ohm, loaded by ``cml_outbuf`` as in the loop.
+
+Still open at tt
+----------------
+Band 31 of the extracted ring now runs at 8.576 GHz at tt, so the check frequency is 9.44 GHz, which
+is 2.36 GHz of clk. The chain bench at tt counts correctly up to 8.5 GHz, and from 9.0 GHz ``fb`` and
+``fb2`` miscount while both ``cml_div2`` stages and ``cml_to_cmos`` still count. The check
+therefore fails at tt (``check_counted = 0``), and ``tspc_divm`` needs more speed at the top of its
+range.

@@ -21,3 +21,10 @@ The benches run a deck once more with ``.option gminsteps=40`` when ngspice find
 and fail if that also finds none. The option changes only the path to the solution. The point found
 at ss_cold has vmid at 1.577 V, as the default finds at the other corners, so it is the working state.
 The fragility itself lies in ``bias_gen`` and the pumps and is left open there.
+
+Later change
+------------
+The retry with ``gminsteps`` was taken out when every deck of more than one block moved to the
+power-up start (``one-start.rst``). The level_up and pfd benches now start from zero supplies,
+need no operating point, and reach their stop at ss_cold and ss_passives_fast
+(``doc/results/level_up_ss_cold.txt``, ``doc/results/pfd_ss_passives_fast.txt``).

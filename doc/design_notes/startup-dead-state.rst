@@ -26,7 +26,7 @@ punit to vdd with 1 mS. The source fades to nothing from 2.0 to 2.1 us, after vd
 currents are read 2 us after that, as in the power-up case. It is the power-up start's own preset
 source, so it ends on the flat segment of "Power-up start: a preset that never let go". Before that
 fix the first ff_cold run drove pgate to -156 V and settled iprop at 4.7 mA. Just before the release
-the bench requires iprop and ist below 1 % of design (both were below 0.003 % at all seven corners),
-so the case is known to start dead. Both cases ran to their stops at tt, ss_hot, ff_cold and the
+the bench requires iprop and ist below 1 % of design (both were at most 0.003 % at all seven
+corners), so the case is known to start dead. Both cases ran to their stops at tt, ss_hot, ff_cold and the
 four crossings, and the lowest share of design over both cases (``bias_share_min_pct``) was 62.8 %
 at ss_cold (``doc/results/startup_*.txt``, schematic blocks with the extracted ring tails).

@@ -22,5 +22,7 @@ stack.
 
 Fix
 ---
-Open. The chip rests in reset with clk4 high in the same way, so the node needs a defined state in
-reset from the cell itself, or a bound on its voltage, rather than a change of the bench.
+The chip rests in reset with clk4 high in the same way, so the node needs a defined state in reset
+from the cell itself rather than a change of the bench. The hold pfets of the note on stack nodes
+pumped above the supply in reset (``xp_1n`` to ``xp_4n``) give it one. The divider chain bench at
+ss_hot, rerun with them, reads an lv peak of 1.228 V on ``xdivm.q1``, under the 1.254 V limit.

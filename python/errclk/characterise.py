@@ -56,6 +56,9 @@ BIAS_ALIVE = 0.4
 
 OPTIONAL_OUTPUTS = {"pfd": {"phase_good"}}
 
+# Parts of the characterisation other than the ring table, each with its runs and CPU time
+BLOCK_PARTS = ("pump", "filter", "vmid", "leakage", "pfd", "divider")
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -460,10 +463,11 @@ def reset_pulse(folder, vdd):
 
 # Ring
 
-def measure_ring(header, cells, folder, figures, divides=DIVIDES, margin_divides=ring_table.MARGIN_DIVIDES):
-    """The ring table for the N given, its run count, deck count and CPU time in figures."""
+def measure_ring(header, cells, folder, figures, vmid, divides=DIVIDES, margin_divides=ring_table.MARGIN_DIVIDES):
+    """The ring table for the N given at vmid, with its points, decks and CPU time in figures."""
     log(f"ring table for N = {', '.join(str(n) for n in divides)}")
-    table, summary = ring_table.measure(header, cells, folder, divides, margin_divides)
+    table, summary = ring_table.measure(header, cells, folder, vmid, header_value(header, "vdd"), divides,
+                                        margin_divides)
     figures.update(summary)
     return table
 
@@ -571,13 +575,19 @@ def divider_latency(folder, vdd_logic):
 
 # Wake run
 
-def wake_figures(header, cells, folder, corner):
-    """(restart, first error) from the transistor wake run, or None while it is not there."""
+def wake_figures(header, cells, folder, corner, ring):
+    """(restart, first error) from the transistor wake run, or None while it is not there. The wake
+    run takes its band from the ring table where the table holds it, else it runs its own."""
     try:
         from errclk import wake
     except ImportError:
         return None
-    figures = wake.measure(header, cells, folder, corner)
+    try:
+        pick = wake.pick_from_table(ring)
+    except wake.WakeError as error:
+        log(f"the wake run picks its own band: {error}")
+        pick = None
+    figures = wake.measure(header, cells, folder, corner, pick=pick)
     return float(figures["restart_s"]), float(figures["first_error_s"])
 
 
@@ -667,12 +677,14 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=
     (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse,
      (latency, stages)) = measure_blocks(header, cells, folder, corner, figures)
 
-    # Measure the ring table, before the wake run, which a failed table would leave unused
-    ring = measure_ring(header, cells, folder / "ring", figures, divides, margin_divides)
-    figures["ring_vmid_offset_mv"] = (ring.vmid_vi - vmid) * 1e3
+    # Measure the ring table at bias_gen's vmid, before the wake run, which a failed table would leave unused
+    ring = measure_ring(header, cells, folder / "ring", figures, vmid, divides, margin_divides)
 
     # Take the wake run's restart and first error, whose CPU time is counted apart
+    figures["characterise_runs"] = figures["ring_decks"] + sum(figures[f"{part}_runs"] for part in BLOCK_PARTS)
     figures["characterise_cpu_s"] = cpu_seconds() - started
+    log(f"{figures['characterise_runs']} ngspice runs, {figures['characterise_cpu_s']:.1f} CPU s, of which the "
+        f"ring table's {figures['ring_decks']} took {figures['ring_cpu_s']:.1f} s")
     before = cpu_seconds()
     wake_error = None
     wake = None
@@ -680,7 +692,7 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=
         log("wake run left out, since this bench has no relock case")
     else:
         try:
-            wake = wake_figures(header, cells, folder / "wake", corner)
+            wake = wake_figures(header, cells, folder / "wake", corner, ring)
         except (kit.SimulationError, waves.MeasureError, RuntimeError) as error:
             wake, wake_error = None, error
             log(f"the wake run failed, so the wake restart and first error are not measured: {error}")

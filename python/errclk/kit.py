@@ -141,7 +141,8 @@ def run_record(folder, deck, log, failed, cpu):
         reached = None
     def shown(value):
         return "-" if value is None else f"{value:.6g}"
-    line = f"{folder}\t{shown(reached)}\t{shown(stop)}\t{cpu:.1f}\t{'failed' if failed else 'done'}"
+    corner = os.environ.get("SIGNOFF_CORNER") or "-"
+    line = f"{folder}\t{shown(reached)}\t{shown(stop)}\t{cpu:.1f}\t{'failed' if failed else 'done'}\t{corner}"
     print(f"ngspice {folder}: reached {shown(reached)} s of {shown(stop)} s, {cpu:.1f} CPU s"
           f"{', failed' if failed else ''}", file=sys.stderr, flush=True)
     if os.environ.get("ERRCLK_RUN_RECORD"):

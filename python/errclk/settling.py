@@ -12,7 +12,7 @@ import numpy as np
 from errclk import kit, measure, ring_runs, start
 from errclk.measure import MeasureError
 from errclk.ring_runs import Ring
-from errclk.wake import GAIN_BOUND, GAIN_STEP, preset_held, run_span
+from errclk.wake import GAIN_BOUND, GAIN_STEP, PRESET_TOLERANCE, preset_held, run_span
 
 ROOT = Path(__file__).resolve().parents[2]
 STAND_INS = ROOT / "benches" / "behavioural" / "stand_ins.spice"
@@ -218,6 +218,7 @@ class Settling:
     errors_s: np.ndarray
     cpu_s: float = 0.0
     vi_start_v: float = None
+    vi_window_v: float = None
 
 
 def judge_settling(ref_edges, fb_edges, first_ref, stop, settle_after, phase_step, pairs=STATIC_PAIRS,
@@ -264,6 +265,7 @@ class TenCycles:
     power_w: float = None
     cpu_s: float = 0.0
     vi_start_v: float = None
+    vi_window_v: float = None
     vmid_excursion_v: float = None
     correction_cycles: int = None
 
@@ -315,6 +317,26 @@ def correction_end(ref_edges, fb_edges, first_ref, cycles=TEN_CYCLES):
     if len(turned) == 0:
         return stop, len(errors)
     return float(times[turned[0]] - T_REF / 2), int(turned[0])
+
+
+def measured_window(first_ref, cycles=TEN_CYCLES):
+    """(begin, stop) of the ten-cycle run's measured window, half a period either side of its edges."""
+    return first_ref - T_REF / 2, first_ref + (cycles - 0.5) * T_REF
+
+
+def held_at(time, vi, at, preset, tolerance=PRESET_TOLERANCE):
+    """v_i at time at, which must lie within tolerance of its preset."""
+    time = np.asarray(time, dtype=float)
+    vi = np.asarray(vi, dtype=float)
+    if len(time) < 2 or time.shape != vi.shape or not np.all(np.isfinite(vi)):
+        raise MeasureError("no v_i trace to check the preset on")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"the run does not hold {at:.6g} s, where v_i is checked")
+    value = float(np.interp(at, time, vi))
+    if abs(value - preset) > tolerance:
+        raise MeasureError(f"v_i is {value:.4f} V where the measured window starts, {(value - preset) * 1e3:+.1f} mV "
+                           f"from its preset {preset:.4f} V")
+    return value
 
 
 def mean_over(time, values, start, stop):
@@ -416,13 +438,16 @@ def settling_run(folder, header, cells, model, vi, zero_hz, phase_step=SETTLING_
 
     data = measure.read_raw(folder / "settling.raw")
     vi_start = preset_held(measure.vector(data, "time"), measure.vector(data, "v(vi)"), vi)
-    log(f"settling run: v_i {vi_start:.4f} V at the start of the sequence, preset {vi:.4f} V")
     time = start.sequence(measure.vector(data, "time"))
+    vi_window = held_at(time, measure.vector(data, "v(vi)"), SETTLING_FIRST_REF - T_REF / 2, vi)
+    log(f"settling run: v_i {vi_start:.4f} V at the start of the sequence and {vi_window:.4f} V at the start of "
+        f"the measured window, preset {vi:.4f} V")
     ref = measure.edges(time, measure.vector(data, "v(ref)"), vdd_logic / 2)
     fb = measure.edges(time, measure.vector(data, "v(fb)"), vdd_logic / 2)
     result = judge_settling(ref, fb, SETTLING_FIRST_REF, stop, settle_after, phase_step)
     result.cpu_s = spent
     result.vi_start_v = vi_start
+    result.vi_window_v = vi_window
     write_trace(folder, result.times_s, result.errors_s, time - SETTLING_FIRST_REF, data, "")
     write_names(folder, "settling run (transistor detector, pumps and filter, behavioural oscillator and "
                         "dividers), python/errclk/settling.py", corner, model.band)
@@ -562,10 +587,12 @@ def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=T
     time = measure.vector(data, "time")
     vi_trace = measure.vector(data, "v(xpll.vi)")
     vi_start = preset_held(time, vi_trace, vi)
-    log(f"ten-cycle run: v_i {vi_start:.4f} V at the start of the sequence, preset {vi:.4f} V")
+    begin, stop = measured_window(first_ref, cycles)
+    vi_window = held_at(time, vi_trace, begin, vi)
+    log(f"ten-cycle run: v_i {vi_start:.4f} V at the start of the sequence and {vi_window:.4f} V at the start of "
+        f"the measured window, preset {vi:.4f} V")
     ref = measure.edges(time, measure.vector(data, "v(ref)"), vdd_logic / 2)
     fb = measure.edges(time, measure.vector(data, "v(xpll.fb)"), vdd_logic / 2)
-    begin, stop = first_ref - T_REF / 2, first_ref + after
     if stop > time[-1] + 1e-12:
         raise MeasureError(f"the ten-cycle run ends at {time[-1]:.6g} s, before {stop:.6g} s")
     stop = min(stop, time[-1])
@@ -580,6 +607,7 @@ def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=T
                                                  (vdd_logic, measure.vector(data, "i(vlogic)"))], begin, stop)
     result.cpu_s = spent
     result.vi_start_v = vi_start
+    result.vi_window_v = vi_window
     result.vmid_excursion_v = excursion(time, vmid, begin, stop)
     return result
 
@@ -626,6 +654,7 @@ class LoopRuns:
             "settling_pairs": len(settling.errors_s),
             "settling_vi_v": self.vi_settling,
             "settling_vi_start_v": settling.vi_start_v,
+            "settling_vi_window_v": settling.vi_window_v,
             "settling_cpu_s": settling.cpu_s,
             "ten_cycle_passed": int(ten.passed),
             "ten_cycle_ref_edges": ten.ref_count,
@@ -633,6 +662,7 @@ class LoopRuns:
             "ten_cycle_first_error_ps": ten.first_error_s * 1e12,
             "ten_cycle_last_error_ps": ten.last_error_s * 1e12,
             "ten_cycle_vi_start_v": ten.vi_start_v,
+            "ten_cycle_vi_window_v": ten.vi_window_v,
             "ten_cycle_correction_cycles": ten.correction_cycles,
             "ten_cycle_vi_change_mv": ten.vi_change_v * 1e3,
             "ten_cycle_vp_offset_mv": ten.vp_offset_v * 1e3,

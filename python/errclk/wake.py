@@ -64,6 +64,9 @@ PUMP_STEP = 50e-12
 
 # Figures
 FIRST_ERROR_BOUND = 1.2e-9
+# The ring must run within this share of 3.0 GHz after the release, which moves the first fb edge by
+# at most 120 ps. The step cap alone takes 0.3 % off, and a v_i preset from a coarse gain more.
+RING_TOLERANCE = 0.015
 RESTART_TOLERANCE = 0.1
 FINAL_WINDOW = 3e-9
 FINAL_HALF_CYCLES = 6
@@ -179,6 +182,49 @@ def divider_latency(ring_edges, first_fb, release, count=N):
     return float(first_fb - after[count - 1]), float(frequency)
 
 
+def first_move(t, v, after, level, hysteresis, what="signal"):
+    """First crossing of v through level, either way, after the time given."""
+    found = [edge for rising in (True, False) for edge in waves.edges(t, v, level, rising=rising,
+                                                                      hysteresis=hysteresis) if edge > after]
+    if not found:
+        raise waves.MeasureError(f"{what} does not move after {after * 1e9:.2f} ns")
+    return float(min(found))
+
+
+def release_path(time, reset_high, div1, div2, clk4, ring, released, first_fb, vdd, vdd_logic):
+    """Times from the divider release to the first move of each stage, in s.
+
+    reset_high is the level-shifted reset of the CML stages, div1 and div2 their differential
+    outputs, which rest low in reset. Either stage can toggle on the release itself when its slave
+    is transparent then, the second one always, because the first holds its clock there. ring_edge_s
+    is the last falling ring crossing before the first stage's first toggle, taken from the CML
+    release. clk4_before_fb counts the clk4 edges up to the first fb edge.
+    """
+    cml = first_move(time, reset_high, released, vdd / 2, 0.1 * vdd, what="the CML reset")
+    first_div1 = first_move(time, div1, cml, 0.0, 0.1, what="the first cml_div2")
+    first_div2 = first_move(time, div2, cml, 0.0, 0.1, what="the second cml_div2")
+    clk4_edges = np.array([edge for edge in waves.edges(time, clk4, vdd_logic / 2, hysteresis=0.1 * vdd_logic)
+                           if edge > released])
+    if len(clk4_edges) == 0 or clk4_edges[0] > first_fb:
+        raise waves.MeasureError("clk4 does not rise between the release and the first fb edge")
+    ring_falls = waves.edges(time, ring, 0.0, rising=False)
+    counted = ring_falls[ring_falls < first_div1]
+    if len(counted) == 0:
+        raise waves.MeasureError("no falling ring edge before the first toggle")
+    return {"level_up_s": float(cml - released), "ring_edge_s": float(counted[-1] - cml),
+            "div1_s": float(first_div1 - released), "div2_s": float(first_div2 - released),
+            "clk4_s": float(clk4_edges[0] - released),
+            "clk4_before_fb": int(np.sum(clk4_edges <= first_fb))}
+
+
+def ring_on_target(frequency, target=F_TARGET, tolerance=RING_TOLERANCE):
+    """The ring frequency after the release, which must lie within tolerance of the target."""
+    if not np.isfinite(frequency) or abs(frequency / target - 1) > tolerance:
+        raise waves.MeasureError(f"the ring runs at {frequency / 1e9:.4f} GHz after the release, more than "
+                                 f"{tolerance * 100:g} % from {target / 1e9:.3f} GHz")
+    return float(frequency)
+
+
 def first_delivery(t, current, start, threshold):
     """First time after start at which |current| reaches threshold, interpolated between samples."""
     if not threshold > 0:
@@ -234,16 +280,30 @@ def metered_top(cells, text=None):
     return "\n".join(lines[:end] + ["* zero-volt meters on the pump outputs"] + meters + lines[end:]) + "\n"
 
 
-def instance_nodes(top, cell, cells):
-    """{port: node} of the one instance of cell in the top level."""
+def instance_nodes(top, cell, cells, instance=None):
+    """{port: node} of the one instance of cell in the top level, or of the instance named."""
     lines = re.sub(r"\n\+", " ", top).split("\n")
-    hits = [line.split() for line in lines if line.split()[-1:] == [cell]]
+    hits = [line.split() for line in lines if line.split()[-1:] == [cell]
+            and (instance is None or line.split()[0].lower() == instance.lower())]
     if len(hits) != 1:
-        raise WakeError(f"the top level holds {len(hits)} instances of {cell}")
+        raise WakeError(f"the top level holds {len(hits)} instances of {cell}"
+                        + (f" named {instance}" if instance else ""))
     names = ports(cells, cell)
     if len(hits[0]) != len(names) + 2:
         raise WakeError(f"the {cell} instance has {len(hits[0]) - 2} nodes for {len(names)} ports")
     return dict(zip(names, hits[0][1:-1]))
+
+
+def probes(top, cells):
+    """Top-level nodes of the release path: the CML reset, both cml_div2 outputs and clk4."""
+    first = instance_nodes(top, "cml_div2", cells, "xdiv1")
+    second = instance_nodes(top, "cml_div2", cells, "xdiv2")
+    if first["rst"] != second["rst"]:
+        raise WakeError("the two cml_div2 stages take different resets")
+    counted = instance_nodes(top, "tspc_divm", cells)
+    names = {"reset_high": first["rst"], "div1p": first["outp"], "div1n": first["outn"],
+             "div2p": second["outp"], "div2n": second["outn"], "clk4": counted["clk"]}
+    return {key: f"xpll.{node}" for key, node in names.items()}
 
 
 def band_levels(band):
@@ -366,6 +426,26 @@ def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None
     return pick
 
 
+def pick_from_table(table, target=F_TARGET):
+    """BandPick of the band nearest target at vmid from a ring table measured at the same corner.
+
+    The table must hold the band's neighbours at vmid, so that no band left out could be nearer,
+    and runs of the band itself along v_i, whose law gives K_I at vmid.
+    """
+    centres = {band: frequency for band, vi, vp, frequency in table.runs if vi is None and vp is None}
+    if not centres:
+        raise WakeError("the ring table holds no band at vmid")
+    chosen = min(centres, key=lambda band: abs(centres[band] - target))
+    window = {band: centres[band] for band in range(chosen - 1, chosen + 2) if band in centres}
+    if not nearest_band(window, target)[1]:
+        raise WakeError(f"the ring table does not hold both neighbours of band {chosen} at vmid")
+    if table.span(chosen, "vi") is None:
+        raise WakeError(f"the ring table holds no runs of band {chosen} along v_i")
+    f_mid, k_i, k_p = table.evaluate(chosen, table.vmid_vi, table.vmid_vp, strict=True)
+    return BandPick(band=chosen, f_mid=float(f_mid), vmid=float(table.vmid_vi), k_i=float(k_i), k_p=float(k_p),
+                    frequencies=dict(sorted(window.items())))
+
+
 # Pump currents
 
 def pump_deck(header, cells, vi):
@@ -441,7 +521,7 @@ def wake_deck(header, cells, top, band, stop):
                   f"r{name} {name}_source {name} {CONTROL_RESISTANCE:g}"]
     names = ports(top, "errclk")
     nodes = {name: name for name in names} | {"vss": "0"}
-    counted = instance_nodes(top, "tspc_divm", cells)
+    probed = " ".join(f"v({node})" for node in probes(top, cells).values())
     lines += ["* link load of 200 fF a side, and one logic input on each output to the controller",
               "xload_p outp 0 cap_cmim w=11.5u l=11.5u", "xload_n outn 0 cap_cmim w=11.5u l=11.5u",
               "xlogic_fb2 fb2_in fb2 vdd_logic 0 sg13g2_inv_1",
@@ -449,8 +529,7 @@ def wake_deck(header, cells, top, band, stop):
               "xpll " + " ".join(nodes[name] for name in names) + " errclk",
               ".options method=trap klu",
               ".save v(ref) v(xpll.fb) v(xpll.ringp) v(xpll.ringn) v(ring_en) v(div_rst_n) v(pfd_rst) "
-              "v(xpll.up) v(xpll.dn) v(xpll.vi) v(xpll.vp) i(v.xpll.vmeter_prop) i(v.xpll.vmeter_st) "
-              f"v(xpll.{counted['clk']})",
+              f"v(xpll.up) v(xpll.dn) v(xpll.vi) v(xpll.vp) i(v.xpll.vmeter_prop) i(v.xpll.vmeter_st) {probed}",
               f".tran 5p {stop:.6e} 0 {MAX_STEP:.4e}",
               ".control", "set filetype=binary", "run", "write wake.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -478,8 +557,9 @@ def preset_held(time, vi, preset, tolerance=PRESET_TOLERANCE):
     return value
 
 
-def figures_from_run(data, vdd_logic, prop_nominal, st_nominal):
-    """Restart, first error and pump turn-on from the wake run's waveforms, on the sequence's time."""
+def figures_from_run(data, vdd, vdd_logic, prop_nominal, st_nominal, nodes):
+    """Restart, first error, the release path and pump turn-on from the wake run's waveforms, on the
+    sequence's time. nodes are the release path's probes."""
     time = start.sequence(waves.vector(data, "time"))
     half = vdd_logic / 2
     enabled = single_crossing(time, waves.vector(data, "v(ring_en)"), half, True)
@@ -491,13 +571,21 @@ def figures_from_run(data, vdd_logic, prop_nominal, st_nominal):
     fb = waves.edges(time, waves.vector(data, "v(xpll.fb)"), half, hysteresis=0.1 * vdd_logic)
     error, compared, first_fb = first_error(ref, fb, released, pfd_free)
     latency, ring_hz = divider_latency(waves.edges(time, ring, 0.0), first_fb, released)
+
+    # Time the release path stage by stage
+    def swing(name):
+        return waves.vector(data, f"v({nodes[name + 'p']})") - waves.vector(data, f"v({nodes[name + 'n']})")
+    path = release_path(time, waves.vector(data, f"v({nodes['reset_high']})"), swing("div1"), swing("div2"),
+                        waves.vector(data, f"v({nodes['clk4']})"), ring, released, first_fb, vdd, vdd_logic)
+
     begins = min(compared, first_fb)
     prop_on = first_delivery(time, waves.vector(data, "i(v.xpll.vmeter_prop)"), begins, DELIVERY_SHARE * prop_nominal)
     st_on = first_delivery(time, waves.vector(data, "i(v.xpll.vmeter_st)"), begins, DELIVERY_SHARE * st_nominal)
     return {"restart_s": restart, "ring_peak_v": peak, "first_error_s": error, "compared_ref_s": compared,
             "first_fb_s": first_fb, "divider_release_s": released, "pfd_release_s": pfd_free,
             "ring_en_s": enabled, "prop_on_s": prop_on - begins, "st_on_s": st_on - begins,
-            "divider_latency_s": latency, "ring_hz": ring_hz}
+            "divider_latency_s": latency, "ring_hz": ring_hz,
+            **{f"release_{key}": value for key, value in path.items()}}
 
 
 def measure(header, cells, folder, corner, pick=None):
@@ -509,6 +597,7 @@ def measure(header, cells, folder, corner, pick=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
+    vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
 
     # Pick the band for 3.0 GHz and preset v_i where it runs there
@@ -538,7 +627,8 @@ def measure(header, cells, folder, corner, pick=None):
     data = waves.read_raw(folder / "run" / "wake.raw")
     vi_start = preset_held(waves.vector(data, "time"), waves.vector(data, "v(xpll.vi)"), vi_preset)
     log(f"wake run took {wake_cpu:.0f} CPU s, v_i {vi_start:.4f} V at the start of the sequence")
-    figures = figures_from_run(data, vdd_logic, prop_nominal, st_nominal)
+    figures = figures_from_run(data, vdd, vdd_logic, prop_nominal, st_nominal, probes(top, cells))
+    ring_on_target(figures["ring_hz"])
     figures |= {"band": pick.band, "band_f_mid_hz": pick.f_mid, "kvco_i_hz_per_v": pick.k_i, "vmid_v": pick.vmid,
                 "vi_preset_v": vi_preset, "vi_start_v": vi_start, "prop_nominal_a": prop_nominal,
                 "st_nominal_a": st_nominal, "ring_decks": pick.decks, "ring_cpu_s": pick.cpu_s,
