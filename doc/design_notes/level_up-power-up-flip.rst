@@ -52,5 +52,5 @@ after the input falls, next to ``xtop_a`` at 12 um.
 
 With this cell, fourteen presets of the same power-up at ss_hot (1.4500 to 1.4540 V) all reached
 their stop. The wake bench reached its stop at ss_hot, tt and ff_cold, with wake runs of 167,
-172 and 232 CPU s. In the level_up bench at tt, ss_hot and ff_cold the fall delay shortened by 4
-to 6 ps and the rise delay moved by at most 2 ps. ``cml_div2`` is unchanged.
+172 and 232 CPU s. In the level_up bench at the three corners and four crossings the fall delay
+shortened by 4 to 8 ps and the rise delay grew by 2 ps at most. ``cml_div2`` is unchanged.
