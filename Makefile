@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: build osdi tables test model loop loop-runs loop-behavioural wake startup level_up ring pump vmid divider tspc pfd spur \
+.PHONY: build osdi tables test model loop loop-runs loop-behavioural noise wake startup level_up ring pump vmid divider tspc pfd spur \
 	outbuf logic msel flow tuning signoff plots layout layout-png extract ring-ratio ring-drawn
 
 # build the sizing tables from kit sweeps, and the power-up start's step cap
@@ -46,6 +46,13 @@ loop-runs:
 loop-behavioural:
 	$(PYTHON) benches/loop/whole.py --corner $(CORNER) --behavioural all --stop 1.5e-6 --out build/work/loop/behavioural
 
+# jitter estimate at every corner, and the phase-noise plot at the worst
+noise:
+	$(call record,python3 benches/noise/noise.py --corner tt,noise_tt)
+	$(call record,python3 benches/noise/noise.py --corner ss_hot,noise_ss_hot)
+	$(call record,python3 benches/noise/noise.py --corner ff_cold,noise_ff_cold)
+	$(PYTHON) scripts/plot_phase_noise.py doc/phase_noise.png build/work/noise/tt/noise build/work/noise/ss_hot/noise build/work/noise/ff_cold/noise
+
 # standby wake of ring, dividers and PFD on transistors
 wake:
 	$(call record,python3 benches/wake/wake.py --corner $(CORNER),wake_$(CORNER))
@@ -61,7 +68,7 @@ ring:
 	$(call record,python3 benches/ring/ring.py --corner $(CORNER),ring_$(CORNER))
 
 pump:
-	$(call record,python3 benches/pump/pump.py --corner $(CORNER),pump_$(CORNER))
+	$(call record,python3 benches/pump/pump.py --corner $(CORNER) --transients,pump_$(CORNER))
 
 spur:
 	$(call record,python3 benches/spur/spur.py --corner $(CORNER),spur_$(CORNER))

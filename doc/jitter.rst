@@ -24,7 +24,7 @@ N = 24 on the band that the RTL cold start leaves and prints ``jitter_rms_ps``. 
 
 which runs ``benches/noise/noise.py`` at tt, ss_hot and ff_cold, records each in
 ``doc/results/noise_<corner>.txt`` and draws ``doc/phase_noise.png`` at the corner with the most
-jitter. The estimate itself is 14 runs of 100 to 125 CPU s in all, most of it the kicked ring,
+jitter. The estimate itself is 14 runs of 160 to 180 CPU s in all, most of it the kicked ring,
 and the block characterisation before it, which leaves out the transistor wake run because the
 estimate takes nothing from it, takes most of a corner's time. You can run
 one corner with ``python3 benches/noise/noise.py --corner ss_hot``, and ``--blocks FILE`` skips
@@ -93,7 +93,9 @@ no sign. ``isf_largest_gap``, ``isf_linearity_pct``, ``isf_scatter_pct`` and ``i
 report the four.
 
 The device noise comes from ``ring_osc`` alone, with its six stage nodes and its tail line held
-by voltage sources at their values at 8 phases of an undisturbed cycle of the kicked run. At each
+by voltage sources at their values at 8 phases of an undisturbed cycle of the kicked run. The
+thermal node of each HBT is held too, at its mean over that cycle, because the devices' thermal
+time constant is about 15 periods (``doc/design_notes/noise-held-ring-temperature.rst``). At each
 phase ``.noise`` gives the short-circuit noise current into s1p and into s1p - s1n. The noise of s1n is that of
 s1p half a cycle later, and the difference gives the cross-spectrum of the two nodes. With the
 ISF g(x) in rad/C, the rate of phase change has the PSD
@@ -201,6 +203,8 @@ What the estimate leaves out
   noise of the ring tails' base current at ``vtail``.
 * Each held phase is a DC operating point, so the device noise follows the node voltages but not
   their rate of change.
+* The ring's HBTs are held at their mean temperature, so the slow electrothermal feedback of their
+  own power is not in the ring's noise.
 * The internal stages of the divider, PFD and level-shifter cells are counted at the jitter of the
   cell's output driver, which understates the smaller internal stages.
 * The noise of the up and dn pumps is taken in the state with both on for the whole on time, which
@@ -210,7 +214,7 @@ Results
 -------
 
 The estimate at each corner, from ``python3 benches/noise/noise.py --corner <corner> --blocks
-FILE``, where FILE is the ``blocks.json`` of a full run of the same bench at that corner. Every
+FILE``, where FILE is the ``blocks.json`` that the model bench wrote at that corner. Every
 figure is a model estimate from the schematic blocks and the extracted ring, with the reference as
 assumed above.
 
@@ -218,28 +222,28 @@ assumed above.
 figure                          tt      ss_hot  ff_cold
 ==============================  ======  ======  =======
 band at N = 24                  9       16      4
-closed-loop bandwidth (MHz)     4.18    4.78    3.31
-``jitter_rms_ps``               6.36    7.87    6.66
-without the reference (ps)      6.36    7.87    6.66
-ring devices (ps)               6.22    7.60    6.58
-``ring_bias`` (ps)              1.06    1.91    0.06
-vmid (ps)                       0.74    0.60    0.98
-``pump_st`` (ps)                0.14    0.14    0.15
-``pump_prop`` (ps)              0.09    0.12    0.07
-R_P (ps)                        0.09    0.08    0.11
-dividers and PFD (ps)           0.09    0.15    0.05
+closed-loop bandwidth (MHz)     3.85    4.19    3.22
+``jitter_rms_ps``               6.57    8.08    6.77
+without the reference (ps)      6.57    8.08    6.77
+ring devices (ps)               6.43    7.81    6.70
+``ring_bias`` (ps)              1.11    2.01    0.06
+vmid (ps)                       0.70    0.55    0.95
+``pump_st`` (ps)                0.15    0.15    0.16
+``pump_prop`` (ps)              0.08    0.11    0.06
+R_P (ps)                        0.09    0.07    0.10
+dividers and PFD (ps)           0.09    0.14    0.05
 reference, assumed (ps)         0.08    0.08    0.08
-ring at the lock point (GHz)    2.989   3.005   3.000
-ISF rms (rad/fC)                0.0301  0.0340  0.0293
-ISF DC term (rad/fC)            0.0009  0.0055  0.0015
-CPU of the estimate (s)         103     109     122
+ring at the lock point (GHz)    2.990   2.998   3.000
+ISF rms (rad/fC)                0.0298  0.0332  0.0293
+ISF DC term (rad/fC)            0.0005  0.0036  0.0015
+CPU of the estimate (s)         164     166     178
 ==============================  ======  ======  =======
 
-The row's limit is 8 ps. The ring's own devices set the estimate at every corner, through their
-white noise (10 to 11.4 pA/sqrt(Hz) into each stage node) above the loop bandwidth. ss_hot is
-the worst corner, 0.14 ps inside the limit. At ff_cold the ring's frequency moves little with its
-tail bias (0.22 MHz/mV against 2.4 to 2.6 MHz/mV at the other corners), so ``ring_bias`` adds
-almost nothing there. ``doc/phase_noise.png`` was drawn by ``scripts/plot_phase_noise.py`` from the
-earlier runs recorded in ``doc/results/noise_<corner>.txt`` and does not show these figures.
+The row's limit is 8 ps, and ss_hot is 0.08 ps over it. The ring's own devices set the estimate
+at every corner, through their white noise (10.1 to 11.4 pA/sqrt(Hz) into each stage node) above
+the loop bandwidth. At ff_cold the ring's frequency moves little with its tail bias (0.22 MHz/mV
+against 2.4 to 2.6 MHz/mV at the other corners), so ``ring_bias`` adds almost nothing there.
+``doc/phase_noise.png`` was drawn by ``scripts/plot_phase_noise.py`` from the ss_hot run of this
+table.
 
 .. image:: phase_noise.png

@@ -92,6 +92,8 @@ def table(entries, found, run):
     lines = ["| row | figure | tt | ss_hot | ff_cold | limit | source | run |", "|---|---|---|---|---|---|---|---|"]
     for name, entry in entries.items():
         bench = entry["figure"].split(".")[0]
+        if entry.get("stretch") and bench not in SOURCES:
+            continue
         if bench not in SOURCES:
             raise TableError(f"row {name} reads bench {bench}, whose source is not known")
         corners = entry.get("corners", CORNERS)

@@ -621,7 +621,8 @@ def test_the_noise_decks_hold_one_block_and_take_no_aid():
                                "level_up", "cml_div2", "cml_to_cmos", "tspc_divm", "tspc_div2", "cml_outbuf"])
     point = type("Point", (), {"n": 24, "band": 9, "vi": 1.55, "vp": 1.65, "f_ref": 125e6})()
     levels = dict.fromkeys(noise.HELD_RING, np.full(noise.PHASES, 3.1))
-    run = noise.RingRun(None, 2e15, levels, 0.9, -25e-6, (3.3, 3.0), (3.3, 2.95), 1 / 3e9)
+    rises = dict.fromkeys(noise.transistors(cells), 2.0)
+    run = noise.RingRun(None, 2e15, levels, 0.9, -25e-6, (3.3, 3.0), (3.3, 2.95), 1 / 3e9, rises)
     decks = {"ring_osc_nodes": noise.held_deck(header, cells, point, run), "ring_bias": noise.tail_deck(header, cells, point, run),
              "bias_gen": noise.bias_deck(header, cells, point, 3.3),
              "pump_st": noise.pump_deck(header, cells, point, 3.3, "st", 60e-6),
@@ -637,3 +638,46 @@ def test_the_noise_decks_hold_one_block_and_take_no_aid():
         assert not re.search(r"(?im)^\.(nodeset|ic)\b|rshunt|gmin", deck), cell
     deck, *_ = noise.kick_deck(header, cells, point)
     assert "npower_up_steps" in deck and f"{start.READY + noise.START_TIME:.9e}" in deck
+
+
+# Thermal nodes of the held ring
+
+RING = """* ring
+.subckt ring_osc a b c vss
+X1 a b c vss npn13g2 nx=1
+xq2 c b a vss npn13G2 Nx=1 dtemp=0
+r1 a b 1k
+.ends ring_osc
+"""
+
+
+def test_the_held_ring_holds_each_thermal_node_at_its_own_rise():
+    print("checking the thermal holds of the held ring")
+    assert noise.transistors(RING) == ["x1", "xq2"]
+    text = noise.thermal_holds(RING, {"x1": 3.25, "xq2": 0.5})
+    assert "X1 a b c vss thermal_X1 npn13g2_5t nx=1\nvtemp_X1 thermal_X1 0 dc 3.2500" in text
+    assert "xq2 c b a vss thermal_xq2 npn13g2_5t Nx=1 dtemp=0\nvtemp_xq2 thermal_xq2 0 dc 0.5000" in text
+    assert "r1 a b 1k" in text and not re.search(r"(?i)npn13g2\b(?!_5t)", text)
+
+
+def test_a_missing_extra_or_undefined_temperature_fails():
+    print("checking that the thermal holds refuse a bad set of temperatures")
+    for rises in ({"x1": 3.0}, {"x1": 3.0, "xq2": 1.0, "x9": 1.0}, {"x1": 3.0, "xq2": math.nan}):
+        with pytest.raises(noise.NoiseError):
+            noise.thermal_holds(RING, rises)
+    with pytest.raises(noise.NoiseError):
+        noise.transistors("* ring\n.subckt ring_osc a b c vss\nX1 a b c\n+ vss npn13g2 nx=1\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.transistors(RING.replace("ring_osc", "other"))
+
+
+def test_the_kicked_ring_saves_the_thermal_node_of_every_ring_hbt():
+    print("checking the kicked run's saves")
+    header = kit.header("tt")
+    cells = kit.cell_netlists(["ring_osc", "ring_bias", "cml_div2", "cml_outbuf"])
+    point = type("Point", (), {"n": 24, "band": 9, "vi": 1.55, "vp": 1.65, "f_ref": 125e6})()
+    deck, *_ = noise.kick_deck(header, cells, point)
+    names = noise.transistors(cells)
+    assert len(names) >= 6
+    write = [line for line in deck.splitlines() if line.startswith("write kicks.raw")]
+    assert len(write) == 1 and all(f"v(xosc.{name}.t)" in write[0].split() for name in names)

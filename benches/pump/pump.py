@@ -374,7 +374,8 @@ def main():
     parser.add_argument("--out", help="run folder, build/work/pump/<corner> unless given")
     parser.add_argument("--seed", type=int, help="load the kit's mismatch models with this seed")
     parser.add_argument("--stand-in", action="store_true", help="plain current sources in place of bias_gen")
-    parser.add_argument("--transients", action="store_true", help="run the transients in a mismatch sample too")
+    parser.add_argument("--transients", action="store_true",
+                        help="run the wake and lock transients too, which no sign-off row reads (make pump)")
     arguments = parser.parse_args()
     folder, header, cells, corner, vdd = setup(arguments)
     folder.mkdir(parents=True, exist_ok=True)
@@ -425,9 +426,9 @@ def main():
                     "off_leakage_pa": f"{max(leakage_st, leakage_prop) * 1e12:.2f}"}
     log(f"sweeps done in {cpu_seconds():.1f} s of CPU")
 
-    # Leave the transients out of a mismatch sample, whose rows read the sweeps alone
-    if mismatch and not arguments.transients:
-        log("mismatch sample: wake and lock transients left out")
+    # Leave the transients to make pump, since the rows read the sweeps alone
+    if not arguments.transients:
+        log("wake and lock transients left out; make pump runs them")
         return report(figures)
 
     # Wake each pump with up and with dn, and pulse both as in lock

@@ -443,6 +443,42 @@ def expose(cells, cell, nodes, name):
     return f".subckt {name} {' '.join(ports + list(nodes) + parameters)}{body}\n"
 
 
+HBT_LINE = re.compile(r"(?im)^(x\S+)(?=(?:\s+\S+){4}\s+npn13g2\b)")
+
+
+def transistors(cells, cell="ring_osc"):
+    """Instance names of a cell's npn13G2 devices, lower case, as ngspice names their nodes."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", cells, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise NoiseError(f"the cell netlist has no subcircuit {cell}")
+    found = [name.lower() for name in HBT_LINE.findall(match.group(0))]
+    if len(found) != len(re.findall(r"(?im)\bnpn13g2\b", match.group(0))):
+        raise NoiseError(f"{cell} has an npn13G2 instance that is not on one line")
+    return found
+
+
+def thermal_holds(subcircuit, temperatures):
+    """A subcircuit whose npn13G2 devices become npn13G2_5t, each thermal node held at its rise in K."""
+    used = set()
+
+    def swap(match):
+        name, ports, rest = match.group(1), match.group(2), match.group(3)
+        if name.lower() not in temperatures:
+            raise NoiseError(f"no temperature for {name}")
+        rise = temperatures[name.lower()]
+        if not math.isfinite(rise):
+            raise NoiseError(f"{name} has a temperature rise of {rise!r} K")
+        used.add(name.lower())
+        return (f"{name} {ports} thermal_{name} npn13g2_5t{rest}\n"
+                f"vtemp_{name} thermal_{name} 0 dc {rise:.4f}")
+
+    text = re.sub(r"(?im)^(x\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+npn13g2\b(.*)$", swap, subcircuit)
+    unused = sorted(set(temperatures) - used)
+    if unused:
+        raise NoiseError(f"temperatures given for devices that the subcircuit lacks: {unused}")
+    return text
+
+
 def hold(node, value):
     return f"vhold_{node} {node} 0 dc {value:.6f} ac 0"
 
@@ -584,6 +620,7 @@ def kick_deck(header, cells, point):
     # in cml_outbuf's tail as the ring started, on a NaN from the HBTs' self-heating
     step = min(period / STEPS_PER_PERIOD, ring_runs.MAX_STEP)
     saves = " ".join(f"v({node})" for node in HELD_RING + ("vtail", "divp", "divn"))
+    saves += " " + " ".join(f"v(xosc.{name}.t)" for name in transistors(cells))
     lines += [".options method=trap", ".control", "set filetype=binary",
               f"tran {step:.4g} {stop:.9g} 0 {step:.4g}", f"write kicks.raw {saves} i(vtail_step)", ".endc", ".end"]
     return start.deck("\n".join(lines) + "\n", held={"en": 0}), times, charges, tail_step
@@ -605,12 +642,14 @@ class RingRun:
     ring_swing: tuple
     divider_swing: tuple
     period_s: float
+    temperatures: dict = field(default_factory=dict)
 
 
 def read_kicks(folder, times, charges, tail_step, guess_period):
     """The ring's ISF, tail gain and the levels of one undisturbed cycle from the kicked run.
 
-    times and tail_step are in sequence time, as the raw file is read."""
+    times and tail_step are in sequence time, as the raw file is read. The temperatures are each
+    HBT's mean rise over that cycle, read from its thermal node."""
     data = waves.read_raw(Path(folder) / "kicks.raw")
     time = start.sequence(waves.vector(data, "time"))
     swing = waves.vector(data, "v(outp)") - waves.vector(data, "v(outn)")
@@ -647,16 +686,32 @@ def read_kicks(folder, times, charges, tail_step, guess_period):
     drawn = -float(np.mean(waves.vector(data, "i(vtail_step)")[window]))
     outp = waves.vector(data, "v(outp)")[window]
     divider = waves.vector(data, "v(divp)")[(time > begin - 2 * period) & (time < begin + period)]
+
+    # Average each HBT's thermal node over the cycle
+    temperatures = {}
+    for name in sorted({vector[len("v(xosc."):-len(".t)")] for vector in data
+                        if vector.startswith("v(xosc.") and vector.endswith(".t)")}):
+        rise = float(np.mean(waves.vector(data, f"v(xosc.{name}.t)")[window]))
+        if not math.isfinite(rise):
+            raise NoiseError(f"the kicked run gives {name} a temperature rise of {rise!r} K")
+        temperatures[name] = rise
+    if not temperatures:
+        raise NoiseError("the kicked run saved no HBT thermal node")
     return RingRun(found, tail_gain, voltages, tail, drawn, (float(np.max(outp)), float(np.min(outp))),
-                   (float(np.max(divider)), float(np.min(divider))), period)
+                   (float(np.max(divider)), float(np.min(divider))), period, temperatures)
 
 
 def held_deck(header, cells, point, run):
-    """ring_osc alone, its six stage nodes and its tail line held at each phase in turn.
+    """ring_osc alone, its six stage nodes and its tail line held at each phase in turn, and each
+    HBT's thermal node at its mean over the kicked run's cycle.
 
     It carries the noise of the ring's own devices into s1p and into s1p - s1n.
     """
-    lines = [f"* ring held along its cycle at band {point.band}", header, ring_cells(cells), "vsupply vdd 0 {vdd}"]
+    # Hold the thermal nodes too. They settle over some 5 ns, 15 periods, so in the running ring
+    # each HBT sits at its mean temperature, not at that of the held phase's power. Left free, they
+    # broke the operating point at ss_hot on a NaN from the self-heating model.
+    held = thermal_holds(expose(cells, "ring_osc", RING_NODES, "ring_osc_nodes"), run.temperatures)
+    lines = [f"* ring held along its cycle at band {point.band}", header, cells + held, "vsupply vdd 0 {vdd}"]
     lines += bits_lines(point.band) + [f"vvi vi 0 {point.vi:.5f}", f"vvp vp 0 {point.vp:.5f}", ring_instance(cells)]
     lines += [hold(node, run.phase_voltages[node][0]) for node in HELD_RING]
     lines.append(hold("vtail", run.tail_voltage))

@@ -127,19 +127,29 @@ make test
 runs the loop bench that sign-off runs, a settling run with a behavioural oscillator and dividers
 and then ten reference cycles with every block on transistors, and records it in
 `doc/results/loop_runs_tt.txt`. Other targets run single benches by hand and record them the same
-way (`make model`, `make wake`, `make startup`, `make level_up`, `make vmid`, `make divider`,
-`make flow`) or only print them (`make ring`, `make pump`, `make tspc`, `make pfd`,
-`make outbuf`), each with `CORNER=tt`, `ss_hot` or `ff_cold`. `make ring-drawn` and
-`make ring-ratio` run the extracted ring alone and against its schematic. `make logic` runs the
-controller cases, `make tuning` draws the tuning curves and `make layout-png` draws the layout. `make signoff` runs the sign-off, and `.ci/run` is
-what CI runs on every landing.
+way in `doc/results/` (`make model`, `make wake`, `make startup`, `make level_up`, `make ring`,
+`make pump`, `make spur`, `make vmid`, `make divider`, `make tspc`, `make pfd`, `make outbuf`,
+`make msel`, `make flow`), each with `CORNER=tt`, `ss_hot`, `ff_cold` or one of the crossings
+`ss_cold`, `ff_hot_low`, `ff_passives_slow` and `ss_passives_fast`. `make pump` also runs the
+pumps' wake and lock transients, which no sign-off row reads and which sign-off leaves out.
+`make ring-drawn` and `make ring-ratio` run the extracted ring alone and against its schematic.
+`make logic` runs the controller cases, `make tuning` draws the tuning curves and
+`make layout-png` draws the layout. `make signoff` runs the sign-off, and `.ci/run` is what CI
+runs on every landing.
+
+Every deck of more than one block starts the way the chip does, by a power-up from zero supplies
+with the controls held as the controller holds them in reset or standby, and goes on into its own
+sequence in the same run (`python/errclk/start.py`, design note `one-start.rst`). No deck is
+seeded, retried or nudged. Each ngspice run prints how far its transient reached and its CPU time,
+and `.ci/run` collects them into a table of decks with the CPU time of each bench
+(`scripts/run_table.py`, kept from a CI run in `doc/results/runs.rst`).
 
 Sign-off also plants four faults, each a patch in `tests/faults/` that it applies to a copy of
 the project: a lock detector that counts one good cycle short (the logic bench must fail), a
-pump_st whose output mirrors have four times their fingers (the phase margin at N = 16 must
-fail), a pump_prop whose pfet mirror has 50 fingers against the nfet's 47 (the pump mismatch
-must fail), and a ring layout whose tail collectors lose their via to the pair emitters (LVS of
-the drawn ring must fail).
+pump_st whose output mirrors have four times their fingers (the pump bench's floor current,
+pump_st_floor, must fail), a pump_prop whose pfet mirror has 50 fingers against the nfet's 47
+(the pump mismatch must fail), and a ring layout whose tail collectors lose their via to the pair
+emitters (LVS of the drawn ring must fail).
 
 ## Documents
 
