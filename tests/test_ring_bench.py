@@ -67,14 +67,54 @@ def test_schedule_leaves_a_gap_between_windows():
     times = walk.schedule(windows())
     assert times[0][0] == 0.0
     on, off = times[0]
-    assert off - on == pytest.approx(walk.SETTLE_TIME + (walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 8e9)
+    measured = (walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 8e9
+    assert off - on == pytest.approx(walk.START_TIME + walk.FAST_PERIODS / 8e9 + measured)
+    middle = walk.Window(Ring(9, VMID, VMID), 3.3e9, 2.8e9)
+    assert middle.length() == pytest.approx(walk.SETTLE_TIME + (walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 2.8e9)
     slow = walk.Window(Ring(0, 2.4, VMID), 0.3e9, 0.25e9)
     assert slow.length() == pytest.approx((walk.SLOW_PERIODS + walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 0.25e9)
 
     # the slow rings settle for SLOW_SETTLE before their last periods
     on, off = times[1]
     assert off - on == pytest.approx(walk.SLOW_SETTLE + (walk.MEASURE_PERIODS + walk.SPARE_PERIODS) / 0.9e9)
-    assert times[1][0] - times[0][1] == pytest.approx(walk.GAP)
+
+    # the next window starts once the step has grown, the levels have moved and the replica has settled
+    quiet = windows()[0].quiet(times[0][1])
+    assert times[1][0] - quiet == pytest.approx(walk.CHANGE_EDGE + walk.REPLICA_SETTLE)
+    assert 40e-9 < times[1][0] - times[0][1] < 70e-9
+
+
+def test_window_settles_coarse_and_measures_fine():
+    print("a 9 GHz ring settles at 4 ps and steps at 2 ps from 1.5 periods before its measured ones")
+    fast = walk.Window(Ring(31, 0.9, VMID), 10e9, 8e9)
+    off = fast.length()
+    caps = fast.caps(0.0, off)
+    fine = off - (walk.MEASURE_PERIODS + walk.SPARE_PERIODS + walk.FINE_LEAD) / 8e9
+    assert caps[0] == pytest.approx((0.0, fine, 4e-12))
+    assert caps[1][:2] == pytest.approx((fine, off + walk.ENABLE_EDGE + walk.DECAY))
+    assert caps[1][2] == pytest.approx(2e-12)
+    assert caps[2:] == fast.stages(off)[1:]
+
+    # a slow ring's settle step stops at SETTLE_STEP_MAX, and never falls below its fine step
+    slow = walk.Window(Ring(0, 2.4, VMID), 0.4e9, 0.3e9)
+    assert slow.caps(0.0, slow.length())[0][2] == pytest.approx(walk.SETTLE_STEP_MAX)
+    slowest = walk.Window(Ring(0, 2.4, VMID), 0.3e9, 0.25e9)
+    assert slowest.settle_step() == pytest.approx(slowest.step())
+
+
+def test_step_grows_after_the_disable():
+    print("a 9 GHz ring holds its step for 0.25 ns after the disable, a 1 GHz ring for one period")
+    fast = walk.Window(Ring(31, 0.9, VMID), 10e9, 8e9)
+    stages = fast.stages(5e-9)
+    assert stages[0] == pytest.approx((5e-9, 5e-9 + walk.ENABLE_EDGE + walk.DECAY, 2e-12))
+    caps = [cap for _, _, cap in stages]
+    assert caps == pytest.approx([2e-12, 8e-12, 32e-12, 128e-12, 512e-12])
+    for (_, end, cap), (begin, finish, _) in zip(stages, stages[1:]):
+        assert begin == end
+    assert stages[2][1] - stages[2][0] == pytest.approx(walk.GROWTH_STEPS * 32e-12)
+    slow = walk.Window(Ring(2, 2.4, VMID), 1.2e9, 1.0e9)
+    assert slow.stages(0.0)[0][1] == pytest.approx(walk.ENABLE_EDGE + 1e-9)
+    assert slow.quiet(0.0) == slow.stages(0.0)[-1][1]
 
 
 def test_deck_holds_one_ring_and_caps_each_window():
@@ -82,23 +122,31 @@ def test_deck_holds_one_ring_and_caps_each_window():
     text, times = walk.deck("* header", "* cells", windows(), VDD)
     assert text.count("ring_osc") == 1 and text.count("ring_bias") == 1
     assert "xdiv p n rst dp dn vdd 0 cml_div2" in text
+    assert "vrst rst 0 3.3" in text.split("\n")
+
+    # each window settles at a 25th of its fastest ring's period, then steps at a 50th
     caps = [line for line in text.split("\n") if line.startswith(".model window")]
-    assert len(caps) == 3
-    assert f"hold={1 / (walk.STEPS_PER_PERIOD * 10e9):.6g}" in caps[0]
-    assert f"hold={walk.MAX_STEP:.6g}" in caps[1]
+    firsts = [line for line in caps if "_steps0 " in line]
+    seconds = [line for line in caps if "_steps1 " in line]
+    assert len(firsts) == 3 and len(caps) > 9
+    assert f"hold={1 / (25 * 10e9):.6g}" in firsts[0] and f"hold={1 / (50 * 10e9):.6g}" in seconds[0]
+    assert f"hold={1 / (50 * 1.2e9):.6g}" in seconds[1]
+    assert f"settle={start.READY + times[1][0]:.9e}" in firsts[1]
 
     # a leg is on while its bit is low: band 31 starts with every leg on, band 2 then turns bit 0 off
     bit0 = next(line for line in text.split("\n") if line.startswith("vband0 "))
-    change = times[0][1] + walk.CHANGE_DELAY
+    change = windows()[0].quiet(times[0][1])
+    assert f"{change:.6e} 0 " in bit0
     assert bit0.startswith("vband0 band0 0 pwl(0.000000e+00 0 ")
     assert f"{change + walk.CHANGE_EDGE:.6e} 3.3" in bit0
     assert next(line for line in text.split("\n") if line.startswith("vband1 ")) == "vband1 band1 0 pwl(0.000000e+00 0)"
     vp = next(line for line in text.split("\n") if line.startswith("vvp "))
     assert f"{VMID - 0.1:.6g}" in vp
 
-    # the start holds the ring off and the divider in reset until the first window
-    started = start.deck(text.replace("* cells", "").replace("* header", ""), held={"en": 0, "rst": VDD})
+    # the start holds the ring off until the first window, and the divider rises into reset with vdd
+    started = start.deck(text.replace("* cells", "").replace("* header", ""), held={"en": 0})
     assert "ven en 0 pwl(0 0" in started
+    assert "vrst rst 0 pwl(0 0 5e-07 0 1.5e-06 3.3" in started
 
 
 def test_deck_refuses_a_bad_window():
@@ -129,12 +177,13 @@ def waves(times, frequencies, points_per_ns=400, growth=None):
 
 
 def test_windows_read_their_own_frequency():
-    print("3.1 GHz and 1.05 GHz in two windows read back within 0.01 %")
+    print("1.05 GHz and 1.16 GHz in two windows read back within 0.01 %")
     chosen = windows()[1:]
     times = walk.schedule(chosen)
     time, positive, negative = waves(times, [1.05e9, 1.16e9])
-    vi = np.where(time < times[0][1] + walk.CHANGE_DELAY, 2.4, VMID)
-    vp = np.where(time < times[0][1] + walk.CHANGE_DELAY, VMID, VMID - 0.1)
+    change = chosen[0].quiet(times[0][1])
+    vi = np.where(time < change, 2.4, VMID)
+    vp = np.where(time < change, VMID, VMID - 0.1)
     data = {"time": time + start.READY, "v(p)": positive, "v(n)": negative, "v(vi)": vi, "v(vp)": vp}
     found = walk.results(data, chosen, times)
     assert found[0].frequency_hz == pytest.approx(1.05e9, rel=1e-4)
@@ -175,7 +224,7 @@ def test_sweep_runs_every_ring_inside_its_bracket(ring, monkeypatch, tmp_path, s
         return grid(band, vi, vp, scale)
 
     walks = fake_walk(ring, monkeypatch, truth)
-    results, cpu, count = ring.sweep("* header\n", "* cells\n", tmp_path, VDD)
+    results, cpu, count = ring.sweep("* header\n", "* cells\n", tmp_path, VDD, VMID)
     assert count == len(walks) <= 4 and cpu == pytest.approx(10.0 * count)
 
     # Every band at both ends, vmid in bands 0 and 31, each ring once
@@ -214,7 +263,8 @@ def table(swings=None):
 
 def test_figures_name_the_v_i_of_each_range_figure(ring):
     print("each range figure comes with the v_i of its ring")
-    printed = ring.figures(table())
+    printed = ring.figures(table(), VMID)
+    assert printed["vmid_v"] == VMID
     assert printed["f_low_ghz"] == pytest.approx(grid(0, 2.4) / 1e9)
     assert printed["f_low_vi_v"] == 2.4
     assert printed["f_high_ghz"] == pytest.approx(grid(31, 0.9) / 1e9)
@@ -229,7 +279,7 @@ def test_figures_name_the_v_i_of_each_range_figure(ring):
 @pytest.mark.parametrize("low, high", [((3, "low"), (29, "low")), ((29, "low"), (3, "low"))])
 def test_swing_extremes_in_either_order(ring, low, high):
     print(f"smallest swing in band {low[0]}, largest in band {high[0]}")
-    printed = ring.figures(table({low: 0.12, high: 0.31}))
+    printed = ring.figures(table({low: 0.12, high: 0.31}), VMID)
     assert printed["swing_min_v"] == pytest.approx(0.12)
     assert printed["swing_max_v"] == pytest.approx(0.31)
 
@@ -242,14 +292,55 @@ def test_misplaced_controls_are_caught(ring):
     assert ring.misplaced([result(5, 0.9, VMID, 1e9, vp_v=VMID + 0.02)])
 
 
+def test_v_i_away_from_vmid_fails(ring):
+    print("a ring at vmid with v_i 15 mV either side of bias_gen's vmid fails, 5 mV passes")
+    vmid = VMID + 0.0188
+    assert not ring.vmid_errors({(0, "mid"): result(0, vmid, vmid, 1e9, vi_v=vmid + 0.005)}, vmid)
+    for offset in (0.015, -0.015):
+        assert ring.vmid_errors({(0, "mid"): result(0, vmid, vmid, 1e9, vi_v=vmid + offset)}, vmid)
+    assert ring.vmid_errors({(0, "mid"): result(0, VMID, VMID, 1e9)}, vmid)
+
+    # a v_i step leaves v_i off vmid, but its v_p must sit there
+    assert not ring.vmid_errors({(8, "vi_up"): result(8, vmid + 0.1, vmid, 3e9)}, vmid)
+    assert ring.vmid_errors({(8, "vi_up"): result(8, vmid + 0.1, vmid + 0.1, 3e9)}, vmid)
+    assert ring.vmid_errors({(8, "vp_up"): result(8, vmid - 0.02, vmid + 0.1, 3e9)}, vmid)
+    assert ring.vmid_errors({(8, "high"): result(8, 2.4, vmid - 0.02, 3e9)}, vmid)
+
+
+def test_vmid_comes_from_bias_gen(ring, monkeypatch, tmp_path):
+    print("bias_gen's printed vmid is taken, and a bias_gen that solved without current fails")
+    logs = {"text": "v(vmid) = 1.668800e+00\ni(vload_ist) = 6.0e-05\ni(vload_iprop) = 6.0e-05\n"}
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        return logs["text"]
+
+    monkeypatch.setattr(ring.kit, "run", run)
+    frequency = np.logspace(4, 9, 51)
+    monkeypatch.setattr(ring.characterise.waves, "read_raw",
+                        lambda path: {"frequency": frequency, "v(vmid)": np.full(51, 0.8 + 0j)})
+    cells = ".subckt bias_gen msel0 msel1 msel2 iprop ist vmid vdd vss\n.ends\n"
+    vmid, _ = ring.bias_vmid("* h\n", cells, tmp_path, VDD)
+    assert vmid == pytest.approx(1.6688)
+    assert "bias_gen" in decks[0] and "\nop\n" in decks[0] and ".tran" not in decks[0]
+    logs["text"] = logs["text"].replace("i(vload_ist) = 6.0e-05", "i(vload_ist) = 3.0e-08")
+    with pytest.raises(MeasureError):
+        ring.bias_vmid("* h\n", cells, tmp_path, VDD)
+
+
 def test_bench_fails_when_v_i_is_off(ring, monkeypatch, tmp_path, capsys):
     print("the whole bench on the grid, once with v_i on its sources and once 20 mV off them")
     monkeypatch.setattr(sys, "argv", ["ring.py", "--out", str(tmp_path)])
     monkeypatch.setattr(ring.kit, "bench_setup", lambda *args: (tmp_path, "* h\n", "* c\n", "tt", VDD, 1.2))
-    fake_walk(ring, monkeypatch)
+    monkeypatch.setattr(ring, "bias_vmid", lambda *args: (VMID + 0.0188, 0.5))
+    walks = fake_walk(ring, monkeypatch)
     assert ring.main() == 0
     printed = capsys.readouterr().out
     assert "band_3ghz = 8" in printed and "kvco_i_mhz_per_v = " in printed
+    assert f"vmid_v = {VMID + 0.0188:.4g}" in printed and f"kvco_vi_v = {VMID + 0.0188:.4g}" in printed
+    assert walks[-1][0].ring.vp == pytest.approx(VMID + 0.0188)
+    assert "cpu_seconds = 30.5" in printed
     assert (tmp_path / "ring_bands.csv").read_text().count("\n") == 33
     fake_walk(ring, monkeypatch, vi_offset=0.02)
     assert ring.main() == 1

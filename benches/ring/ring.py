@@ -12,19 +12,21 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import walk  # noqa: E402
-from errclk import kit, measure  # noqa: E402
+from errclk import characterise, kit, measure  # noqa: E402
 from errclk.figures import ring_figures  # noqa: E402
 from errclk.ring_runs import Ring  # noqa: E402
 
-CELLS = list(walk.CELLS)
+CELLS = list(walk.CELLS) + ["bias_gen"]
 LEVELS = {"low": 0.9, "high": 2.4}
 TARGET_HZ = 3.0e9
 KVCO_STEP = 0.1
 GAINS = {"vi_down": (-KVCO_STEP, 0.0), "vi_up": (KVCO_STEP, 0.0), "vp_down": (0.0, -KVCO_STEP),
          "vp_up": (0.0, KVCO_STEP)}
 
-# v_i and v_p of every window must sit this close to their bench sources
+# v_i and v_p of every window must sit this close to their bench sources, and a control meant
+# to be at vmid this close to bias_gen's vmid
 PLACEMENT = 10e-3
+VMID_LIMIT = 10e-3
 
 # Walks. The first holds band 31 at v_i = 0.9 V, the fastest ring of all, bracketed over every
 # corner. The second holds the other ends of bands 0 and 31, and the third every band between
@@ -142,15 +144,19 @@ def pending(found, vmid, every_mid=False):
     the gain steps of the band nearest the target."""
     keys = {(band, level) for band in range(32) for level in LEVELS}
     mids = {0, 31} | (set(range(32)) if every_mid else set())
-    if any(level == "high" for _, level in found):
-        mids |= straddle(found, vmid)
     band = chosen_band(found)
+    if band is None and any(level == "high" for _, level in found):
+        mids |= straddle(found, vmid)
     if band is None and not any(level in GAINS for _, level in found) and any(level == "high" for _, level in found):
-        # run the gains with the bands at vmid on the band whose estimate lies nearest the target, which
-        # saves a walk whenever the measured choice agrees
+        # Run the gains with the bands at vmid on the bands estimated nearest the target on either
+        # side, which saves a walk whenever the measured choice is one of them
         estimates = {b: estimate(found, b, "mid", vmid) for b in range(32)}
         if all(value is not None for value in estimates.values()):
-            keys |= {(min(estimates, key=lambda b: (abs(estimates[b] - TARGET_HZ), b)), name) for name in GAINS}
+            below = [b for b in estimates if estimates[b] <= TARGET_HZ]
+            above = [b for b in estimates if estimates[b] > TARGET_HZ]
+            picks = ({max(below, key=estimates.get)} if below else set()) | \
+                ({min(above, key=estimates.get)} if above else set())
+            keys |= {(pick, name) for pick in picks for name in GAINS}
     if band is not None:
         keys |= {(band, name) for name in GAINS}
     else:
@@ -193,9 +199,16 @@ def next_walk(found, vmid, every_mid=False):
     return plan
 
 
-def sweep(header, cells, out, vdd, every_mid=False):
+def bias_vmid(header, cells, folder, vdd):
+    """(vmid, CPU seconds) from bias_gen's own operating point at the corner."""
+    before = walk.cpu_seconds()
+    log = kit.run(characterise.vmid_deck(header, cells, vdd), folder)
+    vmid, _ = characterise.vmid_values(folder, log)
+    return vmid, walk.cpu_seconds() - before
+
+
+def sweep(header, cells, out, vdd, vmid, every_mid=False):
     """{key: RingResult} of every ring the figures need, walk by walk."""
-    vmid = vdd / 2
     results, found, cpu, index = {}, {}, 0.0, 0
     while (plan := next_walk(found, vmid, every_mid)) is not None:
         windows = [walk.Window(ring_of(key, vmid), fastest, slowest) for key, fastest, slowest in plan]
@@ -241,7 +254,7 @@ def write_table(path, results):
                            + [f"{r.swing_v:.4f}" if r else "" for r in row] + [f"{mid.vi_v:.4f}" if mid else ""])
 
 
-def figures(results):
+def figures(results, vmid):
     """The printed figures, each range figure followed by the v_i it was run at."""
     found = ring_figures(band_table(results))
     ends = [key for key in results if key[1] in LEVELS]
@@ -250,7 +263,7 @@ def figures(results):
     printed = {
         "f_low_ghz": found["f_low_ghz"], "f_low_vi_v": results[slowest].vi_v,
         "f_high_ghz": found["f_high_ghz"], "f_high_vi_v": results[fastest].vi_v,
-        "f_low_mid_ghz": found["f_low_mid_ghz"], "f_low_mid_vi_v": results[0, "mid"].vi_v,
+        "vmid_v": vmid, "f_low_mid_ghz": found["f_low_mid_ghz"], "f_low_mid_vi_v": results[0, "mid"].vi_v,
         "f_high_mid_ghz": found["f_high_mid_ghz"], "f_high_mid_vi_v": results[31, "mid"].vi_v,
         "overlap_min_pct": found["overlap_min_pct"],
     }
@@ -268,6 +281,19 @@ def figures(results):
         "vp_error_max_mv": 1e3 * max(vp for _, vp in errors),
     }
     return printed
+
+
+def vmid_errors(results, vmid):
+    """(key, control, volts) of every control meant to sit at vmid that lies over VMID_LIMIT from it."""
+    meant = {"low": ("vp",), "high": ("vp",), "mid": ("vi", "vp"), "vi_down": ("vp",), "vi_up": ("vp",),
+             "vp_down": ("vi",), "vp_up": ("vi",)}
+    found = []
+    for key, result in sorted(results.items()):
+        for control in meant[key[1]]:
+            value = getattr(result, f"{control}_v")
+            if abs(value - vmid) > VMID_LIMIT:
+                found.append((key, control, value))
+    return found
 
 
 def placement_errors(result):
@@ -294,29 +320,38 @@ def main():
     out, header, cells, corner, vdd, _ = kit.bench_setup("ring", options.corner, options.out, CELLS)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    vmid = vdd / 2
-    progress(f"ring bench at {corner}, vdd {vdd} V, v_i at {LEVELS['low']} V, vmid {vmid:.4f} V and "
-             f"{LEVELS['high']} V, v_p at vmid, in {out}")
+
+    # Take vmid from bias_gen's own operating point
+    progress(f"ring bench at {corner}, vdd {vdd} V, in {out}")
+    vmid, cpu = bias_vmid(header, cells, out / "vmid", vdd)
+    progress(f"vmid {vmid:.4f} V from bias_gen, {1e3 * (vmid - vdd / 2):+.1f} mV from vdd/2; v_i at "
+             f"{LEVELS['low']} V, vmid and {LEVELS['high']} V, v_p at vmid")
 
     # Walk every band at both ends of v_i and the vmid bands, then the gains about 3.0 GHz
-    results, cpu, walks = sweep(header, cells, out, vdd, options.every_mid)
+    results, walk_cpu, walks = sweep(header, cells, out, vdd, vmid, options.every_mid)
+    cpu += walk_cpu
     write_table(out / "ring_bands.csv", results)
-    printed = figures(results)
+    printed = figures(results, vmid)
     band = chosen_band({key: result.frequency_hz for key, result in results.items()})
     if band is None or band != printed["band_3ghz"]:
         raise measure.MeasureError("the gains were not run on the band nearest 3.0 GHz")
     kvco_i, kvco_p = gains(results, band)
-    printed |= {"kvco_i_mhz_per_v": kvco_i / 1e6, "kvco_p_mhz_per_v": kvco_p / 1e6,
+    centre = np.mean([results[band, name].vi_v for name in GAINS])
+    printed |= {"kvco_i_mhz_per_v": kvco_i / 1e6, "kvco_p_mhz_per_v": kvco_p / 1e6, "kvco_vi_v": centre,
                 "walks": walks, "windows": len(results), "cpu_seconds": cpu}
     for name, value in printed.items():
         show(name, value)
 
-    # A ring whose controls are off their sources voids the figures
+    # Void the figures of a ring whose controls are off their sources or off vmid
     wrong = misplaced(list(results.values()))
     for result in wrong:
         progress(f"band {result.ring.band}: v_i {result.vi_v:.4f} V and v_p {result.vp_v:.4f} V, "
                  f"more than {PLACEMENT * 1e3:.0f} mV from their sources")
-    return 1 if wrong else 0
+    away = vmid_errors(results, vmid)
+    for (band, level), control, value in away:
+        progress(f"band {band} {level}: {control} at {value:.4f} V, more than {VMID_LIMIT * 1e3:.0f} mV from "
+                 f"vmid at {vmid:.4f} V")
+    return 1 if wrong or away else 0
 
 
 if __name__ == "__main__":

@@ -12,16 +12,24 @@ from errclk.ring_runs import Ring, RingResult
 
 CELLS = ("ring_osc", "ring_bias", "cml_div2", "cml_outbuf")
 
-# Steps in a period of the ring, with the estimate's margins on its frequency
+# Steps in a period of the ring, with the estimate's margins on its frequency. The ring settles
+# at half as many, held to SETTLE_STEP_MAX, and takes the full count for FINE_LEAD periods before
+# the periods that are measured.
 STEPS_PER_PERIOD = 50
+SETTLE_STEPS_PER_PERIOD = 25
+SETTLE_STEP_MAX = 50e-12
+FINE_LEAD = 1.5
 
 # A window gives its ring START_TIME and SETTLE_PERIODS to start from its kick, and at least
-# SETTLE_TIME, then measures its last MEASURE_PERIODS. Every band between 2.2 and 4.2 GHz at ss_hot
-# ran 0.3 to 0.9 % slow 1.5 ns after the enable and came within 0.05 % by about 2.8 ns.
+# SETTLE_TIME or FAST_PERIODS, whichever is shorter, then measures its last MEASURE_PERIODS. Every
+# band between 2.2 and 4.2 GHz at ss_hot ran 0.3 to 0.9 % slow 1.5 ns after the enable and came
+# within 0.05 % by about 2.8 ns. Rings above 5 GHz at tt and ff_cold came within 0.03 % by
+# 2.0 ns, and within 11 periods after the first 0.5 ns.
 START_TIME = 0.5e-9
 SETTLE_PERIODS = 3
 SETTLE_TIME = 2.5e-9
-MEASURE_PERIODS = 4
+FAST_PERIODS = 12
+MEASURE_PERIODS = 3
 SPARE_PERIODS = 0.5
 
 # Rings below SLOW_BELOW settle for at least SLOW_SETTLE and SLOW_PERIODS. After the enable their
@@ -33,26 +41,22 @@ SLOW_BELOW = 2e9
 SLOW_SETTLE = 10e-9
 SLOW_PERIODS = 7
 
-# The step inside a window is held to this however slow the ring, because the HBTs' self-heating
-# nodes stall the solver at longer steps: band 0 at v_i = 2.4 V at ff_cold stopped 4 ns into its
-# window at 17 ps, in cml_outbuf's tail, with or without KLU and with trap damped by xmu=0.4.
-MAX_STEP = 5e-12
+# cml_div2 stays in reset through the whole walk, as the controller holds it in standby. Out of
+# reset with its clock at rest it runs free near 20 GHz, and the solver stalled in cml_outbuf's
+# tail as soon as the step grew, also while a slow ring's clock crossed and, at ff_cold, shortly
+# after windows in which the divider had run. Held in reset it loads the ring as a running one
+# does, so a window's step follows its ring's period alone.
 
-# Between windows the ring is off and the divider in reset, as the controller holds them, while
-# the band and controls change. Out of reset with its input at rest, cml_div2 runs free, and the
-# solver then stalled in cml_outbuf's tail once the step grew past 50 ps. The replica settles to
-# 0.1 mV about 40 ns after a step of v_i from 0.9 to 2.4 V, so the next window starts after GAP.
-GAP = 45e-9
+# After each disable the window's own step is held while the ring decays, for DECAY or one
+# period, then the cap grows GROWTH times every GROWTH_STEPS steps up to GAP_STEP. The band bits
+# and controls move only once the step is long, and the replica settles for REPLICA_SETTLE after
+# their edge, since it comes to 0.1 mV about 40 ns after a step of v_i from 0.9 to 2.4 V.
+DECAY = 0.25e-9
+GROWTH = 4
+GROWTH_STEPS = 5
 GAP_STEP = 2e-9
-
-# The ring dies down within 0.25 ns of each disable. The window's own step is held through
-# STOP_FINE and STOP_STEP through STOP_TIME, because at 20 ps steps straight after band 31's window
-# at ff_cold the solver stalled on a NaN in cml_outbuf's tail.
-STOP_FINE = 0.25e-9
-STOP_TIME = 1e-9
-STOP_STEP = 20e-12
-CHANGE_DELAY = 1.2e-9
 CHANGE_EDGE = 1e-9
+REPLICA_SETTLE = 43e-9
 ENABLE_EDGE = 50e-12
 
 # A kick on one output starts the ring at each enable
@@ -61,7 +65,7 @@ KICK_EDGE = 20e-12
 KICK_WIDTH = 50e-12
 KICK_CURRENT = 200e-6
 
-# The last two measured periods may differ from the two before them by this share at most
+# The last measured period may differ from the first by this share at most
 DRIFT_LIMIT = 2e-3
 
 BITS = 5
@@ -75,13 +79,40 @@ class Window:
     slowest_hz: float
 
     def step(self):
-        return min(1 / (STEPS_PER_PERIOD * self.fastest_hz), MAX_STEP)
+        return 1 / (STEPS_PER_PERIOD * self.fastest_hz)
 
     def length(self):
-        settle = max(SETTLE_TIME, START_TIME + SETTLE_PERIODS / self.slowest_hz)
+        settle = max(START_TIME + SETTLE_PERIODS / self.slowest_hz,
+                     min(SETTLE_TIME, START_TIME + FAST_PERIODS / self.slowest_hz))
         if self.slowest_hz < SLOW_BELOW:
             settle = max(settle, SLOW_SETTLE, SLOW_PERIODS / self.slowest_hz)
         return settle + (MEASURE_PERIODS + SPARE_PERIODS) / self.slowest_hz
+
+    def settle_step(self):
+        return max(self.step(), min(1 / (SETTLE_STEPS_PER_PERIOD * self.fastest_hz), SETTLE_STEP_MAX))
+
+    def caps(self, on, off):
+        """(start, end, cap) of every step cap from the enable at on until the step is long again."""
+        fine = max(on, off - (MEASURE_PERIODS + SPARE_PERIODS + FINE_LEAD) / self.slowest_hz)
+        stages = self.stages(off)
+        stages[0] = (fine, *stages[0][1:])
+        if fine > on:
+            stages.insert(0, (on, fine, self.settle_step()))
+        return stages
+
+    def stages(self, off):
+        """(start, end, cap) of the step caps from the disable at off until the step is long."""
+        cap = self.step()
+        found = [(off, off + ENABLE_EDGE + max(DECAY, 1 / self.slowest_hz), cap)]
+        while cap * GROWTH < GAP_STEP:
+            cap *= GROWTH
+            begin = found[-1][1]
+            found.append((begin, begin + GROWTH_STEPS * cap, cap))
+        return found
+
+    def quiet(self, off):
+        """Sequence time after the disable at off when the step is long again."""
+        return self.stages(off)[-1][1]
 
 
 def schedule(windows):
@@ -95,17 +126,17 @@ def schedule(windows):
             raise MeasureError(f"a walk window needs a band and both controls: {window.ring}")
         off = on + window.length()
         times.append((on, off))
-        on = off + GAP
+        on = window.quiet(off) + CHANGE_EDGE + REPLICA_SETTLE
     return times
 
 
-def staircase(levels, times, edge):
-    """PWL points of a level that moves to each window's own shortly after the last one ends."""
+def staircase(levels, windows, times):
+    """PWL points of a level that moves to each window's own once the step after the last one is long."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            change = times[index - 1][1] + CHANGE_DELAY
-            points += [(change, levels[index - 1]), (change + edge, levels[index])]
+            change = windows[index - 1].quiet(times[index - 1][1])
+            points += [(change, levels[index - 1]), (change + CHANGE_EDGE, levels[index])]
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
@@ -136,11 +167,11 @@ def deck(header, cells, windows, vdd, title="ring walk"):
     # Band bits and controls
     for bit in range(BITS):
         levels = [0.0 if window.ring.band >> bit & 1 else vdd for window in windows]
-        lines.append(f"vband{bit} band{bit} 0 {staircase(levels, times, CHANGE_EDGE)}")
-    lines.append(f"vvi vi 0 {staircase([window.ring.vi for window in windows], times, CHANGE_EDGE)}")
-    lines.append(f"vvp vp 0 {staircase([window.ring.vp for window in windows], times, CHANGE_EDGE)}")
+        lines.append(f"vband{bit} band{bit} 0 {staircase(levels, windows, times)}")
+    lines.append(f"vvi vi 0 {staircase([window.ring.vi for window in windows], windows, times)}")
+    lines.append(f"vvp vp 0 {staircase([window.ring.vp for window in windows], windows, times)}")
     lines.append(f"ven en 0 {enable(times, 0.0, vdd)}")
-    lines.append(f"vrst rst 0 {enable(times, vdd, 0.0)}")
+    lines.append(f"vrst rst 0 {vdd:.6g}")
 
     # Ring, replica and loads
     bits = " ".join(f"band{bit}" for bit in range(BITS))
@@ -152,14 +183,13 @@ def deck(header, cells, windows, vdd, title="ring walk"):
               "xpad_n pad_n 0 cap_cmim w=11.5u l=11.5u",
               f"ikick p 0 {kicks(times)}"]
 
-    # Cap the step inside each window
+    # Cap the step in each window, then let it grow back after the disable
     for index, (window, (on, off)) in enumerate(zip(windows, times)):
-        lines += [f"nwindow{index} 0 window{index}_steps",
-                  f".model window{index}_steps step_limit settle={start.READY + on:.9e} "
-                  f"start={start.READY + off + STOP_FINE:.9e} ramp=1 hold={window.step():.6g} run=1",
-                  f"nstop{index} 0 stop{index}_steps",
-                  f".model stop{index}_steps step_limit settle={start.READY + off:.9e} "
-                  f"start={start.READY + off + STOP_TIME:.9e} ramp=1 hold={STOP_STEP:.6g} run=1"]
+        for stage, (begin, end, cap) in enumerate(window.caps(on, off)):
+            name = f"window{index}_steps{stage}"
+            lines += [f"n{name} 0 {name}",
+                      f".model {name} step_limit settle={start.READY + begin:.9e} "
+                      f"start={start.READY + end:.9e} ramp=1 hold={cap:.6g} run=1"]
 
     stop = times[-1][1] + ENABLE_EDGE
     lines += [".options method=trap klu", ".save time v(p) v(n) v(vi) v(vp)",
@@ -178,7 +208,7 @@ def measured(time, positive, negative, vi, vp, window, on, off):
                            f"in its window, {MEASURE_PERIODS + 3} needed")
     last = rising[-1 - MEASURE_PERIODS:]
     frequency = MEASURE_PERIODS / (last[-1] - last[0])
-    late, early = last[-1] - last[-3], last[-3] - last[-5]
+    late, early = last[-1] - last[-2], last[1] - last[0]
     kept = (time >= last[0]) & (time <= last[-1])
     swing = 0.5 * (np.ptp(positive[kept]) + np.ptp(negative[kept]))
     return RingResult(ring=window.ring, frequency_hz=float(frequency), swing_v=float(swing),
@@ -201,7 +231,7 @@ def run(header, cells, folder, windows, vdd, title="ring walk"):
     """([RingResult], CPU seconds) of one walk; a window still drifting past DRIFT_LIMIT fails."""
     text, times = deck(header, cells, windows, vdd, title)
     before = cpu_seconds()
-    kit.run(start.deck(text, held={"en": 0, "rst": vdd}), folder)
+    kit.run(start.deck(text, held={"en": 0}), folder)
     spent = cpu_seconds() - before
     found = results(measure.read_raw(Path(folder) / "walk.raw"), windows, times)
     for result in found:
