@@ -329,10 +329,12 @@ with the extracted ring_osc wherever a run holds the ring.
      - v_i and c_pi are held at vmid through the loop filter's force gate during the power-up, and
        v_i is printed beside every figure that depends on it.
      - ``spur`` bench (vi_from_vmid_mv, which stops the bench beyond 10 mV) and ``ring`` bench
-       (vi_error_max_mv and vp_error_max_mv, the same bound).
-     - yes. The ring bench gives vi_error_max_mv of 4.9 mV at tt, 0.06 mV at ss_hot and 0.12 mV at
-       ff_cold (doc/results/ring_*.txt). The spur results in doc/results were recorded before this
-       change.
+       (vmid_v with the v_i of every figure taken at vmid, which stops the bench beyond 10 mV).
+     - yes. The spur bench sets v_i through the force gate and reads it within 0.1 mV of vmid at
+       tt, ss_hot and ff_cold (doc/results/spur_*.txt). The ring bench takes vmid from bias_gen's
+       own operating point at the corner into a bench source rather than through the force gate,
+       to keep the pumps and the loop filter out of its walks, and prints it beside each figure
+       (design note "Ring bench walk").
    * - F3
      - Each pulse of the proportional pump returns up to 745 uA into vmid, which had only about
        32 fF of its own, so vmid moved from 1.59 to 1.88 V at tt and v_p followed it.
@@ -343,8 +345,8 @@ with the extracted ring_osc wherever a run holds the ring.
        zvmid_10mhz_ohm), and the row vmid_excursion of the project's configuration
        (loop.vmid_excursion_mv, at most 20 mV in the ten-cycle run).
      - yes. A 745 uA pulse of 0.5 ns moves vmid by 10.4 to 12.7 mV at every corner and crossing
-       on the schematic (doc/results/vmid_impedance_*.txt). The loop bench has not yet recorded
-       vmid_excursion_mv.
+       on the schematic (doc/results/vmid_impedance_*.txt). In the ten-cycle run vmid moves by at
+       most 3.8 to 4.0 mV at tt, ss_hot and ff_cold (doc/results/loop_runs_*.txt).
    * - F4
      - One twelve-parameter fit of the extracted ring missed its own checks at ss_hot (the gain
        of the 3.0 GHz band 11.5 % off) and at ff_cold (a check point 1.53 % off), which stopped
@@ -355,8 +357,8 @@ with the extracted ring_osc wherever a run holds the ring.
        error.
      - ``model`` bench at every corner. tests/test_ring_table.py, and
        test_a_lock_point_outside_the_table_fails in tests/test_model.py.
-     - table, model and tests yes. The model results in doc/results were recorded before the
-       table, so no corner has a model figure from it yet.
+     - yes. The model bench runs to its end on the table at tt, ss_hot and ff_cold
+       (doc/results/model_*.txt).
    * - F5
      - The ring tails sit at a Vce of 2.2 to 2.4 V and ring_bias's xqf and xqrt at 2.37 V
        (2.53 V at ff_cold), above the kit's 1.6 V warning for npn13G2.
@@ -399,9 +401,11 @@ with the extracted ring_osc wherever a run holds the ring.
      - Each bench runs only the bands it needs, the fault that must move a model row is aimed at
        a short bench that the model reads, and CI prints its CPU time.
      - CI's wall and CPU time, printed at the end of .ci/run.
-     - partly. .ci/run prints both times. The ring bench runs vmid only in the end bands and about
-       3.0 GHz, and the fault pump_st_output_mirrors now fails the pump bench's row pump_st_floor.
-       No CI run since shows the total.
+     - partly. .ci/run prints both times and a table of the CPU time of every bench
+       (scripts/run_table.py). The ring bench walks one powered-up ring through its windows, the
+       ring table runs stepped decks, the pump bench leaves its transients to ``make pump``, and
+       the fault pump_st_output_mirrors fails the pump bench's row pump_st_floor. CI is still over
+       its 150 CPU minutes (``ci_cpu_time`` in the pending list).
    * - F10
      - At ss_cold the divider chain counts correctly only to 6.0 GHz while band 31 runs 7.26 GHz,
        so a search that visits it would run on to band 31.
@@ -458,9 +462,8 @@ Review of the plan revised for F1 to F10
        at three v_i. Every ring run powers up from zero and measures a few cycles.
      - test_build_runs_only_what_the_model_reads in tests/test_ring_table.py, the ``model``
        bench's ring_runs, ring_decks and ring_cpu_s, and CI's CPU time.
-     - yes in the code. The step is held to 5 ps, so slow bands take more than 50 steps a cycle
-       (design note "Ring table decks of the slowest bands stopped by the solver"). No corner's
-       run count or CPU time is recorded yet.
+     - yes. The table takes 53 to 70 points in 6 or 7 stepped decks, 362 to 439 CPU s a corner
+       (design note "Ring table CPU time and stepped ring decks", doc/results/model_*.txt).
    * - G4
      - The on time at the pumps is the reset pulse plus level_up's stretch, 308 to 694 ps over the
        corners, so F7's window cannot be met by shortening the reset delay.
@@ -480,5 +483,6 @@ Review of the plan revised for F1 to F10
        stays for the decks that need vmid.
      - ``loop`` bench (settling_vi_start_v, ten_cycle_vi_start_v and ten_cycle_fb_edges), which
        stops when v_i starts more than 5 mV from its preset.
-     - yes (python/errclk/settling.py and python/errclk/wake.py). The loop results in doc/results
-       were recorded before this change.
+     - yes (python/errclk/settling.py and python/errclk/wake.py). Both loop runs start within
+       1 mV of their preset at tt, ss_hot and ff_cold, and the ten-cycle run counts 10 fb edges
+       against 10 reference edges (doc/results/loop_runs_*.txt).
