@@ -30,11 +30,15 @@ stopped, the pumps off, C_I isolated and v_p reset to vmid) and moves the contro
 
 1. The band is the one that the controller's binary search and centring step leave at N = 24 on
    the model's ring table (``RingTable.search``), which the loop bench measures for N = 24 only.
+   The pump curves are measured at M = 6 alone, as the loop runs and the model's step response
+   need no other M.
 2. One deck of ring runs on that band (``python/errclk/ring_runs.py``: ``ring_osc`` with
    ``ring_bias``, loaded by ``cml_div2`` and ``cml_outbuf`` into 200 fF a side) measures the
    frequency 0.1 V either side of the model's lock point with v_p at vmid through the loop filter's
    reset gate, and 0.1 V either side of vmid in v_p at the lock point. v_i is preset where the line
-   through the first two points meets 3.0 GHz, and the other two give K_P for the stand-in.
+   through the first two points meets 3.0 GHz, and the other two give K_P for the stand-in. The
+   table's stepped decks cannot stand in for this deck, because they hold v_p at the characterised
+   vmid with a bench source, 3 to 5 mV below vmid in the loop at tt.
 3. v_p starts at vmid, since the reset gate holds it there until the sequence starts.
 
 The loop filter's force gate can only set v_i to vmid, so the preset v_i and c_pi are set by the
@@ -160,44 +164,45 @@ Results
 -------
 
 The figures below are from ``make loop-runs CORNER=C`` on this machine, on the schematics with the
-extracted ``ring_osc``. The tt run used ``level_up`` before its ``xlift_a`` device was added, and
-the other two runs used it. CPU seconds were measured with five other simulations running beside
-the bench.
+extracted ``ring_osc``. The ss_hot and ff_cold runs came first and measured the pumps at every M.
+The tt run measured them at M = 6 alone, on a tree whose blocks give a zero of 0.471 MHz at tt
+against 0.429 MHz before. CPU seconds were measured with two to five other simulations running
+beside the bench.
 
 ==============================  ==========  ==========  ==========
 figure                          tt          ss_hot      ff_cold
 ==============================  ==========  ==========  ==========
 locked                          1           1           1
-static_phase_error_ps           6.46        21.02       0.13
-step_error_pct                  4.34        4.86        9.69
-vmid_excursion_mv               3.95        3.77        3.83
+static_phase_error_ps           6.40        21.02       0.13
+step_error_pct                  4.51        4.86        9.69
+vmid_excursion_mv               3.97        3.77        3.83
 power_mw                        37.36       26.57       53.71
 band                            9           16          4
 preset_vi_v                     1.752       1.444       1.739
-settling_zero_mhz               0.429       0.225       0.890
-ten_cycle_first_error_ps        -296.4      -279.8      -300.7
-ten_cycle_last_error_ps         -37.1       190.5       -51.4
+settling_zero_mhz               0.471       0.225       0.890
+ten_cycle_first_error_ps        -296.8      -279.8      -300.7
+ten_cycle_last_error_ps         -37.9       190.5       -51.4
 ten_cycle_vi_window_v           1.751       1.444       1.738
-characterisation CPU s          489         181         203
-preset rings CPU s              73          74          113
-ten-cycle run CPU s             496         490         706
-settling run CPU s              570         1049        323
-whole bench CPU s               1629        1795        1345
+characterisation CPU s          107         181         203
+preset rings CPU s              60          74          113
+ten-cycle run CPU s             437         490         706
+settling run CPU s              455         1049        323
+whole bench CPU s               1058        1795        1345
 ==============================  ==========  ==========  ==========
 
-The bench needs more than the 900 CPU s a corner that CI's budget leaves for it. The ten-cycle run
-is held to 50 steps a ring period for its whole 103 ns, and the settling run to five time
-constants of the zero at trtol = 1.
+The bench still needs more than the 900 CPU s a corner that CI's budget leaves for it. The
+ten-cycle run is held to 50 steps a ring period for its whole 103 ns, and the settling run to five
+time constants of the zero at trtol = 1.
 
 Whole transistor run
 --------------------
 
 ``make loop CORNER=tt`` (also ``ss_hot`` and ``ff_cold``) runs ``benches/loop/whole.py``, the whole
 transistor lock, and records it in ``doc/results/loop_<corner>.txt``. It picks the band nearest
-3.0 GHz at vmid with ring runs (``wake.pick_band``, described under the wake run), presets v_i with
-the same deck of ring runs as the loop bench, and starts the loop from the power-up with the same
-pause as the ten-cycle run, the first compared fb edge 0.5 ns behind the reference. It then runs
-0.6 us, prints v_i where the sequence and the measured window start (``vi_start_v``,
+3.0 GHz at vmid with ring runs (``wake.pick_band``, described under the wake run), presets v_i from
+one more deck of ring runs 0.1 V either side of its guess (``settling.preset_rings``), and starts
+the loop from the power-up with the same pause as the ten-cycle run, the first compared fb edge
+0.5 ns behind the reference. It then runs 0.6 us, prints v_i where the sequence and the measured window start (``vi_start_v``,
 ``vi_window_v``, each within 5 mV of the preset) and ``vmid_excursion_mv`` over the run from the
 first compared edge, and judges lock from the last 30 pairs (within 25 ps of the mean of the last
 20, that mean under half the step, and the counts within one). Note that 0.6 us is less than two time constants of the zero at tt, so its static phase error
@@ -280,16 +285,21 @@ Wake run
 restart time and the first phase error, which the model's relock rows use. It runs inside the model
 bench (``python/errclk/characterise.py``), and ``benches/wake/wake.py`` runs it alone by hand.
 
-1. The band nearest 3.0 GHz at vmid is picked with ring runs (``pick_band``). Bands 6 and 18 at
-   vmid give a first estimate, and one deck then runs the estimate and its neighbours at vmid with
-   two more rings of the estimate 0.1 V either side of vmid in v_i. The trio moves until the nearest
-   band has a measured neighbour on each side, and the gains are measured on the band chosen, with
-   one more deck when that is not the estimate. v_i is preset on the line through vmid with K_I.
-2. A deck of ``bias_gen`` and both pumps at msel = 2, their outputs held by sources at vmid and at
+1. Inside the model bench, the band is taken from the ring table (``pick_from_table``), and no
+   band deck runs. It is the band nearest 3.0 GHz at vmid when the table holds both its neighbours
+   there, and otherwise the band that the table's search leaves at N = 24. K_I at vmid comes from
+   the table's law, and v_i is preset on the line through vmid with K_I.
+2. Run alone, the wake picks the band nearest 3.0 GHz at vmid with ring runs (``pick_band``).
+   Bands 6 and 18 at vmid give a first estimate, and one deck then runs the estimate and its
+   neighbours at vmid with two more rings of the estimate 0.1 V either side of vmid in v_i. The
+   trio moves until the nearest band has a measured neighbour on each side, and the gains are
+   measured on the band chosen, with one more deck when that is not the estimate. v_i is preset on
+   the line through vmid with K_I.
+3. A deck of ``bias_gen`` and both pumps at msel = 2, their outputs held by sources at vmid and at
    the preset v_i, sources for 20 ns and then sinks for 20 ns. The smaller of each pump's two
    currents, averaged over the last 5 ns of each state, is the current that its turn-on is judged
    against.
-3. The wake deck holds the whole loop in standby through the power-up (the start's standby levels:
+4. The wake deck holds the whole loop in standby through the power-up (the start's standby levels:
    ring stopped, pumps off, C_I isolated, dividers and PFD in reset), with v_i and c_pi preset.
    The reference's first edge issues ring_en, the dividers leave reset four reference edges later
    (t0), and the PFD, pumps and C_I are released on the falling edge that follows, each control a

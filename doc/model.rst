@@ -338,7 +338,7 @@ figure                     tt            ss_hot        ff_cold       limit
 ``coldstart_locked``       1             1             1             1 min
 ``coldstart_us``           12.4          12.6          12.3          20 max, stretch
 ``st_speedup_pct``         -37.0         4.4           1.7           30 min, stretch
-``jitter_rms_ps``          6.58          not printed   6.81          8 max
+``jitter_rms_ps``          6.58          8.08          6.81          8 max
 =========================  ============  ============  ============  ================
 
 The CPU time of each part, in seconds:
@@ -348,11 +348,15 @@ figure                     tt            ss_hot        ff_cold
 =========================  ============  ============  ============
 ``ring_runs``              64            70            53
 ``ring_decks``             6             7             6
-``ring_cpu_s``             411           439           362
-``characterise_cpu_s``     492           519           438
-``wake_cpu_s``             181           312           206
-``cpu_s``                  798           not printed   794
+``ring_cpu_s``             411           458           362
+``characterise_cpu_s``     492           546           438
+``wake_cpu_s``             181           220           206
+``cpu_s``                  798           938           794
 =========================  ============  ============  ============
+
+The ss_hot column comes from a later run (``make model CORNER=ss_hot``), in which the wake run took
+its band from the ring table and the machine carried a load that made the reset pulse deck 28 %
+slower than in the run before.
 
 ``characterise_cpu_s`` holds the pump sweeps (50 to 62 s), the reset pulse and divider latency
 (about 15 s each) and the ring table. The ring table took 1409 to 1796 CPU s a corner before it
@@ -364,20 +368,25 @@ and K_P = -373 MHz/V at N = 16 (band 5) against -754 and -373 from the old table
 -427 MHz/V at N = 32 (band 12) against -742 and -427.
 
 The characterisation is budgeted at 500 CPU s a corner, so that CI stays within its 150 CPU
-minutes. tt and ff_cold were within it and ss_hot took 519 s, under the load above. The loop bench
-builds the table for N = 24 alone, without pairs and without bands 0 and 31. Run by hand at tt
-through ``characterise.measure(..., wake_run=False, divides=(24,))``, its characterisation took
-158 CPU s, of which the table's 11 points in 4 decks took 81 s.
+minutes. tt and ff_cold were within it, and ss_hot took 519 s in its first run and 546 s in the
+later one, under the loads above. The loop bench
+builds the table for N = 24 alone, without pairs and without bands 0 and 31, and measures the
+pumps at M = 6 alone. In ``make loop-runs CORNER=tt`` its characterisation took 107 CPU s, of which
+the table's 11 points in 4 decks took 69 s and the pump sweep 10.5 s.
 
-The ss_hot run stopped in the jitter estimate. Its held ring (``noise.held_deck``) found no
+The first ss_hot run stopped in the jitter estimate. Its held ring (``noise.held_deck``) found no
 operating point at the fourth of its eight phases, after gmin and source stepping, so
-``jitter_rms_ps`` and ``cpu_s`` were not printed there, and ``doc/results/model_ss_hot.txt`` holds the figures printed before the stop.
+``jitter_rms_ps`` and ``cpu_s`` were not printed there. The later run that
+``doc/results/model_ss_hot.txt`` records printed both.
 The wake runs gave a first error of 499 ps at tt, 2475 ps at ss_hot and 632 ps at ff_cold. The
 ss_hot relock from 2.5 ns took v_P 0.54 V below vmid, which is why the table's v_P runs lie 0.8 V
-either side of it. At ss_hot the wake run took its band from its own ring decks, since the table
-does not hold band 15, the lower neighbour of the band nearest 3.0 GHz, at vmid.
+either side of it. At ss_hot the table does not hold band 15, the lower neighbour of the band
+nearest 3.0 GHz, at vmid. The wake run used to run two band decks of its own there (154 CPU s).
+It now takes the band that the table's search leaves at N = 24, the same band 16, with K_I from
+the table's law (-449 MHz/V against -534 MHz/V from its own runs), and its first error moved from
+2475 to 2504 ps.
 
-Run as the loop bench at tt, the model and the settling run agree within 7.4 % of the phase step
+Run as the loop bench at tt, the model and the settling run agree within 4.5 % of the phase step
 (``step_error_pct`` in ``doc/results/loop_runs_tt.txt``). Before the level shifter was revised
 they differed by 65 %, because the shifter stretched the shorter of the up and dn pulses
 (``doc/design_notes/loop-proportional-charge.rst``).

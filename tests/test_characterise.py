@@ -32,13 +32,13 @@ def write_raw(path, names, columns, complex_values=False):
 
 # Pumps
 
-def pump_run(current, drift=0.0, cut=False, levels=None):
+def pump_run(current, drift=0.0, cut=False, levels=None, m_values=M_VALUES):
     """Raw vectors of the pump staircase: the output on its grid at the end of every hold and a
     quarter hold before, and the meter currents that current(pump, m, state, v) gives there.
 
     drift makes the earlier sample differ by that share; cut leaves out the last staircase."""
     grid = characterise.pump_grid()
-    segments = characterise.pump_segments()
+    segments = characterise.pump_segments(m_values)
     if cut:
         segments = segments[:-1]
     time, voltage, meters = [], [], {"st": [], "prop": []}
@@ -94,6 +94,60 @@ def test_pump_curves_refuse_a_swapped_short_or_misplaced_sweep():
     del data["i(vmeter_prop)"]
     with pytest.raises(MeasureError):
         pump_curves(data, segments)
+
+
+def test_pump_curves_at_one_m():
+    print("the staircases of M = 6 alone, read as M = 6 and refused as M = 4 to 8")
+    segments = characterise.pump_segments((6,))
+    assert [(m, state) for m, state, *_ in segments] == [(6, "up"), (6, "dn"), (6, "idle")]
+    assert segments[0][3] - segments[0][2] == pytest.approx(characterise.PUMP_SETTLE_M)
+    st, prop, _ = pump_curves(pump_run(known_current, m_values=(6,)), segments, (6,))
+    assert sorted(st) == sorted(prop) == [6]
+    assert prop[6].sink(1.65) == pytest.approx(500e-6) and st[6].source(1.65) == pytest.approx(31e-6)
+    with pytest.raises(MeasureError, match="M = 4"):
+        pump_curves(pump_run(known_current, m_values=(6,)), segments)
+
+
+def test_pump_deck_at_one_m_sets_its_select_lines():
+    print("pump deck at M = 6: msel1 alone rises with vdd and stays there")
+    header = kit.header("tt")
+    cells = kit.cell_netlists(["bias_gen", "pump_st", "pump_prop"])
+    deck, segments = characterise.pump_deck(header, cells, 3.3, (6,))
+    assert len(segments) == 3 and "* pump curves at M = 6" in deck
+    for bit, level in enumerate((0.0, 3.3, 0.0)):
+        line = next(entry for entry in deck.split("\n") if entry.startswith(f"vmsel{bit} "))
+        values = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()[1::2]]
+        assert values[-1] == level and values.count(level) >= 2, line
+    for wrong in ((), (3,), (6, 9)):
+        with pytest.raises(CharacteriseError):
+            characterise.pump_deck(header, cells, 3.3, wrong)
+
+
+def loop_blocks(pump_st, pump_prop, kind=None):
+    from errclk import model
+    curve = model.Curve([0.5, 1.65, 3.0], [30e-6] * 3, [31e-6] * 3, [0.0] * 3)
+    ring = model.RingTable.sample(lambda band, vi, vp: 1e9 + 0.2e9 * band - 0.7e9 * (vi - 1.65) - 0.35e9 * (vp - 1.65))
+    return (kind or characterise.LoopBlocks)(
+        corner="tt", vdd=3.3, vmid=1.65, pump_st={m: curve for m in pump_st}, pump_prop={m: curve for m in pump_prop},
+        c_i=20e-12, r_p=2e3, c_p=4e-12, z_vmid=([1e3, 1e9], [22.0, 22.0]), ring=ring, divider_latency_s=0.5e-9,
+        reset_pulse_s=0.4e-9, leakage_a=1e-12)
+
+
+def test_loop_blocks_hold_one_m_and_check_the_rest_as_blocks_do():
+    from errclk.model import Blocks, ModelError
+    print("loop blocks at M = 6, then two M, no M, and a damaged field")
+    blocks = loop_blocks((6,), (6,))
+    assert sorted(blocks.pump_st) == sorted(blocks.pump_prop) == [6]
+    assert isinstance(blocks, Blocks)
+    with pytest.raises(KeyError):
+        blocks.pump_st[5]
+    for st, prop in (((5, 6), (6,)), ((6,), ()), ((9,), (9,))):
+        with pytest.raises(ModelError, match="one M"):
+            loop_blocks(st, prop)
+    with pytest.raises(ModelError, match="c_i"):
+        loop_blocks((6,), (6,)).__class__(**{**loop_blocks((6,), (6,)).__dict__, "c_i": -1.0})
+    with pytest.raises(ModelError, match="M = 4 to 8"):
+        loop_blocks((6,), (6,), kind=Blocks)
 
 
 def charge_run(capacitance, pump="prop"):
@@ -359,3 +413,32 @@ def test_tuning_plot_reads_the_band_table_and_refuses_a_short_one(tmp_path):
     table.write_text("\n".join(rows[:5] + ["5,fast,1.0,0.5"] + rows[6:]) + "\n")
     with pytest.raises(SystemExit):
         plot_tuning.read_bands(table)
+
+
+def test_measure_at_one_n_takes_its_m(monkeypatch, tmp_path):
+    from errclk import model
+    print("characterisation at N = 24 alone: pumps at M = 6 and loop blocks")
+    made = loop_blocks((6,), (6,))
+    asked = {}
+
+    def blocks_part(header, cells, folder, corner, figures, m_values):
+        asked["m_values"] = m_values
+        figures |= {f"{part}_runs": 1 for part in characterise.BLOCK_PARTS}
+        return (made.pump_st, made.pump_prop, made.c_i, made.r_p, made.c_p, made.vmid, made.z_vmid, 1e-12, 0.4e-9,
+                (0.5e-9, []))
+
+    def ring_part(header, cells, folder, figures, vmid, divides, margin_divides):
+        asked["ring"] = divides
+        figures |= {"ring_decks": 4, "ring_cpu_s": 60.0}
+        return made.ring
+    monkeypatch.setattr(characterise, "measure_blocks", blocks_part)
+    monkeypatch.setattr(characterise, "measure_ring", ring_part)
+    header = ".param vdd=3.3\n.param vdd_logic=1.2\n.temp 27\n"
+    blocks = characterise.measure(header, CELLS, tmp_path, "tt", wake_run=False, divides=(24,))
+    assert asked["m_values"] == (6,) and asked["ring"] == (24,)
+    assert isinstance(blocks, characterise.LoopBlocks) and sorted(blocks.pump_st) == [6]
+
+    # Every N gives whole Blocks
+    with pytest.raises(model.ModelError, match="M = 4 to 8"):
+        characterise.measure(header, CELLS, tmp_path, "tt", wake_run=False)
+    assert asked["m_values"] == M_VALUES and asked["ring"] == tuple(sorted(model.DIVIDES))

@@ -440,6 +440,19 @@ def test_pick_from_a_table_refuses_a_band_it_cannot_settle():
         pick_from_table(table_of(range(7, 12), [8]))
 
 
+def test_pick_from_a_table_falls_back_on_its_search():
+    from errclk.wake import pick_from_table
+    print("bands 200 MHz faster: band 8 is nearest, band 7 never ran, and the search leaves band 8")
+
+    def faster(band, vi, vp):
+        return grid(band, vi, vp) + 0.2e9
+    pick = pick_from_table(table_of([8, 9, 10, 12, 16], [8], law=faster))
+    assert pick.band == 8 and pick.f_mid == pytest.approx(faster(8, 1.62, 1.62))
+    assert pick.k_i == pytest.approx(-0.7e9, rel=1e-6) and sorted(pick.frequencies) == [8, 9]
+    with pytest.raises(WakeError, match=r"never ran"):
+        pick_from_table(table_of([8, 9], [8], law=faster))
+
+
 # Decks on the power-up start
 
 def test_wake_deck_starts_in_standby_with_v_i_preset():

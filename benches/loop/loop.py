@@ -169,7 +169,7 @@ def coldstart_rows(results):
 
 def step_response(blocks, band, first_error, cycles, folder):
     """The model's phase-step response at N = 24 from lock, one error a reference cycle."""
-    loop = model.Loop(blocks)
+    loop = model.Loop(blocks, strict=True)
     loop.state = model.lock_state(blocks, 24, band)
     controls = loop.state.controls
     loop.place_next_fb(first_error)
@@ -232,7 +232,7 @@ def main():
         log(f"blocks read from {arguments.blocks}, not simulated")
     else:
         try:
-            # The loop runs read the ring table at N = 24 only
+            # The loop runs read the ring table and the pumps at N = 24 only
             divides = DIVIDES if arguments.mode == "model" else (24,)
             blocks = characterise.measure(header, cells, folder / "blocks", corner, figures,
                                            wake_run=arguments.mode == "model", divides=divides)

@@ -88,3 +88,34 @@ cycle, as at tt. The bench still costs more than 900 CPU s a corner. The settlin
 follows from the zero, the ten-cycle run's from ten reference cycles at 50 steps a ring period, and
 the characterisation belongs to the model bench's ring table. The figure stays open with the times
 above.
+
+Characterisation and presets
+----------------------------
+
+The loop bench reads its blocks at N = 24 alone, but it measured the pump curves at every M and
+paid a power-up of its own for the preset pair. The model bench's wake run also ran band decks of
+its own at ss_hot. Three cuts were tried:
+
+1. The pumps at M = 6 alone (``characterise.LoopBlocks``): 10.5 CPU s at tt against 46 s. The
+   curves at M = 6 agree with those of the model bench's sweep through M = 4 to 8 to within 1e-8
+   of their value, and the model's lock point is the same (v_i 1.7667 V). Taken.
+2. The preset pair as a last stepped deck of the N = 24 ring table, 0.1 V either side of the
+   table's lock point in v_i and of vmid in v_p, in place of the preset deck (22.5 CPU s against
+   73 s at tt). The stepped deck holds v_p at the characterised vmid (1.6500 V) with a bench
+   source, while the preset deck reaches it through the loop filter's reset gate at 1.6549 V, near
+   vmid in the settling run (1.653 to 1.654 V). The preset v_i moved from 1.7518 to 1.7532 V, the
+   settling run's initial error from 507.2 to 515.3 ps and ``step_error_pct`` from 4.51 to 5.86,
+   with the static offset within 0.02 ps. Not taken, because it changes the figure.
+3. At ss_hot the table does not hold band 15 at vmid, so the wake run in the model bench ran two
+   band decks of its own (154 CPU s). It now takes the band that the table's search leaves at
+   N = 24, the same band 16, and runs no band deck when a table is given. Taken, although K_I comes
+   from the table's law (-449 against -534 MHz/V) and the first error moved from 2475 to 2504 ps.
+
+With cuts 1 and 3, ``make loop-runs CORNER=tt`` took 1058 CPU s against 1629 s: characterisation
+107 s (489 s), of which the ring table's 4 decks took 69 s, preset rings 60 s (73 s), ten-cycle run
+437 s (496 s) and settling run 455 s (570 s). The two long runs are the same decks as before, so
+their share of the saving comes from a lighter load on the machine. The ten-cycle errors moved by
+no more than 0.85 ps and the static offset by 0.06 ps. ``step_error_pct`` came out at 4.51 against
+4.34 %, and the earlier run was on a tree whose blocks gave a zero of 0.429 MHz against 0.471 MHz
+now. ``make model CORNER=ss_hot`` took 938 CPU s, with a wake part of 220 s against 312 s, under a
+load that made the same reset pulse deck 28 % slower.

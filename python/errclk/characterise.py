@@ -146,12 +146,12 @@ def pump_grid():
     return np.round(np.arange(low, high + step / 2, step), 6)
 
 
-def pump_segments():
+def pump_segments(m_values=M_VALUES):
     """(M, state, start, first sample) of every staircase in the order the deck runs them, in
     sequence time."""
     segments, moment = [], 0.0
     points = len(pump_grid())
-    for m in M_VALUES:
+    for m in m_values:
         for index, state in enumerate(PUMP_STATES):
             settle = PUMP_SETTLE_M if index == 0 else PUMP_SETTLE_STATE
             segments.append((m, state, moment, moment + settle))
@@ -163,14 +163,16 @@ def pwl_text(points):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def pump_deck(header, cells, vdd):
-    """Both pumps on one output, which steps up through the grid in every switch state at every M.
+def pump_deck(header, cells, vdd, m_values=M_VALUES):
+    """Both pumps on one output, which steps up through the grid in every switch state at each M given.
 
     The pumps are enabled at the start of the sequence. Each staircase starts after a settling time
     at its new state, the longer one after a change of M, since bias_gen's pump references move then.
     """
+    if not m_values or any(m not in M_VALUES for m in m_values):
+        raise CharacteriseError(f"pump curves are measured at M among {M_VALUES}, not {tuple(m_values)}")
     grid = pump_grid()
-    segments = pump_segments()
+    segments = pump_segments(m_values)
     stop = segments[-1][3] + (len(grid) - 1) * (PUMP_EDGE + PUMP_HOLD)
 
     def steps(levels):
@@ -190,7 +192,7 @@ def pump_deck(header, cells, vdd):
             sample = first + (k - 1) * (PUMP_EDGE + PUMP_HOLD)
             staircase += [(sample, grid[k - 1]), (sample + PUMP_EDGE, grid[k])]
 
-    lines = ["* pump curves at M = 4 to 8", header, cells, "vsupply vdd 0 {vdd}"]
+    lines = [f"* pump curves at M = {', '.join(str(m) for m in m_values)}", header, cells, "vsupply vdd 0 {vdd}"]
     for bit in range(3):
         lines.append(f"vmsel{bit} msel{bit} 0 pwl({steps([vdd * ((m - 4) >> bit & 1) for m, *_ in segments])})")
     lines.append(place(cells, "bias_gen", "bias", {"msel0": "msel0", "msel1": "msel1", "msel2": "msel2",
@@ -246,9 +248,10 @@ def output_capacitance(data, segments, pump, m=6):
     return (grid[1:] + grid[:-1]) / 2, capacitance
 
 
-def pump_curves(data, segments):
-    """Curves of both pumps, and the largest move of an up or dn current over the last quarter of its
-    hold, as a share of its value in the window. A meter current is positive into the pump."""
+def pump_curves(data, segments, m_values=M_VALUES):
+    """Curves of both pumps at each M given, and the largest move of an up or dn current over the last
+    quarter of its hold, as a share of its value in the window. A meter current is positive into the
+    pump."""
     grid = pump_grid()
     time = start.sequence(waves.vector(data, "time"))
     voltage = waves.vector(data, "v(out)")
@@ -267,7 +270,7 @@ def pump_curves(data, segments):
                 drift = max(drift, float(np.max(np.abs(end - earlier)[window] / np.abs(end[window]))))
     curves = {"st": {}, "prop": {}}
     for pump in curves:
-        for m in M_VALUES:
+        for m in m_values:
             if any((pump, m, state) not in found for state in PUMP_STATES):
                 raise waves.MeasureError(f"the pump sweeps lack pump_{pump} at M = {m}")
             try:
@@ -577,17 +580,12 @@ def divider_latency(folder, vdd_logic):
 
 def wake_figures(header, cells, folder, corner, ring):
     """(restart, first error) from the transistor wake run, or None while it is not there. The wake
-    run takes its band from the ring table where the table holds it, else it runs its own."""
+    run takes its band from the ring table and runs no band decks of its own."""
     try:
         from errclk import wake
     except ImportError:
         return None
-    try:
-        pick = wake.pick_from_table(ring)
-    except wake.WakeError as error:
-        log(f"the wake run picks its own band: {error}")
-        pick = None
-    figures = wake.measure(header, cells, folder, corner, pick=pick)
+    figures = wake.measure(header, cells, folder, corner, pick=wake.pick_from_table(ring))
     return float(figures["restart_s"]), float(figures["first_error_s"])
 
 
@@ -597,6 +595,28 @@ class WakeFailed(CharacteriseError):
     def __init__(self, message, blocks):
         super().__init__(message)
         self.blocks = blocks
+
+
+# Blocks at the loop's own M
+
+class LoopBlocks(Blocks):
+    """Blocks whose pump curves hold the one M of a loop run at a single N. A model figure that
+    needs another M fails on the missing curve."""
+
+    def __post_init__(self):
+        curves = {name: getattr(self, name) for name in ("pump_st", "pump_prop")}
+        for name, found in curves.items():
+            if not isinstance(found, dict) or len(found) != 1 or not set(found) <= set(M_VALUES):
+                raise ModelError(f"{name} of loop blocks needs curves at one M among {M_VALUES}")
+
+        # Check everything else as Blocks does, with the one curve standing in for the M not measured
+        for name, found in curves.items():
+            setattr(self, name, dict.fromkeys(M_VALUES, next(iter(found.values()))))
+        try:
+            super().__post_init__()
+        finally:
+            for name, found in curves.items():
+                setattr(self, name, found)
 
 
 # Blocks other than the ring
@@ -611,18 +631,18 @@ def timed(figures, part, runs):
     log(f"{part}: {figures[f'{part}_runs']} runs, {figures[f'{part}_cpu_s']:.1f} CPU s")
 
 
-def measure_blocks(header, cells, folder, corner, figures):
-    """Pump curves, C_I, R_P, C_P, vmid and its impedance, C_I's standby leakage, the reset pulse
-    and the divider latency, each part's runs and CPU time in figures."""
+def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES):
+    """Pump curves at each M given, C_I, R_P, C_P, vmid and its impedance, C_I's standby leakage, the
+    reset pulse and the divider latency, each part's runs and CPU time in figures."""
     folder = Path(folder)
     vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
 
-    # Step both pumps through the grid at every M
-    log(f"pump curves at M = 4 to 8, {corner}")
-    deck, segments = pump_deck(header, cells, vdd)
+    # Step both pumps through the grid at each M
+    log(f"pump curves at M = {', '.join(str(m) for m in m_values)}, {corner}")
+    deck, segments = pump_deck(header, cells, vdd, m_values)
     timed(figures, "pump", [(deck, folder / "pumps")])
-    pump_st, pump_prop, drift = pump_curves(waves.read_raw(folder / "pumps" / "pump.raw"), segments)
+    pump_st, pump_prop, drift = pump_curves(waves.read_raw(folder / "pumps" / "pump.raw"), segments, m_values)
     figures["pump_hold_drift_pct"] = drift * 100
     if drift > PUMP_DRIFT:
         raise CharacteriseError(f"a pump current still moves {drift * 100:.2f} % over the last quarter of its "
@@ -666,16 +686,20 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=
             margin_divides=ring_table.MARGIN_DIVIDES):
     """Blocks at one corner from the header and cell netlist given; figures collects the checks.
     The ring table holds what the model reads at the N in divides, with the margin rows' pairs at
-    the N in margin_divides."""
+    the N in margin_divides. With a single N, the pumps are measured at its M alone and the Blocks
+    are LoopBlocks."""
     figures = {} if figures is None else figures
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
     started = cpu_seconds()
+    divides = tuple(sorted(set(divides)))
+    single = len(divides) == 1
+    m_values = (divides[0] // 4,) if single else M_VALUES
 
     (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse,
-     (latency, stages)) = measure_blocks(header, cells, folder, corner, figures)
+     (latency, stages)) = measure_blocks(header, cells, folder, corner, figures, m_values)
 
     # Measure the ring table at bias_gen's vmid, before the wake run, which a failed table would leave unused
     ring = measure_ring(header, cells, folder / "ring", figures, vmid, divides, margin_divides)
@@ -705,10 +729,11 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=
     figures.update({"vmid_v": vmid, "c_i_pf": c_i * 1e12, "r_p_kohm": r_p / 1e3, "c_p_pf": c_p * 1e12,
                     "z_vmid_1mhz_ohm": abs(at_frequency(*z_vmid, 1e6)), "leakage_pa": leakage * 1e12,
                     "reset_pulse_ps": pulse * 1e12, "divider_latency_ps": latency * 1e12})
-    blocks = Blocks(corner=corner, vdd=vdd, vmid=vmid, pump_st=pump_st, pump_prop=pump_prop, c_i=c_i, r_p=r_p,
-                    c_p=c_p, z_vmid=z_vmid, ring=ring, divider_latency_s=latency, reset_pulse_s=pulse,
-                    leakage_a=leakage, wake_restart_s=wake[0] if wake else None,
-                    wake_first_error_s=wake[1] if wake else None)
+    kind = LoopBlocks if single else Blocks
+    blocks = kind(corner=corner, vdd=vdd, vmid=vmid, pump_st=pump_st, pump_prop=pump_prop, c_i=c_i, r_p=r_p,
+                  c_p=c_p, z_vmid=z_vmid, ring=ring, divider_latency_s=latency, reset_pulse_s=pulse,
+                  leakage_a=leakage, wake_restart_s=wake[0] if wake else None,
+                  wake_first_error_s=wake[1] if wake else None)
     if wake_error is not None:
         raise WakeFailed(f"the wake run failed: {wake_error}", blocks)
     return blocks

@@ -10,6 +10,7 @@ import numpy as np
 
 from errclk import kit, ring_runs, start
 from errclk import measure as waves
+from errclk.model import SEARCH_HALF, band_search
 from errclk.ring_runs import Ring
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -426,19 +427,32 @@ def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None
     return pick
 
 
-def pick_from_table(table, target=F_TARGET):
+def pick_from_table(table, target=F_TARGET, n=N):
     """BandPick of the band nearest target at vmid from a ring table measured at the same corner.
 
-    The table must hold the band's neighbours at vmid, so that no band left out could be nearer,
-    and runs of the band itself along v_i, whose law gives K_I at vmid.
+    The band is settled when the table holds both its neighbours at vmid. Otherwise the band that
+    the table's band search leaves at N is taken, as the controller's search would wake in it. The
+    band needs runs along v_i, whose law gives K_I at vmid.
     """
     centres = {band: frequency for band, vi, vp, frequency in table.runs if vi is None and vp is None}
     if not centres:
         raise WakeError("the ring table holds no band at vmid")
     chosen = min(centres, key=lambda band: abs(centres[band] - target))
     window = {band: centres[band] for band in range(chosen - 1, chosen + 2) if band in centres}
+
+    # Fall back on the band search over the table's runs where a neighbour was never run
     if not nearest_band(window, target)[1]:
-        raise WakeError(f"the ring table does not hold both neighbours of band {chosen} at vmid")
+        search = band_search(lambda band: SEARCH_HALF * centres[band] / (n * F_REF) if band in centres else None)
+        if search.unknown or len(search.chosen) != 1:
+            raise WakeError(f"the ring table does not hold both neighbours of band {chosen} at vmid, and its search "
+                            f"at N = {n} needs bands {sorted(search.unknown)} that it never ran")
+        (searched,) = search.chosen
+        log(f"the ring table does not hold both neighbours of band {chosen} at vmid, so the band that its search "
+            f"leaves at N = {n} is taken: {searched}")
+        chosen = searched
+        if chosen not in centres:
+            raise WakeError(f"the ring table's search at N = {n} leaves band {chosen}, which it never ran at vmid")
+        window = {band: centres[band] for band in range(chosen - 1, chosen + 2) if band in centres}
     if table.span(chosen, "vi") is None:
         raise WakeError(f"the ring table holds no runs of band {chosen} along v_i")
     f_mid, k_i, k_p = table.evaluate(chosen, table.vmid_vi, table.vmid_vp, strict=True)
