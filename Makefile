@@ -17,7 +17,7 @@ build/osdi/step_limit.osdi: benches/behavioural/step_limit.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-tables:
+tables: osdi
 	$(PYTHON) -m errclk.tables --corner $(CORNER)
 
 # unit tests of the measurement code and scripts
