@@ -11,8 +11,10 @@ xcint3 vi vdd cap_cmim w=57.7u l=57.7u
 xcint4 vi vdd cap_cmim w=57.7u l=57.7u
 
 * Proportional network
-* 2.0 kohm in 2 um width for 1/f noise and matching
-xrprop vp vmid vss rsil w=2u l=576u b=0
+* 2.3 kohm in 2 um width for 1/f noise and matching. The ring's own noise sets the jitter, and
+* the loop removes it up to its bandwidth: at 2.0 kohm the estimate was 8.08 ps at ss_hot, so
+* R_P was raised 15 % for a wider loop (design note loop-bandwidth-jitter.rst)
+xrprop vp vmid vss rsil w=2u l=662u b=0
 * bottom plate on the low-impedance vmid side
 xcprop vp vmid cap_cmim w=51.6u l=51.6u
 
