@@ -108,7 +108,8 @@ flow:
 # tuning curves of every band at tt
 tuning:
 	$(PYTHON) benches/ring/ring.py --corner tt --every-mid --out build/work/ring/tt
-	$(PYTHON) scripts/plot_tuning.py build/work/ring/tt/ring_bands.csv doc/tuning_curves.png
+	$(PYTHON) scripts/plot_tuning.py build/work/ring/tt/ring_bands.csv doc/tuning_curves.png \
+		--run "benches/ring/ring.py --corner tt --every-mid" --source "extracted layout"
 
 # lock transient plot from the last loop-runs settling run
 plots:

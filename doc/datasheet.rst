@@ -249,13 +249,15 @@ and a recalibration follows with the loop open.
 Electrical characteristics
 --------------------------
 
-Every figure below names its source. "Model" is the sampled loop model fitted to the blocks that
-the same run simulated at that corner. "Schematic" is a simulation of the hand-written transistor
-netlists with the kit's junction areas and estimated wire capacitance. "Extracted" marks a run that
-holds ring_osc, the one drawn block, whose extracted layout it simulates beside the schematics of
-the other blocks; a model figure of such a run rests on the extracted ring too. "Layout" is the
-controller's routed layout in the stock OpenROAD flow. The run that made each figure is named in
-the last column, and its full output is in ``doc/results/``, one file a bench and corner.
+Unless a row says otherwise, every figure below was printed by CI on a clean clone of 0f660d0,
+which signed off both configurations (``SIGNOFF PASS``). The source column says where each
+figure comes from. "Model" is the sampled loop model fitted to the blocks that the same bench
+simulated at that corner, with the extracted ring. "Schematic" is a simulation of the
+hand-written transistor netlists with the kit's junction areas and estimated wire capacitance.
+"Extracted" marks a run that holds ring_osc, the one drawn block, whose extracted layout it
+simulates beside the schematics of the other blocks. "Layout" is the controller's routed layout
+in the stock OpenROAD flow. The run column names the bench, and the make targets that CI does not
+run record their output in ``doc/results/``, one file a bench and corner.
 
 Operating conditions
 ~~~~~~~~~~~~~~~~~~~~
@@ -277,111 +279,122 @@ The corners are tt (3.3 V, 1.2 V, 27 C), ss_hot (slow devices and passives, 3.13
 Frequency and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-lowest frequency, band 0, v_i 0.9-2.4 V    0.548 GHz   0.292 GHz   1.031 GHz   2.0 max       extracted   ``ring`` bench
-highest frequency, band 31                 9.01 GHz    5.39 GHz    14.41 GHz   4.0 min       extracted   ``ring`` bench
-band 0 at vmid                             1.02 GHz    0.566 GHz   1.74 GHz    2.0 max       extracted   ``ring`` bench
-band 31 at vmid                            8.63 GHz    5.12 GHz    13.90 GHz   4.0 min       extracted   ``ring`` bench
-smallest overlap of adjacent bands         69.7 %      73.0 %      67.4 %      15 % min      extracted   ``ring`` bench
-K_I, K_P of the 3.0 GHz band (MHz/V)       -793, -416  -563, -287  -1022,                    extracted   ``ring`` bench
-                                                                    -545
-cold start locks at every N                yes+        yes*        yes*        yes           model       ``model`` bench
-slowest cold start                         12.4 us+    12.6 us*    12.2 us*    20 us         model       ``model`` bench
-highest ring frequency the dividers count  8.5 GHz     5.5 GHz     10.0 GHz    band plus     schematic   ``make divider``
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+lowest frequency, band 0, v_i 0.9-2.4 V    0.547 GHz   0.307 GHz   0.996 GHz   2.0 max       extracted   ``ring`` bench
+highest frequency, band 31                 9.01 GHz    5.42 GHz    14.38 GHz   4.0 min       extracted   ``ring`` bench
+band 0 at vmid                             1.02 GHz    0.613 GHz   1.63 GHz    2.0 max       extracted   ``ring`` bench
+band 31 at vmid                            8.59 GHz    5.18 GHz    13.71 GHz   4.0 min       extracted   ``ring`` bench
+smallest overlap of adjacent bands         70.2 %      72.7 %      67.4 %      15 % min      extracted   ``ring`` bench
+band nearest 3.0 GHz at vmid               9           16          4                         extracted   ``ring`` bench
+K_I, K_P of that band (MHz/V)              -791, -414  -527, -268  -1042,                    extracted   ``ring`` bench
+                                                                   -556
+single-ended ring swing at vmid            0.149-      0.137-      0.154-                    extracted   ``ring`` bench
+                                           0.179 V     0.171 V     0.187 V
+cold start locks at every N                yes         yes         yes         yes           model       ``model`` bench
+slowest cold start                         12.4 us     12.6 us     12.3 us     20 us max     model       ``model`` bench
+                                                                               (stretch)
+highest ring frequency the dividers count  8.50 GHz    5.68 GHz    10.0 GHz    band 31 plus  schematic   ``make divider``
                                                                                10 %
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+
+The divider row comes from ``make divider`` (``doc/results/divider_chain_<corner>.txt``), which
+CI does not run. It misses its check at tt, where band 31 at vmid needs 9.44 GHz, and it is
+listed in ``signoff/pending``. Band search visits band 31 only for references beyond the top of
+the range.
 
 Loop dynamics
 ~~~~~~~~~~~~~
 
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-phase margin, N = 16                       68.6 deg+   69.6 deg*   58.4 deg*   50 deg min    model       ``model`` bench
-phase margin, N = 32                       72.0 deg+   69.6 deg*   65.7 deg*   50 deg min    model       ``model`` bench
-closed-loop bandwidth, lowest-highest      3.92-4.42+  4.24-4.69*  3.13-3.42*  1.5-6 MHz     model       ``model`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+phase margin, N = 16                       68.8 deg    65.3 deg    62.6 deg    50 deg min    model       ``model`` bench
+phase margin, N = 32                       71.0 deg    65.7 deg    68.6 deg    50 deg min    model       ``model`` bench
+closed-loop bandwidth, lowest-highest      4.32-5.20   4.77-5.68   3.55-3.99   1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-crossover, lowest-highest                  2.77-3.19+  2.89-3.14*  2.20-2.37*  1.5-6 MHz     model       ``model`` bench
+crossover, lowest-highest                  3.06-3.64   3.13-3.63   2.49-2.89   1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-relock to 50 ps after 20 us standby,       no figure   0.80,       0.46,       1.5 us max    model       ``model`` bench
-N = 16 and 32                                          0.85 us*    0.47 us*
-integrated jitter, 10 kHz-62.5 MHz,        5.78 ps+    6.28 ps*    refused     8 ps max      model       ``model`` bench
-3.0 GHz
-relock time saved by the self-tracking     no figure   12.4 %*     0 %*        30 % min      model       ``model`` bench
-pump (stretch)                                                                 (stretch)
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+relock to 50 ps after 20 us standby,       0.50,       0.99,       0.44,       1.5 us max    model       ``model`` bench
+N = 16 and 32                              0.11 us     1.07 us     0.42 us
+first phase error on wake, N = 24          499 ps      2504 ps     631 ps                    schematic   ``model`` bench,
+                                                                                             and         wake run
+                                                                                             extracted
+integrated jitter, 10 kHz-62.5 MHz,        6.25 ps     7.78 ps     6.38 ps     8 ps max      model       ``model`` bench
+3.0 GHz                                                                                      estimate
+relock time saved by the self-tracking     -63.2 %     7.5 %       5.2 %       30 % min      model       ``model`` bench
+pump                                                                           (stretch)
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 
-The ring rows come from the extracted ring in CI on a fresh clone of c6827d9. Figures marked + were printed at tt
-by the ``model`` bench of that run on the extracted ring, which then failed because its transistor
-wake run stopped with a time-step failure in bias_gen after 33 ns, so they are not signed off and
-the relock rows have no figure. Against the first cut, the extracted ring moved K_I and K_P of the
-3.0 GHz band from -698 and -366 to -793 and -416 MHz/V at tt (+14 %), and the jitter estimate
-from 5.72 to 5.78 ps. At ss_hot and ff_cold the model's ring fit misses its own checks on the
-extracted ring (the gain of the 3.0 GHz band 11.5 % off at ss_hot, over 10 %; a check run 1.53 %
-off at ff_cold, over 1.5 %), so the model bench stops there. Figures marked * come from the
-first-cut schematic (``make model CORNER=<corner>`` by hand on 0b30288, ``doc/results/model_<corner>.txt``)
-and are not signed off. These rows stay in ``signoff/pending``.
+The relock rows start from the first error of the wake run, in which ring_bias, the ring, the
+dividers, the PFD and both pumps run on transistors. The jitter is an estimate that combines the
+ring's impulse sensitivity with device noise from ``.noise`` (``doc/jitter.rst``). It meets its
+limit at ss_hot with 0.22 ps to spare, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
+(``doc/design_notes/loop-bandwidth-jitter.rst``). The stretch row on the self-tracking pump is
+missed at every corner. A relock starts from an error of 0.5 to 2.5 ns, which moves v_i far less
+than the 0.6 V over which the self-tracking current doubles, so both pumps settle alike.
 
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The loop bench judges the loop on transistors in two runs at N = 24 (3.0 GHz). The settling run
-has the PFD, the level shifters, both pumps, bias_gen and the loop filter on transistors, with a
-behavioural oscillator and dividers fitted to their benches at the corner, and starts from a
-500 ps phase step. The ten-cycle run has every block on transistors, starts near lock with a
+The loop bench judges the loop on transistors in two runs at N = 24 (3.0 GHz). Both start by a
+power-up from zero supplies. The settling run has the PFD, the level shifters, both pumps,
+bias_gen and the loop filter on transistors, with a behavioural oscillator and dividers fitted to
+the extracted ring and the divider benches at the corner, and starts from a 500 ps phase step. The
+ten-cycle run has every block on transistors with the extracted ring, starts near lock with a
 300 ps error, and shows the right count and a correction of the right sign. Both are described in
 ``doc/loop_bench.rst``.
 
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-locked at the end of the settling run      yes         no figure   no figure   yes           extracted   ``loop`` bench
-static phase error                         4.2 ps      no figure   no figure   100 ps max    extracted   ``loop`` bench
-model against transistors, phase step      7.2 %       no figure   no figure   20 % max      extracted   ``loop`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+locked at the end of the settling run      yes         yes         yes         yes           extracted   ``loop`` bench
+static phase error                         6.4 ps      21.3 ps     1.1 ps      100 ps max    extracted   ``loop`` bench
+model against transistors, phase step      4.1 %       4.1 %       7.9 %       20 % max      extracted   ``loop`` bench
                                                                                              and model
-ten cycles: first error                    -305 ps     no figure   no figure                 extracted   ``loop`` bench
-power, both supplies, 200 fF a side        37.3 mW                             70 mW max     extracted   ``loop`` bench
-first reference spur at 3.0 GHz            -59.9 dBc   -58.9 dBc   no figure   -30 dBc max   extracted   ``spur`` bench
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-
-The tt column of the loop rows comes from CI on a fresh clone of c6827d9, with the drawn ring
-extracted. Both transistor runs at tt found
-their operating point only from a preset moved by a fraction of a millivolt
-(``doc/design_notes/corner-operating-points-level_up.rst``). At ss_hot and ff_cold the model's ring
-fit misses its own checks on the extracted ring, so the loop bench stops before its runs; on the
-first-cut schematic the ten-cycle decks there found no operating point. At ff_cold the spur
-bench's vmid deck finds no operating point. These rows stay in ``signoff/pending``.
+largest vmid excursion, ten-cycle run      3.95 mV     3.75 mV     3.82 mV     20 mV max     extracted   ``loop`` bench
+                                                                               (project)
+ten cycles: first, last error              -296,       -279,       -301,                     extracted   ``loop`` bench
+                                           -24 ps      193 ps      -35 ps
+power, both supplies, 200 fF a side        37.4 mW     26.6 mW     53.7 mW     70 mW max     extracted   ``loop`` bench
+                                                                               at tt
+first reference spur at 3.0 GHz            -54.8 dBc   -54.0 dBc   -55.8 dBc   -30 dBc max   extracted   ``spur`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 
 Charge pumps
 ~~~~~~~~~~~~
 
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-up/down mismatch, either pump, no          0.35 %      0.62 %      0.24 %      5 % max       schematic   ``pump`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+up/down mismatch, either pump, no          0.36 %      0.63 %      0.24 %      5 % max       schematic   ``pump`` bench
 device mismatch
-up/down mismatch, worst of 20 mismatch     3.03 %                              5 % max       schematic   ``pump`` bench
+up/down mismatch, worst of 20 mismatch     2.48 %                              5 % max       schematic   ``pump`` bench
 samples
 self-tracking pump current minimum         1.644 V     1.595 V     1.698 V     1.2-2.1 V     schematic   ``pump`` bench
 current 0.6 V from the minimum, over       2.14        1.64        2.75        1.5 min       schematic   ``pump`` bench
 the minimum
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+self-tracking pump current at its          30.4 uA     33.6 uA     31.9 uA     20-45 uA      schematic   ``pump`` bench
+minimum, M = 6                                                                 (project)
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 
 Start-up and level shifting
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-worst bias current error 3 us after the    0.079 %     0.328 %     0.108 %     5 % max       schematic   ``startup`` bench
-supply ramp                                                                    (project)
-up-to-dn delay difference of the level     5.0 ps      12.1 ps     7.4 ps      20 ps max     schematic   ``level_up`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+worst bias current error 3 us after the    0.079 %     0.329 %     0.109 %     5 % max       extracted   ``startup`` bench
+supply ramp                                                                    (project)     ring tails
+lowest bias current after the ramp, as a   99.9 %      63.6 %      77.7 %      40 % min      extracted   ``startup`` bench
+share of its design value                                                      (project)     ring tails
+up-to-dn delay difference of the level     5.3 ps      11.7 ps     7.6 ps      20 ps max     schematic   ``level_up`` bench
 shifters                                                                       (project)
-output width difference over input width    1.018       1.040       1.004                     schematic   ``level_up`` bench
+output width difference over input width   1.014       1.031       1.004                     schematic   ``level_up`` bench
 difference, worst of up and dn
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+narrowest pulse that reaches the pumps     136 ps      217 ps      105 ps                    schematic   ``level_up`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 
 Controller
 ~~~~~~~~~~
@@ -389,7 +402,7 @@ Controller
 ===========================================  ======================  ============  ==========  =====================
 parameter                                    value                   limit         source      run
 ===========================================  ======================  ============  ==========  =====================
-failed checks of the logic bench             0 of 23 cases           0             model       ``logic`` bench
+failed checks of the logic bench             0                       0             model       ``logic`` bench
 reference that no band fits is flagged       yes                     yes           model       ``logic`` bench
 outputs unknown after reset                  0                       0             RTL         ``logic`` bench
 setup and hold slack, slow corner            1.281 ns, 0.302 ns      0 min         layout      ``flow`` bench
@@ -397,21 +410,24 @@ setup and hold slack, fast corner            1.580 ns, 0.117 ns      0 min      
 routing and antenna violations               0                       0             layout      ``flow`` bench
 ===========================================  ======================  ============  ==========  =====================
 
+The logic bench runs the RTL in Icarus against the model fitted to the blocks at tt, and the flow
+times its own slow and fast Liberty corners, so neither has a column per corner.
+
 Drawn ring
 ~~~~~~~~~~
 
-ring_osc is drawn by ``layout/ring_osc.py`` (``make layout``), 288 um by 110 um (31680 um2), with
-1437 fF of extracted wiring capacitance in all (``signoff run signoff/errclk_ring.toml``: DRC
-clean in the kit's deck, LVS matched with 115 devices and 12 ports). Each ring node's cap_cmim
-was trimmed by its extracted wiring (24.6 to 31.8 fF a node). Against its own schematic, which no
-longer carries a wire estimate, the extracted ring runs at 0.90 in band 0 and 0.97 to 0.98 in
-band 31 at every corner (``make ring-ratio``, ``doc/results/ring_ratio_<corner>.txt``).
+ring_osc is drawn by ``layout/ring_osc.py`` (``make layout``), 288 um by 110 um (31680 um2). It is
+DRC clean in the kit's deck and matches its schematic in LVS (``signoff run
+signoff/errclk_ring.toml`` in the same CI run). Each ring node's cap_cmim was trimmed by its
+extracted wiring (24.6 to 31.8 fF a node, ``doc/design_notes/ring-layout.rst``). Against its own
+schematic, which carries no wire estimate, the extracted ring runs at 0.90 of its frequency in band
+0 and 0.98 in band 31 at tt (``make ring-ratio``, ``doc/results/ring_ratio_<corner>.txt``).
 
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
-band 31, v_i and v_p at vdd/2              8.59 GHz    5.17 GHz    13.7 GHz    4.0 GHz min   extracted   ``ring_drawn`` bench
-=========================================  ==========  ==========  ==========  ============  ==========  =====================
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
+band 31, v_i and v_p at vdd/2              8.59 GHz    5.18 GHz    13.71 GHz   4.0 GHz min   extracted   ``ring_drawn`` bench
+=========================================  ==========  ==========  ==========  ============  ==========  ======================
 
 Integration
 -----------
@@ -514,29 +530,24 @@ DRC and LVS of the controller are not run (``doc/flow.rst``).
 Plots
 -----
 
-Each plot's title names the run that made it. The lock transient and the tuning curves were drawn
-on the first-cut schematic before the ring was drawn, so they do not show the extracted ring's
-frequencies that the Frequency and calibration table gives.
-
 .. image:: lock_transient.png
 
-Lock at 3.0 GHz (band 9, tt) after a 500 ps phase step, from the loop bench's settling run on the
-first-cut schematic, with the PFD, level shifters, pumps and loop filter on transistors and a
-behavioural oscillator and dividers (``python3 benches/loop/loop.py loop --corner tt``, drawn by
-``scripts/plot_lock.py``).
+Lock at 3.0 GHz (band 9, tt) after a 500 ps phase step, from the loop bench's settling run in CI
+on 0f660d0. The PFD, level shifters, pumps, bias_gen and loop filter are on transistors, with a
+behavioural oscillator and dividers fitted to the extracted ring at tt (drawn by
+``scripts/plot_lock.py``, ``make plots`` after ``make loop-runs``).
 
 .. image:: tuning_curves.png
 
-Frequency of the 32 ring bands against v_i with v_p at 1.65 V, from the ring bench at tt on the
-first-cut schematic (``signoff sim signoff/errclk.toml ring --corner tt``, drawn by
-``scripts/plot_tuning.py``).
+Frequency of the 32 ring bands against v_i with v_p at vmid, from the ring bench at tt on the
+extracted ring in CI on 0f660d0 (drawn by ``scripts/plot_tuning.py``, ``make tuning``).
 
 .. image:: phase_noise.png
 
 Phase noise at 3.0 GHz by source at ss_hot, the corner with the most jitter, a model estimate from
-the schematic blocks and the extracted ring as described in ``doc/jitter.rst``
-(``python3 benches/noise/noise.py --corner ss_hot --blocks FILE``, drawn by
-``scripts/plot_phase_noise.py``).
+the schematic blocks and the extracted ring as described in ``doc/jitter.rst``. It was drawn by
+``scripts/plot_phase_noise.py`` from ``make model CORNER=ss_hot`` on 45dad9d, whose estimate
+(7.78 ps) equals that of the CI run in the Loop dynamics table.
 
 .. image:: ring_osc_layout.png
 

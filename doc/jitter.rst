@@ -213,37 +213,40 @@ What the estimate leaves out
 Results
 -------
 
-The estimate at each corner, from ``python3 benches/noise/noise.py --corner <corner> --blocks
-FILE``, where FILE is the ``blocks.json`` that the model bench wrote at that corner. Every
-figure is a model estimate from the schematic blocks and the extracted ring, with the reference as
-assumed above.
+The estimate at each corner, printed by the model bench in CI on a clean clone of 0f660d0, with
+R_P at 2.3 kohm (design note loop-bandwidth-jitter.rst). By hand, ``python3 benches/noise/noise.py
+--corner <corner> --blocks FILE`` gives the same estimate, where FILE is the ``blocks.json`` that
+the model bench wrote at that corner. Every figure is a model estimate from the schematic blocks
+and the extracted ring, with the reference as assumed above.
 
 ==============================  ======  ======  =======
 figure                          tt      ss_hot  ff_cold
 ==============================  ======  ======  =======
 band at N = 24                  9       16      4
-closed-loop bandwidth (MHz)     3.85    4.19    3.22
-``jitter_rms_ps``               6.57    8.08    6.77
-without the reference (ps)      6.57    8.08    6.77
-ring devices (ps)               6.43    7.81    6.70
-``ring_bias`` (ps)              1.11    2.01    0.06
-vmid (ps)                       0.70    0.55    0.95
-``pump_st`` (ps)                0.15    0.15    0.16
-``pump_prop`` (ps)              0.08    0.11    0.06
+closed-loop bandwidth (MHz)     4.49    4.97    3.55
+``jitter_rms_ps``               6.25    7.78    6.38
+without the reference (ps)      6.25    7.78    6.38
+ring devices (ps)               6.12    7.52    6.31
+``ring_bias`` (ps)              1.05    1.92    0.06
+vmid (ps)                       0.67    0.53    0.90
+``pump_st`` (ps)                0.14    0.14    0.15
+``pump_prop`` (ps)              0.09    0.12    0.07
 R_P (ps)                        0.09    0.07    0.10
-dividers and PFD (ps)           0.09    0.14    0.05
-reference, assumed (ps)         0.08    0.08    0.08
+dividers and PFD (ps)           0.09    0.15    0.05
+reference, assumed (ps)         0.09    0.09    0.08
 ring at the lock point (GHz)    2.990   2.998   3.000
 ISF rms (rad/fC)                0.0298  0.0332  0.0293
 ISF DC term (rad/fC)            0.0005  0.0036  0.0015
-CPU of the estimate (s)         164     166     178
+CPU of the estimate (s)         129     139     166
 ==============================  ======  ======  =======
 
-The row's limit is 8 ps, and ss_hot is 0.08 ps over it. The ring's own devices set the estimate
-at every corner, through their white noise (10.1 to 11.4 pA/sqrt(Hz) into each stage node) above
-the loop bandwidth. At ff_cold the ring's frequency moves little with its tail bias (0.22 MHz/mV
-against 2.4 to 2.6 MHz/mV at the other corners), so ``ring_bias`` adds almost nothing there.
-``doc/phase_noise.png`` was drawn by ``scripts/plot_phase_noise.py`` from the ss_hot run of this
-table.
+The row's limit is 8 ps, and ss_hot meets it with 0.22 ps to spare. With R_P at 2.0 kohm the
+estimate was 6.57, 8.08 and 6.77 ps (model bench on 37aa793), and the wider loop took it under the
+limit. The ring's own devices set the estimate at every corner, through their white noise (10.1 to
+11.4 pA/sqrt(Hz) into each stage node) above the loop bandwidth. At ff_cold the ring's frequency
+moves little with its tail bias (0.22 MHz/mV against 2.4 to 2.6 MHz/mV at the other corners), so
+``ring_bias`` adds almost nothing there. ``doc/phase_noise.png`` was drawn by
+``scripts/plot_phase_noise.py`` from ``make model CORNER=ss_hot`` on 45dad9d, whose estimate equals
+the ss_hot column of this table.
 
 .. image:: phase_noise.png

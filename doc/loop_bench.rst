@@ -163,31 +163,31 @@ it with ``scripts/plot_lock.py``.
 Results
 -------
 
-The figures below are from ``make loop-runs CORNER=C`` on this machine, on the schematics with the
-extracted ``ring_osc``. The ss_hot and ff_cold runs came first and measured the pumps at every M.
-The tt run measured them at M = 6 alone, on a tree whose blocks give a zero of 0.471 MHz at tt
-against 0.429 MHz before. CPU seconds were measured with two to five other simulations running
-beside the bench.
+The figures below were printed by the loop bench in CI on a clean clone of 0f660d0 (sign-off of
+``signoff/errclk.toml``), on the schematics with the extracted ``ring_osc`` and R_P at 2.3 kohm.
+CPU seconds were measured while CI ran up to eight simulations at once on the eight-core machine.
+``make loop-runs CORNER=C`` runs the same bench by hand and records it in
+``doc/results/loop_runs_C.txt``.
 
 ==============================  ==========  ==========  ==========
 figure                          tt          ss_hot      ff_cold
 ==============================  ==========  ==========  ==========
 locked                          1           1           1
-static_phase_error_ps           6.40        21.02       0.13
-step_error_pct                  4.51        4.86        9.69
-vmid_excursion_mv               3.97        3.77        3.83
-power_mw                        37.36       26.57       53.71
+static_phase_error_ps           6.41        21.28       1.10
+step_error_pct                  4.09        4.11        7.93
+vmid_excursion_mv               3.95        3.75        3.82
+power_mw                        37.35       26.57       53.70
 band                            9           16          4
 preset_vi_v                     1.752       1.444       1.739
-settling_zero_mhz               0.471       0.225       0.890
-ten_cycle_first_error_ps        -296.8      -279.8      -300.7
-ten_cycle_last_error_ps         -37.9       190.5       -51.4
+settling_zero_mhz               0.410       0.222       0.815
+ten_cycle_first_error_ps        -296.4      -279.4      -300.5
+ten_cycle_last_error_ps         -23.9       193.3       -35.4
 ten_cycle_vi_window_v           1.751       1.444       1.738
-characterisation CPU s          107         181         203
-preset rings CPU s              60          74          113
-ten-cycle run CPU s             437         490         706
-settling run CPU s              455         1049        323
-whole bench CPU s               1058        1795        1345
+characterisation CPU s          135         146         179
+preset rings CPU s              78          76          92
+ten-cycle run CPU s             599         549         796
+settling run CPU s              664         1141        366
+whole bench CPU s               1476        1913        1433
 ==============================  ==========  ==========  ==========
 
 The bench still needs more than the 900 CPU s a corner that CI's budget leaves for it. The

@@ -316,47 +316,47 @@ What the model leaves out
 Results
 -------
 
-The figures below come from the model bench, run by hand at each corner as
-``python3 benches/loop/loop.py model --corner <corner>`` on the working tree after e442a5b, and are
-recorded in ``doc/results/model_<corner>.txt``. ring_osc is its extracted layout
+The figures below were printed by the model bench in CI on a clean clone of 0f660d0 (sign-off of
+``signoff/errclk.toml``), with R_P at 2.3 kohm. ring_osc is its extracted layout
 (``build/extracted/ring_osc_sim.spice`` from ``make extract``) and every other block its schematic.
 The rows come from the model fitted to the blocks of the same run, and the jitter from the
-estimate of ``noise.py``. The CPU times were taken on the eight-core machine while four to eight
-other simulations ran, which made the same deck about 10 to 20 % slower than on a quieter machine.
+estimate of ``noise.py``. The CPU times were taken while CI ran up to eight simulations at once on
+the eight-core machine, which made the same deck about 10 to 20 % slower than on a quieter machine.
+``make model CORNER=<corner>`` records the same bench in ``doc/results/model_<corner>.txt``.
 
 =========================  ============  ============  ============  ================
 figure                     tt            ss_hot        ff_cold       limit
 =========================  ============  ============  ============  ================
-``pm_n16_deg``             68.9          68.6          58.8          50 min
-``pm_n32_deg``             72.4          69.2          66.2          50 min
-``fc_min_mhz``             2.70          2.78          2.25          1.5 min
-``fc_max_mhz``             3.21          3.24          2.57          6 max
-``bw_min_mhz``             3.72          4.03          3.22          1.5 min
-``bw_max_mhz``             4.39          4.81          3.58          6 max
-``relock_n16_us``          0.50          1.03          0.46          1.5 max
-``relock_n32_us``          0.12          1.12          0.45          1.5 max
+``pm_n16_deg``             68.8          65.3          62.6          50 min
+``pm_n32_deg``             71.0          65.7          68.6          50 min
+``fc_min_mhz``             3.06          3.13          2.49          1.5 min
+``fc_max_mhz``             3.64          3.63          2.89          6 max
+``bw_min_mhz``             4.32          4.77          3.55          1.5 min
+``bw_max_mhz``             5.20          5.68          3.99          6 max
+``relock_n16_us``          0.50          0.99          0.44          1.5 max
+``relock_n32_us``          0.11          1.07          0.42          1.5 max
 ``coldstart_locked``       1             1             1             1 min
 ``coldstart_us``           12.4          12.6          12.3          20 max, stretch
-``st_speedup_pct``         -37.0         4.4           1.7           30 min, stretch
-``jitter_rms_ps``          6.58          8.08          6.81          8 max
+``st_speedup_pct``         -63.2         7.5           5.2           30 min, stretch
+``jitter_rms_ps``          6.25          7.78          6.38          8 max
 =========================  ============  ============  ============  ================
 
-The CPU time of each part, in seconds:
+With R_P at 2.0 kohm (model bench on 37aa793) the margins were 68.9, 68.6 and 58.8 degrees at
+N = 16, bw_max was 4.39, 4.81 and 3.58 MHz, and the jitter 6.58, 8.08 and 6.81 ps
+(design note loop-bandwidth-jitter.rst).
+
+The CPU time of each part, in seconds, in the same run:
 
 =========================  ============  ============  ============
 figure                     tt            ss_hot        ff_cold
 =========================  ============  ============  ============
 ``ring_runs``              64            70            53
 ``ring_decks``             6             7             6
-``ring_cpu_s``             411           458           362
-``characterise_cpu_s``     492           546           438
-``wake_cpu_s``             181           220           206
-``cpu_s``                  798           938           794
+``ring_cpu_s``             429           444           411
+``characterise_cpu_s``     525           539           496
+``wake_cpu_s``             208           193           244
+``cpu_s``                  870           877           914
 =========================  ============  ============  ============
-
-The ss_hot column comes from a later run (``make model CORNER=ss_hot``), in which the wake run took
-its band from the ring table and the machine carried a load that made the reset pulse deck 28 %
-slower than in the run before.
 
 ``characterise_cpu_s`` holds the pump sweeps (50 to 62 s), the reset pulse and divider latency
 (about 15 s each) and the ring table. The ring table took 1409 to 1796 CPU s a corner before it
@@ -368,8 +368,7 @@ and K_P = -373 MHz/V at N = 16 (band 5) against -754 and -373 from the old table
 -427 MHz/V at N = 32 (band 12) against -742 and -427.
 
 The characterisation is budgeted at 500 CPU s a corner, so that CI stays within its 150 CPU
-minutes. tt and ff_cold were within it, and ss_hot took 519 s in its first run and 546 s in the
-later one, under the loads above. The loop bench
+minutes. In the CI run above it took 496 to 539 s, so only ff_cold was within it. The loop bench
 builds the table for N = 24 alone, without pairs and without bands 0 and 31, and measures the
 pumps at M = 6 alone. In ``make loop-runs CORNER=tt`` its characterisation took 107 CPU s, of which
 the table's 11 points in 4 decks took 69 s and the pump sweep 10.5 s.
@@ -378,7 +377,8 @@ The first ss_hot run stopped in the jitter estimate. Its held ring (``noise.held
 operating point at the fourth of its eight phases, after gmin and source stepping, so
 ``jitter_rms_ps`` and ``cpu_s`` were not printed there. The later run that
 ``doc/results/model_ss_hot.txt`` records printed both.
-The wake runs gave a first error of 499 ps at tt, 2475 ps at ss_hot and 632 ps at ff_cold. The
+The wake runs of the CI run gave a first error of 499 ps at tt, 2504 ps at ss_hot and 631 ps at
+ff_cold. The
 ss_hot relock from 2.5 ns took v_P 0.54 V below vmid, which is why the table's v_P runs lie 0.8 V
 either side of it. At ss_hot the table does not hold band 15, the lower neighbour of the band
 nearest 3.0 GHz, at vmid. The wake run used to run two band decks of its own there (154 CPU s).

@@ -3,6 +3,7 @@
 
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -56,8 +57,8 @@ def main():
     bottom.set_xlabel("time from the first compared reference edge (us)")
     bottom.legend(loc="best", fontsize=8)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"errclk lock at 3.0 GHz, band {names['band']}, {names['corner']}\n"
-                    f"{names['run']}", fontsize=9)
+    run = "\n".join(textwrap.wrap(names["run"], 90))
+    figure.suptitle(f"errclk lock at 3.0 GHz, band {names['band']}, {names['corner']}\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot: wrote {output}")

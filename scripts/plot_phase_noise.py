@@ -49,7 +49,7 @@ def main():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left", fontsize=7, ncol=2)
     axes.set_title(f"Phase noise by source at {data['corner']}, {data['jitter_rms_ps']:.2f} ps rms from 10 kHz to "
-                   f"62.5 MHz\nmodel estimate from schematic blocks\n{data['run']}", fontsize=7)
+                   f"62.5 MHz\nmodel estimate from schematic blocks and the extracted ring\n{data['run']}", fontsize=7)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

@@ -88,6 +88,29 @@ def shown(value):
     return f"{value:.4g}"
 
 
+def worst_sample(entry, found, name, corner):
+    """The worst of a row's mismatch samples at a corner against its limit, and how many there were."""
+    prefix = f"{corner} sample "
+    samples = [value for (row, where), value in found.items() if row == name and where.startswith(prefix)]
+    if not samples:
+        return None, 0
+    if "max" in entry:
+        return max(samples), len(samples)
+    if "min" in entry:
+        return min(samples), len(samples)
+    raise TableError(f"row {name} has samples but no limit to pick the worst by")
+
+
+def cell(entry, found, name, corner):
+    if entry.get("samples"):
+        worst, count = worst_sample(entry, found, name, corner)
+        if count:
+            return f"{shown(worst)} (worst of {count} samples)"
+        if (name, corner) not in found:
+            return "not sampled"
+    return shown(found.get((name, corner)))
+
+
 def table(entries, found, run):
     lines = ["| row | figure | tt | ss_hot | ff_cold | limit | source | run |", "|---|---|---|---|---|---|---|---|"]
     for name, entry in entries.items():
@@ -99,12 +122,13 @@ def table(entries, found, run):
         corners = entry.get("corners", CORNERS)
         cells = []
         for corner in CORNERS:
-            if corner not in corners:
+            if corner not in corners and not entry.get("samples"):
                 cells.append("")
                 continue
-            cells.append(shown(found.get((name, corner))))
+            cells.append(cell(entry, found, name, corner))
+        bound = limit(entry) + (", stretch" if entry.get("stretch") else "")
         lines.append(f"| {name} | {entry.get('about', '')} | " + " | ".join(cells)
-                     + f" | {limit(entry)} | {SOURCES[bench]} | `{bench}` bench, {run} |")
+                     + f" | {bound} | {SOURCES[bench]} | `{bench}` bench, {run} |")
     return "\n".join(lines)
 
 

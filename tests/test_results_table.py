@@ -57,3 +57,32 @@ def test_readme_needs_markers():
         results_table.replace("no markers here", "table")
     text = f"a\n{results_table.BEGIN}\nold\n{results_table.END}\nb"
     assert "new" in results_table.replace(text, "new") and "old" not in results_table.replace(text, "new")
+
+
+SAMPLED = {"pump_mismatch": {"figure": "pump.mismatch_pct", "max": 5, "samples": 3, "unit": "%",
+                             "about": "mismatch"},
+           "margin": {"figure": "model.pm", "min": 50, "samples": 2, "unit": "deg", "about": "margin"}}
+
+
+def sampled_cells(folder, rows):
+    path = write(folder / "values.csv", "row,where,value,unit,netlist\n"
+                 + "".join(f"{row},{where},{value},,schematic\n" for row, where, value in rows))
+    text = results_table.table(SAMPLED, results_table.values(path), "run")
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")][3:6]
+            for line in text.splitlines()[2:]}
+
+
+def test_samples_show_the_worst_against_the_limit_in_either_order(tmp_path):
+    rows = [("pump_mismatch", "tt sample 1", 0.6), ("pump_mismatch", "tt sample 2", 2.4),
+            ("pump_mismatch", "tt sample 3", 1.2), ("margin", "tt sample 1", 61), ("margin", "tt sample 2", 55)]
+    for ordered in (rows, rows[::-1]):
+        cells = sampled_cells(tmp_path, ordered)
+        assert cells["pump_mismatch"][0] == "2.4 (worst of 3 samples)"
+        assert cells["margin"][0] == "55 (worst of 2 samples)"
+        assert cells["pump_mismatch"][1] == "not sampled"
+
+
+def test_stretch_rows_say_so():
+    entries = {"tracking": {"figure": "model.st_speedup_pct", "min": 30, "stretch": True, "unit": "%"}}
+    text = results_table.table(entries, {("tracking", "tt"): -63.0}, "run")
+    assert "30 % min, stretch" in text

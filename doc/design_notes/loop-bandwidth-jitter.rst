@@ -48,6 +48,8 @@ Fix
 ---
 
 R_P is 2.3 kohm. The jitter row is met at ss_hot with 2.7 % to spare, and bw_max sits 5 % under
-its limit at ss_hot, so neither can be widened further by R_P alone. The figures of every corner
-come from the CI run named in the README. The lasting cure is the ring's swing at speed (F6), which
+its limit at ss_hot, so neither can be widened further by R_P alone. In CI on a clean clone of
+0f660d0 the estimate was 6.25, 7.78 and 6.38 ps at tt, ss_hot and ff_cold, pm_n16 68.8, 65.3 and
+62.6 degrees, bw_max 5.20, 5.68 and 3.99 MHz, static phase error 6.4, 21.3 and 1.1 ps and the
+reference spur -54.8, -54.0 and -55.8 dBc, every row met. The lasting cure is the ring's swing at speed (F6), which
 the plan's 4 ps jitter budget needs.

@@ -28,59 +28,79 @@ hand-written subcircuit in `spice/`, and `spice/errclk.spice` connects them.
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at tt, ss_hot and
-ff_cold with its source and the run that made it. ring_osc is the one drawn block
-(doc/ring_osc_layout.png). Every bench that holds the ring (ring, model, loop, spur, start-up)
-simulates its extracted layout, and every other block is its schematic. The full output of each
-recorded run is in `doc/results/`.
+CI on a clean clone of 0f660d0 (`.ci/run` with an empty HOME) ended with both configurations at
+`SIGNOFF PASS`: the drawn ring's (DRC, LVS, extraction and its row) and the whole IP's, with every
+one of its 38 rows met at tt, ss_hot and ff_cold and all four planted faults caught. It took 45 min
+31 s of wall time and 221.8 CPU minutes, over the 150 CPU minutes that a 2-core machine allows
+(`signoff/pending`, ci_cpu_time). The table below was written by `scripts/results_table.py` from
+that run's values. ring_osc is the one drawn block, and every bench that holds it simulates its
+extracted layout beside the schematics of the other blocks. The full datasheet is
+[doc/datasheet.rst](doc/datasheet.rst), and the make-target records are in `doc/results/`.
 
-In short, at tt the loop bench's settling run locks at 3.0 GHz with a static phase error of
-4.2 ps, its ten transistor cycles draw 37.3 mW, and the model and the transistors agree within
-7.2 % on the phase-step response. The drawn ring passes DRC and LVS, and every ring row holds at
-every corner on its extracted netlist. The model bench at tt prints margins, bandwidths and a
-jitter estimate inside their limits, but then fails because its transistor wake run stops in its
-transient, and the logic bench, which fits its model with the same run, gives no figure. At
-ss_hot and ff_cold the model's ring fit misses its own checks on the extracted ring, so the model
-and loop benches stop there before their rows. `signoff/pending` lists every such item with its
-reason.
+<!-- results table: written by scripts/results_table.py from a sign-off run's values.csv -->
+| row | figure | tt | ss_hot | ff_cold | limit | source | run |
+|---|---|---|---|---|---|---|---|
+| startup_settling | worst bias current error 3 us after both supplies ramp from zero in 1 us, with no shunt, gmin or nodeset | 0.0787 | 0.3286 | 0.1089 | 5 % max | extracted ring tails | `startup` bench, CI on 0f660d0 |
+| startup_bias_share | lowest bias current after the supply ramp as a share of its design value, so that a bias left in its zero-current state fails | 99.88 | 63.55 | 77.71 | 40 % min | extracted ring tails | `startup` bench, CI on 0f660d0 |
+| level_up_match | largest up-to-dn delay difference of the two level shifters into the pumps, either edge | 5.3 | 11.7 | 7.6 | 20 ps max | schematic | `level_up` bench, CI on 0f660d0 |
+| pump_st_floor | self-tracking pump current at its minimum at M = 6, planned at 6 x 5 uA to place the zero at a sixth of the crossover | 30.42 | 33.56 | 31.93 | 20 uA min, 45 uA max | schematic | `pump` bench, CI on 0f660d0 |
+| vmid_excursion | largest move of vmid from its mean in the ten-cycle run on transistors, under the proportional pump's pulses | 3.95 | 3.749 | 3.815 | 20 mV max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
+| range_low | lowest frequency of the lowest band with the integral voltage within 0.9 to 2.4 V | 0.5471 | 0.3072 | 0.9958 | 2 GHz max | extracted ring | `ring` bench, CI on 0f660d0 |
+| range_high | highest frequency of the highest band with the integral voltage within 0.9 to 2.4 V | 9.012 | 5.419 | 14.38 | 4 GHz min | extracted ring | `ring` bench, CI on 0f660d0 |
+| band_overlap | smallest overlap of adjacent bands within 0.9 to 2.4 V, as a share of the lower band's span | 70.21 | 72.66 | 67.41 | 15 % min | extracted ring | `ring` bench, CI on 0f660d0 |
+| calibration_floor | band 0 with the integral voltage at vmid, where band search counts | 1.016 | 0.6134 | 1.632 | 2 GHz max | extracted ring | `ring` bench, CI on 0f660d0 |
+| calibration_ceiling | highest band with the integral voltage at vmid, where band search counts | 8.585 | 5.175 | 13.71 | 4 GHz min | extracted ring | `ring` bench, CI on 0f660d0 |
+| static_phase_error | mean reference-to-feedback edge offset in lock, magnitude, untrimmed | 6.414 | 21.28 | 1.095 | 100 ps max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
+| pump_mismatch | worst up/down current mismatch of either pump over 0.3 V either side of the lock point (the self-tracking pump's current minimum), untrimmed, every mismatch sample | 2.478 (worst of 20 samples) | not sampled | not sampled | 5 % max | schematic | `pump` bench, CI on 0f660d0 |
+| pump_mismatch_corners | the same mismatch without device mismatch, at every corner | 0.357 | 0.631 | 0.238 | 5 % max | schematic | `pump` bench, CI on 0f660d0 |
+| pump_minimum | output voltage of the self-tracking pump's current minimum, which leaves 0.3 V either side inside the integral window | 1.644 | 1.595 | 1.698 | 1.2 V min, 2.1 V max | schematic | `pump` bench, CI on 0f660d0 |
+| pump_square_law | self-tracking pump current 0.6 V from its minimum, smaller side, over the current at the minimum | 2.138 | 1.636 | 2.75 | 1.5 min | schematic | `pump` bench, CI on 0f660d0 |
+| reference_spur | first reference spur at 3.0 GHz from the locked control-voltage ripple and the measured oscillator gains | -54.8 | -53.95 | -55.82 | -30 dBc max | extracted ring | `spur` bench, CI on 0f660d0 |
+| jitter | integrated jitter from 10 kHz to 62.5 MHz at 3.0 GHz, estimated from .noise and impulse sensitivity | 6.25 | 7.784 | 6.376 | 8 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| relock_n16 | time to 50 ps phase error after 20 us of standby at N = 16 | 0.496 | 0.992 | 0.44 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| relock_n32 | time to 50 ps phase error after 20 us of standby at N = 32 | 0.112 | 1.072 | 0.416 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| phase_margin_n16 | phase margin at N = 16 at the lock point that calibration leaves | 68.81 | 65.32 | 62.58 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| phase_margin_n32 | phase margin at N = 32 at the lock point that calibration leaves | 70.97 | 65.68 | 68.56 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| bandwidth_low | smallest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 4.317 | 4.773 | 3.547 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| bandwidth_high | largest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 5.197 | 5.681 | 3.988 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| crossover_low | smallest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.057 | 3.126 | 2.487 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| crossover_high | largest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.637 | 3.626 | 2.888 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| cold_start | 1 when cold start, band search and centring reach lock at every N from 16 to 32 | 1 | 1 | 1 | 1 min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| lock_typical | 1 when the transistor loop settles at 3.0 GHz and holds lock to the end of the run | 1 |  |  | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
+| lock_corners | the same lock at every corner | 1 | 1 | 1 | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
+| model_agreement | largest difference of model and transistors on the phase-step response, as a share of the step | 4.088 | 4.105 | 7.93 | 20 % max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
+| power | both supplies at 3.0 GHz in lock, output buffer loaded with 200 fF per side | 37.35 |  |  | 70 mW max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
+| logic_bench | failed checks of the self-checking logic bench | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 0f660d0 |
+| logic_no_fit | 1 when a reference that no band fits ends calibration with its failure flag and no lock | 1 |  |  | 1 min | model and RTL in Icarus | `logic` bench, CI on 0f660d0 |
+| logic_reset | outputs still unknown after reset | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 0f660d0 |
+| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 1.281 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
+| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0.3021 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
+| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 1.58 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
+| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0.1172 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
+| routed_clean | detailed-routing and antenna violations of the routed logic | 0 |  |  | 0 max | routed controller layout | `flow` bench, CI on 0f660d0 |
+| duty_cycle | output duty cycle at 4.0 GHz into 200 fF per side | 50 | 50 | 50 | 48 % min, 52 % max, stretch | schematic | `outbuf` bench, CI on 0f660d0 |
+| coldstart_time | slowest cold start to lock over N = 16 to 32 | 12.43 | 12.63 | 12.28 | 20 us max, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| tracking_speedup | settling time saved by the self-tracking pump against a constant pump with the same lock-point current | -63.16 | 7.463 | 5.172 | 30 % min, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+<!-- end of results table -->
 
-| figure | tt | ss_hot | ff_cold | limit | source | run |
-|---|---|---|---|---|---|---|
-| ring_osc area, wiring capacitance | 31680 um2 (288 x 110 um), 1437 fF | | | | extracted layout | `signoff/errclk_ring.toml` |
-| drawn ring, band 31 with v_i and v_p at vdd/2 | 8.59 GHz | 5.17 GHz | 13.7 GHz | 4.0 GHz min | extracted layout | `ring_drawn` bench |
-| lowest, highest frequency, v_i 0.9 to 2.4 V | 0.548, 9.01 GHz | 0.292, 5.39 GHz | 1.03, 14.4 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
-| band 0, band 31 at vmid | 1.02, 8.63 GHz | 0.566, 5.12 GHz | 1.74, 13.9 GHz | 2.0 max, 4.0 min | extracted layout | `ring` bench |
-| smallest band overlap | 69.7 % | 73.0 % | 67.4 % | 15 % min | extracted layout | `ring` bench |
-| K_I, K_P of the 3.0 GHz band | -793, -416 MHz/V | -563, -287 MHz/V | -1022, -545 MHz/V | | extracted layout | `ring` bench |
-| locked, static phase error at 3.0 GHz | yes, 4.2 ps | no figure (ring fit) | no figure (ring fit) | 100 ps max | extracted ring, settling run | `loop` bench |
-| model against transistors on a phase step | 7.2 % | no figure | no figure | 20 % max | extracted ring and model | `loop` bench |
-| power, both supplies, 200 fF a side | 37.3 mW | | | 70 mW max | extracted ring, ten-cycle run | `loop` bench |
-| CPU time of the loop bench | 1216 s | stopped at the ring fit | stopped at the ring fit | | | `loop` bench |
-| phase margin, N = 16 and 32 | 68.6, 72.0 deg+ | 69.6, 69.6 deg* | 58.4, 65.7 deg* | 50 deg min | model | `model` bench |
-| bandwidth, lowest and highest | 3.92, 4.42 MHz+ | 4.24, 4.69 MHz* | 3.13, 3.42 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| crossover, lowest and highest | 2.77, 3.19 MHz+ | 2.89, 3.14 MHz* | 2.20, 2.37 MHz* | 1.5 to 6 MHz | model | `model` bench |
-| relock after 20 us standby, N = 16 and 32 | no figure (wake run) | 0.80, 0.85 us* | 0.46, 0.47 us* | 1.5 us max | model | `model` bench |
-| cold start locks at every N, slowest | yes, 12.4 us+ | yes, 12.6 us* | yes, 12.2 us* | yes, 20 us (stretch) | model, RTL in Icarus | `model` bench |
-| integrated jitter at 3.0 GHz | 5.78 ps+ | 6.28 ps* | estimate refused (ISF check)* | 8 ps max | model (estimate) | `model` bench |
-| reference spur at 3.0 GHz | -59.9 dBc | -58.9 dBc | no figure (no operating point) | -30 dBc max | extracted ring | `spur` bench |
-| pump mismatch, no device mismatch | 0.35 % | 0.62 % | 0.24 % | 5 % max | schematic | `pump` bench |
-| level_up up-to-dn delay difference | 5.0 ps | 12.1 ps | 7.4 ps | 20 ps (project) | schematic | `level_up` bench |
-| bias currents 3 us after the supply ramp | 0.079 % | 0.328 % | 0.108 % | 5 % (project) | extracted ring tails | `startup` bench |
-| logic bench failures, no-fit flagged, unknowns after reset | no figure (wake run) | | | 0, 1, 0 | model and RTL | `logic` bench |
-| controller slack, setup and hold (slow; fast) | 1.28, 0.30 ns; 1.58, 0.12 ns | | | 0 min | routed layout | `flow` bench |
+Beside the rows, the same run gave these figures:
 
-Figures without a mark come from CI on a fresh clone of c6827d9, with the drawn ring extracted.
-Figures marked + were printed by the model bench at tt in that run, which then failed because its
-transistor wake run stopped with a time-step failure in bias_gen after 33 ns, so they are not
-signed off; the logic bench fits its model with the same wake run and gave no figure either.
-Figures marked * come from the first-cut schematic, before the ring was drawn, and are not signed
-off (`make model CORNER=ss_hot` and `CORNER=ff_cold` by hand on 0b30288). The level_up bench holds
-no ring, so its figures are those of CI on 371b24c; the start-up, pump and flow figures of the run
-on c6827d9 equal those of that run. That run of `.ci/run` took 35 min 19 s of wall time and
-165.4 CPU minutes, over the 150 CPU minutes of its budget (`signoff/pending`, ci_cpu_time), and
-ended with the drawn ring's configuration at SIGNOFF PASS and the whole IP's at SIGNOFF OPEN.
+| figure | value | source | run |
+|---|---|---|---|
+| ring_osc area | 31680 um2 (288 x 110 um) | drawn layout | `signoff/errclk_ring.toml`, CI on 0f660d0 |
+| drawn ring, band 31 with v_i and v_p at vdd/2 | 8.59, 5.18, 13.71 GHz at tt, ss_hot, ff_cold | extracted layout | `ring_drawn` bench, CI on 0f660d0 |
+| ngspice CPU time by bench | loop 4820 s, model 2637 s, ring 1605 s, spur 1414 s, logic 1389 s (with its fault rerun), pump 615 s, others 322 s | | `build/runs.rst` of CI on 0f660d0, kept in `doc/results/runs.rst` |
 
-The three plots below were made on the first-cut schematic, before the ring was drawn.
+The loop's figures come from two runs of the loop bench at N = 24. The settling run has the PFD,
+level_up, both pumps, bias_gen and the loop filter on transistors, with a behavioural oscillator
+and dividers fitted at the corner, so it uses the extracted ring through that fit. The ten-cycle run
+has every block on transistors with the extracted ring. The jitter estimate is 7.78 ps at ss_hot,
+2.7 % under its 8 ps limit, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
+(doc/design_notes/loop-bandwidth-jitter.rst). bw_max at ss_hot then sits 5 % under its 6 MHz limit.
+
+The lock transient is the loop bench's settling run at tt and the tuning curves the ring bench at
+tt, both from CI on 0f660d0 with the extracted ring. The phase noise by source is the ss_hot
+estimate of `make model CORNER=ss_hot` on 45dad9d, equal to that of CI.
 
 ![lock transient at tt](doc/lock_transient.png)
 
