@@ -6,7 +6,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: build osdi tables test model loop loop-runs loop-behavioural noise wake startup level_up ring pump vmid divider tspc pfd spur \
-	outbuf logic msel flow tuning signoff plots layout layout-png extract ring-ratio ring-drawn
+	outbuf logic msel flow filter tuning signoff plots layout layout-png extract ring-ratio ring-drawn
 
 # build the sizing tables from kit sweeps, and the power-up start's step cap
 build: tables osdi
@@ -72,6 +72,10 @@ pump:
 
 spur:
 	$(call record,python3 benches/spur/spur.py --corner $(CORNER),spur_$(CORNER))
+
+# loop filter alone: switch resistances, R_P, C_I's droop and leakage
+filter:
+	$(call record,python3 benches/bias/loop_filter.py --corner $(CORNER),loop_filter_$(CORNER))
 
 vmid:
 	mkdir -p build

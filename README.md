@@ -148,7 +148,7 @@ runs the loop bench that sign-off runs, a settling run with a behavioural oscill
 and then ten reference cycles with every block on transistors, and records it in
 `doc/results/loop_runs_tt.txt`. Other targets run single benches by hand and record them the same
 way in `doc/results/` (`make model`, `make wake`, `make startup`, `make level_up`, `make ring`,
-`make pump`, `make spur`, `make vmid`, `make divider`, `make tspc`, `make pfd`, `make outbuf`,
+`make pump`, `make spur`, `make vmid`, `make filter`, `make divider`, `make tspc`, `make pfd`, `make outbuf`,
 `make msel`, `make flow`), each with `CORNER=tt`, `ss_hot`, `ff_cold` or one of the crossings
 `ss_cold`, `ff_hot_low`, `ff_passives_slow` and `ss_passives_fast`. `make pump` also runs the
 pumps' wake and lock transients, which no sign-off row reads and which sign-off leaves out.
