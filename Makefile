@@ -6,7 +6,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: build osdi tables test model loop loop-runs loop-behavioural noise wake startup level_up ring pump vmid divider tspc pfd spur \
-	outbuf logic msel flow filter tuning signoff plots layout layout-png extract ring-ratio ring-drawn
+	outbuf logic msel flow filter ripple tuning signoff plots layout layout-png extract ring-ratio ring-drawn
 
 # build the sizing tables from kit sweeps, and the power-up start's step cap
 build: tables osdi
@@ -38,6 +38,10 @@ model:
 # whole transistor loop at 3.0 GHz, 20 to 40 CPU minutes a corner
 loop:
 	$(call record,python3 benches/loop/whole.py --corner $(CORNER),loop_$(CORNER))
+
+# whole transistor loop with 30 mV of 1 MHz ripple on vdd, 1.6 us, about two CPU hours a corner
+ripple:
+	$(call record,python3 benches/loop/whole.py --corner $(CORNER) --ripple-mv 30 --stop 1.6e-6 --out build/work/ripple/$(CORNER),ripple_$(CORNER))
 
 # loop bench: settling run and ten transistor cycles, and the model against the settling run
 loop-runs:

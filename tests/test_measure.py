@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from errclk.measure import (MeasureError, edges, failed_measures, frequency, measures, phase_errors,  # noqa: E402
-                            read_raw, settled, spread, static_phase_error, supply_power, vector, worst,
+                            read_raw, settled, spread, spread_over, static_phase_error, supply_power, vector, worst,
                             worst_magnitude)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -354,3 +354,24 @@ def test_failed_measure_in_a_control_log():
     assert measures(log, ["IVDD"]) == {"IVDD": -1.2e-3}
     with pytest.raises(MeasureError, match="tlock failed"):
         measures(log, ["tlock"])
+
+
+def test_spread_over_a_ripple_period():
+    # Phase error sampled at 125 MHz with 4 ps of 1 MHz ripple on a 20 ps offset
+    times = np.arange(0, 2e-6, 8e-9)
+    errors = 20e-12 + 4e-12 * np.sin(2 * np.pi * 1e6 * times) + np.where(times < 0.5e-6, 300e-12, 0)
+    assert spread_over(times, errors, 1e-6, 2e-6, 120) == pytest.approx(8e-12, rel=0.01)
+    assert spread_over(times, -errors, 1e-6, 2e-6, 120) == pytest.approx(8e-12, rel=0.01)
+    assert spread_over(times, errors, 0, 2e-6, 120) > 300e-12
+
+
+def test_spread_over_refuses_a_short_or_empty_window():
+    times = np.arange(0, 1e-6, 8e-9)
+    with pytest.raises(MeasureError):
+        spread_over(times, np.zeros_like(times), 0.9e-6, 1e-6, 125)
+    with pytest.raises(MeasureError):
+        spread_over(times, np.zeros_like(times), 1e-6, 0.5e-6, 1)
+    with pytest.raises(MeasureError):
+        spread_over(times, np.zeros(3), 0, 1e-6, 1)
+    with pytest.raises(MeasureError):
+        spread_over(times, np.full_like(times, np.nan), 0, 1e-6, 1)

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from errclk import kit, measure, settling, wake  # noqa: E402
+from errclk import kit, measure, settling, start, wake  # noqa: E402
 
 CELLS = ["bias_gen", "pump_st", "pump_prop", "loop_filter", "ring_osc", "ring_bias", "cml_div2", "cml_to_cmos",
          "tspc_divm", "tspc_div2", "pfd", "level_up", "cml_outbuf"]
@@ -30,6 +31,8 @@ LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 30
 STATIC_LAST = 20
 POWER_WINDOW = 96e-9
+RIPPLE_HZ = 1e6
+SUPPLY = re.compile(r"(?im)^(vsupply)\s+vdd\s+0\s+(pwl\(.*\))$")
 
 
 def log(text):
@@ -58,12 +61,21 @@ def setup(arguments):
     return folder, kit.header(corner), cells, corner
 
 
+def with_ripple(text, amplitude):
+    """The deck with a sine in series with the 3.3 V supply from the start of the sequence on."""
+    if not SUPPLY.search(text):
+        raise SystemExit("loop: the deck has no ramped vsupply to add ripple to")
+    ripple = f"vripple vdd vdd_clean sin(0 {amplitude:.6g} {RIPPLE_HZ:.6g} {start.READY:.9e})"
+    return SUPPLY.sub(lambda found: f"{found.group(1)} vdd_clean 0 {found.group(2)}\n{ripple}", text, count=1)
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole errclk loop at 3.0 GHz")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins: all, or a comma list")
     parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--ripple-mv", type=float, default=0.0, help="1 MHz ripple on vdd, amplitude in mV")
     arguments = parser.parse_args()
     folder, header, cells, corner = setup(arguments)
     source = (f"behavioural {arguments.behavioural}" if arguments.behavioural and not kit.from_signoff()
@@ -94,7 +106,11 @@ def main():
     text = settling.loop_deck(header, cells, pick.band, MSEL, vi_preset, PHASE_PRESET, arguments.stop, vdd_logic,
                               F_TARGET, max_step=MAX_STEP, saves=saves, title="errclk loop at 3.0 GHz")
     before = cpu_seconds()
-    log_text = kit.run(settling.loop_power_up(text, vi_preset), folder / "run")
+    text = settling.loop_power_up(text, vi_preset)
+    if arguments.ripple_mv:
+        log(f"{arguments.ripple_mv:g} mV of {RIPPLE_HZ / 1e6:g} MHz ripple on vdd from the start of the sequence")
+        text = with_ripple(text, arguments.ripple_mv * 1e-3)
+    log_text = kit.run(text, folder / "run")
     spent = cpu_seconds() - before
     data = measure.read_raw(folder / "run" / "loop.raw")
     first_ref = settling.placed(log_text)["ref_first"]
@@ -139,6 +155,14 @@ def main():
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vmid_excursion_mv = {vmid_excursion * 1e3:.2f}")
     print(f"vi_final_v = {measure.vector(data, 'v(xpll.vi)')[-1]:.4f}")
+    if arguments.ripple_mv:
+        # fb's time error follows the output's for ripple far below the reference, so its spread over
+        # the last ripple period is the output's peak-to-peak jitter there
+        end = pair_times[-1]
+        spread = measure.spread_over(pair_times, errors, end - 1 / RIPPLE_HZ, end, int(0.95 * F_REF / RIPPLE_HZ))
+        print(f"ripple_mv = {arguments.ripple_mv:g}")
+        print(f"ripple_window_from_us = {(end - 1 / RIPPLE_HZ - first_ref) * 1e6:.3f}")
+        print(f"jitter_pp_ps = {spread * 1e12:.2f}")
     print(f"ring_cpu_s = {pick.cpu_s:.0f}")
     print(f"loop_cpu_s = {spent:.0f}")
     print(f"cpu_s = {cpu_seconds() - started:.0f}")

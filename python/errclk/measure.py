@@ -305,6 +305,22 @@ def spread(values):
     return max(numbers) - min(numbers)
 
 
+def spread_over(times, values, start, stop, least):
+    """Largest minus smallest of the values whose times lie in [start, stop], of which there must be
+    at least `least`."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise MeasureError("spread_over needs equal time and value arrays")
+    if not stop > start:
+        raise MeasureError(f"spread_over window [{start}, {stop}] is empty")
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < least:
+        raise MeasureError(f"spread_over found {int(inside.sum())} values in [{start}, {stop}], "
+                           f"fewer than {least}")
+    return spread(values[inside])
+
+
 def _items(values):
     items = list(values.items()) if isinstance(values, dict) else list(enumerate(values))
     if not items:
