@@ -461,7 +461,8 @@ triode loads, which tune with ``vdd`` minus v_i, keep their gate drive under a s
 You must provide the decoupling of ``vdd`` and ``vdd_logic``, and the project gives no figure for
 it yet. Every bench drives both supplies from ideal sources, and the jitter estimate leaves supply
 noise out. The run that would set a ripple budget, 30 mV of 1 MHz ripple on the 3.3 V supply held
-to 10 ps of peak-to-peak jitter (a stretch row of the specification), is not built yet.
+to 10 ps of peak-to-peak jitter (a stretch row of the specification), is ``make ripple``. It needs
+about 2.5 CPU hours at a corner, and no figure of it is recorded yet.
 
 Reference
 ~~~~~~~~~

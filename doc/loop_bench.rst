@@ -207,7 +207,35 @@ the loop from the power-up with the same pause as the ten-cycle run, the first c
 first compared edge, and judges lock from the last 30 pairs (within 25 ps of the mean of the last
 20, that mean under half the step, and the counts within one). Note that 0.6 us is less than two time constants of the zero at tt, so its static phase error
 is taken before five time constants of the zero and still carries part of the integral path's
-settling. The run takes 20 to 40 CPU minutes a corner, so run one corner at a time.
+settling. The run takes about an hour of CPU a corner, so run one corner at a time.
+
+The three corners were recorded on dc77e73 (R_P at 2.3 kohm), each run with one ngspice thread
+while up to eleven other simulations shared the eight cores, so their CPU times are high.
+
+==============================  ==========  ==========  ==========
+figure                          tt          ss_hot      ff_cold
+==============================  ==========  ==========  ==========
+band                            9           16          4
+initial_phase_error_ps          503.6       520.9       499.0
+settle_us                       0.104       none        0.360
+locked                          1           0           1
+static_phase_error_ps           29.63       53.44       14.15
+power_mw                        37.36       26.59       53.71
+vmid_excursion_mv               8.30        9.36        6.14
+loop run CPU s                  3615        3326        4972
+==============================  ==========  ==========  ==========
+
+At ss_hot the zero lies at 0.22 MHz, a time constant of 0.72 us, so 0.6 us holds less than one time
+constant and the run ends with the error still falling through 53 ps (v_i 26 mV below its preset).
+The run is too short to judge lock there, and the loop bench's settling run of five time constants
+(3.6 us) is the one that signs lock off at ss_hot. Its vmid excursion covers the acquisition, so it
+is larger than the ten-cycle run's.
+
+``make ripple CORNER=tt`` runs the same loop for 1.6 us with 30 mV of 1 MHz ripple in series with
+vdd from the start of the sequence, and prints ``jitter_pp_ps``, the spread of the fb error over
+the last ripple period. For ripple far below the reference, fb's time error follows the output's,
+so that spread is the output's peak-to-peak jitter there. It still includes what is left of the
+settling from the 0.5 ns preset error, so it is an upper bound.
 
 ``make plots`` draws ``doc/lock_transient.png`` from the settling run of ``make loop-runs``. The plot's
 title names the run that made it.

@@ -34,11 +34,13 @@ of its spec items met at tt, ss_hot and ff_cold where each applies, and all four
 caught. It took 45 min 31 s of wall time and 221.8 CPU minutes, over the 150 CPU minutes that a
 2-core machine allows (`signoff/pending`, ci_cpu_time). CI on e50dee9, which after it changed only
 documents, the scripts that draw plots and tables with their tests, two make targets and pending
-reasons, gave the same value in every row in 44 min 28 s and 215.6 CPU minutes. The table below was
-written by `scripts/results_table.py` from the values of 0f660d0. ring_osc is the one drawn block,
-and every bench that holds it simulates its extracted layout beside the schematics of the other
-blocks. The full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target records
-are in `doc/results/`.
+reasons, gave the same value in every row in 44 min 28 s and 215.6 CPU minutes. CI on dc77e73, which
+added the ripple run's code, gave the same values again, but took 66 min 43 s and 274.8 CPU minutes
+because four whole-loop runs shared the machine with it. The table below was written by
+`scripts/results_table.py` from the values of 0f660d0. ring_osc is the one drawn block, and every
+bench that holds it simulates its extracted layout beside the schematics of the other blocks. The
+full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target records are in
+`doc/results/`.
 
 <!-- results table: written by scripts/results_table.py from a sign-off run's values.csv -->
 | row | figure | tt | ss_hot | ff_cold | limit | source | run |
