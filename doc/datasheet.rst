@@ -344,13 +344,20 @@ bias_gen and the loop filter on transistors, with a behavioural oscillator and d
 the extracted ring and the divider benches at the corner, and starts from a 500 ps phase step. The
 ten-cycle run has every block on transistors with the extracted ring, starts near lock with a
 300 ps error, and shows the right count and a correction of the right sign. Both are described in
-``doc/loop_bench.rst``.
+``doc/loop_bench.rst``. The static phase error row that sign-off holds to its limit is the settling
+run's, whose fb edge comes from the behavioural dividers. The whole loop on transistors
+(``make loop``, 0.6 us, ``doc/results/loop_<corner>.txt`` on dc77e73) gives 29.6 ps at tt and
+14.2 ps at ff_cold, and at ss_hot its error was still falling through 53 ps when the run ended.
 
 =========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  ======================
 locked at the end of the settling run      yes         yes         yes         yes           extracted   ``loop`` bench
-static phase error                         6.4 ps      21.3 ps     1.1 ps      100 ps max    extracted   ``loop`` bench
+static phase error, settling run with a    6.4 ps      21.3 ps     1.1 ps      100 ps max    extracted   ``loop`` bench
+behavioural oscillator and dividers                                                          through
+                                                                                             the fit
+static phase error, whole transistor loop  29.6 ps     not         14.2 ps                   extracted   ``make loop``
+of 0.6 us                                              settled
 model against transistors, phase step      4.1 %       4.1 %       7.9 %       20 % max      extracted   ``loop`` bench
                                                                                              and model
 largest vmid excursion, ten-cycle run      3.95 mV     3.75 mV     3.82 mV     20 mV max     extracted   ``loop`` bench

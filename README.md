@@ -99,7 +99,10 @@ Beside the rows, the same run gave these figures:
 The loop's figures come from two runs of the loop bench at N = 24. The settling run has the PFD,
 level_up, both pumps, bias_gen and the loop filter on transistors, with a behavioural oscillator
 and dividers fitted at the corner, so it uses the extracted ring through that fit. The ten-cycle run
-has every block on transistors with the extracted ring. The jitter estimate is 7.78 ps at ss_hot,
+has every block on transistors with the extracted ring. The static phase error in the table is the
+settling run's, with its behavioural oscillator and dividers. The whole transistor loop (`make loop`,
+doc/results/loop_<corner>.txt on dc77e73) gives 29.6 ps at tt and 14.2 ps at ff_cold, and at ss_hot
+it had not settled within its 0.6 us run. The jitter estimate is 7.78 ps at ss_hot,
 2.7 % under its 8 ps limit, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
 (doc/design_notes/loop-bandwidth-jitter.rst). bw_max at ss_hot then sits 5 % under its 6 MHz limit.
 
