@@ -57,9 +57,10 @@ noise:
 	$(call record,python3 benches/noise/noise.py --corner ff_cold,noise_ff_cold)
 	$(PYTHON) scripts/plot_phase_noise.py doc/phase_noise.png build/work/noise/tt/noise build/work/noise/ss_hot/noise build/work/noise/ff_cold/noise
 
-# standby wake of ring, dividers and PFD on transistors
+# standby wake of the whole IP on transistors at N = 16, 24 and 32, with the release at four places
+# in the ring period, about 105 CPU minutes and 40 minutes of wall time at ss_hot
 wake:
-	$(call record,python3 benches/wake/wake.py --corner $(CORNER),wake_$(CORNER))
+	$(call record,python3 benches/wake/wake.py --corner $(CORNER) --workers 3,wake_$(CORNER))
 
 startup:
 	$(call record,python3 benches/startup/startup.py --corner $(CORNER),startup_$(CORNER))

@@ -79,7 +79,9 @@ pin                   dir     domain          description
 
 The controller and the analog top level are joined by the pins below, every one at 1.2 V. Connect
 them by name. Inside ``errclk`` every control that reaches a 3.3 V block passes a ``level_up``, so
-you need no level shifter of your own.
+you need no level shifter of your own. ``div_rst_n`` is the exception. It drives the sg13_lv tail
+switches of both ``cml_div2`` stages and the TSPC dividers directly, so the dividers leave reset
+with no level shifter in the path, and it must come from the 1.2 V domain.
 
 =================  =================  ==========  ================================================
 ``errclk``         ``errclk_ctrl``    driven by   meaning

@@ -75,12 +75,12 @@ First review
      - medium
      - Every divider stage resettable, dividers released on a reference edge and PFD, pumps and C_I
        on the following falling edge.
-     - transistor wake run of ring, dividers and PFD at every corner, and a cocotb check of the
-       order of the controls.
-     - cocotb order of the wake controls yes. The transistor wake run now powers up from zero with
-       no seed (F1). Its run at ss_hot gave a first error of 2.14 ns, outside the bound, for a
-       cause not yet found (design note "Wake first error at ss_hot"). No wake figures are
-       recorded in doc/results yet.
+     - transistor wake of the whole IP at N = 16, 24 and 32 at every corner (rows wake_first_error,
+       wake_window_margin, wake_phase_good), relock rows with the controller's lock detection, and
+       a cocotb check of the order of the controls.
+     - yes. A wake at ss_hot had dropped lock (3.7 ns at N = 32). The dividers now take the 1.2 V
+       reset with defined rest states, so the first compare lands in the window (note "Wake first
+       error").
    * - R8
      - A change of N while running never relocks.
      - medium
@@ -310,15 +310,15 @@ with the extracted ring_osc wherever a run holds the ring.
      - One start for every deck of more than one block (python/errclk/start.py). The supplies ramp
        from zero and the controls are held as the controller holds them in reset, so no operating
        point is solved. Every node that floated in reset or standby gets a defined state from a
-       device of its own block, and cml_div2's idle diode gets a real connection.
+       device of its own block.
      - Every run prints how far its transient reached and its CPU time, and the table of decks
        (doc/results/runs.rst) collects them. tests/test_start.py checks the ramps, the holds,
        the presets' release and every refusal.
      - yes. The start, its step cap (benches/behavioural/step_limit.va) and the defined states
        are built: xpark_sink and xpark_source in both pumps, xpark_dis in level_up, xnpark and
        xppark in loop_filter, xp_1x to xp_4x and xp_1n to xp_4n in tspc_divm (xp_x and xp_n in
-       tspc_div2), a narrower xm1np in cml_to_cmos, and xmrs, xmrb, xmsb and a loaded copy of
-       the reset chain in cml_div2. No bench seeds, retries or nudges a run. The wake and
+       tspc_div2), a narrower xm1np in cml_to_cmos, and a bleed around every tail switch of
+       cml_div2. No bench seeds, retries or nudges a run. The wake and
        ten-cycle decks reach their stop at tt, ss_hot and ff_cold (design note "Defined states
        in reset and standby"). The other decks at the corners and crossings are not yet in the
        table of decks.

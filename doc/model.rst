@@ -76,8 +76,12 @@ field                   measured by ``characterise.measure`` as
                         reach the PFD together, with both pumps as the load
 ``leakage_a``           current drawn from v_i, held at vdd/2, with C_I isolated and pump_st
                         disabled; positive lowers v_i
-``wake_restart_s``,     from the transistor wake run, ``wake.measure`` in ``python/errclk/wake.py``,
-``wake_first_error_s``  or null when that module is not there
+``phase_good_lag_s``,   the PFD's phase-good thresholds for a late and an early fb, from the
+``phase_good_lead_s``   threshold sweeps of ``python/errclk/phase_good.py``, which the pfd bench also
+                        runs; null where no lock detection runs against the model (loop and noise
+                        benches)
+``wake_restart_s``      the ring's restart after ring_en, from the transistor wake at N = 24
+                        (``python/errclk/wake.py``)
 ======================  =============================================================================
 
 The pump sweeps, the reset pulse and the divider latency are power-ups from the one start
@@ -219,8 +223,10 @@ field              meaning
 ``fb2_levels``     every change of fb2 in the cycle as (time, level)
 ``phase_error_s``  fb edge minus reference edge of the pair whose reset pulse ended in this cycle, or
                    None
-``phase_good``     1 when both pulses of that pair were narrower than 1 ns, the value that the PFD
-                   presents at the next reference edge
+``phase_good``     1 when that pair's error lies inside the PFD's window (``phase_good_lead_s``
+                   early to ``phase_good_lag_s`` late), and 1 in a cycle whose reference edge meets
+                   the PFD in reset, the value that the PFD presents at the next reference edge;
+                   None when the Blocks carry no window
 ``vi``, ``vp``     control voltages at the end of the cycle
 ``f_vco``          ring frequency at the end of the cycle, 0 while it is stopped
 =================  ===================================================================================
@@ -257,7 +263,14 @@ figure                     definition
 ``bw_min_mhz``,            smallest and largest closed-loop bandwidth over N = 16 to 32
 ``bw_max_mhz``
 ``relock_n16_us``,         from the wake request to the first compared pair after which every phase
-``relock_n32_us``          error stays within 50 ps, over a run of 4 us
+``relock_n32_us``          error stays within 50 ps, a recalibration included, over 25 us after the
+                           wake, with the controller RTL in the loop; the slower of the two starts
+                           at the wake sweep's bounds at that N
+wake_first_error_bound_ps  largest magnitude of the bounds of the first error after a wake over one
+                           ring period, at N = 16, 24 and 32, from the transistor wake runs
+``wake_window_margin_ps``  smallest distance by which those bounds lie inside the PFD's phase-good
+                           window, over N = 16, 24 and 32
+``wake_good_low_run``      longest run of low phase_good samples in the transistor wake runs
 ``st_speedup_pct``         the smaller, over N = 16 and 32, of the relock time saved against the same
                            loop with pump_st held at the current it gives at the lock point, in % of
                            the latter
@@ -266,13 +279,26 @@ figure                     definition
 ``jitter_rms_ps``          from ``python/errclk/noise.py``
 =========================  ==========================================================================
 
-The relock case starts in lock, parks for 20 us with the controls of standby (ring, pumps and
-dividers stopped, C_I isolated, PFD reset), so that v_i droops by the leakage, then wakes as the
-controller does: ring_en first, the dividers on the fourth reference edge after it and the PFD,
-pumps and C_I on the falling edge that follows. The first compared pair is placed at the wake
-run's first error. A relock that the model refuses, for example because v_P leaves the table's
-runs, leaves its row out and the bench says why. The missing row then fails in sign-off, and the
-bench goes on to the jitter row.
+The wake rows come from the transistor wake runs of ``python/errclk/wake.py`` at N = 16, 24 and
+32, which the characterisation makes with the ring table's band for each N. Each wakes the whole
+IP from standby as the controller does, reads the first error and the next compare, and samples
+phase_good as lock_detect does. The first error is a fixed offset plus the wait from the dividers'
+release to the ring edge that they count first, and that wait lies within one ring period that
+starts less than half a period after the release, so one run bounds the error over every phase of
+the ring at the release (``wake.release_bounds``). ``make wake`` runs the same wake at four phases
+of the ring and on for twelve compares.
+
+The relock rows run the controller RTL against the model in Icarus (``python/errclk/relock.py``,
+one cocotb test for every case). Each case cold-starts to lock, holds two lock windows, parks for
+20 us with the controls of standby, so that v_i droops by the leakage, and wakes as the controller
+does. The first compared pair after the dividers' release is placed at the given first error, and
+the run goes on for 25 us, long enough for a loss of lock, a band search and a new lock. The
+model's phase_good, judged against the PFD's window at the corner, feeds lock_detect, so a first
+error outside the window for eight compares drops lock, and the relock time then includes the
+recalibration. Each N runs from both bounds of its first error, with pump_st self-tracking and with
+it held at its lock-point current, and the slower start gives the row. A case that stops, breaks
+one of the harness's checks or reads the ring table outside its runs leaves its row out, and the
+bench says why. The missing row then fails in sign-off, and the bench goes on to the jitter row.
 
 The jitter row is ``noise.estimate`` at the lock point of N = 24. Its other figures are printed
 with the prefix ``noise_``. When the estimate's own checks refuse it, the bench says so and leaves
@@ -280,9 +306,11 @@ the jitter row out, and the missing row fails in sign-off; a simulation that fai
 
 The bench also prints, for every N, the band, v_i, I_I, I_P, the zero, crossover, bandwidth and
 margin, K_I and K_P of the 3.0 GHz band, the ring table's figures, each measured block figure, the wake
-run's restart and first error, and the CPU time of the block runs without the wake run
-(``characterise_cpu_s``), of the wake run (``wake_cpu_s``), of everything up to the Blocks
-(``blocks_cpu_s``) and of the whole bench (``cpu_s``).
+figures at each N (bounds, window margin, low runs and whether the first error follows the wait),
+each relock case's flags (lock lost, v_i forced, low phase_good run, error at the end), and the CPU
+time of the block runs without the wake runs (``characterise_cpu_s``), of the wake runs
+(``wake_cpu_s``), of everything up to the Blocks (``blocks_cpu_s``) and of the whole bench
+(``cpu_s``).
 
 Run as ``python3 benches/loop/loop.py loop``, the same script characterises the blocks and then
 calls ``settling.loop_runs`` from ``python/errclk/settling.py``, which makes the settling run on
@@ -293,8 +321,9 @@ error, pair by pair, as a share of the 0.5 ns step.
 
 By hand, ``--corner`` picks the corner and ``--out`` the folder (by default
 ``build/work/model/<mode>/<corner>``). ``--blocks FILE`` reads the blocks from a JSON instead of
-simulating them, and ``--wake RESTART,ERROR`` (ns) runs the relock case with a restart and first
-error that you give, printed under names that end in ``_given``. Sign-off refuses both options.
+simulating them, and ``--wake N:ERROR,...`` (ns, such as ``16:0.36,32:3.3``) runs the relock cases
+from first errors that you give, printed under names that end in ``_given``. Sign-off refuses both
+options.
 
 What the model leaves out
 -------------------------
@@ -308,9 +337,10 @@ What the model leaves out
   whole measured impedance.
 * The ring's frequency is held beyond the table's runs, and it restarts at full frequency.
 * The first fb edge after a release may come up to one ring period away from the transistors',
-  because the divider's count starts at the release; the relock case takes its first error from
-  the wake run instead.
-* ``phase_good`` is judged from the pulse widths against 1 ns, not from the PFD's own delay cells.
+  because the divider's count starts at the release; the relock cases take their first error from
+  the wake runs instead.
+* ``phase_good`` is judged from the compared error against the PFD's measured thresholds, not from
+  the PFD's own delay cells and flops.
 * There is no noise; the jitter row comes from ``python/errclk/noise.py``.
 
 Results

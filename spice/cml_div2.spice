@@ -1,5 +1,5 @@
 * HBT CML divide-by-2
-.subckt cml_div2 inp inn rst outp outn vdd vss
+.subckt cml_div2 inp inn rst_n rest outp outn vdd vdd_logic vss
 * Junction areas of the MOS devices come from w and ng (as, ad, ps, pd left unset).
 
 * bias reference
@@ -26,9 +26,11 @@ xrefn efn vss vss rsil w=0.5u l=160u
 * master latch, transparent while clkp is high
 * 0.45 mA tail, fT near 240 GHz at Nx=1
 xqmt mtail vbias memit vss npn13G2 Nx=1
-xrme memit mswitch vss rsil w=1u l=40u
-* always on, so the master tail matches the switched slave and reset tails
-xmme mswitch vdd vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+xrme memit mswitch vss rsil w=1u l=49u
+* The tail switches take the 1.2 V reset directly, so no level shifter delays the release.
+* Their drains sit below vbias less a Vbe, under 0.45 V at every corner.
+xmme mswitch rst_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmmb mswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
 xqmck mtrack clkp mtail vss npn13G2 Nx=1
 xqmckb mhold clkn mtail vss npn13G2 Nx=1
 xqmdp mn outn mtrack vss npn13G2 Nx=1
@@ -41,10 +43,10 @@ xrmn vdd mn vss rsil w=0.5u l=55u
 
 * slave latch, transparent while clkn is high
 xqst stail vbias semit vss npn13G2 Nx=1
-xrse semit sswitch vss rsil w=1u l=40u
-xmse sswitch rstb vss vss sg13_hv_nmos w=6u l=0.45u ng=2
-* xmsb bleeds 2.5 uA around xmse. In reset it keeps the slave's tail, pairs and latch conducting,
-* because with no current at all their nodes float.
+xrse semit sswitch vss rsil w=1u l=49u
+xmse sswitch rst_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* xmsb and xmmb bleed 2.5 uA around the tail switches. In reset they keep the tails, pairs and
+* latches conducting, because with no current at all their nodes float.
 xmsb sswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
 xqsck strack clkn stail vss npn13G2 Nx=1
 xqsckb shold clkp stail vss npn13G2 Nx=1
@@ -56,31 +58,43 @@ xrsp vdd outp vss rsil w=0.5u l=55u
 xrsn vdd outn vss rsil w=0.5u l=55u
 
 * reset inverter
-xmrstp rstb rst vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmrstn rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
+* sized to turn the reset tails off within about 30 ps of the release at tt
+xmrstp rst rst_n vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u
+xmrstn rst rst_n vss vss sg13_lv_nmos w=1u l=0.13u
 
-* reset tail
-* In reset the slave tail is off and a matched tail pulls outp down by exactly one swing, so
-* the outputs sit at their normal levels and the AC-coupled next stage sees no common-mode step.
-* Two diodes hold the tail at about 1 V of Vce, because outp alone would put 2.5 V across it.
-xqrd1 outp outp rdiode vss npn13G2 Nx=1
-xqrd2 rdiode rdiode rcollector vss npn13G2 Nx=1
-xqrt rcollector vbias remit vss npn13G2 Nx=1
-xrre remit rswitch vss rsil w=1u l=40u
-xmre rswitch rst vss vss sg13_hv_nmos w=6u l=0.45u ng=2
-* Out of reset xmrs shorts the tail and xmrb bleeds about 10 uA through the diodes, so the chain
-* stays defined with no Vce across the tail. A tail left to run the bleed itself sat at 1.5 V of
-* Vce, close to the npn13G2's limit, and the tt wake run stopped on it.
-xmrs rcollector rstb remit vss sg13_hv_nmos w=1u l=0.45u
+* output reset tail
+* The reset chains run without self-heating (selft=0). With it, wake runs at ff_cold stopped on a
+* NaN in the model's temperature limiting at an off reset tail. In standby they would heat by about
+* 5 K, which moves only the rest levels.
+* In reset both latch tails are off and a tail matched to them pulls the outputs through two
+* diode chains, one from outp and one from rest. With rest on outp, outp rests one swing below
+* outn. With rest on outn the current splits, both outputs rest near mid-swing, and xrsplit
+* leaves outp about 40 mV low, so the slave regenerates to outp low when it holds at the release.
+* An AC-coupled next stage then sees no offset when the divider starts.
+xqrd1 outp outp rdiode vss npn13G2 Nx=1 selft=0
+xqrd2 rdiode rdiode rcollector vss npn13G2 Nx=1 selft=0
+xqsd1 rest rest sdiode vss npn13G2 Nx=1 selft=0
+xqsd2 sdiode sdiode ssplit vss npn13G2 Nx=1 selft=0
+xrsplit ssplit rcollector vss rsil w=1u l=40u
+xqrt rcollector vbias remit vss npn13G2 Nx=1 selft=0
+xrre remit rswitch vss rsil w=1u l=49u
+xmre rswitch rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* Out of reset the tail runs the 2.5 uA bleed at 1.5 V to 1.65 V of Vce.
 xmrb rswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
 
-* idle reset chain
-* The reset chain as it is out of reset loads outn as that chain loads outp, and takes the same
-* bleed from it, so the outputs stay matched out of reset.
-xqdd1 outn outn ddiode vss npn13G2 Nx=1
-xqdd2 ddiode ddiode demit vss npn13G2 Nx=1
-xrde demit dswitch vss rsil w=1u l=40u
-xmdb dswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
+* master reset tail
+* The master rests near mid-swing with mp about 40 mV low, the state that the slave shows in
+* reset, so a slave that is transparent at the release copies no toggle. Once its tail is on the
+* master swings to the toggle state within one clkp phase.
+xqmrd1 mp mp mrdiode vss npn13G2 Nx=1 selft=0
+xqmrd2 mrdiode mrdiode mrcollector vss npn13G2 Nx=1 selft=0
+xqmsd1 mn mn msdiode vss npn13G2 Nx=1 selft=0
+xqmsd2 msdiode msdiode mssplit vss npn13G2 Nx=1 selft=0
+xrmsplit mssplit mrcollector vss rsil w=1u l=40u
+xqmrt mrcollector vbias mremit vss npn13G2 Nx=1 selft=0
+xrmre mremit mrswitch vss rsil w=1u l=49u
+xmmre mrswitch rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmmrb mrswitch vdd vss vss sg13_hv_nmos w=0.45u l=20u
 
 * wire estimates
 * 2 fF + 0.1 fF/um: master outputs 20 um, clock lines 30 um, slave outputs 50 um to the next cell

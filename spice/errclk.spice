@@ -17,7 +17,6 @@ xlu_pump_en pump_en pump_en_h pump_enb_h vdd_logic vdd vss level_up
 xlu_iso int_iso iso_h isob_h vdd_logic vdd vss level_up
 xlu_force vint_force force_h forceb_h vdd_logic vdd vss level_up
 xlu_reset prop_reset reset_h resetb_h vdd_logic vdd vss level_up
-xlu_div_rst div_rst_n div_rst_n_h div_rst_h vdd_logic vdd vss level_up
 
 * detector and pumps
 xpfd ref fb pfd_rst up dn phase_good vdd_logic vss pfd
@@ -34,8 +33,11 @@ xring bandb0 bandb1 bandb2 bandb3 bandb4 vi vp vtail ringp ringn vdd vss ring_os
 xoutbuf ringp ringn outp outn vdd vss cml_outbuf
 
 * feedback dividers
-xdiv1 ringp ringn div_rst_h div1p div1n vdd vss cml_div2
-xdiv2 div1p div1n div_rst_h div2p div2n vdd vss cml_div2
+* The first stage rests with div1p one swing low, so the second, clocked from div1n, holds in
+* reset and toggles on the first stage's first edge. The second rests mid-swing for cml_to_cmos.
+* Both take the 1.2 V reset directly.
+xdiv1 ringp ringn div_rst_n div1p div1p div1n vdd vdd_logic vss cml_div2
+xdiv2 div1n div1p div_rst_n div2n div2p div2n vdd vdd_logic vss cml_div2
 xcmos div2p div2n clk4 vdd vdd_logic vss cml_to_cmos
 xdivm clk4 msel0 msel1 msel2 div_rst_n fb vdd_logic vss tspc_divm
 xdiv_fb2 fb div_rst_n fb2 vdd_logic vss tspc_div2

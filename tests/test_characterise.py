@@ -1,6 +1,10 @@
 """Block characterisation for the loop model"""
 
+import math
 import re
+import sys
+import types
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +14,7 @@ from errclk import characterise, kit, start
 from errclk.characterise import (CharacteriseError, admittance_fit, at_frequency, chain_delay, header_value,
                                  leakage_value, overlap, place, ports, pump_curves)
 from errclk.measure import MeasureError
-from errclk.model import M_VALUES
+from errclk.model import DIVIDES, M_VALUES
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -130,7 +134,7 @@ def loop_blocks(pump_st, pump_prop, kind=None):
     return (kind or characterise.LoopBlocks)(
         corner="tt", vdd=3.3, vmid=1.65, pump_st={m: curve for m in pump_st}, pump_prop={m: curve for m in pump_prop},
         c_i=20e-12, r_p=2e3, c_p=4e-12, z_vmid=([1e3, 1e9], [22.0, 22.0]), ring=ring, divider_latency_s=0.5e-9,
-        reset_pulse_s=0.4e-9, leakage_a=1e-12)
+        reset_pulse_s=0.4e-9, phase_good_lag_s=0.655e-9, phase_good_lead_s=0.715e-9, leakage_a=1e-12)
 
 
 def test_loop_blocks_hold_one_m_and_check_the_rest_as_blocks_do():
@@ -421,11 +425,11 @@ def test_measure_at_one_n_takes_its_m(monkeypatch, tmp_path):
     made = loop_blocks((6,), (6,))
     asked = {}
 
-    def blocks_part(header, cells, folder, corner, figures, m_values):
+    def blocks_part(header, cells, folder, corner, figures, m_values, phase_window=True):
         asked["m_values"] = m_values
         figures |= {f"{part}_runs": 1 for part in characterise.BLOCK_PARTS}
         return (made.pump_st, made.pump_prop, made.c_i, made.r_p, made.c_p, made.vmid, made.z_vmid, 1e-12, 0.4e-9,
-                (0.5e-9, []))
+                (0.655e-9, 0.715e-9), (0.5e-9, []))
 
     def ring_part(header, cells, folder, figures, vmid, divides, margin_divides):
         asked["ring"] = divides
@@ -442,3 +446,173 @@ def test_measure_at_one_n_takes_its_m(monkeypatch, tmp_path):
     with pytest.raises(model.ModelError, match="M = 4 to 8"):
         characterise.measure(header, CELLS, tmp_path, "tt", wake_run=False)
     assert asked["m_values"] == M_VALUES and asked["ring"] == tuple(sorted(model.DIVIDES))
+
+
+# PFD phase-good window
+
+def test_phase_good_window_counts_its_runs_in_the_pfd_part(monkeypatch, tmp_path):
+    from test_phase_good import good_run
+    print("phase-good window of a known PFD through power-up decks, four runs in the pfd part")
+    fake = good_run(0.843e-9, 0.526e-9, shifted=True)
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        fake(deck, folder)
+        return 2.0
+
+    monkeypatch.setattr(characterise, "run", run)
+    figures = {"pfd_runs": 1, "pfd_cpu_s": 3.0}
+    lag, lead = characterise.phase_good_window("* header", "* cells", tmp_path, 1.2, figures)
+    assert (lag, lead) == (pytest.approx(0.845e-9, abs=1e-15), pytest.approx(0.525e-9, abs=1e-15))
+    assert figures["pfd_runs"] == 5 and figures["pfd_cpu_s"] == 11.0
+    assert figures["phase_good_lag_ps"] == pytest.approx(845) and figures["phase_good_lead_ps"] == pytest.approx(525)
+    assert all("npower_up_steps" in deck and kit.stdcells() in deck for deck in decks)
+
+
+# Wake runs
+
+@dataclass
+class Sweep:
+    """The wake sweep's result at one N, as python/errclk/wake.py gives it."""
+    n: int
+    band: int
+    phases: int
+    ring_period_s: float
+    first_errors_s: list
+    waits_s: list
+    worst_s: float
+    lag_bound_s: float
+    lead_bound_s: float
+    good_low_run: int
+    compares: int
+    long_errors_s: list
+    restart_s: float
+    cpu_s: float
+    runs: list
+
+
+def sweep_of(n, errors=(0.4e-9, 0.9e-9), lag=None, lead=None, low=2, restart=3e-9):
+    period = 1 / (n * 125e6)
+    return Sweep(n=n, band=n // 2, phases=len(errors), ring_period_s=period, first_errors_s=list(errors),
+                 waits_s=[0.0] * len(errors), worst_s=max(errors, key=abs),
+                 lag_bound_s=max(errors) + period if lag is None else lag,
+                 lead_bound_s=min(errors) - period if lead is None else lead, good_low_run=low, compares=12,
+                 long_errors_s=[], restart_s=restart, cpu_s=10.0, runs=[f"run{index}" for index in range(len(errors))])
+
+
+def stub_wake(monkeypatch, sweeps=None, failure=None):
+    """Put a stand-in wake module in place; return the list of the calls of its sweep."""
+    import errclk
+    calls = []
+
+    def sweep(header, cells, folder, corner, table=None, divides=(16, 24, 32), phases=4, compares=12, workers=4):
+        calls.append({"table": table, "divides": tuple(divides), "phases": phases, "compares": compares})
+        if failure:
+            raise failure
+        return sweeps if sweeps is not None else {n: sweep_of(n, restart=2e-9 + n * 1e-11) for n in divides}
+
+    stub = types.SimpleNamespace(sweep=sweep)
+    monkeypatch.setitem(sys.modules, "errclk.wake", stub)
+    monkeypatch.setattr(errclk, "wake", stub, raising=False)
+    return calls
+
+
+def stub_blocks(monkeypatch):
+    made = loop_blocks(M_VALUES, M_VALUES, kind=characterise.Blocks)
+    ran = []
+
+    def blocks_part(header, cells, folder, corner, figures, m_values, phase_window=True):
+        ran.append("blocks")
+        figures |= {f"{part}_runs": 1 for part in characterise.BLOCK_PARTS}
+        return (made.pump_st, made.pump_prop, made.c_i, made.r_p, made.c_p, made.vmid, made.z_vmid, 1e-12, 0.4e-9,
+                (0.655e-9, 0.715e-9), (0.5e-9, []))
+
+    def ring_part(header, cells, folder, figures, vmid, divides, margin_divides):
+        figures |= {"ring_decks": 4, "ring_cpu_s": 60.0}
+        return made.ring
+    monkeypatch.setattr(characterise, "measure_blocks", blocks_part)
+    monkeypatch.setattr(characterise, "measure_ring", ring_part)
+    return made, ran
+
+
+HEADER = ".param vdd=3.3\n.param vdd_logic=1.2\n.temp 27\n"
+
+
+def test_model_bench_sweeps_n_16_24_and_32_with_its_ring_table(monkeypatch, tmp_path):
+    print("wake sweep: N = 16, 24 and 32 on the measured table, the restart from N = 24")
+    made, _ = stub_blocks(monkeypatch)
+    calls = stub_wake(monkeypatch)
+    sweeps, figures = {}, {}
+    blocks = characterise.measure(HEADER, CELLS, tmp_path, "tt", figures, wake_run="sweep", wake_sweeps=sweeps)
+    assert calls == [{"table": made.ring, "divides": (16, 24, 32), "phases": 1, "compares": 2}]
+    assert sorted(sweeps) == [16, 24, 32]
+    assert blocks.wake_restart_s == pytest.approx(2.24e-9)
+    assert figures["wake_restart_ns"] == pytest.approx(2.24)
+    assert (blocks.phase_good_lag_s, blocks.phase_good_lead_s) == (0.655e-9, 0.715e-9)
+
+
+def test_logic_bench_takes_one_short_wake_for_the_restart(monkeypatch, tmp_path):
+    print("wake restart: one phase and one compare at N = 24")
+    made, _ = stub_blocks(monkeypatch)
+    calls = stub_wake(monkeypatch)
+    sweeps = {}
+    blocks = characterise.measure(HEADER, CELLS, tmp_path, "tt", wake_run="restart", wake_sweeps=sweeps)
+    assert calls == [{"table": made.ring, "divides": (24,), "phases": 1, "compares": 1}]
+    assert blocks.wake_restart_s == pytest.approx(2.24e-9) and sweeps == {}
+
+
+@pytest.mark.parametrize("choice", [None, False])
+def test_noise_bench_runs_no_wake(monkeypatch, tmp_path, choice):
+    stub_blocks(monkeypatch)
+    calls = stub_wake(monkeypatch)
+    blocks = characterise.measure(HEADER, CELLS, tmp_path, "tt", wake_run=choice)
+    assert calls == [] and blocks.wake_restart_s is None
+
+
+@pytest.mark.parametrize("choice, divides", [(True, DIVIDES), ("full", DIVIDES),
+                                             ("sweep", (16, 24)), ("restart", (16, 32))])
+def test_a_wake_choice_that_cannot_run_fails_before_any_run(monkeypatch, tmp_path, choice, divides):
+    _, ran = stub_blocks(monkeypatch)
+    calls = stub_wake(monkeypatch)
+    with pytest.raises(CharacteriseError):
+        characterise.measure(HEADER, CELLS, tmp_path, "tt", wake_run=choice, divides=divides)
+    assert ran == [] and calls == []
+
+
+def garbled_sweeps():
+    good = {n: sweep_of(n) for n in (16, 24, 32)}
+    cases = {"missing_n": {16: good[16], 24: good[24]}, "not_a_dict": [good[16], good[24], good[32]],
+             "wrong_n": {**good, 32: sweep_of(28)}, "lead_inside": {**good, 16: sweep_of(16, lead=0.5e-9)},
+             "lag_inside": {**good, 32: sweep_of(32, lag=0.5e-9)}, "nan_bound": {**good, 24: sweep_of(24, lag=math.nan)},
+             "no_errors": {**good, 16: sweep_of(16, errors=(0.4e-9,))}, "no_restart": {**good, 24: sweep_of(24, restart=0.0)},
+             "long_run": {**good, 32: sweep_of(32, low=13)}}
+    cases["no_errors"][16].first_errors_s = []
+    cases["text_error"] = {**good, 16: sweep_of(16)}
+    cases["text_error"][16].first_errors_s = ["0.4 ns"]
+    return cases
+
+
+@pytest.mark.parametrize("name", sorted(garbled_sweeps()))
+def test_a_garbled_wake_sweep_fails_with_whole_blocks(monkeypatch, tmp_path, name):
+    print(f"wake sweep: {name} refused")
+    stub_blocks(monkeypatch)
+    stub_wake(monkeypatch, garbled_sweeps()[name])
+    sweeps = {}
+    with pytest.raises(characterise.WakeFailed) as failed:
+        characterise.measure(HEADER, CELLS, tmp_path, "tt", wake_run="sweep", wake_sweeps=sweeps)
+    assert failed.value.blocks.wake_restart_s is None and failed.value.blocks.c_i == 20e-12
+    assert sweeps == {}
+
+
+def test_a_failed_wake_run_fails_with_whole_blocks(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch)
+    stub_wake(monkeypatch, failure=MeasureError("the ring stopped"))
+    with pytest.raises(characterise.WakeFailed, match="the ring stopped"):
+        characterise.measure(HEADER, CELLS, tmp_path, "tt", wake_run="restart")
+
+
+def test_checked_sweep_passes_a_whole_one():
+    good = {n: sweep_of(n) for n in (16, 24, 32)}
+    assert characterise.checked_sweep(good, (16, 24, 32)) is good
+    assert characterise.checked_sweep({24: good[24]}, (24,))[24].restart_s == 3e-9

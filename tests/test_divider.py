@@ -128,6 +128,8 @@ def test_judging_without_clk4_raises():
 def lv_data(order):
     values = {"v(xdivm.next_b_p2)": 1.31, "v(xfb2.x_p)": 1.25, "v(xcmos.gp)": 0.9,
               "v(xcml1.mp)": 3.3, "v(xcmos.xccp.1)": 3.3, "v(xdivm.xq.t)": 40.0, "v(fb)": 1.2}
+    values |= {f"v({net})": 0.4 for net in divider.LV_CML_NETS}
+    values["v(xcml2.rst)"] = 1.21
     items = list(values.items())
     if order:
         items.reverse()
@@ -145,6 +147,25 @@ def test_lv_peak_sees_top_level_nets():
     data = lv_data(False)
     data["v(fb2)"] = np.array([0.0, 1.4])
     assert divider.lv_peak(data) == (pytest.approx(1.4), "fb2")
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_lv_peak_sees_the_lv_nets_of_the_cml_stages_in_either_order(order):
+    print("lv peak on the reset inverter of the second cml_div2")
+    data = lv_data(order)
+    data["v(xcml2.rst)"] = np.array([0.0, 1.36, 0.0])
+    assert divider.lv_peak(data) == (pytest.approx(1.36), "xcml2.rst")
+    data["v(xcml1.mswitch)"] = np.array([0.0, 1.5, 0.0])
+    assert divider.lv_peak(data) == (pytest.approx(1.5), "xcml1.mswitch")
+
+
+def test_lv_peak_without_a_cml_lv_net_raises():
+    print("lv peak with a tail switch drain of the first cml_div2 not saved")
+    data = lv_data(False)
+    del data["v(xcml1.sswitch)"]
+    with pytest.raises(MeasureError, match="xcml1.sswitch"):
+        divider.lv_peak(data)
+    assert divider.lv_peak(data, divider.LOAD_INSTANCES + divider.LV_INSTANCES, (), ())[1] == "xdivm.next_b_p2"
 
 
 def test_lv_peak_without_lv_nodes_raises():
@@ -295,14 +316,69 @@ def test_ring_sources_of_a_pair_are_complementary():
 
 def test_chain_deck_starts_from_the_power_up_in_reset():
     from errclk import start
+    print("chain deck: one 1.2 V reset, low through the power-up, released after it")
     drive = {"high": 3.2, "low": 3.0, "edge": 30e-12}
     text = start.deck(divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12))
     assert "step_limit" in text and " uic" in text and "rshunt" not in text
-    reset = next(line for line in text.split("\n") if line.startswith("vrst "))
-    release = next(line for line in text.split("\n") if line.startswith("vrstn "))
-    # div_rst high and rst_n low through the power-up
-    assert reset.split("pwl(")[1].split()[5] == "{vdd}" and release.split("pwl(")[1].split()[-1] == "{vdd_logic})"
-    assert release.split("pwl(")[1].split()[1] == "0"
+    lines = text.split("\n")
+    resets = [line for line in lines if line.startswith("vrst")]
+    assert len(resets) == 1 and resets[0].startswith("vrstn rst_n_source 0 pwl(")
+    points = resets[0].split("pwl(")[1].rstrip(")").split()
+    assert set(points[1:-2:2]) == {"0"} and points[-1] == "{vdd_logic}"
+    assert float(points[-2]) == pytest.approx(start.READY + 5e-10 + 1 / 5e9)
+    assert "rrstn rst_n_source rst_n 1k" in lines
+    assert "{vdd}" not in resets[0]
+
+
+def instance_nodes(text, name):
+    line = next(line for line in text.split("\n") if line.split()[:1] == [name])
+    return line.split()[1:-1]
+
+
+def test_chain_deck_wires_the_stages_as_the_top_level():
+    print("chain deck: both cml_div2 and cml_to_cmos on the top level's nets, one reset for every divider")
+    drive = {"high": 3.2, "low": 3.0, "edge": 30e-12}
+    text = divider.chain_deck("* models", 5e9, drive, MSEL, 5e-10, 1e-8, 3e-12)
+    top = (ROOT / "spice" / "errclk.spice").read_text()
+    renamed = {"div_rst_n": "rst_n", "vss": "0"}
+    for instance, placed in (("xdiv1", "xcml1"), ("xdiv2", "xcml2"), ("xcmos", "xcmos")):
+        signals = instance_nodes(top, instance)
+        wanted = [renamed.get(node, node) for node in signals]
+        found = instance_nodes(text, placed)
+        supplies = {"vdd", "vdd_logic"}
+        assert len(found) == len(wanted), instance
+        assert [node for node, top_node in zip(found, signals) if top_node not in supplies] == \
+               [node for node, top_node in zip(wanted, signals) if top_node not in supplies], instance
+    assert instance_nodes(text, "xcml1")[6:8] == ["vdd_cml", "vdd_cml_logic"]
+    assert instance_nodes(text, "xdivm")[4] == "rst_n" and instance_nodes(text, "xfb2")[1] == "rst_n"
+    assert "div_rst" not in text
+
+
+def test_cml_power_takes_both_of_its_supplies():
+    print("cml_div2 power from 2 mA at 3.3 V and 50 uA at 1.2 V")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "i(vcml)": np.full(11, -2e-3), "i(vcml_logic)": np.full(11, -50e-6),
+            "i(vcmos)": np.full(11, -0.1e-3), "i(vtspc)": np.full(11, -40e-6)}
+    power = divider.powers(data, 3.3, 1.2, 0.1e-9, 0.9e-9)
+    assert power["cml_div2"] == pytest.approx(6.6e-3 + 60e-6)
+    assert power["cml_to_cmos"] == pytest.approx(0.12e-3)
+    assert power["tspc"] == pytest.approx(48e-6)
+    del data["i(vcml_logic)"]
+    with pytest.raises(MeasureError):
+        divider.powers(data, 3.3, 1.2, 0.1e-9, 0.9e-9)
+
+
+def test_duty_deck_holds_the_second_stage_on_one_logic_reset():
+    import duty
+    print("duty deck: the second cml_div2 with rest on outn, one 1.2 V reset through 1 kohm")
+    text = duty.deck("* header", "* cells", Path("cml_to_cmos.spice"), 3.3, 0.75e9)
+    lines = text.split("\n")
+    assert "xcml inp inn rst_n div2n div2p div2n vdd_cml vdd_logic 0 cml_div2" in lines
+    assert "rrstn rst_n_source rst_n 1k" in lines
+    resets = [line for line in lines if line.startswith("vrst")]
+    assert len(resets) == 1 and "{vdd}" not in resets[0]
+    assert resets[0].split("pwl(")[1].split()[1] == "0"
+    assert any(line.startswith("vlogic vdd_logic 0 pwl(0 0 ") for line in lines)
 
 
 # Bench

@@ -29,14 +29,15 @@ def linear_ring(k_i=K_I, k_p=K_P):
 
 
 def linear_blocks(i_i=5e-6, i_p=92e-6, c_i=20e-12, r_p=2e3, c_p=4e-12, z_vmid=22.0, latency=0.5e-9,
-                  pulse=0.37e-9, leakage=1e-12, st=None, prop=None, ring=None, restart=30e-9):
+                  pulse=0.37e-9, leakage=1e-12, st=None, prop=None, ring=None, restart=30e-9, lag=0.655e-9,
+                  lead=0.715e-9):
     """Blocks of a linear charge-pump PLL: constant pump currents a unit of M, a linear ring."""
     return Blocks(corner="tt", vdd=3.3, vmid=1.65,
                   pump_st=st or {m: flat(m * i_i) for m in model.M_VALUES},
                   pump_prop=prop or {m: flat(m * i_p) for m in model.M_VALUES},
                   c_i=c_i, r_p=r_p, c_p=c_p, z_vmid=([1e3, 1e9], [complex(z_vmid), complex(z_vmid)]),
-                  ring=ring or linear_ring(), divider_latency_s=latency, reset_pulse_s=pulse, leakage_a=leakage,
-                  wake_restart_s=restart, wake_first_error_s=1e-9)
+                  ring=ring or linear_ring(), divider_latency_s=latency, reset_pulse_s=pulse, phase_good_lag_s=lag,
+                  phase_good_lead_s=lead, leakage_a=leakage, wake_restart_s=restart)
 
 
 def band_for(blocks, n):
@@ -234,16 +235,50 @@ def test_feedback_divides_by_n_and_fb2_by_two():
     assert all(cycle.f_vco == pytest.approx(32 * F_REF, rel=1e-3) for cycle in cycles)
 
 
-@pytest.mark.parametrize("error, good", [(0.4e-9, 1), (-0.4e-9, 1), (0.8e-9, 0), (-0.8e-9, 0)])
-def test_phase_good_follows_the_pulse_width(error, good):
-    # the pulse is the error plus the 0.37 ns reset pulse, against about 1 ns
-    blocks = linear_blocks()
+@pytest.mark.parametrize("error, good", [(0.45e-9, 1), (0.55e-9, 0), (-0.75e-9, 1), (-0.85e-9, 0), (0.0, 1)])
+def test_phase_good_follows_the_pfd_window(error, good):
+    # a window of 0.5 ns for a late fb and 0.8 ns for an early one, so a swap fails both ends
+    print(f"model: phase_good of a pair {error * 1e9:+.2f} ns apart, window -0.8 to 0.5 ns")
+    blocks = linear_blocks(lag=0.5e-9, lead=0.8e-9)
     loop = Loop(blocks)
     loop.state = lock_state(blocks, 24, 9)
     loop.place_next_fb(error)
     cycle = loop.step(loop.state.controls)
     assert cycle.phase_error_s == pytest.approx(error, abs=20e-12)
     assert cycle.phase_good == good
+
+
+def test_phase_good_is_set_while_the_pfd_is_in_reset():
+    # The PFD's reset clears its lag and lead flops, while a running PFD that compares no pair
+    # leaves its lag flop set
+    print("model: phase_good over a reference edge in reset, and over a cycle with no fb edge")
+    blocks = linear_blocks()
+    loop = Loop(blocks)
+    loop.state = lock_state(blocks, 24, 9)
+    running = loop.state.controls
+    held = Controls(**{**vars(running), "pfd_rst": 1})
+    assert loop.step(held).phase_good == 1
+    cycle = loop.step(held)
+    assert cycle.phase_good == 1 and cycle.phase_error_s is None
+    stopped = Controls(**{**vars(running), "ring_en": 0, "div_rst_n": 0})
+    loop.step(stopped)
+    cycle = loop.step(stopped)
+    assert cycle.phase_good == 0 and cycle.phase_error_s is None
+
+
+def test_blocks_without_a_phase_good_window_give_no_phase_good():
+    print("model: Blocks with no window compare pairs but leave phase_good unknown; half a window is refused")
+    blocks = linear_blocks(lag=None, lead=None)
+    loop = Loop(blocks)
+    loop.state = lock_state(blocks, 24, 9)
+    loop.place_next_fb(0.1e-9)
+    cycle = loop.step(loop.state.controls)
+    assert cycle.phase_error_s == pytest.approx(0.1e-9, abs=20e-12) and cycle.phase_good is None
+    for lag, lead in ((0.5e-9, None), (None, 0.5e-9)):
+        with pytest.raises(ModelError, match="both"):
+            linear_blocks(lag=lag, lead=lead)
+    with pytest.raises(ModelError):
+        linear_blocks(lag=-0.5e-9, lead=0.5e-9)
 
 
 def test_dividers_wait_n_ring_cycles_after_release():
@@ -432,13 +467,14 @@ def test_blocks_round_trip_through_json(tmp_path):
     blocks.to_json(path)
     again = Blocks.from_json(path)
     assert again.c_i == blocks.c_i and again.corner == "tt"
+    assert (again.phase_good_lag_s, again.phase_good_lead_s) == (0.655e-9, 0.715e-9)
     assert again.ring.frequency(7, 1.3, 1.9) == blocks.ring.frequency(7, 1.3, 1.9)
     assert again.pump_st[6].sink(1.65) == blocks.pump_st[6].sink(1.65)
     assert again.vmid_impedance(1e6) == blocks.vmid_impedance(1e6)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "extra", "short_curve", "bad_m", "not_json", "ring_fit",
-                                    "ring_run", "ring_missing"])
+                                    "ring_run", "ring_missing", "no_lead", "negative_lag", "first_error"])
 def test_blocks_json_refuses_damage(tmp_path, damage):
     import json
     path = tmp_path / "blocks.json"
@@ -460,6 +496,12 @@ def test_blocks_json_refuses_damage(tmp_path, damage):
         data["ring"]["runs"][3] = [3, 1.2, None, "fast"]
     elif damage == "ring_missing":
         del data["ring"]
+    elif damage == "no_lead":
+        del data["phase_good_lead_s"]
+    elif damage == "negative_lag":
+        data["phase_good_lag_s"] = -0.6e-9
+    elif damage == "first_error":
+        data["wake_first_error_s"] = 1e-9
     path.write_text("{" if damage == "not_json" else json.dumps(data))
     with pytest.raises(ModelError):
         Blocks.from_json(path)

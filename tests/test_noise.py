@@ -640,6 +640,24 @@ def test_the_noise_decks_hold_one_block_and_take_no_aid():
     assert "npower_up_steps" in deck and f"{start.READY + noise.START_TIME:.9e}" in deck
 
 
+def test_the_divider_runs_from_the_logic_supply_in_both_divider_decks():
+    print("checking that the kicked ring's load divider and the divider edge deck run out of reset")
+    header = kit.header("tt")
+    cells = kit.cell_netlists(["ring_osc", "ring_bias", "cml_div2", "cml_outbuf"])
+    point = type("Point", (), {"n": 24, "band": 9, "vi": 1.55, "vp": 1.65, "f_ref": 125e6})()
+    deck, *_ = noise.kick_deck(header, cells, point)
+    lines = deck.splitlines()
+    assert "xdiv outp outn vdd_logic divp divp divn vdd vdd_logic 0 cml_div2" in lines
+    assert any(line.startswith("vlogic vdd_logic 0 pwl(0 0 ") for line in lines)
+
+    run = noise.RingRun(None, 2e15, {}, 0.9, -25e-6, (3.3, 3.0), (3.3, 2.95), 1 / 3e9)
+    lines = noise.divider_deck(header, cells, run).splitlines()
+    assert "xdiv inp inn vdd_logic outp outp outn vdd vdd_logic 0 mp mn cml_div2_nodes" in lines
+    assert "vlogic vdd_logic 0 {vdd_logic}" in lines
+    exposed = next(line for line in lines if line.startswith(".subckt cml_div2_nodes"))
+    assert exposed.split()[2:] == ["inp", "inn", "rst_n", "rest", "outp", "outn", "vdd", "vdd_logic", "vss", "mp", "mn"]
+
+
 # Thermal nodes of the held ring
 
 RING = """* ring

@@ -121,8 +121,9 @@ def test_deck_holds_one_ring_and_caps_each_window():
     print("one ring, its band bits and controls stepping between windows, a step cap a window")
     text, times = walk.deck("* header", "* cells", windows(), VDD)
     assert text.count("ring_osc") == 1 and text.count("ring_bias") == 1
-    assert "xdiv p n rst dp dn vdd 0 cml_div2" in text
-    assert "vrst rst 0 3.3" in text.split("\n")
+    assert "xdiv p n 0 dp dp dn vdd vdd_logic 0 cml_div2" in text
+    assert "vlogic vdd_logic 0 {vdd_logic}" in text.split("\n")
+    assert not any(line.startswith("vrst") for line in text.split("\n"))
 
     # each window settles at a 25th of its fastest ring's period, then steps at a 50th
     caps = [line for line in text.split("\n") if line.startswith(".model window")]
@@ -143,10 +144,10 @@ def test_deck_holds_one_ring_and_caps_each_window():
     vp = next(line for line in text.split("\n") if line.startswith("vvp "))
     assert f"{VMID - 0.1:.6g}" in vp
 
-    # the start holds the ring off until the first window, and the divider rises into reset with vdd
+    # the start holds the ring off until the first window, and ramps the divider's logic supply first
     started = start.deck(text.replace("* cells", "").replace("* header", ""), held={"en": 0})
     assert "ven en 0 pwl(0 0" in started
-    assert "vrst rst 0 pwl(0 0 5e-07 0 1.5e-06 3.3" in started
+    assert "vlogic vdd_logic 0 pwl(0 0 5e-07 {vdd_logic} " in started
 
 
 def test_deck_refuses_a_bad_window():

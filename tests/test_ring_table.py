@@ -440,9 +440,20 @@ def test_stepped_deck_runs_the_ring_only_in_each_window_with_the_divider_in_rese
     for timing in timings:
         inside, outside = (timing.on + timing.off) / 2, timing.off + 5e-9
         assert level_at(deck, "ven", inside) == 3.3 and level_at(deck, "ven", outside) == 0.0
-    assert "vreset divider_reset 0 3.3" in deck
-    assert "xdiv p n divider_reset dp dn vdd 0 cml_div2" in deck
+    assert "vlogic vdd_logic 0 {vdd_logic}" in deck.split("\n")
+    assert "xdiv p n 0 dp dp dn vdd vdd_logic 0 cml_div2" in deck
+    assert "divider_reset" not in deck
     assert "xbuf p n pad_p pad_n vdd 0 cml_outbuf" in deck
+
+
+def test_ring_deck_runs_each_load_divider_from_the_logic_supply():
+    print("two rings, each loaded by a running cml_div2 with rest on its own outp")
+    deck, held = ring_runs.deck("* corner", "* cells", [Ring(9, 1.5, 1.6), Ring(31, 1.5, 1.6)], 9e9, 2e9)
+    assert held == {"en": 0}
+    assert "vlogic vdd_logic 0 {vdd_logic}" in deck.split("\n")
+    dividers = [line for line in deck.split("\n") if line.startswith("xdiv")]
+    assert dividers == [f"xdivr{index} pr{index} nr{index} vdd_logic dpr{index} dpr{index} dnr{index} vdd vdd_logic 0 "
+                        "cml_div2" for index in range(2)]
 
 
 def test_stepped_deck_moves_the_levels_only_once_the_step_is_long():

@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -59,3 +60,52 @@ def test_settling_run_settles_about_its_offset(tmp_path):
     assert rows[0] == "time_s,phase_error_s" and len(rows) == len(result.errors_s) + 1
     deck = (tmp_path / "deck.sp").read_text()
     assert re.search(r"^xosc vi vp fb vdd vdd_logic 0 osc_div n=24 ", deck, re.MULTILINE)
+
+
+# Divider stand-in
+
+def divider_pair(folder, level):
+    """Both cml_div2 stand-ins wired as the top level wires them, at 2 GHz, with rst_n rising to level
+    at 2 ns; the difference of each stage's outputs."""
+    from errclk import measure
+    deck = "\n".join(["* cml_div2 stand-ins", behavioural(["cml_div2"]), "vsupply vdd 0 3.3",
+                      "vlogic vdd_logic 0 1.2", f"vrstn rst_n 0 pwl(0 0 2n 0 2.05n {level})",
+                      "vringp ringp 0 pulse(3.0 3.3 0.1n 20p 20p 230p 500p)",
+                      "vringn ringn 0 pulse(3.3 3.0 0.1n 20p 20p 230p 500p)",
+                      "xdiv1 ringp ringn rst_n div1p div1p div1n vdd vdd_logic 0 cml_div2",
+                      "xdiv2 div1n div1p rst_n div2n div2p div2n vdd vdd_logic 0 cml_div2",
+                      ".tran 2p 7n 0 2p", ".control", "run",
+                      "write pair.raw v(div1p) v(div1n) v(div2p) v(div2n)", ".endc", ".end"]) + "\n"
+    kit.run(deck, folder)
+    data = measure.read_raw(Path(folder) / "pair.raw")
+    time = measure.vector(data, "time")
+    stages = [measure.vector(data, f"v(div{stage}p)") - measure.vector(data, f"v(div{stage}n)") for stage in (1, 2)]
+    return time, stages
+
+
+def test_divider_stand_in_holds_below_half_the_logic_supply(tmp_path):
+    from errclk import measure
+    print("cml_div2 stand-ins with rst_n at 0.55 V, below vdd_logic/2")
+    time, stages = divider_pair(tmp_path, 0.55)
+    for difference in stages:
+        assert max(difference) == pytest.approx(-0.35, abs=0.01)
+        assert len(measure.edges(time, difference, 0.0)) == 0
+
+
+def test_divider_stand_in_runs_above_half_the_logic_supply(tmp_path):
+    from errclk import measure
+    print("cml_div2 stand-ins with rst_n at 0.65 V: div1 toggles as ringn rises, div2 on div1's first rise")
+    time, (first, second) = divider_pair(tmp_path, 0.65)
+    assert first[time < 2e-9].max() == pytest.approx(-0.35, abs=0.01)
+    assert second[time < 2e-9].max() == pytest.approx(-0.35, abs=0.01)
+
+    # After the release ringp rises through the middle at 2.11 ns and ringn at 2.36 ns. Each stage
+    # answers its clock 1.0235 ns later: XSPICE's default 1 ns output delay on top of the flop's own
+    # 15 ps, 1 ps in the bridge and half the 15 ps output edge.
+    delay = 1e-9 + 15e-12 + 1e-12 + 7.5e-12
+    div1 = measure.edges(time, first, 0.0)
+    div2 = measure.edges(time, second, 0.0)
+    assert div1[0] == pytest.approx(2.36e-9 + delay, abs=3e-12)
+    assert div2[0] == pytest.approx(div1[0] + delay, abs=3e-12)
+    assert np.diff(div1) == pytest.approx(np.full(len(div1) - 1, 1e-9), abs=2e-12)
+    assert np.diff(div2) == pytest.approx(np.full(len(div2) - 1, 2e-9), abs=2e-12)

@@ -88,9 +88,13 @@ bn outn vss v = v(vdd) - 0.175 - v(wave)
 .ends ring_osc
 
 * CML divide-by-2
-.subckt cml_div2 inp inn rst outp outn vdd vss
-bin diff vss v = v(inp) - v(inn)
-ain [diff rst] [dclk drst] adc_cml
+.subckt cml_div2 inp inn rst_n rest outp outn vdd vdd_logic vss
+* Toggle as inn rises through inp, where the cell's slave opens. rest is left open, so the outputs
+* rest with outp one swing low whatever it is tied to.
+bin diff vss v = v(inn) - v(inp)
+* held in reset while rst_n is below vdd_logic/2
+bheld held vss v = v(vdd_logic) / 2 - v(rst_n)
+ain [diff held] [dclk drst] adc_cml
 atff one dclk null drst q qb tff_fast
 aone one one_hi
 .model one_hi d_pullup(load=0)

@@ -35,7 +35,7 @@ def run_chain(model_text, frequency, drive, vdd, vdd_logic, folder):
     start, restart = divider.judging_start(data, vdd_logic, release, start, frequency)
     stages = divider.stage_counts(data, frequency, MSEL, vdd_logic, start, end)
     peak = divider.lv_peak(data)
-    figures = {"load_peak": divider.lv_peak(data, divider.LOAD_INSTANCES, ()),
+    figures = {"load_peak": divider.lv_peak(data, divider.LOAD_INSTANCES, (), ()),
                "duty": divider.duty(data, vdd_logic, start, end), "swing": divider.swing(data, start, end)}
     figures |= divider.powers(data, vdd, vdd_logic, start, end)
     figures["restart"] = restart
@@ -84,12 +84,13 @@ def main():
               f"kit load cells {taken['load_peak'][0]:.3f} V on {taken['load_peak'][1]}, "
               f"{cpu_seconds() - before:.0f} s", flush=True)
 
-        # Keep the supplies at 3.0 GHz and the duty cycle at the check frequency
+        # Keep the supplies and the first clk4 edge at 3.0 GHz and the duty cycle at the check frequency
         if frequency == POWER_FREQUENCY:
             figures["p_cml_div2_mw"] = 1e3 * taken["cml_div2"]
             figures["p_cml_to_cmos_mw"] = 1e3 * taken["cml_to_cmos"]
             figures["p_tspc_mw"] = 1e3 * taken["tspc"]
             figures["duty_pct"] = 100 * taken["duty"]
+            figures["clk4_restart_ns"] = 1e9 * taken["restart"]
         if frequency == check:
             check_counted = int(passed)
             figures["duty_check_pct"] = 100 * taken["duty"]

@@ -46,7 +46,7 @@ def main():
     # Judge every stage and the lv nets
     stages = divider.stage_counts(data, check, MSEL, vdd_logic, start, end)
     peak, net = divider.lv_peak(data)
-    load_peak, load_net = divider.lv_peak(data, divider.LOAD_INSTANCES, ())
+    load_peak, load_net = divider.lv_peak(data, divider.LOAD_INSTANCES, (), ())
     for name, good in stages.items():
         print(f"divider: {name} {'counts' if good else 'MISCOUNTS'}", file=sys.stderr, flush=True)
     print(f"divider: lv peak {peak:.3f} V on {net}, limit {divider.LV_LIMIT * vdd_logic:.3f} V",

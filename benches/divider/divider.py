@@ -35,18 +35,20 @@ RING_SLOWEST = 2e9
 MAX_STEP = 3e-12
 STEPS_PER_CYCLE = 50
 SOURCE_RESISTANCE = 300
-# Release the resets over one input period, with both ends midway down a falling ramp of the drive.
+# Release the reset over one input period, with both ends midway down a falling ramp of the drive.
 # A release that fell 0.55 ps from a corner of the drive stopped ngspice with a 3e-24 s step.
 RESET_RELEASE = 0.5e-9
-# cml_to_cmos passes no clock for up to about 5 ns after the release, while its coupling
-# capacitors settle from the levels that reset left. The window opens 6 ns after the release and
-# no sooner than 16 input cycles after the first clk4 edge.
+# The first clk4 edge comes 0.6 to 2.4 ns after the release over the sweeps at tt, ss_hot and
+# ff_cold. The window opens 6 ns after the release and no sooner than 16 input cycles after that edge.
 RESTART_SETTLE = 6e-9
 CLOCK_SETTLE_CYCLES = 16
 # sg13_lv terminals may see at most vdd_logic plus 10 %
 LV_LIMIT = 1.1
 LV_INSTANCES = ("xcmos.", "xdivm.", "xfb2.")
 LV_TOP_NETS = ("clk4", "fb", "fb2", "rst_n", "msel0", "msel1", "msel2")
+# sg13_lv nets inside the CML stages: the reset inverter's output and the tail switches' drains
+LV_CML_NETS = tuple(f"{stage}.{net}" for stage in ("xcml1", "xcml2")
+                    for net in ("rst", "mswitch", "sswitch", "rswitch", "mrswitch"))
 # kit cells standing in for the next stages, reported apart from the divider blocks
 LOAD_INSTANCES = ("xpfd.", "xcount.")
 # the coupling capacitors' own nodes sit on the 3.3 V side
@@ -171,7 +173,7 @@ def ring_source(name, node, first, second, period, ramp):
 def chain_deck(model_text, frequency, drive, msel, release, stop, step, title="divider chain"):
     """The four divider blocks in their loop order, driven like the ring's output, from the power-up.
 
-    Both resets hold the dividers through the power-up, as the controller does in reset."""
+    The reset holds the dividers through the power-up, as the controller does in reset."""
     period, ramp = 1 / frequency, ramp_time(frequency, drive)
     high, low = drive["high"], drive["low"]
     bits = [(msel >> index) & 1 for index in range(3)]
@@ -182,6 +184,7 @@ def chain_deck(model_text, frequency, drive, msel, release, stop, step, title="d
         "* supplies, one for each group under test",
         "vsupply vdd 0 {vdd}",
         "vcml vdd_cml 0 {vdd}",
+        "vcml_logic vdd_cml_logic 0 {vdd_logic}",
         "vcmos vdd_cmos 0 {vdd_logic}",
         "vtspc vdd_tspc 0 {vdd_logic}",
         "vbuf vdd_buf 0 {vdd}",
@@ -196,17 +199,17 @@ def chain_deck(model_text, frequency, drive, msel, release, stop, step, title="d
         "xpadp padp 0 cap_cmim w=11.5u l=11.5u",
         "xpadn padn 0 cap_cmim w=11.5u l=11.5u",
         "",
-        "* resets released together, as the level shifter and the controller drive them",
-        f"vrst rst_source 0 pwl(0 {{vdd}} {release:.9g} {{vdd}} {release + period:.9g} 0)",
-        "rrst rst_source div_rst 1k",
+        "* one reset from the controller through 1 kohm, to the CML stages and the TSPC dividers",
         f"vrstn rst_n_source 0 pwl(0 0 {release:.9g} 0 {release + period:.9g} {{vdd_logic}})",
         "rrstn rst_n_source rst_n 1k",
         "",
         "* static modulus",
         *[f"vmsel{index} msel{index} 0 {{vdd_logic * {bit}}}" for index, bit in enumerate(bits)],
         "",
-        "xcml1 ringp ringn div_rst div1p div1n vdd_cml 0 cml_div2",
-        "xcml2 div1p div1n div_rst div2p div2n vdd_cml 0 cml_div2",
+        "* dividers wired as in the top level: the first rests with div1p low, the second mid-swing",
+        "* and clocked from div1n",
+        "xcml1 ringp ringn rst_n div1p div1p div1n vdd_cml vdd_cml_logic 0 cml_div2",
+        "xcml2 div1n div1p rst_n div2n div2p div2n vdd_cml vdd_cml_logic 0 cml_div2",
         "xcmos div2p div2n clk4 vdd_cml vdd_cmos 0 cml_to_cmos",
         "xdivm clk4 msel0 msel1 msel2 rst_n fb vdd_tspc 0 tspc_divm",
         "xfb2 fb rst_n fb2 vdd_tspc 0 tspc_div2",
@@ -271,15 +274,20 @@ def stage_counts(data, frequency, msel, vdd_logic, start, end):
     return result
 
 
-def lv_peak(data, instances=LV_INSTANCES, top_nets=LV_TOP_NETS):
-    """Highest voltage on any net of an sg13_lv device, and its net."""
+def lv_peak(data, instances=LV_INSTANCES, top_nets=LV_TOP_NETS, cell_nets=LV_CML_NETS):
+    """Highest voltage on any net of an sg13_lv device, and its net. Every one of cell_nets must
+    have been saved."""
     names = [name for name in data if name.startswith("v(")]
     inside = [name for name in names if name[2:].startswith(instances)
               and not name[2:].startswith(HIGH_SIDE) and not name.endswith((".t)", ".dt)"))]
     top = [f"v({net})" for net in top_nets if f"v({net})" in data]
     if not inside:
         raise MeasureError(f"no node of {', '.join(instances)} was saved")
-    return max((float(np.max(data[name])), name[2:-1]) for name in inside + top)
+    missing = [net for net in cell_nets if f"v({net})" not in data]
+    if missing:
+        raise MeasureError(f"the lv nets {', '.join(missing)} were not saved")
+    cell = [f"v({net})" for net in cell_nets]
+    return max((float(np.max(data[name])), name[2:-1]) for name in inside + top + cell)
 
 
 def duty(data, vdd_logic, start, end, name="clk4"):
@@ -302,9 +310,10 @@ def swing(data, start, end, name="ringp"):
 
 
 def powers(data, vdd, vdd_logic, start, end):
-    """Supply power of the CML pair and of cml_to_cmos in watts."""
+    """Supply power in watts of the CML pair from both its supplies, of cml_to_cmos and of the TSPC pair."""
     time = vector(data, "time")
-    return {"cml_div2": supply_power(time, [(vdd, vector(data, "i(vcml)"))], start, end),
+    return {"cml_div2": supply_power(time, [(vdd, vector(data, "i(vcml)")),
+                                            (vdd_logic, vector(data, "i(vcml_logic)"))], start, end),
             "cml_to_cmos": supply_power(time, [(vdd_logic, vector(data, "i(vcmos)"))], start, end),
             "tspc": supply_power(time, [(vdd_logic, vector(data, "i(vtspc)"))], start, end)}
 

@@ -36,7 +36,7 @@ def without(cells, name):
 
 
 def deck(header, cells, cell, vdd, frequency):
-    """One cml_div2 at twice the clk4 frequency, then cml_to_cmos into tspc_divm, from the power-up."""
+    """The second cml_div2 at twice the clk4 frequency, then cml_to_cmos into tspc_divm, from the power-up."""
     period = 1 / (2 * frequency)
     low, high = vdd - SWING, vdd
     pulse = f"{period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period}"
@@ -46,11 +46,12 @@ def deck(header, cells, cell, vdd, frequency):
         without(cells, "cml_to_cmos").rstrip(),
         f".include {cell}",
         "vsupply vdd 0 {vdd}",
+        "vlogic vdd_logic 0 {vdd_logic}",
         "vcml vdd_cml 0 {vdd}",
         "vcmos vdd_cmos 0 {vdd_logic}",
         "vtspc vdd_tspc 0 {vdd_logic}",
         "",
-        "* first divider output through about its load resistance",
+        "* first divider output through about its load resistance, inp on div1n, which rests high",
         f"vlevelp level_p 0 {high}",
         f"vsourcep source_p level_p pulse(0 {low - high} {pulse})",
         f"vleveln level_n 0 {low}",
@@ -58,11 +59,11 @@ def deck(header, cells, cell, vdd, frequency):
         f"rsourcep source_p inp {divider.SOURCE_RESISTANCE}",
         f"rsourcen source_n inn {divider.SOURCE_RESISTANCE}",
         "",
-        "* both dividers held in reset through the power-up, as the controller does, and released together",
-        "vrst rst_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)",
-        "rrst rst_source rst 1k",
-        "vrstn rst_n 0 pwl(0 0 0.5n 0 0.55n {vdd_logic})",
-        "xcml inp inn rst div2p div2n vdd_cml 0 cml_div2",
+        "* one reset through 1 kohm holds both dividers through the power-up, as the controller does",
+        "vrstn rst_n_source 0 pwl(0 0 0.5n 0 0.55n {vdd_logic})",
+        "rrstn rst_n_source rst_n 1k",
+        "* wired as the second stage, resting mid-swing",
+        "xcml inp inn rst_n div2n div2p div2n vdd_cml vdd_logic 0 cml_div2",
         "xcmos div2p div2n clk4 vdd_cml vdd_cmos 0 cml_to_cmos",
         "xdivm clk4 0 vdd_tspc 0 rst_n fb vdd_tspc 0 tspc_divm",
         ".options method=trap",

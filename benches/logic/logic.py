@@ -126,7 +126,7 @@ def model_blocks(folder, blocks_path):
         header = kit.header("tt")
         cells = kit.cell_netlists(bench_cells())
     figures = {}
-    blocks = characterise.measure(header, cells, folder / "blocks", "tt", figures)
+    blocks = characterise.measure(header, cells, folder / "blocks", "tt", figures, wake_run="restart")
     path = folder / "blocks_tt.json"
     blocks.to_json(path)
     print(f"blocks measured at tt in {figures.get('characterise_cpu_s', float('nan')):.0f} CPU s", flush=True)

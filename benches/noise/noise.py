@@ -61,7 +61,8 @@ def main():
         log(f"blocks read from {arguments.blocks}, not simulated")
     else:
         figures = {}
-        blocks = characterise.measure(header, cells, folder / "blocks", corner, figures, wake_run=False)
+        blocks = characterise.measure(header, cells, folder / "blocks", corner, figures, wake_run=False,
+                                          phase_window=False)
         for name, value in figures.items():
             show(name, value)
     characterised = cpu_seconds() - started

@@ -97,13 +97,14 @@ def deck(header, cells, band):
 {header}
 {cells}
 vdd vdd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd_logic}}
 {bits}
 vvi vi 0 {{vdd/2}}
 vvp vp 0 {{vdd/2}}
 ven en 0 {{vdd}}
 xbias b0 b1 b2 b3 b4 vi vp en vtail vdd 0 ring_bias
 xosc b0 b1 b2 b3 b4 vi vp vtail outp outn vdd 0 ring_osc
-xdiv outp outn 0 divp divn vdd 0 cml_div2
+xdiv outp outn vdd_logic divp divp divn vdd vdd_logic 0 cml_div2
 xbuf outp outn padp padn vdd 0 cml_outbuf
 xpadp padp 0 cap_cmim w=11.5u l=11.5u
 xpadn padn 0 cap_cmim w=11.5u l=11.5u

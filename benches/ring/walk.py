@@ -162,7 +162,7 @@ def deck(header, cells, windows, vdd, title="ring walk"):
     if not windows:
         raise MeasureError("a ring walk needs at least one window")
     times = schedule(windows)
-    lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}"]
+    lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}"]
 
     # Band bits and controls
     for bit in range(BITS):
@@ -171,13 +171,12 @@ def deck(header, cells, windows, vdd, title="ring walk"):
     lines.append(f"vvi vi 0 {staircase([window.ring.vi for window in windows], windows, times)}")
     lines.append(f"vvp vp 0 {staircase([window.ring.vp for window in windows], windows, times)}")
     lines.append(f"ven en 0 {enable(times, 0.0, vdd)}")
-    lines.append(f"vrst rst 0 {vdd:.6g}")
 
     # Ring, replica and loads
     bits = " ".join(f"band{bit}" for bit in range(BITS))
     lines += [f"xbias {bits} vi vp en vtail vdd 0 ring_bias",
               f"xosc {bits} vi vp vtail p n vdd 0 ring_osc",
-              "xdiv p n rst dp dn vdd 0 cml_div2",
+              "xdiv p n 0 dp dp dn vdd vdd_logic 0 cml_div2",
               "xbuf p n pad_p pad_n vdd 0 cml_outbuf",
               "xpad_p pad_p 0 cap_cmim w=11.5u l=11.5u",
               "xpad_n pad_n 0 cap_cmim w=11.5u l=11.5u",

@@ -1,5 +1,5 @@
 cml_div2: switched-off tails left their nodes floating
-=====================================================
+======================================================
 
 What was seen
 -------------
@@ -38,3 +38,8 @@ about 0.1 mW to both stages together.
 The wake deck at ss_hot then stopped inside the power-up at ``xqdd2``. The first-cut cell and
 a cell without the idle chain stopped at the same step, so the chain was not the cause. It lay in
 ``level_up`` (see the note on the level_up power-up flip), and this cell is unchanged by the fix.
+
+The reset has since been reworked (note "Wake first error"). Every tail switch now takes the
+1.2 V reset, ``xmrs`` and the idle chain are gone, and each switch has a 2.5 uA bleed around it.
+An off reset tail again runs its bleed at 1.5 V to 1.65 V of Vce, as in the first attempt above,
+and its chain's HBTs run without self-heating (note "Wake first error").

@@ -23,12 +23,10 @@ frequency, which is smallest at high frequency and at ss_hot.
 Effect and fix
 --------------
 Band search is not affected, since a few lost pulses move a count over 256 reference cycles by
-less than one. The wake sequence is, because the first ``fb`` edge after wake at ss_hot and
-N = 32 then trails by about 2 ns more than the divider latency, against the 1.2 ns that the first
-phase error after wake may take. This is not fixed. The bias corner cannot rise, because it must
-stay below the slowest ``clk4`` (141 MHz at ss_hot). A fix that keeps the ports is a reset in
-``cml_div2`` that leaves both outputs near the middle of their swing, with a small defined
-difference (for example 40 mV from two switched tails of 0.56 and 0.44 of the slave tail, the
-second in place of the idle diode on ``outn``). The gates then start within about 10 mV of the trip
-point, by estimate. That change needs the latency from reset checked again at every corner, and every
-divider-chain run repeated.
+less than one. The first ``fb`` edge after a wake was, because at ss_hot the lost pulse made it
+trail by one clk4 period more than the divider latency. The bias corner cannot rise, because it
+must stay below the slowest ``clk4`` (141 MHz at ss_hot). Instead the second ``cml_div2`` now rests
+near the middle of its swing in reset: its reset tail pulls both outputs through two diode chains,
+and a resistor in the chain on ``outn`` leaves ``outp`` about 40 mV low. The coupling capacitors
+then charge with the gates at the trip point, and the first edge of the second stage passes. The
+note "Wake first error" gives the runs.

@@ -48,9 +48,9 @@ none. None of them carries current in normal running.
      - no input, dividers in reset
      - ``xm1np`` is 2 % narrower than ``xm1pp``, so the keeper settles with ``out`` high
    * - ``cml_div2``
-     - reset chain, slave tail and latch, ``dummy``
+     - reset chains, latch tails and latches
      - out of reset, in reset
-     - bleeds and an idle copy of the reset chain, see the note on the reset chain
+     - a 2.5 uA bleed around every tail switch (``xmmb``, ``xmsb``, ``xmrb``, ``xmmrb``)
 
 The same count after these changes finds 39 nodes in reset, 43 in standby and 3 in running:
 
@@ -60,7 +60,9 @@ The same count after these changes finds 39 nodes in reset, 43 in standby and 3 
   the off reset device or between two off decode devices (``msel_zero_p2`` and ``sel_q4b_n`` in
   running too).
 * The slave hold node ``shold`` of the second ``cml_div2`` in reset, which the 2.5 uA bleed reaches
-  only through a clock device whose base sits a swing below its twin, at a few pA.
+  only through a clock device whose base sits a swing below its twin, at a few pA. This count was
+  made before the dividers took their present reset (note "Wake first error") and has not been
+  repeated since.
 * ``tail1`` to ``tail3`` of ``ring_osc`` in standby, whose tails ``ring_bias`` turns off. A bleed
   there would put about 2.6 V across a conducting tail, since the drawn ring has no cascode above
   its tails.

@@ -131,8 +131,8 @@ device of its own block, and none of these devices carries current in normal run
    * - ``cml_div2``
      - The switched-off reset tail and slave tail left their chains floating, with a Vce near the
        model's 1.6 V warning, and ``xqdum``'s emitter connected to nothing
-     - ``xmrs`` shorts the reset tail out of reset, ``xmrb`` and ``xmsb`` bleed the chains, and
-       ``outn`` carries a loaded copy of the reset chain in place of ``xqdum``
+     - Each switched tail has a 2.5 uA bleed around its switch, and ``xqdum`` is gone. An off
+       reset tail runs its bleed at 1.5 V to 1.65 V of Vce
    * - ``tspc_divm``, ``tspc_div2``
      - In reset, a clk4 edge during the ramp lifted the stack nodes below each flop output above
        the supply, and ``x1`` to ``x4`` floated with the clock resting high

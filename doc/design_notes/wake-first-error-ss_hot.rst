@@ -1,62 +1,96 @@
-Wake first error at ss_hot
-==========================
+Wake first error
+================
 
 What was seen
 -------------
 
-The wake bench at ss_hot (band 16, v_i preset 1.4513 V) reaches its stop and measures a first
-phase error of 2475 ps, outside the 1.2 ns bound. The same bench gives 1039 ps at tt and 607 ps at
-ff_cold. These figures come from the ``make wake`` runs at each corner, on the schematic with the
-extracted ring.
+A wake from standby at ss_hot left the first compared ``fb`` edge 2.5 ns late at N = 24 and 3.7 ns
+late at N = 32, against a phase-good window of 0.95 ns. The wake bench, measuring the divider cells
+and top level of edd5fd6 at ss_hot and run on for twelve compares, gave:
 
-The bench times the release path from the rise of ``div_rst_n``. The table gives the first move of
-each stage in ps.
+=====  ===========  ====================================  =============================
+N      first error  errors of the next compares           phase_good low in a row
+=====  ===========  ====================================  =============================
+24     2475 ps      2400, 2264, 2091 ... 793 ps            11 of 12
+32     3732 ps      3596, 3385, 3139 ... 1241 ps           12 of 12
+=====  ===========  ====================================  =============================
 
-========================== ====== ======= ======
-Stage                      tt     ss_hot  ff_cold
-========================== ====== ======= ======
-CML reset (level_up out)   512    730     381
-first cml_div2 toggle      649    1155    465
-second cml_div2 toggle     1035   993     738
-first clk4 rise            2012   3395    1572
-========================== ====== ======= ======
+lock_detect drops lock on the eighth low sample, and startup_seq then recalibrates, so a plain
+standby at ss_hot cost over 11 us of relock. The earlier wake bench ran N = 24 alone and stopped
+3.5 ns after the first compare, and the relock rows started every N from that one first error in
+a model that had no lock detector, so none of this showed.
 
 Cause
 -----
 
-At ss_hot ``cml_to_cmos`` drops the first clk4 pulse after the release. The second ``cml_div2``
-falls 1.530 ns after ``div_rst_n``, and clk4 reaches only 0.18 V on it. The first clk4 rise follows
-the next fall, at 2.886 ns, so the first fb edge comes one clk4 period (1.34 ns) late. At tt the
-first fall of the second stage (1.701 ns) gives a full clk4 rise 311 ps later. This is the
-start-up of ``cml_to_cmos`` after reset described in "cml_to_cmos: clock pulses lost after reset".
-In reset the second ``cml_div2`` holds ``outp`` one swing below ``outn``, so the coupling
-capacitors start the input gates away from the trip point and pass no edge until that offset has
-decayed.
+Three things made the first ``fb`` edge late.
 
-Two further parts of the error were found in the same runs.
+- ``cml_to_cmos`` dropped the first clk4 pulse after the release. In reset the second ``cml_div2``
+  held ``outp`` one swing below ``outn``, so the coupling capacitors of ``cml_to_cmos`` started
+  their gates away from the trip point (note "cml_to_cmos: clock pulses lost after reset").
+- The second ``cml_div2`` raced its own release. Its clock, the first stage's static output, left its
+  slave transparent in reset while its master held the toggle state, so it toggled on the release or
+  left a runt, depending on the ring's phase.
+- ``level_up`` delayed the 3.3 V divider reset by 0.51 ns at tt and 0.73 ns at ss_hot.
 
-- The level shifter of ``div_rst_n`` takes 512 ps at tt and 730 ps at ss_hot. Without the lost
-  pulse the ss_hot error would be about 1.14 ns, close to the bound.
-- The second ``cml_div2`` races its own release. In reset its clock, the first stage's output, is
-  static with the master in hold, and the master holds the toggle state (``mp`` 0.35 V above
-  ``mn`` at tt). The slave is transparent when the reset lifts, so it toggles unless the first
-  stage toggles first and closes it. At ss_hot it toggled on the release. In the tt run it did not,
-  and it left a runt on its outputs (-0.37 V to -0.13 V and back) on which clk4 fell at 689 ps.
-  In the tt wake run of the logic bench, whose v_i preset was 1.768 V in place of 1.756 V, it
-  toggled on the release, and the first error was 499 ps against 1039 ps. The first fb edge
-  therefore moves by two ring periods (0.67 ns) with the ring's phase at the release, and a runt can
-  reach the TSPC.
-
-The measured error is one sample of the ring's phase at the release. The ring edge that the first
-stage counted first came 116 ps after the CML reset crossed at tt, 362 ps at ss_hot and 22 ps before
-it at ff_cold. Any later phase up to one ring period (336 ps) adds to the error.
+The first error also moves over one ring period with the ring's phase at the release, which every
+real standby sets afresh, so one wake run shows one point of it.
 
 Fix
 ---
 
-Open, in the cells. ``cml_to_cmos`` must pass the first edge of the second stage at ss_hot. The fix
-named in "cml_to_cmos: clock pulses lost after reset" does this by leaving both divider outputs
-near the middle of
-their swing in reset. The race goes away if the first stage rests with ``outp`` high in reset, so
-that the second stage's master tracks and its slave holds until the first toggle. Both changes move
-the count from the release, so the wake bench must then be run again at every corner.
+Every tail switch of ``cml_div2`` is now an sg13_lv nmos driven by ``div_rst_n`` itself, so the
+release reaches both CML stages and the TSPC dividers at once, with no level shifter. Both latches
+are off in reset. A reset tail rests the outputs, one swing apart in the first stage and near
+mid-swing in the second, and a second reset tail rests the master near mid-swing in the state that
+the outputs show. The second stage is clocked from ``div1n``, which is high in reset, so it holds
+at the release and toggles on the first stage's first edge. The dividers then count from the first
+ring edge that follows the release by more than about one master phase, and the first error moves
+one for one with the ring's phase over exactly one period (``doc/blocks.rst``, Divider reset).
+
+The fix took four attempts, each run by hand on the divider chain of the divider bench, driven
+like the ring through 300 ohm and released by a 1.2 V reset through 1 kohm 0.2 ns after a
+reference edge, at six phases of the ring over one period. These decks are not kept.
+
+#. The latch tails on the 1.2 V reset, the reset tails still on the level-shifted one. tt, N = 24
+   gave 150 to 317 ps at three phases and 1066 ps at the fourth. The reset tails stayed on for
+   about 0.4 ns after the release and turned the first stage back after its first toggle, so the
+   second stage toggled twice and ``cml_to_cmos`` swallowed the short pulse. A separate tail on
+   ``outn`` whose collector and emitter were shorted out of reset stopped a lone-cell power-up with
+   "Timestep too small" at that tail, so both outputs now hang from one tail through two diode
+   chains.
+#. Every tail on the 1.2 V reset. The error followed the ring's phase cleanly, but a slave that
+   was transparent at the release copied the master's toggle state at once, which started the count
+   half a period early on average. ff_cold, N = 16 reached -602 ps against a lead window of 535 ps.
+#. A master reset to the outputs' state, full swing. The count started where it should, but the
+   master needed 140 to 180 ps at tt to swing 0.7 V, and tt, N = 32 reached 611 ps against 655 ps.
+#. The master rests near mid-swing and the reset inverter is four times stronger. tt, N = 32 then
+   gave 278 to 528 ps, ss_hot, N = 32 538 to 788 ps and ff_cold, N = 16 -352 to 147 ps.
+
+The reset tails carry current only in standby, and their ten HBTs run without the kit's
+self-heating (``selft=0``). With it, the wake run at ff_cold, N = 32, phase 0, twelve compares,
+stopped 3.617 to 3.630 us into the run with "The temperature limiting function received NaN" and
+then "Timestep too small" at ``xdiv2.xqmrt``, the master's reset tail, while that tail was off. It
+did so twice: with the cell otherwise as it is now, and with a cell in which a pmos lifted each reset tail's
+emitter to ``vdd_logic`` out of reset, so that the tail carried no current at all and an always-on
+bleed on its collector held the diode chains. With ``selft=0`` on the chains, the same run reached
+its stop (first error 378.5 ps, no low phase_good sample). One earlier run with ``selft=0``, whose
+ring netlist was not recorded, stopped at 3.630 us at ``xdiv2.xqshn``, a latch device, so the cause
+of the NaN is not known. In standby the chains heat by about 5 K, which moves only the rest levels.
+
+Results
+-------
+
+The wake bench on this cell at ff_cold, N = 32, with ring_en at phase 0 and the extracted ring,
+run on for twelve compares: first error 378.5 ps after a wait of 258.0 ps, the next compares 404 to
+437 ps, and every phase_good sample high (schematic and extracted, ``python3 benches/wake/wake.py
+--corner ff_cold --divides 32 --phases 1 --compares 12``).
+
+What is left
+------------
+
+At the crossing ss_cold the window is narrower on the late side (0.635 ns), while the chain is as
+slow as at ss_hot. The release runs by hand gave N = 32 errors of 584 to 772 ps there, so the first
+compare falls up to about 0.2 ns outside the window. The wake bench has not been run at ss_cold,
+so how many phase_good samples fall low there is not known. ss_passives_fast reached 628 ps against
+705 ps.

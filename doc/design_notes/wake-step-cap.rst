@@ -21,5 +21,6 @@ power-up. Why the longer step fails there has not been analysed.
 Fix
 ---
 
-None in the bench. The cap stays at 10 ps, since a longer one saved no CPU time. A change to the
-idle chain of ``cml_div2`` should be checked with this run as well as with the ss_hot power-up.
+None in the bench. The cap stays at 10 ps, since a longer one saved no CPU time. The idle chain
+is gone from ``cml_div2``, whose reset tail now pulls both outputs through one tail (note "Wake
+first error"), and the wake runs at 10 ps reach their stop at tt, ss_hot and ff_cold.

@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from errclk import kit, start
+from errclk import kit, phase_good, ring_table, start
 from errclk import measure as waves
-from errclk import ring_table
 from errclk.model import DIVIDES, M_VALUES, V_WINDOW, Blocks, Curve, ModelError
 
 # Pump sweeps: the grid of the curves, and the staircase of the output through it in each state
@@ -464,6 +463,16 @@ def reset_pulse(folder, vdd):
                    start=PFD_EDGE - 0.2e-9)
 
 
+def phase_good_window(header, cells, folder, vdd_logic, figures):
+    """(lag, lead) in s of phase_good, from the pfd bench's threshold sweeps, counted in the pfd part."""
+    def counted(deck, where):
+        timed(figures, "pfd", [(start.deck(deck), where)])
+
+    lag, lead = phase_good.window(Path(folder), f"{header}\n{kit.stdcells()}", cells, vdd_logic, counted)
+    figures |= {"phase_good_lag_ps": lag * 1e12, "phase_good_lead_ps": lead * 1e12}
+    return lag, lead
+
+
 # Ring
 
 def measure_ring(header, cells, folder, figures, vmid, divides=DIVIDES, margin_divides=ring_table.MARGIN_DIVIDES):
@@ -498,16 +507,18 @@ def divider_deck(header, cells, vdd, vdd_logic):
              f"* ring swing, {RING_SWING} V below vdd, through about the ring's output resistance",
              f"vringp ring_source_p 0 pwl({sine(1)})", f"vringn ring_source_n 0 pwl({sine(-1)})",
              "rringp ring_source_p ringp 300", "rringn ring_source_n ringn 300",
-             "* resets from the controller through 1 kohm",
-             f"vrst rst_source 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 50e-12:.4e} 0)",
-             "rrst rst_source div_rst 1k",
+             "* reset from the controller through 1 kohm",
              f"vrstn rst_n_source 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} {level})",
              "rrstn rst_n_source div_rst_n 1k"]
     lines += [f"vmsel{bit} msel{bit} 0 {level if LATENCY_MSEL >> bit & 1 else 0}" for bit in range(3)]
-    lines += [place(cells, "cml_div2", "div1", {"inp": "ringp", "inn": "ringn", "rst": "div_rst", "outp": "div1p",
-                                                "outn": "div1n", "vdd": "vdd", "vss": "0"}),
-              place(cells, "cml_div2", "div2", {"inp": "div1p", "inn": "div1n", "rst": "div_rst", "outp": "div2p",
-                                                "outn": "div2n", "vdd": "vdd", "vss": "0"}),
+    # Wire the dividers as the top level does: the first rests with div1p low, the second mid-swing
+    # and clocked from div1n
+    lines += [place(cells, "cml_div2", "div1", {"inp": "ringp", "inn": "ringn", "rst_n": "div_rst_n", "rest": "div1p",
+                                                "outp": "div1p", "outn": "div1n", "vdd": "vdd",
+                                                "vdd_logic": "vdd_logic", "vss": "0"}),
+              place(cells, "cml_div2", "div2", {"inp": "div1n", "inn": "div1p", "rst_n": "div_rst_n", "rest": "div2n",
+                                                "outp": "div2p", "outn": "div2n", "vdd": "vdd",
+                                                "vdd_logic": "vdd_logic", "vss": "0"}),
               place(cells, "cml_to_cmos", "cmos", {"inp": "div2p", "inn": "div2n", "out": "clk4", "vdd": "vdd",
                                                    "vdd_logic": "vdd_logic", "vss": "0"}),
               place(cells, "tspc_divm", "divm", {"clk": "clk4", "msel0": "msel0", "msel1": "msel1",
@@ -576,17 +587,69 @@ def divider_latency(folder, vdd_logic):
                               waves.vector(data, "v(fb)")), vdd_logic, released[0], LATENCY_MSEL + 4)
 
 
-# Wake run
+# Wake runs
 
-def wake_figures(header, cells, folder, corner, ring):
-    """(restart, first error) from the transistor wake run, or None while it is not there. The wake
-    run takes its band from the ring table and runs no band decks of its own."""
-    try:
-        from errclk import wake
-    except ImportError:
-        return None
-    figures = wake.measure(header, cells, folder, corner, pick=wake.pick_from_table(ring))
-    return float(figures["restart_s"]), float(figures["first_error_s"])
+WAKE_RUNS = ("sweep", "restart")
+SWEEP_DIVIDES = (16, 24, 32)
+RESTART_N = 24
+
+# The characterisation wakes once at each N, to two compares, and bounds the first error over the
+# ring period from that one phase (wake.release_bounds). A wake costs 4 to 6 CPU minutes, so the full
+# sweep of four phases and twelve compares at each N, about 100 CPU minutes a corner, is make wake.
+SWEEP_PHASES = 1
+SWEEP_COMPARES = 2
+SWEEP_WORKERS = 3
+
+
+def _finite(value, name, n):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharacteriseError(f"the wake sweep at N = {n} gives {name} {value!r}, not a finite number")
+    return float(value)
+
+
+def checked_sweep(found, divides):
+    """The wake sweep's {N: WakeSweep}, refused unless it holds exactly the N asked, each with a
+    positive restart, at least one compare and its first errors inside its lag and lead bounds."""
+    if not isinstance(found, dict) or sorted(found) != sorted(divides):
+        keys = sorted(found) if isinstance(found, dict) else type(found).__name__
+        raise CharacteriseError(f"the wake sweep gives N = {keys}, not {sorted(divides)}")
+    for n, sweep in found.items():
+        if getattr(sweep, "n", None) != n:
+            raise CharacteriseError(f"the wake sweep's entry for N = {n} is not the sweep at that N")
+        if _finite(sweep.restart_s, "restart_s", n) <= 0:
+            raise CharacteriseError(f"the wake sweep at N = {n} gives a restart of {sweep.restart_s!r} s")
+        lag = _finite(sweep.lag_bound_s, "lag_bound_s", n)
+        lead = _finite(sweep.lead_bound_s, "lead_bound_s", n)
+        _finite(sweep.worst_s, "worst_s", n)
+        errors = sweep.first_errors_s
+        if isinstance(errors, (str, bytes)) or not hasattr(errors, "__len__") or not len(errors):
+            raise CharacteriseError(f"the wake sweep at N = {n} gives no first errors")
+        errors = [_finite(error, "a first error", n) for error in errors]
+        if not lead <= min(errors) <= max(errors) <= lag:
+            raise CharacteriseError(f"the wake sweep at N = {n} bounds its first errors of {min(errors) * 1e9:.3f} "
+                                    f"to {max(errors) * 1e9:.3f} ns by {lead * 1e9:.3f} to {lag * 1e9:.3f} ns")
+        for name in ("good_low_run", "compares"):
+            value = getattr(sweep, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise CharacteriseError(f"the wake sweep at N = {n} gives {name} {value!r}")
+        if sweep.compares < 1 or sweep.good_low_run > sweep.compares:
+            raise CharacteriseError(f"the wake sweep at N = {n} gives a run of {sweep.good_low_run} low phase_good "
+                                    f"samples in {sweep.compares} compares")
+    return found
+
+
+def wake_sweep(header, cells, folder, corner, table, divides=SWEEP_DIVIDES, **options):
+    """{N: WakeSweep} of the transistor wake sweep at the N given, with bands from the ring table."""
+    from errclk import wake
+    if not hasattr(wake, "sweep"):
+        raise CharacteriseError("python/errclk/wake.py has no wake sweep")
+    return checked_sweep(wake.sweep(header, cells, folder, corner, table=table, divides=divides, **options), divides)
+
+
+def wake_restart(header, cells, folder, corner, table):
+    """The ring's restart after ring_en, from one short wake at N = 24 with one phase and one compare."""
+    found = wake_sweep(header, cells, folder, corner, table, (RESTART_N,), phases=1, compares=1)
+    return found[RESTART_N].restart_s
 
 
 class WakeFailed(CharacteriseError):
@@ -631,7 +694,7 @@ def timed(figures, part, runs):
     log(f"{part}: {figures[f'{part}_runs']} runs, {figures[f'{part}_cpu_s']:.1f} CPU s")
 
 
-def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES):
+def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES, phase_window=True):
     """Pump curves at each M given, C_I, R_P, C_P, vmid and its impedance, C_I's standby leakage, the
     reset pulse and the divider latency, each part's runs and CPU time in figures."""
     folder = Path(folder)
@@ -668,63 +731,79 @@ def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES):
     timed(figures, "leakage", [(leakage_deck(header, cells), folder / "leakage")])
     leakage = leakage_value((folder / "leakage" / "run.log").read_text())
 
-    # Measure the reset pulse at the pumps
+    # Measure the reset pulse at the pumps, then the phase-good window
     log("PFD reset pulse")
     timed(figures, "pfd", [(pfd_deck(header, cells, vdd), folder / "pfd")])
     pulse = reset_pulse(folder / "pfd", vdd)
+    window = (None, None)
+    if phase_window:
+        log("PFD phase-good window")
+        window = phase_good_window(header, cells, folder / "phase_good", vdd_logic, figures)
 
     # Measure the divider chain's latency
     log("divider latency")
     timed(figures, "divider", [(divider_deck(header, cells, vdd, vdd_logic), folder / "divider")])
     latency = divider_latency(folder / "divider", vdd_logic)
-    return pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, latency
+    return pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, window, latency
 
 
 # Whole characterisation
 
-def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=DIVIDES,
-            margin_divides=ring_table.MARGIN_DIVIDES):
+def measure(header, cells, folder, corner, figures=None, wake_run=None, divides=DIVIDES,
+            margin_divides=ring_table.MARGIN_DIVIDES, wake_sweeps=None, phase_window=True):
     """Blocks at one corner from the header and cell netlist given; figures collects the checks.
+
     The ring table holds what the model reads at the N in divides, with the margin rows' pairs at
     the N in margin_divides. With a single N, the pumps are measured at its M alone and the Blocks
-    are LoopBlocks."""
+    are LoopBlocks. wake_run picks the transistor wake runs after the table: "sweep" runs the wake
+    sweep at N = 16, 24 and 32 and leaves it in wake_sweeps, "restart" runs one short wake at N = 24
+    for the ring's restart alone, and None or False runs none. phase_window measures the PFD's
+    phase-good window, which only lock detection against the model reads."""
+    if wake_run and wake_run not in WAKE_RUNS:
+        raise CharacteriseError(f"wake_run must be one of {WAKE_RUNS} or None, not {wake_run!r}")
+    wanted = {"sweep": SWEEP_DIVIDES, "restart": (RESTART_N,)}.get(wake_run, ())
+    if not set(wanted) <= set(divides):
+        raise CharacteriseError(f"the wake {wake_run} at N = {list(wanted)} needs a ring table for them, not for "
+                                f"N = {sorted(divides)}")
     figures = {} if figures is None else figures
+    wake_sweeps = {} if wake_sweeps is None else wake_sweeps
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = header_value(header, "vdd")
-    vdd_logic = header_value(header, "vdd_logic")
     started = cpu_seconds()
     divides = tuple(sorted(set(divides)))
     single = len(divides) == 1
     m_values = (divides[0] // 4,) if single else M_VALUES
 
-    (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse,
-     (latency, stages)) = measure_blocks(header, cells, folder, corner, figures, m_values)
+    (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, (lag, lead),
+     (latency, stages)) = measure_blocks(header, cells, folder, corner, figures, m_values, phase_window)
 
-    # Measure the ring table at bias_gen's vmid, before the wake run, which a failed table would leave unused
+    # Measure the ring table at bias_gen's vmid, before the wake runs, which a failed table would leave unused
     ring = measure_ring(header, cells, folder / "ring", figures, vmid, divides, margin_divides)
-
-    # Take the wake run's restart and first error, whose CPU time is counted apart
     figures["characterise_runs"] = figures["ring_decks"] + sum(figures[f"{part}_runs"] for part in BLOCK_PARTS)
     figures["characterise_cpu_s"] = cpu_seconds() - started
     log(f"{figures['characterise_runs']} ngspice runs, {figures['characterise_cpu_s']:.1f} CPU s, of which the "
         f"ring table's {figures['ring_decks']} took {figures['ring_cpu_s']:.1f} s")
+
+    # Run the wake sweep or the short wake, whose CPU time is counted apart
     before = cpu_seconds()
-    wake_error = None
-    wake = None
-    if not wake_run:
-        log("wake run left out, since this bench has no relock case")
-    else:
-        try:
-            wake = wake_figures(header, cells, folder / "wake", corner, ring)
-        except (kit.SimulationError, waves.MeasureError, RuntimeError) as error:
-            wake, wake_error = None, error
-            log(f"the wake run failed, so the wake restart and first error are not measured: {error}")
-    if wake_run and wake is None and wake_error is None:
-        log("python/errclk/wake.py is not there yet, so the wake restart and first error are not measured")
-    elif wake is not None:
-        figures.update({"wake_restart_ns": wake[0] * 1e9, "wake_first_error_ps": wake[1] * 1e12,
-                        "wake_cpu_s": cpu_seconds() - before})
+    restart = wake_error = None
+    try:
+        if wake_run == "sweep":
+            log(f"wake sweep at N = {', '.join(str(n) for n in SWEEP_DIVIDES)}")
+            wake_sweeps.update(wake_sweep(header, cells, folder / "wake", corner, ring, phases=SWEEP_PHASES,
+                                          compares=SWEEP_COMPARES, workers=SWEEP_WORKERS))
+            restart = wake_sweeps[RESTART_N].restart_s
+        elif wake_run == "restart":
+            log(f"short wake at N = {RESTART_N} for the ring's restart")
+            restart = wake_restart(header, cells, folder / "wake", corner, ring)
+        else:
+            log("no wake run, since this bench has no relock case")
+    except (kit.SimulationError, waves.MeasureError, RuntimeError) as error:
+        wake_error = error
+        log(f"the wake {wake_run} failed, so the wake figures are not measured: {error}")
+    if restart is not None:
+        figures.update({"wake_restart_ns": restart * 1e9, "wake_cpu_s": cpu_seconds() - before})
 
     figures.update({"vmid_v": vmid, "c_i_pf": c_i * 1e12, "r_p_kohm": r_p / 1e3, "c_p_pf": c_p * 1e12,
                     "z_vmid_1mhz_ohm": abs(at_frequency(*z_vmid, 1e6)), "leakage_pa": leakage * 1e12,
@@ -732,8 +811,7 @@ def measure(header, cells, folder, corner, figures=None, wake_run=True, divides=
     kind = LoopBlocks if single else Blocks
     blocks = kind(corner=corner, vdd=vdd, vmid=vmid, pump_st=pump_st, pump_prop=pump_prop, c_i=c_i, r_p=r_p,
                   c_p=c_p, z_vmid=z_vmid, ring=ring, divider_latency_s=latency, reset_pulse_s=pulse,
-                  leakage_a=leakage, wake_restart_s=wake[0] if wake else None,
-                  wake_first_error_s=wake[1] if wake else None)
+                  phase_good_lag_s=lag, phase_good_lead_s=lead, leakage_a=leakage, wake_restart_s=restart)
     if wake_error is not None:
-        raise WakeFailed(f"the wake run failed: {wake_error}", blocks)
+        raise WakeFailed(f"the wake {wake_run} failed: {wake_error}", blocks)
     return blocks

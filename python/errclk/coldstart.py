@@ -146,6 +146,8 @@ class Harness:
         self.predicted = falling
         controls = self.make_controls(**{name: falling.get(name, outputs[name]) for name in CONTROL_PORTS})
         cycle = self.loop.step(controls)
+        if cycle.phase_good is None:
+            raise HarnessError("the model's Blocks carry no phase-good window, so lock detection cannot run")
 
         # collect this cycle's input changes
         events = []

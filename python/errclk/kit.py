@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -161,19 +160,22 @@ def run(deck, folder, minutes=None):
     path = folder / "deck.sp"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = done.stdout
+
+    # Reap this run alone, so that its CPU time holds none of the runs that other threads end meanwhile
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     (folder / "run.log").write_text(log)
     bad = [line for line in log.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", line)]
-    failed = done.returncode != 0 or bool(bad)
+    failed = process.returncode != 0 or bool(bad)
     run_record(folder, deck, log, failed, cpu)
     if failed:
-        raise SimulationError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
+        raise SimulationError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % process.returncode])[0]}")
     return log
 
 

@@ -14,7 +14,6 @@ BANDS = 32
 M_VALUES = (4, 5, 6, 7, 8)
 V_WINDOW = (0.9, 2.4)
 V_ORIGIN = 1.65
-PHASE_GOOD_S = 1e-9
 FALLING_EDGE_CONTROLS = ("pfd_rst", "pump_en", "int_iso")
 
 # Substeps: short while a pump is on, longer while the loop filter only relaxes
@@ -517,7 +516,8 @@ def band_search(count, slack=0.0):
 # Block figures at one corner
 
 BLOCK_FIELDS = ("corner", "vdd", "vmid", "pump_st", "pump_prop", "c_i", "r_p", "c_p", "z_vmid", "ring",
-                "divider_latency_s", "reset_pulse_s", "leakage_a", "wake_restart_s", "wake_first_error_s")
+                "divider_latency_s", "reset_pulse_s", "phase_good_lag_s", "phase_good_lead_s", "leakage_a",
+                "wake_restart_s")
 
 
 @dataclass
@@ -535,8 +535,9 @@ class Blocks:
     divider_latency_s: float
     reset_pulse_s: float
     leakage_a: float
+    phase_good_lag_s: float = None
+    phase_good_lead_s: float = None
     wake_restart_s: float = None
-    wake_first_error_s: float = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -545,10 +546,17 @@ class Blocks:
         self.vmid = _number(self.vmid, "vmid", positive=True)
         for name in ("c_i", "r_p", "c_p", "divider_latency_s", "reset_pulse_s"):
             setattr(self, name, _number(getattr(self, name), name, positive=True))
+
+        # The phase-good window is measured only where lock detection runs against the model
+        window = (self.phase_good_lag_s, self.phase_good_lead_s)
+        if (window[0] is None) != (window[1] is None):
+            raise ModelError("the phase-good window needs both its lag and its lead threshold")
+        if window[0] is not None:
+            for name in ("phase_good_lag_s", "phase_good_lead_s"):
+                setattr(self, name, _number(getattr(self, name), name, positive=True))
         self.leakage_a = _number(self.leakage_a, "leakage_a")
-        for name in ("wake_restart_s", "wake_first_error_s"):
-            if getattr(self, name) is not None:
-                setattr(self, name, _number(getattr(self, name), name))
+        if self.wake_restart_s is not None:
+            self.wake_restart_s = _number(self.wake_restart_s, "wake_restart_s")
         for name in ("pump_st", "pump_prop"):
             curves = getattr(self, name)
             if not isinstance(curves, dict) or sorted(curves) != list(M_VALUES):
@@ -585,8 +593,8 @@ class Blocks:
                        "z": [[float(z.real), float(z.imag)] for z in impedance]},
             "ring": self.ring.to_dict(),
             "divider_latency_s": self.divider_latency_s, "reset_pulse_s": self.reset_pulse_s,
+            "phase_good_lag_s": self.phase_good_lag_s, "phase_good_lead_s": self.phase_good_lead_s,
             "leakage_a": self.leakage_a, "wake_restart_s": self.wake_restart_s,
-            "wake_first_error_s": self.wake_first_error_s,
         }
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -765,6 +773,7 @@ class Loop:
                             for name in CONTROL_RANGES})
         if self._apply(early, start):
             fb2_levels.append((0.0, 0))
+        held = bool(state.controls.pfd_rst)
         self._reference_edge(start)
 
         # Walk the cycle from event to event
@@ -797,16 +806,20 @@ class Loop:
                     fb2_edges.append(time - start)
                 self._feedback_edge(time)
             if state.reset_at is not None and state.reset_at <= t:
-                pairs.append((state.dn_since - state.up_since, state.reset_at - state.up_since,
-                              state.reset_at - state.dn_since))
+                pairs.append(state.dn_since - state.up_since)
                 state.up_since = state.dn_since = state.reset_at = None
         state.time_s = end
 
-        # Report the pair that the PFD compared in this cycle
-        phase_error, phase_good = None, 0
+        # Report the pair that the PFD compared in this cycle, good inside the PFD's window. The
+        # PFD's reset clears its lag and lead flops, so a reference edge that meets it in reset
+        # leaves phase_good set.
+        phase_error, phase_good = None, int(held)
         if pairs:
-            phase_error, up_width, dn_width = pairs[-1]
-            phase_good = int(up_width < PHASE_GOOD_S and dn_width < PHASE_GOOD_S)
+            phase_error = pairs[-1]
+            if self.blocks.phase_good_lag_s is None:
+                phase_good = None
+            else:
+                phase_good = int(-self.blocks.phase_good_lead_s < phase_error < self.blocks.phase_good_lag_s)
         return Cycle(fb_edges=fb_edges, fb2_edges=fb2_edges, fb2_levels=fb2_levels, phase_error_s=phase_error,
                      phase_good=phase_good, vi=state.vi, vp=self.vp(), f_vco=self.frequency())
 

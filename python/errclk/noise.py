@@ -597,15 +597,16 @@ def kick_deck(header, cells, point):
     pulses = " + ".join(f"{charge / (sigma * math.sqrt(2 * math.pi)):.6g}*exp(-(time-{start.READY + centre:.9e})^2/"
                         f"{2 * sigma ** 2:.4e})" for centre, charge in zip(times, charges))
     lines = [f"* ring kicks at band {point.band}, vi {point.vi:.4f} V, vp {point.vp:.4f} V", header, ring_cells(cells),
-             "vsupply vdd 0 {vdd}", "ven en 0 {vdd}"] + bits_lines(point.band)
+             "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}", "ven en 0 {vdd}"] + bits_lines(point.band)
     lines += [f"vvi vi 0 {point.vi:.5f}", f"vvp vp 0 {point.vp:.5f}",
               characterise.place(cells, "ring_bias", "bias", bits | {"vi": "vi", "vp": "vp", "en": "en",
                                                                      "vtail": "vtail_bias", "vdd": "vdd", "vss": "0"}),
               "* measurement stimulus outside the IP: a 0 V tail source that steps after the last kick",
               f"vtail_step vtail vtail_bias pwl(0 0 {tail_step:.9e} 0 {tail_step + 20e-12:.9e} {TAIL_STEP:g})",
               ring_instance(cells),
-              characterise.place(cells, "cml_div2", "div", {"inp": "outp", "inn": "outn", "rst": "0", "outp": "divp",
-                                                            "outn": "divn", "vdd": "vdd", "vss": "0"}),
+              characterise.place(cells, "cml_div2", "div", {"inp": "outp", "inn": "outn", "rst_n": "vdd_logic",
+                                                            "rest": "divp", "outp": "divp", "outn": "divn",
+                                                            "vdd": "vdd", "vdd_logic": "vdd_logic", "vss": "0"}),
               characterise.place(cells, "cml_outbuf", "buf", {"inp": "outp", "inn": "outn", "outp": "padp",
                                                               "outn": "padn", "vdd": "vdd", "vss": "0"}),
               "xpadp padp 0 cap_cmim w=11.5u l=11.5u", "xpadn padn 0 cap_cmim w=11.5u l=11.5u",
@@ -923,12 +924,15 @@ def edge_commands(name, node, differential=None):
 
 def divider_deck(header, cells, run):
     """cml_div2 alone, every node of its output edge held, for both stages' levels; then its input
-    pair's capacitance, which loads the stage before it."""
+    pair's capacitance, which loads the stage before it.
+
+    It is wired as the first stage, rest on outp. The second stage ties rest to outn, which moves
+    one idle diode chain of its output reset tail, and that chain's share of the 2.5 uA bleed, to outn."""
     exposed = cells + expose(cells, "cml_div2", ("mp", "mn"), "cml_div2_nodes")
-    lines = ["* divider edges", header, exposed, "vsupply vdd 0 {vdd}", "vrst rst 0 0",
+    lines = ["* divider edges", header, exposed, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
              characterise.place(exposed, "cml_div2_nodes", "div", {
-                 "inp": "inp", "inn": "inn", "rst": "rst", "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "0",
-                 "mp": "mp", "mn": "mn"})]
+                 "inp": "inp", "inn": "inn", "rst_n": "vdd_logic", "rest": "outp", "outp": "outp", "outn": "outn",
+                 "vdd": "vdd", "vdd_logic": "vdd_logic", "vss": "0", "mp": "mp", "mn": "mn"})]
     states = divider_states(run)
     lines += [hold(node, value) for node, value in states["div1"].items()]
     lines += sense("outp", "outn") + [".control", "set filetype=binary"]

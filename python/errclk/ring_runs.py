@@ -71,7 +71,7 @@ def deck(header, cells, rings, fastest_hz, slowest_hz, title="ring runs"):
     if not rings:
         raise MeasureError("a ring deck needs at least one ring")
     step, stop = window(fastest_hz, slowest_hz)
-    lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}", "ven en 0 {vdd}"]
+    lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}", "ven en 0 {vdd}"]
     at_vmid = any(ring.vi is None or ring.vp is None for ring in rings)
     if at_vmid:
         lines += vmid_lines(cells)
@@ -86,7 +86,7 @@ def deck(header, cells, rings, fastest_hz, slowest_hz, title="ring runs"):
         vi, vp = control_nodes(name, ring, lines)
         lines += [f"xbias{name} {bits} {vi} {vp} en vtail{name} vdd 0 ring_bias",
                   f"xosc{name} {bits} {vi} {vp} vtail{name} p{name} n{name} vdd 0 ring_osc",
-                  f"xdiv{name} p{name} n{name} 0 dp{name} dn{name} vdd 0 cml_div2",
+                  f"xdiv{name} p{name} n{name} vdd_logic dp{name} dp{name} dn{name} vdd vdd_logic 0 cml_div2",
                   f"xbuf{name} p{name} n{name} pad_p{name} pad_n{name} vdd 0 cml_outbuf",
                   f"xpad_p{name} pad_p{name} 0 cap_cmim w=11.5u l=11.5u",
                   f"xpad_n{name} pad_n{name} 0 cap_cmim w=11.5u l=11.5u",
@@ -323,8 +323,8 @@ def stepped_deck(header, cells, points, vmid, vdd, title="stepped ring points"):
                  (pulse + 90e-12, 0.0)]
     stop = timings[-1].off + ENABLE_EDGE + points[-1].decay
 
-    lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}",
-             f"ven en 0 {pwl(enable)}", f"vreset divider_reset 0 {vdd:.6g}",
+    lines = [f"* {title}", header, cells, "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
+             f"ven en 0 {pwl(enable)}",
              f"vvi vi 0 {stepped([level(point.ring, 'vi', vmid) for point in points])}",
              f"vvp vp 0 {stepped([level(point.ring, 'vp', vmid) for point in points])}"]
     for bit in range(5):
@@ -333,7 +333,7 @@ def stepped_deck(header, cells, points, vmid, vdd, title="stepped ring points"):
     bits = " ".join(f"bandb{bit}" for bit in range(5))
     lines += [f"xbias {bits} vi vp en vtail vdd 0 ring_bias",
               f"xosc {bits} vi vp vtail p n vdd 0 ring_osc",
-              "xdiv p n divider_reset dp dn vdd 0 cml_div2",
+              "xdiv p n 0 dp dp dn vdd vdd_logic 0 cml_div2",
               "xbuf p n pad_p pad_n vdd 0 cml_outbuf",
               "xpad_p pad_p 0 cap_cmim w=11.5u l=11.5u",
               "xpad_n pad_n 0 cap_cmim w=11.5u l=11.5u",

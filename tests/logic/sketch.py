@@ -45,5 +45,6 @@ def blocks(path=FIGURES):
     return Blocks(corner=figures["corner"], vdd=figures["vdd"], vmid=figures["vmid"], pump_st=pump_st,
                   pump_prop=pump_prop, c_i=figures["c_i"], r_p=figures["r_p"], c_p=figures["c_p"],
                   z_vmid=(frequencies, impedance), ring=ring, divider_latency_s=figures["divider_latency_s"],
-                  reset_pulse_s=figures["reset_pulse_s"], leakage_a=figures["leakage_a"],
-                  wake_restart_s=figures["wake_restart_s"], wake_first_error_s=figures["wake_first_error_s"])
+                  reset_pulse_s=figures["reset_pulse_s"], phase_good_lag_s=figures["phase_good_lag_s"],
+                  phase_good_lead_s=figures["phase_good_lead_s"], leakage_a=figures["leakage_a"],
+                  wake_restart_s=figures["wake_restart_s"])
