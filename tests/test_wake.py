@@ -1011,3 +1011,21 @@ def test_sweep_refuses_bad_arguments(tmp_path):
     for arguments in ({"divides": (24, 26)}, {"divides": (24, 24)}, {"phases": 0}, {"compares": 0}, {"workers": 0}):
         with pytest.raises(wake.WakeError):
             wake.sweep("", "", tmp_path, "tt", table=object(), **arguments)
+
+
+def test_isothermal_sets_selft_on_the_named_cells_hbts_once():
+    from errclk import wake
+
+    cells = ("* npn13G2 in a comment\n.subckt cml_div2 c b e vss\nxq1 c b e vss npn13G2 Nx=1\n"
+             "xq2 c b e vss npn13g2\n+ nx=2\nxq3 c b e vss npn13G2 Nx=1 selft=0\nxr1 c e vss rsil w=1u l=2u\n"
+             "xm1 d g s b sg13_lv_nmos w=1u l=0.13u\n.ends cml_div2\n"
+             ".subckt ring_osc c b e vss\nxq4 c b e vss npn13G2 Nx=1\n.ends ring_osc\n")
+    lines = wake.isothermal(cells).split("\n")
+    assert lines[0] == "* npn13G2 in a comment"
+    assert lines[2] == "xq1 c b e vss npn13G2 Nx=1 selft=0"
+    assert lines[3] == "xq2 c b e vss npn13g2 nx=2 selft=0"
+    assert lines[4] == "xq3 c b e vss npn13G2 Nx=1 selft=0"
+    assert lines[5] == "xr1 c e vss rsil w=1u l=2u"
+    assert lines[6] == "xm1 d g s b sg13_lv_nmos w=1u l=0.13u"
+    assert lines[9] == "xq4 c b e vss npn13G2 Nx=1"
+    assert sum("selft" in line for line in lines) == 3

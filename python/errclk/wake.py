@@ -678,6 +678,37 @@ def run_stop(compares):
     return FIRST_COMPARE + compares * T_REF + AFTER_SAMPLE
 
 
+# Cells whose HBTs the wake deck runs at the ambient temperature (see isothermal)
+ISOTHERMAL = ("cml_div2", "cml_outbuf")
+
+
+def isothermal(cells, names=ISOTHERMAL):
+    """The cells with every npn13G2 instance inside the subcircuits named at the ambient temperature
+    (selft=0).
+
+    With the kit's self-heating on, wake runs stop where a Newton step hands the model's temperature
+    limiting a NaN ("The temperature limiting function received NaN"): at xdiv2's xqshn at the
+    dividers' release at tt and ff_cold, and, with the dividers alone isothermal, at the output
+    buffer's tail in the power-up at ff_cold. The kit's maintainers answer that message with selft=0.
+    The ring keeps self-heating, since it moves the ring's frequency, which the ring table measures
+    with it on: with every HBT of the deck isothermal, the first error at N = 24, phase 0 moved by
+    251 ps at ff_cold and 109 ps at tt from the runs with the dividers alone isothermal. The dividers
+    and the buffer only load the ring, and power comes from the benches that keep self-heating on."""
+    lines = re.sub(r"\n\+\s*", " ", cells).split("\n")
+    inside = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
+            inside = words[1]
+        elif first == ".ends":
+            inside = None
+        elif (inside in names and first[:1] == "x" and "npn13g2" in (word.lower() for word in words[1:])
+              and not any(word.lower().startswith("selft=") for word in words)):
+            lines[number] = line.rstrip() + " selft=0"
+    return "\n".join(lines)
+
+
 def wake_deck(header, cells, top, band, stop, msel=MSEL, ring_shift=0.0):
     """The whole loop in standby, woken by the controller's sequence from the first reference edge,
     with ring_en's edge ring_shift later than the controller issues it."""
@@ -685,7 +716,7 @@ def wake_deck(header, cells, top, band, stop, msel=MSEL, ring_shift=0.0):
     t0 = FIRST_EDGE + WAKE_CYCLES * T_REF
     moves = {"ring_en": FIRST_EDGE + ring_shift, "div_rst_n": t0, "pfd_rst": t0 + T_REF / 2,
              "pump_en": t0 + T_REF / 2, "int_iso": t0 + T_REF / 2, "prop_reset": t0 + T_REF / 2}
-    lines = ["* errclk wake from standby", header, kit.stdcells(), cells, top,
+    lines = ["* errclk wake from standby", header, kit.stdcells(), isothermal(cells), top,
              "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd_logic}",
              "* reference through 50 ohm with 100 ps edges",
              f"vref ref_source 0 pulse(0 {logic} {FIRST_EDGE - REF_EDGE / 2:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
