@@ -286,7 +286,9 @@ phase_good as lock_detect does. The first error is a fixed offset plus the wait 
 release to the ring edge that they count first, and that wait lies within one ring period that
 starts less than half a period after the release, so one run bounds the error over every phase of
 the ring at the release (``wake.release_bounds``). ``make wake`` runs the same wake at four phases
-of the ring and on for twelve compares.
+of the ring and on for twelve compares. The wake deck runs the HBTs of ``cml_div2`` and
+``cml_outbuf`` without self-heating (``wake.isothermal``), since with it ngspice stopped at the
+dividers' release (design note "Wake runs stopped on a self-heating NaN").
 
 The relock rows run the controller RTL against the model in Icarus (``python/errclk/relock.py``,
 one cocotb test for every case). Each case cold-starts to lock, holds two lock windows, parks for
@@ -346,30 +348,34 @@ What the model leaves out
 Results
 -------
 
-The figures below were printed by the model bench in CI on a clean clone of 0f660d0 (sign-off of
-``signoff/errclk.toml``), with R_P at 2.3 kohm. ring_osc is its extracted layout
-(``build/extracted/ring_osc_sim.spice`` from ``make extract``) and every other block its schematic.
-The rows come from the model fitted to the blocks of the same run, and the jitter from the
-estimate of ``noise.py``. The CPU times were taken while CI ran up to eight simulations at once on
-the eight-core machine, which made the same deck about 10 to 20 % slower than on a quieter machine.
+The figures below were printed by the model bench in CI on a clean clone of a4035dd (sign-off of
+``signoff/errclk.toml``, which did not pass as a whole; ``README.md``, Results), with R_P at
+2.3 kohm. ring_osc is its extracted layout (``build/extracted/ring_osc_sim.spice`` from ``make
+extract``) and every other block its schematic. The rows come from the model fitted to the blocks
+of the same run, the wake rows from the transistor wake runs, and the jitter from the estimate of
+``noise.py``. The CPU times were taken while CI ran eight or more simulations at once, on a machine
+that ran the same ring deck alone in 50.5 CPU s against 17.5 s for the run on 0f660d0.
 ``make model CORNER=<corner>`` records the same bench in ``doc/results/model_<corner>.txt``.
 
-=========================  ============  ============  ============  ================
-figure                     tt            ss_hot        ff_cold       limit
-=========================  ============  ============  ============  ================
-``pm_n16_deg``             68.8          65.3          62.6          50 min
-``pm_n32_deg``             71.0          65.7          68.6          50 min
-``fc_min_mhz``             3.06          3.13          2.49          1.5 min
-``fc_max_mhz``             3.64          3.63          2.89          6 max
-``bw_min_mhz``             4.32          4.77          3.55          1.5 min
-``bw_max_mhz``             5.20          5.68          3.99          6 max
-``relock_n16_us``          0.50          0.99          0.44          1.5 max
-``relock_n32_us``          0.11          1.07          0.42          1.5 max
-``coldstart_locked``       1             1             1             1 min
-``coldstart_us``           12.4          12.6          12.3          20 max, stretch
-``st_speedup_pct``         -63.2         7.5           5.2           30 min, stretch
-``jitter_rms_ps``          6.25          7.78          6.38          8 max
-=========================  ============  ============  ============  ================
+=============================  ============  ============  ============  ================
+figure                         tt            ss_hot        ff_cold       limit
+=============================  ============  ============  ============  ================
+``pm_n16_deg``                 68.8          65.3          62.6          50 min
+``pm_n32_deg``                 71.0          65.7          64.9          50 min
+``fc_min_mhz``                 3.06          3.13          2.49          1.5 min
+``fc_max_mhz``                 3.64          3.63          2.98          6 max
+``bw_min_mhz``                 4.32          4.77          3.55          1.5 min
+``bw_max_mhz``                 5.20          5.68          4.26          6 max
+``relock_n16_us``              0.29          0.29          0.42          1.5 max
+``relock_n32_us``              0.14          0.17          0.38          1.5 max
+``wake_first_error_bound_ps``  567.2         933.3         489.7         1200 max
+``wake_window_margin_ps``      87.8          21.8          -4.65         0 min, missed
+``wake_good_low_run``          0             0             0             0 max
+``coldstart_locked``           1             1             1             1 min
+``coldstart_us``               12.4          12.1          12.3          20 max, stretch
+``st_speedup_pct``             0.0           0.0           -2.2          30 min, stretch
+``jitter_rms_ps``              6.25          7.68          6.39          8 max
+=============================  ============  ============  ============  ================
 
 With R_P at 2.0 kohm (model bench on 37aa793) the margins were 68.9, 68.6 and 58.8 degrees at
 N = 16, bw_max was 4.39, 4.81 and 3.58 MHz, and the jitter 6.58, 8.08 and 6.81 ps
@@ -382,10 +388,10 @@ figure                     tt            ss_hot        ff_cold
 =========================  ============  ============  ============
 ``ring_runs``              64            70            53
 ``ring_decks``             6             7             6
-``ring_cpu_s``             429           444           411
-``characterise_cpu_s``     525           539           496
-``wake_cpu_s``             208           193           244
-``cpu_s``                  870           877           914
+``ring_cpu_s``             942           1021          995
+``characterise_cpu_s``     1336          1373          1369
+``wake_cpu_s``             1352          1306          1727
+``cpu_s``                  3167          3182          3618
 =========================  ============  ============  ============
 
 ``characterise_cpu_s`` holds the pump sweeps (50 to 62 s), the reset pulse and divider latency
@@ -407,9 +413,8 @@ The first ss_hot run stopped in the jitter estimate. Its held ring (``noise.held
 operating point at the fourth of its eight phases, after gmin and source stepping, so
 ``jitter_rms_ps`` and ``cpu_s`` were not printed there. The later run that
 ``doc/results/model_ss_hot.txt`` records printed both.
-The wake runs of the CI run gave a first error of 499 ps at tt, 2504 ps at ss_hot and 631 ps at
-ff_cold. The
-ss_hot relock from 2.5 ns took v_P 0.54 V below vmid, which is why the table's v_P runs lie 0.8 V
+The wake runs of CI on 0f660d0, before the dividers' reset changed, gave a first error of 499 ps
+at tt, 2504 ps at ss_hot and 631 ps at ff_cold. The ss_hot relock from 2.5 ns took v_P 0.54 V below vmid, which is why the table's v_P runs lie 0.8 V
 either side of it. At ss_hot the table does not hold band 15, the lower neighbour of the band
 nearest 3.0 GHz, at vmid. The wake run used to run two band decks of its own there (154 CPU s).
 It now takes the band that the table's search leaves at N = 24, the same band 16, with K_I from

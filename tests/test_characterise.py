@@ -4,7 +4,6 @@ import math
 import re
 import sys
 import types
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +13,7 @@ from errclk import characterise, kit, start
 from errclk.characterise import (CharacteriseError, admittance_fit, at_frequency, chain_delay, header_value,
                                  leakage_value, overlap, place, ports, pump_curves)
 from errclk.measure import MeasureError
+from errclk.wake import WakeSweep
 from errclk.model import DIVIDES, M_VALUES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -472,29 +472,9 @@ def test_phase_good_window_counts_its_runs_in_the_pfd_part(monkeypatch, tmp_path
 
 # Wake runs
 
-@dataclass
-class Sweep:
-    """The wake sweep's result at one N, as python/errclk/wake.py gives it."""
-    n: int
-    band: int
-    phases: int
-    ring_period_s: float
-    first_errors_s: list
-    waits_s: list
-    worst_s: float
-    lag_bound_s: float
-    lead_bound_s: float
-    good_low_run: int
-    compares: int
-    long_errors_s: list
-    restart_s: float
-    cpu_s: float
-    runs: list
-
-
 def sweep_of(n, errors=(0.4e-9, 0.9e-9), lag=None, lead=None, low=2, restart=3e-9):
     period = 1 / (n * 125e6)
-    return Sweep(n=n, band=n // 2, phases=len(errors), ring_period_s=period, first_errors_s=list(errors),
+    return WakeSweep(n=n, band=n // 2, phases=len(errors), ring_period_s=period, first_errors_s=list(errors),
                  waits_s=[0.0] * len(errors), worst_s=max(errors, key=abs),
                  lag_bound_s=max(errors) + period if lag is None else lag,
                  lead_bound_s=min(errors) - period if lead is None else lead, good_low_run=low, compares=12,

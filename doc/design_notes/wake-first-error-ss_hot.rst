@@ -77,14 +77,40 @@ bleed on its collector held the diode chains. With ``selft=0`` on the chains, th
 its stop (first error 378.5 ps, no low phase_good sample). One earlier run with ``selft=0``, whose
 ring netlist was not recorded, stopped at 3.630 us at ``xdiv2.xqshn``, a latch device, so the cause
 of the NaN is not known. In standby the chains heat by about 5 K, which moves only the rest levels.
+The wake deck now runs every HBT of ``cml_div2`` and ``cml_outbuf`` without self-heating, since
+runs at tt and ff_cold later stopped the same way at ``xdiv2.xqshn`` at the release (note "Wake
+runs stopped on a self-heating NaN").
 
 Results
 -------
 
 The wake bench on this cell at ff_cold, N = 32, with ring_en at phase 0 and the extracted ring,
-run on for twelve compares: first error 378.5 ps after a wait of 258.0 ps, the next compares 404 to
-437 ps, and every phase_good sample high (schematic and extracted, ``python3 benches/wake/wake.py
---corner ff_cold --divides 32 --phases 1 --compares 12``).
+run on for twelve compares, with self-heating on in every HBT but the reset chains': first error
+378.5 ps after a wait of 258.0 ps, the next compares 404 to 437 ps, and every phase_good sample
+high (schematic and extracted, ``python3 benches/wake/wake.py --corner ff_cold --divides 32
+--phases 1 --compares 12``).
+
+The model bench in CI on a clean clone of a4035dd woke the IP once at each corner and N, at phase
+0, read two compares, and bounded the first error over the ring's phase, with the HBTs of
+``cml_div2`` and ``cml_outbuf`` at the ambient temperature (schematic and extracted):
+
+=========  ======  ===============  ============  ==================  ===============  ============
+corner     N       first error      wait          bounds              window (lag)     low samples
+=========  ======  ===============  ============  ==================  ===============  ============
+tt         16      242.7 ps         531.5 ps      -257.3 to 461.2 ps                   0
+tt         24      161.0 ps         62.8 ps       98.2 to 494.3 ps                     0
+tt         32      317.2 ps         45.4 ps       271.8 to 567.2 ps   655 ps           0
+ss_hot     16      532.0 ps         511.6 ps      32.0 to 770.3 ps                     0
+ss_hot     24      476.6 ps         107.8 ps      368.8 to 809.9 ps                    0
+ss_hot     32      811.8 ps         253.5 ps      561.8 to 933.3 ps   955 ps           0
+ff_cold    16      -205.5 ps        229.9 ps      -435.4 to 294.5 ps                   0
+ff_cold    24      -38.7 ps         42.4 ps       -81.0 to 294.7 ps                    0
+ff_cold    32      343.1 ps         228.4 ps      114.7 to 489.7 ps   485 ps           0
+=========  ======  ===============  ============  ==================  ===============  ============
+
+The window margins came to 87.8 ps at tt, 21.8 ps at ss_hot and -4.65 ps at ff_cold, each at
+N = 32, so at ff_cold the bound reaches past the late threshold although the run at phase 0 landed
+142 ps inside it.
 
 What is left
 ------------
@@ -94,3 +120,7 @@ slow as at ss_hot. The release runs by hand gave N = 32 errors of 584 to 772 ps 
 compare falls up to about 0.2 ns outside the window. The wake bench has not been run at ss_cold,
 so how many phase_good samples fall low there is not known. ss_passives_fast reached 628 ps against
 705 ps.
+
+At ff_cold, N = 32 the first error bounded over the ring's phase reaches 4.65 ps past the late
+threshold, and the row stands unmet in ``signoff/pending``. The four-phase, twelve-compare sweep of
+``make wake`` has not been run on the present cells at any corner.

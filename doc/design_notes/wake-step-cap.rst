@@ -23,4 +23,6 @@ Fix
 
 None in the bench. The cap stays at 10 ps, since a longer one saved no CPU time. The idle chain
 is gone from ``cml_div2``, whose reset tail now pulls both outputs through one tail (note "Wake
-first error"), and the wake runs at 10 ps reach their stop at tt, ss_hot and ff_cold.
+first error"). The wake runs at 10 ps reach their stop at tt, ss_hot and ff_cold with the HBTs of
+``cml_div2`` and ``cml_outbuf`` at the ambient temperature (note "Wake runs stopped on a
+self-heating NaN").

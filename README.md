@@ -28,6 +28,17 @@ hand-written subcircuit in `spice/`, and `spice/errclk.spice` connects them.
 
 ## Results
 
+CI on a clean clone of a4035dd (`.ci/run` with an empty HOME), the first after the dividers' reset
+changed, did not sign off the whole IP. Its model bench met every loop and wake row at tt, ss_hot
+and ff_cold but one: the first error after a wake at ff_cold, N = 32, bounded over the ring's
+phase, lies 4.65 ps past the PFD's late threshold (`signoff/pending`,
+errclk:spec:wake_window_margin). Its logic bench was stopped at its 30-minute time-out, so the
+controller rows it judges have no figure from that run, and the fault aimed at it could not be
+judged; this machine ran the same ring deck alone in 50.5 CPU s against 17.5 s for the run on
+0f660d0. The model bench's figures are in `doc/model.rst` and the datasheet's Loop dynamics table.
+It took 109 min 21 s of wall time and 554.2 CPU minutes, over both budgets (`signoff/pending`,
+ci_wall_time and ci_cpu_time). The table below is still that of 0f660d0.
+
 CI on a clean clone of 0f660d0 (`.ci/run` with an empty HOME) ended with both configurations at
 `SIGNOFF PASS`: the drawn ring's (DRC, LVS, extraction and its row) and the whole IP's, with all 38
 of its spec items met at tt, ss_hot and ff_cold where each applies, and all four planted faults
@@ -102,8 +113,8 @@ and dividers fitted at the corner, so it uses the extracted ring through that fi
 has every block on transistors with the extracted ring. The static phase error in the table is the
 settling run's, with its behavioural oscillator and dividers. The whole transistor loop (`make loop`,
 doc/results/loop_<corner>.txt on dc77e73) gives 29.6 ps at tt and 14.2 ps at ff_cold, and at ss_hot
-it had not settled within its 0.6 us run. The jitter estimate is 7.78 ps at ss_hot,
-2.7 % under its 8 ps limit, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
+it had not settled within its 0.6 us run. The jitter estimate is 7.78 ps at ss_hot on 0f660d0
+and 7.68 ps on a4035dd, 2.7 and 4.0 % under its 8 ps limit, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
 (doc/design_notes/loop-bandwidth-jitter.rst). bw_max at ss_hot then sits 5 % under its 6 MHz limit.
 
 The lock transient is the loop bench's settling run at tt and the tuning curves the ring bench at
