@@ -596,3 +596,44 @@ def test_checked_sweep_passes_a_whole_one():
     good = {n: sweep_of(n) for n in (16, 24, 32)}
     assert characterise.checked_sweep(good, (16, 24, 32)) is good
     assert characterise.checked_sweep({24: good[24]}, (24,))[24].restart_s == 3e-9
+
+
+def test_workers_start_the_ring_table_on_vmid_beside_the_blocks(monkeypatch, tmp_path):
+    print("workers = 4: the ring table starts on the blocks' vmid before the blocks end, with the workers")
+    made = loop_blocks(M_VALUES, M_VALUES, kind=characterise.Blocks)
+    events = []
+
+    def blocks_part(header, cells, folder, corner, figures, m_values, phase_window=True, on_vmid=None):
+        events.append("vmid")
+        on_vmid(1.6546)
+        events.append("blocks go on")
+        figures |= {f"{part}_runs": 1 for part in characterise.BLOCK_PARTS}
+        return (made.pump_st, made.pump_prop, made.c_i, made.r_p, made.c_p, made.vmid, made.z_vmid, 1e-12, 0.4e-9,
+                (0.655e-9, 0.715e-9), (0.5e-9, []))
+
+    def ring_part(header, cells, folder, figures, vmid, divides, margin_divides, workers=1):
+        events.append(("ring", vmid, workers))
+        figures |= {"ring_decks": 9, "ring_cpu_s": 60.0}
+        return made.ring
+    monkeypatch.setattr(characterise, "measure_blocks", blocks_part)
+    monkeypatch.setattr(characterise, "measure_ring", ring_part)
+    figures = {}
+    blocks = characterise.measure(HEADER, CELLS, tmp_path, "tt", figures, wake_run=False, workers=4)
+    assert events[0] == "vmid" and ("ring", 1.6546, 4) in events
+    assert blocks.ring is made.ring and figures["ring_decks"] == 9
+    assert figures["characterise_runs"] == 9 + len(characterise.BLOCK_PARTS)
+
+    # A block that fails after vmid still lets the table's decks end, and its own error stands
+    def failing(header, cells, folder, corner, figures, m_values, phase_window=True, on_vmid=None):
+        on_vmid(1.6546)
+        raise CharacteriseError("a pump current still moves")
+    monkeypatch.setattr(characterise, "measure_blocks", failing)
+    with pytest.raises(CharacteriseError, match="pump current"):
+        characterise.measure(HEADER, CELLS, tmp_path, "tt", {}, wake_run=False, workers=4)
+
+    # Blocks that never reach vmid leave no table
+    def early(header, cells, folder, corner, figures, m_values, phase_window=True, on_vmid=None):
+        return (made.pump_st,)
+    monkeypatch.setattr(characterise, "measure_blocks", early)
+    with pytest.raises(CharacteriseError, match="never started"):
+        characterise.measure(HEADER, CELLS, tmp_path, "tt", {}, wake_run=False, workers=4)

@@ -556,3 +556,47 @@ def test_a_missing_or_garbled_stepped_run_fails(tmp_path):
         ring_runs.Point(Ring(9), 2e9, 3e9)
     with pytest.raises(MeasureError):
         ring_runs.stepped_deck("* corner", "* cells", [], 1.65, 3.3)
+
+
+# Decks split among workers
+
+def test_chunks_keep_the_order_and_at_least_three_points_a_part():
+    print("40 points among four workers: four runs of ten in order; five points stay one deck")
+    points = list(range(40))
+    parts = ring_table.chunks(points, 4)
+    assert [len(part) for part in parts] == [10, 10, 10, 10]
+    assert sum(parts, []) == points
+    assert [len(part) for part in ring_table.chunks(list(range(7)), 4)] == [4, 3]
+    assert ring_table.chunks(list(range(5)), 4) == [list(range(5))]
+    assert ring_table.chunks(list(range(40)), 1) == [points]
+    assert ring_table.chunks([], 4) == [[]]
+
+
+def test_merged_parts_put_each_failure_at_its_place_in_the_whole():
+    print("three parts merged: results in order, a failure in the second part at its whole index")
+    first = SteppedRun(results=["a", "b", "c"], cpu_s=10.0, power_up_points=100, sequence_points=30)
+    second = SteppedRun(results=["d", None, "f"], failures={1: ("ran over its bracket", None)}, cpu_s=20.0,
+                        power_up_points=200, sequence_points=40)
+    third = SteppedRun(results=[None, "h", "i"], failures={0: ("drifts", None)}, cpu_s=5.0, power_up_points=50,
+                       sequence_points=20)
+    whole = ring_table.merged([first, second, third])
+    assert whole.results == ["a", "b", "c", "d", None, "f", None, "h", "i"]
+    assert sorted(whole.failures) == [4, 6] and whole.failures[4][0] == "ran over its bracket"
+    assert (whole.cpu_s, whole.power_up_points, whole.sequence_points, whole.decks) == (35.0, 350, 90, 3)
+
+
+def test_a_table_built_from_split_decks_equals_the_one_from_whole_decks(monkeypatch, tmp_path):
+    print("the same known ring through the SPICE runner, whole and split four ways: equal tables, more decks")
+
+    def answer(header, cells, folder, points, vmid, vdd, title=""):
+        folder.mkdir(parents=True, exist_ok=True)
+        return Runner()(points)
+    monkeypatch.setattr(ring_table.ring_runs, "run_stepped", answer)
+    whole, whole_summary = ring_table.build(ring_table.spice_runner("", "", tmp_path / "whole", VMID, 3.3), VMID)
+    split, split_summary = ring_table.build(ring_table.spice_runner("", "", tmp_path / "split", VMID, 3.3, 4),
+                                            VMID)
+    assert split.to_dict() == whole.to_dict()
+    assert split_summary["ring_runs"] == whole_summary["ring_runs"]
+    assert split_summary["ring_decks"] > whole_summary["ring_decks"]
+    assert any(path.name.endswith("_3") for path in (tmp_path / "split").iterdir())
+    assert not any("_" in path.name for path in (tmp_path / "whole").iterdir())

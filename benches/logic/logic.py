@@ -21,6 +21,11 @@ CONFIGURATION = ROOT / "signoff" / "errclk.toml"
 RESET_TEST = ROOT / "tests" / "logic" / "reset_tb.sv"
 NO_FIT_CASE = "no_fit"
 
+# ngspice runs at once while the blocks are measured: the ring table runs beside the other blocks,
+# and its one long deck (about 40 points) in four parts, so the bench's wall time follows the ring
+# table and the wake rather than the sum of every run
+WORKERS = 4
+
 
 class BenchError(RuntimeError):
     pass
@@ -126,7 +131,8 @@ def model_blocks(folder, blocks_path):
         header = kit.header("tt")
         cells = kit.cell_netlists(bench_cells())
     figures = {}
-    blocks = characterise.measure(header, cells, folder / "blocks", "tt", figures, wake_run="restart")
+    blocks = characterise.measure(header, cells, folder / "blocks", "tt", figures, wake_run="restart",
+                                  workers=WORKERS)
     path = folder / "blocks_tt.json"
     blocks.to_json(path)
     print(f"blocks measured at tt in {figures.get('characterise_cpu_s', float('nan')):.0f} CPU s", flush=True)

@@ -4,6 +4,7 @@ import math
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -108,9 +109,8 @@ def place(cells, cell, name, nodes):
 
 
 def run(deck, folder):
-    started = cpu_seconds()
-    kit.run(deck, folder)
-    return cpu_seconds() - started
+    """CPU seconds of one ngspice run, its own alone, so that runs in threads do not count each other."""
+    return kit.run_timed(deck, folder)[1]
 
 
 def bias_lines(cells, msel, vdd):
@@ -475,11 +475,12 @@ def phase_good_window(header, cells, folder, vdd_logic, figures):
 
 # Ring
 
-def measure_ring(header, cells, folder, figures, vmid, divides=DIVIDES, margin_divides=ring_table.MARGIN_DIVIDES):
+def measure_ring(header, cells, folder, figures, vmid, divides=DIVIDES, margin_divides=ring_table.MARGIN_DIVIDES,
+                 workers=1):
     """The ring table for the N given at vmid, with its points, decks and CPU time in figures."""
     log(f"ring table for N = {', '.join(str(n) for n in divides)}")
     table, summary = ring_table.measure(header, cells, folder, vmid, header_value(header, "vdd"), divides,
-                                        margin_divides)
+                                        margin_divides, workers)
     figures.update(summary)
     return table
 
@@ -694,12 +695,23 @@ def timed(figures, part, runs):
     log(f"{part}: {figures[f'{part}_runs']} runs, {figures[f'{part}_cpu_s']:.1f} CPU s")
 
 
-def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES, phase_window=True):
+def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES, phase_window=True, on_vmid=None):
     """Pump curves at each M given, C_I, R_P, C_P, vmid and its impedance, C_I's standby leakage, the
-    reset pulse and the divider latency, each part's runs and CPU time in figures."""
+    reset pulse and the divider latency, each part's runs and CPU time in figures. on_vmid, if
+    given, is called with vmid as soon as it is measured, so that the ring table can start on it."""
     folder = Path(folder)
     vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
+
+    # Measure the loop filter, then vmid on bias_gen alone. The model's C_P lies across R_P, and
+    # pump_prop's output capacitance to vss, with vmid an AC ground, acts in parallel with it.
+    log("loop filter and vmid impedance")
+    timed(figures, "filter", [(filter_deck(header, cells), folder / "filter")])
+    c_i, r_p, c_p = filter_values(folder / "filter")
+    timed(figures, "vmid", [(vmid_deck(header, cells, vdd), folder / "vmid")])
+    vmid, z_vmid = vmid_values(folder / "vmid", (folder / "vmid" / "run.log").read_text())
+    if on_vmid is not None:
+        on_vmid(vmid)
 
     # Step both pumps through the grid at each M
     log(f"pump curves at M = {', '.join(str(m) for m in m_values)}, {corner}")
@@ -710,14 +722,6 @@ def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES, ph
     if drift > PUMP_DRIFT:
         raise CharacteriseError(f"a pump current still moves {drift * 100:.2f} % over the last quarter of its "
                                 f"hold, over {PUMP_DRIFT * 100:g} %")
-
-    # Measure the loop filter, then vmid on bias_gen alone. The model's C_P lies across R_P, and
-    # pump_prop's output capacitance to vss, with vmid an AC ground, acts in parallel with it.
-    log("loop filter and vmid impedance")
-    timed(figures, "filter", [(filter_deck(header, cells), folder / "filter")])
-    c_i, r_p, c_p = filter_values(folder / "filter")
-    timed(figures, "vmid", [(vmid_deck(header, cells, vdd), folder / "vmid")])
-    vmid, z_vmid = vmid_values(folder / "vmid", (folder / "vmid" / "run.log").read_text())
 
     # Add each idle pump's output capacitance at vmid to the node that it loads
     data = waves.read_raw(folder / "pumps" / "pump.raw")
@@ -749,8 +753,31 @@ def measure_blocks(header, cells, folder, corner, figures, m_values=M_VALUES, ph
 
 # Whole characterisation
 
+def blocks_beside_ring(header, cells, folder, corner, figures, m_values, phase_window, divides, margin_divides,
+                       workers):
+    """(measure_blocks' results, ring table), the table's decks running in a thread from the moment
+    vmid is known, split among the workers, while the other blocks are measured."""
+    ring_figures = {}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started = []
+
+        def on_vmid(vmid):
+            started.append(pool.submit(measure_ring, header, cells, folder / "ring", ring_figures, vmid, divides,
+                                       margin_divides, workers))
+        try:
+            parts = measure_blocks(header, cells, folder, corner, figures, m_values, phase_window, on_vmid=on_vmid)
+        finally:
+            # A failed block still waits for the table's decks, so that none runs on unseen
+            wait(started)
+    if not started:
+        raise CharacteriseError("the blocks gave no vmid, so the ring table never started")
+    ring = started[0].result()
+    figures.update(ring_figures)
+    return parts, ring
+
+
 def measure(header, cells, folder, corner, figures=None, wake_run=None, divides=DIVIDES,
-            margin_divides=ring_table.MARGIN_DIVIDES, wake_sweeps=None, phase_window=True):
+            margin_divides=ring_table.MARGIN_DIVIDES, wake_sweeps=None, phase_window=True, workers=1):
     """Blocks at one corner from the header and cell netlist given; figures collects the checks.
 
     The ring table holds what the model reads at the N in divides, with the margin rows' pairs at
@@ -758,7 +785,8 @@ def measure(header, cells, folder, corner, figures=None, wake_run=None, divides=
     are LoopBlocks. wake_run picks the transistor wake runs after the table: "sweep" runs the wake
     sweep at N = 16, 24 and 32 and leaves it in wake_sweeps, "restart" runs one short wake at N = 24
     for the ring's restart alone, and None or False runs none. phase_window measures the PFD's
-    phase-good window, which only lock detection against the model reads."""
+    phase-good window, which only lock detection against the model reads. workers > 1 runs the ring
+    table beside the other blocks and splits its long decks into that many at once."""
     if wake_run and wake_run not in WAKE_RUNS:
         raise CharacteriseError(f"wake_run must be one of {WAKE_RUNS} or None, not {wake_run!r}")
     wanted = {"sweep": SWEEP_DIVIDES, "restart": (RESTART_N,)}.get(wake_run, ())
@@ -775,11 +803,17 @@ def measure(header, cells, folder, corner, figures=None, wake_run=None, divides=
     single = len(divides) == 1
     m_values = (divides[0] // 4,) if single else M_VALUES
 
-    (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, (lag, lead),
-     (latency, stages)) = measure_blocks(header, cells, folder, corner, figures, m_values, phase_window)
+    if workers > 1:
+        # The ring table starts on bias_gen's vmid in a thread of its own while the blocks go on here
+        (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, (lag, lead), (latency, stages)), ring = \
+            blocks_beside_ring(header, cells, folder, corner, figures, m_values, phase_window, divides,
+                               margin_divides, workers)
+    else:
+        (pump_st, pump_prop, c_i, r_p, c_p, vmid, z_vmid, leakage, pulse, (lag, lead),
+         (latency, stages)) = measure_blocks(header, cells, folder, corner, figures, m_values, phase_window)
 
-    # Measure the ring table at bias_gen's vmid, before the wake runs, which a failed table would leave unused
-    ring = measure_ring(header, cells, folder / "ring", figures, vmid, divides, margin_divides)
+        # Measure the ring table at bias_gen's vmid, before the wake runs, which a failed table would leave unused
+        ring = measure_ring(header, cells, folder / "ring", figures, vmid, divides, margin_divides)
     figures["characterise_runs"] = figures["ring_decks"] + sum(figures[f"{part}_runs"] for part in BLOCK_PARTS)
     figures["characterise_cpu_s"] = cpu_seconds() - started
     log(f"{figures['characterise_runs']} ngspice runs, {figures['characterise_cpu_s']:.1f} CPU s, of which the "

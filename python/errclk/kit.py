@@ -154,6 +154,11 @@ def run(deck, folder, minutes=None):
 
     minutes is kept for the callers and bounds nothing: sign-off's own bench limit is the guard
     against a run that hangs."""
+    return run_timed(deck, folder)[0]
+
+
+def run_timed(deck, folder):
+    """(log text, CPU seconds of this ngspice run alone) of kit.run, for callers that run decks in threads."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -176,7 +181,7 @@ def run(deck, folder, minutes=None):
     run_record(folder, deck, log, failed, cpu)
     if failed:
         raise SimulationError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % process.returncode])[0]}")
-    return log
+    return log, cpu
 
 
 if __name__ == "__main__":

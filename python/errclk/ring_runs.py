@@ -272,6 +272,7 @@ class SteppedRun:
     cpu_s: float = 0.0
     power_up_points: int = 0
     sequence_points: int = 0
+    decks: int = 1
 
 
 def schedule(points):
@@ -393,9 +394,7 @@ def run_stepped(header, cells, folder, points, vmid, vdd, title="stepped ring po
     """SteppedRun of one stepped deck. A point that failed its checks carries its reason in failures,
     so the caller can run it again with a wider bracket; a deck that fails in ngspice raises."""
     text, held, timings = stepped_deck(header, cells, points, vmid, vdd, title)
-    before = cpu_seconds()
-    log = kit.run(start.deck(text, held=held), folder)
-    spent = cpu_seconds() - before
+    log, spent = kit.run_timed(start.deck(text, held=held), folder)
     data = measure.read_raw(Path(folder) / "ring.raw")
     outcome = SteppedRun(results=[], cpu_s=spent)
     for index, (result, reason) in enumerate(stepped_results(data, points, timings, vmid)):

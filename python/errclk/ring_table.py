@@ -2,6 +2,7 @@
 
 import itertools
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,10 @@ PAIR_STEP = 0.05
 PAIR_CENTRING = 10e-3
 CHORD_REACH = 25e-3
 PAIR_ROUNDS = 4
+
+# A deck split among workers keeps at least this many points a part, since each part pays its own
+# power-up (about 30 CPU s at tt, against about 13 s a point)
+CHUNK_POINTS = 3
 
 # A search count within this many counts of a decision is taken both ways, since the controller's
 # window holds one fb2 edge more or less with the phase at which it opens
@@ -170,7 +175,7 @@ class Builder:
             outcome = self.runner(points)
             if len(outcome.results) != len(points):
                 raise MeasureError(f"a ring deck of {len(points)} points returned {len(outcome.results)} results")
-            self.decks += 1
+            self.decks += outcome.decks
             self.cpu_s += outcome.cpu_s
             self.power_up_points += outcome.power_up_points
             self.sequence_points += outcome.sequence_points
@@ -358,21 +363,54 @@ def build(runner, vmid, divides=DIVIDES, margin_divides=MARGIN_DIVIDES):
     return table, summary
 
 
-def spice_runner(header, cells, folder, vmid, vdd):
-    """A runner of stepped ring decks through ring_runs, one folder a deck."""
+def chunks(points, workers):
+    """Contiguous runs of the points, one a worker, each of CHUNK_POINTS or more, in their order."""
+    count = max(1, min(workers, len(points) // CHUNK_POINTS))
+    size, extra = divmod(len(points), count)
+    parts, begin = [], 0
+    for index in range(count):
+        end = begin + size + (1 if index < extra else 0)
+        parts.append(points[begin:end])
+        begin = end
+    return parts
+
+
+def merged(outcomes):
+    """One SteppedRun of the outcomes of contiguous chunks, in the chunks' order."""
+    whole = ring_runs.SteppedRun(results=[], decks=0)
+    for outcome in outcomes:
+        whole.failures.update({len(whole.results) + index: failure for index, failure in outcome.failures.items()})
+        whole.results += outcome.results
+        whole.cpu_s += outcome.cpu_s
+        whole.power_up_points += outcome.power_up_points
+        whole.sequence_points += outcome.sequence_points
+        whole.decks += outcome.decks
+    return whole
+
+
+def spice_runner(header, cells, folder, vmid, vdd, workers=1):
+    """A runner of stepped ring decks through ring_runs, one folder a deck. With workers above one,
+    a long list of points is split into contiguous chunks that run as that many decks at once."""
     numbers = itertools.count()
 
     def run(points):
         number = next(numbers)
-        return ring_runs.run_stepped(header, cells, Path(folder) / f"deck{number:02d}", points, vmid, vdd,
-                                     title=f"ring table deck {number}")
+        parts = chunks(points, workers)
+        if len(parts) == 1:
+            return ring_runs.run_stepped(header, cells, Path(folder) / f"deck{number:02d}", points, vmid, vdd,
+                                         title=f"ring table deck {number}")
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            futures = [pool.submit(ring_runs.run_stepped, header, cells, Path(folder) / f"deck{number:02d}_{index}",
+                                   part, vmid, vdd, title=f"ring table deck {number}, part {index}")
+                       for index, part in enumerate(parts)]
+            return merged([future.result() for future in futures])
     return run
 
 
-def measure(header, cells, folder, vmid, vdd, divides=DIVIDES, margin_divides=MARGIN_DIVIDES):
+def measure(header, cells, folder, vmid, vdd, divides=DIVIDES, margin_divides=MARGIN_DIVIDES, workers=1):
     """RingTable and summary figures of the ring at the corner of header, with the controls at vmid
-    where the chip's search forces them."""
-    table, summary = build(spice_runner(header, cells, folder, vmid, vdd), vmid, divides, margin_divides)
+    where the chip's search forces them. workers > 1 splits each long deck into that many at once."""
+    table, summary = build(spice_runner(header, cells, folder, vmid, vdd, workers), vmid, divides, margin_divides)
     log(f"{summary['ring_runs']} points in {summary['ring_decks']} decks, {summary['ring_cpu_s']:.0f} CPU s, "
         f"{summary['ring_power_up_steps']} time points in the power-ups and {summary['ring_sequence_steps']} after")
     return table, summary
