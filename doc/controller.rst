@@ -209,7 +209,9 @@ The controller is checked at three levels, all in Icarus 13 through cocotb 2.1.
   fb2 in search and in lock, the registers, the wake order, a write of N in standby and a standby
   during search. ``make test`` runs them.
 * The logic bench ``benches/logic/logic.py`` measures the blocks at tt with
-  ``errclk.characterise``, closes the RTL around the model (``errclk.model``) one reference cycle
+  ``errclk.characterise``, up to four ngspice runs at once: the ring table starts on bias_gen's
+  vmid beside the pumps, PFD and divider, and its long deck of about 40 points runs in four parts.
+  It then closes the RTL around the model (``errclk.model``) one reference cycle
   at a time and checks every cycle that lock rises only after 64 good cycles, that 8 failed cycles
   or a slip of 3 counts drop it, that ``locked`` and ``cal_fail`` are never high together, and that
   the falling-edge controls are what the model was given. It also runs the Icarus reset test

@@ -419,3 +419,48 @@ def test_preset_rings_give_the_two_points_vmid_and_k_p(monkeypatch):
     assert settling.two_point_vi(*points, 3.0e9) == pytest.approx(1.55, abs=1e-9)
     assert len(decks) == 1 and [ring.vp for ring in decks[0]] == [None, None, pytest.approx(1.5),
                                                                   pytest.approx(1.7)]
+
+
+def test_loop_runs_run_the_ten_cycles_beside_the_settling_run(monkeypatch, tmp_path):
+    print("the ten-cycle run starts before the settling run ends, and a failed settling run still waits for it")
+    import threading
+    import types
+
+    from errclk import model, settling
+    started = threading.Event()
+    finished = []
+
+    def ten_cycles(folder, header, cells, band, msel, vi, target):
+        started.set()
+        finished.append("ten")
+        return types.SimpleNamespace(ref_count=10, fb_count=10, first_error_s=-2.7e-10, vi_change_v=1e-3,
+                                     vp_offset_v=2e-2, vmid_excursion_v=3e-3, cpu_s=5.0)
+
+    def settling_run(folder, header, cells, model_in, vi, zero_hz, phase_step, corner=""):
+        # The ten cycles must have begun while this run is still going
+        assert started.wait(10)
+        return types.SimpleNamespace(locked=True, offset_s=-2e-11, cpu_s=7.0)
+
+    blocks = types.SimpleNamespace(ring=types.SimpleNamespace(search=lambda n: 16), vmid=1.65, corner="tt",
+                                   divider_latency_s=5e-10)
+    point = types.SimpleNamespace(vi=1.45, zero_hz=lambda: 0.4e6)
+    monkeypatch.setattr(model, "lock_point", lambda blocks, n, band: point)
+    monkeypatch.setattr(settling, "preset_rings", lambda *args: ([(1.4, 3.05e9), (1.5, 2.95e9)], 1.65, -3e8, 1.0))
+    monkeypatch.setattr(settling, "two_point_vi", lambda first, second, target: 1.44)
+    monkeypatch.setattr(settling, "linear_law", lambda *args: None)
+    monkeypatch.setattr(settling, "fit_stand_in", lambda *args: types.SimpleNamespace(frequency=None))
+    monkeypatch.setattr(settling, "preset_vi", lambda *args: 1.443)
+    monkeypatch.setattr(settling, "ten_cycle_run", ten_cycles)
+    monkeypatch.setattr(settling, "settling_run", settling_run)
+    runs = settling.loop_runs(tmp_path, "* header", "* cells", blocks)
+    assert runs.ten_cycles.fb_count == 10 and runs.settling.offset_s == -2e-11 and runs.vi_preset == 1.44
+
+    def failing(*args, **keywords):
+        assert started.wait(10)
+        raise SettlingError("the settling run never locked")
+    started.clear()
+    finished.clear()
+    monkeypatch.setattr(settling, "settling_run", failing)
+    with pytest.raises(SettlingError, match="never locked"):
+        settling.loop_runs(tmp_path, "* header", "* cells", blocks)
+    assert finished == ["ten"]

@@ -2,8 +2,8 @@
 
 import math
 import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,11 +66,6 @@ class SettlingError(MeasureError):
 
 def log(text):
     print(f"loop runs: {text}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def header_value(header, name):
@@ -430,11 +425,9 @@ def settling_run(folder, header, cells, model, vi, zero_hz, phase_step=SETTLING_
     msel = model.n // 4 - 4 if msel is None else msel
     vdd_logic = header_value(header, "vdd_logic")
     settle_after, stop = settling_length(zero_hz)
-    started = cpu_seconds()
     deck = start.deck(settling_deck(header, cells, model, vi, phase_step, stop, msel), held=SETTLING_HELD,
                       presets={"vi": vi, "cpi": vi})
-    kit.run(deck, folder)
-    spent = cpu_seconds() - started
+    _, spent = kit.run_timed(deck, folder)
 
     data = measure.read_raw(folder / "settling.raw")
     vi_start = preset_held(measure.vector(data, "time"), measure.vector(data, "v(vi)"), vi)
@@ -577,10 +570,8 @@ def ten_cycle_run(folder, header, cells, band, msel, vi, f_vco=F_TARGET, error=T
     vdd = header_value(header, "vdd")
     vdd_logic = header_value(header, "vdd_logic")
     after = (cycles - 0.5) * T_REF
-    started = cpu_seconds()
     deck = loop_deck(header, cells, band, msel, vi, error, after, vdd_logic, f_vco, title="errclk ten-cycle run")
-    log_text = kit.run(loop_power_up(deck, vi), folder)
-    spent = cpu_seconds() - started
+    log_text, spent = kit.run_timed(loop_power_up(deck, vi), folder)
     first_ref = placed(log_text)["ref_first"]
 
     data = measure.read_raw(folder / "loop.raw")
@@ -714,19 +705,27 @@ def loop_runs(folder, header, cells, blocks, n=N, phase_step=SETTLING_STEP):
     vi_preset = two_point_vi(*points, target)
     log(f"v_i preset {vi_preset:.4f} V, K_P {k_p / 1e6:.0f} MHz/V, vmid {vmid:.4f} V ({ring_cpu:.0f} CPU s)")
 
-    # Ten cycles of the whole loop from lock
-    ten = ten_cycle_run(folder / "ten_cycles", header, cells, band, n // 4 - 4, vi_preset, target)
+    # Ten cycles of the whole loop from lock, in a thread of their own beside the settling run, since
+    # neither reads the other
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        running = pool.submit(ten_cycle_run, folder / "ten_cycles", header, cells, band, n // 4 - 4, vi_preset,
+                              target)
+
+        # Settling run on the stand-in, whose law meets the measured points
+        try:
+            law = linear_law(*points, vmid, k_p)
+            model_in = fit_stand_in(law, band, n, vmid, vi_preset, blocks.divider_latency_s)
+            vi_settling = preset_vi(model_in.frequency, target, vmid)
+            log(f"settling run from v_i {vi_settling:.4f} V, step {phase_step * 1e12:.0f} ps")
+            settling = settling_run(folder / "settling", header, cells, model_in, vi_settling, point.zero_hz(),
+                                    phase_step, corner=blocks.corner)
+        finally:
+            # A failed settling run still waits for the ten cycles, so that no run goes on unseen
+            wait([running])
+        ten = running.result()
     log(f"ten-cycle run: counts {ten.ref_count}/{ten.fb_count}, first error {ten.first_error_s * 1e12:.0f} ps, "
         f"v_i {ten.vi_change_v * 1e3:+.2f} mV, v_p {ten.vp_offset_v * 1e3:+.2f} mV, vmid excursion "
         f"{ten.vmid_excursion_v * 1e3:.1f} mV ({ten.cpu_s:.0f} CPU s)")
-
-    # Settling run on the stand-in, whose law meets the measured points
-    law = linear_law(*points, vmid, k_p)
-    model_in = fit_stand_in(law, band, n, vmid, vi_preset, blocks.divider_latency_s)
-    vi_settling = preset_vi(model_in.frequency, target, vmid)
-    log(f"settling run from v_i {vi_settling:.4f} V, step {phase_step * 1e12:.0f} ps")
-    settling = settling_run(folder / "settling", header, cells, model_in, vi_settling, point.zero_hz(), phase_step,
-                            corner=blocks.corner)
     log(f"settling run: locked {int(settling.locked)}, offset {settling.offset_s * 1e12:.1f} ps "
         f"({settling.cpu_s:.0f} CPU s)")
     return LoopRuns(band=band, n=n, vi_preset=vi_preset, vi_settling=vi_settling, zero_hz=point.zero_hz(),
