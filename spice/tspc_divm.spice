@@ -65,18 +65,23 @@ xp_1r x1_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_1x x1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 * Discharge y1 fast and keep the q1 pulldown weak, so q1 dips little at each clk rise while it
 * stays high. The slow falling edge of q1 only sets the duty cycle of out.
+* The rising path clk, y1, q1, q1b, out sets when the first fb edge after a wake reaches the PFD,
+* so it is sized for speed: 1.2u in the y1 stack, 2.4u on q1 and the larger q1b and out stages
+* took 25 ps off the chain's first-edge latency at ff_cold and 51 ps at ss_hot against 0.8u, 1.5u,
+* q1b at 1.6u/0.8u and out at 3u/1.5u (divider deck of the characterisation).
 xp_1c y1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
-xn_1c y1 x1 y1_n vss sg13_lv_nmos w=0.8u l=0.13u
-xn_1d y1_n clk vss vss sg13_lv_nmos w=0.8u l=0.13u
-xp_1e q1 y1 vdd_logic vdd_logic sg13_lv_pmos w=1.5u l=0.13u
+xn_1c y1 x1 y1_n vss sg13_lv_nmos w=1.2u l=0.13u
+xn_1d y1_n clk vss vss sg13_lv_nmos w=1.2u l=0.13u
+xp_1e q1 y1 vdd_logic vdd_logic sg13_lv_pmos w=2.4u l=0.13u
 xn_1e q1 clk q1_n vss sg13_lv_nmos w=0.3u l=0.13u
 xn_1f q1_n y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * In reset the stack node below q1 is held at vdd_logic. Left alone, clk edges in reset
 * pumped it to 1.6 V at ss_hot, above the lv limit. Flops 2 to 4 have the same.
 xp_1n q1_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_1s q1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
-xp_1i q1b q1 vdd_logic vdd_logic sg13_lv_pmos w=1.6u l=0.13u
-xn_1i q1b q1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+* q1b drives the 6.75 um out driver at a fanout of about 2
+xp_1i q1b q1 vdd_logic vdd_logic sg13_lv_pmos w=2.4u l=0.13u
+xn_1i q1b q1 vss vss sg13_lv_nmos w=1.6u l=0.13u
 
 * flop 2, q1 to q2
 * flops 2 to 4 keep the first sizing, because they drive only the next flop and the taps
@@ -136,9 +141,10 @@ xp_4n q4b_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 xp_4s q4b rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.13u
 
 * drive out
-* about 4 fF of flop clock pin, 5 fF of tspc_div2 clock and 8 fF of wire
-xp_5 out q1b vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u
-xn_5 out q1b vss vss sg13_lv_nmos w=1.5u l=0.13u
+* about 4 fF of flop clock pin, 5 fF of tspc_div2 clock and 8 fF of wire; sized for a fast rise,
+* since this edge is the first fb edge after a wake
+xp_5 out q1b vdd_logic vdd_logic sg13_lv_pmos w=4.5u l=0.13u
+xn_5 out q1b vss vss sg13_lv_nmos w=2.25u l=0.13u
 
 * hold floating nodes
 * These pfet stack nodes and q2b to q4b float high for part of a cycle and took up to 0.13 V
