@@ -192,7 +192,9 @@ whole bench CPU s               1476        1913        1433
 
 The bench still needs more than the 900 CPU s a corner that CI's budget leaves for it. The
 ten-cycle run is held to 50 steps a ring period for its whole 103 ns, and the settling run to five
-time constants of the zero at trtol = 1.
+time constants of the zero at trtol = 1. The two runs read nothing of each other, so the ten-cycle
+run goes in a thread beside the settling run, and the bench's wall time follows the longer of
+the two rather than their sum; each run's CPU time is that of its own ngspice process.
 
 Whole transistor run
 --------------------
