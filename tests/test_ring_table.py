@@ -600,3 +600,15 @@ def test_a_table_built_from_split_decks_equals_the_one_from_whole_decks(monkeypa
     assert split_summary["ring_decks"] > whole_summary["ring_decks"]
     assert any(path.name.endswith("_3") for path in (tmp_path / "split").iterdir())
     assert not any("_" in path.name for path in (tmp_path / "whole").iterdir())
+
+
+def test_a_ring_deck_stops_on_a_whole_number_of_steps():
+    print("the stop of a ring deck is the next whole number of its step cap, never below the wanted length")
+    for fastest, slowest in ((4.5e9, 1.8e9), (2.3e9, 1.1e9), (9.9e9, 2.6e9)):
+        step, stop = ring_runs.window(fastest, slowest)
+        wanted = max(ring_runs.SETTLE_TIME, ring_runs.SETTLE_PERIODS / slowest) + (ring_runs.MEASURE_PERIODS + 1) / slowest
+        steps = stop / step
+        assert abs(steps - round(steps)) < 1e-6
+        assert wanted <= stop < wanted + step
+    with pytest.raises(MeasureError):
+        ring_runs.window(1e9, 2e9)

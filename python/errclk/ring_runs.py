@@ -1,5 +1,6 @@
 """Ring runs from the power-up start"""
 
+import math
 import re
 import resource
 from dataclasses import dataclass, field
@@ -59,7 +60,12 @@ def window(fastest_hz, slowest_hz):
     if not 0 < slowest_hz <= fastest_hz:
         raise MeasureError(f"a ring deck needs 0 < slowest <= fastest, got {slowest_hz:g}, {fastest_hz:g}")
     settle = max(SETTLE_TIME, SETTLE_PERIODS / slowest_hz)
-    return min(1 / (STEPS_PER_PERIOD * fastest_hz), MAX_STEP), settle + (MEASURE_PERIODS + 1) / slowest_hz
+    step = min(1 / (STEPS_PER_PERIOD * fastest_hz), MAX_STEP)
+
+    # End on a whole number of steps: a band-pick deck at ff_cold that stopped half a step off the
+    # step cap's grid reached its stop and then failed "Timestep too small" on a remainder of 1e-20 s
+    stop = settle + (MEASURE_PERIODS + 1) / slowest_hz
+    return step, math.ceil(round(stop / step, 6)) * step
 
 
 def deck(header, cells, rings, fastest_hz, slowest_hz, title="ring runs"):
