@@ -63,18 +63,20 @@ xp_1r x1_p rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
 * xp_1x holds x1 high in reset also while clk rests high, when x1 would otherwise be held
 * by its charge alone. Flops 2 to 4 have the same.
 xp_1x x1 rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
-* Discharge y1 fast and keep the q1 pulldown weak, so q1 dips little at each clk rise while it
-* stays high. The slow falling edge of q1 only sets the duty cycle of out.
+* Discharge y1 fast and keep the q1 pulldown weak, a fifth of the pullup, so q1 dips little at each
+* clk rise while it stays high. The slow falling edge of q1 sets the duty cycle of out, and with
+* q1b's load it sets the highest count: at 0.3u under q1b at 2.4u/1.6u, fb was wrong from 7.5 GHz
+* of chain input at tt, against 8.5 GHz counted with 0.45u.
 * The rising path clk, y1, q1, q1b, out sets when the first fb edge after a wake reaches the PFD,
 * so it is sized for speed: 1.2u in the y1 stack, 2.4u on q1 and the larger q1b and out stages
-* took 25 ps off the chain's first-edge latency at ff_cold and 51 ps at ss_hot against 0.8u, 1.5u,
-* q1b at 1.6u/0.8u and out at 3u/1.5u (divider deck of the characterisation).
+* took 22 ps off the chain's first-edge latency at ff_cold, 32 ps at tt and 47 ps at ss_hot against
+* 0.8u, 1.5u, q1b at 1.6u/0.8u and out at 3u/1.5u (divider deck of the characterisation).
 xp_1c y1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.45u l=0.13u
 xn_1c y1 x1 y1_n vss sg13_lv_nmos w=1.2u l=0.13u
 xn_1d y1_n clk vss vss sg13_lv_nmos w=1.2u l=0.13u
 xp_1e q1 y1 vdd_logic vdd_logic sg13_lv_pmos w=2.4u l=0.13u
-xn_1e q1 clk q1_n vss sg13_lv_nmos w=0.3u l=0.13u
-xn_1f q1_n y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn_1e q1 clk q1_n vss sg13_lv_nmos w=0.45u l=0.13u
+xn_1f q1_n y1 vss vss sg13_lv_nmos w=0.45u l=0.13u
 * In reset the stack node below q1 is held at vdd_logic. Left alone, clk edges in reset
 * pumped it to 1.6 V at ss_hot, above the lv limit. Flops 2 to 4 have the same.
 xp_1n q1_n rst_n vdd_logic vdd_logic sg13_lv_pmos w=0.15u l=0.13u
