@@ -241,10 +241,10 @@ falling edge after t0              ``pfd_rst`` falls, ``pump_en`` rises, ``int_i
 In the wake runs at tt, ss_hot and ff_cold, at N = 16, 24 and 32, both phase_good samples that
 each run reads after the release stayed high, and in the relock runs against the model lock was
 held, so ``locked`` stays high through a plain standby and wake and no recalibration follows (Loop
-dynamics). Each corner and N was run at one phase of the ring, and at ff_cold, N = 32 the first
-error bounded over every phase reaches 4.7 ps past the late edge of the window, where the model
-sampled one phase_good low. The wake has not been run at ss_cold, where runs of the divider chain
-alone put the first compare at N = 32 up to about 0.2 ns past the window. The outputs stop while
+dynamics). Each corner and N was run at one phase of the ring, and the first error bounded over
+every phase lies inside the window by at least 17.6 ps, at ff_cold, N = 32. The wake has not been
+run at ss_cold, where runs of the divider chain alone, before the present ``tspc_divm``, put the
+first compare at N = 32 up to about 0.2 ns past the window. The outputs stop while
 the ring is stopped. v_i droops by C_I's leakage while the loop is parked, and the relock rows of
 the Loop dynamics table are taken after 20 us of standby.
 A standby during calibration stops it, and the calibration starts again from the settle step after
@@ -259,8 +259,8 @@ Electrical characteristics
 
 Unless a row says otherwise, every figure below was printed by CI on a clean clone of 0f660d0,
 which signed off both configurations (``SIGNOFF PASS``). The Loop dynamics table is the model
-bench's in CI on a clean clone of a4035dd, after the dividers' reset changed; that sign-off did not
-pass (``README.md``, Results), and the other tables have not been taken again since the change. The source column says where each
+bench's in CI on a clean clone of 9225df9, after the dividers' reset and ``tspc_divm`` changed
+(``README.md``, Results), and the other tables have not been taken again since those changes. The source column says where each
 figure comes from. "Model" is the sampled loop model fitted to the blocks that the same bench
 simulated at that corner, with the extracted ring. "Schematic" is a simulation of the
 hand-written transistor netlists with the kit's junction areas and estimated wire capacitance.
@@ -320,39 +320,39 @@ Loop dynamics
 =========================================  ==========  ==========  ==========  ============  ==========  ======================
 parameter                                  tt          ss_hot      ff_cold     limit         source      run
 =========================================  ==========  ==========  ==========  ============  ==========  ======================
-phase margin, N = 16                       68.8 deg    65.3 deg    62.6 deg    50 deg min    model       ``model`` bench
-phase margin, N = 32                       71.0 deg    65.7 deg    64.9 deg    50 deg min    model       ``model`` bench
+phase margin, N = 16                       68.8 deg    65.4 deg    62.6 deg    50 deg min    model       ``model`` bench
+phase margin, N = 32                       71.0 deg    65.8 deg    64.9 deg    50 deg min    model       ``model`` bench
 closed-loop bandwidth, lowest-highest      4.32-5.20   4.77-5.68   3.55-4.26   1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
 crossover, lowest-highest                  3.06-3.64   3.13-3.63   2.49-2.98   1.5-6 MHz     model       ``model`` bench
                                            MHz         MHz         MHz
-relock to 50 ps after 20 us standby,       0.29,       0.29,       0.42,       1.5 us max    model       ``model`` bench
-N = 16 and 32, lock detection in the loop  0.14 us     0.17 us     0.38 us
-first phase error on wake, bounded over    567 ps      933 ps      490 ps      1200 ps max   schematic   ``model`` bench,
+relock to 50 ps after 20 us standby,       0.13,       0.32,       0.43,       1.5 us max    model       ``model`` bench
+N = 16 and 32, lock detection in the loop  0.14 us     0.17 us     0.37 us
+first phase error on wake, bounded over    535 ps      886 ps      467 ps      1200 ps max   schematic   ``model`` bench,
 the ring's phase, N = 16, 24 and 32                                                          and         wake runs
                                                                                              extracted
-margin of that error inside the PFD's      87.8 ps     21.8 ps     -4.7 ps     0 ps min      schematic   ``model`` bench,
-phase-good window                                                  missed                    and         wake runs
+margin of that error inside the PFD's      120.3 ps    68.9 ps     17.6 ps     0 ps min      schematic   ``model`` bench,
+phase-good window                                                                            and         wake runs
                                                                                              extracted
 longest run of low phase_good samples      0           0           0           0 max         schematic   ``model`` bench,
 after a wake, N = 16, 24 and 32                                                              and         wake runs
                                                                                              extracted
-integrated jitter, 10 kHz-62.5 MHz,        6.25 ps     7.68 ps     6.39 ps     8 ps max      model       ``model`` bench
+integrated jitter, 10 kHz-62.5 MHz,        6.24 ps     7.67 ps     6.39 ps     8 ps max      model       ``model`` bench
 3.0 GHz                                                                                      estimate
-relock time saved by the self-tracking     0.0 %       0.0 %       -2.2 %       30 % min      model       ``model`` bench
+relock time saved by the self-tracking     0.0 %       4.4 %       0.0 %        30 % min      model       ``model`` bench
 pump                                                                           (stretch)
 =========================================  ==========  ==========  ==========  ============  ==========  ======================
 
 The wake rows come from wake runs at N = 16, 24 and 32, in which ring_bias, the ring, the
 dividers, the PFD and both pumps run on transistors, with the HBTs of the dividers and the output
 buffer at the ambient temperature (``doc/model.rst``). Each run reads the first error at one phase
-of the ring at the dividers' release and bounds it over every phase. At ff_cold, N = 32 the bound
-lies 4.7 ps beyond the PFD's late threshold of 485 ps, though the run itself (343 ps) kept every
-phase_good sample high, and it is listed in ``signoff/pending``. The relock rows run the controller
+of the ring at the dividers' release and bounds it over every phase. The bound is late-limited at
+N = 32 at every corner, and at ff_cold it lies 17.6 ps inside the PFD's late threshold of 485 ps.
+The relock rows run the controller
 RTL against the model from both bounds of the first error at the same N, with lock detection in the
 loop, so a loss of lock and its recalibration would count in the relock time. The jitter is an estimate that combines the
 ring's impulse sensitivity with device noise from ``.noise`` (``doc/jitter.rst``). It meets its
-limit at ss_hot with 0.32 ps to spare, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
+limit at ss_hot with 0.33 ps to spare, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
 (``doc/design_notes/loop-bandwidth-jitter.rst``). The stretch row on the self-tracking pump is
 missed at every corner. A relock starts from an error under 1 ns, which moves v_i far less than
 the 0.6 V over which the self-tracking current doubles, so both pumps settle alike.
@@ -577,8 +577,8 @@ extracted ring in CI on 0f660d0 (drawn by ``scripts/plot_tuning.py``, ``make tun
 Phase noise at 3.0 GHz by source at ss_hot, the corner with the most jitter, a model estimate from
 the schematic blocks and the extracted ring as described in ``doc/jitter.rst``. It was drawn by
 ``scripts/plot_phase_noise.py`` from ``make model CORNER=ss_hot`` on 45dad9d, whose estimate
-(7.78 ps) equals that of CI on 0f660d0. CI on a4035dd, after the dividers' reset changed, gave
-7.68 ps (Loop dynamics).
+(7.78 ps) equals that of CI on 0f660d0. CI on 9225df9, after the dividers' reset and
+``tspc_divm`` changed, gave 7.67 ps (Loop dynamics).
 
 .. image:: ring_osc_layout.png
 

@@ -78,9 +78,9 @@ First review
      - transistor wake of the whole IP at N = 16, 24 and 32 at every corner (rows wake_first_error,
        wake_window_margin, wake_phase_good), relock rows with the controller's lock detection, and
        a cocotb check of the order of the controls.
-     - partly. A wake at ss_hot had dropped lock (3.7 ns at N = 32). The dividers now take the 1.2 V
-       reset with defined rest states, and the first compare lands in the window, but at ff_cold,
-       N = 32 its bound lies 4.65 ps late (note "Wake first error", pending).
+     - yes, one phase a corner. A wake at ss_hot dropped lock; with the dividers' 1.2 V reset,
+       rest states and a faster tspc_divm, the bounded first compare lies at least 17.6 ps inside
+       the window (note "Wake first error").
    * - R8
      - A change of N while running never relocks.
      - medium

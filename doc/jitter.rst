@@ -241,7 +241,8 @@ CPU of the estimate (s)         129     139     166
 ==============================  ======  ======  =======
 
 The row's limit is 8 ps, and ss_hot meets it with 0.22 ps to spare. CI on a clean clone of
-a4035dd, after the dividers' reset changed, gave 6.25, 7.68 and 6.39 ps at tt, ss_hot and ff_cold,
+9225df9, after the dividers' reset and ``tspc_divm`` changed, gave 6.24, 7.67 and 6.39 ps at tt,
+ss_hot and ff_cold,
 and its breakdown has not been copied here. With R_P at 2.0 kohm the
 estimate was 6.57, 8.08 and 6.77 ps (model bench on 37aa793), and the wider loop took it under the
 limit. The ring's own devices set the estimate at every corner, through their white noise (10.1 to

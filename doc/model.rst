@@ -348,9 +348,8 @@ What the model leaves out
 Results
 -------
 
-The figures below were printed by the model bench in CI on a clean clone of a4035dd (sign-off of
-``signoff/errclk.toml``, which did not pass as a whole; ``README.md``, Results), with R_P at
-2.3 kohm. ring_osc is its extracted layout (``build/extracted/ring_osc_sim.spice`` from ``make
+The figures below were printed by the model bench in CI on a clean clone of 9225df9 (sign-off of
+``signoff/errclk.toml``; ``README.md``, Results), with R_P at 2.3 kohm. ring_osc is its extracted layout (``build/extracted/ring_osc_sim.spice`` from ``make
 extract``) and every other block its schematic. The rows come from the model fitted to the blocks
 of the same run, the wake rows from the transistor wake runs, and the jitter from the estimate of
 ``noise.py``. The CPU times were taken while CI ran eight or more simulations at once, on a machine
@@ -360,21 +359,21 @@ that ran the same ring deck alone in 50.5 CPU s against 17.5 s for the run on 0f
 =============================  ============  ============  ============  ================
 figure                         tt            ss_hot        ff_cold       limit
 =============================  ============  ============  ============  ================
-``pm_n16_deg``                 68.8          65.3          62.6          50 min
-``pm_n32_deg``                 71.0          65.7          64.9          50 min
+``pm_n16_deg``                 68.8          65.4          62.6          50 min
+``pm_n32_deg``                 71.0          65.8          64.9          50 min
 ``fc_min_mhz``                 3.06          3.13          2.49          1.5 min
 ``fc_max_mhz``                 3.64          3.63          2.98          6 max
 ``bw_min_mhz``                 4.32          4.77          3.55          1.5 min
 ``bw_max_mhz``                 5.20          5.68          4.26          6 max
-``relock_n16_us``              0.29          0.29          0.42          1.5 max
-``relock_n32_us``              0.14          0.17          0.38          1.5 max
-``wake_first_error_bound_ps``  567.2         933.3         489.7         1200 max
-``wake_window_margin_ps``      87.8          21.8          -4.65         0 min, missed
+``relock_n16_us``              0.13          0.32          0.43          1.5 max
+``relock_n32_us``              0.14          0.17          0.37          1.5 max
+``wake_first_error_bound_ps``  534.7         886.1         467.4         1200 max
+``wake_window_margin_ps``      120.3         68.9          17.6          0 min
 ``wake_good_low_run``          0             0             0             0 max
 ``coldstart_locked``           1             1             1             1 min
 ``coldstart_us``               12.4          12.1          12.3          20 max, stretch
-``st_speedup_pct``             0.0           0.0           -2.2          30 min, stretch
-``jitter_rms_ps``              6.25          7.68          6.39          8 max
+``st_speedup_pct``             0.0           4.4           0.0           30 min, stretch
+``jitter_rms_ps``              6.24          7.67          6.39          8 max
 =============================  ============  ============  ============  ================
 
 With R_P at 2.0 kohm (model bench on 37aa793) the margins were 68.9, 68.6 and 58.8 degrees at
@@ -388,10 +387,10 @@ figure                     tt            ss_hot        ff_cold
 =========================  ============  ============  ============
 ``ring_runs``              64            70            53
 ``ring_decks``             6             7             6
-``ring_cpu_s``             942           1021          995
-``characterise_cpu_s``     1336          1373          1369
-``wake_cpu_s``             1352          1306          1727
-``cpu_s``                  3167          3182          3618
+``ring_cpu_s``             762           749           732
+``characterise_cpu_s``     1060          1045          1070
+``wake_cpu_s``             1227          1187          1516
+``cpu_s``                  2678          2620          2998
 =========================  ============  ============  ============
 
 ``characterise_cpu_s`` holds the pump sweeps (50 to 62 s), the reset pulse and divider latency
@@ -404,7 +403,8 @@ and K_P = -373 MHz/V at N = 16 (band 5) against -754 and -373 from the old table
 -427 MHz/V at N = 32 (band 12) against -742 and -427.
 
 The characterisation is budgeted at 500 CPU s a corner, so that CI stays within its 150 CPU
-minutes. In the CI run above it took 496 to 539 s, so only ff_cold was within it. The loop bench
+minutes. In CI on 0f660d0 it took 496 to 539 s, so only ff_cold was within it; in the CI run
+above, on a slower machine, it took 1045 to 1070 s. The loop bench
 builds the table for N = 24 alone, without pairs and without bands 0 and 31, and measures the
 pumps at M = 6 alone. In ``make loop-runs CORNER=tt`` its characterisation took 107 CPU s, of which
 the table's 11 points in 4 decks took 69 s and the pump sweep 10.5 s.

@@ -81,46 +81,60 @@ The wake deck now runs every HBT of ``cml_div2`` and ``cml_outbuf`` without self
 runs at tt and ff_cold later stopped the same way at ``xdiv2.xqshn`` at the release (note "Wake
 runs stopped on a self-heating NaN").
 
+Late side
+---------
+
+The model bench in CI on a clean clone of a4035dd bounded the first error over the ring's phase
+from one run at phase 0 at each corner and N, and every corner was late-limited at N = 32: the
+window margins came to 87.8 ps at tt, 21.8 ps at ss_hot and -4.65 ps at ff_cold (bound 489.7 ps
+against a late threshold of 485 ps), although the run itself landed 142 ps inside. At N = 32 the
+bound is the offset of the first error from the wait, plus half a ring period and one period, so
+only the time from the counted ring edge to the ``fb`` edge moves it; an earlier release moves
+the wait and the first error together. The wake bench on that cell at ff_cold, N = 32, four phases
+of the ring (band 7 from its own band pick), gave first errors of 378.4, 186.3, 251.1 and 311.0 ps
+after waits of 257.1, 66.8, 129.8 and 191.4 ps and a bound of 438.1 ps, 46.9 ps inside; that run
+is not recorded in ``doc/results``.
+
+The late side of the chain is ``cml_to_cmos`` and ``tspc_divm``, 135 and 143 ps of the 320 ps
+first-edge latency at ff_cold. ``tspc_divm``'s rising path to ``out`` is now sized for speed, with
+q1's pulldown widened to keep the top count (note "tspc_divm: a faster first fb edge cost the top
+count"), which took the latency to 298, 444 and 688 ps at ff_cold, tt and ss_hot from 320, 476 and
+735 ps.
+
 Results
 -------
 
-The wake bench on this cell at ff_cold, N = 32, with ring_en at phase 0 and the extracted ring,
-run on for twelve compares, with self-heating on in every HBT but the reset chains': first error
-378.5 ps after a wait of 258.0 ps, the next compares 404 to 437 ps, and every phase_good sample
-high (schematic and extracted, ``python3 benches/wake/wake.py --corner ff_cold --divides 32
---phases 1 --compares 12``).
-
-The model bench in CI on a clean clone of a4035dd woke the IP once at each corner and N, at phase
+The model bench in CI on a clean clone of 9225df9 woke the IP once at each corner and N, at phase
 0, read two compares, and bounded the first error over the ring's phase, with the HBTs of
 ``cml_div2`` and ``cml_outbuf`` at the ambient temperature (schematic and extracted):
 
-=========  ======  ===============  ============  ==================  ===============  ============
-corner     N       first error      wait          bounds              window (lag)     low samples
-=========  ======  ===============  ============  ==================  ===============  ============
-tt         16      242.7 ps         531.5 ps      -257.3 to 461.2 ps                   0
-tt         24      161.0 ps         62.8 ps       98.2 to 494.3 ps                     0
-tt         32      317.2 ps         45.4 ps       271.8 to 567.2 ps   655 ps           0
-ss_hot     16      532.0 ps         511.6 ps      32.0 to 770.3 ps                     0
-ss_hot     24      476.6 ps         107.8 ps      368.8 to 809.9 ps                    0
-ss_hot     32      811.8 ps         253.5 ps      561.8 to 933.3 ps   955 ps           0
-ff_cold    16      -205.5 ps        229.9 ps      -435.4 to 294.5 ps                   0
-ff_cold    24      -38.7 ps         42.4 ps       -81.0 to 294.7 ps                    0
-ff_cold    32      343.1 ps         228.4 ps      114.7 to 489.7 ps   485 ps           0
-=========  ======  ===============  ============  ==================  ===============  ============
+=========  ======  ===============  ============  ==================  ==================  ============
+corner     N       first error      wait          bounds              window (lag, lead)  low samples
+=========  ======  ===============  ============  ==================  ==================  ============
+tt         16      210.8 ps         531.4 ps      -289.2 to 429.4 ps  655, 715 ps         0
+tt         24      128.9 ps         62.6 ps       66.3 to 462.2 ps                        0
+tt         32      284.7 ps         45.2 ps       239.5 to 534.7 ps                       0
+ss_hot     16      485.4 ps         511.6 ps      -14.6 to 723.7 ps   955, 985 ps         0
+ss_hot     24      429.5 ps         107.6 ps      321.9 to 762.8 ps                       0
+ss_hot     32      764.8 ps         253.7 ps      514.8 to 886.1 ps                       0
+ff_cold    16      -227.6 ps        229.9 ps      -457.5 to 272.4 ps  485, 535 ps         0
+ff_cold    24      -60.9 ps         42.4 ps       -103.3 to 272.4 ps                      0
+ff_cold    32      320.8 ps         228.4 ps      92.4 to 467.4 ps                        0
+=========  ======  ===============  ============  ==================  ==================  ============
 
-The window margins came to 87.8 ps at tt, 21.8 ps at ss_hot and -4.65 ps at ff_cold, each at
-N = 32, so at ff_cold the bound reaches past the late threshold although the run at phase 0 landed
-142 ps inside it.
+The window margins come to 120.3 ps at tt, 68.9 ps at ss_hot and 17.6 ps at ff_cold, each at
+N = 32 on the late side; the nearest lead margin is 77.5 ps at ff_cold, N = 16. Relock from both
+bounds at N = 16 and 32, with lock detection in the loop, took at most 0.14, 0.32 and 0.43 us at
+tt, ss_hot and ff_cold, with no loss of lock.
 
 What is left
 ------------
 
 At the crossing ss_cold the window is narrower on the late side (0.635 ns), while the chain is as
-slow as at ss_hot. The release runs by hand gave N = 32 errors of 584 to 772 ps there, so the first
-compare falls up to about 0.2 ns outside the window. The wake bench has not been run at ss_cold,
-so how many phase_good samples fall low there is not known. ss_passives_fast reached 628 ps against
-705 ps.
+slow as at ss_hot. Release runs by hand of the divider chain before the present ``tspc_divm``
+gave N = 32 errors of 584 to 772 ps there, so the first compare could fall up to about 0.2 ns
+outside the window. The wake bench has not been run at ss_cold, so how many phase_good samples
+fall low there is not known. ss_passives_fast reached 628 ps against 705 ps on that cell.
 
-At ff_cold, N = 32 the first error bounded over the ring's phase reaches 4.65 ps past the late
-threshold, and the row stands unmet in ``signoff/pending``. The four-phase, twelve-compare sweep of
-``make wake`` has not been run on the present cells at any corner.
+The four-phase, twelve-compare sweep of ``make wake`` has not been run at every corner on the
+present cells.

@@ -28,27 +28,17 @@ hand-written subcircuit in `spice/`, and `spice/errclk.spice` connects them.
 
 ## Results
 
-CI on a clean clone of a4035dd (`.ci/run` with an empty HOME), the first after the dividers' reset
-changed, did not sign off the whole IP. Its model bench met every loop and wake row at tt, ss_hot
-and ff_cold but one: the first error after a wake at ff_cold, N = 32, bounded over the ring's
-phase, lies 4.65 ps past the PFD's late threshold (`signoff/pending`,
-errclk:spec:wake_window_margin). Its logic bench was stopped at its 30-minute time-out, so the
-controller rows it judges have no figure from that run, and the fault aimed at it could not be
-judged; this machine ran the same ring deck alone in 50.5 CPU s against 17.5 s for the run on
-0f660d0. The model bench's figures are in `doc/model.rst` and the datasheet's Loop dynamics table.
-It took 109 min 21 s of wall time and 554.2 CPU minutes, over both budgets (`signoff/pending`,
-ci_wall_time and ci_cpu_time). The table below is still that of 0f660d0.
-
-CI on a clean clone of 0f660d0 (`.ci/run` with an empty HOME) ended with both configurations at
-`SIGNOFF PASS`: the drawn ring's (DRC, LVS, extraction and its row) and the whole IP's, with all 38
-of its spec items met at tt, ss_hot and ff_cold where each applies, and all four planted faults
-caught. It took 45 min 31 s of wall time and 221.8 CPU minutes, over the 150 CPU minutes that a
-2-core machine allows (`signoff/pending`, ci_cpu_time). CI on e50dee9, which after it changed only
-documents, the scripts that draw plots and tables with their tests, two make targets and pending
-reasons, gave the same value in every row in 44 min 28 s and 215.6 CPU minutes. CI on dc77e73, which
-added the ripple run's code, gave the same values again, but took 66 min 43 s and 274.8 CPU minutes
-because four whole-loop runs shared the machine with it. The table below was written by
-`scripts/results_table.py` from the values of 0f660d0. ring_osc is the one drawn block, and every
+CI on a clean clone of 9225df9 (`.ci/run` with an empty HOME) signed off the drawn ring
+(`SIGNOFF PASS`: DRC, LVS, extraction and its row) and, for the whole IP, passed 41 of its 42 spec
+items, at tt, ss_hot and ff_cold where each applies, and caught its three planted faults. The 42nd
+item failed because a row of `signoff/pending` no longer failed: the first error after
+a wake at ff_cold, N = 32, bounded over the ring's phase, now lies 17.6 ps inside the PFD's late
+threshold, since `tspc_divm`'s rising path was sized for speed, and the row has since been taken
+out of `signoff/pending`. That run took 71 min 56 s of wall time and 437.7 CPU minutes, over both
+budgets (`signoff/pending`, ci_wall_time and ci_cpu_time); this machine runs the same ring deck
+alone about 2.9 times slower than the one on which CI on 0f660d0 took 45 min 31 s and 221.8 CPU
+minutes, and one hand-run chain deck shared its first minutes. The table below was written by
+`scripts/results_table.py` from the values of 9225df9. ring_osc is the one drawn block, and every
 bench that holds it simulates its extracted layout beside the schematics of the other blocks. The
 full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target records are in
 `doc/results/`.
@@ -56,47 +46,50 @@ full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target re
 <!-- results table: written by scripts/results_table.py from a sign-off run's values.csv -->
 | row | figure | tt | ss_hot | ff_cold | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| startup_settling | worst bias current error 3 us after both supplies ramp from zero in 1 us, with no shunt, gmin or nodeset | 0.0787 | 0.3286 | 0.1089 | 5 % max | extracted ring tails | `startup` bench, CI on 0f660d0 |
-| startup_bias_share | lowest bias current after the supply ramp as a share of its design value, so that a bias left in its zero-current state fails | 99.88 | 63.55 | 77.71 | 40 % min | extracted ring tails | `startup` bench, CI on 0f660d0 |
-| level_up_match | largest up-to-dn delay difference of the two level shifters into the pumps, either edge | 5.3 | 11.7 | 7.6 | 20 ps max | schematic | `level_up` bench, CI on 0f660d0 |
-| pump_st_floor | self-tracking pump current at its minimum at M = 6, planned at 6 x 5 uA to place the zero at a sixth of the crossover | 30.42 | 33.56 | 31.93 | 20 uA min, 45 uA max | schematic | `pump` bench, CI on 0f660d0 |
-| vmid_excursion | largest move of vmid from its mean in the ten-cycle run on transistors, under the proportional pump's pulses | 3.95 | 3.749 | 3.815 | 20 mV max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
-| range_low | lowest frequency of the lowest band with the integral voltage within 0.9 to 2.4 V | 0.5471 | 0.3072 | 0.9958 | 2 GHz max | extracted ring | `ring` bench, CI on 0f660d0 |
-| range_high | highest frequency of the highest band with the integral voltage within 0.9 to 2.4 V | 9.012 | 5.419 | 14.38 | 4 GHz min | extracted ring | `ring` bench, CI on 0f660d0 |
-| band_overlap | smallest overlap of adjacent bands within 0.9 to 2.4 V, as a share of the lower band's span | 70.21 | 72.66 | 67.41 | 15 % min | extracted ring | `ring` bench, CI on 0f660d0 |
-| calibration_floor | band 0 with the integral voltage at vmid, where band search counts | 1.016 | 0.6134 | 1.632 | 2 GHz max | extracted ring | `ring` bench, CI on 0f660d0 |
-| calibration_ceiling | highest band with the integral voltage at vmid, where band search counts | 8.585 | 5.175 | 13.71 | 4 GHz min | extracted ring | `ring` bench, CI on 0f660d0 |
-| static_phase_error | mean reference-to-feedback edge offset in lock, magnitude, untrimmed | 6.414 | 21.28 | 1.095 | 100 ps max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
-| pump_mismatch | worst up/down current mismatch of either pump over 0.3 V either side of the lock point (the self-tracking pump's current minimum), untrimmed, every mismatch sample | 2.478 (worst of 20 samples) | not sampled | not sampled | 5 % max | schematic | `pump` bench, CI on 0f660d0 |
-| pump_mismatch_corners | the same mismatch without device mismatch, at every corner | 0.357 | 0.631 | 0.238 | 5 % max | schematic | `pump` bench, CI on 0f660d0 |
-| pump_minimum | output voltage of the self-tracking pump's current minimum, which leaves 0.3 V either side inside the integral window | 1.644 | 1.595 | 1.698 | 1.2 V min, 2.1 V max | schematic | `pump` bench, CI on 0f660d0 |
-| pump_square_law | self-tracking pump current 0.6 V from its minimum, smaller side, over the current at the minimum | 2.138 | 1.636 | 2.75 | 1.5 min | schematic | `pump` bench, CI on 0f660d0 |
-| reference_spur | first reference spur at 3.0 GHz from the locked control-voltage ripple and the measured oscillator gains | -54.8 | -53.95 | -55.82 | -30 dBc max | extracted ring | `spur` bench, CI on 0f660d0 |
-| jitter | integrated jitter from 10 kHz to 62.5 MHz at 3.0 GHz, estimated from .noise and impulse sensitivity | 6.25 | 7.784 | 6.376 | 8 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| relock_n16 | time to 50 ps phase error after 20 us of standby at N = 16 | 0.496 | 0.992 | 0.44 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| relock_n32 | time to 50 ps phase error after 20 us of standby at N = 32 | 0.112 | 1.072 | 0.416 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| phase_margin_n16 | phase margin at N = 16 at the lock point that calibration leaves | 68.81 | 65.32 | 62.58 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| phase_margin_n32 | phase margin at N = 32 at the lock point that calibration leaves | 70.97 | 65.68 | 68.56 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| bandwidth_low | smallest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 4.317 | 4.773 | 3.547 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| bandwidth_high | largest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 5.197 | 5.681 | 3.988 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| crossover_low | smallest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.057 | 3.126 | 2.487 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| crossover_high | largest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.637 | 3.626 | 2.888 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| cold_start | 1 when cold start, band search and centring reach lock at every N from 16 to 32 | 1 | 1 | 1 | 1 min | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| lock_typical | 1 when the transistor loop settles at 3.0 GHz and holds lock to the end of the run | 1 |  |  | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
-| lock_corners | the same lock at every corner | 1 | 1 | 1 | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
-| model_agreement | largest difference of model and transistors on the phase-step response, as a share of the step | 4.088 | 4.105 | 7.93 | 20 % max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
-| power | both supplies at 3.0 GHz in lock, output buffer loaded with 200 fF per side | 37.35 |  |  | 70 mW max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 0f660d0 |
-| logic_bench | failed checks of the self-checking logic bench | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 0f660d0 |
-| logic_no_fit | 1 when a reference that no band fits ends calibration with its failure flag and no lock | 1 |  |  | 1 min | model and RTL in Icarus | `logic` bench, CI on 0f660d0 |
-| logic_reset | outputs still unknown after reset | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 0f660d0 |
-| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 1.281 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
-| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0.3021 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
-| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 1.58 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
-| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0.1172 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 0f660d0 |
-| routed_clean | detailed-routing and antenna violations of the routed logic | 0 |  |  | 0 max | routed controller layout | `flow` bench, CI on 0f660d0 |
-| duty_cycle | output duty cycle at 4.0 GHz into 200 fF per side | 50 | 50 | 50 | 48 % min, 52 % max, stretch | schematic | `outbuf` bench, CI on 0f660d0 |
-| coldstart_time | slowest cold start to lock over N = 16 to 32 | 12.43 | 12.63 | 12.28 | 20 us max, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
-| tracking_speedup | settling time saved by the self-tracking pump against a constant pump with the same lock-point current | -63.16 | 7.463 | 5.172 | 30 % min, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 0f660d0 |
+| startup_settling | worst bias current error 3 us after both supplies ramp from zero in 1 us, with no shunt, gmin or nodeset | 0.0787 | 0.3286 | 0.1089 | 5 % max | extracted ring tails | `startup` bench, CI on 9225df9 |
+| startup_bias_share | lowest bias current after the supply ramp as a share of its design value, so that a bias left in its zero-current state fails | 99.88 | 63.55 | 77.71 | 40 % min | extracted ring tails | `startup` bench, CI on 9225df9 |
+| level_up_match | largest up-to-dn delay difference of the two level shifters into the pumps, either edge | 5.3 | 11.7 | 7.6 | 20 ps max | schematic | `level_up` bench, CI on 9225df9 |
+| pump_st_floor | self-tracking pump current at its minimum at M = 6, planned at 6 x 5 uA to place the zero at a sixth of the crossover | 30.42 | 33.56 | 31.93 | 20 uA min, 45 uA max | schematic | `pump` bench, CI on 9225df9 |
+| vmid_excursion | largest move of vmid from its mean in the ten-cycle run on transistors, under the proportional pump's pulses | 4.036 | 3.738 | 3.88 | 20 mV max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
+| wake_first_error | largest first phase error after a wake, bounded over one ring period of the ring's phase at the release, at N = 16, 24 and 32 | 534.7 | 886.1 | 467.4 | 1200 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| wake_window_margin | smallest distance by which that bounded first error lies inside the PFD's phase-good window at the corner, at N = 16, 24 and 32 | 120.3 | 68.89 | 17.63 | 0 ps min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| wake_phase_good | longest run of low phase_good samples after a wake, at N = 16, 24 and 32 | 0 | 0 | 0 | 0 max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| range_low | lowest frequency of the lowest band with the integral voltage within 0.9 to 2.4 V | 0.5471 | 0.3072 | 0.9958 | 2 GHz max | extracted ring | `ring` bench, CI on 9225df9 |
+| range_high | highest frequency of the highest band with the integral voltage within 0.9 to 2.4 V | 9.016 | 5.422 | 14.39 | 4 GHz min | extracted ring | `ring` bench, CI on 9225df9 |
+| band_overlap | smallest overlap of adjacent bands within 0.9 to 2.4 V, as a share of the lower band's span | 70.2 | 72.67 | 67.35 | 15 % min | extracted ring | `ring` bench, CI on 9225df9 |
+| calibration_floor | band 0 with the integral voltage at vmid, where band search counts | 1.016 | 0.6134 | 1.632 | 2 GHz max | extracted ring | `ring` bench, CI on 9225df9 |
+| calibration_ceiling | highest band with the integral voltage at vmid, where band search counts | 8.588 | 5.177 | 13.71 | 4 GHz min | extracted ring | `ring` bench, CI on 9225df9 |
+| static_phase_error | mean reference-to-feedback edge offset in lock, magnitude, untrimmed | 6.392 | 21.05 | 1.061 | 100 ps max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
+| pump_mismatch | worst up/down current mismatch of either pump over 0.3 V either side of the lock point (the self-tracking pump's current minimum), untrimmed, every mismatch sample | 2.478 (worst of 20 samples) | not sampled | not sampled | 5 % max | schematic | `pump` bench, CI on 9225df9 |
+| pump_mismatch_corners | the same mismatch without device mismatch, at every corner | 0.357 | 0.631 | 0.238 | 5 % max | schematic | `pump` bench, CI on 9225df9 |
+| pump_minimum | output voltage of the self-tracking pump's current minimum, which leaves 0.3 V either side inside the integral window | 1.644 | 1.595 | 1.698 | 1.2 V min, 2.1 V max | schematic | `pump` bench, CI on 9225df9 |
+| pump_square_law | self-tracking pump current 0.6 V from its minimum, smaller side, over the current at the minimum | 2.138 | 1.636 | 2.75 | 1.5 min | schematic | `pump` bench, CI on 9225df9 |
+| reference_spur | first reference spur at 3.0 GHz from the locked control-voltage ripple and the measured oscillator gains | -54.8 | -53.95 | -55.83 | -30 dBc max | extracted ring | `spur` bench, CI on 9225df9 |
+| jitter | integrated jitter from 10 kHz to 62.5 MHz at 3.0 GHz, estimated from .noise and impulse sensitivity | 6.244 | 7.673 | 6.39 | 8 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| relock_n16 | time to 50 ps phase error after 20 us of standby at N = 16 | 0.132 | 0.324 | 0.428 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| relock_n32 | time to 50 ps phase error after 20 us of standby at N = 32 | 0.14 | 0.172 | 0.372 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| phase_margin_n16 | phase margin at N = 16 at the lock point that calibration leaves | 68.84 | 65.4 | 62.59 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| phase_margin_n32 | phase margin at N = 32 at the lock point that calibration leaves | 71.01 | 65.76 | 64.88 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| bandwidth_low | smallest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 4.316 | 4.768 | 3.548 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| bandwidth_high | largest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 5.196 | 5.678 | 4.257 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| crossover_low | smallest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.059 | 3.128 | 2.488 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| crossover_high | largest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.639 | 3.63 | 2.984 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| cold_start | 1 when cold start, band search and centring reach lock at every N from 16 to 32 | 1 | 1 | 1 | 1 min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| lock_typical | 1 when the transistor loop settles at 3.0 GHz and holds lock to the end of the run | 1 |  |  | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
+| lock_corners | the same lock at every corner | 1 | 1 | 1 | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
+| model_agreement | largest difference of model and transistors on the phase-step response, as a share of the step | 3.918 | 4.078 | 8.372 | 20 % max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
+| power | both supplies at 3.0 GHz in lock, output buffer loaded with 200 fF per side | 37.31 |  |  | 70 mW max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
+| logic_bench | failed checks of the self-checking logic bench | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 9225df9 |
+| logic_no_fit | 1 when a reference that no band fits ends calibration with its failure flag and no lock | 1 |  |  | 1 min | model and RTL in Icarus | `logic` bench, CI on 9225df9 |
+| logic_reset | outputs still unknown after reset | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 9225df9 |
+| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 1.281 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
+| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0.3021 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
+| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 1.58 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
+| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0.1172 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
+| routed_clean | detailed-routing and antenna violations of the routed logic | 0 |  |  | 0 max | routed controller layout | `flow` bench, CI on 9225df9 |
+| duty_cycle | output duty cycle at 4.0 GHz into 200 fF per side | 50 | 50 | 50 | 48 % min, 52 % max, stretch | schematic | `outbuf` bench, CI on 9225df9 |
+| coldstart_time | slowest cold start to lock over N = 16 to 32 | 12.36 | 12.08 | 12.27 | 20 us max, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| tracking_speedup | settling time saved by the self-tracking pump against a constant pump with the same lock-point current | -1.026e-11 | 4.444 | -1.577e-12 | 30 % min, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
 <!-- end of results table -->
 
 Beside the rows, the same run gave these figures:
@@ -114,7 +107,7 @@ has every block on transistors with the extracted ring. The static phase error i
 settling run's, with its behavioural oscillator and dividers. The whole transistor loop (`make loop`,
 doc/results/loop_<corner>.txt on dc77e73) gives 29.6 ps at tt and 14.2 ps at ff_cold, and at ss_hot
 it had not settled within its 0.6 us run. The jitter estimate is 7.78 ps at ss_hot on 0f660d0
-and 7.68 ps on a4035dd, 2.7 and 4.0 % under its 8 ps limit, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
+and 7.67 ps on 9225df9, 2.7 and 4.1 % under its 8 ps limit, after R_P was raised from 2.0 to 2.3 kohm to widen the loop
 (doc/design_notes/loop-bandwidth-jitter.rst). bw_max at ss_hot then sits 5 % under its 6 MHz limit.
 
 The lock transient is the loop bench's settling run at tt and the tuning curves the ring bench at
