@@ -6,6 +6,7 @@ import math
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,8 @@ PROBE_OFFSET = 20e-12
 # The offset search stops when its next secant step would be under 1 ps
 OFFSET_TOLERANCE = 1e-12
 LOCK_RUNS = 6
+# ngspice runs at once in the band pick, whose decks split their rings among them
+WORKERS = 3
 STEP = "5p"
 MAX_STEP = "20p"
 # v_i is forced to vmid through the power-up and must still sit this close to vmid in the window
@@ -196,8 +199,7 @@ def lock_deck(header, cells, band, offset, cycles=CYCLES):
 
 def lock_run(folder, header, cells, band, offset):
     """Ripple phasors of v_p and v_i over the last cycle, v_i's drift over it, and v_i and vmid at its start."""
-    started = cpu_seconds()
-    kit.run(start.deck(lock_deck(header, cells, band, offset), held=HELD), folder)
+    _, spent = kit.run_timed(start.deck(lock_deck(header, cells, band, offset), held=HELD), folder)
     data = measure.read_raw(folder / "lock.raw")
     t = start.sequence(measure.vector(data, "time"))
     begin = FIRST_EDGE + (CYCLES - 1.5) * T_REF
@@ -206,7 +208,7 @@ def lock_run(folder, header, cells, band, offset):
     found = {"a_p": fundamental(t, vp_wave, begin, T_REF), "a_i": fundamental(t, vi_wave, begin, T_REF),
              "drift": drift(t, vi_wave, begin, T_REF), "vi": float(np.interp(begin, t, vi_wave)),
              "vmid": float(np.interp(begin, t, vmid_wave)),
-             "vp_offset": float(np.interp(begin, t, vp_wave - vmid_wave)), "cpu_s": cpu_seconds() - started}
+             "vp_offset": float(np.interp(begin, t, vp_wave - vmid_wave)), "cpu_s": spent}
     log(f"offset {offset * 1e12:6.2f} ps: v_i {found['vi']:.4f} V, drifts {found['drift'] * 1e6:8.2f} uV a cycle, "
         f"|A_p| {abs(found['a_p']) * 1e6:.1f} uV, |A_i| {abs(found['a_i']) * 1e6:.2f} uV ({found['cpu_s']:.0f} CPU s)")
     vi_near_vmid(found["vi"], found["vmid"])
@@ -235,17 +237,26 @@ def main():
     log(f"corner {corner}, vdd {vdd} V, vdd_logic {vdd_logic} V, runs in {folder}")
 
     # Measure the band, both gains at vmid and vmid itself on the ring
-    ring = wake.pick_band(header, with_ring_loads(cells), folder / "rings", F_TARGET, vp_gain=True, report=log)
+    ring = wake.pick_band(header, with_ring_loads(cells), folder / "rings", F_TARGET, vp_gain=True, report=log,
+                          workers=WORKERS)
     log(f"band {ring.band} at {ring.f_mid / 1e9:.4f} GHz, v_i at vmid {ring.vmid:.4f} V, "
         f"K_I {ring.k_i / 1e6:.0f} MHz/V, K_P {ring.k_p / 1e6:.0f} MHz/V ({ring.decks} decks, {ring.cpu_s:.0f} CPU s)")
     if not (ring.k_i < 0 and ring.k_p < 0):
         raise SpurError(f"band {ring.band} tunes the wrong way: K_I {ring.k_i / 1e6:.0f}, "
                         f"K_P {ring.k_p / 1e6:.0f} MHz/V")
 
-    # Find the offset at which pump_st's charge a cycle is zero, by secant steps
-    runs = [(0.0, lock_run(folder / "lock_0", header, cells, ring.band, 0.0))]
+    # Find the offset at which pump_st's charge a cycle is zero, by secant steps. The first step's
+    # probe goes against the drift at zero offset; both probes run beside that run, and the one
+    # that the drift does not pick is spare
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {offset: pool.submit(lock_run, folder / name, header, cells, ring.band, offset)
+                   for name, offset in (("lock_0", 0.0), ("lock_1_minus", -PROBE_OFFSET), ("lock_1_plus", PROBE_OFFSET))}
+        wait(list(futures.values()))
+        first = {offset: future.result() for offset, future in futures.items()}
+    runs = [(0.0, first[0.0])]
     probe = -PROBE_OFFSET if runs[0][1]["drift"] < 0 else PROBE_OFFSET
-    runs.append((probe, lock_run(folder / "lock_1", header, cells, ring.band, probe)))
+    runs.append((probe, first[probe]))
+    spare = first[-probe]
     while True:
         offset = zero_offset(*[(value, run["drift"]) for value, run in runs[-2:]])
         if len(runs) > 2 and abs(offset - runs[-1][0]) < OFFSET_TOLERANCE:
@@ -275,10 +286,11 @@ def main():
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"residual_drift_uv = {locked['drift'] * 1e6:.3f}")
     print(f"lock_runs = {len(runs)}")
+    print("lock_spare_runs = 1")
     print(f"ring_runs = {ring.rings}")
     print(f"ring_decks = {ring.decks}")
     print(f"ring_cpu_s = {ring.cpu_s:.1f}")
-    print(f"lock_cpu_s = {sum(run['cpu_s'] for _, run in runs):.1f}")
+    print(f"lock_cpu_s = {sum(run['cpu_s'] for _, run in runs) + spare['cpu_s']:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

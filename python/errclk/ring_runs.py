@@ -165,9 +165,7 @@ def results(data, rings):
 def run(header, cells, folder, rings, fastest_hz, slowest_hz, title="ring runs"):
     """([RingResult], CPU seconds) of one deck of rings; a ring still drifting past DRIFT_LIMIT fails."""
     text, held = deck(header, cells, rings, fastest_hz, slowest_hz, title)
-    before = cpu_seconds()
-    kit.run(start.deck(text, held=held), folder)
-    spent = cpu_seconds() - before
+    _, spent = kit.run_timed(start.deck(text, held=held), folder)
     found = results(measure.read_raw(Path(folder) / "ring.raw"), rings)
     for result in found:
         if result.drift > DRIFT_LIMIT:

@@ -513,13 +513,27 @@ def search_rings(header, cells, folder):
     return {result.ring: result for result in results}, spent
 
 
-def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None, search=None):
+def split_rings(rings, workers):
+    """Contiguous parts of the rings, one a worker and none empty, in their order."""
+    count = max(1, min(workers, len(rings)))
+    size, extra = divmod(len(rings), count)
+    parts, begin = [], 0
+    for index in range(count):
+        end = begin + size + (1 if index < extra else 0)
+        parts.append(rings[begin:end])
+        begin = end
+    return parts
+
+
+def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None, search=None, workers=1):
     """BandPick of the band nearest target at vmid, from ring runs on the power-up start.
 
     Bands SEARCH_BANDS at vmid give a first estimate; the estimate and its neighbours run at vmid
     with the gain rings of the estimate, and the trio moves until it brackets the target. Gains
     are measured on the band that is chosen, with one more deck when that is not the estimate.
     search holds the search bands' results when a caller has run them for several targets.
+    workers above one splits each deck's rings into that many decks at once, each ring with its
+    own bias as in one deck.
     """
     report = report or log
     folder = Path(folder)
@@ -527,12 +541,20 @@ def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None
 
     def ring_deck(name, rings, span):
         fastest, slowest = span
-        results, spent = ring_runs.run(header, cells, folder / name, rings, fastest, slowest,
-                                       title=f"band pick, {name}")
-        pick.decks += 1
+        parts = split_rings(rings, workers)
+        names = [name] if len(parts) == 1 else [f"{name}_{index}" for index in range(len(parts))]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            futures = [pool.submit(ring_runs.run, header, cells, folder / part_name, part, fastest, slowest,
+                                   title=f"band pick, {part_name}") for part_name, part in zip(names, parts)]
+            wait(futures)
+            outcomes = [future.result() for future in futures]
+        found = {}
+        for results, spent in outcomes:
+            pick.decks += 1
+            pick.cpu_s += spent
+            found |= {result.ring: result for result in results}
         pick.rings += len(rings)
-        pick.cpu_s += spent
-        return {result.ring: result for result in results}
+        return found
 
     # Estimate the band from two runs at vmid
     low, high = SEARCH_BANDS
