@@ -406,3 +406,8 @@ cpu_s                       413         340         411
 
 The spur is now taken with v_i at vmid, where earlier revisions of this bench took it at the lock
 v_i of a two-point fit, so these figures are not comparable with those of earlier revisions.
+
+The band pick splits each of its decks' rings into up to three decks at once, each ring with its
+own bias as in one deck, and the lock runs at zero offset and at both probe offsets run together;
+the probe that the drift at zero offset does not pick is spare, counted in ``lock_cpu_s`` and
+shown by ``lock_spare_runs`` (note "Spur bench stopped at its time limit").
