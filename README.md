@@ -37,7 +37,12 @@ threshold, since `tspc_divm`'s rising path was sized for speed, and the row has 
 out of `signoff/pending`. That run took 71 min 56 s of wall time and 437.7 CPU minutes, over both
 budgets (`signoff/pending`, ci_wall_time and ci_cpu_time); this machine runs the same ring deck
 alone about 2.9 times slower than the one on which CI on 0f660d0 took 45 min 31 s and 221.8 CPU
-minutes, and one hand-run chain deck shared its first minutes. The table below was written by
+minutes, and one hand-run chain deck shared its first minutes. CI on 17bdb81, which after it
+changed only documents and `signoff/pending`, stopped the spur bench at ff_cold at its 20-minute
+limit, so `reference_spur` had no value there, after 78 min 26 s and 476.6 CPU minutes; the same
+bench had taken 1191 s in the run on 9225df9. The spur bench now runs its band pick's rings and its
+first three lock runs side by side (15f5aca; 588 s alone at ff_cold, -55.82 dBc), and CI has not
+been run as a whole on it. The table below was written by
 `scripts/results_table.py` from the values of 9225df9. ring_osc is the one drawn block, and every
 bench that holds it simulates its extracted layout beside the schematics of the other blocks. The
 full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target records are in
