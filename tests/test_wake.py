@@ -1029,3 +1029,27 @@ def test_isothermal_sets_selft_on_the_named_cells_hbts_once():
     assert lines[6] == "xm1 d g s b sg13_lv_nmos w=1u l=0.13u"
     assert lines[9] == "xq4 c b e vss npn13G2 Nx=1"
     assert sum("selft" in line for line in lines) == 3
+
+
+def test_band_pick_splits_its_rings_among_workers():
+    print("seven rings among three workers: parts of 3, 2 and 2 in order; two rings among three: one each")
+    from errclk import ring_runs
+    rings = list(range(7))
+    assert ring_runs.split(rings, 3) == [[0, 1, 2], [3, 4], [5, 6]]
+    assert ring_runs.split([0, 1], 3) == [[0], [1]]
+    assert ring_runs.split(rings, 1) == [rings]
+    assert ring_runs.split(rings, 3, least=4) == [rings]
+
+
+def test_band_pick_with_three_workers_picks_as_with_one(monkeypatch):
+    from errclk.wake import pick_band
+    print("the same grid with three workers: the same band and gains, each deck split into named parts")
+    decks = fake_rings(monkeypatch, grid)
+    one = pick_band("", "", "folder", vp_gain=True, report=print)
+    whole = len(decks)
+    three = pick_band("", "", "folder", vp_gain=True, report=print, workers=3)
+    split = decks[whole:]
+    assert (three.band, three.f_mid, three.k_i, three.k_p, three.vmid) == (one.band, one.f_mid, one.k_i, one.k_p,
+                                                                            one.vmid)
+    assert three.rings == one.rings and three.decks == len(split) > one.decks
+    assert {name for name, _, _, _ in split} >= {"search_0", "search_1", "trio0_0", "trio0_2"}

@@ -279,6 +279,19 @@ class SteppedRun:
     decks: int = 1
 
 
+def split(items, workers, least=1):
+    """Contiguous runs of the items in their order, at most one a worker and each of least items or
+    more, for decks that run at once; fewer items than that make one run."""
+    count = max(1, min(workers, len(items) // max(least, 1)))
+    size, extra = divmod(len(items), count)
+    parts, begin = [], 0
+    for index in range(count):
+        end = begin + size + (1 if index < extra else 0)
+        parts.append(items[begin:end])
+        begin = end
+    return parts
+
+
 def schedule(points):
     """Timing of each point: the first is on at the start of the sequence, each later one after the
     off time that follows the one before it, longer where the band changes."""

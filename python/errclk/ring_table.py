@@ -365,14 +365,7 @@ def build(runner, vmid, divides=DIVIDES, margin_divides=MARGIN_DIVIDES):
 
 def chunks(points, workers):
     """Contiguous runs of the points, one a worker, each of CHUNK_POINTS or more, in their order."""
-    count = max(1, min(workers, len(points) // CHUNK_POINTS))
-    size, extra = divmod(len(points), count)
-    parts, begin = [], 0
-    for index in range(count):
-        end = begin + size + (1 if index < extra else 0)
-        parts.append(points[begin:end])
-        begin = end
-    return parts
+    return ring_runs.split(points, workers, CHUNK_POINTS)
 
 
 def merged(outcomes):

@@ -513,18 +513,6 @@ def search_rings(header, cells, folder):
     return {result.ring: result for result in results}, spent
 
 
-def split_rings(rings, workers):
-    """Contiguous parts of the rings, one a worker and none empty, in their order."""
-    count = max(1, min(workers, len(rings)))
-    size, extra = divmod(len(rings), count)
-    parts, begin = [], 0
-    for index in range(count):
-        end = begin + size + (1 if index < extra else 0)
-        parts.append(rings[begin:end])
-        begin = end
-    return parts
-
-
 def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None, search=None, workers=1):
     """BandPick of the band nearest target at vmid, from ring runs on the power-up start.
 
@@ -541,7 +529,7 @@ def pick_band(header, cells, folder, target=F_TARGET, vp_gain=False, report=None
 
     def ring_deck(name, rings, span):
         fastest, slowest = span
-        parts = split_rings(rings, workers)
+        parts = ring_runs.split(rings, workers)
         names = [name] if len(parts) == 1 else [f"{name}_{index}" for index in range(len(parts))]
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
             futures = [pool.submit(ring_runs.run, header, cells, folder / part_name, part, fastest, slowest,
