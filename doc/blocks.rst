@@ -12,7 +12,69 @@ every stage with no level shifter in its path.
 Ports
 -----
 
-==============  =========================================.. list-table::
+==============  ==========================================================  =====================================================
+cell            ports, in order                                             notes
+==============  ==========================================================  =====================================================
+pfd             ref fb rst up dn phase_good vdd_logic vss                   ``up`` is asserted while ``ref`` leads, ``rst`` high clears both
+                                                                            and sets ``phase_good``, see the design note on its
+                                                                            phase-good thresholds over the corners
+level_up        in out outb vdd_logic vdd vss                               ``in`` at 1.2 V, ``out`` follows it at 3.3 V, both outputs
+                                                                            timed from one latch node
+pump_prop       up upb dn dnb en ibias out vdd vss                          ``up`` sinks current from ``out``, ``dn`` sources it
+pump_st         up upb dn dnb en ibias out vdd vss                          same polarity, self-tracking, current minimum at vmid
+bias_gen        msel0 msel1 msel2 iprop ist vmid vdd vss                    ``iprop`` and ``ist`` are sourced into the pumps' nfet diodes
+loop_filter     cpi vi vp vmid iso force reset vdd vss                      C_I on ``vi``, R_P and C_P from ``vp`` to ``vmid``
+ring_osc        bandb0 bandb1 bandb2 bandb3 bandb4 vi vp vtail outp outn     a band leg conducts while its ``bandb`` is low
+                vdd vss
+ring_bias       bandb0 bandb1 bandb2 bandb3 bandb4 vi vp en vtail vdd vss   replica half-stage, ``en`` low cuts and grounds ``vtail``
+                                                                            while the replica loop stays biased
+cml_div2        inp inn rst_n rest outp outn vdd vdd_logic vss              ``rst_n`` low (1.2 V) holds the state, ``rest`` sets
+                                                                            the outputs' rest level, see Divider reset below
+cml_to_cmos     inp inn out vdd vdd_logic vss                               AC-coupled into a self-biased sg13_lv stage
+tspc_divm       clk msel0 msel1 msel2 rst_n out vdd_logic vss               divides by M = 4 + msel, ``out`` rises M ``clk`` edges after ``rst_n``
+tspc_div2       clk rst_n out vdd_logic vss                                 ``fb`` to ``fb2`` for the band counter
+cml_outbuf      inp inn outp outn vdd vss                                   200 fF load on each output
+==============  ==========================================================  =====================================================
+
+Encodings
+---------
+
+``msel`` is M - 4, so codes 0 to 4 give M = 4 to 8 and N = 4M = 16 to 32. The controller,
+``tspc_divm`` and ``bias_gen`` all use this encoding. Codes 5 to 7 are not used.
+
+The band code counts up with frequency. Band 0 has every switched leg off, and band 31 has all five
+on.
+
+Loop polarity
+-------------
+
+Both tuning gains are negative. A higher ``vi`` or ``vp`` weakens the triode pfet loads of the
+ring, its load resistance rises and the ring slows down. ``up`` therefore sinks current from
+``vp`` and from ``cpi``.
+
+Pump references
+---------------
+
+``bias_gen`` sources M x 10 uA on ``iprop`` and M x 10 uA on ``ist``. ``pump_prop`` mirrors
+``iprop`` up to M x 92 uA. ``pump_st`` delivers M x 5 uA at its current minimum, from the same
+M x 10 uA reference, which also biases its cascodes.
+
+With ``en`` low, both pumps keep every bias line running and only their output gates open, so the
+mirrors run into the dump node and the output takes no current. A pump delivers its full current
+within 3 ns of ``en`` rising.
+
+Signal levels
+-------------
+
+The ring, the CML dividers and ``cml_outbuf`` swing about 0.35 V single-ended below ``vdd``.
+``cml_to_cmos`` takes the second ``cml_div2`` output and gives a 1.2 V CMOS clock. No sg13_lv
+terminal may see more than ``vdd_logic`` plus 10 %, and no DC path runs from the 3.3 V domain to an
+sg13_lv gate.
+
+Divider reset
+-------------
+
+.. list-table::
    :header-rows: 1
 
    * - ``rest`` tied to
