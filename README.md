@@ -28,22 +28,16 @@ hand-written subcircuit in `spice/`, and `spice/errclk.spice` connects them.
 
 ## Results
 
-CI on a clean clone of 9225df9 (`.ci/run` with an empty HOME) signed off the drawn ring
-(`SIGNOFF PASS`: DRC, LVS, extraction and its row) and, for the whole IP, passed 41 of its 42 spec
-items, at tt, ss_hot and ff_cold where each applies, and caught its three planted faults. The 42nd
-item failed because a row of `signoff/pending` no longer failed: the first error after
-a wake at ff_cold, N = 32, bounded over the ring's phase, now lies 17.6 ps inside the PFD's late
-threshold, since `tspc_divm`'s rising path was sized for speed, and the row has since been taken
-out of `signoff/pending`. That run took 71 min 56 s of wall time and 437.7 CPU minutes, over both
-budgets (`signoff/pending`, ci_wall_time and ci_cpu_time); this machine runs the same ring deck
-alone about 2.9 times slower than the one on which CI on 0f660d0 took 45 min 31 s and 221.8 CPU
-minutes, and one hand-run chain deck shared its first minutes. CI on 17bdb81, which after it
-changed only documents and `signoff/pending`, stopped the spur bench at ff_cold at its 20-minute
-limit, so `reference_spur` had no value there, after 78 min 26 s and 476.6 CPU minutes; the same
-bench had taken 1191 s in the run on 9225df9. The spur bench now runs its band pick's rings and its
-first three lock runs side by side (15f5aca; 588 s alone at ff_cold, -55.82 dBc), and CI has not
-been run as a whole on it. The table below was written by
-`scripts/results_table.py` from the values of 9225df9. ring_osc is the one drawn block, and every
+CI on a clean clone of 6981905 (`.ci/run` with an empty HOME) signed off the drawn ring
+(`SIGNOFF PASS`: DRC, LVS, extraction and its row) and the whole IP (`SIGNOFF PASS`): 41 of 41 spec
+items, at tt, ss_hot and ff_cold where each applies, and its three planted faults caught. That run
+took 35 min 17 s of wall time and 217.3 CPU minutes, of which its 299 ngspice runs took 12478 CPU s
+(`doc/results/runs.rst`). It is over the 150 CPU minutes that a 2-core machine allows
+(`signoff/pending`, ci_cpu_time). Its wall time is inside the 60-minute limit and over the
+30-minute aim; earlier runs of the same CI on this machine took 71 min 56 s and 437.7 CPU minutes
+(9225df9) and 78 min 26 s and 476.6 CPU minutes (17bdb81), and the ring bench took 2659 CPU s in
+the first of them against 1353 s in this one, so ci_wall_time stays in `signoff/pending`. The table below was written by
+`scripts/results_table.py` from the values of 6981905. ring_osc is the one drawn block, and every
 bench that holds it simulates its extracted layout beside the schematics of the other blocks. The
 full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target records are in
 `doc/results/`.
@@ -51,50 +45,50 @@ full datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the make-target re
 <!-- results table: written by scripts/results_table.py from a sign-off run's values.csv -->
 | row | figure | tt | ss_hot | ff_cold | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| startup_settling | worst bias current error 3 us after both supplies ramp from zero in 1 us, with no shunt, gmin or nodeset | 0.0787 | 0.3286 | 0.1089 | 5 % max | extracted ring tails | `startup` bench, CI on 9225df9 |
-| startup_bias_share | lowest bias current after the supply ramp as a share of its design value, so that a bias left in its zero-current state fails | 99.88 | 63.55 | 77.71 | 40 % min | extracted ring tails | `startup` bench, CI on 9225df9 |
-| level_up_match | largest up-to-dn delay difference of the two level shifters into the pumps, either edge | 5.3 | 11.7 | 7.6 | 20 ps max | schematic | `level_up` bench, CI on 9225df9 |
-| pump_st_floor | self-tracking pump current at its minimum at M = 6, planned at 6 x 5 uA to place the zero at a sixth of the crossover | 30.42 | 33.56 | 31.93 | 20 uA min, 45 uA max | schematic | `pump` bench, CI on 9225df9 |
-| vmid_excursion | largest move of vmid from its mean in the ten-cycle run on transistors, under the proportional pump's pulses | 4.036 | 3.738 | 3.88 | 20 mV max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
-| wake_first_error | largest first phase error after a wake, bounded over one ring period of the ring's phase at the release, at N = 16, 24 and 32 | 534.7 | 886.1 | 467.4 | 1200 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| wake_window_margin | smallest distance by which that bounded first error lies inside the PFD's phase-good window at the corner, at N = 16, 24 and 32 | 120.3 | 68.89 | 17.63 | 0 ps min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| wake_phase_good | longest run of low phase_good samples after a wake, at N = 16, 24 and 32 | 0 | 0 | 0 | 0 max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| range_low | lowest frequency of the lowest band with the integral voltage within 0.9 to 2.4 V | 0.5471 | 0.3072 | 0.9958 | 2 GHz max | extracted ring | `ring` bench, CI on 9225df9 |
-| range_high | highest frequency of the highest band with the integral voltage within 0.9 to 2.4 V | 9.016 | 5.422 | 14.39 | 4 GHz min | extracted ring | `ring` bench, CI on 9225df9 |
-| band_overlap | smallest overlap of adjacent bands within 0.9 to 2.4 V, as a share of the lower band's span | 70.2 | 72.67 | 67.35 | 15 % min | extracted ring | `ring` bench, CI on 9225df9 |
-| calibration_floor | band 0 with the integral voltage at vmid, where band search counts | 1.016 | 0.6134 | 1.632 | 2 GHz max | extracted ring | `ring` bench, CI on 9225df9 |
-| calibration_ceiling | highest band with the integral voltage at vmid, where band search counts | 8.588 | 5.177 | 13.71 | 4 GHz min | extracted ring | `ring` bench, CI on 9225df9 |
-| static_phase_error | mean reference-to-feedback edge offset in lock, magnitude, untrimmed | 6.392 | 21.05 | 1.061 | 100 ps max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
-| pump_mismatch | worst up/down current mismatch of either pump over 0.3 V either side of the lock point (the self-tracking pump's current minimum), untrimmed, every mismatch sample | 2.478 (worst of 20 samples) | not sampled | not sampled | 5 % max | schematic | `pump` bench, CI on 9225df9 |
-| pump_mismatch_corners | the same mismatch without device mismatch, at every corner | 0.357 | 0.631 | 0.238 | 5 % max | schematic | `pump` bench, CI on 9225df9 |
-| pump_minimum | output voltage of the self-tracking pump's current minimum, which leaves 0.3 V either side inside the integral window | 1.644 | 1.595 | 1.698 | 1.2 V min, 2.1 V max | schematic | `pump` bench, CI on 9225df9 |
-| pump_square_law | self-tracking pump current 0.6 V from its minimum, smaller side, over the current at the minimum | 2.138 | 1.636 | 2.75 | 1.5 min | schematic | `pump` bench, CI on 9225df9 |
-| reference_spur | first reference spur at 3.0 GHz from the locked control-voltage ripple and the measured oscillator gains | -54.8 | -53.95 | -55.83 | -30 dBc max | extracted ring | `spur` bench, CI on 9225df9 |
-| jitter | integrated jitter from 10 kHz to 62.5 MHz at 3.0 GHz, estimated from .noise and impulse sensitivity | 6.244 | 7.673 | 6.39 | 8 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| relock_n16 | time to 50 ps phase error after 20 us of standby at N = 16 | 0.132 | 0.324 | 0.428 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| relock_n32 | time to 50 ps phase error after 20 us of standby at N = 32 | 0.14 | 0.172 | 0.372 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| phase_margin_n16 | phase margin at N = 16 at the lock point that calibration leaves | 68.84 | 65.4 | 62.59 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| phase_margin_n32 | phase margin at N = 32 at the lock point that calibration leaves | 71.01 | 65.76 | 64.88 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| bandwidth_low | smallest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 4.316 | 4.768 | 3.548 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| bandwidth_high | largest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 5.196 | 5.678 | 4.257 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| crossover_low | smallest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.059 | 3.128 | 2.488 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| crossover_high | largest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.639 | 3.63 | 2.984 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| cold_start | 1 when cold start, band search and centring reach lock at every N from 16 to 32 | 1 | 1 | 1 | 1 min | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| lock_typical | 1 when the transistor loop settles at 3.0 GHz and holds lock to the end of the run | 1 |  |  | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
-| lock_corners | the same lock at every corner | 1 | 1 | 1 | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
-| model_agreement | largest difference of model and transistors on the phase-step response, as a share of the step | 3.918 | 4.078 | 8.372 | 20 % max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
-| power | both supplies at 3.0 GHz in lock, output buffer loaded with 200 fF per side | 37.31 |  |  | 70 mW max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 9225df9 |
-| logic_bench | failed checks of the self-checking logic bench | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 9225df9 |
-| logic_no_fit | 1 when a reference that no band fits ends calibration with its failure flag and no lock | 1 |  |  | 1 min | model and RTL in Icarus | `logic` bench, CI on 9225df9 |
-| logic_reset | outputs still unknown after reset | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 9225df9 |
-| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 1.281 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
-| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0.3021 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
-| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 1.58 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
-| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0.1172 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 9225df9 |
-| routed_clean | detailed-routing and antenna violations of the routed logic | 0 |  |  | 0 max | routed controller layout | `flow` bench, CI on 9225df9 |
-| duty_cycle | output duty cycle at 4.0 GHz into 200 fF per side | 50 | 50 | 50 | 48 % min, 52 % max, stretch | schematic | `outbuf` bench, CI on 9225df9 |
-| coldstart_time | slowest cold start to lock over N = 16 to 32 | 12.36 | 12.08 | 12.27 | 20 us max, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
-| tracking_speedup | settling time saved by the self-tracking pump against a constant pump with the same lock-point current | -1.026e-11 | 4.444 | -1.577e-12 | 30 % min, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 9225df9 |
+| startup_settling | worst bias current error 3 us after both supplies ramp from zero in 1 us, with no shunt, gmin or nodeset | 0.0787 | 0.3286 | 0.1089 | 5 % max | extracted ring tails | `startup` bench, CI on 6981905 |
+| startup_bias_share | lowest bias current after the supply ramp as a share of its design value, so that a bias left in its zero-current state fails | 99.88 | 63.55 | 77.71 | 40 % min | extracted ring tails | `startup` bench, CI on 6981905 |
+| level_up_match | largest up-to-dn delay difference of the two level shifters into the pumps, either edge | 5.3 | 11.7 | 7.6 | 20 ps max | schematic | `level_up` bench, CI on 6981905 |
+| pump_st_floor | self-tracking pump current at its minimum at M = 6, planned at 6 x 5 uA to place the zero at a sixth of the crossover | 30.42 | 33.56 | 31.93 | 20 uA min, 45 uA max | schematic | `pump` bench, CI on 6981905 |
+| vmid_excursion | largest move of vmid from its mean in the ten-cycle run on transistors, under the proportional pump's pulses | 4.036 | 3.738 | 3.88 | 20 mV max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 6981905 |
+| wake_first_error | largest first phase error after a wake, bounded over one ring period of the ring's phase at the release, at N = 16, 24 and 32 | 534.7 | 886.1 | 467.4 | 1200 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| wake_window_margin | smallest distance by which that bounded first error lies inside the PFD's phase-good window at the corner, at N = 16, 24 and 32 | 120.3 | 68.89 | 17.63 | 0 ps min | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| wake_phase_good | longest run of low phase_good samples after a wake, at N = 16, 24 and 32 | 0 | 0 | 0 | 0 max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| range_low | lowest frequency of the lowest band with the integral voltage within 0.9 to 2.4 V | 0.5471 | 0.3072 | 0.9958 | 2 GHz max | extracted ring | `ring` bench, CI on 6981905 |
+| range_high | highest frequency of the highest band with the integral voltage within 0.9 to 2.4 V | 9.016 | 5.422 | 14.39 | 4 GHz min | extracted ring | `ring` bench, CI on 6981905 |
+| band_overlap | smallest overlap of adjacent bands within 0.9 to 2.4 V, as a share of the lower band's span | 70.2 | 72.67 | 67.35 | 15 % min | extracted ring | `ring` bench, CI on 6981905 |
+| calibration_floor | band 0 with the integral voltage at vmid, where band search counts | 1.016 | 0.6134 | 1.632 | 2 GHz max | extracted ring | `ring` bench, CI on 6981905 |
+| calibration_ceiling | highest band with the integral voltage at vmid, where band search counts | 8.588 | 5.177 | 13.71 | 4 GHz min | extracted ring | `ring` bench, CI on 6981905 |
+| static_phase_error | mean reference-to-feedback edge offset in lock, magnitude, untrimmed | 6.392 | 21.05 | 1.061 | 100 ps max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 6981905 |
+| pump_mismatch | worst up/down current mismatch of either pump over 0.3 V either side of the lock point (the self-tracking pump's current minimum), untrimmed, every mismatch sample | 2.478 (worst of 20 samples) | not sampled | not sampled | 5 % max | schematic | `pump` bench, CI on 6981905 |
+| pump_mismatch_corners | the same mismatch without device mismatch, at every corner | 0.357 | 0.631 | 0.238 | 5 % max | schematic | `pump` bench, CI on 6981905 |
+| pump_minimum | output voltage of the self-tracking pump's current minimum, which leaves 0.3 V either side inside the integral window | 1.644 | 1.595 | 1.698 | 1.2 V min, 2.1 V max | schematic | `pump` bench, CI on 6981905 |
+| pump_square_law | self-tracking pump current 0.6 V from its minimum, smaller side, over the current at the minimum | 2.138 | 1.636 | 2.75 | 1.5 min | schematic | `pump` bench, CI on 6981905 |
+| reference_spur | first reference spur at 3.0 GHz from the locked control-voltage ripple and the measured oscillator gains | -54.8 | -53.96 | -55.82 | -30 dBc max | extracted ring | `spur` bench, CI on 6981905 |
+| jitter | integrated jitter from 10 kHz to 62.5 MHz at 3.0 GHz, estimated from .noise and impulse sensitivity | 6.244 | 7.673 | 6.39 | 8 ps max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| relock_n16 | time to 50 ps phase error after 20 us of standby at N = 16 | 0.132 | 0.324 | 0.428 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| relock_n32 | time to 50 ps phase error after 20 us of standby at N = 32 | 0.14 | 0.172 | 0.372 | 1.5 us max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| phase_margin_n16 | phase margin at N = 16 at the lock point that calibration leaves | 68.84 | 65.4 | 62.59 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| phase_margin_n32 | phase margin at N = 32 at the lock point that calibration leaves | 71.01 | 65.76 | 64.88 | 50 deg min | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| bandwidth_low | smallest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 4.316 | 4.768 | 3.548 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| bandwidth_high | largest closed-loop -3 dB bandwidth at the lock point over N = 16 to 32 and the bands that calibration picks | 5.196 | 5.678 | 4.257 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| crossover_low | smallest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.059 | 3.128 | 2.488 | 1.5 MHz min | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| crossover_high | largest open-loop unity-gain frequency at the lock point over N = 16 to 32 and the bands that calibration picks | 3.639 | 3.63 | 2.984 | 6 MHz max | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| cold_start | 1 when cold start, band search and centring reach lock at every N from 16 to 32 | 1 | 1 | 1 | 1 min | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| lock_typical | 1 when the transistor loop settles at 3.0 GHz and holds lock to the end of the run | 1 |  |  | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 6981905 |
+| lock_corners | the same lock at every corner | 1 | 1 | 1 | 1 min | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 6981905 |
+| model_agreement | largest difference of model and transistors on the phase-step response, as a share of the step | 3.918 | 4.078 | 8.372 | 20 % max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 6981905 |
+| power | both supplies at 3.0 GHz in lock, output buffer loaded with 200 fF per side | 37.31 |  |  | 70 mW max | settling run (behavioural ring) and ten-cycle run (extracted ring) | `loop` bench, CI on 6981905 |
+| logic_bench | failed checks of the self-checking logic bench | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 6981905 |
+| logic_no_fit | 1 when a reference that no band fits ends calibration with its failure flag and no lock | 1 |  |  | 1 min | model and RTL in Icarus | `logic` bench, CI on 6981905 |
+| logic_reset | outputs still unknown after reset | 0 |  |  | 0 max | model and RTL in Icarus | `logic` bench, CI on 6981905 |
+| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 1.281 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 6981905 |
+| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0.3021 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 6981905 |
+| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 1.58 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 6981905 |
+| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0.1172 |  |  | 0 ns min | routed controller layout | `flow` bench, CI on 6981905 |
+| routed_clean | detailed-routing and antenna violations of the routed logic | 0 |  |  | 0 max | routed controller layout | `flow` bench, CI on 6981905 |
+| duty_cycle | output duty cycle at 4.0 GHz into 200 fF per side | 50 | 50 | 50 | 48 % min, 52 % max, stretch | schematic | `outbuf` bench, CI on 6981905 |
+| coldstart_time | slowest cold start to lock over N = 16 to 32 | 12.36 | 12.08 | 12.27 | 20 us max, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
+| tracking_speedup | settling time saved by the self-tracking pump against a constant pump with the same lock-point current | -1.026e-11 | 4.444 | -1.577e-12 | 30 % min, stretch | model fitted to blocks with the extracted ring | `model` bench, CI on 6981905 |
 <!-- end of results table -->
 
 Beside the rows, the same run gave these figures:
@@ -102,8 +96,8 @@ Beside the rows, the same run gave these figures:
 | figure | value | source | run |
 |---|---|---|---|
 | ring_osc area | 31680 um2 (288 x 110 um) | drawn layout | `signoff/errclk_ring.toml`, CI on 0f660d0 |
-| drawn ring, band 31 with v_i and v_p at vdd/2 | 8.59, 5.18, 13.71 GHz at tt, ss_hot, ff_cold | extracted layout | `ring_drawn` bench, CI on 0f660d0 |
-| ngspice CPU time by bench | loop 4820 s, model 2637 s, ring 1605 s, spur 1414 s, logic 1389 s (with its fault rerun), pump 615 s, others 322 s | | `build/runs.rst` of CI on 0f660d0, kept in `doc/results/runs.rst` |
+| drawn ring, band 31 with v_i and v_p at vdd/2 | 8.59, 5.18, 13.71 GHz at tt, ss_hot, ff_cold | extracted layout | `ring_drawn` bench, CI on 6981905 |
+| ngspice CPU time by bench | loop 3999 s, model 3650 s, logic 1369 s (with its fault rerun), ring 1353 s, spur 1271 s, pump 564 s, others 272 s | | `build/runs.rst` of CI on 6981905, kept in `doc/results/runs.rst` |
 
 The loop's figures come from two runs of the loop bench at N = 24. The settling run has the PFD,
 level_up, both pumps, bias_gen and the loop filter on transistors, with a behavioural oscillator
